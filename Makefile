@@ -3,7 +3,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/radphase.toml
 
-.PHONY: all netlists test lock signoff clean
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists test check signoff loop plots clean
 
 all: netlists
 
@@ -18,7 +20,17 @@ test: netlists
 	python3 -m pytest -q tests
 
 signoff: netlists
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+check: netlists
+	python3 -m pytest -q tests
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+loop: netlists
+	signoff sim $(CONFIG) loop --corner tt
+	signoff sim $(CONFIG) osc --corner tt
+	python3 -m radphase.plots build/signoff/radphase.sim.loop/spec/loop/tt build/signoff/radphase.sim.osc/spec/osc/tt doc
 
 clean:
 	rm -rf build

@@ -1,0 +1,78 @@
+"""Datasheet plots from the loop and osc bench folders.
+
+    python3 -m radphase.plots LOOP_FOLDER OSC_FOLDER OUT_FOLDER
+"""
+
+import os
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from radphase import measure
+
+
+def lock_transient(loop_folder, out_folder):
+    time, (_, _, _, _, vctrl) = measure.read_wrdata(os.path.join(loop_folder, "loop_waves.txt"))
+    errors = np.loadtxt(os.path.join(loop_folder, "phase_error.txt"))
+    cycles, measured, predicted = errors[:, 0], errors[:, 1], errors[:, 2]
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    top.plot(time * 1e6, vctrl, color="tab:blue")
+    top.set_ylabel("vctrl (V)")
+    top.grid(True, alpha=0.3)
+    ref_time = cycles / 50.0
+    bottom.plot(ref_time, measured * 1e12, "o-", markersize=2, label="transistors")
+    bottom.plot(ref_time, predicted * 1e12, "--", label="model")
+    bottom.set_xlabel("time (us)")
+    bottom.set_ylabel("phase error (ps)")
+    bottom.grid(True, alpha=0.3)
+    bottom.legend()
+    figure.suptitle("Lock at N = 16, tt (loop bench, schematic)")
+    figure.tight_layout()
+    figure.savefig(os.path.join(out_folder, "lock_transient.png"), dpi=90)
+    plt.close(figure)
+
+
+def tuning_curves(osc_folder, out_folder):
+    log = os.path.join(osc_folder, "run.log")
+    with open(log) as handle:
+        text = handle.read()
+    points = {}
+    for band, vctrl, freq in re.findall(r"^tune_b(\d)_v(\d+)_mhz\s*=\s*(\S+)", text, re.MULTILINE):
+        points.setdefault(int(band), []).append((int(vctrl) / 1000.0, float(freq)))
+    if len(points) != 8:
+        raise ValueError(f"{log} holds tuning points for {len(points)} bands, not 8")
+
+    figure, axis = plt.subplots(figsize=(6, 4))
+    for band in sorted(points):
+        curve = sorted(points[band])
+        axis.plot([p[0] for p in curve], [p[1] for p in curve], "o-", markersize=3, label=f"band {band}")
+    axis.axhspan(400, 800, color="grey", alpha=0.1)
+    axis.set_xlabel("vctrl (V)")
+    axis.set_ylabel("frequency (MHz)")
+    axis.set_title("Ring tuning at tt (osc bench, schematic)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(os.path.join(out_folder, "tuning_tt.png"), dpi=90)
+    plt.close(figure)
+
+
+def main(argv):
+    if len(argv) != 4:
+        print(__doc__, file=sys.stderr)
+        return 2
+    loop_folder, osc_folder, out_folder = argv[1:]
+    os.makedirs(out_folder, exist_ok=True)
+    lock_transient(loop_folder, out_folder)
+    tuning_curves(osc_folder, out_folder)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

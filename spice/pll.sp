@@ -1,0 +1,27 @@
+* radphase loop: pfd, main and proportional pumps, loop filter, bias, vco and divider
+.subckt pll ref b2 b1 b0 nsel2 nsel1 nsel0 bias_en preset_en tap1 tap0 pump_en
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb vdd vss
+
+xpfd ref fb up upb dn dnb vdd vss pfd
+
+* main pump on vctrl, proportional pump (x = 24) on vbp
+xpump_main up upb dn dnb pump_en vbn vctrl vdd vss charge_pump
+xpump_prop up upb dn dnb pump_en vbn vbp vdd vss charge_pump m=24
+
+xfilter vctrl preset_en tap1 tap0 vdd vss loop_filter
+xbias vctrl bias_en vbp vbn vdd vss bias_gen
+
+xvco vbp vbn b2 b1 b0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div_in vdd vss vco
+xdivider div_in nsel2 nsel1 nsel0 fb vdd vss divider
+
+* estimated wire loads between blocks
+cw_up up vss 6f
+cw_upb upb vss 6f
+cw_dn dn vss 6f
+cw_dnb dnb vss 6f
+cw_vctrl vctrl vss 15f
+cw_vbp vbp vss 20f
+cw_vbn vbn vss 20f
+cw_div_in div_in vss 4f
+cw_fb fb vss 8f
+.ends pll

@@ -1,0 +1,47 @@
+import pytest
+
+from radphase import loopbench
+
+
+def row(fast, mid, slow, vdd=1.8):
+    return {"fast": (vdd - 1.2, fast), "mid": (vdd - 0.9, mid), "slow": (vdd - 0.6, slow)}
+
+
+def test_band_nearest_target_at_mid_window_is_chosen():
+    table = {0: row(1400e6, 1000e6, 500e6), 1: row(1100e6, 780e6, 380e6), 2: row(900e6, 600e6, 300e6)}
+    assert loopbench.select_band(table, 800e6) == 1
+    table[0], table[1] = table[1], table[0]
+    assert loopbench.select_band(table, 800e6) == 0
+
+
+def test_band_must_reach_target_inside_window():
+    table = {0: row(1400e6, 1000e6, 850e6), 1: row(790e6, 600e6, 300e6)}
+    with pytest.raises(loopbench.BenchError):
+        loopbench.select_band(table, 800e6)
+
+
+def test_vctrl_interpolates_between_window_points():
+    band = row(1200e6, 800e6, 400e6)
+    assert loopbench.vctrl_for(band, 800e6) == pytest.approx(0.9)
+    assert loopbench.vctrl_for(band, 1000e6) == pytest.approx(0.75)
+    assert loopbench.vctrl_for(band, 600e6) == pytest.approx(1.05)
+
+
+def test_values_are_read_from_echo_lines():
+    text = "noise\nf_a = 8.0e8\n  f_b = 4e8  \n"
+    assert loopbench.read_values(text, ["f_a", "f_b"]) == {"f_a": 8e8, "f_b": 4e8}
+
+
+@pytest.mark.parametrize("text", ["f_a = \n", "f_a = nan\n", "f_a = 1e9x\n", "other = 1\n", ""])
+def test_missing_or_garbled_values_fail(text):
+    with pytest.raises(loopbench.BenchError):
+        loopbench.read_values(text, ["f_a"])
+
+
+def test_window_file_must_set_every_edge(tmp_path):
+    path = tmp_path / "window.inc"
+    path.write_text(".param win_fast = 1.2\n.param win_mid = 0.9\n")
+    with pytest.raises(loopbench.BenchError):
+        loopbench.read_window(str(path))
+    path.write_text(".param win_fast = 1.2\n.param win_mid = 0.9\n.param win_slow = 0.6\n")
+    assert loopbench.read_window(str(path)) == {"win_fast": 1.2, "win_mid": 0.9, "win_slow": 0.6}
