@@ -3,28 +3,33 @@ import pytest
 from radphase import loopbench
 
 
-def row(fast, mid, slow, vdd=1.8):
-    return {"fast": (vdd - 1.2, fast), "mid": (vdd - 0.9, mid), "slow": (vdd - 0.6, slow)}
-
-
 def test_band_nearest_target_at_mid_window_is_chosen():
-    table = {0: row(1400e6, 1000e6, 500e6), 1: row(1100e6, 780e6, 380e6), 2: row(900e6, 600e6, 300e6)}
+    table = {0: 1000e6, 1: 780e6, 2: 600e6}
     assert loopbench.select_band(table, 800e6) == 1
-    table[0], table[1] = table[1], table[0]
+    table = {0: 780e6, 1: 1000e6, 2: 600e6}
     assert loopbench.select_band(table, 800e6) == 0
+    assert loopbench.select_band({0: 1100e6, 1: 700e6}, 800e6) == 1
+    assert loopbench.select_band({0: 700e6, 1: 1100e6}, 800e6) == 0
 
 
-def test_band_must_reach_target_inside_window():
-    table = {0: row(1400e6, 1000e6, 850e6), 1: row(790e6, 600e6, 300e6)}
+def test_empty_band_table_fails():
     with pytest.raises(loopbench.BenchError):
-        loopbench.select_band(table, 800e6)
+        loopbench.select_band({}, 800e6)
 
 
 def test_vctrl_interpolates_between_window_points():
-    band = row(1200e6, 800e6, 400e6)
+    band = [(0.6, 1200e6), (0.9, 800e6), (1.2, 400e6)]
     assert loopbench.vctrl_for(band, 800e6) == pytest.approx(0.9)
     assert loopbench.vctrl_for(band, 1000e6) == pytest.approx(0.75)
-    assert loopbench.vctrl_for(band, 600e6) == pytest.approx(1.05)
+    assert loopbench.vctrl_for(list(reversed(band)), 600e6) == pytest.approx(1.05)
+
+
+def test_target_outside_the_band_fails():
+    band = [(0.6, 1200e6), (0.9, 800e6), (1.2, 400e6)]
+    with pytest.raises(loopbench.BenchError):
+        loopbench.vctrl_for(band, 1300e6)
+    with pytest.raises(loopbench.BenchError):
+        loopbench.vctrl_for(band, 350e6)
 
 
 def test_values_are_read_from_echo_lines():

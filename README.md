@@ -1,0 +1,95 @@
+# radphase
+
+radphase is a clock IP for SKY130 at 1.8 V. It is an integer-N self-biased ring
+PLL that multiplies a 50 MHz reference by N = 8, 10, 12, 14 or 16 and delivers
+eight phases, 45 degrees apart, at 400 to 800 MHz to the lanes of a SerDes
+receiver. The ring uses symmetric-load delay cells, a replica-feedback bias
+generator sets their current, and a second charge pump on the bias line vbp
+stands in for the loop filter resistor. A switched-capacitor band bank on every
+ring node covers the spread of the ring over corners.
+
+```
+ ref ──► pfd ──up/dn──► charge_pump (main, m = 1) ──► vctrl ── loop_filter (C1 to vdd, preset)
+          ▲     └─dn/up─► charge_pump (proportional, m = 56) ──► vbp
+          │                                   vctrl ──► bias_gen ──► vbp, vbn
+          │            ┌──────────────── vco ──────────────────────┐
+          │            │ ring: 4 × delay_cell, 8 × band_bank       │
+          │            │ 8 × phase_buffer ──► ph[7:0] (50 fF each) │
+          │            └──────────────┬────────────────────────────┘
+          └── fb ◄── div_counter ◄── div2 ◄── feed_inverter on ph0
+```
+
+## Results
+
+Every figure below is from the schematic with estimated wire loads (no layout
+is drawn yet). The run that made each figure is named beside it.
+
+RESULTS_TABLE
+
+The figures at every corner, with the rows that are not met yet, are in the
+signoff report (`build/signoff/radphase/report.json` and
+`build/signoff/radphase/spec/table.md` after `make check`). Rows that are not
+met or not built are listed in `signoff/pending`, which CI prints.
+
+## Set-up and use
+
+The project needs the SKY130 PDK in `$PDK_ROOT`, ngspice, xschem and
+`signoff`, the project's sign-off command. Only a signoff run whose last line
+reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing
+item is on the pending list.
+
+| command | what it does |
+|---|---|
+| `make loop` | netlists the cells, runs the loop bench and the osc bench at tt, and draws `doc/lock_transient.png` and `doc/tuning_tt.png` |
+| `bash .ci/run` | installs the Python packages into `build/venv`, then runs `make check`: netlists, pytest, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+
+Other targets: `make netlists`, `make test` (pytest only), `make signoff`, and
+`make loop-full`, which runs the whole loop on transistors at tt (see below).
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| `xschem/` | leaf cells as xschem schematics, with the reason for each size beside the device |
+| `spice/` | the hand-written levels above them: ring, vco, divider and pll, with estimated wire loads (cw_NET) |
+| `benches/` | ngspice testbenches, and `window.inc`, which states the control window once |
+| `radphase/` | measurement code, the phase-domain model and the model and loop benches |
+| `tests/` | pytest tests of the measurement code, the model and the bench helpers |
+| `signoff/` | the signoff configuration, the locked limits and the pending list |
+| `dev/` | a behavioural loop deck used while the blocks were designed; it feeds no row |
+| `doc/` | design review, design failures, datasheet and plots |
+
+## The loop bench
+
+The whole loop on transistors takes 45 to 70 minutes of CPU a corner, because
+ngspice needs 20 to 33 ms a time point for its 730 devices. The loop bench
+therefore uses the two-run form that the specification allows when the full
+run would take over 30 minutes:
+
+1. The settling run keeps the pfd, both pumps, the loop filter and the bias
+   generator on transistors, and replaces the ring and the dividers by
+   equations fitted at the same corner (the band's frequency, its gain against
+   vctrl, the frequency steps of the proportional pump in both directions, and
+   the ring's gate load on vbp and vbn). It starts at the vctrl that gives
+   800 MHz, with the reference 2 ns late, and gives `settle_error_ps` and the
+   model comparison `model_error_pct`.
+2. Ten reference cycles on transistors alone start in lock with the reference
+   150 ps late. They give the divider count of every cycle, the sign of the
+   correction, the supply power (`power_mw`) and the spur of ph0.
+
+`make loop-full` runs the whole loop on transistors at tt for 3 us and prints
+its settling figure and CPU time. It is not part of CI.
+
+## Documents
+
+- `doc/datasheet.rst`: ports, operating conditions, the departures from the
+  classic self-biased design, and the measured figures.
+- `doc/design_review.rst`: the faults found in the plan, with the test or run
+  that covers each.
+- `doc/failures.rst`: design failures met on the way, with cause and fix.
+
+## Required packages
+
+CI installs NumPy, SciPy, Matplotlib and pytest from PyPI into a private
+environment. ngspice, xschem, the SKY130 PDK and `signoff` come with the
+machine.
