@@ -5,7 +5,7 @@ CONFIG := signoff/radphase.toml
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists test check signoff loop loop-full clean
+.PHONY: all netlists test check signoff loop loop-full phases clean
 
 all: netlists
 
@@ -31,6 +31,9 @@ loop: netlists
 	signoff sim $(CONFIG) loop --corner tt
 	signoff sim $(CONFIG) osc --corner tt
 	python3 -m radphase.plots build/signoff/radphase.sim.loop/spec/loop/tt build/signoff/radphase.sim.osc/spec/osc/tt doc
+
+phases: netlists
+	signoff sim dev/phases.toml phases --corner tt --samples 20
 
 loop-full: netlists
 	signoff sim $(CONFIG) loop_full --corner tt

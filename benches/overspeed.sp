@@ -80,7 +80,7 @@ while n le 4
   let after = ring_edge * (ring_time ge settle)
   let ta = vecmin(ring_time*after + (1 - after))
   let tz = vecmax(ring_time*ring_edge)
-  let ring_count = mean(after)*length(after)
+  let ring_count = floor(mean(after)*length(after) + 0.5)
   let bad = 0
   if ring_count lt 2*ratio + 2
     let bad = 1000
@@ -94,17 +94,17 @@ while n le 4
   let start = ta + ring_period/2
   let stop = start + periods*ratio*ring_period
   let inside = (ring_time ge start) * (ring_time lt stop) * ring_edge
-  let ring_in = mean(inside)*length(inside)
+  let ring_in = floor(mean(inside)*length(inside) + 0.5)
 
   * an input edge counts only where it passes both 30 % and 70 % of vdd
   let inside = (t1 ge start) * (t1 lt stop) * in_low
-  let in_count = mean(inside)*length(inside)
+  let in_count = floor(mean(inside)*length(inside) + 0.5)
   let inside = (t1 ge start) * (t1 lt stop) * in_high
-  if mean(inside)*length(inside) lt in_count
-    let in_count = mean(inside)*length(inside)
+  if floor(mean(inside)*length(inside) + 0.5) lt in_count
+    let in_count = floor(mean(inside)*length(inside) + 0.5)
   end
   let inside = (fb_time ge start) * (fb_time lt stop) * fb_edge
-  let fb_count = mean(inside)*length(inside)
+  let fb_count = floor(mean(inside)*length(inside) + 0.5)
   let missed = abs(ring_in - in_count)
   let miscount = abs(ring_in/ratio - fb_count) + missed + bad
 
@@ -116,7 +116,7 @@ while n le 4
     let after = fb_edge * (fb_time gt tf0)
     let tf1 = vecmin(fb_time*after + (1 - after))
     let inside = (half_time ge tf0) * (half_time lt tf1) * half_edge
-    if abs(mean(inside)*length(inside) - m) gt 0.5
+    if abs(floor(mean(inside)*length(inside) + 0.5) - m) gt 0.5
       let miscount = miscount + 1
     end
     let tf0 = tf1

@@ -9,6 +9,7 @@ with vctrl at the value that gives 800 MHz, the ring unbalanced and the
 reference 2 ns late.
 """
 
+import dataclasses
 import math
 import os
 import re
@@ -30,11 +31,13 @@ SETTLE_STEP = 100e-12
 FB_START = 5e-9
 REF_DELAY = 2e-9
 LOOP_STEP = 20e-12
-CYCLES = 10
+CYCLES = 12
 CYCLE_OFFSET = 150e-12
+FREE_RUNS = 4
 POWER_CYCLES = 5
-SPUR_CYCLES = 8
-FULL_TIME = 3.0e-6
+FREQUENCY_CYCLES = 4
+SPUR_CYCLES = 9
+FULL_TIME = 4.0e-6
 
 
 @dataclass
@@ -594,12 +597,26 @@ def run_settling(corner, op, params):
 
 
 def run_cycles(corner, op):
-    """Ten reference cycles on transistors alone, started in lock with ref late."""
+    """Reference cycles on transistors alone, started in lock with ref 150 ps late and 150 ps early."""
     before = cpu_seconds()
-    probe_stop = 1.2 / F_REF + 5e-9
-    run_ngspice(corner, "cycles_free", cycle_deck(corner, op, probe_stop + 1e-9, 0, probe_stop))
-    time, (_, fb, _, _, _) = measure.read_wrdata(os.path.join(corner.folder, "cycle_waves.txt"))
     half = corner.vdd / 2
+    target = op.n * F_REF
+    probe_stop = 1.2 / F_REF + 5e-9
+    vctrl = op.vctrl
+    # free runs with the pumps off: trim vctrl to the target, then find the first fb edge
+    for attempt in range(FREE_RUNS):
+        start = dataclasses.replace(op, vctrl=vctrl)
+        run_ngspice(corner, f"cycles_free{attempt}", cycle_deck(corner, start, probe_stop + 1e-9, 0, probe_stop))
+        time, (_, fb, ph0, _, _) = measure.read_wrdata(os.path.join(corner.folder, "cycle_waves.txt"))
+        ph0_edges = measure.crossings(time, ph0, half, "rise")
+        settled = ph0_edges[ph0_edges > probe_stop / 2]
+        found = (len(settled) - 1) / (settled[-1] - settled[0])
+        if abs(found / target - 1) < 3e-4:
+            break
+        vctrl += (found - target) / op.k_v
+    else:
+        raise BenchError(f"the transistor ring runs at {found / 1e6:.1f} MHz after {FREE_RUNS} trims of vctrl")
+    op = start
     fb_edges = measure.crossings(time, fb, half, "rise")
     first_fb = fb_edges[fb_edges > 2e-9][0]
 
@@ -607,38 +624,57 @@ def run_cycles(corner, op):
     # pumps switched on a nanosecond before the first compared edges
     switch = first_fb - 1e-9
     pump_en = f"pwl(0 0 {switch:.5e} 0 {switch + 100e-12:.5e} {corner.vdd})"
-    run_ngspice(corner, "cycles", cycle_deck(corner, op, first_fb + CYCLE_OFFSET, pump_en, stop))
+    runs = {}
+    for name, offset in (("late", CYCLE_OFFSET), ("early", -CYCLE_OFFSET)):
+        run_ngspice(corner, f"cycles_{name}", cycle_deck(corner, op, first_fb + offset, pump_en, stop,
+                                                          f"cycles_{name}.txt"))
+        runs[name] = cycle_figures(corner, op, os.path.join(corner.folder, f"cycles_{name}.txt"), first_fb)
     cpu = cpu_seconds() - before
 
-    time, (ref, fb, ph0, supply, vctrl) = measure.read_wrdata(os.path.join(corner.folder, "cycle_waves.txt"))
+    late, early = runs["late"], runs["early"]
+    # the enabled pumps move both runs alike; their difference is the correction alone
+    vctrl_split = late["vctrl_end"] - early["vctrl_end"]
+    frequency_split = late["frequency_end"] - early["frequency_end"]
+    right_sign = int(vctrl_split > 0 and frequency_split < 0)
+
+    print_figure("cycle_vctrl_v", op.vctrl)
+    print_figure("cycle_count_min", min(late["count_min"], early["count_min"]))
+    print_figure("cycle_count_max", max(late["count_max"], early["count_max"]))
+    print_figure("cycle_miscounts", late["miscounts"] + early["miscounts"])
+    print_figure("correction_sign_right", right_sign)
+    print_figure("cycle_vctrl_split_mv", vctrl_split * 1e3)
+    print_figure("cycle_frequency_split_mhz", frequency_split / 1e6)
+    print_figure("cycle_late_first_error_ps", late["errors"][0] * 1e12)
+    print_figure("cycle_late_last_error_ps", late["errors"][-1] * 1e12)
+    print_figure("cycle_early_first_error_ps", early["errors"][0] * 1e12)
+    print_figure("cycle_early_last_error_ps", early["errors"][-1] * 1e12)
+    print_figure("power_mw", late["power"] * 1e3)
+    print_figure("spur_dbc", late["spur"])
+    print_figure("cycles_cpu_s", cpu)
+
+
+def cycle_figures(corner, op, path, first_fb):
+    half = corner.vdd / 2
+    time, (ref, fb, ph0, supply, vctrl) = measure.read_wrdata(path)
     ref_edges = measure.crossings(time, ref, half, "rise")
     fb_edges = measure.crossings(time, fb, half, "rise")
     ph0_edges = measure.crossings(time, ph0, half, "rise")
     fb_edges = fb_edges[fb_edges > first_fb - 1e-9]
+    if len(fb_edges) < CYCLES:
+        raise BenchError(f"{path}: {len(fb_edges)} fb edges, {CYCLES} expected")
     counts = [int(np.sum((ph0_edges > a) & (ph0_edges <= b))) for a, b in zip(fb_edges[:-1], fb_edges[1:])]
-    miscounts = sum(abs(count - op.n) for count in counts)
-    errors = measure.phase_errors(ref_edges, fb_edges)
-    start_vctrl = float(np.interp(first_fb, time, vctrl))
-    end_vctrl = float(vctrl[-1])
-    # ref late means the ring is ahead: vctrl must rise and the error must shrink
-    right_sign = int(end_vctrl > start_vctrl and abs(errors[-1]) < abs(errors[0]))
-
+    last = fb_edges[-1 - FREQUENCY_CYCLES:]
     stop_time = ref_edges[-1]
-    start_time = ref_edges[-1 - POWER_CYCLES]
-    power = measure.average_power(time, -supply, corner.vdd, start_time, stop_time)
-    spur_start = ref_edges[-1 - SPUR_CYCLES]
-    spur = measure.spur_dbc(*window(time, ph0, spur_start, stop_time), op.n * F_REF, F_REF)
-
-    print_figure("cycle_count_min", min(counts))
-    print_figure("cycle_count_max", max(counts))
-    print_figure("cycle_miscounts", miscounts)
-    print_figure("correction_sign_right", right_sign)
-    print_figure("cycle_vctrl_step_mv", (end_vctrl - start_vctrl) * 1e3)
-    print_figure("cycle_first_error_ps", errors[0] * 1e12)
-    print_figure("cycle_last_error_ps", errors[-1] * 1e12)
-    print_figure("power_mw", power * 1e3)
-    print_figure("spur_dbc", spur)
-    print_figure("cycles_cpu_s", cpu)
+    return {
+        "count_min": min(counts),
+        "count_max": max(counts),
+        "miscounts": sum(abs(count - op.n) for count in counts),
+        "errors": measure.phase_errors(ref_edges, fb_edges),
+        "vctrl_end": float(vctrl[-1]),
+        "frequency_end": op.n * FREQUENCY_CYCLES / (last[-1] - last[0]),
+        "power": measure.average_power(time, -supply, corner.vdd, ref_edges[-1 - POWER_CYCLES], stop_time),
+        "spur": measure.spur_dbc(*window(time, ph0, ref_edges[-1 - SPUR_CYCLES], stop_time), op.n * F_REF, F_REF),
+    }
 
 
 def run_loop(corner, results):

@@ -1,0 +1,125 @@
+radphase datasheet
+==================
+
+radphase is an integer-N self-biased ring PLL for SKY130 at 1.8 V. It
+multiplies a 50 MHz reference by N = 8, 10, 12, 14 or 16 and delivers eight
+phases, 45 degrees apart, at 400 to 800 MHz. This sheet covers the first
+release: every analog block on transistors, with the loop closed at N = 16.
+Every figure is from the schematic with estimated wire loads, because no block
+is drawn yet, and names the run that made it.
+
+Operation
+---------
+
+The pfd compares ref with fb and drives two pumps built from one cell. The
+main pump (m = 1) charges C1, which is tied to vdd, so vdd - vctrl holds when
+the supply moves. The bias generator holds the low level of a replica stage at
+vctrl by setting vbn, and a second replica drives vbp at vctrl with an output
+resistance of 1/gm of the load. The proportional pump (m = 56) injects its
+pulses into vbp, where that resistance turns them into the proportional path
+that a filter resistor would otherwise give. Every current in the loop is
+mirrored from vbn, so the ratios a and x are device ratios.
+
+The ring has four symmetric-load stages. A 3-bit bank of cap_mim_m3_1 units on
+each of its eight nodes selects one of eight bands (band 0 fastest). Eight
+differential-to-CMOS buffers drive the lanes, and a small inverter on ph0
+feeds the divider (div2, then a divide-by-4-to-8 counter). The other seven
+phases carry identical dummy inverters.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ref
+     - in
+     - 50 MHz reference
+   * - nsel2, nsel1, nsel0
+     - in
+     - divide ratio, N = 2 (4 + nsel), nsel = 0 to 4
+   * - b2, b1, b0
+     - in
+     - band code, 0 fastest
+   * - bias_en
+     - in
+     - bias generator enable
+   * - preset_en, tap1, tap0
+     - in
+     - hold vctrl at a divider tap: 00 and 11 mid-window (vdd/2), 01 fast
+       edge (vdd/3), 10 slow edge (2 vdd/3)
+   * - pump_en
+     - in
+     - pump enable; low steers both pump currents to their idle branches
+   * - ph0 to ph7
+     - out
+     - phases, 45 degrees apart, each for a 50 fF lane load
+   * - fb
+     - out
+     - divider output, for the control logic
+   * - vdd, vss
+     - supply
+     - 1.8 V +-5 %
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - supply
+     - 1.71 to 1.89 V
+   * - temperature
+     - -40 to 125 C
+   * - control window, vdd - vctrl
+     - 0.6 to 1.2 V (stated once in benches/window.inc)
+   * - corners run
+     - tt (1.8 V, 27 C), ss (1.71 V, 125 C, high R and C), ff (1.89 V,
+       -40 C, low R and C)
+
+Departures from the classic self-biased design
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Reason
+   * - nfet_01v8_lvt input pairs in the delay cell
+     - headroom at 1.71 V and -40 C with the output swinging down to vctrl
+   * - 3-bit switched-capacitor band bank on every ring node
+     - the ring's frequency at fixed vctrl spreads about 2:1 over corners, which
+       the bias cannot cover together with the 2:1 output range
+   * - symmetric loads at the minimum length
+     - pfet_01v8 at twice the minimum length is subthreshold over the window
+   * - proportional pump wired with up and dn exchanged
+     - with vbn held the ring speeds up as vbp rises, the opposite of its
+       response to vctrl
+   * - a = 1/275, x = 56, C1 = 40 pF
+     - the measured ring gain (4.6 GHz/V at 800 MHz, tt) is 2.6 times the
+       planned one, and the proportional step is limited to about 25 mV on
+       vbp, where the ring's response stays monotonic in both directions
+
+Measured figures
+----------------
+
+MEASURED_TABLE
+
+Phase spacing on the schematic
+------------------------------
+
+PHASES_TABLE
+
+Figures not yet measured
+------------------------
+
+Lock time from cold start, random jitter and supply-induced jitter need the
+control logic and the noise model, which come with the second release. Range,
+overlap, phase spacing, duty cycle and reference spur are held on the drawn
+vco, which comes with the third release. The lane wires come with the fourth.
+These rows stand in ``signoff/pending``.
