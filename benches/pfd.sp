@@ -3,7 +3,7 @@ pfd: reset pulse width and phase characteristic
 
 .param offset = 0
 .param period = 20n
-.param start = 3n
+.param start = 4n
 
 vdd vdd 0 {vdd}
 
@@ -58,15 +58,15 @@ while i lt 19
   let phase = offsets[i]
   alterparam offset = $&phase
   reset
-  tran 1p 28n 0 5p
+  tran 1p 29n 0 5p
   let vmid = v(vdd)[0]/2
   let vfull = v(vdd)[0]
 
   * second cycle only, the first clears the power-up state
   let up_area = -1
   let dn_area = -1
-  meas tran up_area integ v(up) from=20.5n to=27.5n
-  meas tran dn_area integ v(dn) from=20.5n to=27.5n
+  meas tran up_area integ v(up) from=21.5n to=28.5n
+  meas tran dn_area integ v(dn) from=21.5n to=28.5n
   if up_area lt 0
     let failures = failures + 1
   end
@@ -81,10 +81,10 @@ while i lt 19
     let up_fall = -1
     let dn_rise = -1
     let dn_fall = -1
-    meas tran up_rise when v(up)=$&vmid rise=1 from=20.5n
-    meas tran up_fall when v(up)=$&vmid fall=1 from=20.5n
-    meas tran dn_rise when v(dn)=$&vmid rise=1 from=20.5n
-    meas tran dn_fall when v(dn)=$&vmid fall=1 from=20.5n
+    meas tran up_rise when v(up)=$&vmid rise=1 from=21.5n
+    meas tran up_fall when v(up)=$&vmid fall=1 from=21.5n
+    meas tran dn_rise when v(dn)=$&vmid rise=1 from=21.5n
+    meas tran dn_fall when v(dn)=$&vmid fall=1 from=21.5n
     if up_fall lt up_rise
       let failures = failures + 1
     end

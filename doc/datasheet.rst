@@ -108,12 +108,107 @@ Departures from the classic self-biased design
 Measured figures
 ----------------
 
-MEASURED_TABLE
+All figures are from the schematic. "Settling run" is the first of the loop
+bench's two runs (pfd, pumps, filter and bias on transistors, ring and
+dividers as equations fitted at the corner); "ten-cycle runs" are its second,
+on transistors alone. Corner ranges list tt, ss and ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - lock at N = 16, peak deviation of the phase error over the last 20
+       reference cycles
+     - 0.035 ps at tt
+     - loop bench, settling run
+   * - static phase error after lock
+     - -53 ps at tt (fb early)
+     - loop bench, settling run
+   * - model against the settling run
+     - 8.6 % at tt
+     - loop bench
+   * - divider count in lock
+     - 16 in every cycle at tt
+     - loop bench, ten-cycle runs
+   * - supply power at 800 MHz with 50 fF lane loads
+     - 11.5 mW at tt
+     - loop bench, ten-cycle run with ref 150 ps late
+   * - ring gain at 800 MHz (band 0)
+     - 4.6 GHz/V at tt
+     - model bench
+   * - main pump current, proportional step up and down
+     - 1.77 uA, +181 MHz and -63 MHz at tt
+     - model bench
+   * - C1
+     - 40.0 pF at tt
+     - model bench
+   * - damping, crossover, phase margin, bandwidth at N = 16
+     - 1.07, 1.24 MHz, 73.5 degrees, 1.59 MHz at tt
+     - model bench
+   * - damping, crossover, phase margin, bandwidth at N = 8 (band 3)
+     - 1.15, 1.33 MHz, 74.6 degrees, 1.69 MHz at tt
+     - model bench
+   * - band 0 at the fast window edge
+     - 2307 (tt), 2233 (ss), 2603 (ff) MHz
+     - osc bench
+   * - band 7 at the slow window edge
+     - 7.5 (tt), 47.2 (ss), 1.7 (ff) MHz
+     - osc bench
+   * - least overlap of adjacent bands, least tuning ratio of a band
+     - 97.8 %, 14.9 (both at ss)
+     - osc bench
+   * - tail current and ring power at mid-window, band 0
+     - 486 uA, 3.5 mW at tt
+     - osc bench
+   * - pump mismatch over the window, both pumps
+     - 1.35 (tt), 1.92 (ss), 1.89 (ff) %
+     - pump bench
+   * - bias settling from vctrl = vdd through the preset
+     - 733 (tt), 762 (ss), 729 (ff) ns
+     - bias_start bench
+   * - preset taps (mid, fast, slow)
+     - 0.898, 0.602, 1.194 V at tt; 0.854, 0.573, 1.135 V at ss
+     - taps bench
+   * - preset divider Thevenin resistance, current with preset low
+     - at most 6.5 kOhm, at most 0.43 nA
+     - taps bench
+   * - pfd minimum pulse, dead zone
+     - 297 (tt), 395 (ss), 215 (ff) ps; none down to 1 ps
+     - pfd bench
+   * - divider at the ring's fastest (vctrl = 0.25 V)
+     - 357 to 503 miscounts, not met
+     - overspeed bench
 
 Phase spacing on the schematic
 ------------------------------
 
-PHASES_TABLE
+The phases bench ran once outside CI with 20 fixed-seed mismatch samples at
+tt, with the command ``signoff sim signoff/radphase.toml phases --corner tt
+--samples 20`` while the bench was declared there. The bench now lives in
+``dev/phases.toml`` and ``make phases`` runs the same. Every sample chose band 0
+and ran at 798.5 to 803.0 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Result
+   * - largest adjacent-phase spacing error
+     - 6 ps
+     - 14.1 ps (3.8 to 14.1 over the samples, 19 of 20 over the limit)
+   * - duty cycle of the eight phases
+     - 47 to 53 %
+     - 48.5 to 51.6 %
+   * - spacing error with no mismatch
+     - none
+     - 0.07 (tt), 0.09 (ss), 0.09 (ff) ps
+
+The phase buffer alone showed a delay spread of about 2.7 ps rms in scratch
+runs of 3 seeds of 16 samples, and the ring's own crossings are off by up to 6.8 ps in two samples, so
+both miss the 1.3 ps budget of the design review. The row stays open.
 
 Figures not yet measured
 ------------------------

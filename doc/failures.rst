@@ -90,8 +90,89 @@ Steering glitch
    The switch gates are skewed so that each pair turns on before the other
    turns off.
 
+Phase buffer
+------------
+
+Weak mirror loads
+   pfet_01v8 at 0.25 um or longer passes about 0.1 uA/um at 0.9 V, so the
+   diode loads dropped 1.5 V and the input pair went into triode. The loads
+   are pfet_01v8_lvt at L = 0.35 um.
+
+Push-pull mirror converter
+   Its diode nodes crept when the pair switched fully, which gave about 400 ps
+   of delay and 8 to 11 ps of delay spread under mismatch. The buffer is now
+   two five-transistor amplifiers with source degeneration.
+
+Small nfets in the first inverter
+   The kit scales the mismatch of small nfet_01v8 devices well above the area
+   rule (a 0.5/0.15 device has 3.6 times the area-scaled value), and a minimum
+   first inverter added about 4 ps of spread. It is 3/0.25.
+
+Duty cycle of one amplifier
+   A single five-transistor amplifier gave 46.5 to 53.8 % duty over corners
+   and swings. Two amplifiers fed with swapped inputs, joined by a
+   cross-coupled pair, hold 49.5 to 51.1 %.
+
+Band-bank plates charged at start
+   A large initial imbalance on one ring node was stored on band-bank plates
+   behind open switches, which float for about a millisecond, and phases 4 to
+   7 kept a 3 ps offset for the whole run. The phases bench starts every node
+   at mid-swing with a 10 mV kick.
+
+Pfd and divider
+---------------
+
+Net name collision in the pfd
+   An internal net of the fb flop was named fb, which tied an inverter output
+   to the fb input and showed as a 12 ps ref-to-fb asymmetry. The internal
+   nets were renamed.
+
+Pfd bench start
+   At ss the operating point left both pfd outputs high, and the reset that
+   followed swallowed the first ref edge of the 2 ns case. The pfd then took
+   the other reading of the phase (fb 18 ns ahead) and the bench reported the
+   wrong sign. The first compared edges now come after that reset.
+
+Reset delay too long
+   Four inverters at L = 0.5 um gave an 800 ps reset and 900 ps minimum
+   pulses. Two inverters at L = 0.25 um give 178 to 301 ps over corners.
+
+Counter stuck at the 4 to 3 step
+   At ss and a 1.5 GHz clock the counter ran 7, 6, 5, 4 and never lower,
+   because of a slow three-pfet pull-up in the bit-2 next state. The stacks
+   were widened and the slave path strengthened.
+
+Minimum feed inverter
+   A 0.42/0.84 inverter could not clock div2 from the real ph0 at 2.5 GHz.
+   It is 0.84/1.68.
+
+Divider at the ring's fastest
+   With vctrl at 0.25 V the ring in band 0 runs at 2.3 to 4.1 GHz over
+   corners, and ph0 from the phase buffer no longer swings fully, so the
+   divider misses edges before div2. This is open and listed in
+   signoff/pending.
+
 Closed loop
 -----------
+
+Proportional path of the wrong sign at ss
+   The ring's response to vbp with vbn held is V-shaped, and the bottom of
+   the V moves with the corner: it lies about 30 mV below vctrl at tt and
+   above vctrl + 30 mV at ss. At ss the ring therefore slows as vbp rises
+   (-8.7 MHz for +33 mV, +21.7 MHz for -27 mV, band 1, 800 MHz), and the
+   proportional pump, wired for tt, has the wrong sign there. This is open:
+   lock at ss and the model rows at ss stand in signoff/pending. A fix must
+   give the ring a monotonic response to vbp at every corner, for example by
+   loads that keep the symmetric-load behaviour, or by setting vbp away from
+   the bottom of the V.
+
+Pump switches sized for the old unit current
+   After the pump unit was cut to about 1.8 uA, its steering switches and
+   source mirror were still sized for 80 uA. The proportional pump's output
+   then moved the wrong way for the first 0.6 ns of each pulse and kept
+   sinking for 1.5 ns after it, and the settling run held a limit cycle of
+   +-800 ps. The switches, mirror, cascodes and bias stack were scaled with
+   the unit current.
 
 Run time of the loop on transistors
    The whole loop holds about 730 devices, and ngspice needs 20 to 33 ms a

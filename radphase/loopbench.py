@@ -26,6 +26,7 @@ F_REF = 50e6
 BANDS = range(8)
 LANE_LOAD = "50f"
 SETTLE_CYCLES = 20
+REACH_STEP = 0.1
 SETTLE_TIME = 4.0e-6
 SETTLE_STEP = 100e-12
 FB_START = 5e-9
@@ -185,7 +186,8 @@ def frequency_runs(corner, name, points, prop_pump=None):
 
     Each point runs about twelve periods of its guess with 50 steps a period, and
     runs again at the frequency it found when the guess was off by more than 1.5
-    times, at most four runs a point.
+    times, or at a quarter of the guess when it found no cycles, at most six runs
+    a point.
     """
     body = [oscillator_fixture(corner, prop_pump)]
     body.append(".options method=trap")
@@ -201,7 +203,7 @@ def frequency_runs(corner, name, points, prop_pump=None):
             f"set fe = {guess:.4e}" if guess else "set fe = $fprev",
             "set f = 0",
             "set tries = 0",
-            "while $tries < 4",
+            "while $tries < 6",
             "  let tstep = 1/$fe/50",
             "  let tstop = 12/$fe",
             "  tran $&tstep $&tstop 0 $&tstep",
@@ -232,7 +234,7 @@ def frequency_runs(corner, name, points, prop_pump=None):
             "    end",
             "    set fe = $found",
             "  else",
-            "    let lower = $fe/3",
+            "    let lower = $fe/4",
             "    set fe = \"$&lower\"",
             "  end",
             "  let next = $tries + 1",
@@ -287,8 +289,7 @@ class OperatingPoint:
     frequency: float
     k_v: float
     df_prop: float
-    f_fast: float
-    f_slow: float
+    reach: float
     df_up: float
     df_dn: float
     vbp_offset: float
@@ -302,12 +303,20 @@ def operating_point(corner, table, n):
     mid = corner.vdd - corner.window["win_mid"]
     fast = corner.vdd - corner.window["win_fast"]
     slow = corner.vdd - corner.window["win_slow"]
-    edges = frequency_runs(corner, f"reach_n{n}", [
-        ("fast", band, fast, 2.0 * table[band]),
-        ("slow", band, slow, 0.3 * table[band]),
-    ])
-    # the search's reach check: the band must hold the target inside the window
-    vctrl = vctrl_for([(fast, edges["fast"]), (mid, table[band]), (slow, edges["slow"])], target)
+    # the search's reach check: the band must hold the target inside the window.
+    # A point 0.1 V from mid-window towards the target is tried first, because
+    # the slow window edge can be a few MHz and costs long runs.
+    faster = target > table[band]
+    edge = fast if faster else slow
+    near = mid - REACH_STEP if faster else mid + REACH_STEP
+    points = [(mid, table[band])]
+    found = frequency_runs(corner, f"reach_near_n{n}", [("near", band, near, (1.6 if faster else 0.6) * table[band])])
+    points.append((near, found["near"]))
+    if not min(p[1] for p in points) <= target <= max(p[1] for p in points):
+        found = frequency_runs(corner, f"reach_n{n}", [("edge", band, edge, (2.0 if faster else 0.05) * table[band])])
+        points.append((edge, found["edge"]))
+    vctrl = vctrl_for(points, target)
+    reach = max(p[1] for p in points) if faster else min(p[1] for p in points)
 
     step = 0.02
     freq = frequency_runs(corner, f"gain_n{n}", [
@@ -334,8 +343,7 @@ def operating_point(corner, table, n):
         vbp_offset=idle["dvbp_idle"],
         dv_up=faster["dvbp_up"] - idle["dvbp_idle"],
         dv_dn=slower["dvbp_dn"] - idle["dvbp_idle"],
-        f_fast=edges["fast"],
-        f_slow=edges["slow"],
+        reach=reach,
     )
 
 
@@ -404,19 +412,23 @@ def run_model(corner, ratios=(16, 8)):
     for n in ratios:
         op = operating_point(corner, table, n)
         network = pump_and_bias(corner, op.vctrl)
-        params = model_parameters(op, network)
-        summary = model.summary(params)
-        results[n] = (op, params, summary)
         print_figure(f"band_n{n}", op.band)
         print_figure(f"vctrl_n{n}_v", op.vctrl)
-        print_figure(f"reach_fast_n{n}_mhz", op.f_fast / 1e6)
-        print_figure(f"reach_slow_n{n}_mhz", op.f_slow / 1e6)
+        print_figure(f"reach_n{n}_mhz", op.reach / 1e6)
         print_figure(f"kv_n{n}_mhz_per_v", op.k_v / 1e6)
         print_figure(f"df_prop_n{n}_mhz", op.df_prop / 1e6)
         print_figure(f"df_up_n{n}_mhz", op.df_up / 1e6)
         print_figure(f"df_dn_n{n}_mhz", op.df_dn / 1e6)
         print_figure(f"dvbp_up_n{n}_mv", op.dv_up * 1e3)
         print_figure(f"dvbp_dn_n{n}_mv", op.dv_dn * 1e3)
+        if op.df_up <= 0 or op.df_dn >= 0:
+            raise BenchError(
+                f"at N = {n} the proportional pump moves the ring the wrong way "
+                f"({op.df_up / 1e6:+.1f} MHz while up, {op.df_dn / 1e6:+.1f} MHz while dn), "
+                "so the loop has no stable linear model here")
+        params = model_parameters(op, network)
+        summary = model.summary(params)
+        results[n] = (op, params, summary)
         print_figure(f"icp_n{n}_ua", params.i_cp * 1e6)
         print_figure(f"c1_n{n}_pf", params.c1 * 1e12)
         print_figure(f"zeta_n{n}", summary["zeta"])

@@ -17,7 +17,7 @@ from radphase import measure
 
 
 def lock_transient(loop_folder, out_folder):
-    time, (_, _, _, _, vctrl) = measure.read_wrdata(os.path.join(loop_folder, "loop_waves.txt"))
+    time, (_, _, vctrl, _) = measure.read_wrdata(os.path.join(loop_folder, "settle_waves.txt"))
     errors = np.loadtxt(os.path.join(loop_folder, "phase_error.txt"))
     cycles, measured, predicted = errors[:, 0], errors[:, 1], errors[:, 2]
 
@@ -26,13 +26,13 @@ def lock_transient(loop_folder, out_folder):
     top.set_ylabel("vctrl (V)")
     top.grid(True, alpha=0.3)
     ref_time = cycles / 50.0
-    bottom.plot(ref_time, measured * 1e12, "o-", markersize=2, label="transistors")
+    bottom.plot(ref_time, measured * 1e12, "o-", markersize=2, label="settling run")
     bottom.plot(ref_time, predicted * 1e12, "--", label="model")
     bottom.set_xlabel("time (us)")
     bottom.set_ylabel("phase error (ps)")
     bottom.grid(True, alpha=0.3)
     bottom.legend()
-    figure.suptitle("Lock at N = 16, tt (loop bench, schematic)")
+    figure.suptitle("Lock at N = 16, tt (loop bench settling run, schematic)")
     figure.tight_layout()
     figure.savefig(os.path.join(out_folder, "lock_transient.png"), dpi=90)
     plt.close(figure)
@@ -43,8 +43,8 @@ def tuning_curves(osc_folder, out_folder):
     with open(log) as handle:
         text = handle.read()
     points = {}
-    for band, vctrl, freq in re.findall(r"^tune_b(\d)_v(\d+)_mhz\s*=\s*(\S+)", text, re.MULTILINE):
-        points.setdefault(int(band), []).append((int(vctrl) / 1000.0, float(freq)))
+    for band, drop, freq in re.findall(r"^band (\d) vdd-vctrl (\S+) f_mhz (\S+)", text, re.MULTILINE):
+        points.setdefault(int(band), []).append((float(drop), float(freq)))
     if len(points) != 8:
         raise ValueError(f"{log} holds tuning points for {len(points)} bands, not 8")
 
@@ -53,7 +53,8 @@ def tuning_curves(osc_folder, out_folder):
         curve = sorted(points[band])
         axis.plot([p[0] for p in curve], [p[1] for p in curve], "o-", markersize=3, label=f"band {band}")
     axis.axhspan(400, 800, color="grey", alpha=0.1)
-    axis.set_xlabel("vctrl (V)")
+    axis.set_xlabel("vdd - vctrl (V)")
+    axis.set_yscale("log")
     axis.set_ylabel("frequency (MHz)")
     axis.set_title("Ring tuning at tt (osc bench, schematic)")
     axis.grid(True, alpha=0.3)

@@ -24,7 +24,28 @@ ring node covers the spread of the ring over corners.
 Every figure below is from the schematic with estimated wire loads (no layout
 is drawn yet). The run that made each figure is named beside it.
 
-RESULTS_TABLE
+| Figure | Limit | Result | Run |
+|---|---|---|---|
+| lock at N = 16, tt: peak deviation of the phase error over the last 20 reference cycles | at most 10 ps | 0.035 ps | loop bench, settling run (pumps, filter, bias and pfd on transistors; ring and dividers fitted at tt) |
+| divider count in lock, tt | 16 each cycle | 16 in every cycle of both runs | loop bench, ten-cycle transistor runs |
+| correction sign, tt (ref 150 ps late against 150 ps early) | vctrl higher and ring slower when ref is late | +0.08 mV, -0.45 MHz | loop bench, ten-cycle transistor runs |
+| supply power at 800 MHz, tt, 50 fF lane loads | at most 20 mW | 11.5 mW | loop bench, ten-cycle transistor run |
+| model against the settling run, tt | at most 20 % | 8.6 % | loop bench |
+| damping, phase margin, bandwidth at N = 16, tt | 55 degrees, 1 to 5 MHz | 1.07, 73.5 degrees, 1.59 MHz | model bench (model from measured blocks) |
+| damping, phase margin, bandwidth at N = 8, tt | 55 degrees, 1 to 5 MHz | 1.15, 74.6 degrees, 1.69 MHz | model bench (model from measured blocks) |
+| band 0 at the fast window edge | at least 1250 MHz before extraction | 2233 MHz (ss) to 2603 MHz (ff) | osc bench |
+| band 7 at the slow window edge | at most 350 MHz before extraction | 47 MHz (ss) to 1.7 MHz (ff) | osc bench |
+| least overlap of adjacent bands | at least 10 % | 97.8 % | osc bench, ss |
+| pump mismatch over the window | at most 10 % | 1.92 % | pump bench, ss |
+| bias settling from vctrl = vdd | at most 1000 ns | 729 to 762 ns | bias_start bench |
+| preset divider Thevenin resistance | at most 10 kOhm | 6.5 kOhm | taps bench, ss |
+| pfd minimum pulse | at least 150 ps | 215 ps (ff) to 395 ps (ss) | pfd bench |
+| adjacent-phase spacing, 20 mismatch samples, tt | at most 6 ps | 14.1 ps (not met) | phases bench, run once outside CI |
+| divider at the ring's fastest | no miscount | 357 to 503 miscounts (not met) | overspeed bench |
+
+The model rows, lock and the model comparison are not met at ss, where the
+ring's response to vbp has the opposite sign to tt and the proportional pump
+acts the wrong way (see `doc/failures.rst`).
 
 The figures at every corner, with the rows that are not met yet, are in the
 signoff report (`build/signoff/radphase/report.json` and
