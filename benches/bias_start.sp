@@ -5,10 +5,10 @@ vdd vdd 0 {vdd}
 vring vddring 0 {vdd}
 vpump vddpump 0 {vdd}
 
-* loop capacitor and preset divider
-c1 vdd vctrl 20p
-rpreset vctrl tap 10k
-vpreset tap 0 pwl(0 {vdd} 100n {vdd} 100.1n {vdd - win_mid})
+* loop filter preset to mid-window from vctrl = vdd
+vpreset preset0 0 pwl(0 0 100n 0 100.1n {vdd})
+rpreset preset0 preset 50
+xfilter vctrl preset 0 0 vdd 0 loop_filter
 
 * enable from logic
 ven enx 0 pwl(0 0 300n 0 300.1n {vdd})
@@ -22,21 +22,21 @@ xd1 vddring 0 o1p o1n vbp vbn vddring 0 delay_cell
 xd2 vddring 0 o2p o2n vbp vbn vddring 0 delay_cell
 xd3 vddring 0 o3p o3n vbp vbn vddring 0 delay_cell
 xmain 0 vddpump 0 vddpump 0 vbn vctrl vddpump 0 charge_pump
-xprop 0 vddpump 0 vddpump 0 vbn vbp vddpump 0 charge_pump m=24
+xprop 0 vddpump 0 vddpump 0 vbn vbp vddpump 0 charge_pump m=56
 
-.tran 0.5n 2u
+.tran 0.5n 3u
 .ic v(vctrl)={vdd}
 
 .control
 set num_threads=1
 run
 
-meas tran vbn_end avg v(vbn) from=1.9u to=2u
-meas tran vbp_end avg v(vbp) from=1.9u to=2u
-meas tran vctrl_end avg v(vctrl) from=1.9u to=2u
-meas tran vdd_end avg v(vdd) from=1.9u to=2u
-meas tran iring avg i(vring) from=1.9u to=2u
-meas tran ibias avg i(vdd) from=1.9u to=2u
+meas tran vbn_end avg v(vbn) from=2.9u to=3u
+meas tran vbp_end avg v(vbp) from=2.9u to=3u
+meas tran vctrl_end avg v(vctrl) from=2.9u to=3u
+meas tran vdd_end avg v(vdd) from=2.9u to=3u
+meas tran iring avg i(vring) from=2.9u to=3u
+meas tran ibias avg i(vdd) from=2.9u to=3u
 meas tran ten when v(en)={vdd/2} rise=1
 
 * last time outside 1 % of the final value

@@ -165,14 +165,14 @@ on transistors alone. Corner ranges list tt, ss and ff.
    * - pump mismatch over the window, both pumps
      - 1.35 (tt), 1.92 (ss), 1.89 (ff) %
      - pump bench
-   * - bias settling from vctrl = vdd through the preset
-     - 733 (tt), 762 (ss), 729 (ff) ns
+   * - bias settling from vctrl = vdd through the preset, after bias_en
+     - 437 (tt), 704 (ss), 249 (ff) ns
      - bias_start bench
    * - preset taps (mid, fast, slow)
-     - 0.898, 0.602, 1.194 V at tt; 0.854, 0.573, 1.135 V at ss
+     - 0.896, 0.604, 1.188 V at tt; 0.853, 0.576, 1.130 V at ss
      - taps bench
    * - preset divider Thevenin resistance, current with preset low
-     - at most 6.5 kOhm, at most 0.43 nA
+     - 3.2 (tt), 4.0 (ss), 2.6 (ff) kOhm; at most 0.43 nA
      - taps bench
    * - pfd minimum pulse, dead zone
      - 297 (tt), 395 (ss), 215 (ff) ps; none down to 1 ps

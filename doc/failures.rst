@@ -152,6 +152,12 @@ Divider at the ring's fastest
    divider misses edges before div2. This is open and listed in
    signoff/pending.
 
+Preset too slow for the larger C1
+   With C1 raised to 40 pF, the 18 kOhm preset divider left the bias settling
+   1215 ns after bias_en at ss, past the 1 us that the start-up sequence
+   allows. The divider units were halved to 1.5 kOhm, so the divider draws
+   about 200 uA during preset and the bias settles in 704 ns at ss.
+
 Closed loop
 -----------
 

@@ -250,36 +250,36 @@ C {devices/lab_pin.sym} 2740 1760 0 0 {name=l162 lab=pb}
 C {devices/lab_pin.sym} 2780 1790 0 0 {name=l163 lab=top}
 C {devices/lab_pin.sym} 2780 1760 0 0 {name=l164 lab=vdd}
 T {about 150 ohm, 0.35 um so it leaks under 1 nA at ff and 125 C} 2700 1810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3400 1760 0 0 {name=R1 W=1.41 L=12 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3400 1760 0 0 {name=R1 W=1.41 L=6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3400 1730 0 0 {name=l165 lab=top}
 C {devices/lab_pin.sym} 3400 1790 0 0 {name=l166 lab=r1}
 C {devices/lab_pin.sym} 3380 1760 0 0 {name=l167 lab=vss}
-T {unit of 3 k, linear poly, 1.41 um for matching} 3340 1810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 2020 0 0 {name=R2 W=1.41 L=12 model=res_high_po spiceprefix=X mult=1}
+T {unit of 1.5 k, linear poly, 1.41 um for matching, so preset settles 40 pF within the bias start step} 3340 1810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 2020 0 0 {name=R2 W=1.41 L=6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 1990 0 0 {name=l168 lab=r1}
 C {devices/lab_pin.sym} 200 2050 0 0 {name=l169 lab=tslow}
 C {devices/lab_pin.sym} 180 2020 0 0 {name=l170 lab=vss}
-T {unit of 3 k} 140 2070 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 2020 0 0 {name=R3 W=1.41 L=12 model=res_high_po spiceprefix=X mult=1}
+T {unit of 1.5 k} 140 2070 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 840 2020 0 0 {name=R3 W=1.41 L=6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 840 1990 0 0 {name=l171 lab=tslow}
 C {devices/lab_pin.sym} 840 2050 0 0 {name=l172 lab=tmid}
 C {devices/lab_pin.sym} 820 2020 0 0 {name=l173 lab=vss}
-T {unit of 3 k} 780 2070 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1480 2020 0 0 {name=R4 W=1.41 L=12 model=res_high_po spiceprefix=X mult=1}
+T {unit of 1.5 k} 780 2070 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1480 2020 0 0 {name=R4 W=1.41 L=6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1480 1990 0 0 {name=l174 lab=tmid}
 C {devices/lab_pin.sym} 1480 2050 0 0 {name=l175 lab=tfast}
 C {devices/lab_pin.sym} 1460 2020 0 0 {name=l176 lab=vss}
-T {unit of 3 k} 1420 2070 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2120 2020 0 0 {name=R5 W=1.41 L=12 model=res_high_po spiceprefix=X mult=1}
+T {unit of 1.5 k} 1420 2070 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2120 2020 0 0 {name=R5 W=1.41 L=6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2120 1990 0 0 {name=l177 lab=tfast}
 C {devices/lab_pin.sym} 2120 2050 0 0 {name=l178 lab=r5}
 C {devices/lab_pin.sym} 2100 2020 0 0 {name=l179 lab=vss}
-T {unit of 3 k} 2060 2070 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2760 2020 0 0 {name=R6 W=1.41 L=12 model=res_high_po spiceprefix=X mult=1}
+T {unit of 1.5 k} 2060 2070 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2760 2020 0 0 {name=R6 W=1.41 L=6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2760 1990 0 0 {name=l180 lab=r5}
 C {devices/lab_pin.sym} 2760 2050 0 0 {name=l181 lab=bot}
 C {devices/lab_pin.sym} 2740 2020 0 0 {name=l182 lab=vss}
-T {unit of 3 k} 2700 2070 0 0 0.2 0.2 {}
+T {unit of 1.5 k} 2700 2070 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3400 2020 0 0 {name=M42 L=0.15 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3420 1990 0 0 {name=l183 lab=bot}
 C {devices/lab_pin.sym} 3380 2020 0 0 {name=l184 lab=pr}

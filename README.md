@@ -37,8 +37,8 @@ is drawn yet). The run that made each figure is named beside it.
 | band 7 at the slow window edge | at most 350 MHz before extraction | 47 MHz (ss) to 1.7 MHz (ff) | osc bench |
 | least overlap of adjacent bands | at least 10 % | 97.8 % | osc bench, ss |
 | pump mismatch over the window | at most 10 % | 1.92 % | pump bench, ss |
-| bias settling from vctrl = vdd | at most 1000 ns | 729 to 762 ns | bias_start bench |
-| preset divider Thevenin resistance | at most 10 kOhm | 6.5 kOhm | taps bench, ss |
+| bias settling from vctrl = vdd, with the real loop filter | at most 1000 ns | 249 (ff) to 704 (ss) ns | bias_start bench |
+| preset divider Thevenin resistance | at most 10 kOhm | 4.0 kOhm | taps bench, ss |
 | pfd minimum pulse | at least 150 ps | 215 ps (ff) to 395 ps (ss) | pfd bench |
 | adjacent-phase spacing, 20 mismatch samples, tt | at most 6 ps | 14.1 ps (not met) | phases bench, run once outside CI |
 | divider at the ring's fastest | no miscount | 357 to 503 miscounts (not met) | overspeed bench |
@@ -61,10 +61,11 @@ item is on the pending list.
 
 | command | what it does |
 |---|---|
-| `make loop` | netlists the cells, runs the loop bench and the osc bench at tt, and draws `doc/lock_transient.png` and `doc/tuning_tt.png` |
-| `bash .ci/run` | installs the Python packages into `build/venv`, then runs `make check`: netlists, pytest, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make loop` | installs the Python packages into `build/venv`, netlists the cells, runs the loop bench and the osc bench at tt, and draws `doc/lock_transient.png` and `doc/tuning_tt.png` |
+| `make check` | the test command that CI runs (`.ci/run`): installs the Python packages, netlists the cells, runs pytest, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
-Other targets: `make netlists`, `make test` (pytest only), `make signoff`, and
+Other targets: `make netlists`, `make test` (pytest only), `make signoff`,
+`make phases` (the 20-sample mismatch run of the phases bench, outside CI) and
 `make loop-full`, which runs the whole loop on transistors at tt (see below).
 
 ## Layout of the repository
@@ -111,6 +112,6 @@ its settling figure and CPU time. It is not part of CI.
 
 ## Required packages
 
-CI installs NumPy, SciPy, Matplotlib and pytest from PyPI into a private
-environment. ngspice, xschem, the SKY130 PDK and `signoff` come with the
+The Makefile installs NumPy, SciPy, Matplotlib and pytest from PyPI into a
+private environment in `build/venv`. ngspice, xschem, the SKY130 PDK and `signoff` come with the
 machine.
