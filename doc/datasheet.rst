@@ -110,7 +110,7 @@ Measured figures
 
 All figures are from the schematic. "Settling run" is the first of the loop
 bench's two runs (pfd, pumps, filter and bias on transistors, ring and
-dividers as equations fitted at the corner); "ten-cycle runs" are its second,
+dividers as equations fitted at the corner); "twelve-cycle runs" are its second,
 on transistors alone. Corner ranges list tt, ss and ff.
 
 .. list-table::
@@ -121,20 +121,20 @@ on transistors alone. Corner ranges list tt, ss and ff.
      - Run
    * - lock at N = 16, peak deviation of the phase error over the last 20
        reference cycles
-     - 0.035 ps at tt
+     - 0.034 ps at tt, 3.3 ps at ff, not reached at ss
      - loop bench, settling run
    * - static phase error after lock
      - -53 ps at tt (fb early)
      - loop bench, settling run
    * - model against the settling run
-     - 8.6 % at tt
+     - 8.8 % at tt
      - loop bench
    * - divider count in lock
      - 16 in every cycle at tt
-     - loop bench, ten-cycle runs
+     - loop bench, twelve-cycle runs
    * - supply power at 800 MHz with 50 fF lane loads
      - 11.5 mW at tt
-     - loop bench, ten-cycle run with ref 150 ps late
+     - loop bench, twelve-cycle run with ref 150 ps late
    * - ring gain at 800 MHz (band 0)
      - 4.6 GHz/V at tt
      - model bench
@@ -148,7 +148,13 @@ on transistors alone. Corner ranges list tt, ss and ff.
      - 1.07, 1.24 MHz, 73.5 degrees, 1.59 MHz at tt
      - model bench
    * - damping, crossover, phase margin, bandwidth at N = 8 (band 3)
-     - 1.15, 1.33 MHz, 74.6 degrees, 1.69 MHz at tt
+     - 1.14, 1.33 MHz, 74.5 degrees, 1.69 MHz at tt
+     - model bench
+   * - damping, phase margin, bandwidth at N = 16 and N = 8, ff
+     - 1.64, 77.0 degrees, 2.72 MHz; 1.68, 77.2 degrees, 2.72 MHz
+     - model bench
+   * - the same at ss
+     - not measured: the proportional path has the wrong sign there
      - model bench
    * - band 0 at the fast window edge
      - 2307 (tt), 2233 (ss), 2603 (ff) MHz

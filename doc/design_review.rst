@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it
-by hand. No circuit was simulated in the review. Each fault below is kept with
-the case that shows it, its severity, the fix taken into the plan and the test
-or run that covers it. A run that belongs to a later release is named as such,
-and the fault stays in ``signoff/pending`` until that run exists.
+The faults below were found in the plan before design work, from concrete
+cases worked through it on paper. No circuit was simulated to find them. Each
+is kept with the case that shows it, its severity, the fix taken into the plan
+and the test or run that covers it. A run that belongs to a later release is
+named as such, and the fault stays in ``signoff/pending`` until that run
+exists.
 
 Findings of the first review
 ----------------------------
@@ -30,8 +31,11 @@ Findings of the first review
      - The model bench prints zeta, crossover, bandwidth and phase margin
        at N = 8 and N = 16 at every corner from measured block values
        (rows bandwidth_n8, bandwidth_n16, phase_margin_n8,
-       phase_margin_n16). model_match compares the model with the
-       transistor loop.
+       phase_margin_n16). With the measured ring gain the planned ratios
+       gave zeta = 0.27, so the loop now uses a = 1/275, x = 56 and
+       C1 = 40 pF (zeta 1.07 at tt). At ss the proportional path has the
+       wrong sign, which is open. model_match compares the model with the
+       loop bench's settling run.
    * - D2
      - The schematic reaches 1.0 GHz in band 0 at ss, and an extracted ring
        keeps 0.6 of that, so range_high fails after layout.
@@ -94,14 +98,18 @@ Findings of the first review
      - vctrl starts at the value that the same run measures for 800 MHz, the
        ring starts unbalanced, and the model takes the phase error of the
        first comparison.
-     - The loop bench (lock_typical, lock_corners) and model_match.
+     - The loop bench (lock_typical, lock_corners) and model_match. The
+       loop bench starts its settling run at the vctrl that the same run
+       measures for 800 MHz, with the reference 2 ns late, and its
+       transistor runs from an unbalanced ring.
    * - D10
      - At power-up C1 holds vctrl at vdd, where zero current is a valid
        bias state, and a start-up that disarms after one kick stays off.
      - minor
      - preset_en rises 0.2 us before bias_en, and the bias settling is
        measured from vctrl = vdd.
-     - The bias_start bench at every corner (row bias_settle).
+     - The bias_start bench at every corner, on the real loop filter (row
+       bias_settle, at most 1000 ns; 704 ns at ss).
    * - D11
      - The block measurements run nine times, so CI on two cores takes 80 to
        115 minutes.
@@ -148,8 +156,12 @@ Findings of the second review
      - Range and overlap are taken between the narrower of the window and
        the real tap voltages at each corner, and the model's cold start
        uses the real taps.
-     - The taps bench prints the tap voltages at every corner. The osc bench
-       change and the reach check are still open and listed.
+     - The taps bench at ss gives the fast tap at 0.576 V, so
+       vdd - vctrl = 1.134 V there and the case holds for the plan. The
+       built ring still gives well over 800 MHz in band 0 at that point
+       (2233 MHz at 1.2 V on the schematic), so the failure does not occur
+       yet, but the osc bench change and the reach check are open and
+       listed.
    * - R4
      - A band chosen at -40 C need not reach N at 125 C while locked. With
        10 % drift the top of a band falls below N f_ref and lock is lost.

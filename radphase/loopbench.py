@@ -1,12 +1,14 @@
 """The model and loop benches.
 
 As `model`, the blocks the loop needs are measured at the corner that signoff
-sets (band table, ring gain, pump currents, C1 and the proportional step of the
-pump, filter and bias network as pll instantiates it) and the phase-domain
-model is evaluated at N = 8 and N = 16.  As `loop`, the same measurements are
-followed by the whole transistor deck at N = 16, started in the selected band
-with vctrl at the value that gives 800 MHz, the ring unbalanced and the
-reference 2 ns late.
+sets (band table, ring gain, pump currents, C1 and the proportional steps of
+the pump, filter and bias network as pll instantiates it) and the phase-domain
+model is evaluated at N = 8 and N = 16.  As `loop`, the same measurements at
+N = 16 are followed by the two runs that stand in for the whole loop on
+transistors: a settling run with the ring and dividers fitted at the corner,
+started at the vctrl that gives 800 MHz with the reference 2 ns late, and
+twelve reference cycles on transistors alone, started in lock.  As `full`, the
+whole loop on transistors runs for FULL_TIME, outside CI.
 """
 
 import dataclasses

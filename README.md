@@ -26,13 +26,15 @@ is drawn yet). The run that made each figure is named beside it.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| lock at N = 16, tt: peak deviation of the phase error over the last 20 reference cycles | at most 10 ps | 0.035 ps | loop bench, settling run (pumps, filter, bias and pfd on transistors; ring and dividers fitted at tt) |
-| divider count in lock, tt | 16 each cycle | 16 in every cycle of both runs | loop bench, ten-cycle transistor runs |
-| correction sign, tt (ref 150 ps late against 150 ps early) | vctrl higher and ring slower when ref is late | +0.08 mV, -0.45 MHz | loop bench, ten-cycle transistor runs |
-| supply power at 800 MHz, tt, 50 fF lane loads | at most 20 mW | 11.5 mW | loop bench, ten-cycle transistor run |
-| model against the settling run, tt | at most 20 % | 8.6 % | loop bench |
+| lock at N = 16, tt: peak deviation of the phase error over the last 20 reference cycles | at most 10 ps | 0.034 ps | loop bench, settling run (pumps, filter, bias and pfd on transistors; ring and dividers fitted at tt) |
+| lock at N = 16, ff (ss not met, see below) | at most 10 ps | 3.3 ps (the bench then ran past its time limit, so signoff records no figure) | loop bench, settling run at ff |
+| divider count in lock, tt | 16 each cycle | 16 in every cycle of both runs | loop bench, twelve-cycle transistor runs |
+| correction sign, tt (ref 150 ps late against 150 ps early) | vctrl higher and ring slower when ref is late | +0.08 mV, -0.45 MHz | loop bench, twelve-cycle transistor runs |
+| supply power at 800 MHz, tt, 50 fF lane loads | at most 20 mW | 11.5 mW | loop bench, twelve-cycle transistor run |
+| model against the settling run, tt | at most 20 % | 8.8 % | loop bench |
 | damping, phase margin, bandwidth at N = 16, tt | 55 degrees, 1 to 5 MHz | 1.07, 73.5 degrees, 1.59 MHz | model bench (model from measured blocks) |
-| damping, phase margin, bandwidth at N = 8, tt | 55 degrees, 1 to 5 MHz | 1.15, 74.6 degrees, 1.69 MHz | model bench (model from measured blocks) |
+| damping, phase margin, bandwidth at N = 8, tt | 55 degrees, 1 to 5 MHz | 1.14, 74.5 degrees, 1.69 MHz | model bench (model from measured blocks) |
+| damping, phase margin, bandwidth at N = 16, ff | 55 degrees, 1 to 5 MHz | 1.64, 77.0 degrees, 2.72 MHz | model bench (model from measured blocks) |
 | band 0 at the fast window edge | at least 1250 MHz before extraction | 2233 MHz (ss) to 2603 MHz (ff) | osc bench |
 | band 7 at the slow window edge | at most 350 MHz before extraction | 47 MHz (ss) to 1.7 MHz (ff) | osc bench |
 | least overlap of adjacent bands | at least 10 % | 97.8 % | osc bench, ss |
@@ -95,11 +97,14 @@ run would take over 30 minutes:
    the ring's gate load on vbp and vbn). It starts at the vctrl that gives
    800 MHz, with the reference 2 ns late, and gives `settle_error_ps` and the
    model comparison `model_error_pct`.
-2. Ten reference cycles on transistors alone start in lock with the reference
-   150 ps late. They give the divider count of every cycle, the sign of the
-   correction, the supply power (`power_mw`) and the spur of ph0.
+2. Twelve reference cycles on transistors alone, run twice from lock with the
+   reference 150 ps late and 150 ps early, after vctrl is trimmed so that the
+   free-running ring is within 0.03 % of 800 MHz. They give the divider count
+   of every cycle, the sign of the correction (from the difference of the two
+   runs, because switching the pumps on moves both alike), the supply power
+   (`power_mw`) and the spur of ph0.
 
-`make loop-full` runs the whole loop on transistors at tt for 3 us and prints
+`make loop-full` runs the whole loop on transistors at tt for 4 us and prints
 its settling figure and CPU time. It is not part of CI.
 
 ## Documents
