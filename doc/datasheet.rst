@@ -123,6 +123,10 @@ on transistors alone. Corner ranges list tt, ss and ff.
        reference cycles
      - 0.034 ps at tt, 3.3 ps at ff, not reached at ss
      - loop bench, settling run
+   * - the same for the whole loop on transistors, 4 us from an 8.2 ns
+       initial error
+     - 1.35 ps at tt, final error about -1 ps, 6012 CPU seconds
+     - loop_full bench (make loop-full), run once outside CI
    * - static phase error after lock
      - -53 ps at tt (fb early)
      - loop bench, settling run

@@ -184,6 +184,7 @@ Run time of the loop on transistors
    The whole loop holds about 730 devices, and ngspice needs 20 to 33 ms a
    time point for it at tt, so 200 ns of the loop took 280 to 330 s of CPU.
    A settled run of 2.5 to 3 us would take 45 to 70 minutes a corner, over
-   the 30 minutes the bench allows. The loop bench uses the specification's
+   the 30 minutes the bench allows, and the one 4 us run at tt took 6012 CPU
+   seconds. The loop bench uses the specification's
    two-run form: a settling run with the ring and dividers as equations fitted
    at the corner, and ten reference cycles on transistors alone.

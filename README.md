@@ -27,6 +27,7 @@ is drawn yet). The run that made each figure is named beside it.
 | Figure | Limit | Result | Run |
 |---|---|---|---|
 | lock at N = 16, tt: peak deviation of the phase error over the last 20 reference cycles | at most 10 ps | 0.034 ps | loop bench, settling run (pumps, filter, bias and pfd on transistors; ring and dividers fitted at tt) |
+| lock at N = 16, tt, whole loop on transistors | at most 10 ps | 1.35 ps | `make loop-full`, run once outside CI |
 | lock at N = 16, ff (ss not met, see below) | at most 10 ps | 3.3 ps (the bench then ran past its time limit, so signoff records no figure) | loop bench, settling run at ff |
 | divider count in lock, tt | 16 each cycle | 16 in every cycle of both runs | loop bench, twelve-cycle transistor runs |
 | correction sign, tt (ref 150 ps late against 150 ps early) | vctrl higher and ring slower when ref is late | +0.08 mV, -0.45 MHz | loop bench, twelve-cycle transistor runs |
@@ -105,7 +106,11 @@ run would take over 30 minutes:
    (`power_mw`) and the spur of ph0.
 
 `make loop-full` runs the whole loop on transistors at tt for 4 us and prints
-its settling figure and CPU time. It is not part of CI.
+its settling figure and CPU time. It is not part of CI. Its one run so far
+(schematic, tt) started with a phase error of 8.2 ns, because the divider
+starts from its own power-up state, and settled within about 1.4 us. The peak
+deviation over the last 20 reference cycles was 1.35 ps and the final error
+about -1 ps. It took 6012 CPU seconds, on a machine shared with other runs.
 
 ## Documents
 
