@@ -159,7 +159,7 @@ Findings of the second review
      - The taps bench at ss gives the fast tap at 0.576 V, so
        vdd - vctrl = 1.134 V there and the case holds for the plan. The
        built ring still gives well over 800 MHz in band 0 at that point
-       (2233 MHz at 1.2 V on the schematic), so the failure does not occur
+       (2233 MHz at 1.2 V, osc bench on the schematic), so the failure does not occur
        yet, but the osc bench change and the reach check are open and
        listed.
    * - R4

@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each entry is a design that did not work on the way to the first loop, with
-its cause and the fix that was kept. Figures are from the schematic.
+its cause and the fix that was kept. Figures are from the schematic. For the
+blocks they come from each block's own bench, or a scratch copy of it, at the
+corner named; for the closed loop the run is named in the entry.
 
 Ring and bias
 -------------
@@ -26,8 +28,9 @@ Model fault at ff
 
 Proportional path of the wrong sign
    With vbn held, the ring speeds up when vbp rises and slows, weakly and not
-   monotonically beyond about 30 mV, when vbp falls (tt, band 0, 800 MHz:
-   +208 MHz for 100 uA into vbp, -85 MHz for 100 uA out of it). Its response
+   monotonically beyond about 30 mV, when vbp falls (tt, band 0, 800 MHz, in a
+   scratch run of the model bench's oscillator fixture with a current source
+   on vbp: +208 MHz for 100 uA into vbp, -85 MHz for 100 uA out of it). Its response
    to vctrl, which moves vbn and vbp together, has the opposite sign. With the
    proportional pump wired like the main pump the loop had positive feedback
    in its proportional path. The proportional pump is now wired with up and dn
@@ -38,7 +41,7 @@ Underdamped loop with the planned ratios
    The ring gain at 800 MHz is 4.6 GHz/V, against the 1.8 GHz/V the plan
    assumed, and the proportional step is limited by the point above. With
    a = 1/40, x = 24 and C1 = 20 pF the model bench gave a damping factor of
-   0.27 and 22 degrees of phase margin at tt. The pump unit is now about a
+   0.27 and 22 degrees of phase margin at tt (model from the measured blocks). The pump unit is now about a
    seventh of a tail unit (a = 1/275), C1 is 40 pF and x = 56, for a damping
    factor near 1.
 
@@ -154,7 +157,7 @@ Divider at the ring's fastest
 
 Preset too slow for the larger C1
    With C1 raised to 40 pF, the 18 kOhm preset divider left the bias settling
-   1215 ns after bias_en at ss, past the 1 us that the start-up sequence
+   1215 ns after bias_en at ss (bias_start bench), past the 1 us that the start-up sequence
    allows. The divider units were halved to 1.5 kOhm, so the divider draws
    about 200 uA during preset and the bias settles in 704 ns at ss.
 
@@ -165,7 +168,8 @@ Proportional path of the wrong sign at ss
    The ring's response to vbp with vbn held is V-shaped, and the bottom of
    the V moves with the corner: it lies about 30 mV below vctrl at tt and
    above vctrl + 30 mV at ss. At ss the ring therefore slows as vbp rises
-   (-8.7 MHz for +33 mV, +21.7 MHz for -27 mV, band 1, 800 MHz), and the
+   (-8.7 MHz for +33 mV, +21.7 MHz for -27 mV, band 1, 800 MHz, model bench),
+   and the
    proportional pump, wired for tt, has the wrong sign there. This is open:
    lock at ss and the model rows at ss stand in signoff/pending. A fix must
    give the ring a monotonic response to vbp at every corner, for example by
@@ -176,13 +180,14 @@ Pump switches sized for the old unit current
    After the pump unit was cut to about 1.8 uA, its steering switches and
    source mirror were still sized for 80 uA. The proportional pump's output
    then moved the wrong way for the first 0.6 ns of each pulse and kept
-   sinking for 1.5 ns after it, and the settling run held a limit cycle of
-   +-800 ps. The switches, mirror, cascodes and bias stack were scaled with
+   sinking for 1.5 ns after it, and the loop bench's settling run at tt held a
+   limit cycle of +-800 ps. The switches, mirror, cascodes and bias stack were scaled with
    the unit current.
 
 Run time of the loop on transistors
    The whole loop holds about 730 devices, and ngspice needs 20 to 33 ms a
-   time point for it at tt, so 200 ns of the loop took 280 to 330 s of CPU.
+   time point for it at tt, so 200 ns of the loop took 280 to 330 s of CPU in
+   scratch runs of the loop deck.
    A settled run of 2.5 to 3 us would take 45 to 70 minutes a corner, over
    the 30 minutes the bench allows, and the one 4 us run at tt took 6012 CPU
    seconds. The loop bench uses the specification's

@@ -17,7 +17,8 @@ xbias vctrl bias_en vbp vbn vdd vss bias_gen
 xvco vbp vbn b2 b1 b0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div_in vdd vss vco
 xdivider div_in nsel2 nsel1 nsel0 fb vdd vss divider
 
-* estimated wire loads between blocks
+* estimated wire loads between blocks, at about 0.2 fF per um of route: pfd to
+* pumps 30 um, control and bias lines 75 to 100 um, divider nets 20 to 40 um
 cw_up up vss 6f
 cw_upb upb vss 6f
 cw_dn dn vss 6f

@@ -17,7 +17,8 @@ xb2n s2n b2 b1 b0 vss band_bank
 xb3p s3p b2 b1 b0 vss band_bank
 xb3n s3n b2 b1 b0 vss band_bank
 
-* wire loads
+* wire loads, at about 0.2 fF per um of route: 40 um a ring node, 100 um of
+* bias line along the four stages
 cw_s0p s0p vss 8f
 cw_s0n s0n vss 8f
 cw_s1p s1p vss 8f

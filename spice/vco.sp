@@ -24,7 +24,8 @@ xdummy5 ph5 spare5 vdd vss feed_inverter
 xdummy6 ph6 spare6 vdd vss feed_inverter
 xdummy7 ph7 spare7 vdd vss feed_inverter
 
-* wire loads
+* wire loads, at about 0.2 fF per um of route: 20 um from each buffer, 30 um
+* to the divider, 5 um to each dummy inverter output
 cw_ph0 ph0 vss 4f
 cw_ph1 ph1 vss 4f
 cw_ph2 ph2 vss 4f

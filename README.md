@@ -22,7 +22,9 @@ ring node covers the spread of the ring over corners.
 ## Results
 
 Every figure below is from the schematic with estimated wire loads (no layout
-is drawn yet). The run that made each figure is named beside it.
+is drawn yet). The rows marked model are the phase-domain model evaluated on
+blocks measured on that schematic at the same corner. The run that made each
+figure is named beside it.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
@@ -82,7 +84,7 @@ Other targets: `make netlists`, `make test` (pytest only), `make signoff`,
 | `tests/` | pytest tests of the measurement code, the model and the bench helpers |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |
 | `dev/` | a behavioural loop deck used while the blocks were designed; it feeds no row |
-| `doc/` | design review, design failures, datasheet and plots |
+| `doc/` | design review, design failures, datasheet, and plots drawn by `radphase/plots.py` from the loop and osc bench folders (`make loop`) |
 
 ## The loop bench
 
