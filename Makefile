@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists test check signoff loop loop-full phases clean
+.PHONY: all netlists test check signoff loop loop-full phases logic clean
 
 all: netlists
 
@@ -42,6 +42,9 @@ loop: netlists $(VENV)/done
 
 phases: netlists $(VENV)/done
 	signoff sim dev/phases.toml phases --corner tt --samples 20
+
+logic: $(VENV)/done
+	python3 tests/logic/run.py
 
 loop-full: netlists $(VENV)/done
 	signoff sim $(CONFIG) loop_full --corner tt

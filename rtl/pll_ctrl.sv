@@ -146,7 +146,7 @@ module pll_ctrl #(
 
     // registers
     logic [2:0] override_band;
-    logic relock, override, restart;
+    logic relock, override, restart, nsel_changed;
     logic write_ctrl, write_status;
     assign write_ctrl = psel && penable && pwrite && paddr[3:2] == 2'd0;
     assign write_status = psel && penable && pwrite && paddr[3:2] == 2'd1;
@@ -158,8 +158,10 @@ module pll_ctrl #(
             override <= 1'b0;
             override_band <= 3'd0;
             restart <= 1'b0;
+            nsel_changed <= 1'b0;
         end else begin
             restart <= 1'b0;
+            nsel_changed <= write_ctrl && pwdata[2:0] != nsel;
             if (write_ctrl) begin
                 nsel <= pwdata[2:0];
                 relock <= pwdata[3];
@@ -180,7 +182,7 @@ module pll_ctrl #(
     logic measuring, counting;
     logic [CW-1:0] count_start, count, fb_window;
     logic [1:0] bit_index;
-    logic passed, failed, other_ok, other_tried;
+    logic passed, failed, zero_step, other_ok, other_tried;
     logic [CW-1:0] pass_count, fail_count;
     logic [$clog2(LOCK_WINDOWS)-1:0] good_windows;
     logic lost_lock, lost_ref;
@@ -233,6 +235,7 @@ module pll_ctrl #(
             bit_index <= 2'd2;
             passed <= 1'b0;
             failed <= 1'b0;
+            zero_step <= 1'b0;
             measure(TAP_MID);
             state <= S_SEARCH;
         end
@@ -251,6 +254,7 @@ module pll_ctrl #(
             bit_index <= 2'd0;
             passed <= 1'b0;
             failed <= 1'b0;
+            zero_step <= 1'b0;
             other_ok <= 1'b0;
             other_tried <= 1'b0;
             pass_count <= '0;
@@ -306,7 +310,15 @@ module pll_ctrl #(
 
                 // successive approximation, band 0 fastest: a bit stays set while fb is fast enough
                 S_SEARCH:
-                    if (done) begin
+                    if (done && zero_step) begin
+                        zero_step <= 1'b0;
+                        if (search_fast) begin
+                            passed <= 1'b1;
+                            pass_count <= fb_window;
+                        end
+                        measuring <= 1'b0;
+                        state <= S_REACH;
+                    end else if (done) begin
                         if (search_fast) begin
                             passed <= 1'b1;
                             pass_count <= fb_window;
@@ -317,6 +329,10 @@ module pll_ctrl #(
                         band <= search_next;
                         if (bit_index != 2'd0) begin
                             bit_index <= bit_index - 1'b1;
+                            measure(TAP_MID);
+                        end else if (search_next == 3'd0 && !passed && !search_fast) begin
+                            // band 0 is the only result that no step has counted
+                            zero_step <= 1'b1;
                             measure(TAP_MID);
                         end else begin
                             measuring <= 1'b0;
@@ -384,11 +400,13 @@ module pll_ctrl #(
                         else good_windows <= '0;
                     end
 
+                // a count error goes back to acquisition in the same band; only a loss of
+                // reference or an acquisition that times out starts the search again
                 S_LOCKED:
-                    if ((done && fb_window != LOCK_TARGET) || ref_lost_sync[1]) begin
+                    if (ref_lost_sync[1]) begin
                         lock_q <= 1'b0;
                         lost_lock <= 1'b1;
-                        if (ref_lost_sync[1]) lost_ref <= 1'b1;
+                        lost_ref <= 1'b1;
                         if (relock) begin
                             start_search();
                         end else begin
@@ -396,12 +414,20 @@ module pll_ctrl #(
                             good_windows <= '0;
                             acquire_timer <= TW'(ACQUIRE_CYCLES - 1);
                         end
+                    end else if (done && fb_window != LOCK_TARGET) begin
+                        lock_q <= 1'b0;
+                        lost_lock <= 1'b1;
+                        state <= S_ACQUIRE;
+                        good_windows <= '0;
+                        acquire_timer <= TW'(ACQUIRE_CYCLES - 1);
                     end
 
                 default: ;
             endcase
 
-            if (restart && state != S_RESET && state != S_PRESET && state != S_BIAS) start_search();
+            // a new divide ratio needs its own band
+            if ((restart || nsel_changed) && state != S_RESET && state != S_PRESET && state != S_BIAS)
+                start_search();
         end
 
     assign lock = lock_q && !ref_lost_fb;

@@ -1,0 +1,254 @@
+"""Cold-start lock time and band choice of pll_ctrl, on the loop model.
+
+The waits are the RTL's own localparams, evaluated from rtl/pll_ctrl.sv with
+the same parameters (C1, the taps' resistance, the reference), and the band
+search, reach check and lock detection follow the RTL's rules cycle by cycle
+on the band table of the corner.
+"""
+
+import ast
+import math
+import os
+import re
+
+from radphase.loopsim import Controls, Loop, LoopParams
+
+RTL = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "rtl", "pll_ctrl.sv")
+
+TAP_MID, TAP_FAST, TAP_SLOW = 0, 1, 2
+
+_PARAMETER = re.compile(r"\bparameter\s+(?:real|int)\s+(\w+)\s*=\s*([^,;\n)]+)")
+_LOCALPARAM = re.compile(r"\blocalparam\s+int\s+(\w+)\s*=\s*([^;]+);")
+_OVERRIDES = {"c1_f": "C1_F", "r_tap_ohm": "R_TAP_OHM", "f_ref_hz": "F_REF_HZ"}
+
+
+def _evaluate(text, names):
+    """Value of a localparam expression made of numbers, names, + - * /, int'() and $ceil()."""
+    source = text.strip().replace("int'(", "int(").replace("$ceil(", "ceil(")
+    try:
+        tree = ast.parse(source, mode="eval")
+    except SyntaxError:
+        raise ValueError(f"cannot parse RTL expression {text.strip()!r}") from None
+
+    def value(node):
+        if isinstance(node, ast.Expression):
+            return value(node.body)
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return node.value
+        if isinstance(node, ast.Name) and node.id in names:
+            return names[node.id]
+        if isinstance(node, ast.BinOp):
+            ops = {ast.Add: lambda a, b: a + b, ast.Sub: lambda a, b: a - b,
+                   ast.Mult: lambda a, b: a * b, ast.Div: lambda a, b: a / b}
+            if type(node.op) in ops:
+                return ops[type(node.op)](value(node.left), value(node.right))
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, ast.USub):
+            return -value(node.operand)
+        if isinstance(node, ast.Call) and isinstance(node.func, ast.Name) and len(node.args) == 1:
+            if node.func.id == "ceil":
+                return math.ceil(value(node.args[0]))
+            if node.func.id == "int":
+                return int(value(node.args[0]))
+        raise ValueError(f"cannot evaluate RTL expression {text.strip()!r}")
+
+    return value(tree)
+
+
+def rtl_parameters(path=RTL, **overrides):
+    """Parameters and integer localparams of pll_ctrl, with C1, R_tap or f_ref overridden."""
+    with open(path) as handle:
+        text = handle.read()
+    names = {}
+    for name, expression in _PARAMETER.findall(text):
+        names[name] = _evaluate(expression, names)
+    for key, value in overrides.items():
+        if value is None:
+            continue
+        if key not in _OVERRIDES:
+            raise ValueError(f"unknown override {key}")
+        if _OVERRIDES[key] not in names:
+            raise ValueError(f"{path} has no parameter {_OVERRIDES[key]}")
+        names[_OVERRIDES[key]] = float(value)
+    for name, expression in _LOCALPARAM.findall(text):
+        try:
+            names[name] = _evaluate(expression, names)
+        except ValueError:
+            continue
+    needed = ("PRESET_CYCLES", "SETTLE_CYCLES", "BIAS_CYCLES", "ACQUIRE_CYCLES",
+              "SEARCH_CYCLES", "LOCK_CYCLES", "LOCK_WINDOWS", "F_REF_HZ")
+    missing = [name for name in needed if name not in names]
+    if missing:
+        raise ValueError(f"{path}: no value for {', '.join(missing)}")
+    return names
+
+
+def sequence(path=RTL, loop=None):
+    """Durations of the start-up steps in reference cycles, for the loop's C1 and taps."""
+    loop = loop or LoopParams()
+    names = rtl_parameters(path, c1_f=loop.c1_f, r_tap_ohm=loop.r_tap_ohm, f_ref_hz=loop.f_ref_hz)
+    return {
+        "preset": names["PRESET_CYCLES"],
+        "bias": names["BIAS_CYCLES"],
+        "settle": names["SETTLE_CYCLES"],
+        "search": names["SEARCH_CYCLES"],
+        "lock_window": names["LOCK_CYCLES"],
+        "lock_windows": names["LOCK_WINDOWS"],
+        "acquire": names["ACQUIRE_CYCLES"],
+    }
+
+
+def _reach_order(band, pass_count, fail_count, target):
+    """Checks after the search as (band, tap) in the order the logic makes them."""
+    if pass_count is None:
+        return [(band, TAP_FAST)]
+    if fail_count is None:
+        return [(band, TAP_SLOW)]
+    lower, upper = (band, TAP_SLOW), (band + 1, TAP_FAST)
+    if target - fail_count < pass_count - target:
+        return [upper, lower]
+    return [lower, upper]
+
+
+def _reaches(count, tap, target):
+    return count <= target if tap == TAP_SLOW else count >= target
+
+
+def _search(count, target):
+    """Successive approximation over 3 bits; count(band, tap) is the logic's fb count."""
+    band, pass_count, fail_count = 0b100, None, None
+    for bit in (2, 1, 0):
+        value = count(band, TAP_MID)
+        if value >= target:
+            pass_count = value
+        else:
+            fail_count = value
+            band &= ~(1 << bit)
+        if bit:
+            band |= 1 << (bit - 1)
+    if band == 0 and pass_count is None:
+        value = count(0, TAP_MID)
+        if value >= target:
+            pass_count = value
+    return band, pass_count, fail_count
+
+
+def choose_band(table, n, taps, f_ref_hz=50e6, path=RTL):
+    """Band that the logic keeps with vctrl settled at each tap, and whether it raises no_band."""
+    target = rtl_parameters(path)["SEARCH_CYCLES"]
+
+    def count(band, tap):
+        return math.floor(target * table.frequency(band, taps.drop(tap)) / (n * f_ref_hz))
+
+    band, pass_count, fail_count = _search(count, target)
+    for candidate, tap in _reach_order(band, pass_count, fail_count, target):
+        if _reaches(count(candidate, tap), tap, target):
+            return candidate, False
+    return band, True
+
+
+class ColdStart:
+    """The logic's start-up sequence stepped one reference cycle at a time on the loop model."""
+
+    def __init__(self, table, n, taps, loop=None, path=RTL, drift=None):
+        self.loop_params = loop or LoopParams()
+        self.steps = sequence(path, self.loop_params)
+        self.period = 1.0 / self.loop_params.f_ref_hz
+        self.loop = Loop(table, taps, self.loop_params, drop=0.0, drift=drift)
+        self.controls = Controls(nsel=n // 2 - 4)
+        if n not in (8, 10, 12, 14, 16):
+            raise ValueError(f"N must be 8, 10, 12, 14 or 16, got {n}")
+        self.cycles = 0
+        self.events = []
+
+    def tick(self, count=1):
+        rising = 0
+        for _ in range(count):
+            t = self.cycles * self.period
+            edges = self.loop.run(t + self.period, [t], self.controls)
+            rising += sum(level for _, level in edges)
+            self.cycles += 1
+        return rising
+
+    def note(self, what):
+        self.events.append((self.cycles * self.period * 1e6, what))
+
+    def measure(self, band, tap):
+        self.controls.band = band
+        self.controls.preset_en = True
+        self.controls.pump_en = False
+        self.controls.preset_tap = tap
+        self.tick(self.steps["settle"])
+        return self.tick(self.steps["search"])
+
+    def run(self):
+        """Lock time in seconds, with the band kept; raises ValueError on no_band or a missed lock."""
+        s, c = self.steps, self.controls
+        target = s["search"]
+
+        self.tick(1)
+        c.preset_en, c.preset_tap = True, TAP_MID
+        self.note("preset")
+        self.tick(s["preset"])
+        c.bias_en = True
+        self.note("bias")
+        self.tick(s["bias"])
+
+        self.note("search")
+        band, pass_count, fail_count = _search(self.measure, target)
+        self.note(f"search result band {band}")
+        kept = None
+        for candidate, tap in _reach_order(band, pass_count, fail_count, target):
+            if _reaches(self.measure(candidate, tap), tap, target):
+                kept = candidate
+                break
+        if kept is None:
+            raise ValueError(f"no_band: no band reaches N = {c.n} (search result band {band})")
+        self.note(f"band {kept} kept")
+        self.band = kept
+
+        c.band = kept
+        if c.preset_tap != TAP_MID:
+            c.preset_tap = TAP_MID
+            self.tick(s["settle"])
+        c.preset_en, c.pump_en = False, True
+        self.note("acquire")
+        start = self.cycles
+        good = 0
+        while self.cycles - start < s["acquire"]:
+            if self.tick(s["lock_window"]) == s["lock_window"]:
+                good += 1
+                if good == s["lock_windows"]:
+                    self.note("lock")
+                    return self.cycles * self.period
+            else:
+                good = 0
+        raise ValueError(f"no lock within {s['acquire'] * self.period * 1e6:.1f} us of acquisition in band {kept}")
+
+
+def lock_time(table, n, taps, loop=None, rtl=RTL):
+    """Cold-start lock time in microseconds at one corner."""
+    return ColdStart(table, n, taps, loop, rtl).run() * 1e6
+
+
+def temperature_misses(cold, hot, taps_cold, taps_hot, window, ns=(8, 10, 12, 14, 16), f_ref_hz=50e6, path=RTL):
+    """Cases where the band kept at one end of the temperature range leaves the window at the other.
+
+    window is (slow, fast) as vdd - vctrl in volts.  Each miss is (n, where the
+    band was chosen, band, the vdd - vctrl the band needs at the other end or None
+    when it cannot reach N at all).  A band search that raises no_band is a miss
+    with band None.
+    """
+    slow, fast = window
+    if not slow < fast:
+        raise ValueError(f"window edges must be slow < fast, got {window}")
+    misses = []
+    for n in ns:
+        for name, here, there, taps in (("cold", cold, hot, taps_cold), ("hot", hot, cold, taps_hot)):
+            band, no_band = choose_band(here, n, taps, f_ref_hz, path)
+            if no_band:
+                misses.append((n, name, None, None))
+                continue
+            drop = there.drop_for(band, n * f_ref_hz)
+            if drop is None or not slow <= drop <= fast:
+                misses.append((n, name, band, drop))
+    return misses

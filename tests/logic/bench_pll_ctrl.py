@@ -1,0 +1,262 @@
+"""Self-checking cocotb bench of pll_ctrl, closed around the loop model."""
+
+import os
+
+import cocotb
+
+from harness import CASES, STATE_LOCKED, Checks, Harness, taps_at
+from radphase.loopsim import BandTable, Drift, LoopParams
+
+NS = (8, 10, 12, 14, 16)
+F_REF = 50e6
+LOCK_LIMIT_US = 40.0
+TARGET = 64
+
+CTRL, STATUS, COUNT = 0x0, 0x4, 0x8
+RELOCK = 1 << 3
+
+
+def table(name):
+    return BandTable.read(os.path.join(CASES, name))
+
+
+def mid_count(table, band, n, taps):
+    return TARGET * table.frequency(band, taps.mid) / (n * F_REF)
+
+
+async def cold_start(dut, check, label, tab, n, vdd=1.8, limit_us=60.0, **options):
+    """Reset, start at divide ratio n and run until lock or no_band."""
+    taps = taps_at(vdd)
+    h = Harness(dut, tab, taps, LoopParams(vdd=vdd), **options)
+    await h.start()
+    await h.apb_write(CTRL, (n // 2 - 4) | RELOCK)
+    await h.run(limit_us * 1e-6, until=lambda v: v["lock"] or v["no_band"])
+    h.taps = taps
+    h.n = n
+    h.label = label
+    h.lock_us = h.time_us() if dut.lock.value == 1 else None
+    return h
+
+
+def check_lock(check, h, tab):
+    """Lock in time, in a band that reaches N inside the taps, the nearer of two that do."""
+    label, n, taps = h.label, h.n, h.taps
+    check(f"{label} lock", h.lock_us is not None and h.lock_us <= LOCK_LIMIT_US,
+          f"lock at {h.lock_us} us, limit {LOCK_LIMIT_US} us")
+    check(f"{label} no_band low", int(h.dut.no_band.value) == 0, "no_band raised")
+    if h.lock_us is None:
+        return
+    band = h.controls.band
+    drop = tab.drop_for(band, n * F_REF)
+    inside = drop is not None and taps.slow <= drop <= taps.fast
+    check(f"{label} band reaches N", inside,
+          f"band {band} needs vdd - vctrl = {drop} V, taps {taps.slow:.3f} to {taps.fast:.3f} V")
+    here = mid_count(tab, band, n, taps)
+    other = band + 1 if here >= TARGET else band - 1
+    if 0 <= other <= 7:
+        other_drop = tab.drop_for(other, n * F_REF)
+        if other_drop is not None and taps.slow <= other_drop <= taps.fast:
+            there = mid_count(tab, other, n, taps)
+            check(f"{label} nearer band kept", abs(here - TARGET) <= abs(there - TARGET) + 1.0,
+                  f"band {band} counts {here:.1f} at mid-window, band {other} {there:.1f}")
+
+
+async def check_held(check, h, tab, duration_s=10e-6):
+    """Lock stays high and fb runs at the reference."""
+    start_rising = h.fb_rising
+    start_us = h.time_us()
+    dropped = await h.run(duration_s, until=lambda v: not v["lock"])
+    cycles = (h.time_us() - start_us) * 1e-6 * F_REF
+    rising = h.fb_rising - start_rising
+    check(f"{h.label} lock held", not dropped, f"lock fell at {h.time_us():.2f} us")
+    check(f"{h.label} fb at the reference", abs(rising - cycles) <= 2,
+          f"{rising} fb edges in {cycles:.0f} reference cycles")
+
+
+async def lock_cases(dut, case, name, vdd=1.8, ns=NS):
+    check = Checks(case)
+    tab = table(name)
+    for n in ns:
+        h = await cold_start(dut, check, f"N = {n}", tab, n, vdd)
+        check_lock(check, h, tab)
+        if h.lock_us is not None:
+            await check_held(check, h, tab)
+        dut._log.info("%s N = %d: band %d, lock at %s us", case, n, h.controls.band, h.lock_us)
+    check.finish()
+
+
+@cocotb.test()
+async def measured_table(dut):
+    await lock_cases(dut, "measured_table", "bands_tt.txt")
+
+
+@cocotb.test()
+async def minimum_overlap(dut):
+    await lock_cases(dut, "minimum_overlap", "bands_min_overlap.txt")
+
+
+@cocotb.test()
+async def fast_edge_only(dut):
+    await lock_cases(dut, "fast_edge_only", "bands_fast_edge.txt", ns=(16,))
+
+
+@cocotb.test()
+async def slow_edge_only(dut):
+    await lock_cases(dut, "slow_edge_only", "bands_slow_edge.txt", ns=(8,))
+
+
+@cocotb.test()
+async def supply_low(dut):
+    await lock_cases(dut, "supply_low", "bands_tt.txt", vdd=1.71)
+
+
+@cocotb.test()
+async def supply_high(dut):
+    await lock_cases(dut, "supply_high", "bands_tt.txt", vdd=1.89)
+
+
+async def no_band_case(dut, check, label, name, n):
+    tab = table(name)
+    h = await cold_start(dut, check, label, tab, n)
+    check(f"{label} no_band", int(dut.no_band.value) == 1, f"no_band low, lock {dut.lock.value}")
+    locked = await h.run(20e-6, until=lambda v: v["lock"] or v["pump_en"])
+    check(f"{label} never locks", not locked and int(dut.lock.value) == 0, "lock or pump_en rose after no_band")
+
+
+@cocotb.test()
+async def no_band_reaches(dut):
+    check = Checks("no_band_reaches")
+    await no_band_case(dut, check, "every band too slow", "bands_too_slow.txt", 16)
+    await no_band_case(dut, check, "every band too fast", "bands_too_fast.txt", 8)
+    await no_band_case(dut, check, "N between two bands", "bands_gap.txt", 12)
+    check.finish()
+
+
+async def drift_case(dut, case, start_name, end_name):
+    check = Checks(case)
+    start, end = table(start_name), table(end_name)
+    ramp_s = 100e-6
+    for n in NS:
+        h = await cold_start(dut, check, f"N = {n}", start, n)
+        check_lock(check, h, start)
+        if h.lock_us is None:
+            continue
+        t0 = h.loop.t
+        h.loop.drift = Drift(start, end, t0, t0 + ramp_s)
+        lowest, highest = h.loop.drop, h.loop.drop
+        dropped = False
+        for _ in range(200):
+            if await h.run((ramp_s + 2e-6) / 200, until=lambda v: not v["lock"]):
+                dropped = True
+                break
+            lowest, highest = min(lowest, h.loop.drop), max(highest, h.loop.drop)
+        check(f"N = {n} lock held over temperature", not dropped,
+              f"lock fell at {h.time_us():.1f} us in band {h.controls.band}")
+        check(f"N = {n} vctrl inside the window", start.drops[0] <= lowest and highest <= start.drops[-1],
+              f"vdd - vctrl from {lowest:.3f} to {highest:.3f} V in band {h.controls.band}")
+        dut._log.info("%s N = %d: band %d, vdd - vctrl %.3f to %.3f V", case, n, h.controls.band, lowest, highest)
+    check.finish()
+
+
+@cocotb.test()
+async def warming(dut):
+    await drift_case(dut, "warming", "bands_cold.txt", "bands_hot.txt")
+
+
+@cocotb.test()
+async def cooling(dut):
+    await drift_case(dut, "cooling", "bands_hot.txt", "bands_cold.txt")
+
+
+@cocotb.test()
+async def reference_stops(dut):
+    check = Checks("reference_stops")
+    tab = table("bands_tt.txt")
+    h = await cold_start(dut, check, "N = 16", tab, 16)
+    check_lock(check, h, tab)
+    h.ref_stop_ps = (h.cycle + 1) * 20000
+    edges = h.fb_rising
+    await h.run(2e-6, until=lambda v: not v["lock"])
+    seen = h.fb_rising - edges
+    check("lock cleared within eight fb edges", int(dut.lock.value) == 0 and seen <= 8,
+          f"lock {dut.lock.value} after {seen} fb edges")
+    check("loss of reference shown", (int(dut.status.value) >> 7) & 1 == 1, f"status {dut.status.value}")
+    await h.run(1e-6)
+    check("lock stays low while ref is stopped", int(dut.lock.value) == 0, "lock rose")
+
+    h.ref_resume_ps = (h.cycle + 1) * 20000
+    relocked = await h.run(60e-6, until=lambda v: v["lock"] and (v["status"] & 0xF) == STATE_LOCKED)
+    check("relock after ref returns", relocked, f"no lock {h.time_us():.1f} us")
+    status = await h.apb_read(STATUS)
+    check("sticky loss of lock and reference", status is not None and (status >> 8) & 3 == 3, f"status {status}")
+    await h.apb_write(STATUS, 3 << 8)
+    status = await h.apb_read(STATUS)
+    check("sticky bits clear on write", status is not None and (status >> 8) & 3 == 0, f"status {status}")
+    check.finish()
+
+
+@cocotb.test()
+async def edge_skew(dut):
+    check = Checks("edge_skew")
+    tab = table("bands_tt.txt")
+    for skew, jitter in ((0, 0.0), (0, 5.0), (30, 5.0), (-30, 5.0), (5, 2.0), (-5, 2.0)):
+        label = f"skew {skew} ps jitter {jitter} ps"
+        h = await cold_start(dut, check, label, tab, 16, skew_ps=skew, ref_jitter_ps=jitter,
+                             fb_jitter_ps=jitter, seed=7)
+        check_lock(check, h, tab)
+        if h.lock_us is not None:
+            await check_held(check, h, tab, 40e-6)
+    check.finish()
+
+
+@cocotb.test()
+async def relock(dut):
+    check = Checks("relock")
+    tab = table("bands_tt.txt")
+    h = await cold_start(dut, check, "N = 16", tab, 16)
+    check_lock(check, h, tab)
+    await h.apb_write(CTRL, 0 | RELOCK)
+    start = h.time_us()
+    fell = await h.run(5e-6, until=lambda v: not v["lock"])
+    check("lock falls when N changes", fell, "lock stayed high at N = 8")
+    relocked = await h.run(60e-6, until=lambda v: v["lock"])
+    h.n, h.label = 8, "N = 8 after relock"
+    h.lock_us = h.time_us() - start if relocked else None
+    check_lock(check, h, tab)
+    status = await h.apb_read(STATUS)
+    check("no loss of lock flagged for a new N", status is not None and (status >> 8) & 1 == 0, f"status {status}")
+    check.finish()
+
+
+@cocotb.test()
+async def band_override(dut):
+    check = Checks("band_override")
+    tab = table("bands_tt.txt")
+    h = Harness(dut, tab, taps_at(1.8))
+    await h.start()
+    await h.apb_write(CTRL, 4 | RELOCK | (1 << 4) | (3 << 5))
+    locked = await h.run(40e-6, until=lambda v: v["lock"])
+    check("override locks", locked, "no lock in band 3")
+    check("override band used", h.controls.band == 3, f"band {h.controls.band}")
+    check.finish()
+
+
+@cocotb.test()
+async def registers(dut):
+    check = Checks("registers")
+    tab = table("bands_tt.txt")
+    h = Harness(dut, tab, taps_at(1.8))
+    await h.start()
+    ctrl = await h.apb_read(CTRL)
+    check("ctrl after reset", ctrl == (4 | RELOCK), f"ctrl {ctrl}")
+    await h.apb_write(CTRL, 2 | RELOCK)
+    ctrl = await h.apb_read(CTRL)
+    check("ctrl written", ctrl == (2 | RELOCK) and int(dut.nsel.value) == 2, f"ctrl {ctrl}, nsel {dut.nsel.value}")
+    locked = await h.run(45e-6, until=lambda v: v["lock"])
+    status = await h.apb_read(STATUS)
+    expect = STATE_LOCKED | (int(dut.band.value) << 4) | (1 << 7)
+    check("status in lock", locked and status == expect, f"status {status}, expected {expect}")
+    count = await h.apb_read(COUNT)
+    check("count of the last window", count == 32, f"count {count}")
+    check("no unknown output while running", h.unknown == 0, f"{h.unknown} unknown reads")
+    check.finish()

@@ -1,0 +1,181 @@
+"""The loop model wrapped around pll_ctrl in the simulator."""
+
+import json
+import os
+import random
+
+from cocotb.triggers import Timer
+
+from radphase.loopsim import Controls, Loop, LoopParams, Taps
+
+PERIOD_PS = 20000
+CASES = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cases")
+
+# preset taps of the loop filter at tt (taps bench), as fractions of vdd below vdd
+TAP_FRACTIONS = {"mid": 0.904 / 1.8, "fast": 1.196 / 1.8, "slow": 0.612 / 1.8}
+
+STATE_LOCKED = 7
+
+
+def taps_at(vdd):
+    return Taps.divider(vdd, **TAP_FRACTIONS)
+
+
+class Checks:
+    """Named checks of one case, appended to the file that the runner counts."""
+
+    def __init__(self, case):
+        self.case = case
+        self.failed = []
+        self.path = os.environ.get("LOGIC_CHECKS", "checks.jsonl")
+
+    def __call__(self, name, passed, detail=""):
+        with open(self.path, "a") as handle:
+            handle.write(json.dumps({"case": self.case, "check": name, "passed": bool(passed), "detail": detail}) + "\n")
+        if not passed:
+            self.failed.append(f"{name}: {detail}")
+
+    def finish(self):
+        assert not self.failed, "; ".join(self.failed)
+
+
+class Harness:
+    def __init__(self, dut, table, taps, params=None, drift=None, skew_ps=0, ref_jitter_ps=0.0,
+                 fb_jitter_ps=0.0, seed=1):
+        self.dut = dut
+        self.params = params or LoopParams()
+        self.loop = Loop(table, taps, self.params, drop=0.0, drift=drift)
+        self.skew_ps = skew_ps
+        self.ref_jitter_ps = ref_jitter_ps
+        self.fb_jitter_ps = fb_jitter_ps
+        self.random = random.Random(seed)
+        self.now_ps = 0
+        self.cycle = 0
+        self.ref_stop_ps = None
+        self.ref_resume_ps = None
+        self.trace = []
+        self.unknown = 0
+        self.controls = Controls()
+        self.fb_rising = 0
+
+    def _jitter(self, rms):
+        return int(round(self.random.gauss(0.0, rms))) if rms else 0
+
+    def _ref_running(self, t_ps):
+        if self.ref_stop_ps is None or t_ps < self.ref_stop_ps:
+            return True
+        return self.ref_resume_ps is not None and t_ps >= self.ref_resume_ps
+
+    def _read_controls(self):
+        dut, c = self.dut, self.controls
+        values = {}
+        for name in ("band", "nsel", "bias_en", "preset_en", "preset_tap", "pump_en", "lock", "no_band", "status"):
+            signal = getattr(dut, name).value
+            if not signal.is_resolvable:
+                self.unknown += 1
+                values[name] = 0
+            else:
+                values[name] = int(signal)
+        c.band, c.nsel = values["band"], values["nsel"]
+        c.bias_en, c.preset_en = bool(values["bias_en"]), bool(values["preset_en"])
+        c.preset_tap, c.pump_en = values["preset_tap"], bool(values["pump_en"])
+        if c.nsel > 4:
+            c.nsel = 4
+        return values
+
+    async def start(self):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.ref_clk.value = 0
+        dut.fb_clk.value = 0
+        dut.psel.value = 0
+        dut.penable.value = 0
+        dut.pwrite.value = 0
+        dut.paddr.value = 0
+        dut.pwdata.value = 0
+        await Timer(3 * PERIOD_PS // 2, unit="ps")
+        self.now_ps = 3 * PERIOD_PS // 2
+        self.cycle = 1
+        dut.rst_n.value = 1
+        for _ in range(4):
+            await self._cycle()
+
+    async def run(self, duration_s, until=None):
+        """Run the loop for duration_s, or until until(values) holds at a cycle's end."""
+        stop = self.now_ps + int(round(duration_s * 1e12))
+        while self.now_ps < stop:
+            values = self._read_controls()
+            self._record(values)
+            if until is not None and until(values):
+                return True
+            await self._cycle()
+        return until is None
+
+    def _record(self, values):
+        state = (values["lock"], values["band"], values["no_band"], values["status"] & 0xF)
+        if not self.trace or self.trace[-1][1] != state:
+            self.trace.append((self.now_ps, state))
+
+    async def _cycle(self):
+        rise = self.cycle * PERIOD_PS
+        slice_end = rise + PERIOD_PS // 2 + 2000
+        events = []
+        pfd_edges = []
+        if self._ref_running(rise):
+            jitter = self._jitter(self.ref_jitter_ps)
+            events.append((rise + jitter, 0, 1))
+            events.append((rise + PERIOD_PS // 2 + self._jitter(self.ref_jitter_ps), 0, 0))
+            pfd_edges.append((rise + jitter + self.skew_ps) * 1e-12)
+        for t, level in self.loop.run(slice_end * 1e-12, pfd_edges, self.controls):
+            events.append((int(round(t * 1e12)) + self._jitter(self.fb_jitter_ps), 1, level))
+            self.fb_rising += level
+        events.sort()
+        for t_ps, which, level in events:
+            t_ps = max(t_ps, self.now_ps)
+            if t_ps > self.now_ps:
+                await Timer(t_ps - self.now_ps, unit="ps")
+                self.now_ps = t_ps
+            if which == 0:
+                self.dut.ref_clk.value = level
+            else:
+                self.dut.fb_clk.value = level
+        if slice_end > self.now_ps:
+            await Timer(slice_end - self.now_ps, unit="ps")
+            self.now_ps = slice_end
+        self.cycle += 1
+
+    async def apb_write(self, address, data):
+        dut = self.dut
+        dut.psel.value = 1
+        dut.pwrite.value = 1
+        dut.paddr.value = address >> 2
+        dut.pwdata.value = data
+        await self._cycle()
+        dut.penable.value = 1
+        await self._cycle()
+        dut.psel.value = 0
+        dut.penable.value = 0
+        dut.pwrite.value = 0
+
+    async def apb_read(self, address):
+        dut = self.dut
+        dut.psel.value = 1
+        dut.pwrite.value = 0
+        dut.paddr.value = address >> 2
+        await self._cycle()
+        dut.penable.value = 1
+        await Timer(1, unit="ps")
+        self.now_ps += 1
+        value = dut.prdata.value
+        await self._cycle()
+        dut.psel.value = 0
+        dut.penable.value = 0
+        return int(value) if value.is_resolvable else None
+
+    def time_us(self):
+        return self.now_ps * 1e-6
+
+    def lock_drop(self, n):
+        """vdd - vctrl at which the present band runs at N f_ref, or None."""
+        table = self.loop._table(self.loop.t)
+        return table.drop_for(self.controls.band, n * self.params.f_ref_hz)

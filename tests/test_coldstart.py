@@ -1,0 +1,100 @@
+import os
+
+import pytest
+
+from radphase import coldstart
+from radphase.loopsim import BandTable, LoopParams, Taps
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+TAPS = Taps(mid=0.9, fast=1.1, slow=0.7)
+
+
+def bands(mid_mhz):
+    """Bands whose frequency is proportional to vdd - vctrl, given at mid-window."""
+    return BandTable([0.6, 1.2], [[f * 1e6 * 0.6 / 0.9, f * 1e6 * 1.2 / 0.9] for f in mid_mhz])
+
+
+def test_waits_come_from_the_rtl():
+    steps = coldstart.sequence()
+    assert (steps["preset"], steps["settle"], steps["bias"], steps["search"]) == (60, 120, 50, 64)
+    half = coldstart.sequence(loop=LoopParams(c1_f=20e-12))
+    assert (half["preset"], half["settle"]) == (30, 60)
+
+
+def test_unreadable_rtl_fails():
+    with pytest.raises(ValueError):
+        coldstart.sequence(os.path.join(CASES, "pll_ctrl_garbled.sv"))
+    with pytest.raises(OSError):
+        coldstart.sequence(os.path.join(CASES, "no_such_file.sv"))
+
+
+def test_search_keeps_the_lower_band_when_it_is_nearer():
+    # at N = 16: band 4 counts 60 and band 3 counts 68; tie goes to band 3, which reaches at the slow tap
+    table = bands([1600, 1200, 950, 850, 760, 600, 450, 300])
+    assert coldstart.choose_band(table, 16, TAPS) == (3, False)
+
+
+def test_search_keeps_the_upper_band_when_it_is_nearer():
+    # band 3 counts 72, band 4 counts 60, and band 4 reaches 800 MHz at the fast tap
+    table = bands([1600, 1200, 950, 900, 760, 600, 450, 300])
+    assert coldstart.choose_band(table, 16, TAPS) == (4, False)
+
+
+def test_band_0_is_counted_when_the_search_ends_there():
+    # bands 4, 2 and 1 fail, so band 0 is counted at mid-window (80) against band 1 (56)
+    table = bands([1000, 700, 650, 600, 550, 500, 450, 400])
+    assert coldstart.choose_band(table, 16, TAPS) == (1, False)
+
+
+def test_no_band_when_neighbours_each_miss_towards_the_other():
+    table = bands([1600, 1300, 1200, 1050, 550, 500, 450, 300])
+    assert coldstart.choose_band(table, 16, TAPS)[1] is True
+
+
+def test_no_band_at_either_end():
+    assert coldstart.choose_band(bands([600, 500, 400, 300, 250, 200, 150, 100]), 16, TAPS)[1] is True
+    assert coldstart.choose_band(bands([3000, 2800, 2600, 2400, 2200, 2000, 1900, 1800]), 16, TAPS)[1] is True
+
+
+def test_lock_time_of_a_ring_already_at_n():
+    # every band at 800 MHz: reset 1, preset 60, bias 50, four counts of 120 + 64,
+    # the return to mid-window 120 and four lock windows of 32 cycles
+    table = BandTable([0.6, 1.2], [[800e6, 800e6]] * 8)
+    assert coldstart.lock_time(table, 16, TAPS) == pytest.approx(1095 * 0.02, abs=1e-6)
+    loop = LoopParams(c1_f=20e-12)
+    assert coldstart.lock_time(table, 16, TAPS, loop) == pytest.approx(765 * 0.02, abs=1e-6)
+
+
+def test_acquisition_slews_at_the_pump_rate():
+    # every band 300 MHz at mid-window and 2 GHz/V; the up step of 181 MHz holds the count from
+    # 619 MHz on, 0.16 V above mid-window, which the main pump reaches at I_cp / C1 = 44 mV/us
+    # while up is on, and it is on for between half of the time and all of it; the search ends
+    # in band 0, which takes one more count at mid-window before the fast tap
+    table = BandTable.linear(800e6, 2e9, 1.15, [0.8, 1.2])
+    taps = Taps(mid=0.9, fast=1.18, slow=0.82)
+    extra = coldstart.lock_time(table, 16, taps) - (1095 + 184) * 0.02
+    slew = (619e6 - 300e6) / 2e9 / 44.25e-3
+    assert slew < extra < 2.0 * slew + 0.64
+
+
+def test_no_band_raises():
+    with pytest.raises(ValueError, match="no_band"):
+        coldstart.lock_time(bands([600, 500, 400, 300, 250, 200, 150, 100]), 16, TAPS)
+
+
+def test_band_kept_at_one_end_must_hold_at_the_other():
+    # band 3 is kept at 850 MHz mid-window; 30 % slower it needs more than the window's 1.2 V
+    table = bands([1600, 1200, 950, 850, 760, 620, 450, 300])
+    assert coldstart.temperature_misses(table, table.scaled(0.98), TAPS, TAPS, (0.6, 1.2), ns=(16,)) == []
+    misses = coldstart.temperature_misses(table, table.scaled(0.7), TAPS, TAPS, (0.6, 1.2), ns=(16,))
+    assert (16, "cold", 3, None) in misses
+
+    # the other way: band 3 kept hot is too fast when 50 % faster cold, band 5 kept cold still holds hot
+    misses = coldstart.temperature_misses(table.scaled(1.5), table, TAPS, TAPS, (0.6, 1.2), ns=(16,))
+    assert misses == [(16, "hot", 3, None)]
+
+
+def test_window_edges_in_the_wrong_order_fail():
+    table = bands([1600, 1200, 950, 850, 760, 620, 450, 300])
+    with pytest.raises(ValueError):
+        coldstart.temperature_misses(table, table, TAPS, TAPS, (1.2, 0.6))

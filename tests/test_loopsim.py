@@ -1,0 +1,120 @@
+import math
+import os
+
+import numpy as np
+import pytest
+
+from radphase.loopsim import BandTable, Controls, Drift, Loop, LoopParams, Taps
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+TAPS = Taps(mid=0.9, fast=1.1, slow=0.7)
+
+
+def flat(f_hz):
+    return BandTable([0.6, 1.2], [[f_hz, f_hz]] * 8)
+
+
+def test_preset_settles_with_the_tap_time_constant():
+    loop = Loop(flat(800e6), TAPS, LoopParams(c1_f=40e-12, r_tap_ohm=10e3))
+    loop.run(2.4e-6, [], Controls(preset_en=True, preset_tap=0))
+    assert loop.drop == pytest.approx(0.9 * (1 - math.exp(-6)), abs=2e-4)
+    loop.run(2.4e-6 + 0.4e-6, [], Controls(preset_en=True, preset_tap=1))
+    start = 0.9 * (1 - math.exp(-6))
+    assert loop.drop == pytest.approx(1.1 + (start - 1.1) * math.exp(-1), abs=2e-4)
+
+
+def test_fb_is_the_ring_divided_by_n():
+    for nsel, edges in ((4, 50), (0, 100)):
+        loop = Loop(flat(800e6), TAPS)
+        fb = loop.run(1e-6, [], Controls(bias_en=True, preset_en=True, nsel=nsel))
+        assert sum(level for _, level in fb) == edges
+        rising = [t for t, level in fb if level]
+        assert np.diff(rising) == pytest.approx(edges and 1e-6 / edges)
+
+
+def test_ring_stops_without_bias():
+    loop = Loop(flat(800e6), TAPS)
+    assert loop.run(1e-6, [], Controls(bias_en=False, preset_en=True)) == []
+
+
+def test_main_pump_raises_vdd_minus_vctrl_when_ref_leads():
+    loop = Loop(flat(800e6), TAPS, LoopParams(pump_a=1.77e-6, c1_f=40e-12), drop=0.9)
+    loop.run(1e-6, [0.0], Controls(bias_en=False, pump_en=True))
+    assert loop.detector == 1
+    assert loop.drop - 0.9 == pytest.approx(1.77e-6 / 40e-12 * 1e-6, rel=1e-6)
+
+
+def test_proportional_steps_follow_the_detector():
+    loop = Loop(flat(800e6), TAPS, LoopParams(prop_up_hz=181e6, prop_down_hz=63e6), drop=0.9)
+    controls = Controls(bias_en=True, pump_en=True)
+    loop.detector = 1
+    assert loop.ring_hz(controls) == pytest.approx(981e6)
+    loop.detector = -1
+    assert loop.ring_hz(controls) == pytest.approx(737e6)
+    controls.pump_en = False
+    assert loop.ring_hz(controls) == pytest.approx(800e6)
+
+
+def test_loop_pulls_in_and_aligns_fb_with_ref():
+    table = BandTable.linear(800e6, 2e9, 0.9, [0.6, 1.2])
+    loop = Loop(table, TAPS, drop=0.95)
+    controls = Controls(bias_en=True, pump_en=True, nsel=4)
+    fb = []
+    for k in range(1000):
+        fb += loop.run((k + 1) * 20e-9, [k * 20e-9], controls)
+    assert loop.drop == pytest.approx(0.9, abs=1e-3)
+    rising = np.array([t for t, level in fb if level and t > 18e-6])
+    error = rising - np.round(rising / 20e-9) * 20e-9
+    assert np.max(np.abs(error)) < 50e-12
+
+
+def test_drift_moves_the_table_over_its_span():
+    cold, hot = flat(800e6), flat(700e6)
+    loop = Loop(cold, TAPS, drift=Drift(cold, hot, 1e-6, 3e-6), drop=0.9)
+    controls = Controls(bias_en=True)
+    assert loop.ring_hz(controls, t=0.5e-6) == pytest.approx(800e6)
+    assert loop.ring_hz(controls, t=2e-6) == pytest.approx(750e6)
+    assert loop.ring_hz(controls, t=4e-6) == pytest.approx(700e6)
+
+
+def test_band_table_reads_and_inverts():
+    table = BandTable.read(os.path.join(CASES, "bands_min_overlap.txt"))
+    assert table.freqs.shape == (8, 7)
+    f = table.frequency(2, 0.95)
+    assert table.drop_for(2, f) == pytest.approx(0.95)
+    assert table.drop_for(2, 10 * table.freqs[2, -1]) is None
+
+
+@pytest.mark.parametrize("name", ["bands_bad_missing_band.txt", "bands_bad_ragged.txt", "bands_bad_text.txt",
+                                  "empty.txt", "garbled.txt"])
+def test_garbled_band_tables_fail(name):
+    with pytest.raises(ValueError):
+        BandTable.read(os.path.join(CASES, name))
+
+
+def test_missing_band_table_fails():
+    with pytest.raises(OSError):
+        BandTable.read(os.path.join(CASES, "no_such_table.txt"))
+
+
+def test_taps_in_the_wrong_order_fail():
+    with pytest.raises(ValueError):
+        Taps(mid=0.9, fast=0.7, slow=1.1)
+
+
+def test_divider_taps_scale_with_the_supply():
+    taps = Taps.divider(1.71, mid=0.5, fast=2 / 3, slow=1 / 3)
+    assert (taps.slow, taps.mid, taps.fast) == pytest.approx((0.57, 0.855, 1.14))
+
+
+def test_bands_follow_their_end_segments_beyond_the_table():
+    table = BandTable([0.6, 0.9, 1.2], [[100e6, 400e6, 1000e6]] * 8)
+    assert table.frequency(0, 1.3) == pytest.approx(1200e6)
+    assert table.frequency(0, 0.5) == pytest.approx(0.0, abs=1.0)
+    assert table.frequency(0, 0.3) == 0.0
+
+
+def test_vctrl_stays_between_the_rails():
+    loop = Loop(flat(800e6), TAPS, LoopParams(vdd=1.8), drop=1.79)
+    loop.run(1e-6, [0.0], Controls(bias_en=False, pump_en=True))
+    assert loop.drop == 1.8
