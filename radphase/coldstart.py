@@ -23,7 +23,10 @@ _OVERRIDES = {"c1_f": "C1_F", "r_tap_ohm": "R_TAP_OHM", "f_ref_hz": "F_REF_HZ"}
 
 
 def _evaluate(text, names):
-    """Value of a localparam expression made of numbers, names, + - * /, int'() and $ceil()."""
+    """Value of a localparam expression made of numbers, names, + - * /, int'() and $ceil().
+
+    int'() of a real rounds to the nearest integer, half away from zero, as in SystemVerilog.
+    """
     source = text.strip().replace("int'(", "int(").replace("$ceil(", "ceil(")
     try:
         tree = ast.parse(source, mode="eval")
@@ -48,7 +51,8 @@ def _evaluate(text, names):
             if node.func.id == "ceil":
                 return math.ceil(value(node.args[0]))
             if node.func.id == "int":
-                return int(value(node.args[0]))
+                number = value(node.args[0])
+                return int(math.copysign(math.floor(abs(number) + 0.5), number))
         raise ValueError(f"cannot evaluate RTL expression {text.strip()!r}")
 
     return value(tree)

@@ -41,7 +41,7 @@ module pll_ctrl #(
     localparam int PRESET_CYCLES = int'($ceil(3.0 * R_TAP_OHM * C1_F * F_REF_HZ));
     localparam int SETTLE_CYCLES = int'($ceil(6.0 * R_TAP_OHM * C1_F * F_REF_HZ));
     localparam int BIAS_CYCLES = int'($ceil(BIAS_START_S * F_REF_HZ));
-    localparam int ACQUIRE_CYCLES = int'($ceil(ACQUIRE_LIMIT_S * F_REF_HZ));
+    localparam int ACQUIRE_CYCLES = int'(ACQUIRE_LIMIT_S * F_REF_HZ);
 
     localparam int TIMER_MAX = (ACQUIRE_CYCLES > SETTLE_CYCLES) ? ACQUIRE_CYCLES : SETTLE_CYCLES;
     localparam int TW = $clog2(TIMER_MAX + 1);

@@ -98,3 +98,11 @@ def test_window_edges_in_the_wrong_order_fail():
     table = bands([1600, 1200, 950, 850, 760, 620, 450, 300])
     with pytest.raises(ValueError):
         coldstart.temperature_misses(table, table, TAPS, TAPS, (1.2, 0.6))
+
+
+def test_rtl_casts_round_as_systemverilog_does():
+    assert coldstart._evaluate("int'(2.5)", {}) == 3
+    assert coldstart._evaluate("int'(2.4)", {}) == 2
+    assert coldstart._evaluate("int'($ceil(A * 2.05))", {"A": 1.0}) == 3
+    with pytest.raises(ValueError):
+        coldstart._evaluate("B * 2", {"A": 1.0})
