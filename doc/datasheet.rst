@@ -220,6 +220,330 @@ The phase buffer alone showed a delay spread of about 2.7 ps rms in scratch
 runs of 3 seeds of 16 samples, and the ring's own crossings are off by up to 6.8 ps in two samples, so
 both miss the 1.3 ps budget of the design review. The row stays open.
 
+Control logic
+-------------
+
+pll_ctrl (``rtl/pll_ctrl.sv``) is synthesisable SystemVerilog clocked by the
+reference. It brings the loop up from power-on, selects the band, checks that
+the band reaches N inside the preset taps, and reports lock, loss of lock and
+loss of reference. fb is counted by a 10-bit counter in its own clock domain
+and passed to the reference domain in Gray code through two flip-flops, which
+sample on the falling edge of ref because the rising edges of ref and fb
+coincide in lock. rst_n is asserted asynchronously and released synchronously
+in each domain. The register port is APB, clocked by ref.
+
+.. list-table:: Ports of pll_ctrl
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - ref_clk
+     - in
+     - 1
+     - the 50 MHz reference (ref is a SystemVerilog keyword)
+   * - fb_clk
+     - in
+     - 1
+     - divider output fb
+   * - rst_n
+     - in
+     - 1
+     - reset, active low
+   * - psel, penable, pwrite
+     - in
+     - 1 each
+     - APB control
+   * - paddr
+     - in
+     - [3:2]
+     - register word address
+   * - pwdata, prdata
+     - in, out
+     - 32 each
+     - APB data
+   * - pready, pslverr
+     - out
+     - 1 each
+     - tied to 1 and 0, every access completes in two cycles
+   * - band
+     - out
+     - 3
+     - band code, band 0 fastest
+   * - nsel
+     - out
+     - 3
+     - divide ratio, N = 2 (4 + nsel)
+   * - bias_en
+     - out
+     - 1
+     - bias generator enable
+   * - preset_en, preset_tap
+     - out
+     - 1, 2
+     - hold vctrl at a tap: 00 mid-window, 01 fast tap, 10 slow tap
+   * - pump_en
+     - out
+     - 1
+     - enables both charge pumps
+   * - lock
+     - out
+     - 1
+     - lock, cleared from the fb domain as soon as ref is lost
+   * - no_band
+     - out
+     - 1
+     - no band reaches N inside the taps
+   * - status
+     - out
+     - 8
+     - {loss of reference, sticky loss of lock, no_band, lock, state[3:0]}
+
+Every wait is a parameter computed from C1 and the taps' Thevenin resistance,
+so a change of either is made in one place. The cold-start model reads the
+same parameters from the RTL.
+
+.. list-table:: Parameters
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Use
+   * - F_REF_HZ
+     - 50e6
+     - reference frequency
+   * - C1_F, R_TAP_OHM
+     - 40e-12, 10e3
+     - tap time constant tau = R_tap C1 (0.4 us)
+   * - BIAS_START_S
+     - 1e-6
+     - bias start-up time
+   * - ACQUIRE_LIMIT_S
+     - 20e-6
+     - acquisition limit
+   * - SEARCH_CYCLES
+     - 64
+     - reference cycles of a search or reach count
+   * - LOCK_CYCLES, LOCK_WINDOWS
+     - 32, 4
+     - lock window length and the number of equal windows for lock
+   * - REF_LOSS_EDGES
+     - 4
+     - fb edges without a ref toggle that set loss of reference
+
+Start-up sequence
+~~~~~~~~~~~~~~~~~
+
+The durations below are for the default parameters. A count means a wait of
+six tap time constants with vctrl held at the tap, followed by 64 reference
+cycles of counting fb, 3.68 us in all. The target of every count is 64, since
+fb runs at the reference when the ring runs at N times the reference.
+
+.. list-table:: Sequence
+   :header-rows: 1
+
+   * - State
+     - Step
+     - Outputs
+     - Duration
+   * - 0
+     - reset
+     - every enable low
+     - until rst_n is released, and three cycles after
+   * - 1
+     - preset
+     - preset_en at mid-window
+     - 3 tau, 60 cycles (1.2 us)
+   * - 2
+     - bias start
+     - bias_en, preset_en at mid-window
+     - 50 cycles (1 us)
+   * - 3
+     - band search
+     - pump_en low, preset at mid-window
+     - three counts (11.04 us), four when the search ends in band 0
+   * - 4, 8
+     - reach check
+     - preset at the guard tap towards N
+     - one count, or two when the first misses (3.68 or 7.36 us)
+   * - 5
+     - return to mid-window
+     - preset at mid-window
+     - 6 tau (2.4 us) when the last count was at a guard tap
+   * - 6
+     - acquire
+     - preset released, pump_en
+     - until lock, at least four windows of 32 cycles (2.56 us); limit 1000
+       cycles (20 us)
+   * - 7
+     - locked
+     - lock
+     - until a count error or loss of reference
+   * - 9
+     - no band
+     - no_band, preset at mid-window
+     - until a restart
+
+The search is a successive approximation over the three band bits at
+mid-window. A bit stays set while the count is at least 64, so the search
+ends with band b fast and band b + 1 slow at mid-window. Band 0 gets one more
+count when no step passed, because it is the only result that no step has
+counted. The reach check then counts the nearer of the two bands, by their
+mid-window counts, at the guard tap towards N: band b at the slow tap, where
+it must count at most 64, and band b + 1 at the fast tap, where it must count
+at least 64. On a miss the other band is checked. no_band is raised when the
+end band towards N misses (band 0 at the fast tap or band 7 at the slow tap),
+or when both neighbours miss, and the loop is then never enabled.
+
+In acquisition the pumps run from mid-window, and lock is declared after four
+successive windows of 32 reference cycles with exactly 32 fb edges. A count
+error in lock clears lock, sets the sticky loss of lock and returns to
+acquisition in the same band. An acquisition that reaches its limit sets
+loss of lock and, with automatic relock, starts the band search again. A
+write that changes nsel or sets restart starts the search again as well.
+
+A toggle flipped on every falling edge of ref is synchronised into the fb
+domain. When four fb edges pass in lock without a change of the toggle, lock
+is cleared at once and loss of reference is set, because pll_ctrl itself
+stops with ref. When ref returns, the reference domain sees the loss of
+reference and, with automatic relock, starts the band search again.
+
+Registers
+~~~~~~~~~
+
+.. list-table:: Registers
+   :header-rows: 1
+
+   * - Address
+     - Bits
+     - Name
+     - Access
+     - Reset
+     - Function
+   * - 0x0
+     - 2:0
+     - nsel
+     - rw
+     - 4
+     - divide ratio, N = 2 (4 + nsel)
+   * - 0x0
+     - 3
+     - relock
+     - rw
+     - 1
+     - automatic relock after loss of reference or an acquisition time-out
+   * - 0x0
+     - 4
+     - override
+     - rw
+     - 0
+     - skip the search and use the override band
+   * - 0x0
+     - 7:5
+     - override_band
+     - rw
+     - 0
+     - band used when override is set
+   * - 0x0
+     - 8
+     - restart
+     - w
+     - 0
+     - write 1 to start the band search again
+   * - 0x4
+     - 3:0
+     - state
+     - r
+     - 0
+     - sequence state, as in the sequence table
+   * - 0x4
+     - 6:4
+     - band
+     - r
+     - 0
+     - band in use
+   * - 0x4
+     - 7
+     - lock
+     - r
+     - 0
+     - lock
+   * - 0x4
+     - 8
+     - lost_lock
+     - r, w1c
+     - 0
+     - sticky loss of lock
+   * - 0x4
+     - 9
+     - lost_ref
+     - r, w1c
+     - 0
+     - sticky loss of reference
+   * - 0x4
+     - 10
+     - no_band
+     - r
+     - 0
+     - no band reaches N
+   * - 0x8
+     - 9:0
+     - count
+     - r
+     - 0
+     - fb count of the last search, reach or lock window
+
+Verification of the logic
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The logic bench (bench logic, ``make logic``) runs pll_ctrl in Icarus under
+cocotb, closed around the loop model in ``radphase/loopsim.py``. The model
+turns band, preset and pump_en into fb from a band table, with the taps' RC
+settling, the main pump on C1 and the proportional step of the first loop
+(1.77 uA, 40 pF, +181 and -63 MHz). Its cases are band tables in
+``tests/cases``: the schematic's table at tt from the osc bench, bands at
+exactly 10 % overlap, band 0 reaching 800 MHz only near the fast tap, band 7
+reaching 400 MHz only near the slow tap, three tables where no band reaches N,
+the taps at 1.71 and 1.89 V, a part warming from -40 to 125 C and one cooling
+while locked at every N, ref stopped in lock, coincident and skewed edges with
+jitter, a change of N, a band override and the registers. The tables for -40
+and 125 C are the tt table moved by +5 % and -5 % until the osc bench measures
+both ends. The reset test runs the same RTL in Icarus from unknown flip-flops
+and counts outputs that are unknown after reset.
+
+.. list-table:: Results of the logic
+   :header-rows: 1
+
+   * - Figure
+     - Result
+     - Run
+   * - failed checks of the logic bench
+     - 1 of 252 in 14 cases (listed below)
+     - ``signoff sim signoff/radphase.toml logic --corner tt``
+   * - outputs unknown after reset
+     - 0
+     - the same run
+   * - lint and synthesis
+     - Verilator ``--lint-only -Wall`` clean; Yosys ``read_slang``,
+       ``synth -top pll_ctrl``: 158 flip-flops in 1010 generic cells, no
+       warning
+     - run by hand
+   * - cold-start lock time at tt (model)
+     - 21.9 (N = 8), 22.5 (10), 23.2 (12), 25.6 (14), 26.9 (16) us
+     - ``radphase.coldstart.lock_time`` on the tt table of the osc bench
+       (schematic) with the taps at 0.612, 0.904 and 1.196 V below vdd
+
+The one failed check is a known fault of the lock rule. With bands of low
+gain (the 10 % overlap table, band 1, 510 MHz/V) at N = 16, acquisition starts
+136 MHz slow, and the proportional step holds the count at 32 with fb lagging
+ref by more than half a reference period while the main pump still slews.
+Lock is declared, the fb edge then crosses the falling edge of ref on which the
+count is sampled, one window reads 31, and lock is cleared 0.64 us after it
+was set. The loop locks again in the same band 2.56 us later. A count-based rule cannot see
+the phase error, so the fix needs the phase detector's pulses or a hold-off
+after lock of about df_p C1 / (K_v I_cp), and is left open.
+
 Figures not yet measured
 ------------------------
 
