@@ -163,15 +163,22 @@ class ColdStart:
             raise ValueError(f"N must be 8, 10, 12, 14 or 16, got {n}")
         self.cycles = 0
         self.events = []
+        self.sampled = 0
+        self.first_half = 0
+        self.second_half = 0
 
     def tick(self, count=1):
-        rising = 0
+        """fb edges between falling edges of ref over count cycles, as the logic samples them."""
+        start = self.sampled
         for _ in range(count):
             t = self.cycles * self.period
-            edges = self.loop.run(t + self.period, [t], self.controls)
-            rising += sum(level for _, level in edges)
+            first = self.loop.run(t + self.period / 2, [t], self.controls)
+            self.first_half = sum(level for _, level in first)
+            self.sampled += self.second_half + self.first_half
+            second = self.loop.run(t + self.period, [], self.controls)
+            self.second_half = sum(level for _, level in second)
             self.cycles += 1
-        return rising
+        return self.sampled - start
 
     def note(self, what):
         self.events.append((self.cycles * self.period * 1e6, what))
@@ -204,6 +211,8 @@ class ColdStart:
         for candidate, tap in _reach_order(band, pass_count, fail_count, target):
             if _reaches(self.measure(candidate, tap), tap, target):
                 kept = candidate
+                slow_start = tap == TAP_FAST
+                fast_start = tap == TAP_SLOW and pass_count != target
                 break
         if kept is None:
             raise ValueError(f"no_band: no band reaches N = {c.n} (search result band {band})")
@@ -218,14 +227,22 @@ class ColdStart:
         self.note("acquire")
         start = self.cycles
         good = 0
+        armed = False
         while self.cycles - start < s["acquire"]:
-            if self.tick(s["lock_window"]) == s["lock_window"]:
+            count = 0
+            for _ in range(s["lock_window"]):
+                count += self.tick()
+                near = self.first_half > 0 if slow_start else self.first_half == 0
+                armed = armed or near or not (slow_start or fast_start)
+            if count == s["lock_window"] and armed:
                 good += 1
                 if good == s["lock_windows"]:
                     self.note("lock")
                     return self.cycles * self.period
             else:
                 good = 0
+                if count != s["lock_window"]:
+                    armed = False
         raise ValueError(f"no lock within {s['acquire'] * self.period * 1e6:.1f} us of acquisition in band {kept}")
 
 

@@ -102,10 +102,25 @@ module pll_ctrl #(
             gray_sync <= gray_meta;
         end
 
-    logic [CW-1:0] fb_seen;
+    // sampled again on the rising edge; the difference is the fb edges in the first half of a cycle
+    logic [CW-1:0] gray_meta_rise, gray_sync_rise;
+    always_ff @(posedge ref_clk or negedge ref_rst_n)
+        if (!ref_rst_n) begin
+            gray_meta_rise <= '0;
+            gray_sync_rise <= '0;
+        end else begin
+            gray_meta_rise <= fb_gray;
+            gray_sync_rise <= gray_meta_rise;
+        end
+
+    logic [CW-1:0] fb_seen, fb_seen_rise;
     for (genvar i = 0; i < CW; i++) begin : gray_to_binary
         assign fb_seen[i] = ^gray_sync[CW-1:i];
+        assign fb_seen_rise[i] = ^gray_sync_rise[CW-1:i];
     end
+
+    logic first_half;
+    assign first_half = fb_seen != fb_seen_rise;
 
     // loss of reference, watched from the fb domain
     logic ref_toggle;
@@ -185,6 +200,7 @@ module pll_ctrl #(
     logic passed, failed, zero_step, other_ok, other_tried;
     logic [CW-1:0] pass_count, fail_count;
     logic [$clog2(LOCK_WINDOWS)-1:0] good_windows;
+    logic slow_start, fast_start, armed;
     logic lost_lock, lost_ref;
 
     assign fb_window = fb_seen - count_start;
@@ -225,6 +241,8 @@ module pll_ctrl #(
     task automatic start_search();
         lock_q <= 1'b0;
         no_band <= 1'b0;
+        slow_start <= 1'b0;
+        fast_start <= 1'b0;
         if (override) begin
             band <= override_band;
             measure(TAP_MID);
@@ -260,6 +278,9 @@ module pll_ctrl #(
             pass_count <= '0;
             fail_count <= '0;
             good_windows <= '0;
+            slow_start <= 1'b0;
+            fast_start <= 1'b0;
+            armed <= 1'b0;
             band <= 3'd0;
             bias_en <= 1'b0;
             preset_en <= 1'b0;
@@ -358,6 +379,8 @@ module pll_ctrl #(
                 S_CHECK:
                     if (done) begin
                         if (reach_pass) begin
+                            slow_start <= preset_tap == TAP_FAST;
+                            fast_start <= preset_tap == TAP_SLOW && pass_count != SEARCH_TARGET;
                             centre();
                         end else if (other_ok && !other_tried) begin
                             other_tried <= 1'b1;
@@ -384,11 +407,19 @@ module pll_ctrl #(
                         measuring <= 1'b1;
                         counting <= 1'b0;
                         good_windows <= '0;
+                        armed <= 1'b0;
                         acquire_timer <= TW'(ACQUIRE_CYCLES - 1);
                     end
 
-                S_ACQUIRE:
-                    if (done && fb_window == LOCK_TARGET && good_windows == $bits(good_windows)'(LOCK_WINDOWS - 1)) begin
+                // While the proportional path still holds a frequency error, fb can sit more
+                // than half a cycle from ref and will later cross the falling edge that samples
+                // the count. Lock windows count only once fb has been seen on the near side of
+                // ref for the direction the loop pulls from (first half when it speeds the ring up).
+                S_ACQUIRE: begin
+                    if ((!slow_start && !fast_start) || (slow_start && first_half) || (fast_start && !first_half))
+                        armed <= 1'b1;
+                    if (done && fb_window == LOCK_TARGET && armed
+                            && good_windows == $bits(good_windows)'(LOCK_WINDOWS - 1)) begin
                         state <= S_LOCKED;
                         lock_q <= 1'b1;
                     end else if (acquire_timer == '0) begin
@@ -396,9 +427,14 @@ module pll_ctrl #(
                         if (relock) start_search();
                         else acquire_timer <= TW'(ACQUIRE_CYCLES - 1);
                     end else if (done) begin
-                        if (fb_window == LOCK_TARGET) good_windows <= good_windows + 1'b1;
-                        else good_windows <= '0;
+                        if (fb_window == LOCK_TARGET && armed) begin
+                            good_windows <= good_windows + 1'b1;
+                        end else begin
+                            good_windows <= '0;
+                            if (fb_window != LOCK_TARGET) armed <= 1'b0;
+                        end
                     end
+                end
 
                 // a count error goes back to acquisition in the same band; only a loss of
                 // reference or an acquisition that times out starts the search again
@@ -412,6 +448,9 @@ module pll_ctrl #(
                         end else begin
                             state <= S_ACQUIRE;
                             good_windows <= '0;
+                            slow_start <= 1'b0;
+                            fast_start <= 1'b0;
+                            armed <= 1'b0;
                             acquire_timer <= TW'(ACQUIRE_CYCLES - 1);
                         end
                     end else if (done && fb_window != LOCK_TARGET) begin
@@ -419,6 +458,9 @@ module pll_ctrl #(
                         lost_lock <= 1'b1;
                         state <= S_ACQUIRE;
                         good_windows <= '0;
+                        slow_start <= 1'b0;
+                        fast_start <= 1'b0;
+                        armed <= 1'b0;
                         acquire_timer <= TW'(ACQUIRE_CYCLES - 1);
                     end
 

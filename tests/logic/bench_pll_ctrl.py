@@ -199,9 +199,11 @@ async def reference_stops(dut):
 async def edge_skew(dut):
     check = Checks("edge_skew")
     tab = table("bands_tt.txt")
-    for skew, jitter in ((0, 0.0), (0, 5.0), (30, 5.0), (-30, 5.0), (5, 2.0), (-5, 2.0)):
-        label = f"skew {skew} ps jitter {jitter} ps"
-        h = await cold_start(dut, check, label, tab, 16, skew_ps=skew, ref_jitter_ps=jitter,
+    # at tt, N = 14 acquires from below, N = 8 from above and N = 16 from about N
+    for n, skew, jitter in ((16, 0, 0.0), (16, 0, 5.0), (16, 30, 5.0), (16, -30, 5.0), (16, 5, 2.0), (16, -5, 2.0),
+                            (14, 0, 0.0), (14, 30, 5.0), (14, -30, 5.0), (8, 0, 0.0), (8, 30, 5.0), (8, -30, 5.0)):
+        label = f"N = {n} skew {skew} ps jitter {jitter} ps"
+        h = await cold_start(dut, check, label, tab, n, skew_ps=skew, ref_jitter_ps=jitter,
                              fb_jitter_ps=jitter, seed=7)
         check_lock(check, h, tab)
         if h.lock_us is not None:
