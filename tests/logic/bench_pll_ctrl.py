@@ -5,7 +5,7 @@ import os
 import cocotb
 
 from harness import CASES, STATE_LOCKED, Checks, Harness, taps_at
-from radphase.loopsim import BandTable, Drift, LoopParams
+from radphase.loopsim import BandTable, Drift, LoopParams, Taps
 
 NS = (8, 10, 12, 14, 16)
 F_REF = 50e6
@@ -24,9 +24,9 @@ def mid_count(table, band, n, taps):
     return TARGET * table.frequency(band, taps.mid) / (n * F_REF)
 
 
-async def cold_start(dut, check, label, tab, n, vdd=1.8, limit_us=60.0, **options):
+async def cold_start(dut, check, label, tab, n, vdd=1.8, limit_us=60.0, taps=None, **options):
     """Reset, start at divide ratio n and run until lock or no_band."""
-    taps = taps_at(vdd)
+    taps = taps or taps_at(vdd)
     h = Harness(dut, tab, taps, LoopParams(vdd=vdd), **options)
     await h.start()
     await h.apb_write(CTRL, (n // 2 - 4) | RELOCK)
@@ -132,12 +132,12 @@ async def no_band_reaches(dut):
     check.finish()
 
 
-async def drift_case(dut, case, start_name, end_name):
+async def drift_case(dut, case, start_name, end_name, taps=None):
     check = Checks(case)
     start, end = table(start_name), table(end_name)
-    ramp_s = 100e-6
+    ramp_s = 50e-6
     for n in NS:
-        h = await cold_start(dut, check, f"N = {n}", start, n)
+        h = await cold_start(dut, check, f"N = {n}", start, n, taps=taps)
         check_lock(check, h, start)
         if h.lock_us is None:
             continue
@@ -166,6 +166,20 @@ async def warming(dut):
 @cocotb.test()
 async def cooling(dut):
     await drift_case(dut, "cooling", "bands_hot.txt", "bands_cold.txt")
+
+
+# guard taps set in from the 0.6 and 1.2 V window edges by a 10 % drift of f = A (vdd - vctrl + 0.4 V)
+DRIFT_TAPS = Taps(mid=0.9, fast=1.6 * 0.9 - 0.4, slow=1.0 / 0.9 - 0.4)
+
+
+@cocotb.test()
+async def warming_low_gain(dut):
+    await drift_case(dut, "warming_low_gain", "bands_drift_cold.txt", "bands_drift_hot.txt", DRIFT_TAPS)
+
+
+@cocotb.test()
+async def cooling_low_gain(dut):
+    await drift_case(dut, "cooling_low_gain", "bands_drift_hot.txt", "bands_drift_cold.txt", DRIFT_TAPS)
 
 
 @cocotb.test()

@@ -92,6 +92,12 @@ def main(argv):
     write("bands_too_fast.txt", "band 7 runs at 450 MHz at the slow tap, so no band reaches 400 MHz",
           DROPS, constant_gain([too_fast * 1.3 ** (7 - k) for k in range(8)]))
 
+    # 10 % drift from -40 to 125 C; guard taps set in by that drift leave each band 1.296:1,
+    # so bands step by 1.25 and every N is reached between the guard taps at both ends
+    cold = [900.0 / 1.25**k for k in range(8)]
+    write("bands_drift_cold.txt", "bands of constant gain for a 10 % drift, at -40 C", DROPS, constant_gain(cold))
+    write("bands_drift_hot.txt", "the same bands 10 % slower, at 125 C", DROPS, constant_gain([a * 0.9 for a in cold]))
+
     band2 = 650.0 / (TAP_SLOW + OFFSET)
     gains = [band2 * 1.4**2, band2 * 1.4, band2] + [band2 / 2.0 / 1.4**k for k in range(5)]
     write("bands_gap.txt", "bands 2 and 3 leave a gap from 512 to 650 MHz between the taps, around 600 MHz",
