@@ -227,9 +227,11 @@ pll_ctrl (``rtl/pll_ctrl.sv``) is synthesisable SystemVerilog clocked by the
 reference. It brings the loop up from power-on, selects the band, checks that
 the band reaches N inside the preset taps, and reports lock, loss of lock and
 loss of reference. fb is counted by a 10-bit counter in its own clock domain
-and passed to the reference domain in Gray code through two flip-flops, which
-sample on the falling edge of ref because the rising edges of ref and fb
-coincide in lock. rst_n is asserted asynchronously and released synchronously
+and passed to the reference domain in Gray code through two flip-flops. Counts
+are taken from the flip-flops that sample on the falling edge of ref, because
+the rising edges of ref and fb coincide in lock. A second pair samples on the
+rising edge, and the difference of the two shows whether fb rose in the first
+or the second half of a reference cycle. rst_n is asserted asynchronously and released synchronously
 in each domain. The register port is APB, clocked by ref.
 
 .. list-table:: Ports of pll_ctrl
@@ -397,7 +399,13 @@ end band towards N misses (band 0 at the fast tap or band 7 at the slow tap),
 or when both neighbours miss, and the loop is then never enabled.
 
 In acquisition the pumps run from mid-window, and lock is declared after four
-successive windows of 32 reference cycles with exactly 32 fb edges. A count
+successive windows of 32 reference cycles with exactly 32 fb edges. While the
+main pump is still slewing, the proportional step can hold the count at 32
+with fb more than half a cycle from ref, and fb would later cross the falling
+edge that samples the count. A window therefore counts towards lock only once
+fb has risen on the near side of ref since the last count error: in the first
+half of a cycle when the kept band was slow at mid-window, in the second half
+when it was fast, and at once when its count was exactly 64. A count
 error in lock clears lock, sets the sticky loss of lock and returns to
 acquisition in the same band. An acquisition that reaches its limit sets
 loss of lock and, with automatic relock, starts the band search again. A
@@ -507,9 +515,11 @@ exactly 10 % overlap, band 0 reaching 800 MHz only near the fast tap, band 7
 reaching 400 MHz only near the slow tap, three tables where no band reaches N,
 the taps at 1.71 and 1.89 V, a part warming from -40 to 125 C and one cooling
 while locked at every N, ref stopped in lock, coincident and skewed edges with
-jitter, a change of N, a band override and the registers. The tables for -40
-and 125 C are the tt table moved by +5 % and -5 % until the osc bench measures
-both ends. The reset test runs the same RTL in Icarus from unknown flip-flops
+jitter at N = 8, 14 and 16, a change of N, a band override and the registers.
+The tables for -40 and 125 C are the tt table moved by +5 % and -5 % until the
+osc bench measures both ends. A second pair of drift cases uses bands of
+constant gain that drift by 10 %, with guard taps set in from the window edges
+by that drift (0.711 and 1.04 V below vdd). The reset test runs the same RTL in Icarus from unknown flip-flops
 and counts outputs that are unknown after reset.
 
 .. list-table:: Results of the logic
@@ -530,19 +540,9 @@ and counts outputs that are unknown after reset.
        warning
      - run by hand
    * - cold-start lock time at tt (model)
-     - 21.9 (N = 8), 22.5 (10), 23.2 (12), 25.6 (14), 26.9 (16) us
+     - 21.9 (N = 8), 22.5 (10), 21.9 (12), 25.6 (14), 26.2 (16) us
      - ``radphase.coldstart.lock_time`` on the tt table of the osc bench
        (schematic) with the taps at 0.612, 0.904 and 1.196 V below vdd
-
-The one failed check is a known fault of the lock rule. With bands of low
-gain (the 10 % overlap table, band 1, 510 MHz/V) at N = 16, acquisition starts
-136 MHz slow, and the proportional step holds the count at 32 with fb lagging
-ref by more than half a reference period while the main pump still slews.
-Lock is declared, the fb edge then crosses the falling edge of ref on which the
-count is sampled, one window reads 31, and lock is cleared 0.64 us after it
-was set. The loop locks again in the same band 2.56 us later. A count-based rule cannot see
-the phase error, so the fix needs the phase detector's pulses or a hold-off
-after lock of about df_p C1 / (K_v I_cp), and is left open.
 
 Figures not yet measured
 ------------------------

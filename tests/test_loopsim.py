@@ -118,3 +118,10 @@ def test_vctrl_stays_between_the_rails():
     loop = Loop(flat(800e6), TAPS, LoopParams(vdd=1.8), drop=1.79)
     loop.run(1e-6, [0.0], Controls(bias_en=False, pump_en=True))
     assert loop.drop == 1.8
+
+
+def test_ref_edge_in_the_past_fails():
+    loop = Loop(flat(800e6), TAPS)
+    loop.run(1e-6, [], Controls(bias_en=True))
+    with pytest.raises(ValueError):
+        loop.run(2e-6, [0.5e-6], Controls(bias_en=True))
