@@ -365,20 +365,20 @@ fb runs at the reference when the ring runs at N times the reference.
      - band search
      - pump_en low, preset at mid-window
      - three counts (11.04 us), four when the search ends in band 0
-   * - 4, 8
+   * - 4, 5
      - reach check
      - preset at the guard tap towards N
      - one count, or two when the first misses (3.68 or 7.36 us)
-   * - 5
+   * - 6
      - return to mid-window
      - preset at mid-window
      - 6 tau (2.4 us) when the last count was at a guard tap
-   * - 6
+   * - 7
      - acquire
      - preset released, pump_en
      - until lock, at least four windows of 32 cycles (2.56 us); limit 1000
        cycles (20 us)
-   * - 7
+   * - 8
      - locked
      - lock
      - until a count error or loss of reference
@@ -529,15 +529,15 @@ and counts outputs that are unknown after reset.
      - Result
      - Run
    * - failed checks of the logic bench
-     - 1 of 252 in 14 cases (listed below)
+     - 0 of 338 in 16 cases
      - ``signoff sim signoff/radphase.toml logic --corner tt``
    * - outputs unknown after reset
      - 0
      - the same run
    * - lint and synthesis
      - Verilator ``--lint-only -Wall`` clean; Yosys ``read_slang``,
-       ``synth -top pll_ctrl``: 158 flip-flops in 1010 generic cells, no
-       warning
+       ``synth -top pll_ctrl``: 181 flip-flops in 1075 generic cells, no
+       Yosys warning
      - run by hand
    * - cold-start lock time at tt (model)
      - 21.9 (N = 8), 22.5 (10), 21.9 (12), 25.6 (14), 26.2 (16) us

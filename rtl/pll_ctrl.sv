@@ -57,10 +57,10 @@ module pll_ctrl #(
         S_BIAS    = 4'd2,
         S_SEARCH  = 4'd3,
         S_REACH   = 4'd4,
-        S_CENTRE  = 4'd5,
-        S_ACQUIRE = 4'd6,
-        S_LOCKED  = 4'd7,
-        S_CHECK   = 4'd8,
+        S_CHECK   = 4'd5,
+        S_CENTRE  = 4'd6,
+        S_ACQUIRE = 4'd7,
+        S_LOCKED  = 4'd8,
         S_NO_BAND = 4'd9
     } state_t;
 

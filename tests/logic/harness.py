@@ -14,7 +14,7 @@ CASES = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # preset taps of the loop filter at tt (taps bench), as fractions of vdd below vdd
 TAP_FRACTIONS = {"mid": 0.904 / 1.8, "fast": 1.196 / 1.8, "slow": 0.612 / 1.8}
 
-STATE_LOCKED = 7
+STATE_LOCKED = 8
 
 
 def taps_at(vdd):
