@@ -24,7 +24,7 @@ def mid_count(table, band, n, taps):
     return TARGET * table.frequency(band, taps.mid) / (n * F_REF)
 
 
-async def cold_start(dut, check, label, tab, n, vdd=1.8, limit_us=60.0, taps=None, **options):
+async def cold_start(dut, label, tab, n, vdd=1.8, limit_us=60.0, taps=None, **options):
     """Reset, start at divide ratio n and run until lock or no_band."""
     taps = taps or taps_at(vdd)
     h = Harness(dut, tab, taps, LoopParams(vdd=vdd), **options)
@@ -77,7 +77,7 @@ async def lock_cases(dut, case, name, vdd=1.8, ns=NS):
     check = Checks(case)
     tab = table(name)
     for n in ns:
-        h = await cold_start(dut, check, f"N = {n}", tab, n, vdd)
+        h = await cold_start(dut, f"N = {n}", tab, n, vdd)
         check_lock(check, h, tab)
         if h.lock_us is not None:
             await check_held(check, h, tab)
@@ -117,7 +117,7 @@ async def supply_high(dut):
 
 async def no_band_case(dut, check, label, name, n):
     tab = table(name)
-    h = await cold_start(dut, check, label, tab, n)
+    h = await cold_start(dut, label, tab, n)
     check(f"{label} no_band", int(dut.no_band.value) == 1, f"no_band low, lock {dut.lock.value}")
     locked = await h.run(20e-6, until=lambda v: v["lock"] or v["pump_en"])
     check(f"{label} never locks", not locked and int(dut.lock.value) == 0, "lock or pump_en rose after no_band")
@@ -137,7 +137,7 @@ async def drift_case(dut, case, start_name, end_name, taps=None):
     start, end = table(start_name), table(end_name)
     ramp_s = 50e-6
     for n in NS:
-        h = await cold_start(dut, check, f"N = {n}", start, n, taps=taps)
+        h = await cold_start(dut, f"N = {n}", start, n, taps=taps)
         check_lock(check, h, start)
         if h.lock_us is None:
             continue
@@ -186,7 +186,7 @@ async def cooling_low_gain(dut):
 async def reference_stops(dut):
     check = Checks("reference_stops")
     tab = table("bands_tt.txt")
-    h = await cold_start(dut, check, "N = 16", tab, 16)
+    h = await cold_start(dut, "N = 16", tab, 16)
     check_lock(check, h, tab)
     h.ref_stop_ps = (h.cycle + 1) * 20000
     edges = h.fb_rising
@@ -217,7 +217,7 @@ async def edge_skew(dut):
     for n, skew, jitter in ((16, 0, 0.0), (16, 0, 5.0), (16, 30, 5.0), (16, -30, 5.0), (16, 5, 2.0), (16, -5, 2.0),
                             (14, 0, 0.0), (14, 30, 5.0), (14, -30, 5.0), (8, 0, 0.0), (8, 30, 5.0), (8, -30, 5.0)):
         label = f"N = {n} skew {skew} ps jitter {jitter} ps"
-        h = await cold_start(dut, check, label, tab, n, skew_ps=skew, ref_jitter_ps=jitter,
+        h = await cold_start(dut, label, tab, n, skew_ps=skew, ref_jitter_ps=jitter,
                              fb_jitter_ps=jitter, seed=7)
         check_lock(check, h, tab)
         if h.lock_us is not None:
@@ -229,7 +229,7 @@ async def edge_skew(dut):
 async def relock(dut):
     check = Checks("relock")
     tab = table("bands_tt.txt")
-    h = await cold_start(dut, check, "N = 16", tab, 16)
+    h = await cold_start(dut, "N = 16", tab, 16)
     check_lock(check, h, tab)
     await h.apb_write(CTRL, 0 | RELOCK)
     start = h.time_us()

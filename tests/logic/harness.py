@@ -53,7 +53,6 @@ class Harness:
         self.cycle = 0
         self.ref_stop_ps = None
         self.ref_resume_ps = None
-        self.trace = []
         self.unknown = 0
         self.controls = Controls()
         self.fb_rising = 0
@@ -79,8 +78,6 @@ class Harness:
         c.band, c.nsel = values["band"], values["nsel"]
         c.bias_en, c.preset_en = bool(values["bias_en"]), bool(values["preset_en"])
         c.preset_tap, c.pump_en = values["preset_tap"], bool(values["pump_en"])
-        if c.nsel > 4:
-            c.nsel = 4
         return values
 
     async def start(self):
@@ -105,16 +102,10 @@ class Harness:
         stop = self.now_ps + int(round(duration_s * 1e12))
         while self.now_ps < stop:
             values = self._read_controls()
-            self._record(values)
             if until is not None and until(values):
                 return True
             await self._cycle()
         return until is None
-
-    def _record(self, values):
-        state = (values["lock"], values["band"], values["no_band"], values["status"] & 0xF)
-        if not self.trace or self.trace[-1][1] != state:
-            self.trace.append((self.now_ps, state))
 
     async def _cycle(self):
         rise = self.cycle * PERIOD_PS
@@ -174,8 +165,3 @@ class Harness:
 
     def time_us(self):
         return self.now_ps * 1e-6
-
-    def lock_drop(self, n):
-        """vdd - vctrl at which the present band runs at N f_ref, or None."""
-        table = self.loop._table(self.loop.t)
-        return table.drop_for(self.controls.band, n * self.params.f_ref_hz)
