@@ -405,8 +405,8 @@ with fb more than half a cycle from ref, and fb would later cross the falling
 edge that samples the count. A window therefore counts towards lock only once
 fb has risen on the near side of ref since the last count error: in the first
 half of a cycle when the kept band was slow at mid-window, in the second half
-when it was fast, and at once when its count was exactly 64. A count
-error in lock clears lock, sets the sticky loss of lock and returns to
+when it was fast, and at once when its count was exactly 64, after a band
+override, or after a count error in lock. A count error in lock clears lock, sets the sticky loss of lock and returns to
 acquisition in the same band. An acquisition that reaches its limit sets
 loss of lock and, with automatic relock, starts the band search again. A
 write that changes nsel or sets restart starts the search again as well.
