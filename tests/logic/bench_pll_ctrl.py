@@ -192,6 +192,8 @@ async def reference_stops(dut):
     edges = h.fb_rising
     await h.run(2e-6, until=lambda v: not v["lock"])
     seen = h.fb_rising - edges
+
+    # four quiet edges, three to synchronise and compare the toggle, one for the bench's sampling
     check("lock cleared within eight fb edges", int(dut.lock.value) == 0 and seen <= 8,
           f"lock {dut.lock.value} after {seen} fb edges")
     check("loss of reference shown", (int(dut.status.value) >> 7) & 1 == 1, f"status {dut.status.value}")
