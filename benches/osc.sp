@@ -1,9 +1,11 @@
-osc: ring frequency against control voltage in every band
+osc: ring frequency, gain and response to vbp in every band
 .include $ROOT/spice/vco.sp
 .include $ROOT/benches/window.inc
 
 .param dv = {win_mid}
 .param code2 = 0 code1 = 0 code0 = 0
+.param tseg = 10n
+.param istep = 40u
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -12,12 +14,17 @@ vss vss 0 0
 vwin_slow win_slow 0 {win_slow}
 vwin_mid win_mid 0 {win_mid}
 vwin_fast win_fast 0 {win_fast}
+vistep istep_n 0 {istep}
 
 * control voltage where the loop capacitor would be
 vc vc_src 0 {vdd - dv}
 rc vc_src vctrl 1k
 cc vctrl vss 1p
 xbias vctrl vdd vbp vbn vdd vss bias_gen
+
+* proportional pump stand-in: none, then istep into vbp, then istep out of it.
+* vctrl is held, so the bias amplifier holds vbn through both steps.
+iprop vss vbp pwl(0 0 {tseg} 0 {tseg + 50p} {istep} {2*tseg} {istep} {2*tseg + 50p} {-istep})
 
 * band code
 vb2 b2x 0 {code2*vdd}
@@ -55,12 +62,16 @@ set vsup = "$&v(vdd)"
 set wslow = "$&v(win_slow)"
 set wmid = "$&v(win_mid)"
 set wfast = "$&v(win_fast)"
+set istep = "$&v(istep_n)"
 destroy all
+save v(xvco.s0p) v(xvco.s0n) v(vbp) v(vbn) i(vtail)
 
 set f_high = 0
 set f_low = 0
 set overlap_min = 1000
 set tune_min = 1000
+set slope_min = 1e9
+set sign_ok = 1
 set best_dist = 1000
 set band_800 = -1
 set dv_800 = 0
@@ -68,13 +79,26 @@ set prev_lo = 0
 set prev_hi = 0
 set fest = 0
 set failed = 0
+set npoints = 0
 
+* one transient a point: free run, then istep into vbp, then out of it
 let code = 0
 set code = 0
-while $code < 8
-  let c2 = floor($code/4)
-  let c1 = floor(($code - 4*c2)/2)
-  let c0 = $code - 4*c2 - 2*c1
+while $code < 9
+  * the ninth pass measures the gain near 800 MHz in the band found below
+  if $code = 8
+    if $band_800 < 0
+      echo "error: no band crosses 800 MHz in the window"
+      set failed = 1
+      break
+    end
+    set bcode = $band_800
+  else
+    set bcode = $code
+  end
+  let c2 = floor($bcode/4)
+  let c1 = floor(($bcode - 4*c2)/2)
+  let c0 = $bcode - 4*c2 - 2*c1
   set c2 = "$&c2"
   set c1 = "$&c1"
   set c0 = "$&c0"
@@ -84,15 +108,16 @@ while $code < 8
   set fmax = 0
   set fmin = 1e12
   set f_prev = 0
-  set dv_prev = 0
   set i_prev = 0
-  set f_up = 0
-  set f_down = 0
 
   let k = 0
   set k = 0
-  while $k < 7
-    let d = $wfast - $k*($wfast - $wslow)/6
+  while $k < 3
+    if $code < 8
+      let d = $wfast - $k*($wfast - $wslow)/2
+    else
+      let d = $dv_800 - 0.03 + $k*0.03
+    end
     set d = "$&d"
     alterparam dv = $d
     reset
@@ -100,87 +125,141 @@ while $code < 8
     let it = i(vtail)
     set it = "$&it"
 
-    * guess the period from the previous point and the tail current
+    * frequency guess from the previous point and the tail current
     if $f_prev > 0
-      let fe = $f_prev*$it/$i_prev*$dv_prev/$d
+      let fe = $f_prev*$it/$i_prev
     else
       if $fest > 0
-        let fe = $fest
+        let fe = $fest*$it/$iest
       else
-        let fe = 3e9*$it/2.5e-3
+        let fe = 1.5e9*$it/1e-3
       end
     end
     set fe = "$&fe"
 
-    set n = 0
+    set ok = 0
     set tries = 0
-    while $n < 4
-      if $tries > 3
+    while $ok = 0
+      if $tries > 2
         break
       end
+      let ts = 9/$fe
       let tstep = 1/$fe/50
-      let tstop = 8/$fe
+      let tstop = 3*ts
+      set ts = "$&ts"
       set tstep = "$&tstep"
       set tstop = "$&tstop"
+      alterparam tseg = $ts
+      reset
       tran $tstep $tstop 0 $tstep
-      meas tran tfirst when v(xvco.s0p)=v(xvco.s0n) rise=2
-      meas tran tnext when v(xvco.s0p)=v(xvco.s0n) rise=3
-      meas tran tlast when v(xvco.s0p)=v(xvco.s0n) rise=last
-      let nn = floor((tlast - tfirst)/(tnext - tfirst) + 0.5)
-      if tnext > tfirst
-        set n = "$&nn"
+      * a failed measure keeps its old value, so each one starts out of range
+      let a0 = -1
+      let b0 = 1
+      let n0 = 1
+      let a1 = -1
+      let b1 = 1
+      let n1 = 1
+      let a2 = -1
+      let b2 = 1
+      let n2 = 1
+      let ta = 0.35*$ts
+      let tb = $ts
+      let tc = 1.35*$ts
+      let tdd = 2*$ts
+      let te = 2.35*$ts
+      let tf = 3*$ts
+      set ta = "$&ta"
+      set tb = "$&tb"
+      set tc = "$&tc"
+      set tdd = "$&tdd"
+      set te = "$&te"
+      set tf = "$&tf"
+      meas tran a0 when v(xvco.s0p)=v(xvco.s0n) rise=1 from=$ta
+      meas tran b0 when v(xvco.s0p)=v(xvco.s0n) rise=last from=$ta to=$tb
+      meas tran n0 when v(xvco.s0p)=v(xvco.s0n) rise=4 from=$ta
+      meas tran a1 when v(xvco.s0p)=v(xvco.s0n) rise=1 from=$tc
+      meas tran b1 when v(xvco.s0p)=v(xvco.s0n) rise=last from=$tc to=$tdd
+      meas tran n1 when v(xvco.s0p)=v(xvco.s0n) rise=4 from=$tc
+      meas tran a2 when v(xvco.s0p)=v(xvco.s0n) rise=1 from=$te
+      meas tran b2 when v(xvco.s0p)=v(xvco.s0n) rise=last from=$te to=$tf
+      meas tran n2 when v(xvco.s0p)=v(xvco.s0n) rise=4 from=$te
+      meas tran vbp1 avg v(vbp) from=$tc to=$tdd
+      meas tran vbp2 avg v(vbp) from=$te to=$tf
+      meas tran vbn1 avg v(vbn) from=$tc to=$tdd
+      meas tran vbn2 avg v(vbn) from=$te to=$tf
+      let good = (a0 gt $ta) * (b0 lt $tb) * (n0 lt $tb) * (a1 gt $tc) * (b1 lt $tdd) * (n1 lt $tdd) * (a2 gt $te) * (b2 lt $tf) * (n2 lt $tf)
+      if good > 0.5
+        set ok = 1
       else
-        set n = 0
+        let fe2 = $fe/2.5
+        set fe = "$&fe2"
       end
-      let fe2 = $fe/3
-      set fe = "$&fe2"
       let tr = $tries + 1
       set tries = "$&tr"
     end
-    if $n < 4
+    if $ok = 0
       set failed = 1
-      echo "no oscillation in band $code at vdd - vctrl = $d"
-      let f = 0
+      echo "no oscillation in band $bcode at vdd - vctrl = $d"
+      let f0 = 0
+      let f1 = 0
+      let f2 = 0
+      let sl = 0
     else
-      let f = $n/(tlast - tfirst)
+      let f0 = floor((b0 - a0)/(n0 - a0)*3 + 0.5)/(b0 - a0)
+      let f1 = floor((b1 - a1)/(n1 - a1)*3 + 0.5)/(b1 - a1)
+      let f2 = floor((b2 - a2)/(n2 - a2)*3 + 0.5)/(b2 - a2)
+      let sl = (f1 - f2)/(vbp1 - vbp2)
     end
-    set f = "$&f"
-    let fm = $f/1e6
+    set f = "$&f0"
+    let fm = f0/1e6
     let ia = $it*1e6
-    echo "band $code vdd-vctrl $d f_mhz $&fm i_tail_ua $&ia"
-
-    if $f > $fmax
-      set fmax = $f
-    end
-    if $f < $fmin
-      set fmin = $f
-    end
-    if $k = 2
-      set f_up = $f
-    end
-    if $k = 4
-      set f_down = $f
-    end
-    if $k = 3
-      if $code = 0
-        let itm = $it*1e6
-        let pr = 4*$it*$vsup*1e3
-        set i_tail_mid = "$&itm"
-        set p_ring_mid = "$&pr"
+    let slm = sl/1e6
+    let dvb = (vbp1 - vbp2)*1e3
+    let dvn = (vbn1 - vbn2)*1e3
+    let stp = (f1 - f2)/(2*$istep)/1e6
+    if $code < 8
+      echo "band $bcode vdd-vctrl $d f_mhz $&fm i_tail_ua $&ia dfdvbp_mhz_per_v $&slm vbp_step_mv $&dvb vbn_step_mv $&dvn"
+      let cl = -sl/1e6
+      if cl < $slope_min
+        set slope_min = "$&cl"
+      end
+      if sl ge 0
+        set sign_ok = 0
+      end
+      if $f > $fmax
+        set fmax = $f
+      end
+      if $f < $fmin
+        set fmin = $f
+      end
+    else
+      echo "gain point band $bcode vdd-vctrl $d f_mhz $&fm i_tail_ua $&ia dfdvbp_mhz_per_v $&slm step_mhz_per_ua $&stp"
+      if $k = 0
+        set f_gain_lo = $f
+      end
+      if $k = 1
+        set i_tail_800 = "$&ia"
+        set step_800 = "$&stp"
+        set slope_800 = "$&slm"
+      end
+      if $k = 2
+        set f_gain_hi = $f
       end
     end
 
     * 800 MHz crossing, interpolated between this point and the previous one
-    if $f_prev > 0
-      if $f_prev >= 800e6
-        if $f < 800e6
-          let dx = $d + ($dv_prev - $d)*(800e6 - $f)/($f_prev - $f)
-          let dist = abs(dx - $wmid)
-          if dist < $best_dist
-            set best_dist = "$&dist"
-            set dx = "$&dx"
-            set dv_800 = $dx
-            set band_800 = $code
+    if $code < 8
+      if $f_prev > 0
+        if $f_prev >= 800e6
+          if $f < 800e6
+            let dx = $d + ($dv_prev - $d)*(800e6 - $f)/($f_prev - $f)
+            let dist = abs(dx - $wmid)
+            if dist < $best_dist
+              set best_dist = "$&dist"
+              set dx = "$&dx"
+              set dv_800 = $dx
+              set band_800 = $bcode
+            end
           end
         end
       end
@@ -188,44 +267,47 @@ while $code < 8
 
     if $k = 0
       set fest = $f
+      set iest = $it
     end
     set f_prev = $f
     set dv_prev = $d
     set i_prev = $it
+    destroy all
     let kn = $k + 1
     set k = "$&kn"
   end
 
   * per-band figures
-  let lo = $fmin/1e6
-  let hi = $fmax/1e6
-  let kv = ($f_up - $f_down)/(2*($wfast - $wslow)/6)/1e6
-  echo "f{$code}_lo_mhz = $&lo"
-  echo "f{$code}_hi_mhz = $&hi"
-  echo "kv_band{$code}_mhz_per_v = $&kv"
-  let ratio = $fmax/$fmin
-  if ratio < $tune_min
-    set tune_min = "$&ratio"
-  end
-  if $code = 0
-    set f_high = "$&hi"
-  end
-  if $code = 7
-    set f_low = "$&lo"
-  end
-  if $code > 0
-    let span = hi - lo
-    let span_prev = $prev_hi - $prev_lo
-    if span_prev < span
-      let span = span_prev
+  if $code < 8
+    let lo = $fmin/1e6
+    let hi = $fmax/1e6
+    echo "f{$code}_lo_mhz = $&lo"
+    echo "f{$code}_hi_mhz = $&hi"
+    let ratio = $fmax/$fmin
+    echo "tune_ratio_b{$code} = $&ratio"
+    if ratio < $tune_min
+      set tune_min = "$&ratio"
     end
-    let ov = 100*(hi - $prev_lo)/span
-    if ov < $overlap_min
-      set overlap_min = "$&ov"
+    if $code = 0
+      set f_high = "$&hi"
     end
+    if $code = 7
+      set f_low = "$&lo"
+    end
+    if $code > 0
+      let span = hi - lo
+      let span_prev = $prev_hi - $prev_lo
+      if span_prev < span
+        let span = span_prev
+      end
+      let ov = 100*(hi - $prev_lo)/span
+      if ov < $overlap_min
+        set overlap_min = "$&ov"
+      end
+    end
+    set prev_lo = "$&lo"
+    set prev_hi = "$&hi"
   end
-  set prev_lo = "$&lo"
-  set prev_hi = "$&hi"
   let cn = $code + 1
   set code = "$&cn"
 end
@@ -234,12 +316,17 @@ echo "f_low_mhz = $f_low"
 echo "f_high_mhz = $f_high"
 echo "overlap_min_pct = $overlap_min"
 echo "tune_min_ratio = $tune_min"
-echo "i_tail_mid_band0_ua = $i_tail_mid"
-echo "p_ring_mid_mw = $p_ring_mid"
+echo "vbp_sign_ok = $sign_ok"
+echo "dfdvbp_min_mhz_per_v = $slope_min"
 echo "band_800 = $band_800"
 let v800 = $vsup - $dv_800
 echo "dv_800_v = $dv_800"
 echo "vctrl_800_v = $&v800"
+let kv = ($f_gain_hi - $f_gain_lo)/0.06/1e6
+echo "kv_800_mhz_per_v = $&kv"
+echo "i_tail_800_ua = $i_tail_800"
+echo "prop_step_800_mhz_per_ua = $step_800"
+echo "dfdvbp_800_mhz_per_v = $slope_800"
 echo "osc_failures = $failed"
 .endc
 .end

@@ -153,13 +153,13 @@ C {devices/lab_pin.sym} 1980 1300 0 0 {name=l93 lab=ya}
 C {devices/lab_pin.sym} 2020 1330 0 0 {name=l94 lab=vss}
 C {devices/lab_pin.sym} 2020 1300 0 0 {name=l95 lab=vss}
 T {matches M30} 2060 1280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=M20 L=0.15 W=12 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1600 0 0 {name=M20 L=0.35 W=3 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1630 0 0 {name=l96 lab=rep}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l97 lab=rep}
 C {devices/lab_pin.sym} 20 1570 0 0 {name=l98 lab=vdd}
 C {devices/lab_pin.sym} 20 1600 0 0 {name=l99 lab=vdd}
 T {half of the delay-cell load} 60 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1600 0 0 {name=M21 L=0.15 W=12 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1600 0 0 {name=M21 L=0.35 W=6 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 1630 0 0 {name=l100 lab=rep}
 C {devices/lab_pin.sym} 380 1600 0 0 {name=l101 lab=vctrl}
 C {devices/lab_pin.sym} 420 1570 0 0 {name=l102 lab=vdd}
@@ -177,13 +177,13 @@ C {devices/lab_pin.sym} 1180 1600 0 0 {name=l109 lab=vbn}
 C {devices/lab_pin.sym} 1220 1630 0 0 {name=l110 lab=vss}
 C {devices/lab_pin.sym} 1220 1600 0 0 {name=l111 lab=vss}
 T {20 units, half the tail} 1260 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1600 0 0 {name=M24 L=0.15 W=24 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1600 0 0 {name=M24 L=0.35 W=6 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1630 0 0 {name=l112 lab=vbp}
 C {devices/lab_pin.sym} 1580 1600 0 0 {name=l113 lab=vbp}
 C {devices/lab_pin.sym} 1620 1570 0 0 {name=l114 lab=vdd}
 C {devices/lab_pin.sym} 1620 1600 0 0 {name=l115 lab=vdd}
 T {delay-cell load, so R = 1 / gm of the load} 1660 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 1600 0 0 {name=M25 L=0.15 W=24 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1600 0 0 {name=M25 L=0.35 W=12 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1630 0 0 {name=l116 lab=vbp}
 C {devices/lab_pin.sym} 1980 1600 0 0 {name=l117 lab=vbp}
 C {devices/lab_pin.sym} 2020 1570 0 0 {name=l118 lab=vdd}

@@ -4,53 +4,83 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=inp}
-C {devices/ipin.sym} -400 40 0 0 {name=p2 lab=inn}
-C {devices/opin.sym} -400 80 0 0 {name=p3 lab=outp}
-C {devices/opin.sym} -400 120 0 0 {name=p4 lab=outn}
-C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=vbp}
-C {devices/ipin.sym} -400 200 0 0 {name=p6 lab=vbn}
-C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=vdd}
-C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=24 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l1 lab=outn}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=outn}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {24 um carries 0.25 mA at vsg = 0.9 V (tt), minimum length because pfet_01v8 at 0.3 um is subthreshold over the window} 60 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M2 L=0.15 W=24 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 30 0 0 {name=l5 lab=outn}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=vbp}
-C {devices/lab_pin.sym} 420 -30 0 0 {name=l7 lab=vdd}
-C {devices/lab_pin.sym} 420 0 0 0 {name=l8 lab=vdd}
-T {equal to the diode load} 460 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M3 L=0.15 W=24 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 30 0 0 {name=l9 lab=outp}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=vbp}
-C {devices/lab_pin.sym} 820 -30 0 0 {name=l11 lab=vdd}
-C {devices/lab_pin.sym} 820 0 0 0 {name=l12 lab=vdd}
-T {equal to the diode load} 860 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M4 L=0.15 W=24 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 30 0 0 {name=l13 lab=outp}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=outp}
-C {devices/lab_pin.sym} 1220 -30 0 0 {name=l15 lab=vdd}
-C {devices/lab_pin.sym} 1220 0 0 0 {name=l16 lab=vdd}
-T {24 um carries 0.25 mA at vsg = 0.9 V (tt), minimum length because pfet_01v8 at 0.3 um is subthreshold over the window} 1260 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 300 0 0 {name=M5 L=0.15 W=12 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 220 270 0 0 {name=l17 lab=outn}
-C {devices/lab_pin.sym} 180 300 0 0 {name=l18 lab=inp}
-C {devices/lab_pin.sym} 220 330 0 0 {name=l19 lab=tail}
-C {devices/lab_pin.sym} 220 300 0 0 {name=l20 lab=vss}
-T {2.4 times the area of the 5 um pair that switches 0.5 mA fully at 0.6 V, for phase spacing} 260 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 300 0 0 {name=M6 L=0.15 W=12 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1020 270 0 0 {name=l21 lab=outp}
-C {devices/lab_pin.sym} 980 300 0 0 {name=l22 lab=inn}
-C {devices/lab_pin.sym} 1020 330 0 0 {name=l23 lab=tail}
-C {devices/lab_pin.sym} 1020 300 0 0 {name=l24 lab=vss}
-T {2.4 times the area of the 5 um pair that switches 0.5 mA fully at 0.6 V, for phase spacing} 1060 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=M7 L=0.5 W=1.2 nf=1 mult=40 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 570 0 0 {name=l25 lab=tail}
-C {devices/lab_pin.sym} 580 600 0 0 {name=l26 lab=vbn}
-C {devices/lab_pin.sym} 620 630 0 0 {name=l27 lab=vss}
-C {devices/lab_pin.sym} 620 600 0 0 {name=l28 lab=vss}
-T {40 units, 0.5 mA at 800 MHz} 660 580 0 0 0.2 0.2 {}
+T {input pair} 180 120 0 0 0.3 0.3 {}
+T {tail} 440 300 0 0 0.3 0.3 {}
+C {devices/ipin.sym} 150 200 0 0 {name=p1 lab=inp}
+C {devices/ipin.sym} 530 200 0 0 {name=p2 lab=inn}
+C {devices/opin.sym} 760 60 0 0 {name=p3 lab=outp}
+C {devices/opin.sym} 40 60 2 0 {name=p4 lab=outn}
+C {devices/ipin.sym} 220 0 0 0 {name=p5 lab=vbp}
+C {devices/ipin.sym} 340 320 0 0 {name=p6 lab=vbn}
+C {devices/iopin.sym} 60 -80 2 0 {name=p7 lab=vdd}
+C {devices/iopin.sym} 420 400 1 0 {name=p8 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 140 0 0 0 {name=M1 L=0.35 W=6 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {M1, M4: diode loads, lvt for a small threshold drift over temperature} 20 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=M2 L=0.35 W=12 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {M2, M3: biased loads, twice the diode so that each node reaches vdd within a half period} 20 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 0 0 0 {name=M3 L=0.35 W=12 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 480 0 0 0 {name=l1 lab=vbp}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 0 0 0 {name=M4 L=0.35 W=6 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 210 200 0 0 {name=M5 L=0.15 W=12 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {2.4 times the gate area of the first pair, for phase spacing} 20 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 590 200 0 0 {name=M6 L=0.15 W=12 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 320 0 0 {name=M7 L=0.5 W=1.2 nf=1 mult=40 model=nfet_01v8 spiceprefix=X}
+T {40 units, 0.65 mA at mid-window (tt)} 440 340 0 0 0.2 0.2 {}
+N 60 -80 160 -80 {lab=vdd}
+N 160 -80 320 -80 {lab=vdd}
+N 320 -80 520 -80 {lab=vdd}
+N 520 -80 680 -80 {lab=vdd}
+N 160 -80 160 -50 {lab=vdd}
+N 160 -50 160 -30 {lab=vdd}
+N 320 -80 320 -50 {lab=vdd}
+N 320 -50 320 -30 {lab=vdd}
+N 520 -80 520 -50 {lab=vdd}
+N 520 -50 520 -30 {lab=vdd}
+N 680 -80 680 -50 {lab=vdd}
+N 680 -50 680 -30 {lab=vdd}
+N 160 0 180 0 {lab=vdd}
+N 180 0 180 -50 {lab=vdd}
+N 180 -50 160 -50 {lab=vdd}
+N 320 0 340 0 {lab=vdd}
+N 340 0 340 -50 {lab=vdd}
+N 340 -50 320 -50 {lab=vdd}
+N 520 0 540 0 {lab=vdd}
+N 540 0 540 -50 {lab=vdd}
+N 540 -50 520 -50 {lab=vdd}
+N 680 0 700 0 {lab=vdd}
+N 700 0 700 -50 {lab=vdd}
+N 700 -50 680 -50 {lab=vdd}
+N 220 0 280 0 {lab=vbp}
+N 120 0 100 0 {lab=outn}
+N 100 0 100 60 {lab=outn}
+N 40 60 100 60 {lab=outn}
+N 100 60 160 60 {lab=outn}
+N 160 60 230 60 {lab=outn}
+N 230 60 320 60 {lab=outn}
+N 160 30 160 60 {lab=outn}
+N 320 30 320 60 {lab=outn}
+N 230 60 230 170 {lab=outn}
+N 640 0 620 0 {lab=outp}
+N 620 0 620 60 {lab=outp}
+N 520 60 610 60 {lab=outp}
+N 610 60 620 60 {lab=outp}
+N 620 60 680 60 {lab=outp}
+N 680 60 760 60 {lab=outp}
+N 520 30 520 60 {lab=outp}
+N 680 30 680 60 {lab=outp}
+N 610 60 610 170 {lab=outp}
+N 150 200 190 200 {lab=inp}
+N 530 200 570 200 {lab=inn}
+N 230 230 230 260 {lab=tail}
+N 230 260 420 260 {lab=tail}
+N 420 260 610 260 {lab=tail}
+N 610 230 610 260 {lab=tail}
+N 420 260 420 290 {lab=tail}
+N 340 320 380 320 {lab=vbn}
+N 420 350 420 370 {lab=vss}
+N 420 370 420 400 {lab=vss}
+N 420 320 440 320 {lab=vss}
+N 440 320 440 370 {lab=vss}
+N 440 370 420 370 {lab=vss}
+C {devices/lab_pin.sym} 230 200 2 0 {name=l2 lab=vss}
+C {devices/lab_pin.sym} 610 200 2 0 {name=l3 lab=vss}
