@@ -110,13 +110,18 @@ while $code < 9
   set f_prev = 0
   set i_prev = 0
 
+  if $code < 8
+    set npts = 3
+  else
+    set npts = 2
+  end
   let k = 0
   set k = 0
-  while $k < 3
+  while $k < $npts
     if $code < 8
       let d = $wfast - $k*($wfast - $wslow)/2
     else
-      let d = $dv_800 - 0.03 + $k*0.03
+      let d = $dv_800 - 0.03 + $k*0.06
     end
     set d = "$&d"
     alterparam dv = $d
@@ -143,7 +148,7 @@ while $code < 9
       if $tries > 2
         break
       end
-      let ts = 9/$fe
+      let ts = 7/$fe
       let tstep = 1/$fe/50
       let tstop = 3*ts
       set ts = "$&ts"
@@ -162,11 +167,11 @@ while $code < 9
       let a2 = -1
       let b2 = 1
       let n2 = 1
-      let ta = 0.35*$ts
+      let ta = 0.3*$ts
       let tb = $ts
-      let tc = 1.35*$ts
+      let tc = 1.3*$ts
       let tdd = 2*$ts
-      let te = 2.35*$ts
+      let te = 2.3*$ts
       let tf = 3*$ts
       set ta = "$&ta"
       set tb = "$&tb"
@@ -236,14 +241,17 @@ while $code < 9
       echo "gain point band $bcode vdd-vctrl $d f_mhz $&fm i_tail_ua $&ia dfdvbp_mhz_per_v $&slm step_mhz_per_ua $&stp"
       if $k = 0
         set f_gain_lo = $f
-      end
-      if $k = 1
-        set i_tail_800 = "$&ia"
-        set step_800 = "$&stp"
-        set slope_800 = "$&slm"
-      end
-      if $k = 2
+        set i_gain_lo = "$&ia"
+        set step_gain_lo = "$&stp"
+        set slope_gain_lo = "$&slm"
+      else
         set f_gain_hi = $f
+        let i8 = ($i_gain_lo + ia)/2
+        let st8 = ($step_gain_lo + stp)/2
+        let sl8 = ($slope_gain_lo + slm)/2
+        set i_tail_800 = "$&i8"
+        set step_800 = "$&st8"
+        set slope_800 = "$&sl8"
       end
     end
 

@@ -8,14 +8,14 @@ xd2 s1p s1n s2p s2n vbp vbn vdd vss delay_cell
 xd3 s2p s2n s3p s3n vbp vbn vdd vss delay_cell
 
 * band banks
-xb0p s0p b2 b1 b0 vss band_bank
-xb0n s0n b2 b1 b0 vss band_bank
-xb1p s1p b2 b1 b0 vss band_bank
-xb1n s1n b2 b1 b0 vss band_bank
-xb2p s2p b2 b1 b0 vss band_bank
-xb2n s2n b2 b1 b0 vss band_bank
-xb3p s3p b2 b1 b0 vss band_bank
-xb3n s3n b2 b1 b0 vss band_bank
+xb0p s0p b2 b1 b0 vdd vss band_bank
+xb0n s0n b2 b1 b0 vdd vss band_bank
+xb1p s1p b2 b1 b0 vdd vss band_bank
+xb1n s1n b2 b1 b0 vdd vss band_bank
+xb2p s2p b2 b1 b0 vdd vss band_bank
+xb2n s2n b2 b1 b0 vdd vss band_bank
+xb3p s3p b2 b1 b0 vdd vss band_bank
+xb3n s3n b2 b1 b0 vdd vss band_bank
 
 * wire loads, at about 0.2 fF per um of route: 40 um a ring node, 100 um of
 * bias line along the four stages
