@@ -71,6 +71,7 @@ set f_low = 0
 set overlap_min = 1000
 set tune_min = 1000
 set slope_min = 1e9
+set slope_max = -1e9
 set sign_ok = 1
 set best_dist = 1000
 set band_800 = -1
@@ -110,16 +111,12 @@ while $code < 9
   set f_prev = 0
   set i_prev = 0
 
-  if $code < 8
-    set npts = 3
-  else
-    set npts = 2
-  end
+  set npts = 2
   let k = 0
   set k = 0
   while $k < $npts
     if $code < 8
-      let d = $wfast - $k*($wfast - $wslow)/2
+      let d = $wfast - $k*($wfast - $wslow)
     else
       let d = $dv_800 - 0.03 + $k*0.06
     end
@@ -135,7 +132,7 @@ while $code < 9
       let fe = $f_prev*$it/$i_prev
     else
       if $fest > 0
-        let fe = $fest*$it/$iest
+        let fe = 0.75*$fest*$it/$iest
       else
         let fe = 1.5e9*$it/1e-3
       end
@@ -148,7 +145,7 @@ while $code < 9
       if $tries > 2
         break
       end
-      let ts = 7/$fe
+      let ts = 6/$fe
       let tstep = 1/$fe/50
       let tstop = 3*ts
       set ts = "$&ts"
@@ -221,12 +218,15 @@ while $code < 9
     let slm = sl/1e6
     let dvb = (vbp1 - vbp2)*1e3
     let dvn = (vbn1 - vbn2)*1e3
-    let stp = (f1 - f2)/(2*$istep)/1e6
+    let stp = (f1 - f2)/(2*$istep)/1e12
     if $code < 8
       echo "band $bcode vdd-vctrl $d f_mhz $&fm i_tail_ua $&ia dfdvbp_mhz_per_v $&slm vbp_step_mv $&dvb vbn_step_mv $&dvn"
       let cl = -sl/1e6
       if cl < $slope_min
         set slope_min = "$&cl"
+      end
+      if cl > $slope_max
+        set slope_max = "$&cl"
       end
       if sl ge 0
         set sign_ok = 0
@@ -326,6 +326,7 @@ echo "overlap_min_pct = $overlap_min"
 echo "tune_min_ratio = $tune_min"
 echo "vbp_sign_ok = $sign_ok"
 echo "dfdvbp_min_mhz_per_v = $slope_min"
+echo "dfdvbp_max_mhz_per_v = $slope_max"
 echo "band_800 = $band_800"
 let v800 = $vsup - $dv_800
 echo "dv_800_v = $dv_800"
