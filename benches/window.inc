@@ -2,3 +2,7 @@
 .param win_fast = 1.2
 .param win_mid = 1.0
 .param win_slow = 0.8
+
+* guard taps, set in from each edge by the ring's drift from -40 to 125 C at tt
+.param win_guard_fast = 1.1
+.param win_guard_slow = 0.99
