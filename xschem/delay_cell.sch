@@ -15,14 +15,14 @@ C {devices/ipin.sym} 340 320 0 0 {name=p6 lab=vbn}
 C {devices/iopin.sym} 60 -80 2 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} 420 400 1 0 {name=p8 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 140 0 0 0 {name=M1 L=0.35 W=6 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {M1, M4: diode loads, lvt for a small threshold drift over temperature} 20 -170 0 0 0.2 0.2 {}
+T {M1, M4: diode loads; lvt, because pfet_01v8 at 0.15 um changes its current 2 to 5 times from -40 to 125 C inside the window} 20 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=M2 L=0.35 W=12 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {M2, M3: biased loads, twice the diode so that each node reaches vdd within a half period} 20 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 0 0 0 {name=M3 L=0.35 W=12 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l1 lab=vbp}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 0 0 0 {name=M4 L=0.35 W=6 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 210 200 0 0 {name=M5 L=0.15 W=12 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {2.4 times the gate area of the first pair, for phase spacing} 20 240 0 0 0.2 0.2 {}
+T {2.4 times the gate area of a 5 um pair, for phase spacing; L = 0.3 um costs a quarter of the speed at ss} 20 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 590 200 0 0 {name=M6 L=0.15 W=12 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 400 320 0 0 {name=M7 L=0.5 W=1.2 nf=1 mult=40 model=nfet_01v8 spiceprefix=X}
 T {40 units, 0.65 mA at mid-window (tt)} 440 340 0 0 0.2 0.2 {}
