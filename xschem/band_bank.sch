@@ -65,5 +65,5 @@ N -160 -100 0 -100 {lab=node}
 N 0 -100 300 -100 {lab=node}
 N 300 -100 600 -100 {lab=node}
 T {M1 to M3: 8 um a unit, r_on * c_u = 7 ps at ss; 3 um fingers hit a bad ff model bin} -160 300 0 0 0.2 0.2 {}
-T {R1 to R3 with M4 to M6: about 0.6 MOhm hold each open bottom plate at vdd, so that the off switch junction never forward-biases; a long pfet here loads the node with its channel} -160 330 0 0 0.2 0.2 {}
+T {R1 to R3 with M4 to M6: 0.3 to 0.4 MOhm hold each open bottom plate at vdd, so that the off switch junction never forward-biases; a long pfet here loads the node with its channel} -160 330 0 0 0.2 0.2 {}
 T {C1: unit of 41 fF; 4.4 um MIM squares} -160 360 0 0 0.2 0.2 {}
