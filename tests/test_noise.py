@@ -1,0 +1,262 @@
+import math
+
+import numpy as np
+import pytest
+
+from radphase import model, noise
+from radphase.loopbench import BenchError
+
+F0 = 800e6
+PERIOD = 1.0 / F0
+
+
+def ring_isf(x):
+    return 0.15 + 0.8 * np.sin(x + 0.4) - 0.2 * np.cos(2 * x)
+
+
+def kicked_edges(gamma, charge, q_max, kicks=20, cycles=4, lead=3, disturb=3e-12, drift=0.0):
+    """Rising edges of a noiseless ring kicked once every `cycles` periods at evenly spread phases.
+
+    drift makes the period settle from (1 + drift) PERIOD towards PERIOD over about 50 cycles.
+    """
+    phases = 2 * math.pi * (np.arange(kicks) + 0.37) / kicks
+    count = lead + cycles * kicks + cycles
+    periods = PERIOD * (1 + drift * np.exp(-np.arange(count) / 50.0))
+    edges = 2e-9 + np.concatenate([[0.0], np.cumsum(periods[:-1])])
+    kick_times = []
+    for k in range(kicks):
+        # the kick lands at its phase after the edge as already moved by earlier kicks
+        time = edges[lead + cycles * k] + phases[k] / (2 * math.pi) * periods[lead + cycles * k]
+        kick_times.append(time)
+        edges[edges > time] -= gamma(phases[k]) * charge / q_max / (2 * math.pi) * periods[lead + cycles * k]
+    # the swing recovers over the first edges after a kick
+    for time in kick_times:
+        after = np.nonzero(edges > time)[0][:2]
+        edges[after] += disturb * np.array([1.0, -0.5])
+    return edges, np.array(kick_times), phases
+
+
+def test_isf_is_recovered_from_phase_shifts():
+    q_max = 250e-15
+    charge = 2.5e-15
+    edges, kick_times, phases = kicked_edges(ring_isf, charge, q_max)
+    shifts, found_phases, period = noise.phase_shifts(edges, kick_times, PERIOD * 1.001)
+    gamma = noise.isf_samples(shifts, charge, q_max)
+    assert period == pytest.approx(PERIOD, rel=1e-9)
+    assert found_phases == pytest.approx(phases, abs=1e-9)
+    assert gamma == pytest.approx(ring_isf(phases), abs=1e-6)
+
+
+def test_isf_is_recovered_while_the_period_settles():
+    q_max = 250e-15
+    charge = 2.5e-15
+    edges, kick_times, phases = kicked_edges(ring_isf, charge, q_max, drift=0.01)
+    shifts, found_phases, _ = noise.phase_shifts(edges, kick_times, PERIOD)
+    gamma = noise.isf_samples(shifts, charge, q_max)
+    assert found_phases == pytest.approx(phases, abs=0.01)
+    assert gamma == pytest.approx(ring_isf(phases), abs=0.005)
+    assert np.mean(gamma) == pytest.approx(np.mean(ring_isf(phases)), abs=0.001)
+
+
+def test_isf_sign_follows_the_charge():
+    q_max = 250e-15
+    edges, kick_times, phases = kicked_edges(ring_isf, -2.5e-15, q_max)
+    shifts, _, _ = noise.phase_shifts(edges, kick_times, PERIOD)
+    assert noise.isf_samples(shifts, -2.5e-15, q_max) == pytest.approx(ring_isf(phases), abs=1e-6)
+    assert noise.isf_samples(shifts, 2.5e-15, q_max) == pytest.approx(-ring_isf(phases), abs=1e-6)
+
+
+def test_isf_fourier_fit_gives_rms_and_mean():
+    phases = 2 * math.pi * (np.arange(24) + 0.37) / 24
+    fitted = noise.fourier_fit(phases, ring_isf(phases), 6)
+    x = np.linspace(0, 2 * math.pi, 1000, endpoint=False)
+    assert np.mean(fitted(x)) == pytest.approx(0.15, abs=1e-9)
+    assert math.sqrt(np.mean(fitted(x) ** 2)) == pytest.approx(math.sqrt(0.15**2 + 0.8**2 / 2 + 0.2**2 / 2), rel=1e-9)
+
+
+def test_lost_cycle_and_missing_kicks_fail():
+    edges, kick_times, _ = kicked_edges(ring_isf, 2.5e-15, 250e-15)
+    with pytest.raises(BenchError):
+        noise.phase_shifts(np.delete(edges, 30), kick_times, PERIOD)
+    with pytest.raises(BenchError):
+        noise.phase_shifts(edges, [], PERIOD)
+    with pytest.raises(BenchError):
+        noise.phase_shifts(edges, kick_times[::-1], PERIOD)
+    garbled = edges.copy()
+    garbled[10] = np.nan
+    with pytest.raises(BenchError):
+        noise.phase_shifts(garbled, kick_times, PERIOD)
+    with pytest.raises(ValueError):
+        noise.isf_samples([0.01], 0.0, 250e-15)
+
+
+def test_kicks_too_close_fail():
+    edges, kick_times, _ = kicked_edges(ring_isf, 2.5e-15, 250e-15, cycles=2)
+    with pytest.raises(BenchError):
+        noise.phase_shifts(edges, kick_times, PERIOD)
+
+
+def test_white_noise_through_known_isf_matches_closed_form():
+    # Gamma = cos x + 0.5 and S_w(x) = S0 (1 + cos x): the cycle mean of Gamma^2 S_w is 1.25 S0
+    density = 4e-24
+    q_max = 200e-15
+    gamma_rms, _, white_mean, _ = noise.effective_gammas(
+        lambda x: np.cos(x) + 0.5, lambda x: density * (1 + np.cos(x)), lambda x: 0 * x
+    )
+    assert white_mean == pytest.approx(density)
+    assert gamma_rms**2 == pytest.approx(1.25, rel=1e-9)
+    offset = 1e6
+    expected = 1.25 * density / (2 * q_max**2 * (2 * math.pi * offset) ** 2)
+    assert noise.white_phase_noise(offset, gamma_rms, white_mean, q_max) == pytest.approx(expected, rel=1e-9)
+
+
+def test_white_noise_closed_form_against_a_time_domain_walk():
+    # phase walk of white current noise through Gamma(x) alpha(x), integrated sample by sample
+    rng = np.random.default_rng(7)
+    q_max = 100e-15
+    density = 1e-22
+    steps_per_cycle = 64
+    cycles = 400
+    runs = 400
+    dt = PERIOD / steps_per_cycle
+    x = 2 * math.pi * np.arange(steps_per_cycle * cycles) / steps_per_cycle
+    weight = ring_isf(x) * np.sqrt(1 + 0.5 * np.cos(x))
+    # single-sided density S gives a sample variance of S / (2 dt)
+    currents = rng.standard_normal((runs, x.size)) * math.sqrt(density / (2 * dt))
+    walk = (currents * weight).sum(axis=1) * dt / q_max
+    measured = np.var(walk)
+
+    gamma_rms, _, white_mean, _ = noise.effective_gammas(
+        ring_isf, lambda y: density * (1 + 0.5 * np.cos(y)), lambda y: 0 * y
+    )
+    level = noise.white_phase_noise(1e6, gamma_rms, white_mean, q_max)
+    # L = h / (2 f^2) for the walk's phase, whose variance over tau is 2 pi^2 h tau
+    h = 2 * level * 1e6**2
+    expected = 2 * math.pi**2 * h * cycles * PERIOD
+    assert measured == pytest.approx(expected, rel=0.15)
+
+
+def test_flicker_through_known_isf_matches_closed_form():
+    # Gamma = 0.2 + cos x and K(x) = K0 (1 + cos x)^2: Gamma_dc sqrt(K) = 0.7 sqrt(K0), mean K = 1.5 K0
+    k0 = 3e-18
+    q_max = 200e-15
+    _, gamma_dc, _, flicker_mean = noise.effective_gammas(
+        lambda x: 0.2 + np.cos(x), lambda x: 1e-24 + 0 * x, lambda x: k0 * (1 + np.cos(x)) ** 2
+    )
+    assert flicker_mean == pytest.approx(1.5 * k0)
+    assert gamma_dc == pytest.approx(0.7 / math.sqrt(1.5), rel=1e-9)
+    offset = 100e3
+    expected = 0.49 * k0 / offset / (2 * q_max**2 * (2 * math.pi * offset) ** 2)
+    assert noise.flicker_phase_noise(offset, gamma_dc, flicker_mean, q_max) == pytest.approx(expected, rel=1e-9)
+
+
+def test_negative_density_fails():
+    with pytest.raises(BenchError):
+        noise.effective_gammas(np.cos, lambda x: -1e-24 + 0 * x, lambda x: 0 * x)
+
+
+def test_white_and_flicker_parts_are_fitted():
+    frequency = np.geomspace(1e3, 1e8, 26)
+    density = 2e-24 + 5e-18 / frequency
+    white, flicker = noise.fit_white_flicker(frequency, density)
+    assert white == pytest.approx(2e-24, rel=1e-6)
+    assert flicker == pytest.approx(5e-18, rel=1e-6)
+
+
+@pytest.mark.parametrize("density", [
+    np.full(26, 1e-24) * np.r_[1, np.ones(25)] * 0,
+    np.r_[np.nan, np.full(25, 1e-24)],
+    np.r_[-1e-24, np.full(25, 1e-24)],
+])
+def test_garbled_spectrum_fails(density):
+    with pytest.raises(BenchError):
+        noise.fit_white_flicker(np.geomspace(1e3, 1e8, 26), density)
+
+
+def test_short_spectrum_fails():
+    with pytest.raises(BenchError):
+        noise.fit_white_flicker([1e3, 1e6], [1e-24, 1e-24])
+
+
+def first_order_curve(h, corner, frequency):
+    # white FM h / f^2 in S_phi, high-passed by a first-order loop of corner frequency
+    return 0.5 * h / (frequency**2 + corner**2)
+
+
+def test_integrated_jitter_of_a_first_order_loop():
+    h = 2 * 10 ** (-93 / 10) * (1e6) ** 2
+    corner = 1.6e6
+    frequency = np.geomspace(1e3, 400e6, 241)
+    found = noise.integrated_jitter(frequency, first_order_curve(h, corner, frequency), F0)
+    low, high = noise.JITTER_BAND
+    variance = h / corner * (math.atan(high / corner) - math.atan(low / corner))
+    assert found == pytest.approx(math.sqrt(variance) / (2 * math.pi * F0), rel=1e-3)
+
+
+def test_curve_short_of_the_band_fails():
+    frequency = np.geomspace(20e3, 400e6, 100)
+    with pytest.raises(BenchError):
+        noise.integrated_jitter(frequency, 1e-12 / frequency**2, F0)
+
+
+def test_period_jitter_of_white_fm():
+    h = 2 * 10 ** (-93 / 10) * (1e6) ** 2
+    found = noise.accumulated_jitter(lambda f: h / f**2, F0, 1, low=1.0)
+    # sigma^2 = kappa^2 T with L = f0^2 kappa^2 / f^2
+    kappa2 = h / (2 * F0**2)
+    assert found == pytest.approx(math.sqrt(kappa2 * PERIOD), rel=0.01)
+
+
+def test_accumulated_jitter_grows_as_root_of_cycles_then_saturates_in_loop():
+    h = 2 * 10 ** (-93 / 10) * (1e6) ** 2
+    one = noise.accumulated_jitter(lambda f: h / f**2, F0, 1, low=1.0)
+    hundred = noise.accumulated_jitter(lambda f: h / f**2, F0, 100, low=1.0)
+    assert hundred / one == pytest.approx(10.0, rel=0.02)
+
+    corner = 1.6e6
+    tau = 200 * PERIOD
+    found = noise.accumulated_jitter(lambda f: h / (f**2 + corner**2), F0, 200, low=1.0)
+    variance = h * math.pi * (1 - math.exp(-2 * math.pi * corner * tau)) / corner
+    assert found == pytest.approx(math.sqrt(variance) / (2 * math.pi * F0), rel=0.01)
+    far = noise.accumulated_jitter(lambda f: h / (f**2 + corner**2), F0, 20000, low=1.0)
+    assert far == pytest.approx(math.sqrt(h * math.pi / corner) / (2 * math.pi * F0), rel=0.02)
+
+
+LOOP = model.LoopParameters(n=16, f_ref=50e6, i_cp=2e-6, k_v=4.6e9, c1=40e-12, df_prop=160e6)
+
+
+def hand_loop_gain(f):
+    s = 2j * math.pi * f
+    return (LOOP.i_cp * LOOP.k_v / (LOOP.c1 * s**2) + LOOP.df_prop / s) / LOOP.n * np.exp(-s / (2 * LOOP.f_ref))
+
+
+def test_loop_transfers():
+    f = np.array([1e3, 1e6, 100e6])
+    found = noise.loop_transfers(LOOP, f)
+    gain = hand_loop_gain(f)
+    assert found["oscillator"] == pytest.approx(1 / (1 + gain))
+    assert found["reference"] == pytest.approx(gain / (1 + gain))
+    # well inside the loop the main pump's noise sees the whole forward path
+    assert abs(found["main_pump"][0]) == pytest.approx(1.0, rel=1e-3)
+    assert abs(found["prop_pump"][0]) < 0.01
+    assert abs(found["oscillator"][2]) == pytest.approx(1.0, rel=0.05)
+
+
+def test_pump_noise_inside_the_loop():
+    level = noise.pump_phase_noise(1.0, 1e-24, 2e-6, 16)
+    assert level == pytest.approx(0.5 * (2 * math.pi * 16 / 2e-6) ** 2 * 1e-24)
+
+
+def test_supply_jitter_against_closed_form():
+    sensitivity = 300e6
+    weak = model.LoopParameters(n=16, f_ref=50e6, i_cp=1e-15, k_v=1.0, c1=1.0, df_prop=1e-6)
+    found, where = noise.supply_jitter(sensitivity, weak, F0)
+    low = noise.RIPPLE_BAND[0]
+    assert where == pytest.approx(low)
+    assert found == pytest.approx(2 * sensitivity * 5e-3 / low / (2 * math.pi * F0), rel=1e-6)
+
+    found, where = noise.supply_jitter(-sensitivity, LOOP, F0)
+    ripple = np.geomspace(*noise.RIPPLE_BAND, noise.RIPPLE_POINTS)
+    expected = 2 * sensitivity * 5e-3 / ripple * np.abs(1 / (1 + hand_loop_gain(ripple))) / (2 * math.pi * F0)
+    assert found == pytest.approx(expected.max(), rel=1e-9)
+    assert where == pytest.approx(ripple[np.argmax(expected)])
