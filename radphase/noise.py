@@ -16,6 +16,7 @@ import dataclasses
 import math
 import os
 import re
+import sys
 
 import numpy as np
 
@@ -38,8 +39,9 @@ DIVIDER_DBC = -150.0
 KICKS = 20
 KICK_CYCLES = 4
 KICK_SETTLE = 2
-START_CYCLES = 10
-TREND_ORDER = 6
+START_CYCLES = 14
+TREND_ORDER = 8
+ISF_ORDER = 5
 STEPS_PER_CYCLE = 200
 KICK_FRACTION = 0.01
 KICK_WIDTH = 10e-12
@@ -114,11 +116,13 @@ def phase_shifts(edges, kick_times, period, trend=TREND_ORDER):
     return shifts, phases, float(np.mean(periods))
 
 
-def isf_samples(shifts, charge, q_max):
+def isf_samples(shifts, charges, q_max):
     """Gamma at each kick: the phase shift per charge, normalised to q_max."""
-    charge = measure._positive(abs(charge), "kick charge") * math.copysign(1.0, charge)
+    charges = np.broadcast_to(np.asarray(charges, dtype=float), np.shape(shifts))
+    if not np.all(np.isfinite(charges)) or np.any(charges == 0):
+        raise BenchError("a kick charge is zero or not finite")
     q_max = measure._positive(q_max, "q_max")
-    return np.asarray(shifts, dtype=float) * q_max / charge
+    return np.asarray(shifts, dtype=float) * q_max / charges
 
 
 def fourier_fit(phases, values, order):
@@ -453,14 +457,18 @@ KICK_CHARGE = 2e-15
 def kick_run(corner, band, vctrl, frequency):
     """One transient with KICKS charge kicks into s0p, one every KICK_CYCLES periods at spread phases.
 
-    Returns the waveforms of the ring nodes and bias lines and the kick centres.
+    The kicks alternate in sign.  Charge of one sign would build up on the
+    floating bottom plates of the band bank in band 0 and move the waveform
+    over the run.  Returns the waveforms of the ring nodes and bias lines, the
+    kick centres and their charges.
     """
     period = 1.0 / frequency
     start = 3e-9
     centres = np.array([start + (START_CYCLES + KICK_CYCLES * k + (k + 0.5) / KICKS) * period for k in range(KICKS)])
-    level = KICK_CHARGE / (KICK_WIDTH + KICK_EDGE)
+    charges = KICK_CHARGE * (1 - 2 * (np.arange(KICKS) % 2))
     points = ["0 0"]
-    for centre in centres:
+    for centre, charge in zip(centres, charges):
+        level = charge / (KICK_WIDTH + KICK_EDGE)
         first = centre - 0.5 * KICK_WIDTH - KICK_EDGE
         points += [f"{first:.5e} 0", f"{first + KICK_EDGE:.5e} {level:.5e}",
                    f"{first + KICK_EDGE + KICK_WIDTH:.5e} {level:.5e}",
@@ -482,7 +490,7 @@ def kick_run(corner, band, vctrl, frequency):
     ])
     run_ngspice(corner, "noise_kicks", body)
     time, waves = measure.read_wrdata(os.path.join(corner.folder, "kick_waves.txt"))
-    return time, dict(zip(RING_NODES + ("vbp", "vbn"), waves)), centres
+    return time, dict(zip(RING_NODES + ("vbp", "vbn"), waves)), centres, charges
 
 
 def rising_edges(time, waves):
@@ -814,7 +822,7 @@ def estimate(corner, band, vctrl, loop):
         raise BenchError(f"the ring runs at {frequency / 1e6:.1f} MHz at vctrl = {vctrl:.4f} V, "
                          f"not near {f_target / 1e6:.0f} MHz")
 
-    time, waves, centres = kick_run(corner, band, vctrl, frequency)
+    time, waves, centres, charges = kick_run(corner, band, vctrl, frequency)
     edges = rising_edges(time, waves)
     # the start-up cycles are left out, three before the first kick are kept
     edges = edges[edges > centres[0] - 3.2 / frequency]
@@ -822,8 +830,8 @@ def estimate(corner, band, vctrl, loop):
     frozen_phases, levels, swing = frozen_points(time, waves, edges, centres[-1])
     capacitance, spectra = frozen_noise(corner, band, vctrl, levels)
     q_max = float(np.mean(capacitance)) * swing
-    gamma = isf_samples(shifts, KICK_CHARGE, q_max)
-    gamma_fit = fourier_fit(phases, gamma, min(8, (KICKS - 1) // 2))
+    gamma = isf_samples(shifts, charges, q_max)
+    gamma_fit = fourier_fit(phases, gamma, ISF_ORDER)
     parts = np.array([fit_white_flicker(*spectrum) for spectrum in spectra])
     gamma_rms, gamma_dc, white, flicker = effective_gammas(
         gamma_fit, periodic_interpolation(frozen_phases, parts[:, 0]), periodic_interpolation(frozen_phases, parts[:, 1]))
@@ -855,6 +863,7 @@ def estimate(corner, band, vctrl, loop):
         "gamma_rms": gamma_rms,
         "gamma_dc": gamma_dc,
         "isf_peak": float(np.max(np.abs(gamma))),
+        "isf_fit_residual": float(np.sqrt(np.mean((gamma_fit(phases) - gamma) ** 2)) / math.sqrt(np.mean(gamma**2))),
         "q_max_fc": q_max * 1e15,
         "kick_fraction": KICK_CHARGE / q_max,
         "node_white_a2_per_hz": white,
@@ -868,3 +877,28 @@ def estimate(corner, band, vctrl, loop):
         if not math.isfinite(value):
             raise BenchError(f"the noise model gave {name} = {value}")
     return out
+
+
+def main(argv):
+    """Development bench: the model bench's operating point at N = 16, then the estimate."""
+    from radphase import loopbench
+    if len(argv) != 1:
+        print("usage: python3 -m radphase.noise", file=sys.stderr)
+        return 2
+    try:
+        corner = loopbench.corner_from_environment()
+        table = loopbench.band_table(corner)
+        op = loopbench.operating_point(corner, table, 16)
+        loop = loopbench.model_parameters(op, loopbench.pump_and_bias(corner, op.vctrl))
+        loopbench.print_figure("band_n16", op.band)
+        loopbench.print_figure("vctrl_n16_v", op.vctrl)
+        for name, value in estimate(corner, op.band, op.vctrl, loop).items():
+            loopbench.print_figure(name, value)
+    except (BenchError, ValueError, OSError) as error:
+        print(f"noise: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

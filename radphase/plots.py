@@ -64,6 +64,28 @@ def tuning_curves(osc_folder, out_folder):
     plt.close(figure)
 
 
+def phase_noise(folder, out_folder, corner="tt"):
+    from radphase import noise
+
+    frequency, curves = noise.read_curves(os.path.join(folder, "phase_noise.txt"))
+    figure, axis = plt.subplots(figsize=(6, 4))
+    for name, level in curves.items():
+        if name == "total":
+            axis.semilogx(frequency, level, color="black", linewidth=2, label="total")
+        else:
+            axis.semilogx(frequency, level, linewidth=1, label=name.replace("_", " "))
+    axis.axvspan(*noise.JITTER_BAND, color="grey", alpha=0.08)
+    axis.set_ylim(max(min(np.min(level) for level in curves.values()), -180), np.max(curves["total"]) + 10)
+    axis.set_xlabel("offset from 800 MHz (Hz)")
+    axis.set_ylabel("L(f) (dBc/Hz)")
+    axis.set_title(f"Phase noise by source at {corner} (model estimate, schematic)")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(os.path.join(out_folder, "phase_noise.png"), dpi=80)
+    plt.close(figure)
+
+
 def main(argv):
     if len(argv) != 4:
         print(__doc__, file=sys.stderr)

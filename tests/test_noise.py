@@ -58,6 +58,14 @@ def test_isf_is_recovered_while_the_period_settles():
     assert np.mean(gamma) == pytest.approx(np.mean(ring_isf(phases)), abs=0.001)
 
 
+def test_isf_from_kicks_of_alternating_sign():
+    q_max = 250e-15
+    charges = 2.5e-15 * (1 - 2 * (np.arange(20) % 2))
+    phases = 2 * math.pi * (np.arange(20) + 0.37) / 20
+    shifts = ring_isf(phases) * charges / q_max
+    assert noise.isf_samples(shifts, charges, q_max) == pytest.approx(ring_isf(phases))
+
+
 def test_isf_sign_follows_the_charge():
     q_max = 250e-15
     edges, kick_times, phases = kicked_edges(ring_isf, -2.5e-15, q_max)
@@ -86,8 +94,10 @@ def test_lost_cycle_and_missing_kicks_fail():
     garbled[10] = np.nan
     with pytest.raises(BenchError):
         noise.phase_shifts(garbled, kick_times, PERIOD)
-    with pytest.raises(ValueError):
+    with pytest.raises(BenchError):
         noise.isf_samples([0.01], 0.0, 250e-15)
+    with pytest.raises(ValueError):
+        noise.isf_samples([0.01], 1e-15, 0.0)
 
 
 def test_kicks_too_close_fail():
@@ -260,3 +270,41 @@ def test_supply_jitter_against_closed_form():
     expected = 2 * sensitivity * 5e-3 / ripple * np.abs(1 / (1 + hand_loop_gain(ripple))) / (2 * math.pi * F0)
     assert found == pytest.approx(expected.max(), rel=1e-9)
     assert where == pytest.approx(ripple[np.argmax(expected)])
+
+
+def test_curves_file_round_trip(tmp_path):
+    grid = np.geomspace(1e3, 400e6, 11)
+    curves = {"ring": 1e-9 / (grid / 1e6) ** 2, "bias": 2e-9 / (grid / 1e6) ** 2}
+    path = tmp_path / "phase_noise.txt"
+    noise.write_curves(path, grid, curves)
+    frequency, read = noise.read_curves(path)
+    assert frequency == pytest.approx(grid)
+    assert list(read) == ["ring", "bias", "total"]
+    assert read["ring"][5] == pytest.approx(10 * math.log10(curves["ring"][5]), abs=1e-5)
+    assert read["total"][5] == pytest.approx(10 * math.log10(3 * curves["ring"][5]), abs=1e-5)
+
+
+@pytest.mark.parametrize("case", ["empty.txt", "garbled.txt", "curves_garbled.txt", "curves_short_row.txt"])
+def test_garbled_curves_file_fails(case):
+    with pytest.raises((BenchError, ValueError)):
+        noise.read_curves(f"tests/cases/{case}")
+
+
+def test_missing_curves_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        noise.read_curves(tmp_path / "phase_noise.txt")
+
+
+def test_pulsed_pump_keeps_duty_of_white_and_duty_squared_of_flicker():
+    f = np.array([1e3, 1e8])
+    level = noise.pulsed(f, 4e-24, 1e-18, 0.0, 0.0, 0.01)
+    assert level == pytest.approx(0.01 * 4e-24 + 1e-4 * 1e-18 / f)
+    idle = noise.pulsed(f, 0.0, 0.0, 2e-30, 1e-25, 0.01)
+    assert idle == pytest.approx(0.99 * 2e-30 + 0.99**2 * 1e-25 / f)
+
+
+def test_measured_spectrum_is_interpolated_in_log_log_and_held_at_its_ends():
+    spectrum = noise.Spectrum([1e3, 1e5], [1e-16, 1e-20])
+    assert spectrum(1e4) == pytest.approx(1e-18)
+    assert spectrum(1e7) == pytest.approx(1e-20)
+    assert spectrum(10.0) == pytest.approx(1e-16)
