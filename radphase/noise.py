@@ -21,7 +21,7 @@ import sys
 import numpy as np
 
 from radphase import measure, model
-from radphase.loopbench import BenchError, includes, read_values, run_ngspice, ROOT
+from radphase.loopbench import ROOT, BenchError, includes, pll_lines, read_values, run_ngspice
 
 JITTER_BAND = (10e3, 25e6)
 ACCUMULATED_CYCLES = 200
@@ -39,23 +39,21 @@ DIVIDER_DBC = -150.0
 KICKS = 20
 KICK_CYCLES = 4
 KICK_SETTLE = 2
-START_CYCLES = 14
+START_CYCLES = 12
 TREND_ORDER = 8
 ISF_ORDER = 5
 STEPS_PER_CYCLE = 200
-KICK_FRACTION = 0.01
+KICK_CHARGE = 2e-15
 KICK_WIDTH = 10e-12
 KICK_EDGE = 5e-12
-NODE_CAPACITANCE_GUESS = 300e-15
-FROZEN_POINTS = 16
+FROZEN_POINTS = 12
 NOISE_BAND = (1e3, 100e6)
 BIAS_BAND = (1e3, 2e9)
 SUPPLY_STEP = 0.05
-SUPPLY_CYCLES = 24
+SUPPLY_CYCLES = 20
 BIAS_STEP = 0.01
-BIAS_CYCLES = 12
+BIAS_CYCLES = 10
 FREQUENCY_STEPS = 50
-SOURCES = ("ring", "bias", "main_pump", "prop_pump", "reference", "divider")
 
 
 # impulse sensitivity function
@@ -354,7 +352,6 @@ def oscillator(corner, band, vctrl, bias=True):
 
 
 def pll_wire(name):
-    from radphase.loopbench import pll_lines
     return pll_lines(name + " ")
 
 
@@ -451,9 +448,6 @@ def sensitivity_runs(corner, band, vctrl, f_guess):
     }
 
 
-KICK_CHARGE = 2e-15
-
-
 def kick_run(corner, band, vctrl, frequency):
     """One transient with KICKS charge kicks into s0p, one every KICK_CYCLES periods at spread phases.
 
@@ -473,7 +467,7 @@ def kick_run(corner, band, vctrl, frequency):
         points += [f"{first:.5e} 0", f"{first + KICK_EDGE:.5e} {level:.5e}",
                    f"{first + KICK_EDGE + KICK_WIDTH:.5e} {level:.5e}",
                    f"{first + 2 * KICK_EDGE + KICK_WIDTH:.5e} 0"]
-    stop = centres[-1] + (KICK_CYCLES + 1) * period
+    stop = centres[-1] + (KICK_SETTLE + 2) * period
     step = period / STEPS_PER_CYCLE
     signals = " ".join(f"v({node})" for node in RING_NODES + ("vbp", "vbn"))
     body = "\n".join([
@@ -548,9 +542,9 @@ def read_spectrum(path):
     return frequency, density**2
 
 
-def pfd_on_time(corner):
+def pfd_on_time(corner, f_ref):
     """Width of the up pulse with ref and fb coincident, the time both pumps conduct in lock."""
-    period = 1.0 / model_f_ref()
+    period = 1.0 / f_ref
     body = "\n".join([
         includes(),
         f".param vdd={corner.vdd}",
@@ -569,7 +563,7 @@ def pfd_on_time(corner):
         ".options method=trap",
         ".control",
         "set num_threads=1",
-        f"tran 2p {2e-9 + 1.5 * period:.4e} 0 10p",
+        f"tran 2p {2e-9 + 1.5 * period:.4e} 0 20p",
         # second reference edge, past the power-up state
         f"meas tran up_rise when v(up)={corner.vdd / 2} rise=1 td={1e-9 + period:.4e}",
         f"meas tran up_fall when v(up)={corner.vdd / 2} fall=1 td={1e-9 + period:.4e}",
@@ -583,14 +577,8 @@ def pfd_on_time(corner):
     return on_time
 
 
-def model_f_ref():
-    from radphase.loopbench import F_REF
-    return F_REF
-
-
 def pump_instances():
     """Both pumps as pll instantiates them, with enable on en and vss as node 0."""
-    from radphase.loopbench import pll_lines
     lines = []
     for line in pll_lines("xpump_"):
         lines.append(re.sub(r"\bpump_en\b", "en", line))
@@ -837,7 +825,7 @@ def estimate(corner, band, vctrl, loop):
         gamma_fit, periodic_interpolation(frozen_phases, parts[:, 0]), periodic_interpolation(frozen_phases, parts[:, 1]))
 
     pumps = pump_noise(corner, vctrl)
-    on_time = pfd_on_time(corner)
+    on_time = pfd_on_time(corner, loop.f_ref)
     duty = on_time * loop.f_ref
     bias = bias_noise(corner, band, vctrl, ring["k_vbp"], ring["k_vbn"])
 
