@@ -69,11 +69,9 @@ def phase_noise(folder, out_folder, corner="tt"):
 
     frequency, curves = noise.read_curves(os.path.join(folder, "phase_noise.txt"))
     figure, axis = plt.subplots(figsize=(6, 4))
+    styles = {"total": dict(color="black", linewidth=2), "reference": dict(linestyle="--"), "divider": dict(linestyle=":")}
     for name, level in curves.items():
-        if name == "total":
-            axis.semilogx(frequency, level, color="black", linewidth=2, label="total")
-        else:
-            axis.semilogx(frequency, level, linewidth=1, label=name.replace("_", " "))
+        axis.semilogx(frequency, level, label=name.replace("_", " "), **styles.get(name, dict(linewidth=1)))
     axis.axvspan(*noise.JITTER_BAND, color="grey", alpha=0.08)
     axis.set_ylim(max(min(np.min(level) for level in curves.values()), -180), np.max(curves["total"]) + 10)
     axis.set_xlabel("offset from 800 MHz (Hz)")
