@@ -35,16 +35,21 @@ check: netlists $(VENV)/done
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
+# the loop runs in a development configuration, whose rows are all printed on the
+# schematic: the locked ref_spur row is about the drawn vco, so signoff/radphase.toml
+# would stop here with a row that this run cannot measure
+LOOP_CONFIG := dev/loop.toml
+CORNER := tt
+
 loop: netlists $(VENV)/done
-	signoff sim $(CONFIG) loop --corner tt
-	signoff sim $(CONFIG) osc --corner tt
-	python3 -m radphase.plots build/signoff/radphase.sim.loop/spec/loop/tt build/signoff/radphase.sim.osc/spec/osc/tt doc
+	signoff sim $(LOOP_CONFIG) loop osc --corner tt --out build/signoff/loop
+	python3 -m radphase.plots build/signoff/loop/spec/loop/tt build/signoff/loop/spec/osc/tt doc
 
 phases: netlists $(VENV)/done
 	signoff sim dev/phases.toml phases --corner tt --samples 20
 
 loop-full: netlists $(VENV)/done
-	signoff sim $(CONFIG) loop_full --corner tt
+	signoff sim $(LOOP_CONFIG) loop_full --corner $(CORNER) --out build/signoff/loop-full-$(CORNER)
 
 clean:
 	rm -rf build

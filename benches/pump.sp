@@ -23,6 +23,12 @@ vmd vctrl md 0
 xmo vdd 0 vdd 0 0 vbn mo vdd 0 charge_pump
 vmo vctrl mo 0
 
+* leakage onto vctrl in lock: main pump enabled and idle, preset switch open
+xlp 0 vdd 0 vdd en vbn lp vdd 0 charge_pump
+vlp vctrl lp 0
+xlf lf 0 0 0 vdd 0 loop_filter
+vlf vctrl lf 0
+
 * proportional pump at vctrl
 xpu vdd 0 0 vdd en vbn pu vdd 0 charge_pump m=56
 vpu vctrl pu 0
@@ -60,6 +66,9 @@ let low_dn = -i(vld)*1e6
 let high_up = i(vhu)*1e6
 let high_dn = -i(vhd)*1e6
 
+let leak = abs(i(vlp)) + abs(i(vlf))
+let leak_share = 200*leak/(abs(i(vmu)) + abs(i(vmd)))
+
 let mis_main = 200*abs(main_up - main_dn)/(main_up + main_dn)
 let mis_prop = 200*abs(prop_up - prop_dn)/(prop_up + prop_dn)
 let mis_low = 200*abs(low_up - low_dn)/(low_up + low_dn)
@@ -88,7 +97,9 @@ else
     let up_mid = main_up[k]
     let dn_mid = main_dn[k]
     let ratio = (prop_up[k] + prop_dn[k])/(up_mid + dn_mid)
-    let leak = abs(i(vmo)[k])*1e9
+    let off_na = abs(i(vmo)[k])*1e9
+    let leak_na = vecmax(leak)*1e9
+    let leak_pct = vecmax(leak_share)
     let vtp = v(vdd)[0] - v(vtg)[0]
     let low_end = vecmin(v(low))
     let high_end = vecmax(v(high))
@@ -97,7 +108,9 @@ else
     echo "i_up_ua = $&up_mid"
     echo "i_dn_ua = $&dn_mid"
     echo "prop_ratio = $&ratio"
-    echo "leak_na = $&leak"
+    echo "off_na = $&off_na"
+    echo "leak_na = $&leak_na"
+    echo "leak_pct = $&leak_pct"
     echo "vtp_v = $&vtp"
     echo "prop_low_v = $&low_end"
     echo "prop_high_v = $&high_end"

@@ -1,398 +1,39 @@
-"""The model and loop benches.
+"""The model and loop benches, run by signoff as commands.
 
-As `model`, the blocks the loop needs are measured at the corner that signoff
-sets (band table, ring gain, pump currents, C1 and the proportional steps of
-the pump, filter and bias network as pll instantiates it) and the phase-domain
-model is evaluated at N = 8 and N = 16.  As `loop`, the same measurements at
-N = 16 are followed by the two runs that stand in for the whole loop on
+As `model`, the blocks are measured at the corner (radphase.blocks) and the
+phase-domain model is evaluated at N = 8 and N = 16.  As `loop`, the N = 16
+measurements are followed by the two runs that stand in for the whole loop on
 transistors: a settling run with the ring and dividers fitted at the corner,
-started at the vctrl that gives 800 MHz with the reference 2 ns late, and
-twelve reference cycles on transistors alone, started in lock.  As `full`, the
-whole loop on transistors runs for FULL_TIME, outside CI.
+and reference cycles on transistors alone, started in lock.  As `full`, the
+whole loop on transistors runs outside CI.
 """
 
-import dataclasses
-import math
 import os
 import re
 import resource
-import subprocess
 import sys
-from dataclasses import dataclass, field
 
 import numpy as np
 
-from radphase import measure, model
+from radphase import blocks, measure, model
+from radphase.blocks import BANDS, F_REF, LANE_LOAD, ROOT, BenchError, includes, run_ngspice
 
-F_REF = 50e6
-BANDS = range(8)
-LANE_LOAD = "50f"
 SETTLE_CYCLES = 20
-REACH_STEP = 0.1
 SETTLE_TIME = 4.0e-6
 SETTLE_STEP = 100e-12
 FB_START = 5e-9
 REF_DELAY = 2e-9
 LOOP_STEP = 20e-12
-CYCLES = 12
-CYCLE_OFFSET = 150e-12
-FREE_RUNS = 4
+CYCLES = 10
+CYCLE_OFFSET = 300e-12
+FREE_TIME = 150e-9
+TRIM_TIME = 60e-9
+FREE_WINDOW = 20e-9
+FREE_RUNS = 3
+TRIM_TOLERANCE = 1e-4
 POWER_CYCLES = 5
-FREQUENCY_CYCLES = 4
-SPUR_CYCLES = 9
+SPUR_CYCLES = 20
 FULL_TIME = 4.0e-6
-
-
-@dataclass
-class Corner:
-    name: str
-    header: str
-    netlist: str
-    folder: str
-    vdd: float
-    window: dict = field(default_factory=dict)
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def corner_from_environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not os.path.isfile(os.environ[name]):
-            raise BenchError(f"{name} names no file: {os.environ[name]}")
-    corner = Corner(
-        name=os.environ["SIGNOFF_CORNER"],
-        header=os.environ["SIGNOFF_HEADER"],
-        netlist=os.environ["SIGNOFF_NETLIST"],
-        folder=os.environ["SIGNOFF_DIR"],
-        vdd=float(os.environ["SIGNOFF_VDD"]),
-    )
-    corner.window = read_window(os.path.join(ROOT, "benches", "window.inc"))
-    return corner
-
-
-ROOT = os.getcwd()
-
-
-def read_window(path):
-    window = {}
-    with open(path) as handle:
-        for line in handle:
-            found = re.match(r"\.param\s+(win_\w+)\s*=\s*([0-9.eE+-]+)", line.strip())
-            if found:
-                window[found.group(1)] = float(found.group(2))
-    for name in ("win_fast", "win_mid", "win_slow"):
-        if name not in window:
-            raise BenchError(f"{path} does not set {name}")
-    return window
-
-
-# ngspice runs
-
-def run_ngspice(corner, name, body, measures_may_fail=False):
-    deck = os.path.join(corner.folder, name + ".sp")
-    log = os.path.join(corner.folder, name + ".log")
-    with open(deck, "w") as handle:
-        handle.write(f"radphase {name}\n")
-        handle.write(f".include {corner.header}\n")
-        handle.write(f".include {corner.netlist}\n")
-        handle.write(body)
-        handle.write("\n.end\n")
-    result = subprocess.run(["ngspice", "-b", deck], cwd=corner.folder, capture_output=True, text=True)
-    with open(log, "w") as handle:
-        handle.write(result.stdout)
-        handle.write(result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}); see {log}")
-    for line in (result.stdout + result.stderr).splitlines():
-        if measures_may_fail and re.search(r"measure|meas ", line, re.IGNORECASE):
-            continue
-        if re.search(r"\berror\b", line, re.IGNORECASE) and "error(s)" not in line.lower():
-            raise BenchError(f"ngspice reported '{line.strip()}' in {log}")
-    return result.stdout
-
-
-def read_values(text, names):
-    values = {}
-    for line in text.splitlines():
-        found = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
-        if found:
-            values[found.group(1)] = found.group(2)
-    out = {}
-    for name in names:
-        if name not in values:
-            raise BenchError(f"the run printed no value for {name}")
-        try:
-            number = float(values[name])
-        except ValueError:
-            raise BenchError(f"{name} = {values[name]} is not a number") from None
-        if not math.isfinite(number):
-            raise BenchError(f"{name} is not finite")
-        out[name] = number
-    return out
-
-
-def includes(*files):
-    return "".join(f".include {os.path.join(ROOT, path)}\n" for path in files)
-
-
-# oscillator measurements
-
-def proportional_pump_line():
-    with open(os.path.join(ROOT, "spice", "pll.sp")) as handle:
-        for line in handle:
-            if line.startswith("xpump_prop "):
-                return line.strip()
-    raise BenchError("spice/pll.sp has no xpump_prop instance")
-
-
-def oscillator_fixture(corner, prop_pump=None):
-    lines = [
-        includes("spice/vco.sp", "spice/divider.sp"),
-        f".param vdd={corner.vdd}",
-        "vsupply vdd 0 {vdd}",
-        "vctrl vctrl 0 0.9",
-        "ven en 0 {vdd}",
-        "vb2 b2 0 0",
-        "vb1 b1 0 0",
-        "vb0 b0 0 0",
-        "xbias vctrl en vbp vbn vdd 0 bias_gen",
-        "xvco vbp vbn b2 b1 b0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div_in vdd 0 vco",
-        "xdivider div_in vdd 0 0 fbout vdd 0 divider",
-        "cfb fbout 0 10f",
-        # unbalanced start, so the ring never rests at its balanced point
-        ".ic v(xvco.s0p)={vdd} v(xvco.s0n)=0.6",
-    ]
-    lines += [f"clane{k} ph{k} 0 {LANE_LOAD}" for k in range(8)]
-    if prop_pump:
-        # proportional pump wired as in pll, with the phase detector's outputs
-        # held idle, or held at up (ring too slow) or dn (ring too fast)
-        up, dn = {"idle": (0, 0), "up": (1, 0), "dn": (0, 1)}[prop_pump]
-        lines += [
-            f"vup up 0 {up * corner.vdd}",
-            f"vupb upb 0 {(1 - up) * corner.vdd}",
-            f"vdn dn 0 {dn * corner.vdd}",
-            f"vdnb dnb 0 {(1 - dn) * corner.vdd}",
-            proportional_pump_line().replace("pump_en", "en").replace(" vss ", " 0 "),
-        ]
-    return "\n".join(lines) + "\n"
-
-
-def frequency_runs(corner, name, points, prop_pump=None):
-    """points: list of (label, band, vctrl, guess in Hz). Returns {label: frequency in Hz}.
-
-    Each point runs about twelve periods of its guess with 50 steps a period, and
-    runs again at the frequency it found when the guess was off by more than 1.5
-    times, or at a quarter of the guess when it found no cycles, at most six runs
-    a point.
-    """
-    body = [oscillator_fixture(corner, prop_pump)]
-    body.append(".options method=trap")
-    body.append(".control")
-    body.append("set num_threads=1")
-    for label, band, vctrl, guess in points:
-        bits = [(band >> k) & 1 for k in (2, 1, 0)]
-        body += [
-            f"alter vb2 dc = {bits[0] * corner.vdd}",
-            f"alter vb1 dc = {bits[1] * corner.vdd}",
-            f"alter vb0 dc = {bits[2] * corner.vdd}",
-            f"alter vctrl dc = {vctrl:.5f}",
-            f"set fe = {guess:.4e}" if guess else "set fe = $fprev",
-            "set f = 0",
-            "set tries = 0",
-            "while $tries < 6",
-            "  let tstep = 1/$fe/50",
-            "  let tstop = 12/$fe",
-            "  tran $&tstep $&tstop 0 $&tstep",
-            "  let t3 = 0",
-            "  let t4 = 0",
-            "  let tl = 0",
-            "  meas tran t3 when v(xvco.s0p)=v(xvco.s0n) rise=3",
-            "  meas tran t4 when v(xvco.s0p)=v(xvco.s0n) rise=4",
-            "  meas tran tl when v(xvco.s0p)=v(xvco.s0n) rise=last",
-            "  let dvbp = 0",
-            "  let vbp_shift = v(vbp) - v(vctrl)",
-            "  meas tran dvbp avg vbp_shift from=$&t3 to=$&tl",
-            "  set dvbp = \"$&dvbp\"",
-            "  let found = 0",
-            "  if t4 > t3",
-            "    let cycles = floor((tl - t3)/(t4 - t3) + 0.5)",
-            "    if cycles > 0",
-            "      let found = cycles/(tl - t3)",
-            "    end",
-            "  end",
-            "  set found = \"$&found\"",
-            "  destroy all",
-            "  if $found > 0",
-            "    let miss = abs(log($found/$fe))",
-            "    if miss < log(1.5)",
-            "      set f = $found",
-            "      break",
-            "    end",
-            "    set fe = $found",
-            "  else",
-            "    let lower = $fe/4",
-            "    set fe = \"$&lower\"",
-            "  end",
-            "  let next = $tries + 1",
-            "  set tries = \"$&next\"",
-            "end",
-            "set fprev = $f",
-            f"echo \"f_{label} = $f\"",
-            f"echo \"dvbp_{label} = $dvbp\"",
-        ]
-    body.append(".endc")
-    text = run_ngspice(corner, name, "\n".join(body), measures_may_fail=True)
-    values = read_values(text, [f"f_{label}" for label, _, _, _ in points])
-    for label, value in values.items():
-        if value <= 0:
-            raise BenchError(f"{name}: no steady oscillation found for {label}")
-    result = {label: values[f"f_{label}"] for label, _, _, _ in points}
-    offsets = read_values(text, [f"dvbp_{label}" for label, _, _, _ in points])
-    result.update({"dvbp_" + label: offsets[f"dvbp_{label}"] for label, _, _, _ in points})
-    return result
-
-
-def band_table(corner):
-    """Every band's frequency at mid-window, as the band search counts it."""
-    vctrl = corner.vdd - corner.window["win_mid"]
-    points = [(f"b{band}_mid", band, vctrl, 1.2e9 if band == 0 else None) for band in BANDS]
-    freq = frequency_runs(corner, "band_table", points)
-    return {band: freq[f"b{band}_mid"] for band in BANDS}
-
-
-def select_band(table, target):
-    """The band nearest the target at mid-window."""
-    if not table:
-        raise BenchError("empty band table")
-    return min(table, key=lambda band: (abs(math.log(table[band] / target)), band))
-
-
-def vctrl_for(row, target):
-    """Interpolate vctrl for the target frequency from (vctrl, frequency) points."""
-    points = sorted((freq, vctrl) for vctrl, freq in row)
-    freqs = [p[0] for p in points]
-    volts = [p[1] for p in points]
-    if not freqs[0] <= target <= freqs[-1]:
-        raise BenchError(f"{target / 1e6:.0f} MHz lies outside {freqs[0] / 1e6:.0f} to {freqs[-1] / 1e6:.0f} MHz")
-    return float(np.interp(target, freqs, volts))
-
-
-@dataclass
-class OperatingPoint:
-    n: int
-    band: int
-    vctrl: float
-    frequency: float
-    k_v: float
-    df_prop: float
-    reach: float
-    df_up: float
-    df_dn: float
-    vbp_offset: float
-    dv_up: float
-    dv_dn: float
-
-
-def operating_point(corner, table, n):
-    target = n * F_REF
-    band = select_band(table, target)
-    mid = corner.vdd - corner.window["win_mid"]
-    fast = corner.vdd - corner.window["win_fast"]
-    slow = corner.vdd - corner.window["win_slow"]
-    # the search's reach check: the band must hold the target inside the window.
-    # A point 0.1 V from mid-window towards the target is tried first, because
-    # the slow window edge can be a few MHz and costs long runs.
-    faster = target > table[band]
-    edge = fast if faster else slow
-    near = mid - REACH_STEP if faster else mid + REACH_STEP
-    points = [(mid, table[band])]
-    found = frequency_runs(corner, f"reach_near_n{n}", [("near", band, near, (1.6 if faster else 0.6) * table[band])])
-    points.append((near, found["near"]))
-    if not min(p[1] for p in points) <= target <= max(p[1] for p in points):
-        found = frequency_runs(corner, f"reach_n{n}", [("edge", band, edge, (2.0 if faster else 0.05) * table[band])])
-        points.append((edge, found["edge"]))
-    vctrl = vctrl_for(points, target)
-    reach = max(p[1] for p in points) if faster else min(p[1] for p in points)
-
-    step = 0.02
-    freq = frequency_runs(corner, f"gain_n{n}", [
-        ("lo", band, vctrl - step, target),
-        ("at", band, vctrl, target),
-        ("hi", band, vctrl + step, target),
-    ])
-    slope = (freq["lo"] - freq["hi"]) / (2 * step)
-    if slope <= 0:
-        raise BenchError(f"ring frequency does not fall as vctrl rises in band {band}")
-    vctrl += (freq["at"] - target) / slope
-    idle = frequency_runs(corner, f"prop_idle_n{n}", [("idle", band, vctrl, target)], prop_pump="idle")
-    faster = frequency_runs(corner, f"prop_up_n{n}", [("up", band, vctrl, 1.2 * target)], prop_pump="up")
-    slower = frequency_runs(corner, f"prop_dn_n{n}", [("dn", band, vctrl, 0.85 * target)], prop_pump="dn")
-    return OperatingPoint(
-        n=n,
-        band=band,
-        vctrl=vctrl,
-        frequency=idle["idle"],
-        k_v=slope,
-        df_prop=0.5 * (faster["up"] - slower["dn"]),
-        df_up=faster["up"] - idle["idle"],
-        df_dn=slower["dn"] - idle["idle"],
-        vbp_offset=idle["dvbp_idle"],
-        dv_up=faster["dvbp_up"] - idle["dvbp_idle"],
-        dv_dn=slower["dvbp_dn"] - idle["dvbp_idle"],
-        reach=reach,
-    )
-
-
-# pump, filter and bias network
-
-def pump_and_bias(corner, vctrl):
-    body = f"""{includes()}
-.param vdd={corner.vdd}
-vsupply vdd 0 {{vdd}}
-vctrl vctrl 0 {vctrl:.5f}
-ven en 0 {{vdd}}
-xbias vctrl en vbp vbn vdd 0 bias_gen
-vup up 0 0
-vupb upb 0 {{vdd}}
-vdn dn 0 0
-vdnb dnb 0 {{vdd}}
-vout out 0 {vctrl:.5f}
-xpump_main up upb dn dnb en vbn out vdd 0 charge_pump
-vpre pre 0 0
-vt1 t1 0 0
-vt0 t0 0 0
-xfilter vctrl_f pre t1 t0 vdd 0 loop_filter
-vprobe vctrl_f 0 dc {vctrl:.5f} ac 1
-.options method=trap
-.control
-set num_threads=1
-alter vup dc = {corner.vdd}
-alter vupb dc = 0
-op
-let i_sink = i(vout)
-set i_sink = "$&i_sink"
-alter vup dc = 0
-alter vupb dc = {corner.vdd}
-alter vdn dc = {corner.vdd}
-alter vdnb dc = 0
-op
-let i_source = -i(vout)
-echo "i_sink = $i_sink"
-echo "i_source = $&i_source"
-ac lin 1 1meg 1meg
-let c1 = abs(imag(i(vprobe)))/(2*3.141592653589793*1e6)
-echo "c1 = $&c1"
-.endc
-"""
-    text = run_ngspice(corner, "pump_bias", body)
-    values = read_values(text, ["i_sink", "i_source", "c1"])
-    return values
 
 
 def model_parameters(op, network):
@@ -407,13 +48,13 @@ def print_figure(name, value, digits=4):
 
 
 def run_model(corner, ratios=(16, 8)):
-    table = band_table(corner)
+    table = blocks.band_table(corner)
     for band in BANDS:
         print_figure(f"f_band{band}_mid_mhz", table[band] / 1e6)
     results = {}
     for n in ratios:
-        op = operating_point(corner, table, n)
-        network = pump_and_bias(corner, op.vctrl)
+        op = blocks.operating_point(corner, table, n)
+        network = blocks.pump_and_bias(corner, op.vctrl)
         print_figure(f"band_n{n}", op.band)
         print_figure(f"vctrl_n{n}_v", op.vctrl)
         print_figure(f"reach_n{n}_mhz", op.reach / 1e6)
@@ -483,42 +124,6 @@ def reference_source(corner, delay):
     ]
 
 
-def ring_loads(corner, op):
-    """Small-signal capacitance of the vco's vbp and vbn inputs at the operating point."""
-    body = f"""{includes("spice/vco.sp", "spice/divider.sp")}
-.param vdd={corner.vdd}
-vsupply vdd 0 {{vdd}}
-vctrl vctrl 0 {op.vctrl:.5f}
-ven en 0 {{vdd}}
-xbias vctrl en bias_vbp bias_vbn vdd 0 bias_gen
-vvbp vbp 0 dc 0.9 ac 0
-vvbn vbn 0 dc 0.8 ac 0
-xvco vbp vbn 0 0 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div_in vdd 0 vco
-xdivider div_in vdd 0 0 fbout vdd 0 divider
-.control
-set num_threads=1
-op
-let vbp_op = v(bias_vbp)
-let vbn_op = v(bias_vbn)
-set vbp_op = "$&vbp_op"
-set vbn_op = "$&vbn_op"
-alter vvbp dc = $vbp_op
-alter vvbn dc = $vbn_op
-alter vvbp ac = 1
-ac lin 1 10meg 10meg
-let c_vbp = abs(imag(i(vvbp)))/(2*3.141592653589793*1e7)
-set c_vbp = "$&c_vbp"
-alter vvbp ac = 0
-alter vvbn ac = 1
-ac lin 1 10meg 10meg
-let c_vbn = abs(imag(i(vvbn)))/(2*3.141592653589793*1e7)
-echo "c_vbp = $c_vbp"
-echo "c_vbn = $&c_vbn"
-.endc
-"""
-    return read_values(run_ngspice(corner, "ring_loads", body), ["c_vbp", "c_vbn"])
-
-
 def settling_deck(corner, op, loads):
     """Pumps, filter, bias and pfd on transistors; ring and divider as equations fitted here."""
     kup = op.df_up / op.dv_up
@@ -558,23 +163,66 @@ def settling_deck(corner, op, loads):
     return includes() + "\n".join(lines) + "\n"
 
 
-def cycle_deck(corner, op, ref_delay, pump_en, stop, waves="cycle_waves.txt"):
+def reference_edges(corner, rises):
+    """A reference with a rising edge at each given time, 100 ps edges, through 50 ohm."""
+    edge = 100e-12
+    points = [(0.0, 0.0)]
+    for k, rise in enumerate(rises):
+        following = rises[k + 1] if k + 1 < len(rises) else rise + 1.0 / F_REF
+        width = min(0.5 / F_REF, 0.5 * (following - rise))
+        points += [(rise - edge / 2, 0.0), (rise + edge / 2, corner.vdd),
+                   (rise + width - edge / 2, corner.vdd), (rise + width + edge / 2, 0.0)]
+    values = " ".join(f"{time:.5e} {level:.4g}" for time, level in points)
+    return [f"vref ref_source 0 pwl({values})", "rref ref_source ref 50"]
+
+
+def read_state(path, vctrl):
+    """The node voltages that wrnodev saved inside the pll, with vctrl set anew."""
+    lines = []
+    with open(path) as handle:
+        for line in handle:
+            found = re.match(r"^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$", line.strip())
+            if not found:
+                continue
+            node, value = found.groups()
+            try:
+                float(value)
+            except ValueError:
+                raise BenchError(f"{path}: {line.strip()} is not a node voltage") from None
+            # nodes that the bench's own sources drive are left free
+            if not (node.startswith("xpll.") or re.fullmatch(r"ph[0-7]|fb", node)):
+                continue
+            if node == "xpll.vctrl":
+                value = f"{vctrl:.6f}"
+            lines.append(f".ic v({node})={value}")
+    if not any(line.startswith(".ic v(xpll.vctrl)") for line in lines):
+        raise BenchError(f"{path} holds no pll state")
+    return lines
+
+
+def transistor_deck(corner, band, vctrl, stop, waves, reference=None, pump_en=0, state=None, save=None):
+    """The whole pll on transistors at N = 16, from a cold start or from a state saved by wrnodev."""
+    if state:
+        start = read_state(state, vctrl)
+    else:
+        # unbalanced start, so the ring never rests at its balanced point
+        start = [f".ic v(xpll.vctrl)={vctrl:.6f} v(xpll.xvco.s0p)={corner.vdd:.3f} v(xpll.xvco.s0n)={vctrl:.5f}"]
     lines = [
         includes("spice/vco.sp", "spice/divider.sp", "spice/pll.sp"),
         f".param vdd={corner.vdd}",
         "vsupply vdd 0 {vdd}",
-        *reference_source(corner, ref_delay),
-        *control_sources(corner, op.band, pump_en=pump_en),
+        *(reference or ["vref ref_source 0 0", "rref ref_source ref 50"]),
+        *control_sources(corner, band, pump_en=pump_en),
         "xpll ref b2 b1 b0 nsel2 nsel1 nsel0 bias_en preset_en tap1 tap0 pump_en "
         "ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb vdd 0 pll",
         *[f"clane{k} ph{k} 0 {LANE_LOAD}" for k in range(8)],
-        # unbalanced start, so the ring never rests at its balanced point
-        f".ic v(xpll.vctrl)={op.vctrl:.6f} v(xpll.xvco.s0p)={corner.vdd:.3f} v(xpll.xvco.s0n)={op.vctrl:.5f}",
+        *start,
         ".options method=trap",
         ".control",
         "set num_threads=1",
         f"tran {LOOP_STEP:.3e} {stop:.4e} 0 {LOOP_STEP:.3e}",
         f"wrdata {waves} v(ref) v(fb) v(ph0) i(vsupply) v(xpll.vctrl)",
+        *([f"wrnodev {save}"] if save else []),
         ".endc",
     ]
     return "\n".join(lines) + "\n"
@@ -586,7 +234,7 @@ def cpu_seconds():
 
 
 def run_settling(corner, op, params):
-    loads = ring_loads(corner, op)
+    loads = blocks.ring_loads(corner, op)
     before = cpu_seconds()
     run_ngspice(corner, "settle", settling_deck(corner, op, loads))
     cpu = cpu_seconds() - before
@@ -605,89 +253,120 @@ def run_settling(corner, op, params):
     print_figure("c_vbn_ff", loads["c_vbn"] * 1e15)
     print_figure("settle_error_ps", settle * 1e12)
     print_figure("initial_error_ps", first * 1e12)
-    print_figure("final_error_ps", float(np.mean(errors[-SETTLE_CYCLES:])) * 1e12)
+    print_figure("static_offset_ps", float(np.mean(errors[-SETTLE_CYCLES:])) * 1e12)
     print_figure("model_error_pct", model_error)
     print_figure("settle_cpu_s", cpu)
 
 
-def run_cycles(corner, op):
-    """Reference cycles on transistors alone, started in lock with ref 150 ps late and 150 ps early."""
-    before = cpu_seconds()
+def free_run(corner, path, stop):
+    """Ring frequency over the last FREE_WINDOW of a free run, its slope, and the fb edges."""
     half = corner.vdd / 2
-    target = op.n * F_REF
-    probe_stop = 1.2 / F_REF + 5e-9
-    vctrl = op.vctrl
-    # free runs with the pumps off: trim vctrl to the target, then find the first fb edge
-    for attempt in range(FREE_RUNS):
-        start = dataclasses.replace(op, vctrl=vctrl)
-        run_ngspice(corner, f"cycles_free{attempt}", cycle_deck(corner, start, probe_stop + 1e-9, 0, probe_stop))
-        time, (_, fb, ph0, _, _) = measure.read_wrdata(os.path.join(corner.folder, "cycle_waves.txt"))
-        ph0_edges = measure.crossings(time, ph0, half, "rise")
-        settled = ph0_edges[ph0_edges > probe_stop / 2]
-        found = (len(settled) - 1) / (settled[-1] - settled[0])
-        if abs(found / target - 1) < 3e-4:
-            break
-        vctrl += (found - target) / op.k_v
-    else:
-        raise BenchError(f"the transistor ring runs at {found / 1e6:.1f} MHz after {FREE_RUNS} trims of vctrl")
-    op = start
+    time, (_, fb, ph0, _, _) = measure.read_wrdata(path)
+    ph0_edges = measure.crossings(time, ph0, half, "rise")
     fb_edges = measure.crossings(time, fb, half, "rise")
-    first_fb = fb_edges[fb_edges > 2e-9][0]
+    late = ph0_edges[ph0_edges > stop - FREE_WINDOW]
+    early = ph0_edges[(ph0_edges > stop - 2 * FREE_WINDOW) & (ph0_edges <= stop - FREE_WINDOW)]
+    if len(late) < 8 or len(early) < 8 or len(fb_edges) < 1:
+        raise BenchError(f"{path}: the ring or the divider did not run")
+    found = (len(late) - 1) / (late[-1] - late[0])
+    before = (len(early) - 1) / (early[-1] - early[0])
+    return found, (found - before) / FREE_WINDOW, fb_edges
 
-    stop = first_fb + (CYCLES + 0.5) / F_REF
-    # pumps switched on a nanosecond before the first compared edges
+
+def phase_drift(offset, slope, span, target):
+    """Phase error change (s) over span from a ring frequency offset and slope alone, fb lag positive."""
+    return -(offset * span + 0.5 * slope * span**2) / target
+
+
+def run_cycles(corner, op):
+    """Ten reference cycles on transistors alone, started in lock with the reference late.
+
+    The free runs let the bias generator and the band banks settle before the
+    comparison starts: a cold start of the ring drifts by several MHz over the
+    first 100 ns, which would swamp the correction of ten cycles.
+    """
+    before = cpu_seconds()
+    target = op.n * F_REF
+    vctrl = op.vctrl
+    state = None
+    history = []
+    for attempt in range(FREE_RUNS):
+        stop = FREE_TIME if state is None else TRIM_TIME
+        saved = f"state{attempt}.ic"
+        waves = f"free{attempt}.txt"
+        run_ngspice(corner, f"cycles_free{attempt}",
+                    transistor_deck(corner, op.band, vctrl, stop, waves, state=state, save=saved))
+        found, slope, fb_edges = free_run(corner, os.path.join(corner.folder, waves), stop)
+        state = os.path.join(corner.folder, saved)
+        history.append((vctrl, found))
+        if abs(found / target - 1) < TRIM_TOLERANCE:
+            break
+        gain = op.k_v
+        if len(history) > 1 and history[-1][0] != history[-2][0]:
+            measured = (history[-2][1] - history[-1][1]) / (history[-1][0] - history[-2][0])
+            gain = min(max(measured, 0.5 * op.k_v), 2 * op.k_v)
+        vctrl += (found - target) / gain
+    else:
+        raise BenchError(f"the transistor ring runs at {found / 1e6:.2f} MHz after {FREE_RUNS} trims of vctrl")
+
+    # the first compared fb edge follows on from the last free run; one early
+    # reference edge clears the dn state that the free run's fb edges left
+    period = op.n / found
+    first_fb = fb_edges[-1] + period - stop
+    while first_fb < 4e-9:
+        first_fb += period
+    rises = [1e-9] + [first_fb + CYCLE_OFFSET + k / F_REF for k in range(CYCLES + 1)]
     switch = first_fb - 1e-9
     pump_en = f"pwl(0 0 {switch:.5e} 0 {switch + 100e-12:.5e} {corner.vdd})"
-    runs = {}
-    for name, offset in (("late", CYCLE_OFFSET), ("early", -CYCLE_OFFSET)):
-        run_ngspice(corner, f"cycles_{name}", cycle_deck(corner, op, first_fb + offset, pump_en, stop,
-                                                          f"cycles_{name}.txt"))
-        runs[name] = cycle_figures(corner, op, os.path.join(corner.folder, f"cycles_{name}.txt"), first_fb)
+    stop = rises[-1] + 0.5 / F_REF
+    run_ngspice(corner, "cycles", transistor_deck(corner, op.band, vctrl, stop, "cycles.txt",
+                                                  reference=reference_edges(corner, rises),
+                                                  pump_en=pump_en, state=state))
     cpu = cpu_seconds() - before
 
-    late, early = runs["late"], runs["early"]
-    # the enabled pumps move both runs alike; their difference is the correction alone
-    vctrl_split = late["vctrl_end"] - early["vctrl_end"]
-    frequency_split = late["frequency_end"] - early["frequency_end"]
-    right_sign = int(vctrl_split > 0 and frequency_split < 0)
+    run = cycle_figures(corner, op, os.path.join(corner.folder, "cycles.txt"), first_fb, switch)
+    errors = run["errors"]
+    correction = errors[-1] - errors[0]
+    drift = phase_drift(found - target, slope, CYCLES / F_REF, target)
+    # ref late means fb early: the loop must slow the ring, raising vctrl and the error
+    right_sign = int(correction > 0 and run["vctrl_step"] > 0 and correction > 3 * abs(drift))
 
-    print_figure("cycle_vctrl_v", op.vctrl)
-    print_figure("cycle_count_min", min(late["count_min"], early["count_min"]))
-    print_figure("cycle_count_max", max(late["count_max"], early["count_max"]))
-    print_figure("cycle_miscounts", late["miscounts"] + early["miscounts"])
+    print_figure("cycle_vctrl_v", vctrl)
+    print_figure("cycle_free_mhz", found / 1e6, 7)
+    print_figure("cycle_free_slope_mhz_per_us", slope / 1e12)
+    print_figure("cycle_count_min", run["count_min"])
+    print_figure("cycle_count_max", run["count_max"])
+    print_figure("cycle_miscounts", run["miscounts"])
+    print_figure("cycle_first_error_ps", errors[0] * 1e12)
+    print_figure("cycle_last_error_ps", errors[-1] * 1e12)
+    print_figure("cycle_correction_ps", correction * 1e12)
+    print_figure("cycle_drift_ps", drift * 1e12)
+    print_figure("cycle_vctrl_step_mv", run["vctrl_step"] * 1e3)
     print_figure("correction_sign_right", right_sign)
-    print_figure("cycle_vctrl_split_mv", vctrl_split * 1e3)
-    print_figure("cycle_frequency_split_mhz", frequency_split / 1e6)
-    print_figure("cycle_late_first_error_ps", late["errors"][0] * 1e12)
-    print_figure("cycle_late_last_error_ps", late["errors"][-1] * 1e12)
-    print_figure("cycle_early_first_error_ps", early["errors"][0] * 1e12)
-    print_figure("cycle_early_last_error_ps", early["errors"][-1] * 1e12)
-    print_figure("power_mw", late["power"] * 1e3)
-    print_figure("spur_dbc", late["spur"])
+    print_figure("power_mw", run["power"] * 1e3)
     print_figure("cycles_cpu_s", cpu)
 
 
-def cycle_figures(corner, op, path, first_fb):
+def cycle_figures(corner, op, path, first_fb, switch):
     half = corner.vdd / 2
     time, (ref, fb, ph0, supply, vctrl) = measure.read_wrdata(path)
     ref_edges = measure.crossings(time, ref, half, "rise")
     fb_edges = measure.crossings(time, fb, half, "rise")
     ph0_edges = measure.crossings(time, ph0, half, "rise")
-    fb_edges = fb_edges[fb_edges > first_fb - 1e-9]
-    if len(fb_edges) < CYCLES:
-        raise BenchError(f"{path}: {len(fb_edges)} fb edges, {CYCLES} expected")
+    ref_edges = ref_edges[ref_edges > switch]
+    fb_edges = fb_edges[fb_edges > first_fb - 0.5 / F_REF]
+    if len(fb_edges) < CYCLES or len(ref_edges) < CYCLES:
+        raise BenchError(f"{path}: {len(fb_edges)} fb and {len(ref_edges)} ref edges, {CYCLES} expected")
     counts = [int(np.sum((ph0_edges > a) & (ph0_edges <= b))) for a, b in zip(fb_edges[:-1], fb_edges[1:])]
-    last = fb_edges[-1 - FREQUENCY_CYCLES:]
-    stop_time = ref_edges[-1]
+    # vctrl sampled just before each reference edge, where the pumps are idle
+    sample = np.interp([ref_edges[0] - 2e-9, ref_edges[-1] - 2e-9], time, vctrl)
     return {
         "count_min": min(counts),
         "count_max": max(counts),
         "miscounts": sum(abs(count - op.n) for count in counts),
         "errors": measure.phase_errors(ref_edges, fb_edges),
-        "vctrl_end": float(vctrl[-1]),
-        "frequency_end": op.n * FREQUENCY_CYCLES / (last[-1] - last[0]),
-        "power": measure.average_power(time, -supply, corner.vdd, ref_edges[-1 - POWER_CYCLES], stop_time),
-        "spur": measure.spur_dbc(*window(time, ph0, ref_edges[-1 - SPUR_CYCLES], stop_time), op.n * F_REF, F_REF),
+        "vctrl_step": float(sample[1] - sample[0]),
+        "power": measure.average_power(time, -supply, corner.vdd, ref_edges[-1 - POWER_CYCLES], ref_edges[-1]),
     }
 
 
@@ -701,14 +380,25 @@ def run_full(corner, results):
     """The whole loop on transistors, outside CI: its CPU time is over the bench budget."""
     op, params, _ = results[16]
     before = cpu_seconds()
-    run_ngspice(corner, "full", cycle_deck(corner, op, FB_START + REF_DELAY, 1, FULL_TIME, "full_waves.txt"))
+    run_ngspice(corner, "full", transistor_deck(corner, op.band, op.vctrl, FULL_TIME, "full_waves.txt",
+                                                reference=reference_source(corner, FB_START + REF_DELAY),
+                                                pump_en=1))
     cpu = cpu_seconds() - before
     time, (ref, fb, ph0, supply, vctrl) = measure.read_wrdata(os.path.join(corner.folder, "full_waves.txt"))
     half = corner.vdd / 2
-    errors = measure.phase_errors(measure.crossings(time, ref, half, "rise"), measure.crossings(time, fb, half, "rise"))
+    ref_edges = measure.crossings(time, ref, half, "rise")
+    errors = measure.phase_errors(ref_edges, measure.crossings(time, fb, half, "rise"))
     np.savetxt(os.path.join(corner.folder, "full_phase_error.txt"), errors)
-    print_figure("full_settle_error_ps", measure.settle_error(errors, SETTLE_CYCLES) * 1e12)
+    settle = measure.settle_error(errors, SETTLE_CYCLES)
+    print_figure("full_settle_error_ps", settle * 1e12)
     print_figure("full_initial_error_ps", errors[0] * 1e12)
+    print_figure("full_final_error_ps", float(np.mean(errors[-SETTLE_CYCLES:])) * 1e12)
+    print_figure("full_power_mw", measure.average_power(time, -supply, corner.vdd, ref_edges[-1 - POWER_CYCLES],
+                                                        ref_edges[-1]) * 1e3)
+    # the spur is taken from the settled tail of this run alone
+    if settle < 10e-12:
+        tail = window(time, ph0, ref_edges[-1 - SPUR_CYCLES], ref_edges[-1])
+        print_figure("full_spur_dbc", measure.spur_dbc(*tail, op.n * F_REF, F_REF))
     print_figure("full_cpu_s", cpu)
 
 
@@ -722,7 +412,7 @@ def main(argv):
         print("usage: python3 -m radphase.loopbench model|loop|full", file=sys.stderr)
         return 2
     try:
-        corner = corner_from_environment()
+        corner = blocks.corner_from_environment()
         # the loop runs at N = 16 only, so it measures that operating point alone
         table, results = run_model(corner, (16, 8) if argv[1] == "model" else (16,))
         if argv[1] == "loop":

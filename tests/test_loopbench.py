@@ -1,52 +1,55 @@
+import numpy as np
 import pytest
 
-from radphase import loopbench
+from radphase import blocks, loopbench
 
 
-def test_band_nearest_target_at_mid_window_is_chosen():
-    table = {0: 1000e6, 1: 780e6, 2: 600e6}
-    assert loopbench.select_band(table, 800e6) == 1
-    table = {0: 780e6, 1: 1000e6, 2: 600e6}
-    assert loopbench.select_band(table, 800e6) == 0
-    assert loopbench.select_band({0: 1100e6, 1: 700e6}, 800e6) == 1
-    assert loopbench.select_band({0: 700e6, 1: 1100e6}, 800e6) == 0
+class Corner:
+    vdd = 1.8
 
 
-def test_empty_band_table_fails():
-    with pytest.raises(loopbench.BenchError):
-        loopbench.select_band({}, 800e6)
+def test_state_keeps_pll_nodes_and_sets_vctrl():
+    lines = loopbench.read_state("tests/cases/pll_state.ic", 0.9032)
+    assert lines == [
+        ".ic v(ph0)=1.79",
+        ".ic v(fb)=0.0012",
+        ".ic v(xpll.vctrl)=0.903200",
+        ".ic v(xpll.vbp)=0.90131",
+        ".ic v(xpll.xvco.xring.xb0p.bottom0)=-0.341512",
+    ]
 
 
-def test_vctrl_interpolates_between_window_points():
-    band = [(0.6, 1200e6), (0.9, 800e6), (1.2, 400e6)]
-    assert loopbench.vctrl_for(band, 800e6) == pytest.approx(0.9)
-    assert loopbench.vctrl_for(band, 1000e6) == pytest.approx(0.75)
-    assert loopbench.vctrl_for(list(reversed(band)), 600e6) == pytest.approx(1.05)
+def test_state_without_vctrl_fails(tmp_path):
+    path = tmp_path / "state.ic"
+    path.write_text(".ic v(vdd) = 1.8\n.ic v(xpll.vbp) = 0.9\n")
+    with pytest.raises(blocks.BenchError):
+        loopbench.read_state(str(path), 0.9)
 
 
-def test_target_outside_the_band_fails():
-    band = [(0.6, 1200e6), (0.9, 800e6), (1.2, 400e6)]
-    with pytest.raises(loopbench.BenchError):
-        loopbench.vctrl_for(band, 1300e6)
-    with pytest.raises(loopbench.BenchError):
-        loopbench.vctrl_for(band, 350e6)
+def test_garbled_state_fails(tmp_path):
+    path = tmp_path / "state.ic"
+    path.write_text(".ic v(xpll.vctrl) = 0.9x\n")
+    with pytest.raises(blocks.BenchError):
+        loopbench.read_state(str(path), 0.9)
+    with pytest.raises(OSError):
+        loopbench.read_state(str(tmp_path / "missing.ic"), 0.9)
 
 
-def test_values_are_read_from_echo_lines():
-    text = "noise\nf_a = 8.0e8\n  f_b = 4e8  \n"
-    assert loopbench.read_values(text, ["f_a", "f_b"]) == {"f_a": 8e8, "f_b": 4e8}
+def test_fast_ring_pulls_fb_early():
+    # 1 MHz fast at 800 MHz for 200 ns puts fb 250 ps early
+    assert loopbench.phase_drift(1e6, 0.0, 200e-9, 800e6) == pytest.approx(-250e-12)
+    assert loopbench.phase_drift(-1e6, 0.0, 200e-9, 800e6) == pytest.approx(250e-12)
+    # a slope of 1 MHz/us adds half of 1 MHz * 200 ns * 0.2
+    assert loopbench.phase_drift(0.0, 1e12, 200e-9, 800e6) == pytest.approx(-25e-12)
 
 
-@pytest.mark.parametrize("text", ["f_a = \n", "f_a = nan\n", "f_a = 1e9x\n", "other = 1\n", ""])
-def test_missing_or_garbled_values_fail(text):
-    with pytest.raises(loopbench.BenchError):
-        loopbench.read_values(text, ["f_a"])
-
-
-def test_window_file_must_set_every_edge(tmp_path):
-    path = tmp_path / "window.inc"
-    path.write_text(".param win_fast = 1.2\n.param win_mid = 0.9\n")
-    with pytest.raises(loopbench.BenchError):
-        loopbench.read_window(str(path))
-    path.write_text(".param win_fast = 1.2\n.param win_mid = 0.9\n.param win_slow = 0.6\n")
-    assert loopbench.read_window(str(path)) == {"win_fast": 1.2, "win_mid": 0.9, "win_slow": 0.6}
+def test_reference_rises_at_the_given_times():
+    line = loopbench.reference_edges(Corner, [1e-9, 25e-9, 45e-9])[0]
+    values = np.array(line.split("pwl(")[1].rstrip(")").split(), dtype=float)
+    time, level = values[0::2], values[1::2]
+    assert np.all(np.diff(time) > 0)
+    rises = [time[k] + 0.5 * (time[k + 1] - time[k]) for k in range(len(time) - 1)
+             if level[k] == 0 and level[k + 1] == 1.8]
+    assert rises == pytest.approx([1e-9, 25e-9, 45e-9], abs=1e-15)
+    # the first pulse falls before the second edge
+    assert time[3] < 25e-9 - 50e-12

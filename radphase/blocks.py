@@ -1,0 +1,401 @@
+"""Block measurements for the model and loop benches, at the corner that signoff sets."""
+
+import math
+import os
+import re
+import subprocess
+from dataclasses import dataclass, field
+
+import numpy as np
+
+F_REF = 50e6
+BANDS = range(8)
+LANE_LOAD = "50f"
+REACH_STEP = 0.1
+ROOT = os.getcwd()
+
+
+@dataclass
+class Corner:
+    name: str
+    header: str
+    netlist: str
+    folder: str
+    vdd: float
+    window: dict = field(default_factory=dict)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def corner_from_environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.path.isfile(os.environ[name]):
+            raise BenchError(f"{name} names no file: {os.environ[name]}")
+    corner = Corner(
+        name=os.environ["SIGNOFF_CORNER"],
+        header=os.environ["SIGNOFF_HEADER"],
+        netlist=os.environ["SIGNOFF_NETLIST"],
+        folder=os.environ["SIGNOFF_DIR"],
+        vdd=float(os.environ["SIGNOFF_VDD"]),
+    )
+    corner.window = read_window(os.path.join(ROOT, "benches", "window.inc"))
+    return corner
+
+
+
+def read_window(path):
+    window = {}
+    with open(path) as handle:
+        for line in handle:
+            found = re.match(r"\.param\s+(win_\w+)\s*=\s*([0-9.eE+-]+)", line.strip())
+            if found:
+                window[found.group(1)] = float(found.group(2))
+    for name in ("win_fast", "win_mid", "win_slow"):
+        if name not in window:
+            raise BenchError(f"{path} does not set {name}")
+    return window
+
+
+# ngspice runs
+
+def run_ngspice(corner, name, body, measures_may_fail=False):
+    deck = os.path.join(corner.folder, name + ".sp")
+    log = os.path.join(corner.folder, name + ".log")
+    with open(deck, "w") as handle:
+        handle.write(f"radphase {name}\n")
+        handle.write(f".include {corner.header}\n")
+        handle.write(f".include {corner.netlist}\n")
+        handle.write(body)
+        handle.write("\n.end\n")
+    result = subprocess.run(["ngspice", "-b", deck], cwd=corner.folder, capture_output=True, text=True)
+    with open(log, "w") as handle:
+        handle.write(result.stdout)
+        handle.write(result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}); see {log}")
+    for line in (result.stdout + result.stderr).splitlines():
+        if measures_may_fail and re.search(r"measure|meas ", line, re.IGNORECASE):
+            continue
+        if re.search(r"\berror\b", line, re.IGNORECASE) and "error(s)" not in line.lower():
+            raise BenchError(f"ngspice reported '{line.strip()}' in {log}")
+    return result.stdout
+
+
+def read_values(text, names):
+    values = {}
+    for line in text.splitlines():
+        found = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if found:
+            values[found.group(1)] = found.group(2)
+    out = {}
+    for name in names:
+        if name not in values:
+            raise BenchError(f"the run printed no value for {name}")
+        try:
+            number = float(values[name])
+        except ValueError:
+            raise BenchError(f"{name} = {values[name]} is not a number") from None
+        if not math.isfinite(number):
+            raise BenchError(f"{name} is not finite")
+        out[name] = number
+    return out
+
+
+def includes(*files):
+    return "".join(f".include {os.path.join(ROOT, path)}\n" for path in files)
+
+
+# oscillator measurements
+
+def proportional_pump_line():
+    with open(os.path.join(ROOT, "spice", "pll.sp")) as handle:
+        for line in handle:
+            if line.startswith("xpump_prop "):
+                return line.strip()
+    raise BenchError("spice/pll.sp has no xpump_prop instance")
+
+
+def oscillator_fixture(corner, prop_pump=None):
+    lines = [
+        includes("spice/vco.sp", "spice/divider.sp"),
+        f".param vdd={corner.vdd}",
+        "vsupply vdd 0 {vdd}",
+        "vctrl vctrl 0 0.9",
+        "ven en 0 {vdd}",
+        "vb2 b2 0 0",
+        "vb1 b1 0 0",
+        "vb0 b0 0 0",
+        "xbias vctrl en vbp vbn vdd 0 bias_gen",
+        "xvco vbp vbn b2 b1 b0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div_in vdd 0 vco",
+        "xdivider div_in vdd 0 0 fbout vdd 0 divider",
+        "cfb fbout 0 10f",
+        # unbalanced start, so the ring never rests at its balanced point
+        ".ic v(xvco.s0p)={vdd} v(xvco.s0n)=0.6",
+    ]
+    lines += [f"clane{k} ph{k} 0 {LANE_LOAD}" for k in range(8)]
+    if prop_pump:
+        # proportional pump wired as in pll, with the phase detector's outputs
+        # held idle, or held at up (ring too slow) or dn (ring too fast)
+        up, dn = {"idle": (0, 0), "up": (1, 0), "dn": (0, 1)}[prop_pump]
+        lines += [
+            f"vup up 0 {up * corner.vdd}",
+            f"vupb upb 0 {(1 - up) * corner.vdd}",
+            f"vdn dn 0 {dn * corner.vdd}",
+            f"vdnb dnb 0 {(1 - dn) * corner.vdd}",
+            proportional_pump_line().replace("pump_en", "en").replace(" vss ", " 0 "),
+        ]
+    return "\n".join(lines) + "\n"
+
+
+def frequency_runs(corner, name, points, prop_pump=None):
+    """points: list of (label, band, vctrl, guess in Hz). Returns {label: frequency in Hz}.
+
+    Each point runs about twelve periods of its guess with 50 steps a period, and
+    runs again at the frequency it found when the guess was off by more than 1.5
+    times, or at a quarter of the guess when it found no cycles, at most six runs
+    a point.
+    """
+    body = [oscillator_fixture(corner, prop_pump)]
+    body.append(".options method=trap")
+    body.append(".control")
+    body.append("set num_threads=1")
+    for label, band, vctrl, guess in points:
+        bits = [(band >> k) & 1 for k in (2, 1, 0)]
+        body += [
+            f"alter vb2 dc = {bits[0] * corner.vdd}",
+            f"alter vb1 dc = {bits[1] * corner.vdd}",
+            f"alter vb0 dc = {bits[2] * corner.vdd}",
+            f"alter vctrl dc = {vctrl:.5f}",
+            f"set fe = {guess:.4e}" if guess else "set fe = $fprev",
+            "set f = 0",
+            "set tries = 0",
+            "while $tries < 6",
+            "  let tstep = 1/$fe/50",
+            "  let tstop = 12/$fe",
+            "  tran $&tstep $&tstop 0 $&tstep",
+            "  let t3 = 0",
+            "  let t4 = 0",
+            "  let tl = 0",
+            "  meas tran t3 when v(xvco.s0p)=v(xvco.s0n) rise=3",
+            "  meas tran t4 when v(xvco.s0p)=v(xvco.s0n) rise=4",
+            "  meas tran tl when v(xvco.s0p)=v(xvco.s0n) rise=last",
+            "  let dvbp = 0",
+            "  let vbp_shift = v(vbp) - v(vctrl)",
+            "  meas tran dvbp avg vbp_shift from=$&t3 to=$&tl",
+            "  set dvbp = \"$&dvbp\"",
+            "  let found = 0",
+            "  if t4 > t3",
+            "    let cycles = floor((tl - t3)/(t4 - t3) + 0.5)",
+            "    if cycles > 0",
+            "      let found = cycles/(tl - t3)",
+            "    end",
+            "  end",
+            "  set found = \"$&found\"",
+            "  destroy all",
+            "  if $found > 0",
+            "    let miss = abs(log($found/$fe))",
+            "    if miss < log(1.5)",
+            "      set f = $found",
+            "      break",
+            "    end",
+            "    set fe = $found",
+            "  else",
+            "    let lower = $fe/4",
+            "    set fe = \"$&lower\"",
+            "  end",
+            "  let next = $tries + 1",
+            "  set tries = \"$&next\"",
+            "end",
+            "set fprev = $f",
+            f"echo \"f_{label} = $f\"",
+            f"echo \"dvbp_{label} = $dvbp\"",
+        ]
+    body.append(".endc")
+    text = run_ngspice(corner, name, "\n".join(body), measures_may_fail=True)
+    values = read_values(text, [f"f_{label}" for label, _, _, _ in points])
+    for label, value in values.items():
+        if value <= 0:
+            raise BenchError(f"{name}: no steady oscillation found for {label}")
+    result = {label: values[f"f_{label}"] for label, _, _, _ in points}
+    offsets = read_values(text, [f"dvbp_{label}" for label, _, _, _ in points])
+    result.update({"dvbp_" + label: offsets[f"dvbp_{label}"] for label, _, _, _ in points})
+    return result
+
+
+def band_table(corner):
+    """Every band's frequency at mid-window, as the band search counts it."""
+    vctrl = corner.vdd - corner.window["win_mid"]
+    points = [(f"b{band}_mid", band, vctrl, 1.2e9 if band == 0 else None) for band in BANDS]
+    freq = frequency_runs(corner, "band_table", points)
+    return {band: freq[f"b{band}_mid"] for band in BANDS}
+
+
+def select_band(table, target):
+    """The band nearest the target at mid-window."""
+    if not table:
+        raise BenchError("empty band table")
+    return min(table, key=lambda band: (abs(math.log(table[band] / target)), band))
+
+
+def vctrl_for(row, target):
+    """Interpolate vctrl for the target frequency from (vctrl, frequency) points."""
+    points = sorted((freq, vctrl) for vctrl, freq in row)
+    freqs = [p[0] for p in points]
+    volts = [p[1] for p in points]
+    if not freqs[0] <= target <= freqs[-1]:
+        raise BenchError(f"{target / 1e6:.0f} MHz lies outside {freqs[0] / 1e6:.0f} to {freqs[-1] / 1e6:.0f} MHz")
+    return float(np.interp(target, freqs, volts))
+
+
+@dataclass
+class OperatingPoint:
+    n: int
+    band: int
+    vctrl: float
+    frequency: float
+    k_v: float
+    df_prop: float
+    reach: float
+    df_up: float
+    df_dn: float
+    vbp_offset: float
+    dv_up: float
+    dv_dn: float
+
+
+def operating_point(corner, table, n):
+    target = n * F_REF
+    band = select_band(table, target)
+    mid = corner.vdd - corner.window["win_mid"]
+    fast = corner.vdd - corner.window["win_fast"]
+    slow = corner.vdd - corner.window["win_slow"]
+    # the search's reach check: the band must hold the target inside the window.
+    # A point 0.1 V from mid-window towards the target is tried first, because
+    # the slow window edge can be a few MHz and costs long runs.
+    faster = target > table[band]
+    edge = fast if faster else slow
+    near = mid - REACH_STEP if faster else mid + REACH_STEP
+    points = [(mid, table[band])]
+    found = frequency_runs(corner, f"reach_near_n{n}", [("near", band, near, (1.6 if faster else 0.6) * table[band])])
+    points.append((near, found["near"]))
+    if not min(p[1] for p in points) <= target <= max(p[1] for p in points):
+        found = frequency_runs(corner, f"reach_n{n}", [("edge", band, edge, (2.0 if faster else 0.05) * table[band])])
+        points.append((edge, found["edge"]))
+    vctrl = vctrl_for(points, target)
+    reach = max(p[1] for p in points) if faster else min(p[1] for p in points)
+
+    step = 0.02
+    freq = frequency_runs(corner, f"gain_n{n}", [
+        ("lo", band, vctrl - step, target),
+        ("at", band, vctrl, target),
+        ("hi", band, vctrl + step, target),
+    ])
+    slope = (freq["lo"] - freq["hi"]) / (2 * step)
+    if slope <= 0:
+        raise BenchError(f"ring frequency does not fall as vctrl rises in band {band}")
+    vctrl += (freq["at"] - target) / slope
+    idle = frequency_runs(corner, f"prop_idle_n{n}", [("idle", band, vctrl, target)], prop_pump="idle")
+    faster = frequency_runs(corner, f"prop_up_n{n}", [("up", band, vctrl, 1.2 * target)], prop_pump="up")
+    slower = frequency_runs(corner, f"prop_dn_n{n}", [("dn", band, vctrl, 0.85 * target)], prop_pump="dn")
+    return OperatingPoint(
+        n=n,
+        band=band,
+        vctrl=vctrl,
+        frequency=idle["idle"],
+        k_v=slope,
+        df_prop=0.5 * (faster["up"] - slower["dn"]),
+        df_up=faster["up"] - idle["idle"],
+        df_dn=slower["dn"] - idle["idle"],
+        vbp_offset=idle["dvbp_idle"],
+        dv_up=faster["dvbp_up"] - idle["dvbp_idle"],
+        dv_dn=slower["dvbp_dn"] - idle["dvbp_idle"],
+        reach=reach,
+    )
+
+
+# pump, filter and bias network
+
+def pump_and_bias(corner, vctrl):
+    body = f"""{includes()}
+.param vdd={corner.vdd}
+vsupply vdd 0 {{vdd}}
+vctrl vctrl 0 {vctrl:.5f}
+ven en 0 {{vdd}}
+xbias vctrl en vbp vbn vdd 0 bias_gen
+vup up 0 0
+vupb upb 0 {{vdd}}
+vdn dn 0 0
+vdnb dnb 0 {{vdd}}
+vout out 0 {vctrl:.5f}
+xpump_main up upb dn dnb en vbn out vdd 0 charge_pump
+vpre pre 0 0
+vt1 t1 0 0
+vt0 t0 0 0
+xfilter vctrl_f pre t1 t0 vdd 0 loop_filter
+vprobe vctrl_f 0 dc {vctrl:.5f} ac 1
+.options method=trap
+.control
+set num_threads=1
+alter vup dc = {corner.vdd}
+alter vupb dc = 0
+op
+let i_sink = i(vout)
+set i_sink = "$&i_sink"
+alter vup dc = 0
+alter vupb dc = {corner.vdd}
+alter vdn dc = {corner.vdd}
+alter vdnb dc = 0
+op
+let i_source = -i(vout)
+echo "i_sink = $i_sink"
+echo "i_source = $&i_source"
+ac lin 1 1meg 1meg
+let c1 = abs(imag(i(vprobe)))/(2*3.141592653589793*1e6)
+echo "c1 = $&c1"
+.endc
+"""
+    text = run_ngspice(corner, "pump_bias", body)
+    values = read_values(text, ["i_sink", "i_source", "c1"])
+    return values
+
+
+def ring_loads(corner, op):
+    """Small-signal capacitance of the vco's vbp and vbn inputs at the operating point."""
+    body = f"""{includes("spice/vco.sp", "spice/divider.sp")}
+.param vdd={corner.vdd}
+vsupply vdd 0 {{vdd}}
+vctrl vctrl 0 {op.vctrl:.5f}
+ven en 0 {{vdd}}
+xbias vctrl en bias_vbp bias_vbn vdd 0 bias_gen
+vvbp vbp 0 dc 0.9 ac 0
+vvbn vbn 0 dc 0.8 ac 0
+xvco vbp vbn 0 0 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div_in vdd 0 vco
+xdivider div_in vdd 0 0 fbout vdd 0 divider
+.control
+set num_threads=1
+op
+let vbp_op = v(bias_vbp)
+let vbn_op = v(bias_vbn)
+set vbp_op = "$&vbp_op"
+set vbn_op = "$&vbn_op"
+alter vvbp dc = $vbp_op
+alter vvbn dc = $vbn_op
+alter vvbp ac = 1
+ac lin 1 10meg 10meg
+let c_vbp = abs(imag(i(vvbp)))/(2*3.141592653589793*1e7)
+set c_vbp = "$&c_vbp"
+alter vvbp ac = 0
+alter vvbn ac = 1
+ac lin 1 10meg 10meg
+let c_vbn = abs(imag(i(vvbn)))/(2*3.141592653589793*1e7)
+echo "c_vbp = $c_vbp"
+echo "c_vbn = $&c_vbn"
+.endc
+"""
+    return read_values(run_ngspice(corner, "ring_loads", body), ["c_vbp", "c_vbn"])
