@@ -11,7 +11,6 @@ import numpy as np
 F_REF = 50e6
 BANDS = range(8)
 LANE_LOAD = "50f"
-REACH_STEP = 0.1
 ROOT = os.getcwd()
 
 
@@ -236,6 +235,54 @@ def band_table(corner):
     return {band: freq[f"b{band}_mid"] for band in BANDS}
 
 
+def band_edges(corner, table):
+    """Every band's frequency at both window edges: {band: (slow edge, fast edge)} in Hz."""
+    slow = corner.vdd - corner.window["win_slow"]
+    fast = corner.vdd - corner.window["win_fast"]
+    points = []
+    for band in BANDS:
+        points.append((f"b{band}_slow", band, slow, 0.6 * table[band]))
+        points.append((f"b{band}_fast", band, fast, 1.5 * table[band]))
+    freq = frequency_runs(corner, "band_edges", points)
+    return {band: (freq[f"b{band}_slow"], freq[f"b{band}_fast"]) for band in BANDS}
+
+
+def preset_taps(corner):
+    """Each preset tap as vdd - vctrl, and the largest Thevenin resistance, from operating points."""
+    body = f"""{includes()}
+.param vdd={corner.vdd}
+vsupply vdd 0 {{vdd}}
+vpre pre 0 {{vdd}}
+vt1 t1 0 0
+vt0 t0 0 0
+xfilter vctrl pre t1 t0 vdd 0 loop_filter
+iprobe vctrl 0 0
+.control
+set num_threads=1
+"""
+    for name, (t1, t0) in (("mid", (0, 0)), ("fast", (0, 1)), ("slow", (1, 0))):
+        body += f"""alter vt1 dc = {t1 * corner.vdd}
+alter vt0 dc = {t0 * corner.vdd}
+alter iprobe dc = 0
+op
+let v0 = v(vctrl)
+set v0 = "$&v0"
+alter iprobe dc = 10u
+op
+let r = ($v0 - v(vctrl))/10u
+echo "tap_{name}_v = $v0"
+echo "tap_{name}_ohm = $&r"
+"""
+    body += ".endc\n"
+    names = [f"tap_{name}_{unit}" for name in ("mid", "fast", "slow") for unit in ("v", "ohm")]
+    values = read_values(run_ngspice(corner, "taps", body), names)
+    drops = {name: corner.vdd - values[f"tap_{name}_v"] for name in ("mid", "fast", "slow")}
+    resistance = max(values[f"tap_{name}_ohm"] for name in ("mid", "fast", "slow"))
+    if not (resistance > 0 and drops["slow"] < drops["mid"] < drops["fast"]):
+        raise BenchError(f"preset taps out of order or not driven: {values}")
+    return drops, resistance
+
+
 def select_band(table, target):
     """The band nearest the target at mid-window."""
     if not table:
@@ -269,26 +316,21 @@ class OperatingPoint:
     dv_dn: float
 
 
-def operating_point(corner, table, n):
+def operating_point(corner, table, n, edges):
     target = n * F_REF
-    band = select_band(table, target)
     mid = corner.vdd - corner.window["win_mid"]
     fast = corner.vdd - corner.window["win_fast"]
     slow = corner.vdd - corner.window["win_slow"]
-    # the search's reach check: the band must hold the target inside the window.
-    # A point 0.1 V from mid-window towards the target is tried first, because
-    # the slow window edge can be a few MHz and costs long runs.
-    faster = target > table[band]
-    edge = fast if faster else slow
-    near = mid - REACH_STEP if faster else mid + REACH_STEP
-    points = [(mid, table[band])]
-    found = frequency_runs(corner, f"reach_near_n{n}", [("near", band, near, (1.6 if faster else 0.6) * table[band])])
-    points.append((near, found["near"]))
-    if not min(p[1] for p in points) <= target <= max(p[1] for p in points):
-        found = frequency_runs(corner, f"reach_n{n}", [("edge", band, edge, (2.0 if faster else 0.05) * table[band])])
-        points.append((edge, found["edge"]))
+    # the search's reach check: the band nearest at mid-window must hold the
+    # target inside the window, or the next band towards it is taken
+    band = select_band(table, target)
+    if not edges[band][0] <= target <= edges[band][1]:
+        step = -1 if target > table[band] else 1
+        if band + step in table and edges[band + step][0] <= target <= edges[band + step][1]:
+            band += step
+    points = [(slow, edges[band][0]), (mid, table[band]), (fast, edges[band][1])]
     vctrl = vctrl_for(points, target)
-    reach = max(p[1] for p in points) if faster else min(p[1] for p in points)
+    reach = edges[band][1] if target > table[band] else edges[band][0]
 
     step = 0.02
     freq = frequency_runs(corner, f"gain_n{n}", [

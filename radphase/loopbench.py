@@ -16,7 +16,7 @@ import sys
 import numpy as np
 
 from radphase import blocks, measure, model
-from radphase.blocks import BANDS, F_REF, LANE_LOAD, ROOT, BenchError, includes, run_ngspice
+from radphase.blocks import BANDS, F_REF, LANE_LOAD, ROOT, BenchError, includes, read_values, run_ngspice  # noqa: F401
 
 SETTLE_CYCLES = 20
 SETTLE_TIME = 4.0e-6
@@ -49,11 +49,14 @@ def print_figure(name, value, digits=4):
 
 def run_model(corner, ratios=(16, 8)):
     table = blocks.band_table(corner)
+    edges = blocks.band_edges(corner, table)
     for band in BANDS:
+        print_figure(f"f_band{band}_slow_mhz", edges[band][0] / 1e6)
         print_figure(f"f_band{band}_mid_mhz", table[band] / 1e6)
+        print_figure(f"f_band{band}_fast_mhz", edges[band][1] / 1e6)
     results = {}
     for n in ratios:
-        op = blocks.operating_point(corner, table, n)
+        op = blocks.operating_point(corner, table, n, edges)
         network = blocks.pump_and_bias(corner, op.vctrl)
         print_figure(f"band_n{n}", op.band)
         print_figure(f"vctrl_n{n}_v", op.vctrl)
@@ -62,6 +65,7 @@ def run_model(corner, ratios=(16, 8)):
         print_figure(f"df_prop_n{n}_mhz", op.df_prop / 1e6)
         print_figure(f"df_up_n{n}_mhz", op.df_up / 1e6)
         print_figure(f"df_dn_n{n}_mhz", op.df_dn / 1e6)
+        print_figure(f"prop_step_ratio_n{n}", max(op.df_up, -op.df_dn) / min(op.df_up, -op.df_dn))
         print_figure(f"dvbp_up_n{n}_mv", op.dv_up * 1e3)
         print_figure(f"dvbp_dn_n{n}_mv", op.dv_dn * 1e3)
         if op.df_up <= 0 or op.df_dn >= 0:
@@ -79,7 +83,48 @@ def run_model(corner, ratios=(16, 8)):
         print_figure(f"crossover_n{n}_mhz", summary["crossover_mhz"])
         print_figure(f"phase_margin_n{n}_deg", summary["phase_margin_deg"])
         print_figure(f"bandwidth_n{n}_mhz", summary["bandwidth_mhz"])
-    return table, results
+    return table, edges, results
+
+
+def run_cold_start(corner, table, edges, results):
+    """Cold-start lock time of pll_ctrl on the band table and taps measured here (model)."""
+    from radphase import coldstart, loopsim
+
+    slow = corner.window["win_slow"]
+    mid = corner.window["win_mid"]
+    fast = corner.window["win_fast"]
+    freqs = [[edges[band][0], table[band], edges[band][1]] for band in BANDS]
+    bands = loopsim.BandTable([slow, mid, fast], freqs)
+    drops, resistance = blocks.preset_taps(corner)
+    taps = loopsim.Taps(mid=drops["mid"], fast=drops["fast"], slow=drops["slow"])
+    op, params, _ = results[16]
+    loop = loopsim.LoopParams(pump_a=params.i_cp, c1_f=params.c1, prop_up_hz=op.df_up, prop_down_hz=-op.df_dn,
+                              r_tap_ohm=resistance, f_ref_hz=F_REF, vdd=corner.vdd)
+    print_figure("tap_mid_drop_v", drops["mid"])
+    print_figure("tap_fast_drop_v", drops["fast"])
+    print_figure("tap_slow_drop_v", drops["slow"])
+    print_figure("tap_resistance_kohm", resistance / 1e3)
+    times = {}
+    for n in (8, 10, 12, 14, 16):
+        try:
+            times[n] = coldstart.lock_time(bands, n, taps, loop)
+        except ValueError as error:
+            # no lock is a result of the model, not a failed simulation: the row stays unmeasured
+            print(f"loopbench: no lock time at N = {n}: {error}", file=sys.stderr)
+            continue
+        print_figure(f"lock_time_n{n}_us", times[n])
+    if len(times) == 5:
+        print_figure("lock_time_us", max(times.values()))
+
+
+def run_noise(corner, results):
+    """Jitter and phase-noise estimates at 800 MHz, N = 16 (model estimate)."""
+    from radphase import noise
+
+    op, params, _ = results[16]
+    figures = noise.estimate(corner, op.band, op.vctrl, params)
+    for name in sorted(figures):
+        print_figure(name, figures[name])
 
 
 # closed loop
@@ -414,7 +459,10 @@ def main(argv):
     try:
         corner = blocks.corner_from_environment()
         # the loop runs at N = 16 only, so it measures that operating point alone
-        table, results = run_model(corner, (16, 8) if argv[1] == "model" else (16,))
+        table, edges, results = run_model(corner, (16, 8) if argv[1] == "model" else (16,))
+        if argv[1] == "model":
+            run_cold_start(corner, table, edges, results)
+            run_noise(corner, results)
         if argv[1] == "loop":
             run_loop(corner, results)
         if argv[1] == "full":
