@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists test check signoff loop loop-full phases logic clean
+.PHONY: all netlists test check signoff loop loop-full crossings phases logic clean
 
 all: netlists
 
@@ -44,6 +44,12 @@ CORNER := tt
 loop: netlists $(VENV)/done
 	signoff sim $(LOOP_CONFIG) loop osc --corner tt --out build/signoff/loop
 	python3 -m radphase.plots build/signoff/loop/spec/loop/tt build/signoff/loop/spec/osc/tt doc
+
+# each block's shortest bench at the crossings, outside CI; failures are recorded, not fatal
+CROSSING_BENCHES := pump taps bias_start pfd osc overspeed
+
+crossings: netlists $(VENV)/done
+	-signoff sim dev/crossings.toml $(CROSSING_BENCHES) --out build/signoff/crossings
 
 phases: netlists $(VENV)/done
 	signoff sim dev/phases.toml phases --corner tt --samples 20
