@@ -120,6 +120,19 @@ def proportional_pump_line():
     raise BenchError("spice/pll.sp has no xpump_prop instance")
 
 
+def main_pump_line():
+    """The main pump as pll instantiates it, driving node out."""
+    with open(os.path.join(ROOT, "spice", "pll.sp")) as handle:
+        for line in handle:
+            if line.startswith("xpump_main "):
+                fields = line.split()
+                if fields[7] != "vctrl":
+                    raise BenchError(f"xpump_main does not drive vctrl: {line.strip()}")
+                fields[5], fields[7], fields[9] = "en", "out", "0"
+                return " ".join(fields)
+    raise BenchError("spice/pll.sp has no xpump_main instance")
+
+
 def oscillator_fixture(corner, prop_pump=None):
     lines = [
         includes("spice/vco.sp", "spice/divider.sp"),
@@ -375,7 +388,7 @@ vupb upb 0 {{vdd}}
 vdn dn 0 0
 vdnb dnb 0 {{vdd}}
 vout out 0 {vctrl:.5f}
-xpump_main up upb dn dnb en vbn out vdd 0 charge_pump
+{main_pump_line()}
 vpre pre 0 0
 vt1 t1 0 0
 vt0 t0 0 0

@@ -27,10 +27,8 @@ LOOP_STEP = 20e-12
 CYCLES = 10
 CYCLE_OFFSET = 300e-12
 FREE_TIME = 150e-9
-TRIM_TIME = 60e-9
 FREE_WINDOW = 20e-9
-FREE_RUNS = 3
-TRIM_TOLERANCE = 1e-4
+FREE_TOLERANCE = 0.05
 POWER_CYCLES = 5
 SPUR_CYCLES = 20
 FULL_TIME = 4.0e-6
@@ -39,7 +37,8 @@ FULL_TIME = 4.0e-6
 def model_parameters(op, network):
     i_cp = 0.5 * (abs(network["i_sink"]) + abs(network["i_source"]))
     return model.LoopParameters(
-        n=op.n, f_ref=F_REF, i_cp=i_cp, k_v=op.k_v, c1=network["c1"], df_prop=op.df_prop
+        n=op.n, f_ref=F_REF, i_cp=i_cp, k_v=op.k_v, c1=network["c1"], df_prop=op.df_prop,
+        df_up=op.df_up, df_dn=-op.df_dn,
     )
 
 
@@ -326,59 +325,48 @@ def phase_drift(offset, slope, span, target):
 def run_cycles(corner, op):
     """Ten reference cycles on transistors alone, started in lock with the reference late.
 
-    The free runs let the bias generator and the band banks settle before the
-    comparison starts: a cold start of the ring drifts by several MHz over the
-    first 100 ns, which would swamp the correction of ten cycles.
+    A free run with the pumps off lets the bias generator and the band banks
+    settle first, because a cold start of the ring drifts by several MHz over
+    the first 100 ns and would swamp the correction of ten cycles.  The cycles
+    then continue from its saved state, with the reference period set to N
+    ring periods so that the loop starts in lock: trimming vctrl instead would
+    start the bias transient again.
     """
     before = cpu_seconds()
     target = op.n * F_REF
-    vctrl = op.vctrl
-    state = None
-    history = []
-    for attempt in range(FREE_RUNS):
-        stop = FREE_TIME if state is None else TRIM_TIME
-        saved = f"state{attempt}.ic"
-        waves = f"free{attempt}.txt"
-        run_ngspice(corner, f"cycles_free{attempt}",
-                    transistor_deck(corner, op.band, vctrl, stop, waves, state=state, save=saved))
-        found, slope, fb_edges = free_run(corner, os.path.join(corner.folder, waves), stop)
-        state = os.path.join(corner.folder, saved)
-        history.append((vctrl, found))
-        if abs(found / target - 1) < TRIM_TOLERANCE:
-            break
-        gain = op.k_v
-        if len(history) > 1 and history[-1][0] != history[-2][0]:
-            measured = (history[-2][1] - history[-1][1]) / (history[-1][0] - history[-2][0])
-            gain = min(max(measured, 0.5 * op.k_v), 2 * op.k_v)
-        vctrl += (found - target) / gain
-    else:
-        raise BenchError(f"the transistor ring runs at {found / 1e6:.2f} MHz after {FREE_RUNS} trims of vctrl")
+    run_ngspice(corner, "cycles_free",
+                transistor_deck(corner, op.band, op.vctrl, FREE_TIME, "free.txt", save="state.ic"))
+    found, slope, fb_edges = free_run(corner, os.path.join(corner.folder, "free.txt"), FREE_TIME)
+    if abs(found / target - 1) > FREE_TOLERANCE:
+        raise BenchError(f"the transistor ring runs at {found / 1e6:.2f} MHz at vctrl = {op.vctrl:.4f} V, "
+                         f"more than {100 * FREE_TOLERANCE:.0f} % from {target / 1e6:.0f} MHz")
 
-    # the first compared fb edge follows on from the last free run; one early
+    # the first compared fb edge follows on from the free run; one early
     # reference edge clears the dn state that the free run's fb edges left
     period = op.n / found
-    first_fb = fb_edges[-1] + period - stop
+    first_fb = fb_edges[-1] + period - FREE_TIME
     while first_fb < 4e-9:
         first_fb += period
-    rises = [1e-9] + [first_fb + CYCLE_OFFSET + k / F_REF for k in range(CYCLES + 1)]
+    rises = [1e-9] + [first_fb + CYCLE_OFFSET + k * period for k in range(CYCLES + 1)]
     switch = first_fb - 1e-9
     pump_en = f"pwl(0 0 {switch:.5e} 0 {switch + 100e-12:.5e} {corner.vdd})"
-    stop = rises[-1] + 0.5 / F_REF
-    run_ngspice(corner, "cycles", transistor_deck(corner, op.band, vctrl, stop, "cycles.txt",
+    stop = rises[-1] + 0.5 * period
+    run_ngspice(corner, "cycles", transistor_deck(corner, op.band, op.vctrl, stop, "cycles.txt",
                                                   reference=reference_edges(corner, rises),
-                                                  pump_en=pump_en, state=state))
+                                                  pump_en=pump_en, state=os.path.join(corner.folder, "state.ic")))
     cpu = cpu_seconds() - before
 
     run = cycle_figures(corner, op, os.path.join(corner.folder, "cycles.txt"), first_fb, switch)
     errors = run["errors"]
     correction = errors[-1] - errors[0]
-    drift = phase_drift(found - target, slope, CYCLES / F_REF, target)
+    drift = phase_drift(0.0, slope, CYCLES * period, found)
     # ref late means fb early: the loop must slow the ring, raising vctrl and the error
     right_sign = int(correction > 0 and run["vctrl_step"] > 0 and correction > 3 * abs(drift))
 
-    print_figure("cycle_vctrl_v", vctrl)
-    print_figure("cycle_free_mhz", found / 1e6, 7)
-    print_figure("cycle_free_slope_mhz_per_us", slope / 1e12)
+    print_figure("cycle_vctrl_v", op.vctrl)
+    print_figure("cycle_ring_mhz", found / 1e6, 6)
+    print_figure("cycle_ref_mhz", 1e-6 / period, 6)
+    print_figure("cycle_ring_slope_mhz_per_us", slope / 1e12)
     print_figure("cycle_count_min", run["count_min"])
     print_figure("cycle_count_max", run["count_max"])
     print_figure("cycle_miscounts", run["miscounts"])

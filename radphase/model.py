@@ -12,6 +12,7 @@ sampling of the phase detector.
 
 import math
 from dataclasses import dataclass
+from typing import Optional
 
 import numpy as np
 
@@ -24,10 +25,16 @@ class LoopParameters:
     k_v: float
     c1: float
     df_prop: float
+    # step magnitudes while up and while dn, for the time-domain response; the
+    # linear model takes their mean, df_prop
+    df_up: Optional[float] = None
+    df_dn: Optional[float] = None
 
     def check(self):
-        for name in ("f_ref", "i_cp", "k_v", "c1", "df_prop"):
+        for name in ("f_ref", "i_cp", "k_v", "c1", "df_prop", "df_up", "df_dn"):
             value = getattr(self, name)
+            if value is None and name in ("df_up", "df_dn"):
+                continue
             if not (math.isfinite(value) and value > 0):
                 raise ValueError(f"loop parameter {name} must be positive, got {value}")
         if self.n <= 0:
@@ -95,18 +102,21 @@ def phase_error_response(p, error0, cycles):
 
     Discrete-time form of the same loop: the pumps run for the error's duration
     each cycle, the integral path moves the ring frequency for good and the
-    proportional path adds df_p while it is on.  Positive error is fb late.
+    proportional path adds its step while it is on, df_up while fb is late and
+    df_dn while it is early where they are given.  Positive error is fb late.
     """
     p.check()
     t_ref = 1.0 / p.f_ref
     f_out = p.n * p.f_ref
+    up = p.df_up if p.df_up is not None else p.df_prop
+    down = p.df_dn if p.df_dn is not None else p.df_prop
     error = float(error0)
     df_int = 0.0
     errors = []
     for _ in range(cycles):
         errors.append(error)
         df_int += p.i_cp * p.k_v * error / p.c1
-        extra_cycles = df_int * t_ref + p.df_prop * error
+        extra_cycles = df_int * t_ref + (up if error > 0 else down) * error
         error -= extra_cycles / f_out
     return np.array(errors)
 

@@ -71,3 +71,22 @@ def test_rejects_non_positive_parameters(name):
 def test_rejects_zero_divide_ratio():
     with pytest.raises(ValueError):
         model.natural_frequency(plan_loop(n=0))
+
+
+def test_unequal_steps_act_by_the_sign_of_the_error():
+    loop = plan_loop(df_up=360e6, df_dn=120e6)
+    late = model.phase_error_response(loop, 1e-9, 2)
+    early = model.phase_error_response(loop, -1e-9, 2)
+    integral = loop.i_cp * loop.k_v * 1e-9 / loop.c1 / loop.f_ref
+    assert late[1] == pytest.approx(1e-9 - (integral + 360e6 * 1e-9) / (16 * 50e6), rel=1e-9)
+    assert early[1] == pytest.approx(-1e-9 + (integral + 120e6 * 1e-9) / (16 * 50e6), rel=1e-9)
+    # the linear figures still rest on the mean step alone
+    assert model.phase_margin(loop) == pytest.approx(model.phase_margin(plan_loop()), rel=1e-12)
+
+
+@pytest.mark.parametrize("name", ["df_up", "df_dn"])
+def test_rejects_non_positive_steps(name):
+    with pytest.raises(ValueError):
+        model.phase_error_response(plan_loop(**{name: -1e6}), 1e-9, 3)
+    with pytest.raises(ValueError):
+        model.phase_error_response(plan_loop(**{name: float("nan")}), 1e-9, 3)

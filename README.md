@@ -66,12 +66,20 @@ item is on the pending list.
 
 | command | what it does |
 |---|---|
-| `make loop` | installs the Python packages into `build/venv`, netlists the cells, runs the loop bench and the osc bench at tt, and draws `doc/lock_transient.png` and `doc/tuning_tt.png` |
+| `make loop` | installs the Python packages into `build/venv`, netlists the cells, runs the loop bench and the osc bench at tt in the development configuration `dev/loop.toml`, and draws `doc/lock_transient.png` and `doc/tuning_tt.png` |
 | `make check` | the test command that CI runs (`.ci/run`): installs the Python packages, netlists the cells, runs pytest, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
 Other targets: `make netlists`, `make test` (pytest only), `make signoff`,
-`make phases` (the 20-sample mismatch run of the phases bench, outside CI) and
-`make loop-full`, which runs the whole loop on transistors at tt (see below).
+`make phases` (the 20-sample mismatch run of the phases bench, outside CI),
+`make crossings` (each block's shortest bench at the crossings of
+`dev/crossings.toml`, outside CI) and `make loop-full CORNER=tt`, which runs
+the whole loop on transistors at one corner (see below).
+
+`make loop` uses `dev/loop.toml` because the locked ref_spur row belongs to the
+drawn vco: in `signoff/radphase.toml` that row is printed but cannot be
+measured by the loop bench, and `signoff sim` then exits 1 before the plots. In
+the development configuration every row prints a schematic figure, so the
+target stops only when a simulation fails.
 
 ## Layout of the repository
 
@@ -83,7 +91,7 @@ Other targets: `make netlists`, `make test` (pytest only), `make signoff`,
 | `radphase/` | measurement code, the phase-domain model and the model and loop benches |
 | `tests/` | pytest tests of the measurement code, the model and the bench helpers |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |
-| `dev/` | a behavioural loop deck used while the blocks were designed; it feeds no row |
+| `dev/` | development configurations for runs outside CI (loop, phases, crossings) and a behavioural loop deck used while the blocks were designed; they feed no locked row |
 | `doc/` | design review, design failures, datasheet, and plots drawn by `radphase/plots.py` from the loop and osc bench folders (`make loop`) |
 
 ## The loop bench
@@ -100,12 +108,22 @@ run would take over 30 minutes:
    the ring's gate load on vbp and vbn). It starts at the vctrl that gives
    800 MHz, with the reference 2 ns late, and gives `settle_error_ps` and the
    model comparison `model_error_pct`.
-2. Twelve reference cycles on transistors alone, run twice from lock with the
-   reference 150 ps late and 150 ps early, after vctrl is trimmed so that the
-   free-running ring is within 0.03 % of 800 MHz. They give the divider count
-   of every cycle, the sign of the correction (from the difference of the two
-   runs, because switching the pumps on moves both alike), the supply power
-   (`power_mw`) and the spur of ph0.
+2. Ten reference cycles on transistors alone, started in lock with the
+   reference 300 ps late. A free run of 150 ns with the pumps off comes
+   first, because a cold start of the ring drifts by several MHz while the
+   bias generator and the band banks settle, and the cycles continue from its
+   saved node voltages (ngspice `wrnodev`). The reference period is set to
+   16 periods of the settled ring, so the loop starts in lock without a new
+   vctrl step, and the run prints that reference (`cycle_ref_mhz`). The run
+   gives the divider count of every cycle, the correction of the phase error
+   over the ten cycles against the drift that the free run's remaining
+   frequency slope alone would give, and the supply power (`power_mw`).
+   `correction_sign_right` is 1 only when vctrl rises, the error falls and
+   the correction is at least three times that drift.
+
+No spur is taken from these runs, because neither is a settled loop on
+transistors; `make loop-full` takes it from the settled tail of the whole
+transistor run.
 
 `make loop-full` runs the whole loop on transistors at tt for 4 us and prints
 its settling figure and CPU time. It is not part of CI. Its one run so far
