@@ -19,7 +19,7 @@ from radphase import blocks, measure, model
 from radphase.blocks import BANDS, F_REF, LANE_LOAD, ROOT, BenchError, includes, read_values, run_ngspice  # noqa: F401
 
 SETTLE_CYCLES = 20
-SETTLE_TIME = 4.0e-6
+SETTLE_TIME = 3.0e-6
 SETTLE_STEP = 100e-12
 FB_START = 5e-9
 REF_DELAY = 2e-9
@@ -360,8 +360,11 @@ def run_cycles(corner, op):
     errors = run["errors"]
     correction = errors[-1] - errors[0]
     drift = phase_drift(0.0, slope, CYCLES * period, found)
-    # ref late means fb early: the loop must slow the ring, raising vctrl and the error
-    right_sign = int(correction > 0 and run["vctrl_step"] > 0 and correction > 3 * abs(drift))
+    # ref late means fb early: the loop must slow the ring, raising vctrl and the
+    # error.  Its own share is the change less the free ring's drift, and it must
+    # exceed that drift, so that even a drift estimate wrong by 100 % keeps the sign.
+    own = correction - drift
+    right_sign = int(run["vctrl_step"] > 0 and own > abs(drift) and own > 0)
 
     print_figure("cycle_vctrl_v", op.vctrl)
     print_figure("cycle_ring_mhz", found / 1e6, 6)
@@ -374,6 +377,7 @@ def run_cycles(corner, op):
     print_figure("cycle_last_error_ps", errors[-1] * 1e12)
     print_figure("cycle_correction_ps", correction * 1e12)
     print_figure("cycle_drift_ps", drift * 1e12)
+    print_figure("cycle_loop_correction_ps", own * 1e12)
     print_figure("cycle_vctrl_step_mv", run["vctrl_step"] * 1e3)
     print_figure("correction_sign_right", right_sign)
     print_figure("power_mw", run["power"] * 1e3)

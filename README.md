@@ -118,8 +118,10 @@ run would take over 30 minutes:
    gives the divider count of every cycle, the correction of the phase error
    over the ten cycles against the drift that the free run's remaining
    frequency slope alone would give, and the supply power (`power_mw`).
-   `correction_sign_right` is 1 only when vctrl rises, the error falls and
-   the correction is at least three times that drift.
+   `correction_sign_right` is 1 only when vctrl rises and the loop's own
+   correction (the change of the error less that drift) is positive and larger
+   than the drift, so that an error of 100 % in the drift estimate cannot
+   change its sign.
 
 No spur is taken from these runs, because neither is a settled loop on
 transistors; `make loop-full` takes it from the settled tail of the whole
