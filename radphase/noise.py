@@ -21,7 +21,7 @@ import sys
 import numpy as np
 
 from radphase import measure, model
-from radphase.loopbench import ROOT, BenchError, includes, pll_lines, read_values, run_ngspice
+from radphase.blocks import ROOT, BenchError, includes, read_values, run_ngspice
 
 JITTER_BAND = (10e3, 25e6)
 ACCUMULATED_CYCLES = 200
@@ -349,6 +349,12 @@ def oscillator(corner, band, vctrl, bias=True):
             "vvbn vbn 0 0.8",
         ]
     return "\n".join(lines) + "\n"
+
+
+def pll_lines(prefix):
+    # imported here, because the model bench in loopbench imports this module
+    from radphase import loopbench
+    return loopbench.pll_lines(prefix)
 
 
 def pll_wire(name):
@@ -868,19 +874,16 @@ def estimate(corner, band, vctrl, loop):
 
 
 def main(argv):
-    """Development bench: the model bench's operating point at N = 16, then the estimate."""
-    from radphase import loopbench
+    """Development bench: the model bench's measurements at N = 16, then the estimate."""
+    from radphase import blocks, loopbench
     if len(argv) != 1:
         print("usage: python3 -m radphase.noise", file=sys.stderr)
         return 2
     try:
-        corner = loopbench.corner_from_environment()
-        table = loopbench.band_table(corner)
-        op = loopbench.operating_point(corner, table, 16)
-        loop = loopbench.model_parameters(op, loopbench.pump_and_bias(corner, op.vctrl))
-        loopbench.print_figure("band_n16", op.band)
-        loopbench.print_figure("vctrl_n16_v", op.vctrl)
-        for name, value in estimate(corner, op.band, op.vctrl, loop).items():
+        corner = blocks.corner_from_environment()
+        _, _, results = loopbench.run_model(corner, (16,))
+        op, params, _ = results[16]
+        for name, value in estimate(corner, op.band, op.vctrl, params).items():
             loopbench.print_figure(name, value)
     except (BenchError, ValueError, OSError) as error:
         print(f"noise: {error}", file=sys.stderr)
