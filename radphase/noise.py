@@ -36,6 +36,7 @@ RIPPLE_POINTS = 400
 REFERENCE_DBC = -150.0
 DIVIDER_DBC = -150.0
 
+RING_NODES = ("s0p", "s0n", "s1p", "s1n", "s2p", "s2n", "s3p", "s3n")
 KICKS = 20
 KICK_CYCLES = 4
 KICK_SETTLE = 2
@@ -183,6 +184,8 @@ def effective_gammas(gamma, white, flicker, points=720):
         raise BenchError("a noise density is negative")
     white_mean = float(np.mean(w))
     flicker_mean = float(np.mean(k))
+    if white_mean <= 0:
+        raise BenchError("the node has no white noise, so the frozen .noise runs read nothing")
     gamma_rms = math.sqrt(np.mean(g**2 * w) / white_mean)
     gamma_dc = float(np.mean(g * np.sqrt(k))) / math.sqrt(flicker_mean) if flicker_mean > 0 else 0.0
     return gamma_rms, gamma_dc, white_mean, flicker_mean
@@ -244,10 +247,10 @@ def _grid(f0, tau, low):
     return np.unique(np.concatenate([np.geomspace(low, knee, 400), np.arange(knee, top, step)]))
 
 
-def integrated_jitter(frequency, l_dbc, f0, band=JITTER_BAND):
+def integrated_jitter(frequency, level, f0, band=JITTER_BAND):
     """rms jitter (s) from L(f) (1/Hz, linear) integrated over band."""
     frequency = np.asarray(frequency, dtype=float)
-    level = np.asarray(l_dbc, dtype=float)
+    level = np.asarray(level, dtype=float)
     if frequency[0] > band[0] * 1.0001 or frequency[-1] < band[1] * 0.9999:
         raise BenchError("the phase-noise curve does not cover the jitter band")
     fine = np.geomspace(band[0], band[1], 4000)
@@ -312,9 +315,6 @@ def vco_lines():
     if not found:
         raise BenchError(f"{path} holds no vco subcircuit")
     return extra + lines
-
-
-RING_NODES = ("s0p", "s0n", "s1p", "s1n", "s2p", "s2n", "s3p", "s3n")
 
 
 def band_sources(corner, band):

@@ -308,3 +308,8 @@ def test_measured_spectrum_is_interpolated_in_log_log_and_held_at_its_ends():
     assert spectrum(1e4) == pytest.approx(1e-18)
     assert spectrum(1e7) == pytest.approx(1e-20)
     assert spectrum(10.0) == pytest.approx(1e-16)
+
+
+def test_silent_node_fails():
+    with pytest.raises(BenchError):
+        noise.effective_gammas(np.cos, lambda x: 0 * x, lambda x: 0 * x)
