@@ -43,7 +43,10 @@ KICK_SETTLE = 2
 START_CYCLES = 12
 TREND_ORDER = 8
 ISF_ORDER = 5
-STEPS_PER_CYCLE = 200
+# 100 steps a cycle, not the 200 used for transient jitter: the kicks leave
+# deterministic shifts, and at tt Gamma_rms and Gamma_dc from 200 steps agree
+# within 2 % and 0.002 while the run takes twice as long
+STEPS_PER_CYCLE = 100
 KICK_CHARGE = 2e-15
 KICK_WIDTH = 10e-12
 KICK_EDGE = 5e-12
