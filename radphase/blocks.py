@@ -240,24 +240,21 @@ def frequency_runs(corner, name, points, prop_pump=None):
     return result
 
 
-def band_table(corner):
-    """Every band's frequency at mid-window, as the band search counts it."""
-    vctrl = corner.vdd - corner.window["win_mid"]
-    points = [(f"b{band}_mid", band, vctrl, 1.2e9 if band == 0 else None) for band in BANDS]
-    freq = frequency_runs(corner, "band_table", points)
-    return {band: freq[f"b{band}_mid"] for band in BANDS}
-
-
-def band_edges(corner, table):
-    """Every band's frequency at both window edges: {band: (slow edge, fast edge)} in Hz."""
+def band_grid(corner, bands, label):
+    """Frequencies of the given bands at mid-window, as the band search counts them, and at both
+    window edges: ({band: mid}, {band: (slow edge, fast edge)}) in Hz."""
+    mid = corner.vdd - corner.window["win_mid"]
     slow = corner.vdd - corner.window["win_slow"]
     fast = corner.vdd - corner.window["win_fast"]
+    points = [(f"b{band}_mid", band, mid, 1.2e9 / 1.25**band if band == bands[0] else None) for band in bands]
+    found = frequency_runs(corner, f"band_table_{label}", points)
+    table = {band: found[f"b{band}_mid"] for band in bands}
     points = []
-    for band in BANDS:
+    for band in bands:
         points.append((f"b{band}_slow", band, slow, 0.6 * table[band]))
         points.append((f"b{band}_fast", band, fast, 1.5 * table[band]))
-    freq = frequency_runs(corner, "band_edges", points)
-    return {band: (freq[f"b{band}_slow"], freq[f"b{band}_fast"]) for band in BANDS}
+    found = frequency_runs(corner, f"band_edges_{label}", points)
+    return table, {band: (found[f"b{band}_slow"], found[f"b{band}_fast"]) for band in bands}
 
 
 def preset_taps(corner):
@@ -376,7 +373,7 @@ def operating_point(corner, table, n, edges):
 
 # pump, filter and bias network
 
-def pump_and_bias(corner, vctrl):
+def pump_and_bias(corner, vctrl, name="pump_bias"):
     body = f"""{includes()}
 .param vdd={corner.vdd}
 vsupply vdd 0 {{vdd}}
@@ -415,7 +412,7 @@ let c1 = abs(imag(i(vprobe)))/(2*3.141592653589793*1e6)
 echo "c1 = $&c1"
 .endc
 """
-    text = run_ngspice(corner, "pump_bias", body)
+    text = run_ngspice(corner, name, body)
     values = read_values(text, ["i_sink", "i_source", "c1"])
     return values
 

@@ -12,12 +12,14 @@ import os
 import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from radphase import blocks, measure, model
 from radphase.blocks import BANDS, F_REF, LANE_LOAD, ROOT, BenchError, includes, read_values, run_ngspice  # noqa: F401
 
+JOBS = 2
 SETTLE_CYCLES = 20
 SETTLE_TIME = 3.0e-6
 SETTLE_STEP = 100e-12
@@ -46,17 +48,31 @@ def print_figure(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}")
 
 
+def measure_ratio(corner, table, edges, n):
+    op = blocks.operating_point(corner, table, n, edges)
+    return op, blocks.pump_and_bias(corner, op.vctrl, f"pump_bias_n{n}")
+
+
 def run_model(corner, ratios=(16, 8)):
-    table = blocks.band_table(corner)
-    edges = blocks.band_edges(corner, table)
+    # two ngspice runs side by side, so the model bench keeps to its time
+    with ThreadPoolExecutor(JOBS) as pool:
+        halves = [pool.submit(blocks.band_grid, corner, [0, 1, 2, 3], "fast"),
+                  pool.submit(blocks.band_grid, corner, [4, 5, 6, 7], "slow")]
+        table, edges = {}, {}
+        for half in halves:
+            part_table, part_edges = half.result()
+            table.update(part_table)
+            edges.update(part_edges)
+        points = {n: pool.submit(measure_ratio, corner, table, edges, n) for n in ratios}
+        points = {n: point.result() for n, point in points.items()}
+
     for band in BANDS:
         print_figure(f"f_band{band}_slow_mhz", edges[band][0] / 1e6)
         print_figure(f"f_band{band}_mid_mhz", table[band] / 1e6)
         print_figure(f"f_band{band}_fast_mhz", edges[band][1] / 1e6)
     results = {}
     for n in ratios:
-        op = blocks.operating_point(corner, table, n, edges)
-        network = blocks.pump_and_bias(corner, op.vctrl)
+        op, network = points[n]
         print_figure(f"band_n{n}", op.band)
         print_figure(f"vctrl_n{n}_v", op.vctrl)
         print_figure(f"reach_n{n}_mhz", op.reach / 1e6)
@@ -64,7 +80,6 @@ def run_model(corner, ratios=(16, 8)):
         print_figure(f"df_prop_n{n}_mhz", op.df_prop / 1e6)
         print_figure(f"df_up_n{n}_mhz", op.df_up / 1e6)
         print_figure(f"df_dn_n{n}_mhz", op.df_dn / 1e6)
-        print_figure(f"prop_step_ratio_n{n}", max(op.df_up, -op.df_dn) / min(op.df_up, -op.df_dn))
         print_figure(f"dvbp_up_n{n}_mv", op.dv_up * 1e3)
         print_figure(f"dvbp_dn_n{n}_mv", op.dv_dn * 1e3)
         if op.df_up <= 0 or op.df_dn >= 0:
@@ -72,6 +87,7 @@ def run_model(corner, ratios=(16, 8)):
                 f"at N = {n} the proportional pump moves the ring the wrong way "
                 f"({op.df_up / 1e6:+.1f} MHz while up, {op.df_dn / 1e6:+.1f} MHz while dn), "
                 "so the loop has no stable linear model here")
+        print_figure(f"prop_step_ratio_n{n}", max(op.df_up, -op.df_dn) / min(op.df_up, -op.df_dn))
         params = model_parameters(op, network)
         summary = model.summary(params)
         results[n] = (op, params, summary)
