@@ -16,11 +16,12 @@ import dataclasses
 import math
 import os
 import re
+import sys
 
 import numpy as np
 
 from radphase import measure, model
-from radphase.loopbench import BenchError, includes, read_values, run_ngspice, ROOT
+from radphase.blocks import ROOT, BenchError, includes, read_values, run_ngspice
 
 JITTER_BAND = (10e3, 25e6)
 ACCUMULATED_CYCLES = 200
@@ -35,25 +36,25 @@ RIPPLE_POINTS = 400
 REFERENCE_DBC = -150.0
 DIVIDER_DBC = -150.0
 
+RING_NODES = ("s0p", "s0n", "s1p", "s1n", "s2p", "s2n", "s3p", "s3n")
 KICKS = 20
 KICK_CYCLES = 4
 KICK_SETTLE = 2
-START_CYCLES = 10
-TREND_ORDER = 6
+START_CYCLES = 12
+TREND_ORDER = 8
+ISF_ORDER = 5
 STEPS_PER_CYCLE = 200
-KICK_FRACTION = 0.01
+KICK_CHARGE = 2e-15
 KICK_WIDTH = 10e-12
 KICK_EDGE = 5e-12
-NODE_CAPACITANCE_GUESS = 300e-15
-FROZEN_POINTS = 16
+FROZEN_POINTS = 12
 NOISE_BAND = (1e3, 100e6)
 BIAS_BAND = (1e3, 2e9)
 SUPPLY_STEP = 0.05
-SUPPLY_CYCLES = 24
+SUPPLY_CYCLES = 20
 BIAS_STEP = 0.01
-BIAS_CYCLES = 12
+BIAS_CYCLES = 10
 FREQUENCY_STEPS = 50
-SOURCES = ("ring", "bias", "main_pump", "prop_pump", "reference", "divider")
 
 
 # impulse sensitivity function
@@ -114,11 +115,13 @@ def phase_shifts(edges, kick_times, period, trend=TREND_ORDER):
     return shifts, phases, float(np.mean(periods))
 
 
-def isf_samples(shifts, charge, q_max):
+def isf_samples(shifts, charges, q_max):
     """Gamma at each kick: the phase shift per charge, normalised to q_max."""
-    charge = measure._positive(abs(charge), "kick charge") * math.copysign(1.0, charge)
+    charges = np.broadcast_to(np.asarray(charges, dtype=float), np.shape(shifts))
+    if not np.all(np.isfinite(charges)) or np.any(charges == 0):
+        raise BenchError("a kick charge is zero or not finite")
     q_max = measure._positive(q_max, "q_max")
-    return np.asarray(shifts, dtype=float) * q_max / charge
+    return np.asarray(shifts, dtype=float) * q_max / charges
 
 
 def fourier_fit(phases, values, order):
@@ -181,6 +184,8 @@ def effective_gammas(gamma, white, flicker, points=720):
         raise BenchError("a noise density is negative")
     white_mean = float(np.mean(w))
     flicker_mean = float(np.mean(k))
+    if white_mean <= 0:
+        raise BenchError("the node has no white noise, so the frozen .noise runs read nothing")
     gamma_rms = math.sqrt(np.mean(g**2 * w) / white_mean)
     gamma_dc = float(np.mean(g * np.sqrt(k))) / math.sqrt(flicker_mean) if flicker_mean > 0 else 0.0
     return gamma_rms, gamma_dc, white_mean, flicker_mean
@@ -242,10 +247,10 @@ def _grid(f0, tau, low):
     return np.unique(np.concatenate([np.geomspace(low, knee, 400), np.arange(knee, top, step)]))
 
 
-def integrated_jitter(frequency, l_dbc, f0, band=JITTER_BAND):
+def integrated_jitter(frequency, level, f0, band=JITTER_BAND):
     """rms jitter (s) from L(f) (1/Hz, linear) integrated over band."""
     frequency = np.asarray(frequency, dtype=float)
-    level = np.asarray(l_dbc, dtype=float)
+    level = np.asarray(level, dtype=float)
     if frequency[0] > band[0] * 1.0001 or frequency[-1] < band[1] * 0.9999:
         raise BenchError("the phase-noise curve does not cover the jitter band")
     fine = np.geomspace(band[0], band[1], 4000)
@@ -312,9 +317,6 @@ def vco_lines():
     return extra + lines
 
 
-RING_NODES = ("s0p", "s0n", "s1p", "s1n", "s2p", "s2n", "s3p", "s3n")
-
-
 def band_sources(corner, band):
     bits = [(band >> k) & 1 for k in (2, 1, 0)]
     return [f"v{name} {name} 0 {bit * corner.vdd}" for name, bit in zip(("b2", "b1", "b0"), bits)]
@@ -349,8 +351,13 @@ def oscillator(corner, band, vctrl, bias=True):
     return "\n".join(lines) + "\n"
 
 
+def pll_lines(prefix):
+    # imported here, because the model bench in loopbench imports this module
+    from radphase import loopbench
+    return loopbench.pll_lines(prefix)
+
+
 def pll_wire(name):
-    from radphase.loopbench import pll_lines
     return pll_lines(name + " ")
 
 
@@ -447,25 +454,26 @@ def sensitivity_runs(corner, band, vctrl, f_guess):
     }
 
 
-KICK_CHARGE = 2e-15
-
-
 def kick_run(corner, band, vctrl, frequency):
     """One transient with KICKS charge kicks into s0p, one every KICK_CYCLES periods at spread phases.
 
-    Returns the waveforms of the ring nodes and bias lines and the kick centres.
+    The kicks alternate in sign.  Charge of one sign would build up on the
+    floating bottom plates of the band bank in band 0 and move the waveform
+    over the run.  Returns the waveforms of the ring nodes and bias lines, the
+    kick centres and their charges.
     """
     period = 1.0 / frequency
     start = 3e-9
     centres = np.array([start + (START_CYCLES + KICK_CYCLES * k + (k + 0.5) / KICKS) * period for k in range(KICKS)])
-    level = KICK_CHARGE / (KICK_WIDTH + KICK_EDGE)
+    charges = KICK_CHARGE * (1 - 2 * (np.arange(KICKS) % 2))
     points = ["0 0"]
-    for centre in centres:
+    for centre, charge in zip(centres, charges):
+        level = charge / (KICK_WIDTH + KICK_EDGE)
         first = centre - 0.5 * KICK_WIDTH - KICK_EDGE
         points += [f"{first:.5e} 0", f"{first + KICK_EDGE:.5e} {level:.5e}",
                    f"{first + KICK_EDGE + KICK_WIDTH:.5e} {level:.5e}",
                    f"{first + 2 * KICK_EDGE + KICK_WIDTH:.5e} 0"]
-    stop = centres[-1] + (KICK_CYCLES + 1) * period
+    stop = centres[-1] + (KICK_SETTLE + 2) * period
     step = period / STEPS_PER_CYCLE
     signals = " ".join(f"v({node})" for node in RING_NODES + ("vbp", "vbn"))
     body = "\n".join([
@@ -482,7 +490,7 @@ def kick_run(corner, band, vctrl, frequency):
     ])
     run_ngspice(corner, "noise_kicks", body)
     time, waves = measure.read_wrdata(os.path.join(corner.folder, "kick_waves.txt"))
-    return time, dict(zip(RING_NODES + ("vbp", "vbn"), waves)), centres
+    return time, dict(zip(RING_NODES + ("vbp", "vbn"), waves)), centres, charges
 
 
 def rising_edges(time, waves):
@@ -540,9 +548,9 @@ def read_spectrum(path):
     return frequency, density**2
 
 
-def pfd_on_time(corner):
+def pfd_on_time(corner, f_ref):
     """Width of the up pulse with ref and fb coincident, the time both pumps conduct in lock."""
-    period = 1.0 / model_f_ref()
+    period = 1.0 / f_ref
     body = "\n".join([
         includes(),
         f".param vdd={corner.vdd}",
@@ -561,7 +569,7 @@ def pfd_on_time(corner):
         ".options method=trap",
         ".control",
         "set num_threads=1",
-        f"tran 2p {2e-9 + 1.5 * period:.4e} 0 10p",
+        f"tran 2p {2e-9 + 1.5 * period:.4e} 0 20p",
         # second reference edge, past the power-up state
         f"meas tran up_rise when v(up)={corner.vdd / 2} rise=1 td={1e-9 + period:.4e}",
         f"meas tran up_fall when v(up)={corner.vdd / 2} fall=1 td={1e-9 + period:.4e}",
@@ -575,14 +583,8 @@ def pfd_on_time(corner):
     return on_time
 
 
-def model_f_ref():
-    from radphase.loopbench import F_REF
-    return F_REF
-
-
 def pump_instances():
     """Both pumps as pll instantiates them, with enable on en and vss as node 0."""
-    from radphase.loopbench import pll_lines
     lines = []
     for line in pll_lines("xpump_"):
         lines.append(re.sub(r"\bpump_en\b", "en", line))
@@ -814,7 +816,7 @@ def estimate(corner, band, vctrl, loop):
         raise BenchError(f"the ring runs at {frequency / 1e6:.1f} MHz at vctrl = {vctrl:.4f} V, "
                          f"not near {f_target / 1e6:.0f} MHz")
 
-    time, waves, centres = kick_run(corner, band, vctrl, frequency)
+    time, waves, centres, charges = kick_run(corner, band, vctrl, frequency)
     edges = rising_edges(time, waves)
     # the start-up cycles are left out, three before the first kick are kept
     edges = edges[edges > centres[0] - 3.2 / frequency]
@@ -822,14 +824,14 @@ def estimate(corner, band, vctrl, loop):
     frozen_phases, levels, swing = frozen_points(time, waves, edges, centres[-1])
     capacitance, spectra = frozen_noise(corner, band, vctrl, levels)
     q_max = float(np.mean(capacitance)) * swing
-    gamma = isf_samples(shifts, KICK_CHARGE, q_max)
-    gamma_fit = fourier_fit(phases, gamma, min(8, (KICKS - 1) // 2))
+    gamma = isf_samples(shifts, charges, q_max)
+    gamma_fit = fourier_fit(phases, gamma, ISF_ORDER)
     parts = np.array([fit_white_flicker(*spectrum) for spectrum in spectra])
     gamma_rms, gamma_dc, white, flicker = effective_gammas(
         gamma_fit, periodic_interpolation(frozen_phases, parts[:, 0]), periodic_interpolation(frozen_phases, parts[:, 1]))
 
     pumps = pump_noise(corner, vctrl)
-    on_time = pfd_on_time(corner)
+    on_time = pfd_on_time(corner, loop.f_ref)
     duty = on_time * loop.f_ref
     bias = bias_noise(corner, band, vctrl, ring["k_vbp"], ring["k_vbn"])
 
@@ -855,6 +857,7 @@ def estimate(corner, band, vctrl, loop):
         "gamma_rms": gamma_rms,
         "gamma_dc": gamma_dc,
         "isf_peak": float(np.max(np.abs(gamma))),
+        "isf_fit_residual": float(np.sqrt(np.mean((gamma_fit(phases) - gamma) ** 2)) / math.sqrt(np.mean(gamma**2))),
         "q_max_fc": q_max * 1e15,
         "kick_fraction": KICK_CHARGE / q_max,
         "node_white_a2_per_hz": white,
@@ -868,3 +871,25 @@ def estimate(corner, band, vctrl, loop):
         if not math.isfinite(value):
             raise BenchError(f"the noise model gave {name} = {value}")
     return out
+
+
+def main(argv):
+    """Development bench: the model bench's measurements at N = 16, then the estimate."""
+    from radphase import blocks, loopbench
+    if len(argv) != 1:
+        print("usage: python3 -m radphase.noise", file=sys.stderr)
+        return 2
+    try:
+        corner = blocks.corner_from_environment()
+        _, _, results = loopbench.run_model(corner, (16,))
+        op, params, _ = results[16]
+        for name, value in estimate(corner, op.band, op.vctrl, params).items():
+            loopbench.print_figure(name, value)
+    except (BenchError, ValueError, OSError) as error:
+        print(f"noise: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
