@@ -17,7 +17,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from radphase import blocks, measure, model
-from radphase.blocks import BANDS, F_REF, LANE_LOAD, ROOT, BenchError, includes, read_values, run_ngspice  # noqa: F401
+from radphase.blocks import BANDS, F_REF, LANE_LOAD, ROOT, BenchError, includes, run_ngspice
 
 JOBS = 2
 SETTLE_CYCLES = 20
