@@ -50,3 +50,18 @@ def test_window_file_must_set_every_edge(tmp_path):
         blocks.read_window(str(path))
     path.write_text(".param win_fast = 1.2\n.param win_mid = 0.9\n.param win_slow = 0.6\n")
     assert blocks.read_window(str(path)) == {"win_fast": 1.2, "win_mid": 0.9, "win_slow": 0.6}
+
+
+def test_main_pump_is_taken_from_pll_and_drives_out():
+    line = blocks.main_pump_line().split()
+    assert line[0] == "xpump_main"
+    assert line[1:5] == ["up", "upb", "dn", "dnb"]
+    assert line[5] == "en" and line[7] == "out" and line[9] == "0"
+    assert "charge_pump" in line
+
+
+def test_proportional_pump_is_taken_from_pll():
+    line = blocks.proportional_pump_line().split()
+    assert line[0] == "xpump_prop"
+    assert line[7] == "vbp"
+    assert any(field.startswith("m=") for field in line)
