@@ -2,8 +2,8 @@ charge pump currents over the control window
 .include $ROOT/benches/window.inc
 
 * multipliers of xpump_main and xpump_prop in spice/pll.sp
-.param main_m = 1
-.param prop_m = 56
+.param main_m = 4
+.param prop_m = 100
 
 vdd vdd 0 {vdd}
 vwin vdd vctrl {win_mid}
@@ -53,7 +53,7 @@ vhu high hu 0
 xhd 0 vdd vdd 0 en vbn hd vdd 0 charge_pump m={prop_m}
 vhd high hd 0
 
-.dc vwin {win_slow} {win_fast+1e-6} 0.1
+.dc vwin {win_slow} {win_fast+1e-6} 0.05
 
 .control
 set num_threads=1

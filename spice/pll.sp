@@ -4,12 +4,11 @@
 
 xpfd ref fb up upb dn dnb vdd vss pfd
 
-* main pump on vctrl
-xpump_main up upb dn dnb pump_en vbn vctrl vdd vss charge_pump
-
-* proportional pump on vbp, with up and dn exchanged: with vbn held, the ring
-* speeds up as vbp rises, the opposite of its response to vctrl
-xpump_prop dn dnb up upb pump_en vbn vbp vdd vss charge_pump m=56
+* main pump on vctrl (a = m / tail units) and proportional pump on vbp (x a),
+* both wired the classic way: up sinks, so vctrl and vbp fall and the ring
+* speeds up
+xpump_main up upb dn dnb pump_en vbn vctrl vdd vss charge_pump m=4
+xpump_prop up upb dn dnb pump_en vbn vbp vdd vss charge_pump m=100
 
 xfilter vctrl preset_en tap1 tap0 vdd vss loop_filter
 xbias vctrl bias_en vbp vbn vdd vss bias_gen
