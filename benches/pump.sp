@@ -3,7 +3,7 @@ charge pump currents over the control window
 
 * multipliers of xpump_main and xpump_prop in spice/pll.sp
 .param main_m = 4
-.param prop_m = 100
+.param prop_m = 76
 
 vdd vdd 0 {vdd}
 vwin vdd vctrl {win_mid}

@@ -19,7 +19,7 @@ import numpy as np
 from radphase import blocks, measure, model
 from radphase.blocks import BANDS, F_REF, LANE_LOAD, ROOT, BenchError, includes, run_ngspice
 
-JOBS = 2
+JOBS = int(os.environ.get("RADPHASE_JOBS", "2"))
 SETTLE_CYCLES = 20
 SETTLE_TIME = 3.0e-6
 SETTLE_STEP = 100e-12

@@ -8,7 +8,7 @@ xpfd ref fb up upb dn dnb vdd vss pfd
 * both wired the classic way: up sinks, so vctrl and vbp fall and the ring
 * speeds up
 xpump_main up upb dn dnb pump_en vbn vctrl vdd vss charge_pump m=4
-xpump_prop up upb dn dnb pump_en vbn vbp vdd vss charge_pump m=100
+xpump_prop up upb dn dnb pump_en vbn vbp vdd vss charge_pump m=76
 
 xfilter vctrl preset_en tap1 tap0 vdd vss loop_filter
 xbias vctrl bias_en vbp vbn vdd vss bias_gen

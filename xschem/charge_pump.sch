@@ -242,7 +242,7 @@ N 420 1255 420 1280 {lab=}
 N 420 1340 420 1370 {lab=}
 C {devices/lab_pin.sym} 420 1370 0 0 {name=l62 sig_type=std_logic lab=vss}
 T {pump core: out sinks while up, sources while dn; idle takes the rest} 160 740 0 0 0.4 0.4 {}
-T {M19: pump unit, about a seventh of a tail unit (a = 1/275), for damping near 1 with the measured ring gain} 160 1440 0 0 0.22 0.22 {}
+T {M19: pump unit, 2.2 uA at tt; pll takes 4 of it for the main pump and 76 for the proportional pump} 160 1440 0 0 0.22 0.22 {}
 T {M20: switch, scaled with the pump unit to keep its charge small against a 2 uA pulse} 160 1462 0 0 0.22 0.22 {}
 T {M21: switch, matches M20} 160 1484 0 0 0.22 0.22 {}
 T {M22: long lvt mirror, saturated up to 12 uA} 160 1506 0 0 0.22 0.22 {}
