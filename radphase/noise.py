@@ -552,7 +552,7 @@ def read_spectrum(path):
 
 
 def pfd_on_time(corner, f_ref):
-    """Width of the up pulse with ref and fb coincident, the time both pumps conduct in lock."""
+    """Equivalent width of the up pulse with ref and fb coincident, the time both pumps conduct in lock."""
     period = 1.0 / f_ref
     body = "\n".join([
         includes(),
@@ -573,10 +573,10 @@ def pfd_on_time(corner, f_ref):
         ".control",
         "set num_threads=1",
         f"tran 2p {2e-9 + 1.5 * period:.4e} 0 20p",
-        # second reference edge, past the power-up state
-        f"meas tran up_rise when v(up)={corner.vdd / 2} rise=1 td={1e-9 + period:.4e}",
-        f"meas tran up_fall when v(up)={corner.vdd / 2} fall=1 td={1e-9 + period:.4e}",
-        "let on_time = up_fall - up_rise",
+        # area of the up pulse at the second reference edge, past the power-up
+        # state, so that a pulse that stays short of vdd/2 still counts
+        f"meas tran up_area integ v(up) from={1e-9 + period:.4e} to={2e-9 + 1.5 * period:.4e}",
+        f"let on_time = up_area/{corner.vdd}",
         "echo \"on_time = $&on_time\"",
         ".endc",
     ])
