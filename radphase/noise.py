@@ -473,9 +473,10 @@ def kick_run(corner, band, vctrl, frequency):
     for centre, charge in zip(centres, charges):
         level = charge / (KICK_WIDTH + KICK_EDGE)
         first = centre - 0.5 * KICK_WIDTH - KICK_EDGE
-        points += [f"{first:.5e} 0", f"{first + KICK_EDGE:.5e} {level:.5e}",
-                   f"{first + KICK_EDGE + KICK_WIDTH:.5e} {level:.5e}",
-                   f"{first + 2 * KICK_EDGE + KICK_WIDTH:.5e} 0"]
+        # times to 0.1 fs, because rounding them to 1 ps would move each kick's charge by up to 7 %
+        points += [f"{first:.9e} 0", f"{first + KICK_EDGE:.9e} {level:.6e}",
+                   f"{first + KICK_EDGE + KICK_WIDTH:.9e} {level:.6e}",
+                   f"{first + 2 * KICK_EDGE + KICK_WIDTH:.9e} 0"]
     stop = centres[-1] + (KICK_SETTLE + 2) * period
     step = period / STEPS_PER_CYCLE
     signals = " ".join(f"v({node})" for node in RING_NODES + ("vbp", "vbn"))
