@@ -473,7 +473,6 @@ def kick_run(corner, band, vctrl, frequency):
     for centre, charge in zip(centres, charges):
         level = charge / (KICK_WIDTH + KICK_EDGE)
         first = centre - 0.5 * KICK_WIDTH - KICK_EDGE
-        # times to 0.1 fs, because rounding them to 1 ps would move each kick's charge by up to 7 %
         points += [f"{first:.9e} 0", f"{first + KICK_EDGE:.9e} {level:.6e}",
                    f"{first + KICK_EDGE + KICK_WIDTH:.9e} {level:.6e}",
                    f"{first + 2 * KICK_EDGE + KICK_WIDTH:.9e} 0"]
