@@ -1,6 +1,10 @@
 charge pump currents over the control window
 .include $ROOT/benches/window.inc
 
+* multipliers of xpump_main and xpump_prop in spice/pll.sp
+.param main_m = 4
+.param prop_m = 76
+
 vdd vdd 0 {vdd}
 vwin vdd vctrl {win_mid}
 vmid mid 0 {win_mid}
@@ -14,36 +18,42 @@ ivt vtg 0 {0.1u*2/0.15}
 xvt vtg vtg vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15
 
 * main pump on vctrl
-xmu vdd 0 0 vdd en vbn mu vdd 0 charge_pump
+xmu vdd 0 0 vdd en vbn mu vdd 0 charge_pump m={main_m}
 vmu vctrl mu 0
-xmd 0 vdd vdd 0 en vbn md vdd 0 charge_pump
+xmd 0 vdd vdd 0 en vbn md vdd 0 charge_pump m={main_m}
 vmd vctrl md 0
 
 * main pump disabled with both requests asserted
-xmo vdd 0 vdd 0 0 vbn mo vdd 0 charge_pump
+xmo vdd 0 vdd 0 0 vbn mo vdd 0 charge_pump m={main_m}
 vmo vctrl mo 0
 
+* leakage onto vctrl in lock: main pump enabled and idle, preset switch open
+xlp 0 vdd 0 vdd en vbn lp vdd 0 charge_pump m={main_m}
+vlp vctrl lp 0
+xlf lf 0 0 0 vdd 0 loop_filter
+vlf vctrl lf 0
+
 * proportional pump at vctrl
-xpu vdd 0 0 vdd en vbn pu vdd 0 charge_pump m=56
+xpu vdd 0 0 vdd en vbn pu vdd 0 charge_pump m={prop_m}
 vpu vctrl pu 0
-xpd 0 vdd vdd 0 en vbn pd vdd 0 charge_pump m=56
+xpd 0 vdd vdd 0 en vbn pd vdd 0 charge_pump m={prop_m}
 vpd vctrl pd 0
 
 * proportional pump at vctrl - 0.3 V_gt
 bstep vctrl low v = 0.3*max(v(vtg)-v(vctrl), 0)
-xlu vdd 0 0 vdd en vbn lu vdd 0 charge_pump m=56
+xlu vdd 0 0 vdd en vbn lu vdd 0 charge_pump m={prop_m}
 vlu low lu 0
-xld 0 vdd vdd 0 en vbn ld vdd 0 charge_pump m=56
+xld 0 vdd vdd 0 en vbn ld vdd 0 charge_pump m={prop_m}
 vld low ld 0
 
 * proportional pump at vctrl + 0.3 V_gt, where vbp goes while ref leads
 bstep_high high vctrl v = 0.3*max(v(vtg)-v(vctrl), 0)
-xhu vdd 0 0 vdd en vbn hu vdd 0 charge_pump m=56
+xhu vdd 0 0 vdd en vbn hu vdd 0 charge_pump m={prop_m}
 vhu high hu 0
-xhd 0 vdd vdd 0 en vbn hd vdd 0 charge_pump m=56
+xhd 0 vdd vdd 0 en vbn hd vdd 0 charge_pump m={prop_m}
 vhd high hd 0
 
-.dc vwin {win_slow} {win_fast+1e-6} 0.1
+.dc vwin {win_slow} {win_fast+1e-6} 0.05
 
 .control
 set num_threads=1
@@ -59,6 +69,9 @@ let low_up = i(vlu)*1e6
 let low_dn = -i(vld)*1e6
 let high_up = i(vhu)*1e6
 let high_dn = -i(vhd)*1e6
+
+let leak = abs(i(vlp)) + abs(i(vlf))
+let leak_share = 200*leak/(abs(i(vmu)) + abs(i(vmd)))
 
 let mis_main = 200*abs(main_up - main_dn)/(main_up + main_dn)
 let mis_prop = 200*abs(prop_up - prop_dn)/(prop_up + prop_dn)
@@ -88,7 +101,9 @@ else
     let up_mid = main_up[k]
     let dn_mid = main_dn[k]
     let ratio = (prop_up[k] + prop_dn[k])/(up_mid + dn_mid)
-    let leak = abs(i(vmo)[k])*1e9
+    let off_na = abs(i(vmo)[k])*1e9
+    let leak_na = vecmax(leak)*1e9
+    let leak_pct = vecmax(leak_share)
     let vtp = v(vdd)[0] - v(vtg)[0]
     let low_end = vecmin(v(low))
     let high_end = vecmax(v(high))
@@ -97,7 +112,9 @@ else
     echo "i_up_ua = $&up_mid"
     echo "i_dn_ua = $&dn_mid"
     echo "prop_ratio = $&ratio"
-    echo "leak_na = $&leak"
+    echo "off_na = $&off_na"
+    echo "leak_na = $&leak_na"
+    echo "leak_pct = $&leak_pct"
     echo "vtp_v = $&vtp"
     echo "prop_low_v = $&low_end"
     echo "prop_high_v = $&high_end"
