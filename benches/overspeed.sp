@@ -48,11 +48,11 @@ let n = 0
 while n le 4
   alterparam nsel = $&n
   reset
-  tran 4p 45n 0 4p
+  tran 4p 36n 0 4p
   let m = 4 + n
   let ratio = 2*m
   let vmid = v(vdd)[0]/2
-  let settle = 14e-9
+  let settle = 10e-9
   let len = length(time)
   let t0 = time[0,len-2]
   let t1 = time[1,len-1]
