@@ -41,7 +41,7 @@ loop: netlists $(VENV)/done
 	python3 -m radphase.plots build/signoff/radphase.sim.loop/spec/loop/tt build/signoff/radphase.sim.osc/spec/osc/tt doc
 
 phases: netlists $(VENV)/done
-	signoff sim dev/phases.toml phases --corner tt --samples 20
+	signoff sim -j 2 dev/phases.toml phases --corner tt,ss,ff --samples 20
 
 loop-full: netlists $(VENV)/done
 	signoff sim $(CONFIG) loop_full --corner tt
