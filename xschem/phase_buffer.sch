@@ -126,11 +126,12 @@ N 3060 160 3380 160 {lab=vss}
 N 3380 160 3700 160 {lab=vss}
 N 3700 160 4080 160 {lab=vss}
 N 4080 160 4100 160 {lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 100 -340 0 0 {name=Ra1 W=1 L=12.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 100 -340 0 0 {name=Ra1 W=1 L=5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 80 -340 0 0 {name=l1 sig_type=std_logic lab=vss}
-T {5 kOhm degeneration
-lowers the mirror offset} 160 -360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 420 -340 0 0 {name=Ra2 W=1 L=12.5 model=res_high_po spiceprefix=X mult=1}
+T {2 kOhm degeneration lowers the mirror
+offset; 5 kOhm let the latch hold ya
+at 4 GHz (ff, -40 C)} 160 -360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 420 -340 0 0 {name=Ra2 W=1 L=5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 -340 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 80 -240 0 0 {name=Ma4 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 100 -240 0 1 {name=l3 sig_type=std_logic lab=vdd}
@@ -162,9 +163,9 @@ C {devices/lab_pin.sym} 220 70 0 0 {name=l10 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 60 -60 0 0 {name=l11 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 380 -60 0 0 {name=l12 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 840 -150 0 1 {name=l13 sig_type=std_logic lab=ya}
-C {sky130_fd_pr/res_high_po.sym} 1200 -340 0 0 {name=Rb1 W=1 L=12.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 -340 0 0 {name=Rb1 W=1 L=5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1180 -340 0 0 {name=l14 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1520 -340 0 0 {name=Rb2 W=1 L=12.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1520 -340 0 0 {name=Rb2 W=1 L=5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 -340 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1180 -240 0 0 {name=Mb4 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -240 0 1 {name=l16 sig_type=std_logic lab=vdd}
