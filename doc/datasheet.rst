@@ -187,38 +187,65 @@ on transistors alone. Corner ranges list tt, ss and ff.
    * - pfd minimum pulse, dead zone
      - 297 (tt), 395 (ss), 215 (ff) ps; none down to 1 ps
      - pfd bench
-   * - divider at the ring's fastest (vctrl = 0.25 V)
-     - 357 to 503 miscounts, not met
+   * - divider at the ring's fastest (band 0, vctrl = 0.25 V), every N
+     - no miscount at 2755 (tt), 1975 (ss) and 3861 (ff) MHz
      - overspeed bench
 
 Phase spacing on the schematic
 ------------------------------
 
-The phases bench ran once outside CI with 20 fixed-seed mismatch samples at
-tt, with the command ``signoff sim signoff/radphase.toml phases --corner tt
---samples 20`` while the bench was declared there. The bench now lives in
-``dev/phases.toml`` and ``make phases`` runs the same. Every sample chose band 0
-and ran at 798.5 to 803.0 MHz.
+The phases bench runs outside CI on the schematic with 20 fixed-seed mismatch
+samples a corner. ``make phases`` runs ``signoff sim -j 2 dev/phases.toml
+phases --corner tt,ss,ff --samples 20``, which takes about 100 minutes a
+corner on two shared cores. The figures below come from the tt part of it,
+``signoff sim -j 2 dev/phases.toml phases --corner tt --samples 20``, with the
+ring's loads on pfet_01v8_lvt and the phase buffer's tapered output chain. That
+run was stopped after its first eight samples, so the tt figures cover samples
+1 to 7. Sample 4 gave no figure. Its log stops in the operating point of the first
+band-search transient, after gmin and source stepping failed. The ss and ff corners were not run with 20 samples. The
+first sample at ss (``--corner ss --samples 2``, stopped after it) chose band 1
+and gave 9.5 ps and 50.0 to 51.9 %.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Limit
-     - Result
+     - tt
    * - largest adjacent-phase spacing error
      - 6 ps
-     - 14.1 ps (3.8 to 14.1 over the samples, 19 of 20 over the limit)
+     - 12.6 ps (5.4 to 12.6 over six samples, five over the limit)
    * - duty cycle of the eight phases
      - 47 to 53 %
-     - 48.5 to 51.6 %
-   * - spacing error with no mismatch
-     - none
-     - 0.07 (tt), 0.09 (ss), 0.09 (ff) ps
+     - 49.4 to 52.1 %
 
-The phase buffer alone showed a delay spread of about 2.7 ps rms in scratch
-runs of 3 seeds of 16 samples, and the ring's own crossings are off by up to 6.8 ps in two samples, so
-both miss the 1.3 ps budget of the design review. The row stays open.
+The shares of ring and buffer were measured in scratch runs at tt, band 0 and
+800 MHz, with mismatch switched on for one group of devices at a time and the
+same seeds (1 to 3). They were taken before the ring's loads moved to
+pfet_01v8_lvt and before the buffer's output chain was added.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices with mismatch
+     - Largest of the eight spacing errors
+   * - ring loads (pfet_01v8, L = 0.15 um)
+     - 6.2 to 8.0 ps
+   * - ring input pairs and tails
+     - 1.6 to 2.2 ps
+   * - band banks
+     - 0.07 ps
+   * - buffer mirrors and degeneration
+     - 3.9 to 10.5 ps
+   * - buffer input pairs
+     - 2.9 to 4.0 ps
+   * - buffer inverters, latch and output
+     - 2.4 to 3.4 ps
+
+Both the ring and the buffer miss the 1.3 ps a spacing of the design review,
+so the row stays open. Larger buffer input pairs do not help on their own,
+because the buffers are a large part of the ring node capacitance: doubling
+their width slowed the ring from 776 to 604 MHz at fixed vctrl.
 
 Figures not yet measured
 ------------------------

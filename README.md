@@ -45,8 +45,8 @@ figure is named beside it.
 | bias settling from vctrl = vdd, with the real loop filter | at most 1000 ns | 249 (ff) to 704 (ss) ns | bias_start bench |
 | preset divider Thevenin resistance | at most 10 kOhm | 4.0 kOhm | taps bench, ss |
 | pfd minimum pulse | at least 150 ps | 215 ps (ff) to 395 ps (ss) | pfd bench |
-| adjacent-phase spacing, 20 mismatch samples, tt | at most 6 ps | 14.1 ps (not met) | phases bench, run once outside CI |
-| divider at the ring's fastest | no miscount | 357 to 503 miscounts (not met) | overspeed bench |
+| adjacent-phase spacing, mismatch samples, tt | at most 6 ps | 12.6 ps over six samples (not met) | phases bench outside CI, stopped after its first eight samples |
+| divider at the ring's fastest | no miscount | none at 2755 (tt), 1975 (ss) and 3861 (ff) MHz | overspeed bench |
 
 The model rows, lock and the model comparison are not met at ss, where the
 ring's response to vbp has the opposite sign to tt and the proportional pump
@@ -70,7 +70,8 @@ item is on the pending list.
 | `make check` | the test command that CI runs (`.ci/run`): installs the Python packages, netlists the cells, runs pytest, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
 Other targets: `make netlists`, `make test` (pytest only), `make signoff`,
-`make phases` (the 20-sample mismatch run of the phases bench, outside CI) and
+`make phases` (the 20-sample mismatch run of the phases bench at tt, ss and ff,
+outside CI) and
 `make loop-full`, which runs the whole loop on transistors at tt (see below).
 
 ## Layout of the repository
@@ -83,7 +84,7 @@ Other targets: `make netlists`, `make test` (pytest only), `make signoff`,
 | `radphase/` | measurement code, the phase-domain model and the model and loop benches |
 | `tests/` | pytest tests of the measurement code, the model and the bench helpers |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |
-| `dev/` | a behavioural loop deck used while the blocks were designed; it feeds no row |
+| `dev/` | the configuration of the phases bench, run outside CI until the vco is drawn, and a behavioural loop deck used while the blocks were designed, which feeds no row |
 | `doc/` | design review, design failures, datasheet, and plots drawn by `radphase/plots.py` from the loop and osc bench folders (`make loop`) |
 
 ## The loop bench
