@@ -200,8 +200,8 @@ phases --corner tt,ss,ff --samples 20``, which takes about 100 minutes a
 corner on two shared cores. The figures below come from the tt part of it,
 ``signoff sim -j 2 dev/phases.toml phases --corner tt --samples 20``, with the
 ring's loads on pfet_01v8_lvt and the phase buffer's tapered output chain. That
-run was stopped after its first eight samples, so the tt figures cover samples
-1 to 7. Sample 4 gave no figure. Its log stops in the operating point of the first
+run was stopped during its ninth and tenth samples, so the tt figures cover
+samples 1 to 8. Sample 4 gave no figure. Its log stops in the operating point of the first
 band-search transient, after gmin and source stepping failed. The ss and ff corners were not run with 20 samples. The
 first sample at ss (``--corner ss --samples 2``, stopped after it) chose band 1
 and gave 9.5 ps and 50.0 to 51.9 %.
@@ -214,7 +214,7 @@ and gave 9.5 ps and 50.0 to 51.9 %.
      - tt
    * - largest adjacent-phase spacing error
      - 6 ps
-     - 12.6 ps (5.4 to 12.6 over six samples, five over the limit)
+     - 12.6 ps (4.9 to 12.6 over seven samples, five over the limit)
    * - duty cycle of the eight phases
      - 47 to 53 %
      - 49.4 to 52.1 %

@@ -45,7 +45,7 @@ figure is named beside it.
 | bias settling from vctrl = vdd, with the real loop filter | at most 1000 ns | 249 (ff) to 704 (ss) ns | bias_start bench |
 | preset divider Thevenin resistance | at most 10 kOhm | 4.0 kOhm | taps bench, ss |
 | pfd minimum pulse | at least 150 ps | 215 ps (ff) to 395 ps (ss) | pfd bench |
-| adjacent-phase spacing, mismatch samples, tt | at most 6 ps | 12.6 ps over six samples (not met) | phases bench outside CI, stopped after its first eight samples |
+| adjacent-phase spacing, mismatch samples, tt | at most 6 ps | 12.6 ps over seven samples (not met) | phases bench outside CI, stopped after its first eight samples |
 | divider at the ring's fastest | no miscount | none at 2755 (tt), 1975 (ss) and 3861 (ff) MHz | overspeed bench |
 
 The model rows, lock and the model comparison are not met at ss, where the
