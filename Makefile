@@ -52,7 +52,7 @@ crossings: netlists $(VENV)/done
 	-signoff sim dev/crossings.toml $(CROSSING_BENCHES) --out build/signoff/crossings
 
 phases: netlists $(VENV)/done
-	signoff sim dev/phases.toml phases --corner tt --samples 20
+	signoff sim -j 2 dev/phases.toml phases --corner tt,ss,ff --samples 20
 
 logic: $(VENV)/done
 	python3 tests/logic/run.py
