@@ -81,9 +81,15 @@ def crossover(p):
 
 
 def phase_margin(p):
-    """Phase margin in degrees, sampling delay included."""
+    """Phase margin in degrees, sampling delay included.
+
+    The phase is summed from its parts rather than read from the complex gain,
+    which would wrap to +180 degrees once the delay takes it past -180.
+    """
     omega = crossover(p)
-    return 180.0 + math.degrees(np.angle(open_loop(p, omega)))
+    integral = p.i_cp * p.k_v / p.c1
+    phase = -math.pi + math.atan2(p.df_prop * omega, integral) - omega / (2.0 * p.f_ref)
+    return 180.0 + math.degrees(phase)
 
 
 def bandwidth(p):

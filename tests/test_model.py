@@ -90,3 +90,13 @@ def test_rejects_non_positive_steps(name):
         model.phase_error_response(plan_loop(**{name: -1e6}), 1e-9, 3)
     with pytest.raises(ValueError):
         model.phase_error_response(plan_loop(**{name: float("nan")}), 1e-9, 3)
+
+
+def test_margin_does_not_wrap_when_the_delay_passes_minus_180():
+    # a proportional step of a hundredth leaves the loop a double integrator plus delay
+    loop = plan_loop(df_prop=0.003 * 800e6)
+    margin = model.phase_margin(loop)
+    assert -10 < margin < 5
+    omega = model.crossover(loop)
+    assert margin == pytest.approx(math.degrees(math.atan2(loop.df_prop * omega, loop.i_cp * loop.k_v / loop.c1))
+                                   - math.degrees(omega / (2 * 50e6)), abs=1e-9)
