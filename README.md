@@ -9,8 +9,8 @@ stands in for the loop filter resistor. A switched-capacitor band bank on every
 ring node covers the spread of the ring over corners.
 
 ```
- ref ──► pfd ──up/dn──► charge_pump (main, m = 1) ──► vctrl ── loop_filter (C1 to vdd, preset)
-          ▲     └─dn/up─► charge_pump (proportional, m = 56) ──► vbp
+ ref ──► pfd ──up/dn──► charge_pump (main, m = 4) ──► vctrl ── loop_filter (C1 to vdd, preset)
+          ▲     └─up/dn─► charge_pump (proportional, m = 76) ──► vbp
           │                                   vctrl ──► bias_gen ──► vbp, vbn
           │            ┌──────────────── vco ──────────────────────┐
           │            │ ring: 4 × delay_cell, 8 × band_bank       │
@@ -28,29 +28,30 @@ figure is named beside it.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| lock at N = 16, tt: peak deviation of the phase error over the last 20 reference cycles | at most 10 ps | 0.034 ps | loop bench, settling run (pumps, filter, bias and pfd on transistors; ring and dividers fitted at tt) |
-| lock at N = 16, tt, whole loop on transistors | at most 10 ps | 1.35 ps | `make loop-full`, run once outside CI |
-| lock at N = 16, ff (ss not met, see below) | at most 10 ps | 3.3 ps (the bench then ran past its time limit, so signoff records no figure) | loop bench, settling run at ff |
-| divider count in lock, tt | 16 each cycle | 16 in every cycle of both runs | loop bench, twelve-cycle transistor runs |
-| correction sign, tt (ref 150 ps late against 150 ps early) | vctrl higher and ring slower when ref is late | +0.08 mV, -0.45 MHz | loop bench, twelve-cycle transistor runs |
-| supply power at 800 MHz, tt, 50 fF lane loads | at most 20 mW | 11.5 mW | loop bench, twelve-cycle transistor run |
-| model against the settling run, tt | at most 20 % | 8.8 % | loop bench |
-| damping, phase margin, bandwidth at N = 16, tt | 55 degrees, 1 to 5 MHz | 1.07, 73.5 degrees, 1.59 MHz | model bench (model from measured blocks) |
-| damping, phase margin, bandwidth at N = 8, tt | 55 degrees, 1 to 5 MHz | 1.14, 74.5 degrees, 1.69 MHz | model bench (model from measured blocks) |
-| damping, phase margin, bandwidth at N = 16, ff | 55 degrees, 1 to 5 MHz | 1.64, 77.0 degrees, 2.72 MHz | model bench (model from measured blocks) |
+| lock at N = 16: peak deviation of the phase error over the last 20 reference cycles | at most 10 ps | 0.00015 ps (tt), 0.040 ps (ss) | loop bench, settling run (pumps, filter, bias and pfd on transistors; ring and dividers fitted at the corner) |
+| static phase offset, N = 16 | reported | -61 ps (tt), -72 ps (ss), fb early | loop bench, settling run |
+| model against the settling run | at most 20 % | 16.0 % (tt), 11.0 % (ss) | loop bench |
+| divider count in lock | 16 each cycle | 16 in every cycle (tt, ss) | loop bench, ten transistor cycles |
+| correction over ten cycles, reference 300 ps late | fb moves towards ref and vctrl rises, by more than the free ring's drift | -299 to +11 ps against 14 ps of drift, vctrl +0.38 mV (tt); -300 to +43 ps against 29 ps, +0.39 mV (ss) | loop bench, ten transistor cycles |
+| supply power near 800 MHz, 50 fF lane loads | at most 20 mW | 15.1 mW (tt, ring at 799.8 MHz) | loop bench, ten transistor cycles |
+| phase margin and bandwidth at N = 16 | 55 degrees, 1 to 5 MHz | 64.8 degrees, 1.89 MHz (tt); 69.3, 1.46 (ss); 62.4, 2.29 (ff) | model from measured blocks |
+| phase margin and bandwidth at N = 8 | 55 degrees, 1 to 5 MHz | 71.6 degrees, 1.57 MHz (ss); 66.7, 2.42 (ff) | model from measured blocks |
+| proportional steps up and down, N = 16 | within 1.5:1 | +152 and -103 MHz (tt, 1.48), +111 and -99 (ss, 1.12), +193 and -105 (ff, 1.83, not met) | model bench, proportional pump on the ring |
+| leakage onto vctrl in lock, in percent of the main pump | at most 0.5 % | 0.021 % (ss, 125 C) | pump bench |
 | band 0 at the fast window edge | at least 1250 MHz before extraction | 2233 MHz (ss) to 2603 MHz (ff) | osc bench |
 | band 7 at the slow window edge | at most 350 MHz before extraction | 47 MHz (ss) to 1.7 MHz (ff) | osc bench |
 | least overlap of adjacent bands | at least 10 % | 97.8 % | osc bench, ss |
-| pump mismatch over the window | at most 10 % | 1.92 % | pump bench, ss |
+| pump mismatch, main pump over the window and proportional pump over its step | at most 10 % | 0.99 % (ss) | pump bench |
 | bias settling from vctrl = vdd, with the real loop filter | at most 1000 ns | 249 (ff) to 704 (ss) ns | bias_start bench |
 | preset divider Thevenin resistance | at most 10 kOhm | 4.0 kOhm | taps bench, ss |
 | pfd minimum pulse | at least 150 ps | 215 ps (ff) to 395 ps (ss) | pfd bench |
 | adjacent-phase spacing, 20 mismatch samples, tt | at most 6 ps | 14.1 ps (not met) | phases bench, run once outside CI |
 | divider at the ring's fastest | no miscount | 357 to 503 miscounts (not met) | overspeed bench |
 
-The model rows, lock and the model comparison are not met at ss, where the
-ring's response to vbp has the opposite sign to tt and the proportional pump
-acts the wrong way (see `doc/failures.rst`).
+The proportional pump is wired the classic way (up lowers vbp and speeds the
+ring up), now that the ring's response to vbp has the classic sign at every
+corner. The pumps take 4 pump units for the main pump and 76 for the
+proportional pump, with C1 of 40 pF.
 
 The figures at every corner, with the rows that are not met yet, are in the
 signoff report (`build/signoff/radphase/report.json` and
