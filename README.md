@@ -35,13 +35,14 @@ figure is named beside it.
 | correction over ten cycles, reference 300 ps late | fb moves towards ref and vctrl rises, by more than the free ring's drift | -299 to +11 ps against 14 ps of drift, vctrl +0.38 mV (tt); -300 to +43 ps against 29 ps, +0.39 mV (ss) | loop bench, ten transistor cycles |
 | supply power near 800 MHz, 50 fF lane loads | at most 20 mW | 15.1 mW (tt, ring at 799.8 MHz) | loop bench, ten transistor cycles |
 | phase margin and bandwidth at N = 16 | 55 degrees, 1 to 5 MHz | 64.8 degrees, 1.89 MHz (tt); 69.3, 1.46 (ss); 62.4, 2.29 (ff) | model from measured blocks |
-| phase margin and bandwidth at N = 8 | 55 degrees, 1 to 5 MHz | 71.6 degrees, 1.57 MHz (ss); 66.7, 2.42 (ff) | model from measured blocks |
+| phase margin and bandwidth at N = 8 | 55 degrees, 1 to 5 MHz | 68.5 degrees, 1.95 MHz (tt); 71.6, 1.57 (ss); 66.7, 2.42 (ff) | model from measured blocks |
+| cold start to lock, N = 8 to 16 | at most 40 us | 13.1 to 15.2 us (tt) | model bench, pll_ctrl's sequence on the measured band table and taps |
 | proportional steps up and down, N = 16 | within 1.5:1 | +152 and -103 MHz (tt, 1.48), +111 and -99 (ss, 1.12), +193 and -105 (ff, 1.83, not met) | model bench, proportional pump on the ring |
-| leakage onto vctrl in lock, in percent of the main pump | at most 0.5 % | 0.021 % (ss, 125 C) | pump bench |
+| leakage onto vctrl in lock, in percent of the main pump | at most 0.5 % | 0.0055 % (ss, 125 C; 0.25 nA against 7.1 uA) | pump bench |
 | band 0 at the fast window edge | at least 1250 MHz before extraction | 2233 MHz (ss) to 2603 MHz (ff) | osc bench |
 | band 7 at the slow window edge | at most 350 MHz before extraction | 47 MHz (ss) to 1.7 MHz (ff) | osc bench |
 | least overlap of adjacent bands | at least 10 % | 97.8 % | osc bench, ss |
-| pump mismatch, main pump over the window and proportional pump over its step | at most 10 % | 0.99 % (ss) | pump bench |
+| pump mismatch, main pump over the window and proportional pump over its step | at most 10 % | 0.70 (tt) to 0.99 % (ss) | pump bench |
 | bias settling from vctrl = vdd, with the real loop filter | at most 1000 ns | 249 (ff) to 704 (ss) ns | bias_start bench |
 | preset divider Thevenin resistance | at most 10 kOhm | 4.0 kOhm | taps bench, ss |
 | pfd minimum pulse | at least 150 ps | 215 ps (ff) to 395 ps (ss) | pfd bench |
