@@ -36,7 +36,7 @@ figure is named beside it.
 | supply power near 800 MHz, 50 fF lane loads | at most 20 mW | 15.1 mW (tt, ring at 799.8 MHz) | loop bench, ten transistor cycles |
 | phase margin and bandwidth at N = 16 | 55 degrees, 1 to 5 MHz | 64.8 degrees, 1.89 MHz (tt); 69.3, 1.46 (ss); 62.4, 2.29 (ff) | model from measured blocks |
 | phase margin and bandwidth at N = 8 | 55 degrees, 1 to 5 MHz | 68.5 degrees, 1.95 MHz (tt); 71.6, 1.57 (ss); 66.7, 2.42 (ff) | model from measured blocks |
-| cold start to lock, N = 8 to 16 | at most 40 us | 13.1 to 15.2 us (tt) | model bench, pll_ctrl's sequence on the measured band table and taps |
+| cold start to lock, N = 8 to 16 | at most 40 us | 13.1 to 15.2 us (tt), 15.4 to 17.8 us (ss) | model bench, pll_ctrl's sequence on the measured band table and taps |
 | proportional steps up and down, N = 16 | within 1.5:1 | +152 and -103 MHz (tt, 1.48), +111 and -99 (ss, 1.12), +193 and -105 (ff, 1.83, not met) | model bench, proportional pump on the ring |
 | leakage onto vctrl in lock, in percent of the main pump | at most 0.5 % | 0.0055 % (ss, 125 C; 0.25 nA against 7.1 uA) | pump bench |
 | band 0 at the fast window edge | at least 1250 MHz before extraction | 2233 MHz (ss) to 2603 MHz (ff) | osc bench |
