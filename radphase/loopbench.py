@@ -189,6 +189,8 @@ def settling_deck(corner, op, loads):
     kup = op.df_up / op.dv_up
     kdn = op.df_dn / op.dv_dn
     offset = op.vbp_offset
+    # the up gain applies on the side of vbp that up drives it to, which the wiring sets
+    up_sign = 1 if op.dv_up > 0 else -1
     dv = f"(v(vbp) - v(vctrl) - {offset:.6e})"
     lines = [
         f".param vdd={corner.vdd}",
@@ -206,7 +208,7 @@ def settling_deck(corner, op, loads):
         f"cring_vbn vbn 0 {loads['c_vbn']:.4e}",
         # ring frequency offset from the operating point, integrated as cycles
         f"bring 0 slip i = {op.k_v:.5e}*({op.vctrl:.6f} - v(vctrl)) + "
-        f"({dv} > 0 ? {kup:.5e}*{dv} : {kdn:.5e}*{dv})",
+        f"({dv}*{up_sign} > 0 ? {kup:.5e}*{dv} : {kdn:.5e}*{dv})",
         "cslip slip 0 1",
         # divider output, rising when the ring has run a whole multiple of N cycles
         f"bfb fb_source 0 v = {corner.vdd / 2}*(1 + tanh(6*sin(2*pi*({op.frequency:.8e}*(time - {FB_START:.4e}) "

@@ -53,3 +53,17 @@ def test_reference_rises_at_the_given_times():
     assert rises == pytest.approx([1e-9, 25e-9, 45e-9], abs=1e-15)
     # the first pulse falls before the second edge
     assert time[3] < 25e-9 - 50e-12
+
+
+def test_behavioural_ring_takes_the_up_gain_on_the_side_up_drives_vbp():
+    corner = blocks.Corner(name="tt", header="h", netlist="n", folder=".", vdd=1.8)
+    loads = {"c_vbp": 2.6e-13, "c_vbn": 8.6e-13}
+    classic = blocks.OperatingPoint(n=16, band=2, vctrl=0.76, frequency=8e8, k_v=1.7e9, df_prop=1.27e8, reach=1e9,
+                                    df_up=1.52e8, df_dn=-1.03e8, vbp_offset=0.0, dv_up=-0.0816, dv_dn=0.0946)
+    deck = loopbench.settling_deck(corner, classic, loads)
+    line = next(text for text in deck.splitlines() if text.startswith("bring "))
+    # up lowers vbp: the up gain (1.52e8 / -0.0816) must serve negative deviations
+    assert "*-1 > 0 ? -1.86275e+09*" in line
+    swapped = blocks.OperatingPoint(**{**classic.__dict__, "dv_up": 0.0816, "dv_dn": -0.0946})
+    line = next(text for text in loopbench.settling_deck(corner, swapped, loads).splitlines() if text.startswith("bring "))
+    assert "*1 > 0 ? 1.86275e+09*" in line
