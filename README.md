@@ -28,9 +28,9 @@ figure is named beside it.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| lock at N = 16: peak deviation of the phase error over the last 20 reference cycles | at most 10 ps | 0.00015 ps (tt), 0.040 ps (ss) | loop bench, settling run (pumps, filter, bias and pfd on transistors; ring and dividers fitted at the corner) |
-| static phase offset, N = 16 | reported | -61 ps (tt), -72 ps (ss), fb early | loop bench, settling run |
-| model against the settling run | at most 20 % | 16.0 % (tt), 11.0 % (ss) | loop bench |
+| lock at N = 16: peak deviation of the phase error over the last 20 reference cycles | at most 10 ps | 0.0014 ps (tt); 0.040 ps (ss) and 0.000014 ps (ff) before the fix below | loop bench, settling run (pumps, filter, bias and pfd on transistors; ring and dividers fitted at the corner) |
+| static phase offset, N = 16 | reported | -61 ps (tt), -72 ps (ss), -51 ps (ff), fb early | loop bench, settling run |
+| model against the settling run | at most 20 % | 11.7 % (tt); 11.0 % (ss) and 30.4 % (ff, not met) before the fix below | loop bench |
 | divider count in lock | 16 each cycle | 16 in every cycle (tt, ss) | loop bench, ten transistor cycles |
 | correction over ten cycles, reference 300 ps late | fb moves towards ref and vctrl rises, by more than the free ring's drift | -299 to +11 ps against 14 ps of drift, vctrl +0.38 mV (tt); -300 to +43 ps against 29 ps, +0.39 mV (ss) | loop bench, ten transistor cycles |
 | supply power near 800 MHz, 50 fF lane loads | at most 20 mW | 15.1 mW (tt, ring at 799.8 MHz) | loop bench, ten transistor cycles |
@@ -48,6 +48,11 @@ figure is named beside it.
 | pfd minimum pulse | at least 150 ps | 215 ps (ff) to 395 ps (ss) | pfd bench |
 | adjacent-phase spacing, 20 mismatch samples, tt | at most 6 ps | 14.1 ps (not met) | phases bench, run once outside CI |
 | divider at the ring's fastest | no miscount | 357 to 503 miscounts (not met) | overspeed bench |
+
+The ss and ff settling runs above were made while the fitted ring still gave
+a dn pulse the gain of an up pulse, a choice left from the earlier wiring; the
+tt figures are from the settling run repeated after that fix, and ss and ff
+have not been run again.
 
 The proportional pump is wired the classic way (up lowers vbp and speeds the
 ring up), now that the ring's response to vbp has the classic sign at every
