@@ -31,11 +31,10 @@ Findings of the first review
      - The model bench prints zeta, crossover, bandwidth and phase margin
        at N = 8 and N = 16 at every corner from measured block values
        (rows bandwidth_n8, bandwidth_n16, phase_margin_n8,
-       phase_margin_n16). With the measured ring gain the planned ratios
-       gave zeta = 0.27, so the loop now uses a = 1/275, x = 56 and
-       C1 = 40 pF (zeta 1.07 at tt). At ss the proportional path has the
-       wrong sign, which is open. model_match compares the model with the
-       loop bench's settling run.
+       phase_margin_n16). With the classic-sign ring the loop uses a main
+       pump of 4 units, a proportional pump of 76 and C1 = 40 pF (64.8
+       degrees and 1.89 MHz at tt, N = 16). model_match compares the model
+       with the loop bench's settling run.
    * - D2
      - The schematic reaches 1.0 GHz in band 0 at ss, and an extracted ring
        keeps 0.6 of that, so range_high fails after layout.
@@ -117,8 +116,71 @@ Findings of the first review
      - The model bench stays under 8 minutes a corner.
      - The CPU time of each bench in the CI log.
 
-Findings of the second review
------------------------------
+Cases of the second review of the plan
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Band k runs 520 to 780 MHz and band k+1 360 to 550 MHz (16 % overlap).
+       For N = 10 and N = 12 the search ends between them, and whichever band
+       it keeps misses one of the two. Neither is an end band, so no reach
+       check runs and no_band stays low.
+     - serious
+     - The reach check runs at the guard tap towards N after every search
+       result, and moves one band towards N when it fails.
+     - The reach check and its one-band move are in pll_ctrl. The logic
+       bench runs all five N on a band table at exactly the least overlap,
+       and on band tables that reach N only at a window edge (logic_bench,
+       no failure).
+   * - C2
+     - In lock the ref toggle changes at the fb sampling instant, so jitter
+       decides each sample and four fb edges can pass without a seen toggle.
+       Loss of reference is then set while ref runs.
+     - serious
+     - The toggle flips on the falling edge of ref, half a cycle from the fb
+       sampling edge.
+     - pll_ctrl flips the toggle on the falling edge of ref. The logic
+       bench locks with ref and fb edges coincident and skewed both ways
+       with jitter (logic_bench, no failure).
+   * - C3
+     - The taps are fractions of vdd while the window is fixed below vdd. At
+       1.71 V the fast tap gives vdd - vctrl = 1.14 V, so band 0 at ss
+       counts about 62 against 64 at N = 16 and no_band is raised although
+       800 MHz is reachable.
+     - serious
+     - The taps are offsets below vdd, or range and overlap are taken at the
+       real tap voltages, and the model's cold start uses the real taps.
+     - Open. The preset taps are still fractions of vdd and the slow tap
+       lies outside the 0.8 to 1.2 V window, so the cold-start model uses
+       the real taps. Listed in signoff/pending (case_taps_follow_vdd).
+   * - C4
+     - A band chosen at -40 C need not reach N at 125 C while locked. With
+       10 % drift the top of a band falls below N f_ref and lock is lost.
+     - serious
+     - The band chosen at either temperature extreme must still reach N
+       inside the window at the other, for every N, and band overlap is
+       sized from the measured drift.
+     - The cold-start model checks the band chosen at one end against the
+       table at the other. At tt the ring is 90 % faster at 125 C than at
+       -40 C at 0.8 V below vdd (scratch runs of the vco deck), so the
+       rule cannot yet be met. Listed in signoff/pending
+       (case_band_over_temperature).
+
+Review of the changes after the first loop
+------------------------------------------
+
+The first loop measured a ring gain of 4.6 GHz/V, bands that tuned by more
+than 50:1 and a proportional path whose sign changed between corners. The
+changed plan was reviewed again by arithmetic on concrete cases, with the first
+loop's measured figures. No circuit was simulated for the review.
 
 .. list-table::
    :header-rows: 1
@@ -130,43 +192,140 @@ Findings of the second review
      - Fix
      - Covered by
    * - R1
-     - Band k runs 520 to 780 MHz and band k+1 360 to 550 MHz (16 % overlap).
-       For N = 10 and N = 12 the search ends between them, and whichever band
-       it keeps misses one of the two. Neither is an end band, so no reach
-       check runs and no_band stays low.
+     - With a 10 kOhm tap and C1 = 40 pF the tap time constant is 0.4 us. A
+       reach check that waits one time constant after a 0.15 V tap step
+       counts 16 mV short of the tap, which reads 5.5 % fast near the slow
+       edge, so a band 7 that reaches 388 MHz at N = 8 counts 65.5 against
+       64 and no_band is raised on a good part. A 0.2 us preset lead leaves
+       vctrl 0.45 V below vdd when the bias starts.
      - serious
-     - The reach check runs at the needed window edge for every search
-       result, and moves one band towards the target when it fails. The
-       logic bench tests all five N with bands at the least overlap.
-     - Logic release. Listed in signoff/pending.
+     - Every wait after a tap change is at least six tap time constants,
+       and the preset leads bias_en by at least three, as RTL parameters
+       computed from C1 and the tap resistance. The logic bench models the
+       tap's RC.
+     - The waits are RTL parameters of pll_ctrl computed from C1 and the
+       tap resistance, and the cold-start model reads them from the RTL.
+       The logic bench models the tap's RC, with taps at 1.71 and 1.89 V
+       (logic_bench). The bias_start bench measures settling from vctrl =
+       vdd at every corner (bias_settle).
    * - R2
-     - In lock the ref toggle changes at the fb sampling instant, so jitter
-       decides each sample and four fb edges can pass without a seen toggle.
-       Loss of reference is then set while ref runs.
+     - The plan's loop table still held a = 1/40, x = 24 and C1 = 20 pF. With
+       m = 24 at a = 1/275 and C1 = 40 pF the damping falls to 0.46 and the
+       phase margin to about 46 degrees. The bandwidth spread 1.59 to
+       2.72 MHz between tt and ff, so an ss the same factor below tt would
+       be under 1 MHz.
      - serious
-     - The toggle flips on the falling edge of ref, half a cycle from the fb
-       sampling edge. A logic bench case has jittered, coincident edges.
-     - Logic release. Listed in signoff/pending.
+     - The proportional pump is m = x, the typical bandwidth is centred near
+       2.2 MHz, and ss and N = 8 are measured before the ratios are frozen.
+     - The proportional pump is m = 76 and the main pump m = 4 with C1 =
+       40 pF. The model bench gives 1.89 MHz and 64.8 degrees at tt, 1.46
+       MHz and 69.3 degrees at ss, N = 16. The typical bandwidth stays
+       below 2.2 MHz, because a larger proportional pump takes the tt
+       steps past 1.5:1 (signoff/pending, bandwidth_centre). The wrong-m
+       fault moves phase_margin_n16.
    * - R3
-     - The taps are fractions of vdd while the window is fixed below vdd. At
-       1.71 V the fast tap gives vdd - vctrl = 1.14 V, so band 0 at ss
-       counts about 62 against 64 at N = 16 and no_band is raised although
-       800 MHz is reachable.
+     - The ring's response to vbp turns classic only as vdd - vctrl rises.
+       At ff it is wrong at 1.1 V and flat at 1.2 V, so a 1.0 to 1.3 V window
+       leaves the damping near zero at ff, and a slow edge at 1.1 V leaves
+       bands that tune by only 1.3 to 1.4:1.
      - serious
-     - Range and overlap are taken between the narrower of the window and
-       the real tap voltages at each corner, and the model's cold start
-       uses the real taps.
-     - The taps bench at ss gives the fast tap at 0.576 V, so
-       vdd - vctrl = 1.134 V there and the case holds for the plan. The
-       built ring still gives well over 800 MHz in band 0 at that point
-       (2233 MHz at 1.2 V, osc bench on the schematic), so the failure does not occur
-       yet, but the osc bench change and the reach check are open and
-       listed.
+     - The sign rule bounds the slow edge. df/dvbp is swept from 0.9 to
+       1.1 V below vdd in bands 0 and 7, at ff cold and ff hot, for biased
+       loads of 1 to 3 times the diode's width, and the means are chosen from
+       that sweep.
+     - The sweep below was run in scratch decks of the vco with the first
+       loop's loads. The classic sign at ff and -40 C came only from about
+       1.1 V below vdd, so the loads were moved to pfet_01v8_lvt with the
+       biased load twice the diode. The osc bench prints the sign and the
+       least slope of df/dvbp at every corner (rows osc_vbp_sign and
+       osc_vbp_slope, met at tt, ss and ff).
    * - R4
-     - A band chosen at -40 C need not reach N at 125 C while locked. With
-       10 % drift the top of a band falls below N f_ref and lock is lost.
+     - Each stage draws I_tail = n k C_B f V_gt. Scaled to 800 MHz at the
+       middle of a 1.0 to 1.3 V window the first loop's ring needs about
+       2 mA a stage, about 24 mW in all against 20 mW.
      - serious
-     - A check that the band chosen at either temperature extreme still
-       reaches N inside the window at the other, for every N, and band
-       overlap sized from the measured drift.
-     - Model release. Listed in signoff/pending.
+     - Power is budgeted from that relation before the window is fixed, and
+       the band grid places 800 MHz at tt towards the slow part of the
+       window.
+     - The ring draws 0.70 mA a stage at 800 MHz at tt (osc bench), and
+       the loop bench's transistor cycles give 15.1 mW in all at tt (row
+       power).
+   * - R5
+     - At -40 C band k (520 to 780 MHz) misses N = 10 and band k+1 (360 to
+       550 MHz) locks at 74 % of the window. After a 10 % drift at 125 C
+       band k+1 ends at 495 MHz and the part relocks.
+     - serious
+     - The reach check uses guard taps set in from each edge by the drift
+       measured at typical process between -40 and 125 C, the overlap is at
+       least twice that drift, and of two passing neighbours the one whose
+       mid-window count is nearer N is kept.
+     - Guard taps of 0.99 and 1.10 V below vdd follow from the measured
+       drift, and pll_ctrl keeps the nearer of two passing neighbours. The
+       overlap rule cannot be met with the present bands. Listed in
+       signoff/pending (case_band_over_temperature).
+   * - R6
+     - The buffer was allowed 50 +/- 1.5 % before mismatch, and mismatch
+       alone spanned 48.5 to 51.6 % at tt, so a corner at +1.5 % reaches
+       53.1 %.
+     - minor
+     - +/- 1 % systematic and +/- 1.5 % from mismatch.
+     - Rows duty_low and duty_high on the drawn vco. On the schematic the
+       phases bench gave 49.4 to 52.1 % over eight samples at tt.
+   * - R7
+     - With a 1.75 uA main pump, -35 dBc allows only a few nA of leakage on
+       vctrl at 125 C, and a clamp that bounds the fast edge within the
+       0.16 V left at 1.71 V either leaks into the spur or bounds nothing.
+     - minor
+     - The leakage on vctrl at 125 C, any clamp included, stays under 0.5 %
+       of the main pump current.
+     - The pump bench prints the leakage onto vctrl in percent of the main
+       pump current (row vctrl_leakage): 0.0055 % at ss and 125 C, with a
+       7.1 uA main pump. No clamp was needed, because the divider counts
+       at the ring's fastest (row divider_overspeed).
+   * - R8
+     - Acquisition from a guard tap 0.22 V from the lock point slews at
+       44 mV/us, at least 5 us, and each extra reach check adds 1.7 us.
+     - minor
+     - The lock-time budget is about 21 us, under 40 us.
+     - The model bench prints lock_time at every corner from pll_ctrl's
+       sequence on the measured band table.
+   * - R9
+     - At 1.59 MHz of bandwidth the ring's share of random jitter is 6.3 ps,
+       not 5 ps.
+     - minor
+     - The jitter budget is about 7.5 ps, under 10 ps.
+     - jitter_rms, with the contributions by source. The model estimate is
+       19.5 ps at tt, 18.8 ps of it from the bias generator, so the row is
+       not met and stays in signoff/pending.
+
+Sweep of the response to vbp
+----------------------------
+
+The sweep that the plan asks for before the window is fixed, on the first
+loop's loads (pfet_01v8, L = 0.15 um, diode 24 um, biased load r times the
+diode's width), in scratch runs of the vco with its bias generator, phase
+buffers, lane loads and div2, vbp moved by 20 mV with vbn held. The figures
+are df/dvbp in MHz/V at vdd - vctrl of 0.9, 1.0 and 1.1 V. The classic sign is
+negative.
+
+.. list-table::
+   :header-rows: 1
+
+   * - r
+     - ff, -40 C, 1.89 V
+     - ff, 125 C, 1.71 V
+   * - 1
+     - band 0: +9922, +8100, +4606; band 7: +3529, +3894, +2805
+     - band 0: -986, -1656, -1749; band 7: -266, -636, -758
+   * - 2
+     - band 0: +6958, +4476, -984; band 7: +2432, +2004, -151
+     - band 0: -2781, -1894, -1438; band 7: -1464, -1050, -832
+   * - 3
+     - band 0: +5589, +1703, -3070; band 7: +2090, +919, -1362
+     - band 0: -1199, -197, -147; band 7: -992, -514, -488
+
+A wider biased load gives the classic sign at ff and -40 C only from about
+1.1 V below vdd, and at three times the diode the tail saturates at 125 C. A
+longer load raises |V_tp| to 0.86 to 1.0 V. With pfet_01v8_lvt loads at
+L = 0.35 um and the biased load twice the diode, band 0 at ff and -40 C gives
+-2377, -2636 and -2790 MHz/V at 0.8, 0.9 and 1.0 V below vdd.

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a design that did not work on the way to the first loop, with
+Each entry is a design that did not work on the way, with
 its cause and the fix that was kept. Figures are from the schematic. For the
 blocks they come from each block's own bench, or a scratch copy of it, at the
 corner named; for the closed loop the run is named in the entry.
@@ -152,8 +152,8 @@ Minimum feed inverter
 Divider at the ring's fastest
    With vctrl at 0.25 V the ring in band 0 runs at 2.3 to 4.1 GHz over
    corners, and ph0 from the phase buffer no longer swings fully, so the
-   divider misses edges before div2. This is open and listed in
-   signoff/pending.
+   divider misses edges before div2. Mended in the second release (see
+   below).
 
 Preset too slow for the larger C1
    With C1 raised to 40 pF, the 18 kOhm preset divider left the bias settling
@@ -170,11 +170,9 @@ Proportional path of the wrong sign at ss
    above vctrl + 30 mV at ss. At ss the ring therefore slows as vbp rises
    (-8.7 MHz for +33 mV, +21.7 MHz for -27 mV, band 1, 800 MHz, model bench),
    and the
-   proportional pump, wired for tt, has the wrong sign there. This is open:
-   lock at ss and the model rows at ss stand in signoff/pending. A fix must
-   give the ring a monotonic response to vbp at every corner, for example by
-   loads that keep the symmetric-load behaviour, or by setting vbp away from
-   the bottom of the V.
+   proportional pump, wired for tt, has the wrong sign there. The ring's
+   loads were changed in the second release (see below), and the pump is now
+   wired the classic way.
 
 Pump switches sized for the old unit current
    After the pump unit was cut to about 1.8 uA, its steering switches and
@@ -193,3 +191,147 @@ Run time of the loop on transistors
    seconds. The loop bench uses the specification's
    two-run form: a settling run with the ring and dividers as equations fitted
    at the corner, and ten reference cycles on transistors alone.
+
+Second release
+--------------
+
+Each entry below was met while the ring was made to keep its proportional
+sign and the logic, the noise model and the other corners were built. Figures
+are from the schematic, from the bench or scratch run named.
+
+Proportional path of the wrong sign at ff
+   With the first loop's loads (pfet_01v8, L = 0.15 um) the ring's nodes stop
+   0.3 to 0.5 V below vdd at ff and -40 C, so the ring speeds up as vbp rises
+   (+9.9 GHz/V in band 0 at vdd - vctrl = 0.9 V, scratch run). A biased load
+   two or three times the diode's width gave the classic sign only from about
+   1.1 V up (sweep in doc/design_review.rst), and a longer load raised
+   |V_tp| to 0.86 to 1.0 V. The loads are now pfet_01v8_lvt at L = 0.35 um
+   with the biased device twice the diode, which gives -2.4 to -2.8 GHz/V at
+   ff and -40 C and the classic sign in every band at tt, ss and ff (osc
+   bench).
+
+Load threshold across temperature
+   pfet_01v8 at L = 0.15 um moves |V_tp| from 0.74 V at -40 C to 0.33 V at
+   125 C, so its current at a fixed source-gate voltage changed 2 to 5 times
+   over the range inside the window. The lvt loads change 1.1 to 1.4 times.
+
+Floating band-bank plates
+   Bottom plates behind open switches were left floating. In band 0 they
+   swung -0.4 to +0.2 V, forward-biased the switches' drain junctions and
+   crept, so the free-running ring drifted by about +5 MHz over 60 ns and the
+   first loop's ten-cycle transistor runs slid by -1.5 ns (pll deck with the
+   pumps off). A long pull-up pfet held the plates but loaded the node through
+   its channel and slowed band 0 by 12 %. The plates are now held at vdd
+   through 0.31 to 0.42 MOhm of res_xhigh_po and a minimum pfet.
+
+Input pair at twice the minimum length
+   An input pair at L = 0.3 um brought band 0 at the fast edge at ss down to
+   1190 MHz, below the 1250 MHz the schematic must reach, so the pair stays at
+   L = 0.15 um.
+
+Premature lock with a small ring gain
+   With low-gain bands the proportional step held a count of 32 while fb lagged
+   ref by more than half a cycle. Lock was declared, fb then crossed the
+   falling edge of ref where the count is sampled, a window read 31, and the
+   relock restarted the search every time. A count error in lock now returns to
+   acquisition in the same band, and a lock window counts only once fb has been
+   seen on the near side of ref for the direction the loop is pulling from
+   (logic bench).
+
+Band 0 never counted
+   When the search ended in band 0 with no step passing, band 0 had never been
+   counted, so the wrong guard tap was checked and band 0 was kept at every N.
+   Band 0 is now counted at mid-window in that case (logic bench).
+
+Old band kept after a change of N
+   Writing a new N while locked kept the old band. A write that changes nsel
+   now restarts the search (logic bench).
+
+Acquisition limit one cycle long
+   A floating-point ceiling rounded the 20 us acquisition limit up by one
+   reference cycle. The RTL parameter uses a rounding cast, which the
+   cold-start model reads from the RTL (logic bench).
+
+Drift of the first loop's transistor cycles
+   The ten-cycle runs of the first loop drifted from +-150 ps to -1.55 ns in
+   both directions. Switching the pumps on was not the cause: in a scratch
+   bench of the pfd, pumps, filter and bias with coincident edges, pump_en
+   adds no charge, and in lock the proportional pump nets +5.3 fC a cycle on
+   vbp. The ring was still settling from its cold start (the bias generator
+   for about 30 ns, the floating band-bank plates for much longer). The plates
+   are now held, and the cycles start from the saved state of a 150 ns free
+   run with the reference period set to 16 periods of the settled ring.
+
+Trimming vctrl before the cycles
+   Each vctrl step restarted the bias generator's transient, and three trims
+   did not converge on 800 MHz. The reference period is matched to the ring
+   instead.
+
+Phase margin read from the wrapped phase
+   For an underdamped loop the phase margin read from the angle of the complex
+   gain wrapped to +359 degrees, so the planted wrong-multiplier fault passed.
+   The phase is now summed from its parts, and the fault reads -1.1 degrees at
+   tt (model bench on a patched copy).
+
+Fitted ring gains on the wrong side
+   After the proportional pump was rewired the classic way, the settling run's
+   fitted ring still gave a dn pulse the gain of an up pulse. Mending it moved
+   model_match at tt from 16.0 to 11.7 %. The ss and ff settling runs predate
+   the mend.
+
+Hand runs without the simulator's init file
+   Scratch decks run without signoff's ngspice init file (ngbehavior=hsa) ran
+   the ring about 6 % fast (851 against 789 MHz). Scratch runs set
+   SPICE_USERINIT_DIR to the same file.
+
+Phase buffer too weak at the ring's fastest
+   With vctrl pulled to 0.25 V the ring in band 0 runs at 2 to 4 GHz, and ph0
+   peaked at 1.14 V into its lane load and the feed inverter, so div2 lost
+   edges (415 miscounts at tt). A tapered three-inverter output chain, with a
+   matching dummy on the other side, lets the divider count every edge at tt,
+   ss and ff (overspeed bench), so no clamp on vctrl is needed.
+
+Mirror degeneration and the output latch
+   With 5 kOhm of mirror degeneration in the phase buffer the output latch held
+   its state with the ring at 4 GHz at ff, and 329 feed edges were lost. The
+   degeneration is back at 2 kOhm.
+
+Model error of multi-finger nfets at ff
+   nfet_01v8 at L = 0.15 um with 6 um in two or three fingers stopped ngspice
+   at ff and -40 C with "Pclm is not positive". The buffer uses single-finger
+   devices of 2 to 2.5 um repeated with mult.
+
+Buffer input pairs as ring load
+   Doubling the phase buffer's input pairs slowed the ring from 776 to 604 MHz
+   at a fixed vctrl (tt, band 0), so the buffer cannot buy its matching with
+   input area. Its mirrors and the ring loads remain the largest shares of the
+   phase spacing error.
+
+Lost phases sample
+   One sample of the phases bench at tt stopped in the operating point of its
+   first band-search transient after gmin and source stepping failed. It is
+   not mended, and the bench may need nodesets.
+
+Bias generator noise
+   The noise model put 18.8 ps of the 19.5 ps integrated jitter at tt on the
+   bias generator, mostly flicker in the replica tails and the amplifier's nfet
+   mirrors (model estimate). Nine times the gate area in those devices and the
+   ring tails cut the bias generator's frequency noise at 1 MHz from 88 to
+   52 Hz/rtHz, but moved vbn, so the pumps that mirror it fell from 9.6 to
+   5.3 uA and the bandwidth from 1.89 to 1.26 MHz, and the estimate only fell
+   to 17.1 ps. A pole on vbn at 10 to 50 MHz removes under 1 % of the share,
+   because 95 % of it lies below 3 MHz. Neither change was kept, and the row
+   is not met.
+
+Supply sensitivity of the new ring
+   With vdd - vctrl held, the classic-sign ring moves by -118 MHz/V of supply,
+   against -25 MHz/V for the first loop's ring, so 10 mV of ripple gives
+   about 190 ps peak to peak (model estimate). With the phase buffers replaced
+   by fixed capacitors the ring gives +59 MHz/V, so the buffers' input load
+   sets most of it. This is not mended.
+
+Charge kicks of one sign
+   Kicks of one sign into a ring node charged the band-bank plates, and
+   repeated phases of the impulse sensitivity disagreed by up to 40 % of the
+   peak. The kicks alternate in sign, and the fit takes out a slow drift of
+   the period.
