@@ -3,24 +3,26 @@ radphase datasheet
 
 radphase is an integer-N self-biased ring PLL for SKY130 at 1.8 V. It
 multiplies a 50 MHz reference by N = 8, 10, 12, 14 or 16 and delivers eight
-phases, 45 degrees apart, at 400 to 800 MHz. This sheet covers the first
-release: every analog block on transistors, with the loop closed at N = 16.
-Every figure is from the schematic with estimated wire loads, because no block
-is drawn yet, and names the run that made it.
+phases, 45 degrees apart, at 400 to 800 MHz. This sheet covers the second
+release: every analog block on transistors at tt, ss and ff, the control logic,
+and the phase-domain model with its noise part. Every figure is from the
+schematic with estimated wire loads or from the model built on it, because no
+block is drawn yet, and names the run that made it.
 
 Operation
 ---------
 
 The pfd compares ref with fb and drives two pumps built from one cell. The
-main pump (m = 1) charges C1, which is tied to vdd, so vdd - vctrl holds when
+main pump (m = 4) charges C1, which is tied to vdd, so vdd - vctrl holds when
 the supply moves. The bias generator holds the low level of a replica stage at
 vctrl by setting vbn, and a second replica drives vbp at vctrl with an output
-resistance of 1/gm of the load. The proportional pump (m = 56) injects its
+resistance of 1/gm of the load. The proportional pump (m = 76) injects its
 pulses into vbp, where that resistance turns them into the proportional path
 that a filter resistor would otherwise give. Every current in the loop is
 mirrored from vbn, so the ratios a and x are device ratios.
 
-The ring has four symmetric-load stages. A 3-bit bank of cap_mim_m3_1 units on
+The ring has four symmetric-load stages, whose loads are pfet_01v8_lvt with the
+biased device twice the width of the diode. A 3-bit bank of cap_mim_m3_1 units on
 each of its eight nodes selects one of eight bands (band 0 fastest). Eight
 differential-to-CMOS buffers drive the lanes, and a small inverter on ph0
 feeds the divider (div2, then a divide-by-4-to-8 counter). The other seven
@@ -95,15 +97,23 @@ Departures from the classic self-biased design
    * - 3-bit switched-capacitor band bank on every ring node
      - the ring's frequency at fixed vctrl spreads about 2:1 over corners, which
        the bias cannot cover together with the 2:1 output range
-   * - symmetric loads at the minimum length
-     - pfet_01v8 at twice the minimum length is subthreshold over the window
-   * - proportional pump wired with up and dn exchanged
-     - with vbn held the ring speeds up as vbp rises, the opposite of its
-       response to vctrl
-   * - a = 1/275, x = 56, C1 = 40 pF
-     - the measured ring gain (4.6 GHz/V at 800 MHz, tt) is 2.6 times the
-       planned one, and the proportional step is limited to about 25 mV on
-       vbp, where the ring's response stays monotonic in both directions
+   * - pfet_01v8_lvt loads at L = 0.35 um, the biased load twice the diode's
+       width
+     - with pfet_01v8 loads the ring's nodes stop short of the load's high
+       level at ff and -40 C, so the ring sped up as vbp rose and the
+       proportional path had the wrong sign; the lvt loads also move far
+       less over temperature
+   * - band-bank bottom plates held at vdd through res_xhigh_po when a
+       switch is open
+     - floating plates forward-biased the switches' junctions and the ring
+       crept by several MHz
+   * - a main pump of 4 units, a proportional pump of 76 units, C1 = 40 pF
+     - sized from the measured ring gain (1.6 to 1.8 GHz/V at 800 MHz) and
+       proportional steps, with the steps up and down within 1.5:1 at tt
+   * - divider fed from a phase buffer with a tapered output chain, and no
+       clamp on vctrl
+     - the divider then counts every edge with the ring at its fastest
+       (band 0, vctrl = 0.25 V), up to 3.9 GHz at ff
 
 Measured figures
 ----------------

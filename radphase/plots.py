@@ -1,6 +1,8 @@
-"""Datasheet plots from the loop and osc bench folders.
+"""Datasheet plots from the loop, osc and model bench folders.
 
     python3 -m radphase.plots LOOP_FOLDER OSC_FOLDER OUT_FOLDER
+    python3 -m radphase.plots tuning CORNER OSC_FOLDER OUT_FOLDER
+    python3 -m radphase.plots noise CORNER MODEL_FOLDER OUT_FOLDER
 """
 
 import os
@@ -38,7 +40,7 @@ def lock_transient(loop_folder, out_folder):
     plt.close(figure)
 
 
-def tuning_curves(osc_folder, out_folder):
+def tuning_curves(osc_folder, out_folder, corner="tt"):
     log = os.path.join(osc_folder, "run.log")
     with open(log) as handle:
         text = handle.read()
@@ -56,11 +58,11 @@ def tuning_curves(osc_folder, out_folder):
     axis.set_xlabel("vdd - vctrl (V)")
     axis.set_yscale("log")
     axis.set_ylabel("frequency (MHz)")
-    axis.set_title("Ring tuning at tt (osc bench, schematic)")
+    axis.set_title(f"Ring tuning at {corner} (osc bench, schematic)")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7, ncol=2)
     figure.tight_layout()
-    figure.savefig(os.path.join(out_folder, "tuning_tt.png"), dpi=90)
+    figure.savefig(os.path.join(out_folder, f"tuning_{corner}.png"), dpi=90)
     plt.close(figure)
 
 
@@ -85,6 +87,14 @@ def phase_noise(folder, out_folder, corner="tt"):
 
 
 def main(argv):
+    if len(argv) == 5 and argv[1] in ("tuning", "noise"):
+        corner, folder, out_folder = argv[2:]
+        os.makedirs(out_folder, exist_ok=True)
+        if argv[1] == "tuning":
+            tuning_curves(folder, out_folder, corner)
+        else:
+            phase_noise(folder, out_folder, corner)
+        return 0
     if len(argv) != 4:
         print(__doc__, file=sys.stderr)
         return 2

@@ -80,8 +80,9 @@ Other targets: `make netlists`, `make test` (pytest only), `make signoff`,
 `make phases` (the 20-sample mismatch run of the phases bench at tt, ss and
 ff, outside CI),
 `make crossings` (each block's shortest bench at the crossings of
-`dev/crossings.toml`, outside CI) and `make loop-full CORNER=tt`, which runs
-the whole loop on transistors at one corner (see below).
+`dev/crossings.toml`, outside CI), `make logic` (the logic bench and the reset
+test alone) and `make loop-full CORNER=tt`, which runs the whole loop on
+transistors at one corner (see below).
 
 `make loop` uses `dev/loop.toml` because the locked ref_spur row belongs to the
 drawn vco: in `signoff/radphase.toml` that row is printed but cannot be
@@ -96,8 +97,9 @@ target stops only when a simulation fails.
 | `xschem/` | leaf cells as xschem schematics, with the reason for each size beside the device |
 | `spice/` | the hand-written levels above them: ring, vco, divider and pll, with estimated wire loads (cw_NET) |
 | `benches/` | ngspice testbenches, and `window.inc`, which states the control window once |
-| `radphase/` | measurement code, the phase-domain model and the model and loop benches |
-| `tests/` | pytest tests of the measurement code, the model and the bench helpers |
+| `rtl/` | pll_ctrl, the control logic in SystemVerilog |
+| `radphase/` | block measurements (`blocks.py`), the loop runs (`loopbench.py`), the phase-domain model (`model.py`), the noise model (`noise.py`), the loop around the logic (`loopsim.py`), the cold-start model (`coldstart.py`), measurement code and plots |
+| `tests/` | pytest tests of the Python, the logic bench and reset test (`tests/logic/`), band tables and garbled inputs (`tests/cases/`), and the planted faults (`tests/faults/`) |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |
 | `dev/` | development configurations for runs outside CI (loop, phases, crossings) and a behavioural loop deck used while the blocks were designed; they feed no locked row |
 | `doc/` | design review, design failures, datasheet, and plots drawn by `radphase/plots.py` from the loop and osc bench folders (`make loop`) |
@@ -135,9 +137,10 @@ No spur is taken from these runs, because neither is a settled loop on
 transistors; `make loop-full` takes it from the settled tail of the whole
 transistor run.
 
-`make loop-full` runs the whole loop on transistors at tt for 4 us and prints
-its settling figure and CPU time. It is not part of CI. Its one run so far
-(schematic, tt) started with a phase error of 8.2 ns, because the divider
+`make loop-full` runs the whole loop on transistors at one corner for 4 us and
+prints its settling figure and CPU time. It is not part of CI, and it has not
+been run with the present ring. Its one run, on the first release's ring
+(schematic, tt), started with a phase error of 8.2 ns, because the divider
 starts from its own power-up state, and settled within about 1.4 us. The peak
 deviation over the last 20 reference cycles was 1.35 ps and the final error
 about -1 ps. It took 6012 CPU seconds, on a machine shared with other runs.
@@ -145,13 +148,13 @@ about -1 ps. It took 6012 CPU seconds, on a machine shared with other runs.
 ## Documents
 
 - `doc/datasheet.rst`: ports, operating conditions, the departures from the
-  classic self-biased design, and the measured figures.
+  classic self-biased design, the measured figures and the control logic.
 - `doc/design_review.rst`: the faults found in the plan, with the test or run
   that covers each.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
 
 ## Required packages
 
-The Makefile installs NumPy, SciPy, Matplotlib and pytest from PyPI into a
-private environment in `build/venv`. ngspice, xschem, the SKY130 PDK and `signoff` come with the
-machine.
+The Makefile installs NumPy, SciPy, Matplotlib, pytest and cocotb from PyPI
+into a private environment in `build/venv`. ngspice, xschem, Icarus Verilog,
+the SKY130 PDK and `signoff` come with the machine.
