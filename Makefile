@@ -27,12 +27,17 @@ build/xschem/%.spice: xschem/%.sch
 test: netlists $(VENV)/done
 	python3 -m pytest -q tests
 
+# one job more than the cores, so that the three loop benches start with the first
+# wave: signoff starts the benches with the longest time limits first, and the
+# loop bench at ff runs to its limit
+JOBS := $(shell echo $$(( $$(nproc) + 1 )))
+
 signoff: netlists $(VENV)/done
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; exit $$status
 
 check: netlists $(VENV)/done
 	python3 -m pytest -q tests
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # the loop runs in a development configuration, whose rows are all printed on the
