@@ -118,88 +118,156 @@ Departures from the classic self-biased design
 Measured figures
 ----------------
 
-All figures are from the schematic. "Settling run" is the first of the loop
-bench's two runs (pfd, pumps, filter and bias on transistors, ring and
-dividers as equations fitted at the corner); "twelve-cycle runs" are its second,
-on transistors alone. Corner ranges list tt, ss and ff.
+All figures are from the schematic, from the clean-clone CI run of this
+release (``make check``, commit 6d374dc), except where another run is named.
+"Settling run" is the first of the loop bench's two runs (pfd, pumps, filter
+and bias on transistors, ring and dividers as equations fitted at the corner),
+and "ten cycles" is its second, on transistors alone. "Model" means the
+phase-domain model built on blocks measured at the same corner, and every
+jitter figure is a model estimate from simulated sensitivities and device
+noise.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
+     - tt
+     - ss
+     - ff
      - Run
    * - lock at N = 16, peak deviation of the phase error over the last 20
-       reference cycles
-     - 0.034 ps at tt, 3.3 ps at ff, not reached at ss
+       reference cycles (limit 10 ps)
+     - 0.0010 ps
+     - 0.87 ps
+     - 0.74 ps (bench then ran past its 50 minutes)
      - loop bench, settling run
-   * - the same for the whole loop on transistors, 4 us from an 8.2 ns
-       initial error
-     - 1.35 ps at tt, final error about -1 ps, 6012 CPU seconds
-     - loop_full bench (make loop-full), run once outside CI
-   * - static phase error after lock
-     - -53 ps at tt (fb early)
+   * - static phase offset (fb early)
+     - 61 ps
+     - 73 ps
+     - 33 ps
      - loop bench, settling run
-   * - model against the settling run
-     - 8.8 % at tt
+   * - model against the settling run (limit 20 %)
+     - 12.0 %
+     - 8.9 %
+     - 11.7 % (same run)
      - loop bench
-   * - divider count in lock
-     - 16 in every cycle at tt
-     - loop bench, twelve-cycle runs
-   * - supply power at 800 MHz with 50 fF lane loads
-     - 11.5 mW at tt
-     - loop bench, twelve-cycle run with ref 150 ps late
-   * - ring gain at 800 MHz (band 0)
-     - 4.6 GHz/V at tt
+   * - phase margin and bandwidth, N = 16 (limits 55 degrees, 1 to 5 MHz)
+     - 64.4 degrees, 1.90 MHz
+     - 69.3 degrees, 1.47 MHz
+     - 62.4 degrees, 2.27 MHz
      - model bench
-   * - main pump current, proportional step up and down
-     - 1.77 uA, +181 MHz and -63 MHz at tt
+   * - phase margin and bandwidth, N = 8
+     - 68.4 degrees, 1.97 MHz
+     - 71.5 degrees, 1.58 MHz
+     - 66.7 degrees, 2.40 MHz
      - model bench
-   * - C1
-     - 40.0 pF at tt
+   * - ring gain and main pump current at N = 16
+     - 1.72 GHz/V, 9.5 uA
+     - 1.48 GHz/V, 6.6 uA
+     - 1.80 GHz/V, 11.6 uA
      - model bench
-   * - damping, crossover, phase margin, bandwidth at N = 16
-     - 1.07, 1.24 MHz, 73.5 degrees, 1.59 MHz at tt
+   * - proportional steps up and down at N = 16 (aim within 1.5:1)
+     - +151, -105 MHz
+     - +111, -101 MHz
+     - +190, -106 MHz (1.79:1, not met)
      - model bench
-   * - damping, crossover, phase margin, bandwidth at N = 8 (band 3)
-     - 1.14, 1.33 MHz, 74.5 degrees, 1.69 MHz at tt
-     - model bench
-   * - damping, phase margin, bandwidth at N = 16 and N = 8, ff
-     - 1.64, 77.0 degrees, 2.72 MHz; 1.68, 77.2 degrees, 2.72 MHz
-     - model bench
-   * - the same at ss
-     - not measured: the proportional path has the wrong sign there
-     - model bench
-   * - band 0 at the fast window edge
-     - 2307 (tt), 2233 (ss), 2603 (ff) MHz
-     - osc bench
-   * - band 7 at the slow window edge
-     - 7.5 (tt), 47.2 (ss), 1.7 (ff) MHz
+   * - cold start to lock, largest over N = 8 to 16 (limit 40 us)
+     - 15.2 us
+     - 17.8 us
+     - 13.1 us
+     - model bench, pll_ctrl's sequence on the measured band table and
+       taps
+   * - random jitter, 10 kHz to 25 MHz at 800 MHz (limit 10 ps at tt)
+     - 20.3 ps (bias generator 19.6, ring 5.3, pumps 0.6)
+     - 22.5 ps
+     - 18.1 ps
+     - model bench, model estimate
+   * - ring phase noise at 1 MHz, free running
+     - -95.8 dBc/Hz
+     -
+     -
+     - model bench, model estimate
+   * - single-period jitter, jitter over 200 cycles
+     - 1.1 ps, 27.7 ps
+     - 1.3 ps, 28.1 ps
+     - 1.1 ps, 26.0 ps
+     - model bench, model estimate
+   * - jitter for 10 mV of supply ripple, 100 kHz to 50 MHz
+     - 216 ps peak to peak (-133 MHz/V)
+     - 144 ps
+     - 81 ps
+     - model bench, model estimate
+   * - divider count in lock, correction of a 300 ps error
+     - 16 every cycle; -300 to +9 ps against 11 ps of drift, vctrl +0.37 mV
+     - 16 every cycle; -300 to +44 ps against 33 ps of drift, vctrl +0.38 mV
+     - not reached in the bench's 50 minutes
+     - loop bench, ten cycles
+   * - supply power near 800 MHz, 50 fF lane loads (limit 20 mW)
+     - 15.9 mW
+     -
+     -
+     - loop bench, ten cycles
+   * - band 0 at the fast window edge, band 7 at the slow edge
+     - 1889, 212 MHz
+     - 1575, 188 MHz
+     - 2367, 279 MHz
      - osc bench
    * - least overlap of adjacent bands, least tuning ratio of a band
-     - 97.8 %, 14.9 (both at ss)
+     - 71.7 %, 2.35
+     - 52.4 %, 1.92
+     - 79.6 %, 2.50
      - osc bench
-   * - tail current and ring power at mid-window, band 0
-     - 486 uA, 3.5 mW at tt
+   * - least slope of df/dvbp with vbn held, every band at both window
+       edges (classic sign)
+     - -592 MHz/V
+     - -437 MHz/V
+     - -844 MHz/V
      - osc bench
-   * - pump mismatch over the window, both pumps
-     - 1.35 (tt), 1.92 (ss), 1.89 (ff) %
+   * - 800 MHz point: band, vdd - vctrl, tail current a stage
+     - band 2, 1.026 V, 699 uA
+     - band 1, 0.976 V, 553 uA
+     - band 3, 0.988 V, 739 uA
+     - osc bench
+   * - pump mismatch, main pump over the window and proportional pump over
+       its step (limit 10 %)
+     - 0.70 %
+     - 0.99 %
+     - 0.79 %
      - pump bench
-   * - bias settling from vctrl = vdd through the preset, after bias_en
-     - 437 (tt), 704 (ss), 249 (ff) ns
+   * - leakage onto vctrl in lock, in percent of the main pump (limit 0.5 %)
+     - 0.00003 %
+     - 0.0055 % (0.25 nA)
+     - 0.00003 %
+     - pump bench
+   * - bias settling from vctrl = vdd through the preset (limit 1000 ns)
+     - 418 ns
+     - 676 ns
+     - 234 ns
      - bias_start bench
-   * - preset taps (mid, fast, slow)
-     - 0.896, 0.604, 1.188 V at tt; 0.853, 0.576, 1.130 V at ss
+   * - preset taps (mid, fast, slow) as vctrl
+     - 0.896, 0.604, 1.188 V
+     - 0.853, 0.576, 1.130 V
+     - 0.940, 0.633, 1.247 V
      - taps bench
-   * - preset divider Thevenin resistance, current with preset low
-     - 3.2 (tt), 4.0 (ss), 2.6 (ff) kOhm; at most 0.43 nA
+   * - preset divider Thevenin resistance (limit 10 kOhm)
+     - 3.2 kOhm
+     - 4.0 kOhm
+     - 2.6 kOhm
      - taps bench
-   * - pfd minimum pulse, dead zone
-     - 297 (tt), 395 (ss), 215 (ff) ps; none down to 1 ps
-     - pfd bench
    * - divider at the ring's fastest (band 0, vctrl = 0.25 V), every N
-     - no miscount at 2755 (tt), 1975 (ss) and 3861 (ff) MHz
+     - no miscount at 2755 MHz
+     - no miscount at 1975 MHz
+     - no miscount at 3861 MHz
      - overspeed bench
+   * - logic bench, reset test
+     - 16 cases, 338 checks, no failure; no unknown output after reset
+     -
+     -
+     - logic bench (Icarus)
+
+The whole loop on transistors (``make loop-full``) has not been run with this
+release's ring at any corner. The first release's one run, at tt, settled to
+1.35 ps in 6012 CPU seconds.
 
 Phase spacing on the schematic
 ------------------------------
@@ -581,11 +649,13 @@ and counts outputs that are unknown after reset.
      - ``radphase.coldstart.lock_time`` on the tt table of the osc bench
        (schematic) with the taps at 0.612, 0.904 and 1.196 V below vdd
 
-Figures not yet measured
-------------------------
+Figures not met or not measured
+-------------------------------
 
-Lock time from cold start, random jitter and supply-induced jitter need the
-control logic and the noise model, which come with the second release. Range,
-overlap, phase spacing, duty cycle and reference spur are held on the drawn
-vco, which comes with the third release. The lane wires come with the fourth.
-These rows stand in ``signoff/pending``.
+Random jitter misses its 10 ps at tt, because the flicker noise of the bias
+generator's replica tails and mirrors on vbn and vbp moves the ring. The loop
+bench at ff ran past its 50 minutes in the ten transistor cycles, so its
+settling figures are not recorded by signoff. Range, overlap, phase spacing,
+duty cycle and reference spur are held on the drawn vco, which comes with the
+third release, and the lane wires come with the fourth. These rows stand in
+``signoff/pending`` with their reasons.

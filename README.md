@@ -28,36 +28,32 @@ figure is named beside it.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| lock at N = 16: peak deviation of the phase error over the last 20 reference cycles | at most 10 ps | 0.0014 ps (tt); 0.040 ps (ss) and 0.000014 ps (ff) before the fix below | loop bench, settling run (pumps, filter, bias and pfd on transistors; ring and dividers fitted at the corner) |
-| static phase offset, N = 16 | reported | -61 ps (tt), -72 ps (ss), -51 ps (ff), fb early | loop bench, settling run |
-| model against the settling run | at most 20 % | 11.7 % (tt); 11.0 % (ss) and 30.4 % (ff, not met) before the fix below | loop bench |
-| divider count in lock | 16 each cycle | 16 in every cycle (tt, ss) | loop bench, ten transistor cycles |
-| correction over ten cycles, reference 300 ps late | fb moves towards ref and vctrl rises, by more than the free ring's drift | -299 to +11 ps against 14 ps of drift, vctrl +0.38 mV (tt); -300 to +43 ps against 29 ps, +0.39 mV (ss) | loop bench, ten transistor cycles |
-| supply power near 800 MHz, 50 fF lane loads | at most 20 mW | 15.1 mW (tt, ring at 799.8 MHz) | loop bench, ten transistor cycles |
-| phase margin and bandwidth at N = 16 | 55 degrees, 1 to 5 MHz | 64.8 degrees, 1.89 MHz (tt); 69.3, 1.46 (ss); 62.4, 2.29 (ff) | model from measured blocks |
-| phase margin and bandwidth at N = 8 | 55 degrees, 1 to 5 MHz | 68.5 degrees, 1.95 MHz (tt); 71.6, 1.57 (ss); 66.7, 2.42 (ff) | model from measured blocks |
-| cold start to lock, N = 8 to 16 | at most 40 us | 13.1 to 15.2 us (tt), 15.4 to 17.8 us (ss) | model bench, pll_ctrl's sequence on the measured band table and taps |
-| proportional steps up and down, N = 16 | within 1.5:1 | +152 and -103 MHz (tt, 1.48), +111 and -99 (ss, 1.12), +193 and -105 (ff, 1.83, not met) | model bench, proportional pump on the ring |
-| leakage onto vctrl in lock, in percent of the main pump | at most 0.5 % | 0.0055 % (ss, 125 C; 0.25 nA against 7.1 uA) | pump bench |
-| band 0 at the fast window edge | at least 1250 MHz before extraction | 2233 MHz (ss) to 2603 MHz (ff) | osc bench |
-| band 7 at the slow window edge | at most 350 MHz before extraction | 47 MHz (ss) to 1.7 MHz (ff) | osc bench |
-| least overlap of adjacent bands | at least 10 % | 97.8 % | osc bench, ss |
-| pump mismatch, main pump over the window and proportional pump over its step | at most 10 % | 0.70 (tt) to 0.99 % (ss) | pump bench |
-| bias settling from vctrl = vdd, with the real loop filter | at most 1000 ns | 249 (ff) to 704 (ss) ns | bias_start bench |
-| preset divider Thevenin resistance | at most 10 kOhm | 4.0 kOhm | taps bench, ss |
-| pfd minimum pulse | at least 150 ps | 215 ps (ff) to 395 ps (ss) | pfd bench |
+| lock at N = 16: peak deviation of the phase error over the last 20 reference cycles | at most 10 ps | 0.0010 (tt), 0.87 (ss), 0.74 ps (ff, printed before the bench ran past its 50 minutes) | loop bench, settling run (pumps, filter, bias and pfd on transistors; ring and dividers fitted at the corner) |
+| model against the settling run | at most 20 % | 12.0 (tt), 8.9 (ss), 11.7 % (ff, same run) | loop bench |
+| divider count and correction over ten cycles, reference 300 ps late | 16 each cycle, right sign | 16 every cycle; -300 to +9 ps against 11 ps of drift (tt), -300 to +44 ps against 33 ps (ss) | loop bench, ten transistor cycles |
+| supply power near 800 MHz, 50 fF lane loads | at most 20 mW | 15.9 mW (tt) | loop bench, ten transistor cycles |
+| phase margin and bandwidth at N = 16 | 55 degrees, 1 to 5 MHz | 64.4 degrees, 1.90 MHz (tt); 69.3, 1.47 (ss); 62.4, 2.27 (ff) | model bench, model from measured blocks |
+| phase margin and bandwidth at N = 8 | 55 degrees, 1 to 5 MHz | 68.4 degrees, 1.97 MHz (tt); 71.5, 1.58 (ss); 66.7, 2.40 (ff) | model bench, model from measured blocks |
+| cold start to lock, worst N | at most 40 us | 15.2 (tt), 17.8 (ss), 13.1 us (ff) | model bench, pll_ctrl's sequence on the measured band table and taps |
+| random jitter, 10 kHz to 25 MHz at 800 MHz | at most 10 ps at tt | 20.3 ps at tt (not met; bias generator 19.6 ps, ring 5.3 ps) | model bench, model estimate from device noise |
+| jitter over 200 cycles, supply ripple jitter | 15 ps, 30 ps (stretch) | 27.7 ps, 216 ps peak to peak (tt, not met) | model bench, model estimate |
+| sign of df/dvbp with vbn held, every band at both window edges | classic (f falls) | classic at tt, ss and ff, least slope -437 MHz/V (ss) | osc bench |
+| band 0 at the fast edge, band 7 at the slow edge | at least 1250, at most 350 MHz before extraction | 1575 to 2367 MHz, 188 to 279 MHz | osc bench |
+| least overlap, least tuning ratio of a band | 10 %, 1.5 | 52.4 %, 1.92 (ss) | osc bench |
+| pump mismatch | at most 10 % | 0.70 (tt) to 0.99 % (ss) | pump bench |
+| leakage onto vctrl in lock | at most 0.5 % of the main pump | 0.0055 % (ss, 125 C) | pump bench |
+| bias settling from vctrl = vdd | at most 1000 ns | 234 (ff) to 676 (ss) ns | bias_start bench |
+| preset divider Thevenin resistance | at most 10 kOhm | 2.6 to 4.0 kOhm | taps bench |
+| pfd minimum pulse | at least 150 ps | 215 (ff) to 395 (ss) ps | pfd bench |
+| divider at the ring's fastest, every N | no miscount | none at 2755 (tt), 1975 (ss) and 3861 (ff) MHz | overspeed bench |
+| logic bench and reset test | no failure, no unknown | 16 cases, 338 checks, no failure; no unknown after reset | logic bench (Icarus) |
 | adjacent-phase spacing, mismatch samples, tt | at most 6 ps | 12.6 ps over seven samples (not met) | phases bench outside CI, stopped after its first eight samples |
-| divider at the ring's fastest | no miscount | none at 2755 (tt), 1975 (ss) and 3861 (ff) MHz | overspeed bench |
 
-The ss and ff settling runs above were made while the fitted ring still gave
-a dn pulse the gain of an up pulse, a choice left from the earlier wiring; the
-tt figures are from the settling run repeated after that fix, and ss and ff
-have not been run again.
-
-The proportional pump is wired the classic way (up lowers vbp and speeds the
-ring up), now that the ring's response to vbp has the classic sign at every
-corner. The pumps take 4 pump units for the main pump and 76 for the
-proportional pump, with C1 of 40 pF.
+Every figure in the table is from the clean-clone CI run of commit 6d374dc
+(`make check`), except the phase spacing. The loop bench at ff ran past its
+50 minutes in its ten transistor cycles, so signoff records no ff lock figure.
+The whole loop on transistors (`make loop-full`) was not run with this
+release's ring.
 
 The figures at every corner, with the rows that are not met yet, are in the
 signoff report (`build/signoff/radphase/report.json` and
