@@ -148,6 +148,10 @@ about -1 ps. It took 6012 CPU seconds, on a machine shared with other runs.
 - `doc/design_review.rst`: the faults found in the plan, with the test or run
   that covers each.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
+- Plots, drawn by `radphase/plots.py` from the clean-clone CI run's bench
+  folders: `doc/tuning_tt.png`, `doc/tuning_ss.png` and `doc/tuning_ff.png`
+  (osc bench), `doc/lock_transient.png` (loop bench settling run at tt) and
+  `doc/phase_noise.png` (model bench at tt, model estimate by source).
 
 ## Required packages
 
