@@ -1,6 +1,8 @@
 CELLS := pfd charge_pump loop_filter bias_gen delay_cell band_bank phase_buffer div2 div_counter feed_inverter
-XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-NETLISTS := $(CELLS:%=build/xschem/%.spice)
+# sub-cells drawn inside pfd and div_counter, netlisted with their parent and alone
+PARTS := pfd_flop pfd_reset div_counter_flop div_counter_decode div_counter_next
+XSCHEMRC := xschem/xschemrc
+NETLISTS := $(CELLS:%=build/xschem/%.spice) $(PARTS:%=build/xschem/%.spice)
 CONFIG := signoff/radphase.toml
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -19,10 +21,13 @@ $(VENV)/done: requirements.txt
 
 netlists: $(NETLISTS)
 
-build/xschem/%.spice: xschem/%.sch
+build/xschem/%.spice: xschem/%.sch $(XSCHEMRC)
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem -N $*.spice $<
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+build/xschem/pfd.spice: $(addprefix xschem/,pfd_flop.sch pfd_flop.sym pfd_reset.sch pfd_reset.sym)
+build/xschem/div_counter.spice: $(addprefix xschem/,$(foreach part,flop decode next,div_counter_$(part).sch div_counter_$(part).sym))
 
 test: netlists $(VENV)/done
 	python3 -m pytest -q tests
