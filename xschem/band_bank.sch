@@ -67,9 +67,9 @@ N 700 -100 1400 -100 {lab=node}
 T {switch, 8 um a unit in two
 fingers, r_on c_u = 7 ps
 at ss, 3 um fingers hit a
-bad ff model bin} 110 136 0 0 0.15 0.15 {}
-T {two switch units for C2} 140 136 0 0 0.15 0.15 {}
-T {four switch units for C3} 840 136 0 0 0.15 0.15 {}
+bad ff model bin} 140 136 0 0 0.15 0.15 {}
+T {two switch units for C2} 840 136 0 0 0.15 0.15 {}
+T {four switch units for C3} 1540 136 0 0 0.15 0.15 {}
 T {holds the open bottom
 plate at vdd through 0.3
 to 0.4 MOhm, so the off
