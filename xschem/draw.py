@@ -1,7 +1,7 @@
-"""Draws div2, pfd and div_counter with their sub-cells as xschem schematics.
+"""Draws div2, pfd and div_counter, with their sub-cells, as xschem sheets.
 
-Run from the project root: python3 xschem/draw.py. The sheets it writes say so
-in a note, so edit this file rather than the sheets.
+The sheets are generated and say so, so change this file and run it again
+(python3 xschem/draw.py) rather than editing them.
 """
 
 import textwrap
@@ -19,6 +19,7 @@ MID = 260
 
 
 def pin_offsets(kind, rot, flip):
+    # xschem mirrors first, then turns by quarters
     if kind == "n":
         pins = {"d": (20, -30), "g": (-20, 0), "s": (20, 30)}
     else:
