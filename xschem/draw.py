@@ -878,8 +878,7 @@ def div_counter(flop, decode, logic):
     return s
 
 
-def main():
-    folder = Path(__file__).resolve().parent
+def main(folder=Path(__file__).resolve().parent):
     flop, flop_symbol = pfd_flop()
     reset, reset_symbol = pfd_reset()
     counter_flop_sheet, counter_flop_symbol = counter_flop()

@@ -90,7 +90,7 @@ target stops only when a simulation fails.
 
 | path | contents |
 |---|---|
-| `xschem/` | leaf cells as xschem schematics, with the reason for each size beside the device; pfd and div_counter are built from sub-cell sheets (flops, reset, preset decode, next-state logic), which `xschem/draw.py` generates together with div2; `xschem/xschemrc` adds the folder to the kit's symbol path |
+| `xschem/` | leaf cells as xschem schematics, with the reason for each size beside the device. pfd and div_counter are built from sub-cell sheets (flops, reset, preset decode, next-state logic), which `xschem/draw.py` generates together with div2, and `xschem/xschemrc` adds the folder to the kit's symbol path |
 | `spice/` | the hand-written levels above them: ring, vco, divider and pll, with estimated wire loads (cw_NET) |
 | `benches/` | ngspice testbenches, and `window.inc`, which states the control window once |
 | `rtl/` | pll_ctrl, the control logic in SystemVerilog |
