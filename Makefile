@@ -10,6 +10,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all netlists test check signoff loop loop-full crossings phases logic clean
+.DELETE_ON_ERROR:
 
 all: netlists
 
