@@ -453,7 +453,7 @@ def div2():
     s.port("iopin", 1500, VDD_Y, "vdd")
     s.port("iopin", 1500, VSS_Y, "vss")
 
-    # stage 1: x follows z while the clock is low
+    # stage 1: x takes the inverse of z while the clock is low
     m1 = s.p("M1", 0, P1, 1, note="series pair with the clock pfet, wide to charge x in half a cycle")
     m2 = s.p("M2", 0, P2, 1, note="clock gate of stage 1, same width as its partner")
     m3 = s.n("M3", 0, N2, 0.5, note="single nfet pulls x low, kept small to load the feedback node lightly")
@@ -601,7 +601,7 @@ def counter_decode():
     s.wire("load0", a[1], (200, MID))
     s.port("opin", 200, MID, "load0")
 
-    # load1 = nsel1 xnor load0
+    # load1 = nsel1 xnor nsel0
     up = [s.p(name, x, y, 0.84, note="xnor pull-up, static")
           for name, x, y in (("M5", 800, P1), ("M6", 1200, P1), ("M7", 800, P2), ("M8", 1200, P2))]
     down = [s.n(name, x, y, 0.42, note="xnor pull-down, static, minimum")
@@ -621,7 +621,7 @@ def counter_decode():
     s.wire("load1", (1220, MID), (1300, MID), (1300, 620), (3000, 620))
     s.port("opin", 3000, 620, "load1")
 
-    # load2 = not nor3(nsel)
+    # load2 = nsel0 or nsel1 or nsel2
     n1 = s.p("M13", 1600, P1, 0.84, note="nor3 stack, static")
     n2 = s.p("M14", 1600, P2, 0.84, note="nor3 stack, static")
     n3 = s.p("M15", 1600, N1, 0.84, note="nor3 stack, static")
