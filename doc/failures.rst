@@ -335,3 +335,26 @@ Charge kicks of one sign
    repeated phases of the impulse sensitivity disagreed by up to 40 % of the
    peak. The kicks alternate in sign, and the fit takes out a slow drift of
    the period.
+
+Schematic drawing
+-----------------
+
+Crossing wires of one net
+   xschem joins two wires only where one of them ends. The first drawing of
+   the divider's next-state gates ran wires past parallel drains without
+   ending there, and the netlist held 72 internal nets instead of 68. A
+   comparison of the flattened device lists against the label-joined sheet
+   found it. The generator now ends both wires at every crossing of one net.
+
+Sub-cell symbols not found
+   The kit's xschemrc does not search the project's folder, so the first
+   netlist of the pfd wrote "IS MISSING" for its flip-flops and make kept the
+   broken netlist. The Makefile now netlists with xschem/xschemrc, which adds
+   the folder, and deletes a netlist whose command fails.
+
+Split net when spreading a sheet
+   Moving the bias generator's columns apart to make room for a reason beside
+   each device separated a resistor from the transistor that shared its pin
+   line, and the netlist held 20 internal nets instead of 13. Devices within
+   40 units of each other now move as one column, and the netlist is byte for
+   byte the one before.
