@@ -25,10 +25,11 @@ SETTLE_TIME = 3.0e-6
 SETTLE_STEP = 100e-12
 FB_START = 5e-9
 REF_DELAY = 2e-9
-LOOP_STEP = 20e-12
+LOOP_STEP = 40e-12
+FULL_STEP = 20e-12
 CYCLES = 10
 CYCLE_OFFSET = 300e-12
-FREE_TIME = 150e-9
+FREE_TIME = 100e-9
 FREE_WINDOW = 20e-9
 FREE_TOLERANCE = 0.05
 POWER_CYCLES = 5
@@ -218,6 +219,7 @@ def settling_deck(corner, op, loads):
         ".options method=trap",
         ".control",
         "set num_threads=1",
+        "save v(ref) v(fb) v(vctrl) v(vbp)",
         f"tran 20p {SETTLE_TIME:.4e} 0 {SETTLE_STEP:.3e}",
         "wrdata settle_waves.txt v(ref) v(fb) v(vctrl) v(vbp)",
         ".endc",
@@ -239,36 +241,42 @@ def reference_edges(corner, rises):
 
 
 def read_state(path, vctrl):
-    """The node voltages that wrnodev saved inside the pll, with vctrl set anew."""
+    """Every node voltage that wrnodev saved, with vctrl set anew."""
     lines = []
     with open(path) as handle:
         for line in handle:
+            if not line.strip() or line.startswith("*"):
+                continue
             found = re.match(r"^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$", line.strip())
             if not found:
-                continue
+                raise BenchError(f"{path}: '{line.strip()}' is not a saved node voltage")
             node, value = found.groups()
             try:
                 float(value)
             except ValueError:
                 raise BenchError(f"{path}: {line.strip()} is not a node voltage") from None
-            # nodes that the bench's own sources drive are left free
-            if not (node.startswith("xpll.") or re.fullmatch(r"ph[0-7]|fb", node)):
-                continue
             if node == "xpll.vctrl":
                 value = f"{vctrl:.6f}"
             lines.append(f".ic v({node})={value}")
-    if not any(line.startswith(".ic v(xpll.vctrl)") for line in lines):
-        raise BenchError(f"{path} holds no pll state")
+    # the transient starts from these values alone, so a state without the supply is no state
+    for node in ("vdd", "xpll.vctrl"):
+        if not any(line.startswith(f".ic v({node})=") for line in lines):
+            raise BenchError(f"{path} holds no voltage for {node}")
     return lines
 
 
-def transistor_deck(corner, band, vctrl, stop, waves, reference=None, pump_en=0, state=None, save=None):
+def transistor_deck(corner, band, vctrl, stop, waves, reference=None, pump_en=0, state=None, save=None,
+                    step=LOOP_STEP):
     """The whole pll on transistors at N = 16, from a cold start or from a state saved by wrnodev."""
+    vectors = "v(ref) v(fb) v(ph0) i(vsupply) v(xpll.vctrl)"
     if state:
+        # every node is set from the state, so no operating point is solved
         start = read_state(state, vctrl)
+        tran = f"tran {step:.3e} {stop:.4e} 0 {step:.3e} uic"
     else:
         # unbalanced start, so the ring never rests at its balanced point
         start = [f".ic v(xpll.vctrl)={vctrl:.6f} v(xpll.xvco.s0p)={corner.vdd:.3f} v(xpll.xvco.s0n)={vctrl:.5f}"]
+        tran = f"tran {step:.3e} {stop:.4e} 0 {step:.3e}"
     lines = [
         includes("spice/vco.sp", "spice/divider.sp", "spice/pll.sp"),
         f".param vdd={corner.vdd}",
@@ -282,8 +290,9 @@ def transistor_deck(corner, band, vctrl, stop, waves, reference=None, pump_en=0,
         ".options method=trap",
         ".control",
         "set num_threads=1",
-        f"tran {LOOP_STEP:.3e} {stop:.4e} 0 {LOOP_STEP:.3e}",
-        f"wrdata {waves} v(ref) v(fb) v(ph0) i(vsupply) v(xpll.vctrl)",
+        f"save {vectors}",
+        tran,
+        f"wrdata {waves} {vectors}",
         *([f"wrnodev {save}"] if save else []),
         ".endc",
     ]
@@ -437,7 +446,7 @@ def run_full(corner, results):
     before = cpu_seconds()
     run_ngspice(corner, "full", transistor_deck(corner, op.band, op.vctrl, FULL_TIME, "full_waves.txt",
                                                 reference=reference_source(corner, FB_START + REF_DELAY),
-                                                pump_en=1))
+                                                pump_en=1, step=FULL_STEP))
     cpu = cpu_seconds() - before
     time, (ref, fb, ph0, supply, vctrl) = measure.read_wrdata(os.path.join(corner.folder, "full_waves.txt"))
     half = corner.vdd / 2

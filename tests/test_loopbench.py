@@ -8,9 +8,12 @@ class Corner:
     vdd = 1.8
 
 
-def test_state_keeps_pll_nodes_and_sets_vctrl():
+def test_state_keeps_every_node_and_sets_vctrl():
     lines = loopbench.read_state("tests/cases/pll_state.ic", 0.9032)
     assert lines == [
+        ".ic v(vdd)=1.8",
+        ".ic v(ref_source)=0",
+        ".ic v(pump_en)=1.2e-05",
         ".ic v(ph0)=1.79",
         ".ic v(fb)=0.0012",
         ".ic v(xpll.vctrl)=0.903200",
@@ -19,9 +22,12 @@ def test_state_keeps_pll_nodes_and_sets_vctrl():
     ]
 
 
-def test_state_without_vctrl_fails(tmp_path):
+def test_state_without_vctrl_or_supply_fails(tmp_path):
     path = tmp_path / "state.ic"
     path.write_text(".ic v(vdd) = 1.8\n.ic v(xpll.vbp) = 0.9\n")
+    with pytest.raises(blocks.BenchError):
+        loopbench.read_state(str(path), 0.9)
+    path.write_text(".ic v(xpll.vctrl) = 0.9\n.ic v(xpll.vbp) = 0.9\n")
     with pytest.raises(blocks.BenchError):
         loopbench.read_state(str(path), 0.9)
 
@@ -29,6 +35,9 @@ def test_state_without_vctrl_fails(tmp_path):
 def test_garbled_state_fails(tmp_path):
     path = tmp_path / "state.ic"
     path.write_text(".ic v(xpll.vctrl) = 0.9x\n")
+    with pytest.raises(blocks.BenchError):
+        loopbench.read_state(str(path), 0.9)
+    path.write_text(".ic v(vdd) = 1.8\n.ic v(xpll.vctrl) = 0.9\nv(xpll.vbp) = 0.9\n")
     with pytest.raises(blocks.BenchError):
         loopbench.read_state(str(path), 0.9)
     with pytest.raises(OSError):
@@ -67,3 +76,20 @@ def test_behavioural_ring_takes_the_up_gain_on_the_side_up_drives_vbp():
     swapped = blocks.OperatingPoint(**{**classic.__dict__, "dv_up": 0.0816, "dv_dn": -0.0946})
     line = next(text for text in loopbench.settling_deck(corner, swapped, loads).splitlines() if text.startswith("bring "))
     assert "*1 > 0 ? 1.86275e+09*" in line
+
+
+def test_deck_from_a_state_skips_the_operating_point_and_saves_what_is_read():
+    corner = blocks.Corner(name="tt", header="h", netlist="n", folder=".", vdd=1.8)
+    deck = loopbench.transistor_deck(corner, 2, 0.9032, 200e-9, "cycles.txt", state="tests/cases/pll_state.ic")
+    lines = deck.splitlines()
+    tran = next(line for line in lines if line.startswith("tran "))
+    assert tran.endswith(" uic")
+    assert ".ic v(vdd)=1.8" in lines and ".ic v(xpll.vctrl)=0.903200" in lines
+    save = lines.index(next(line for line in lines if line.startswith("save ")))
+    assert save < lines.index(tran)
+    written = next(line for line in lines if line.startswith("wrdata ")).split()[2:]
+    assert lines[save].split()[1:] == written
+
+    cold = loopbench.transistor_deck(corner, 2, 0.9032, 100e-9, "free.txt", save="state.ic").splitlines()
+    assert not next(line for line in cold if line.startswith("tran ")).endswith("uic")
+    assert "wrnodev state.ic" in cold
