@@ -133,7 +133,25 @@ def main_pump_line():
     raise BenchError("spice/pll.sp has no xpump_main instance")
 
 
-def oscillator_fixture(corner, prop_pump=None):
+PUMP_STATES = {"idle": (0, 0), "up": (1, 0), "dn": (0, 1)}
+
+
+def ring_start(vdd, vctrl):
+    """Initial conditions of the ring nodes on the fundamental mode's travelling wave.
+
+    Each stage lags the one before by an eighth of a period, and the swing runs
+    from vdd down to about vctrl.  Starting on the limit cycle keeps the start
+    from kicking the bias lines, which otherwise ring for ten periods and more.
+    """
+    middle, half = 0.5 * (vdd + vctrl), 0.5 * (vdd - vctrl)
+    levels = []
+    for stage in range(4):
+        swing = half * math.cos(math.pi * stage / 4)
+        levels.append(f"v(xvco.s{stage}p)={middle + swing:.4f} v(xvco.s{stage}n)={middle - swing:.4f}")
+    return ".ic " + " ".join(levels)
+
+
+def oscillator_fixture(corner, prop_pump=None, start=None):
     lines = [
         includes("spice/vco.sp", "spice/divider.sp"),
         f".param vdd={corner.vdd}",
@@ -147,14 +165,13 @@ def oscillator_fixture(corner, prop_pump=None):
         "xvco vbp vbn b2 b1 b0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div_in vdd 0 vco",
         "xdivider div_in vdd 0 0 fbout vdd 0 divider",
         "cfb fbout 0 10f",
-        # unbalanced start, so the ring never rests at its balanced point
-        ".ic v(xvco.s0p)={vdd} v(xvco.s0n)=0.6",
+        ring_start(corner.vdd, corner.vdd - corner.window["win_mid"] if start is None else start),
     ]
     lines += [f"clane{k} ph{k} 0 {LANE_LOAD}" for k in range(8)]
     if prop_pump:
         # proportional pump wired as in pll, with the phase detector's outputs
         # held idle, or held at up (ring too slow) or dn (ring too fast)
-        up, dn = {"idle": (0, 0), "up": (1, 0), "dn": (0, 1)}[prop_pump]
+        up, dn = PUMP_STATES[prop_pump]
         lines += [
             f"vup up 0 {up * corner.vdd}",
             f"vupb upb 0 {(1 - up) * corner.vdd}",
@@ -165,50 +182,71 @@ def oscillator_fixture(corner, prop_pump=None):
     return "\n".join(lines) + "\n"
 
 
-def frequency_runs(corner, name, points, prop_pump=None):
-    """points: list of (label, band, vctrl, guess in Hz). Returns {label: frequency in Hz}.
+# rising edges of s0p - s0n that bound the two halves of the measured window;
+# the run stops at the last of them
+SHORT_WINDOW = (3, 5, 7)
+LONG_WINDOW = (7, 11, 15)
+STEPS_PER_PERIOD = 50
+HALVES_AGREE = 0.02
 
-    Each point runs about twelve periods of its guess with 50 steps a period, and
-    runs again at the frequency it found when the guess was off by more than 1.5
-    times, or at a quarter of the guess when it found no cycles, at most six runs
-    a point.
-    """
-    body = [oscillator_fixture(corner, prop_pump)]
-    body.append(".options method=trap")
+
+def frequency_deck(corner, points, prop_pump, window):
+    first, middle, last = window
+    start = sum(point[2] for point in points) / len(points)
+    body = [oscillator_fixture(corner, prop_pump, start)]
+    # the run ends at the window's last edge, whatever its stop time
+    body.append(".options method=trap noopiter autostop")
+    body.append(f".meas tran t_stop when v(xvco.s0p)=v(xvco.s0n) rise={last}")
     body.append(".control")
     body.append("set num_threads=1")
-    for label, band, vctrl, guess in points:
+    for label, band, vctrl, guess, *state in points:
         bits = [(band >> k) & 1 for k in (2, 1, 0)]
+        if state:
+            up, dn = PUMP_STATES[state[0]]
+            body += [f"alter vup dc = {up * corner.vdd}", f"alter vupb dc = {(1 - up) * corner.vdd}",
+                     f"alter vdn dc = {dn * corner.vdd}", f"alter vdnb dc = {(1 - dn) * corner.vdd}"]
+        if guess is None:
+            opening = "set fe = $fprev"
+        elif isinstance(guess, tuple):
+            scale, other = guess
+            opening = f"let guess = {scale:.4f}*$f_{other}\nset fe = \"$&guess\""
+        else:
+            opening = f"set fe = {guess:.4e}"
         body += [
             f"alter vb2 dc = {bits[0] * corner.vdd}",
             f"alter vb1 dc = {bits[1] * corner.vdd}",
             f"alter vb0 dc = {bits[2] * corner.vdd}",
             f"alter vctrl dc = {vctrl:.5f}",
-            f"set fe = {guess:.4e}" if guess else "set fe = $fprev",
+            opening,
             "set f = 0",
             "set tries = 0",
             "while $tries < 6",
-            "  let tstep = 1/$fe/50",
-            "  let tstop = 12/$fe",
+            f"  let tstep = 1/$fe/{STEPS_PER_PERIOD}",
+            f"  let tstop = {last + 5}/$fe",
             "  tran $&tstep $&tstop 0 $&tstep",
-            "  let t3 = 0",
-            "  let t4 = 0",
-            "  let tl = 0",
-            "  meas tran t3 when v(xvco.s0p)=v(xvco.s0n) rise=3",
-            "  meas tran t4 when v(xvco.s0p)=v(xvco.s0n) rise=4",
-            "  meas tran tl when v(xvco.s0p)=v(xvco.s0n) rise=last",
-            "  let dvbp = 0",
-            "  let vbp_shift = v(vbp) - v(vctrl)",
-            "  meas tran dvbp avg vbp_shift from=$&t3 to=$&tl",
-            "  set dvbp = \"$&dvbp\"",
+            "  let ta = 0",
+            "  let tb = 0",
+            "  let tc = 0",
+            f"  meas tran ta when v(xvco.s0p)=v(xvco.s0n) rise={first}",
+            f"  meas tran tb when v(xvco.s0p)=v(xvco.s0n) rise={middle}",
+            f"  meas tran tc when v(xvco.s0p)=v(xvco.s0n) rise={last}",
             "  let found = 0",
-            "  if t4 > t3",
-            "    let cycles = floor((tl - t3)/(t4 - t3) + 0.5)",
-            "    if cycles > 0",
-            "      let found = cycles/(tl - t3)",
+            "  let rough = 0",
+            "  let dvbp = 0",
+            "  if tb > ta",
+            f"    let rough = {middle - first}/(tb - ta)",
+            "    if tc > tb",
+            f"      let late = {last - middle}/(tc - tb)",
+            f"      if abs(log(rough/late)) < log({1 + HALVES_AGREE})",
+            f"        let found = {last - first}/(tc - ta)",
+            "        let vbp_shift = v(vbp) - v(vctrl)",
+            "        meas tran dvbp avg vbp_shift from=$&ta to=$&tc",
+            "      end",
             "    end",
             "  end",
             "  set found = \"$&found\"",
+            "  set rough = \"$&rough\"",
+            "  set dvbp = \"$&dvbp\"",
             "  destroy all",
             "  if $found > 0",
             "    let miss = abs(log($found/$fe))",
@@ -218,43 +256,121 @@ def frequency_runs(corner, name, points, prop_pump=None):
             "    end",
             "    set fe = $found",
             "  else",
-            "    let lower = $fe/4",
-            "    set fe = \"$&lower\"",
+            "    if $rough > 0",
+            "      let miss = abs(log($rough/$fe))",
+            "      if miss < log(1.1)",
+            # the halves disagree at the right frequency: the ring has not
+            # settled within the window, so leave the point to a longer one
+            "        break",
+            "      end",
+            "      set fe = $rough",
+            "    else",
+            "      let lower = $fe/4",
+            "      set fe = \"$&lower\"",
+            "    end",
             "  end",
             "  let next = $tries + 1",
             "  set tries = \"$&next\"",
             "end",
-            "set fprev = $f",
+            "if $f > 0",
+            "  set fprev = $f",
+            "else",
+            "  set fprev = $fe",
+            "end",
+            f"set f_{label} = $fprev",
             f"echo \"f_{label} = $f\"",
+            f"echo \"fe_{label} = $fe\"",
             f"echo \"dvbp_{label} = $dvbp\"",
         ]
     body.append(".endc")
-    text = run_ngspice(corner, name, "\n".join(body), measures_may_fail=True)
-    values = read_values(text, [f"f_{label}" for label, _, _, _ in points])
-    for label, value in values.items():
-        if value <= 0:
+    return "\n".join(body)
+
+
+def frequency_runs(corner, name, points, prop_pump=None):
+    """points: list of (label, band, vctrl, guess) or, with prop_pump, (label, band, vctrl, guess, state). Returns {label: frequency in Hz, "dvbp_" + label: V}.
+
+    A guess is a frequency in Hz, None for the frequency of the point before, or
+    (scale, label) for a multiple of an earlier point's frequency in the same list.
+    Each run lasts until the seventh rising edge and measures from the third.  A
+    guess off by more than 1.5 times is run again at the frequency found.  Points
+    whose two half windows disagree, as after a start in a harmonic mode, are
+    measured again from the seventh edge to the fifteenth in a second deck.
+    """
+    labels = [label for label, *_ in points]
+    text = run_ngspice(corner, name, frequency_deck(corner, points, prop_pump, SHORT_WINDOW), measures_may_fail=True)
+    values = read_values(text, [f"{kind}_{label}" for label in labels for kind in ("f", "fe", "dvbp")])
+    unsettled = [(label, band, vctrl, values[f"fe_{label}"], *state) for label, band, vctrl, _, *state in points
+                 if values[f"f_{label}"] <= 0]
+    if unsettled:
+        text = run_ngspice(corner, name + "_long", frequency_deck(corner, unsettled, prop_pump, LONG_WINDOW),
+                           measures_may_fail=True)
+        values.update(read_values(text, [f"{kind}_{label}" for label, *_ in unsettled
+                                         for kind in ("f", "dvbp")]))
+    for label in labels:
+        if values[f"f_{label}"] <= 0:
             raise BenchError(f"{name}: no steady oscillation found for {label}")
-    result = {label: values[f"f_{label}"] for label, _, _, _ in points}
-    offsets = read_values(text, [f"dvbp_{label}" for label, _, _, _ in points])
-    result.update({"dvbp_" + label: offsets[f"dvbp_{label}"] for label, _, _, _ in points})
+    result = {label: values[f"f_{label}"] for label in labels}
+    result.update({"dvbp_" + label: values[f"dvbp_{label}"] for label in labels})
     return result
 
 
 def band_grid(corner, bands, label):
     """Frequencies of the given bands at mid-window, as the band search counts them, and at both
-    window edges: ({band: mid}, {band: (slow edge, fast edge)}) in Hz."""
+    window edges: ({band: mid}, {band: (slow edge, fast edge)}) in Hz.
+
+    Each window edge runs in its own deck, so that the ring starts on its own swing.
+    """
     mid = corner.vdd - corner.window["win_mid"]
     slow = corner.vdd - corner.window["win_slow"]
     fast = corner.vdd - corner.window["win_fast"]
-    points = [(f"b{band}_mid", band, mid, 1.2e9 / 1.25**band if band == bands[0] else None) for band in bands]
-    found = frequency_runs(corner, f"band_table_{label}", points)
-    table = {band: found[f"b{band}_mid"] for band in bands}
     points = []
-    for band in bands:
-        points.append((f"b{band}_slow", band, slow, 0.6 * table[band]))
-        points.append((f"b{band}_fast", band, fast, 1.5 * table[band]))
-    found = frequency_runs(corner, f"band_edges_{label}", points)
+    for previous, band in zip([None] + list(bands), bands):
+        guess = 1.2e9 / 1.25**band if previous is None else (0.8, f"b{previous}_mid")
+        points.append((f"b{band}_mid", band, mid, guess))
+    found = frequency_runs(corner, f"band_mid_{label}", points)
+    table = {band: found[f"b{band}_mid"] for band in bands}
+    found = frequency_runs(corner, f"band_slow_{label}", [(f"b{band}_slow", band, slow, 0.6 * table[band])
+                                                          for band in bands])
+    found.update(frequency_runs(corner, f"band_fast_{label}", [(f"b{band}_fast", band, fast, 1.5 * table[band])
+                                                               for band in bands]))
     return table, {band: (found[f"b{band}_slow"], found[f"b{band}_fast"]) for band in bands}
+
+
+def grid_near(corner, target, start=2):
+    """The part of the band grid that the search needs for one target: mid-window frequencies of
+    the bands walked from start until two neighbours bracket the target, and the edges of the
+    band nearest it, with those of its neighbour towards the target when the nearest band cannot
+    reach it.  Returns ({band: mid}, {band: (slow edge, fast edge)}) in Hz."""
+    mid = corner.vdd - corner.window["win_mid"]
+    slow = corner.vdd - corner.window["win_slow"]
+    fast = corner.vdd - corner.window["win_fast"]
+    table, edges = {}, {}
+
+    def measure_mid(band):
+        table[band] = frequency_runs(corner, f"band_mid_b{band}", [(f"b{band}_mid", band, mid, target)])[f"b{band}_mid"]
+
+    def measure_edges(band):
+        low = frequency_runs(corner, f"band_slow_b{band}", [(f"b{band}_slow", band, slow, 0.6 * table[band])])
+        high = frequency_runs(corner, f"band_fast_b{band}", [(f"b{band}_fast", band, fast, 1.5 * table[band])])
+        edges[band] = (low[f"b{band}_slow"], high[f"b{band}_fast"])
+
+    band = start
+    while True:
+        measure_mid(band)
+        following = band + (1 if table[band] > target else -1)
+        if following not in BANDS or following in table:
+            break
+        band = following
+
+    band = select_band(table, target)
+    measure_edges(band)
+    if not edges[band][0] <= target <= edges[band][1]:
+        neighbour = band + (-1 if target > table[band] else 1)
+        if neighbour in BANDS:
+            if neighbour not in table:
+                measure_mid(neighbour)
+            measure_edges(neighbour)
+    return table, edges
 
 
 def preset_taps(corner):
@@ -336,37 +452,40 @@ def operating_point(corner, table, n, edges):
     band = select_band(table, target)
     if not edges[band][0] <= target <= edges[band][1]:
         step = -1 if target > table[band] else 1
-        if band + step in table and edges[band + step][0] <= target <= edges[band + step][1]:
+        if band + step in edges and edges[band + step][0] <= target <= edges[band + step][1]:
             band += step
     points = [(slow, edges[band][0]), (mid, table[band]), (fast, edges[band][1])]
     vctrl = vctrl_for(points, target)
     reach = edges[band][1] if target > table[band] else edges[band][0]
 
+    # the mean of the two gain points sets vctrl; their curvature over 20 mV
+    # moves it by about 0.1 mV, well inside the measurement's own spread
     step = 0.02
     freq = frequency_runs(corner, f"gain_n{n}", [
         ("lo", band, vctrl - step, target),
-        ("at", band, vctrl, target),
         ("hi", band, vctrl + step, target),
     ])
     slope = (freq["lo"] - freq["hi"]) / (2 * step)
     if slope <= 0:
         raise BenchError(f"ring frequency does not fall as vctrl rises in band {band}")
-    vctrl += (freq["at"] - target) / slope
-    idle = frequency_runs(corner, f"prop_idle_n{n}", [("idle", band, vctrl, target)], prop_pump="idle")
-    faster = frequency_runs(corner, f"prop_up_n{n}", [("up", band, vctrl, 1.2 * target)], prop_pump="up")
-    slower = frequency_runs(corner, f"prop_dn_n{n}", [("dn", band, vctrl, 0.85 * target)], prop_pump="dn")
+    vctrl += (0.5 * (freq["lo"] + freq["hi"]) - target) / slope
+    prop = frequency_runs(corner, f"prop_n{n}", [
+        ("idle", band, vctrl, target, "idle"),
+        ("up", band, vctrl, 1.2 * target, "up"),
+        ("dn", band, vctrl, 0.85 * target, "dn"),
+    ], prop_pump="idle")
     return OperatingPoint(
         n=n,
         band=band,
         vctrl=vctrl,
-        frequency=idle["idle"],
+        frequency=prop["idle"],
         k_v=slope,
-        df_prop=0.5 * (faster["up"] - slower["dn"]),
-        df_up=faster["up"] - idle["idle"],
-        df_dn=slower["dn"] - idle["idle"],
-        vbp_offset=idle["dvbp_idle"],
-        dv_up=faster["dvbp_up"] - idle["dvbp_idle"],
-        dv_dn=slower["dvbp_dn"] - idle["dvbp_idle"],
+        df_prop=0.5 * (prop["up"] - prop["dn"]),
+        df_up=prop["up"] - prop["idle"],
+        df_dn=prop["dn"] - prop["idle"],
+        vbp_offset=prop["dvbp_idle"],
+        dv_up=prop["dvbp_up"] - prop["dvbp_idle"],
+        dv_dn=prop["dvbp_dn"] - prop["dvbp_idle"],
         reach=reach,
     )
 

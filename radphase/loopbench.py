@@ -53,23 +53,32 @@ def measure_ratio(corner, table, edges, n):
     return op, blocks.pump_and_bias(corner, op.vctrl, f"pump_bias_n{n}")
 
 
-def run_model(corner, ratios=(16, 8)):
-    # two ngspice runs side by side, so the model bench keeps to its time
+def run_model(corner, ratios=(16, 8), whole_grid=True):
+    """Block measurements and the model at each ratio.  Without whole_grid only the bands
+    that the search needs for the first ratio are measured, and only they are printed."""
+    if whole_grid:
+        # two ngspice runs side by side, so the model bench keeps to its time
+        with ThreadPoolExecutor(JOBS) as pool:
+            halves = [pool.submit(blocks.band_grid, corner, [0, 1, 2, 3], "fast"),
+                      pool.submit(blocks.band_grid, corner, [4, 5, 6, 7], "slow")]
+            table, edges = {}, {}
+            for half in halves:
+                part_table, part_edges = half.result()
+                table.update(part_table)
+                edges.update(part_edges)
+    else:
+        table, edges = blocks.grid_near(corner, ratios[0] * F_REF)
     with ThreadPoolExecutor(JOBS) as pool:
-        halves = [pool.submit(blocks.band_grid, corner, [0, 1, 2, 3], "fast"),
-                  pool.submit(blocks.band_grid, corner, [4, 5, 6, 7], "slow")]
-        table, edges = {}, {}
-        for half in halves:
-            part_table, part_edges = half.result()
-            table.update(part_table)
-            edges.update(part_edges)
         points = {n: pool.submit(measure_ratio, corner, table, edges, n) for n in ratios}
         points = {n: point.result() for n, point in points.items()}
 
     for band in BANDS:
-        print_figure(f"f_band{band}_slow_mhz", edges[band][0] / 1e6)
-        print_figure(f"f_band{band}_mid_mhz", table[band] / 1e6)
-        print_figure(f"f_band{band}_fast_mhz", edges[band][1] / 1e6)
+        if band in edges:
+            print_figure(f"f_band{band}_slow_mhz", edges[band][0] / 1e6)
+        if band in table:
+            print_figure(f"f_band{band}_mid_mhz", table[band] / 1e6)
+        if band in edges:
+            print_figure(f"f_band{band}_fast_mhz", edges[band][1] / 1e6)
     results = {}
     for n in ratios:
         op, network = points[n]
@@ -469,7 +478,10 @@ def main(argv):
     try:
         corner = blocks.corner_from_environment()
         # the loop runs at N = 16 only, so it measures that operating point alone
-        table, edges, results = run_model(corner, (16, 8) if argv[1] == "model" else (16,))
+        if argv[1] == "model":
+            table, edges, results = run_model(corner)
+        else:
+            table, edges, results = run_model(corner, (16,), whole_grid=False)
         if argv[1] == "model":
             run_cold_start(corner, table, edges, results)
             run_noise(corner, results)

@@ -884,7 +884,7 @@ def main(argv):
         return 2
     try:
         corner = blocks.corner_from_environment()
-        _, _, results = loopbench.run_model(corner, (16,))
+        _, _, results = loopbench.run_model(corner, (16,), whole_grid=False)
         op, params, _ = results[16]
         for name, value in estimate(corner, op.band, op.vctrl, params).items():
             loopbench.print_figure(name, value)

@@ -65,3 +65,82 @@ def test_proportional_pump_is_taken_from_pll():
     assert line[0] == "xpump_prop"
     assert line[7] == "vbp"
     assert any(field.startswith("m=") for field in line)
+
+
+def test_ring_starts_on_the_fundamental_travelling_wave():
+    line = blocks.ring_start(1.8, 0.8)
+    levels = dict(item.split("=") for item in line.split()[1:])
+    levels = {node: float(value) for node, value in levels.items()}
+    assert levels["v(xvco.s0p)"] == pytest.approx(1.8) and levels["v(xvco.s0n)"] == pytest.approx(0.8)
+    assert levels["v(xvco.s1p)"] - levels["v(xvco.s1n)"] == pytest.approx(1.0 / 2**0.5, abs=1e-3)
+    assert levels["v(xvco.s2p)"] == pytest.approx(levels["v(xvco.s2n)"])
+    assert levels["v(xvco.s3p)"] - levels["v(xvco.s3n)"] == pytest.approx(-1.0 / 2**0.5, abs=1e-3)
+
+
+def synthetic_ring(runs):
+    """A fake frequency_runs: band k runs at 1.6 GHz / 1.3**k times (vdd - vctrl - 0.5) / 0.5."""
+    def frequency_runs(corner, name, points, prop_pump=None):
+        runs.append(name)
+        found = {}
+        for label, band, vctrl, *_ in points:
+            found[label] = 1.6e9 / 1.3**band * (corner.vdd - vctrl - 0.5) / 0.5
+            found["dvbp_" + label] = 0.0
+        return found
+    return frequency_runs
+
+
+def corner_for_grid():
+    corner = blocks.Corner(name="tt", header="h", netlist="n", folder=".", vdd=1.8)
+    corner.window = {"win_slow": 0.8, "win_mid": 1.0, "win_fast": 1.2}
+    return corner
+
+
+@pytest.mark.parametrize("start", [0, 2, 5, 7])
+def test_grid_near_walks_to_the_bands_around_the_target(monkeypatch, start):
+    runs = []
+    monkeypatch.setattr(blocks, "frequency_runs", synthetic_ring(runs))
+    table, edges = blocks.grid_near(corner_for_grid(), 800e6, start)
+    # mid-window: band 2 at 947 MHz, band 3 at 728 MHz, and 3 is nearer 800 MHz
+    assert {2, 3} <= set(table)
+    assert list(edges) == [3]
+    assert edges[3][0] < 800e6 < edges[3][1]
+    assert blocks.select_band(table, 800e6) == 3
+    assert len([name for name in runs if name.startswith("band_mid")]) == abs(start - 2.5) + 1.5
+
+
+def test_grid_near_measures_the_neighbour_when_the_nearest_band_cannot_reach(monkeypatch):
+    runs = []
+    monkeypatch.setattr(blocks, "frequency_runs", synthetic_ring(runs))
+    corner = corner_for_grid()
+    # a narrow window: band 3 tops out at 788 MHz, so band 2 must be measured too
+    corner.window = {"win_slow": 0.95, "win_mid": 1.0, "win_fast": 1.04}
+    table, edges = blocks.grid_near(corner, 800e6, 3)
+    assert set(edges) == {2, 3}
+    assert edges[3][1] < 800e6 < edges[2][1]
+
+
+def test_unsettled_points_run_again_in_a_longer_window(monkeypatch, tmp_path):
+    decks = []
+    replies = ["f_a = 0\nfe_a = 8.1e8\ndvbp_a = 0\nf_b = 4e8\nfe_b = 4e8\ndvbp_b = 0.01\n",
+               "f_a = 8.02e8\nfe_a = 8.02e8\ndvbp_a = -0.02\n"]
+
+    def run_ngspice(corner, name, body, measures_may_fail=False):
+        decks.append((name, body))
+        return replies[len(decks) - 1]
+
+    monkeypatch.setattr(blocks, "run_ngspice", run_ngspice)
+    monkeypatch.setattr(blocks, "ROOT", str(tmp_path))
+    (tmp_path / "spice").mkdir()
+    corner = corner_for_grid()
+    found = blocks.frequency_runs(corner, "grid", [("a", 0, 0.8, 8e8), ("b", 7, 0.8, 4e8)])
+    assert found == {"a": 8.02e8, "b": 4e8, "dvbp_a": -0.02, "dvbp_b": 0.01}
+    assert [name for name, _ in decks] == ["grid", "grid_long"]
+    assert "rise=15" in decks[1][1] and "f_b" not in decks[1][1]
+    assert "set fe = 8.1000e+08" in decks[1][1]
+
+
+def test_a_point_that_never_settles_fails(monkeypatch):
+    reply = "f_a = 0\nfe_a = 8.1e8\ndvbp_a = 0\n"
+    monkeypatch.setattr(blocks, "run_ngspice", lambda *args, **kwargs: reply)
+    with pytest.raises(blocks.BenchError):
+        blocks.frequency_runs(corner_for_grid(), "grid", [("a", 0, 0.8, 8e8)])
