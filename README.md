@@ -115,12 +115,15 @@ run would take over 30 minutes:
    800 MHz, with the reference 2 ns late, and gives `settle_error_ps` and the
    model comparison `model_error_pct`.
 2. Ten reference cycles on transistors alone, started in lock with the
-   reference 300 ps late. A free run of 150 ns with the pumps off comes
+   reference 300 ps late. A free run of 100 ns with the pumps off comes
    first, because a cold start of the ring drifts by several MHz while the
    bias generator and the band banks settle, and the cycles continue from its
-   saved node voltages (ngspice `wrnodev`). The reference period is set to
-   16 periods of the settled ring, so the loop starts in lock without a new
-   vctrl step, and the run prints that reference (`cycle_ref_mhz`). The run
+   saved node voltages (ngspice `wrnodev`). Every saved node is set and the
+   transient starts without an operating point (`uic`). Both runs limit the
+   step to 40 ps and save only the vectors that are read. The reference
+   period is set to 16 periods of the settled ring, so the loop starts in lock
+   without a new vctrl step, and the run prints that reference
+   (`cycle_ref_mhz`). The run
    gives the divider count of every cycle, the correction of the phase error
    over the ten cycles against the drift that the free run's remaining
    frequency slope alone would give, and the supply power (`power_mw`).
