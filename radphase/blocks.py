@@ -136,7 +136,7 @@ def main_pump_line():
 PUMP_STATES = {"idle": (0, 0), "up": (1, 0), "dn": (0, 1)}
 
 
-def ring_start(vdd, vctrl):
+def ring_start(vdd, vctrl, prefix="xvco."):
     """Initial conditions of the ring nodes on the fundamental mode's travelling wave.
 
     Each stage lags the one before by an eighth of a period, and the swing runs
@@ -147,7 +147,7 @@ def ring_start(vdd, vctrl):
     levels = []
     for stage in range(4):
         swing = half * math.cos(math.pi * stage / 4)
-        levels.append(f"v(xvco.s{stage}p)={middle + swing:.4f} v(xvco.s{stage}n)={middle - swing:.4f}")
+        levels.append(f"v({prefix}s{stage}p)={middle + swing:.4f} v({prefix}s{stage}n)={middle - swing:.4f}")
     return ".ic " + " ".join(levels)
 
 
@@ -184,8 +184,8 @@ def oscillator_fixture(corner, prop_pump=None, start=None):
 
 # rising edges of s0p - s0n that bound the two halves of the measured window;
 # the run stops at the last of them
-SHORT_WINDOW = (3, 5, 7)
-LONG_WINDOW = (7, 11, 15)
+SHORT_WINDOW = (2, 4, 6)
+LONG_WINDOW = (6, 10, 14)
 STEPS_PER_PERIOD = 50
 HALVES_AGREE = 0.02
 
@@ -287,14 +287,15 @@ def frequency_deck(corner, points, prop_pump, window):
 
 
 def frequency_runs(corner, name, points, prop_pump=None):
-    """points: list of (label, band, vctrl, guess) or, with prop_pump, (label, band, vctrl, guess, state). Returns {label: frequency in Hz, "dvbp_" + label: V}.
+    """Ring frequency and mean vbp - vctrl at each point: {label: Hz, "dvbp_" + label: V}.
 
-    A guess is a frequency in Hz, None for the frequency of the point before, or
+    A point is (label, band, vctrl, guess), with the proportional pump's state
+    (idle, up or dn) added when prop_pump is set.  A guess is a frequency in Hz, None for the frequency of the point before, or
     (scale, label) for a multiple of an earlier point's frequency in the same list.
-    Each run lasts until the seventh rising edge and measures from the third.  A
+    Each run lasts until the sixth rising edge and measures from the second.  A
     guess off by more than 1.5 times is run again at the frequency found.  Points
     whose two half windows disagree, as after a start in a harmonic mode, are
-    measured again from the seventh edge to the fifteenth in a second deck.
+    measured again from the sixth edge to the fourteenth in a second deck.
     """
     labels = [label for label, *_ in points]
     text = run_ngspice(corner, name, frequency_deck(corner, points, prop_pump, SHORT_WINDOW), measures_may_fail=True)

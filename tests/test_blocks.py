@@ -135,7 +135,7 @@ def test_unsettled_points_run_again_in_a_longer_window(monkeypatch, tmp_path):
     found = blocks.frequency_runs(corner, "grid", [("a", 0, 0.8, 8e8), ("b", 7, 0.8, 4e8)])
     assert found == {"a": 8.02e8, "b": 4e8, "dvbp_a": -0.02, "dvbp_b": 0.01}
     assert [name for name, _ in decks] == ["grid", "grid_long"]
-    assert "rise=15" in decks[1][1] and "f_b" not in decks[1][1]
+    assert f"rise={blocks.LONG_WINDOW[-1]}" in decks[1][1] and "f_b" not in decks[1][1]
     assert "set fe = 8.1000e+08" in decks[1][1]
 
 
