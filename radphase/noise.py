@@ -20,7 +20,7 @@ import sys
 
 import numpy as np
 
-from radphase import blocks, measure, model
+from radphase import measure, model
 from radphase.blocks import ROOT, BenchError, includes, read_values, run_ngspice
 
 JITTER_BAND = (10e3, 25e6)
@@ -40,14 +40,13 @@ RING_NODES = ("s0p", "s0n", "s1p", "s1n", "s2p", "s2n", "s3p", "s3n")
 KICKS = 20
 KICK_CYCLES = 4
 KICK_SETTLE = 2
-START_CYCLES = 6
+START_CYCLES = 12
 TREND_ORDER = 8
 ISF_ORDER = 5
-# 50 steps a cycle, not the 200 used for transient jitter: the kicks leave
-# deterministic shifts, the pwl corners force steps at each kick, and at tt the
-# jitter figures from 50 and 100 steps agree within 2 % (Gamma_rms within 1 %,
-# Gamma_dc within 0.03, the fit residual 0.12 against 0.07)
-STEPS_PER_CYCLE = 50
+# 100 steps a cycle, not the 200 used for transient jitter: the kicks leave
+# deterministic shifts, and at tt Gamma_rms and Gamma_dc from 200 steps agree
+# within 2 % and 0.002 while the run takes twice as long
+STEPS_PER_CYCLE = 100
 KICK_CHARGE = 2e-15
 KICK_WIDTH = 10e-12
 KICK_EDGE = 5e-12
@@ -55,9 +54,9 @@ FROZEN_POINTS = 12
 NOISE_BAND = (1e3, 100e6)
 BIAS_BAND = (1e3, 2e9)
 SUPPLY_STEP = 0.05
-SUPPLY_CYCLES = 12
+SUPPLY_CYCLES = 20
 BIAS_STEP = 0.01
-BIAS_CYCLES = 8
+BIAS_CYCLES = 10
 FREQUENCY_STEPS = 50
 
 
@@ -386,21 +385,22 @@ def frequency_lines(label, f_guess, cycles, first):
     ]
 
 
-def ring_start(corner, vctrl):
-    return blocks.ring_start(corner.vdd, vctrl, prefix="")
+def unbalanced_start(corner):
+    # unbalanced start, so the ring never rests at its balanced point
+    return f".ic v(s0p)={corner.vdd:.3f} v(s0n)=0.6"
 
 
 def sensitivity_runs(corner, band, vctrl, f_guess):
     """Ring frequency at vdd +- SUPPLY_STEP with vdd - vctrl held, and its gains on vbp and vbn.
 
-    The ring starts on its travelling wave, but its period still drifts by about
-    0.1 % over tens of cycles, so the two supply runs are compared with each
-    other, never with a run of another length.
+    The ring's period keeps drifting by about 1 % for a hundred cycles after
+    start, so the supply runs are long and are compared with each other, never
+    with a run of another length.
     """
     bits = [(band >> k) & 1 for k in (2, 1, 0)]
     supply = [
         oscillator(corner, band, vctrl),
-        ring_start(corner, vctrl),
+        unbalanced_start(corner),
         ".options method=trap",
         ".control",
         "set num_threads=1",
@@ -420,7 +420,7 @@ def sensitivity_runs(corner, band, vctrl, f_guess):
 
     held = [
         oscillator(corner, band, vctrl, bias=False),
-        ring_start(corner, vctrl),
+        unbalanced_start(corner),
         ".options method=trap",
         ".control",
         "set num_threads=1",
@@ -481,7 +481,7 @@ def kick_run(corner, band, vctrl, frequency):
     signals = " ".join(f"v({node})" for node in RING_NODES + ("vbp", "vbn"))
     body = "\n".join([
         oscillator(corner, band, vctrl),
-        ring_start(corner, vctrl),
+        unbalanced_start(corner),
         # charge kicks into s0p, a test stimulus outside the circuit
         "ikick 0 s0p pwl(" + " ".join(points) + ")",
         ".options method=trap",
@@ -878,7 +878,7 @@ def estimate(corner, band, vctrl, loop):
 
 def main(argv):
     """Development bench: the model bench's measurements at N = 16, then the estimate."""
-    from radphase import loopbench
+    from radphase import blocks, loopbench
     if len(argv) != 1:
         print("usage: python3 -m radphase.noise", file=sys.stderr)
         return 2
