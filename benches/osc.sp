@@ -4,6 +4,7 @@ osc: ring frequency, gain and response to vbp in every band
 
 .param dv = {win_mid}
 .param code2 = 0 code1 = 0 code0 = 0
+.param tfree = 10n
 .param tseg = 10n
 .param istep = 40u
 
@@ -24,7 +25,7 @@ xbias vctrl vdd vbp vbn vdd vss bias_gen
 
 * proportional pump stand-in: none, then istep into vbp, then istep out of it.
 * vctrl is held, so the bias amplifier holds vbn through both steps.
-iprop vss vbp pwl(0 0 {tseg} 0 {tseg + 50p} {istep} {2*tseg} {istep} {2*tseg + 50p} {-istep})
+iprop vss vbp pwl(0 0 {tfree} 0 {tfree + 50p} {istep} {tfree + tseg} {istep} {tfree + tseg + 50p} {-istep})
 
 * band code
 vb2 b2x 0 {code2*vdd}
@@ -78,7 +79,9 @@ set band_800 = -1
 set dv_800 = 0
 set prev_lo = 0
 set prev_hi = 0
-set fest = 0
+set f_fast_last = 0
+set f_fast_before = 0
+set slow_ratio_last = 0
 set failed = 0
 set npoints = 0
 
@@ -122,20 +125,63 @@ while $code < 9
     end
     set d = "$&d"
     alterparam dv = $d
-    reset
-    op
-    let it = i(vtail)
-    set it = "$&it"
 
-    * frequency guess from the previous point and the tail current
-    if $f_prev > 0
-      let fe = $f_prev*$it/$i_prev
-    else
-      if $fest > 0
-        let fe = 0.75*$fest*$it/$iest
-      else
-        let fe = 1.5e9*$it/1e-3
+    * the tail current does not depend on the band, so each window edge needs one op
+    set need_op = 1
+    if $code > 0
+      if $code < 8
+        set need_op = 0
       end
+    end
+    if $need_op = 1
+      reset
+      op
+      let it = i(vtail)
+      set it = "$&it"
+      if $code = 0
+        if $k = 0
+          set i_fast = $it
+        else
+          set i_slow = $it
+        end
+      end
+    else
+      if $k = 0
+        set it = $i_fast
+      else
+        set it = $i_slow
+      end
+    end
+
+    * frequency guess, low rather than high: a guess above the ring is retried at a
+    * fraction of itself, which costs more than a few spare periods
+    if $code = 8
+      if $k = 0
+        let fe = 0.85*800e6
+      else
+        let fe = 0.95*$f_prev*exp(0.7*ln($it/$i_prev))
+      end
+    else
+      if $k = 0
+        if $code = 0
+          let fe = 1.5e9*$it/1e-3
+        else
+          if $code = 1
+            let fe = 0.68*$f_fast_last
+          else
+            let fe = 0.97*$f_fast_last*$f_fast_last/$f_fast_before
+          end
+        end
+      else
+        if $code = 0
+          let fe = 0.9*$f_prev*exp(0.7*ln($it/$i_prev))
+        else
+          let fe = 0.9*$f_prev*$slow_ratio_last
+        end
+      end
+    end
+    if fe le 0
+      let fe = 1e8
     end
     set fe = "$&fe"
 
@@ -145,12 +191,16 @@ while $code < 9
       if $tries > 2
         break
       end
-      let ts = 6/$fe
+      * six periods of free run, then four and a half after each step of istep
+      let tfr = 6/$fe
+      let ts = 4.5/$fe
       let tstep = 1/$fe/50
-      let tstop = 3*ts
+      let tstop = tfr + 2*ts
+      set tfr = "$&tfr"
       set ts = "$&ts"
       set tstep = "$&tstep"
       set tstop = "$&tstop"
+      alterparam tfree = $tfr
       alterparam tseg = $ts
       reset
       tran $tstep $tstop 0 $tstep
@@ -164,12 +214,12 @@ while $code < 9
       let a2 = -1
       let b2 = 1
       let n2 = 1
-      let ta = 0.3*$ts
-      let tb = $ts
-      let tc = 1.3*$ts
-      let tdd = 2*$ts
-      let te = 2.3*$ts
-      let tf = 3*$ts
+      let ta = 0.3*$tfr
+      let tb = $tfr
+      let tc = $tfr + 0.3*$ts
+      let tdd = $tfr + $ts
+      let te = $tfr + 1.3*$ts
+      let tf = $tfr + 2*$ts
       set ta = "$&ta"
       set tb = "$&tb"
       set tc = "$&tc"
@@ -181,10 +231,10 @@ while $code < 9
       meas tran n0 when v(xvco.s0p)=v(xvco.s0n) rise=4 from=$ta
       meas tran a1 when v(xvco.s0p)=v(xvco.s0n) rise=1 from=$tc
       meas tran b1 when v(xvco.s0p)=v(xvco.s0n) rise=last from=$tc to=$tdd
-      meas tran n1 when v(xvco.s0p)=v(xvco.s0n) rise=4 from=$tc
+      meas tran n1 when v(xvco.s0p)=v(xvco.s0n) rise=3 from=$tc
       meas tran a2 when v(xvco.s0p)=v(xvco.s0n) rise=1 from=$te
       meas tran b2 when v(xvco.s0p)=v(xvco.s0n) rise=last from=$te to=$tf
-      meas tran n2 when v(xvco.s0p)=v(xvco.s0n) rise=4 from=$te
+      meas tran n2 when v(xvco.s0p)=v(xvco.s0n) rise=3 from=$te
       meas tran vbp1 avg v(vbp) from=$tc to=$tdd
       meas tran vbp2 avg v(vbp) from=$te to=$tf
       meas tran vbn1 avg v(vbn) from=$tc to=$tdd
@@ -193,6 +243,7 @@ while $code < 9
       if good > 0.5
         set ok = 1
       else
+        echo "retry band $bcode at vdd - vctrl = $d: guess $fe Hz too high"
         let fe2 = $fe/2.5
         set fe = "$&fe2"
       end
@@ -208,8 +259,8 @@ while $code < 9
       let sl = 0
     else
       let f0 = floor((b0 - a0)/(n0 - a0)*3 + 0.5)/(b0 - a0)
-      let f1 = floor((b1 - a1)/(n1 - a1)*3 + 0.5)/(b1 - a1)
-      let f2 = floor((b2 - a2)/(n2 - a2)*3 + 0.5)/(b2 - a2)
+      let f1 = floor((b1 - a1)/(n1 - a1)*2 + 0.5)/(b1 - a1)
+      let f2 = floor((b2 - a2)/(n2 - a2)*2 + 0.5)/(b2 - a2)
       let sl = (f1 - f2)/(vbp1 - vbp2)
     end
     set f = "$&f0"
@@ -273,9 +324,17 @@ while $code < 9
       end
     end
 
-    if $k = 0
-      set fest = $f
-      set iest = $it
+    * what the next guesses start from
+    if $code < 8
+      if $f > 0
+        if $k = 0
+          set f_fast_before = $f_fast_last
+          set f_fast_last = $f
+        else
+          let sr = $f/$f_prev
+          set slow_ratio_last = "$&sr"
+        end
+      end
     end
     set f_prev = $f
     set dv_prev = $d
