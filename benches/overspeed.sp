@@ -24,10 +24,11 @@ cl5 ph5 0 50f
 cl6 ph6 0 50f
 cl7 ph7 0 50f
 
-* divide ratio from the logic
-vn2 n2 0 {vdd*floor(nsel/4)}
-vn1 n1 0 {vdd*(floor(nsel/2) - 2*floor(nsel/4))}
-vn0 n0 0 {vdd*(nsel - 2*floor(nsel/2))}
+* divide ratio from the logic, stepped through N = 8, 10, 12, 14 and 16 in one run
+.param t1 = 100n t2 = 200n t3 = 300n t4 = 400n tedge = 100p
+vn0 n0 0 pwl(0 0 {t1} 0 {t1 + tedge} {vdd} {t2} {vdd} {t2 + tedge} 0 {t3} 0 {t3 + tedge} {vdd} {t4} {vdd} {t4 + tedge} 0)
+vn1 n1 0 pwl(0 0 {t2} 0 {t2 + tedge} {vdd} {t4} {vdd} {t4 + tedge} 0)
+vn2 n2 0 pwl(0 0 {t4} 0 {t4 + tedge} {vdd})
 rn2 n2 nsel2 1k
 rn1 n1 nsel1 1k
 rn0 n0 nsel0 1k
@@ -41,47 +42,100 @@ c_logic fb 0 20f
 
 .control
 set num_threads=1
+
+* ring period from a short first run, which sets the schedule and the time step
+tran 4p 5n 0 4p
+let r2 = -1
+let r6 = -1
+meas tran r2 when v(xvco.s0p)=v(xvco.s0n) rise=2
+meas tran r6 when v(xvco.s0p)=v(xvco.s0n) rise=6
+let bad_start = 0
+if r2 le 0
+  let bad_start = 1
+end
+if r6 le r2
+  let bad_start = 1
+end
+let tring = 1.05*(r6 - r2)/4
+if bad_start gt 0
+  echo "error: the ring does not start"
+  let tring = 400p
+end
+set tring = "$&tring"
+set bad_start = "$&bad_start"
+destroy all
+let tring = $tring
+let bad_start = $bad_start
+
+* each ratio gets a guard for the counter to take it up, then three fb periods and spare edges
+let ratios = vector(5)*2 + 8
+let starts = vector(6)
+let guards = vector(5)
+let starts[0] = 0
+let guards[0] = (2*ratios[0] + 8)*tring
+let n = 1
+while n le 4
+  let guards[n] = (ratios[n - 1] + ratios[n] + 4)*tring
+  let n = n + 1
+end
+let n = 0
+while n le 4
+  let starts[n + 1] = starts[n] + guards[n] + (3*ratios[n] + 3)*tring
+  let n = n + 1
+end
+let switch1 = starts[1]
+let switch2 = starts[2]
+let switch3 = starts[3]
+let switch4 = starts[4]
+alterparam t1 = $&switch1
+alterparam t2 = $&switch2
+alterparam t3 = $&switch3
+alterparam t4 = $&switch4
+let tstop = starts[5]
+let tstep = tring/50
+reset
+tran $&tstep $&tstop 0 $&tstep
+
+let vmid = v(vdd)[0]/2
+let len = length(time)
+let t0 = time[0,len-2]
+let t1 = time[1,len-1]
+
+* interpolated rising crossings, zero where a sample holds none
+let ring = v(xvco.s0p) - v(xvco.s0n)
+let r0 = ring[0,len-2]
+let r1 = ring[1,len-1]
+let ring_edge = (r0 lt 0) * (r1 ge 0)
+let ring_time = ring_edge * (t0 + (0 - r0)*(t1 - t0)/(r1 - r0 + (1 - ring_edge)))
+let d0 = v(div_in)[0,len-2]
+let d1 = v(div_in)[1,len-1]
+let in_low = (d0 lt 0.6*vmid) * (d1 ge 0.6*vmid)
+let in_high = (d0 lt 1.4*vmid) * (d1 ge 1.4*vmid)
+let f0 = v(fb)[0,len-2]
+let f1 = v(fb)[1,len-1]
+let fb_edge = (f0 lt vmid) * (f1 ge vmid)
+let fb_time = fb_edge * (t0 + (vmid - f0)*(t1 - t0)/(f1 - f0 + (1 - fb_edge)))
+let h0 = v(xdivider.half)[0,len-2]
+let h1 = v(xdivider.half)[1,len-1]
+let half_edge = (h0 lt vmid) * (h1 ge vmid)
+let half_time = half_edge * (t0 + (vmid - h0)*(t1 - t0)/(h1 - h0 + (1 - half_edge)))
+
 let total = 0
 let fsum = 0
 let feed = 0
 let n = 0
 while n le 4
-  alterparam nsel = $&n
-  reset
-  tran 4p 36n 0 4p
   let m = 4 + n
   let ratio = 2*m
-  let vmid = v(vdd)[0]/2
-  let settle = 10e-9
-  let len = length(time)
-  let t0 = time[0,len-2]
-  let t1 = time[1,len-1]
-
-  * interpolated rising crossings, zero where a sample holds none
-  let ring = v(xvco.s0p) - v(xvco.s0n)
-  let r0 = ring[0,len-2]
-  let r1 = ring[1,len-1]
-  let ring_edge = (r0 lt 0) * (r1 ge 0)
-  let ring_time = ring_edge * (t0 + (0 - r0)*(t1 - t0)/(r1 - r0 + (1 - ring_edge)))
-  let d0 = v(div_in)[0,len-2]
-  let d1 = v(div_in)[1,len-1]
-  let in_low = (d0 lt 0.6*vmid) * (d1 ge 0.6*vmid)
-  let in_high = (d0 lt 1.4*vmid) * (d1 ge 1.4*vmid)
-  let f0 = v(fb)[0,len-2]
-  let f1 = v(fb)[1,len-1]
-  let fb_edge = (f0 lt vmid) * (f1 ge vmid)
-  let fb_time = fb_edge * (t0 + (vmid - f0)*(t1 - t0)/(f1 - f0 + (1 - fb_edge)))
-  let h0 = v(xdivider.half)[0,len-2]
-  let h1 = v(xdivider.half)[1,len-1]
-  let half_edge = (h0 lt vmid) * (h1 ge vmid)
-  let half_time = half_edge * (t0 + (vmid - h0)*(t1 - t0)/(h1 - h0 + (1 - half_edge)))
+  let settle = starts[n] + guards[n]
+  let finish = starts[n + 1]
 
   * window of whole fb periods, its ends half a ring period after a ring edge
-  let after = ring_edge * (ring_time ge settle)
+  let after = ring_edge * (ring_time ge settle) * (ring_time lt finish)
   let ta = vecmin(ring_time*after + (1 - after))
-  let tz = vecmax(ring_time*ring_edge)
+  let tz = vecmax(ring_time*after)
   let ring_count = floor(mean(after)*length(after) + 0.5)
-  let bad = 0
+  let bad = 1000*bad_start
   if ring_count lt 2*ratio + 2
     let bad = 1000
     let ring_count = 2*ratio + 2
