@@ -4,14 +4,18 @@ bias generator start-up from vctrl at vdd
 vdd vdd 0 {vdd}
 vring vddring 0 {vdd}
 vpump vddpump 0 {vdd}
+vfilter vddfilter 0 {vdd}
 
-* loop filter preset to mid-window from vctrl = vdd
-vpreset preset0 0 pwl(0 0 100n 0 100.1n {vdd})
+* loop filter preset to mid-window from vctrl = vdd, and the bias enabled after the
+* preset lead of pll_ctrl, three tap time constants of 10 kOhm and 40 pF (60 reference cycles)
+.param tpreset = 100n
+.param tlead = 1.2u
+vpreset preset0 0 pwl(0 0 {tpreset} 0 {tpreset + 100p} {vdd})
 rpreset preset0 preset 50
-xfilter vctrl preset 0 0 vdd 0 loop_filter
+xfilter vctrl preset 0 0 vddfilter 0 loop_filter
 
 * enable from logic
-ven enx 0 pwl(0 0 300n 0 300.1n {vdd})
+ven enx 0 pwl(0 0 {tpreset + tlead} 0 {tpreset + tlead + 100p} {vdd})
 ren enx en 50
 
 xbias vctrl en vbp vbn vdd 0 bias_gen
@@ -24,20 +28,21 @@ xd3 vddring 0 o3p o3n vbp vbn vddring 0 delay_cell
 xmain 0 vddpump 0 vddpump 0 vbn vctrl vddpump 0 charge_pump
 xprop 0 vddpump 0 vddpump 0 vbn vbp vddpump 0 charge_pump m=56
 
-.tran 0.5n 3u
+.tran 0.5n 3.5u
 .ic v(vctrl)={vdd}
 
 .control
 set num_threads=1
 run
 
-meas tran vbn_end avg v(vbn) from=2.9u to=3u
-meas tran vbp_end avg v(vbp) from=2.9u to=3u
-meas tran vctrl_end avg v(vctrl) from=2.9u to=3u
-meas tran vdd_end avg v(vdd) from=2.9u to=3u
-meas tran iring avg i(vring) from=2.9u to=3u
-meas tran ibias avg i(vdd) from=2.9u to=3u
+meas tran vbn_end avg v(vbn) from=3.4u to=3.5u
+meas tran vbp_end avg v(vbp) from=3.4u to=3.5u
+meas tran vctrl_end avg v(vctrl) from=3.4u to=3.5u
+meas tran vdd_end avg v(vdd) from=3.4u to=3.5u
+meas tran iring avg i(vring) from=3.4u to=3.5u
+meas tran ibias avg i(vdd) from=3.4u to=3.5u
 meas tran ten when v(en)={vdd/2} rise=1
+meas tran vctrl_at_en find v(vctrl) when v(en)={vdd/2} rise=1
 
 * last time outside 1 % of the final value
 let outn = abs(v(vbn) - vbn_end) gt 0.01*vbn_end
@@ -54,6 +59,7 @@ let p_bias_mw = -ibias*vdd_end*1e3
 let vbn_v = vbn_end
 let vbp_v = vbp_end
 let vctrl_v = vctrl_end
+let drop_at_bias_v = vdd_end - vctrl_at_en
 
 echo "bias_settle_ns = $&bias_settle_ns"
 echo "vbn_settle_ns = $&vbn_settle_ns"
@@ -64,5 +70,6 @@ echo "p_bias_mw = $&p_bias_mw"
 echo "vbn_v = $&vbn_v"
 echo "vbp_v = $&vbp_v"
 echo "vctrl_v = $&vctrl_v"
+echo "drop_at_bias_v = $&drop_at_bias_v"
 .endc
 .end
