@@ -69,10 +69,47 @@ class Taps:
     def drop(self, code):
         return {0: self.mid, 1: self.fast, 2: self.slow, 3: self.mid}[code]
 
+
+class TapTable:
+    """Preset taps measured at several supplies, as vdd - vctrl in volts."""
+
+    def __init__(self, supplies, taps):
+        if len(supplies) < 2 or len(supplies) != len(taps):
+            raise ValueError("a tap table needs the taps at two supplies or more")
+        if any(b <= a for a, b in zip(supplies, supplies[1:])):
+            raise ValueError("supplies of a tap table must rise")
+        self.supplies = list(supplies)
+        self.taps = list(taps)
+
     @classmethod
-    def divider(cls, vdd, mid=1 / 2, fast=2 / 3, slow=1 / 3):
-        """Taps of a divider of vdd, each given as its fraction of vdd below vdd."""
-        return cls(mid=mid * vdd, fast=fast * vdd, slow=slow * vdd)
+    def read(cls, path):
+        """Lines of 'vdd slow_v mid_v fast_v'; '#' starts a comment."""
+        rows = []
+        with open(path) as handle:
+            for number, line in enumerate(handle, 1):
+                text = line.split("#", 1)[0].strip()
+                if not text:
+                    continue
+                fields = text.split()
+                if len(fields) != 4:
+                    raise ValueError(f"{path}:{number}: expected 'vdd slow_v mid_v fast_v', got {line.strip()!r}")
+                try:
+                    vdd, slow, mid, fast = (float(field) for field in fields)
+                except ValueError as error:
+                    raise ValueError(f"{path}:{number}: {error}") from None
+                if not math.isfinite(vdd):
+                    raise ValueError(f"{path}:{number}: supply is not finite")
+                rows.append((vdd, Taps(mid=mid, fast=fast, slow=slow)))
+        rows.sort(key=lambda row: row[0])
+        return cls([row[0] for row in rows], [row[1] for row in rows])
+
+    def at(self, vdd):
+        """Taps at vdd, linear between the measured supplies; outside them is an error."""
+        if not self.supplies[0] - 1e-9 <= vdd <= self.supplies[-1] + 1e-9:
+            raise ValueError(f"supply {vdd} V lies outside the tap table's {self.supplies[0]} to {self.supplies[-1]} V")
+        values = {name: float(np.interp(vdd, self.supplies, [getattr(t, name) for t in self.taps]))
+                  for name in ("slow", "mid", "fast")}
+        return Taps(**values)
 
 
 class BandTable:

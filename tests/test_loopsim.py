@@ -4,7 +4,7 @@ import os
 import numpy as np
 import pytest
 
-from radphase.loopsim import BandTable, Controls, Drift, Loop, LoopParams, Taps
+from radphase.loopsim import BandTable, Controls, Drift, Loop, LoopParams, Taps, TapTable
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 TAPS = Taps(mid=0.9, fast=1.1, slow=0.7)
@@ -102,9 +102,29 @@ def test_taps_in_the_wrong_order_fail():
         Taps(mid=0.9, fast=0.7, slow=1.1)
 
 
-def test_divider_taps_scale_with_the_supply():
-    taps = Taps.divider(1.71, mid=0.5, fast=2 / 3, slow=1 / 3)
-    assert (taps.slow, taps.mid, taps.fast) == pytest.approx((0.57, 0.855, 1.14))
+def test_tap_table_interpolates_between_supplies():
+    table = TapTable.read(os.path.join(CASES, "taps_known.txt"))
+    assert table.supplies == [1.7, 1.9]
+    taps = table.at(1.75)
+    assert (taps.slow, taps.mid, taps.fast) == pytest.approx((0.95, 1.0, 1.15))
+    assert table.at(1.9).fast == pytest.approx(1.3)
+
+
+def test_tap_table_outside_its_supplies_fails():
+    table = TapTable.read(os.path.join(CASES, "taps_known.txt"))
+    with pytest.raises(ValueError):
+        table.at(1.95)
+
+
+@pytest.mark.parametrize("name", ["taps_bad_columns.txt", "taps_bad_order.txt", "taps_bad_text.txt", "empty.txt"])
+def test_garbled_tap_table_fails(name):
+    with pytest.raises((ValueError, OSError)):
+        TapTable.read(os.path.join(CASES, name)).at(1.8)
+
+
+def test_missing_tap_table_fails():
+    with pytest.raises(OSError):
+        TapTable.read(os.path.join(CASES, "no_such_taps.txt"))
 
 
 def test_bands_follow_their_end_segments_beyond_the_table():
