@@ -6,19 +6,18 @@ import random
 
 from cocotb.triggers import Timer
 
-from radphase.loopsim import Controls, Loop, LoopParams, Taps
+from radphase.loopsim import Controls, Loop, LoopParams, TapTable
 
 PERIOD_PS = 20000
 CASES = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cases")
 
-# preset taps of the loop filter at tt (taps bench), as fractions of vdd below vdd
-TAP_FRACTIONS = {"mid": 0.904 / 1.8, "fast": 1.196 / 1.8, "slow": 0.612 / 1.8}
+TAPS = TapTable.read(os.path.join(CASES, "taps_tt.txt"))
 
 STATE_LOCKED = 8
 
 
 def taps_at(vdd):
-    return Taps.divider(vdd, **TAP_FRACTIONS)
+    return TAPS.at(vdd)
 
 
 class Checks:

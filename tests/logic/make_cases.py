@@ -14,10 +14,15 @@ import sys
 
 import numpy as np
 
-CASES = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cases")
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, ROOT)
+from radphase.loopsim import TapTable  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
 DROPS = np.round(np.arange(0.6, 1.2001, 0.1), 3)
 OFFSET = 0.4
-TAP_SLOW, TAP_FAST = 0.612, 1.196
+TAPS = TapTable.read(os.path.join(CASES, "taps_tt.txt")).at(1.8)
+TAP_SLOW, TAP_FAST = TAPS.slow, TAPS.fast
 
 
 def write(name, header, drops, freqs_mhz):
@@ -77,19 +82,19 @@ def main(argv):
           DROPS, constant_gain([top / step**k for k in range(8)]))
 
     fast = 820.0 / (TAP_FAST + OFFSET)
-    write("bands_fast_edge.txt", "band 0 reaches 800 MHz only near the fast tap (820 MHz there)",
+    write("bands_fast_edge.txt", "band 0 reaches 800 MHz only near the fast guard tap (820 MHz there)",
           DROPS, constant_gain([fast / 1.3**k for k in range(8)]))
 
     slow = 390.0 / (TAP_SLOW + OFFSET)
-    write("bands_slow_edge.txt", "band 7 reaches 400 MHz only near the slow tap (390 MHz there)",
+    write("bands_slow_edge.txt", "band 7 reaches 400 MHz only near the slow guard tap (390 MHz there)",
           DROPS, constant_gain([slow * 1.3 ** (7 - k) for k in range(8)]))
 
     too_slow = 700.0 / (TAP_FAST + OFFSET)
-    write("bands_too_slow.txt", "band 0 runs at 700 MHz at the fast tap, so no band reaches 800 MHz",
+    write("bands_too_slow.txt", "band 0 runs at 700 MHz at the fast guard tap, so no band reaches 800 MHz",
           DROPS, constant_gain([too_slow / 1.3**k for k in range(8)]))
 
     too_fast = 450.0 / (TAP_SLOW + OFFSET)
-    write("bands_too_fast.txt", "band 7 runs at 450 MHz at the slow tap, so no band reaches 400 MHz",
+    write("bands_too_fast.txt", "band 7 runs at 450 MHz at the slow guard tap, so no band reaches 400 MHz",
           DROPS, constant_gain([too_fast * 1.3 ** (7 - k) for k in range(8)]))
 
     # 10 % drift from -40 to 125 C; guard taps set in by that drift leave each band 1.296:1,
