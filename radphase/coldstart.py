@@ -211,8 +211,8 @@ class ColdStart:
         for candidate, tap in _reach_order(band, pass_count, fail_count, target):
             if _reaches(self.measure(candidate, tap), tap, target):
                 kept = candidate
-                slow_start = tap == TAP_FAST
-                fast_start = tap == TAP_SLOW and pass_count != target
+                slow_start = tap == TAP_FAST and fail_count is not None and fail_count < target - 1
+                fast_start = tap == TAP_SLOW and pass_count > target + 1
                 break
         if kept is None:
             raise ValueError(f"no_band: no band reaches N = {c.n} (search result band {band})")

@@ -378,9 +378,12 @@ module pll_ctrl #(
 
                 S_CHECK:
                     if (done) begin
+                        // A band within one count of N at mid-window starts at frequency, and its fb
+                        // can settle on the far side of ref without ever crossing to the near side,
+                        // so it is armed at once.
                         if (reach_pass) begin
-                            slow_start <= preset_tap == TAP_FAST;
-                            fast_start <= preset_tap == TAP_SLOW && pass_count != SEARCH_TARGET;
+                            slow_start <= preset_tap == TAP_FAST && fail_count < SEARCH_TARGET - 1'b1;
+                            fast_start <= preset_tap == TAP_SLOW && pass_count > SEARCH_TARGET + 1'b1;
                             centre();
                         end else if (other_ok && !other_tried) begin
                             other_tried <= 1'b1;
