@@ -69,7 +69,8 @@ op
 let off_na = abs(i(vddoff))*1e9
 set off_current = "$&off_na"
 
-tran 1n 3u
+tran 1n 8u
+let tstop = 8u
 
 let supply = v(vdd)[0]
 let t0 = 0
@@ -83,19 +84,16 @@ let fast_v = vfast[k]
 let slow_v = vslow[k]
 let mid11_v = vmid11[k]
 
-* settling to 1 % of each step from vdd
-let level = mid_v + 0.01*(supply - mid_v)
-let ts_mid = 0
-meas tran ts_mid when v(vmid)=$&level fall=1
-let level = fast_v + 0.01*(supply - fast_v)
-let ts_fast = 0
-meas tran ts_fast when v(vfast)=$&level fall=1
-let level = slow_v + 0.01*(supply - slow_v)
-let ts_slow = 0
-meas tran ts_slow when v(vslow)=$&level fall=1
-let level = mid11_v + 0.01*(supply - mid11_v)
-let ts_mid11 = 0
-meas tran ts_mid11 when v(vmid11)=$&level fall=1
+* settling from vdd until each tap stays within 3 mV of its final value, the residue at
+* which the first count of the band search may start
+let out = abs(v(vmid) - mid_v) gt 3m
+let ts_mid = vecmax(time*out)
+let out = abs(v(vfast) - fast_v) gt 3m
+let ts_fast = vecmax(time*out)
+let out = abs(v(vslow) - slow_v) gt 3m
+let ts_slow = vecmax(time*out)
+let out = abs(v(vmid11) - mid11_v) gt 3m
+let ts_mid11 = vecmax(time*out)
 
 let settle = ts_mid
 if ts_fast > settle
@@ -107,7 +105,7 @@ end
 if ts_mid11 > settle
   let settle = ts_mid11
 end
-if t0 <= 0 | ts_mid <= t0 | ts_fast <= t0 | ts_slow <= t0 | ts_mid11 <= t0
+if t0 <= 0 | ts_mid <= t0 | ts_fast <= t0 | ts_slow <= t0 | ts_mid11 <= t0 | settle > 0.8*tstop
   let ok = 0
 end
 let settle_ns = (settle - t0)*1e9

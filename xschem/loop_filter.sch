@@ -101,104 +101,114 @@ C {devices/lab_pin.sym} 2380 250 0 0 {name=l61 lab=vss}
 C {devices/lab_pin.sym} 2440 160 0 0 {name=l62 lab=mid}
 C {devices/lab_pin.sym} 2300 160 0 0 {name=l63 lab=midb}
 T {tap current reference: the bandgap-weighted current Vbe/R2 + dVbe/R1, mirrored into the string from vdd, so each tap sits a fixed drop below vdd} 560 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1000 0 0 {name=M3 L=4 W=80 nf=4 mult=4 model=pfet_01v8_lvt spiceprefix=X}
-T {lvt, long: headroom above ng at 1.71 V and -40 C} 1040 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1000 0 0 {name=M4 L=4 W=80 nf=4 mult=4 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1000 0 0 {name=M5 L=4 W=80 nf=4 mult=4 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1000 0 0 {name=M3 L=4 W=80 nf=8 mult=4 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt: headroom above ng at 1.71 V and -40 C} 1040 1010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1000 0 0 {name=M4 L=4 W=80 nf=8 mult=4 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1000 0 0 {name=M5 L=4 W=80 nf=8 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 T {copy of M4 to the sink mirror} 1440 1010 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1020 970 0 0 {name=l64 lab=vddc}
-C {devices/lab_pin.sym} 1220 970 0 0 {name=l65 lab=vddc}
-C {devices/lab_pin.sym} 1420 970 0 0 {name=l66 lab=vddc}
+C {sky130_fd_pr/res_high_po.sym} 1020 880 0 0 {name=R8 W=1.41 L=20 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1020 850 0 0 {name=l64 lab=vddc}
+C {devices/lab_pin.sym} 1000 880 0 0 {name=l65 lab=vss}
+C {devices/lab_pin.sym} 1020 1000 0 0 {name=l66 lab=vddc}
+C {sky130_fd_pr/res_high_po.sym} 1220 880 0 0 {name=R9 W=1.41 L=20 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1220 850 0 0 {name=l67 lab=vddc}
+C {devices/lab_pin.sym} 1200 880 0 0 {name=l68 lab=vss}
+C {devices/lab_pin.sym} 1220 1000 0 0 {name=l69 lab=vddc}
+C {sky130_fd_pr/res_high_po.sym} 1420 880 0 0 {name=R10 W=1.41 L=20 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1420 850 0 0 {name=l70 lab=vddc}
+C {devices/lab_pin.sym} 1400 880 0 0 {name=l71 lab=vss}
+C {devices/lab_pin.sym} 1420 1000 0 0 {name=l72 lab=vddc}
+T {source degeneration, about 5 kOhm, raises the mirrors' output resistance so the taps hold over vdd} 1040 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 880 0 0 {name=M16 L=0.5 W=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {core supply, off outside preset against lvt leakage at 125 C} 1740 890 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1720 850 0 0 {name=l67 lab=vdd}
-C {devices/lab_pin.sym} 1680 880 0 0 {name=l68 lab=pb}
-C {devices/lab_pin.sym} 1720 910 0 0 {name=l69 lab=vddc}
+C {devices/lab_pin.sym} 1720 850 0 0 {name=l73 lab=vdd}
+C {devices/lab_pin.sym} 1680 880 0 0 {name=l74 lab=pb}
+C {devices/lab_pin.sym} 1720 910 0 0 {name=l75 lab=vddc}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 880 0 0 {name=M8 L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {off outside preset} 1540 890 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1520 850 0 0 {name=l70 lab=vddc}
-C {devices/lab_pin.sym} 1480 880 0 0 {name=l71 lab=preset}
+C {devices/lab_pin.sym} 1520 850 0 0 {name=l76 lab=vddc}
+C {devices/lab_pin.sym} 1480 880 0 0 {name=l77 lab=preset}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1100 0 0 {name=M1 L=4 W=160 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {lvt, wide: weak inversion, so the pair holds x = y} 1040 1110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1100 0 0 {name=M2 L=4 W=160 nf=8 mult=2 model=nfet_01v8_lvt spiceprefix=X}
 T {twice M1, so the zero-current state starts up} 1240 1110 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1020 1100 0 0 {name=l72 lab=vss}
-C {devices/lab_pin.sym} 1220 1100 0 0 {name=l73 lab=vss}
+C {devices/lab_pin.sym} 1020 1100 0 0 {name=l78 lab=vss}
+C {devices/lab_pin.sym} 1220 1100 0 0 {name=l79 lab=vss}
 C {sky130_fd_pr/pnp_05v5.sym} 1000 1300 0 0 {name=Q1 model=pnp_05v5_W3p40L3p40 m=2 spiceprefix=X}
-C {devices/lab_pin.sym} 980 1300 0 0 {name=l74 lab=vss}
-C {devices/lab_pin.sym} 1020 1330 0 0 {name=l75 lab=vss}
+C {devices/lab_pin.sym} 980 1300 0 0 {name=l80 lab=vss}
+C {devices/lab_pin.sym} 1020 1330 0 0 {name=l81 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 900 1300 0 0 {name=R2 W=1.41 L=390 model=res_high_po spiceprefix=X mult=1}
 T {R2 / R1 sets the temperature slope} 920 1310 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 900 1330 0 0 {name=l76 lab=vss}
-C {devices/lab_pin.sym} 880 1300 0 0 {name=l77 lab=vss}
+C {devices/lab_pin.sym} 900 1330 0 0 {name=l82 lab=vss}
+C {devices/lab_pin.sym} 880 1300 0 0 {name=l83 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1220 1300 0 0 {name=R1 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 1300 0 0 {name=l78 lab=vss}
+C {devices/lab_pin.sym} 1200 1300 0 0 {name=l84 lab=vss}
 C {sky130_fd_pr/pnp_05v5.sym} 1200 1400 0 0 {name=Q2 model=pnp_05v5_W3p40L3p40 m=16 spiceprefix=X}
-C {devices/lab_pin.sym} 1180 1400 0 0 {name=l79 lab=vss}
-C {devices/lab_pin.sym} 1220 1430 0 0 {name=l80 lab=vss}
+C {devices/lab_pin.sym} 1180 1400 0 0 {name=l85 lab=vss}
+C {devices/lab_pin.sym} 1220 1430 0 0 {name=l86 lab=vss}
 T {eight times the density of Q1} 1240 1410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1320 1300 0 0 {name=R3 W=1.41 L=390 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1320 1330 0 0 {name=l81 lab=vss}
-C {devices/lab_pin.sym} 1300 1300 0 0 {name=l82 lab=vss}
+C {devices/lab_pin.sym} 1320 1330 0 0 {name=l87 lab=vss}
+C {devices/lab_pin.sym} 1300 1300 0 0 {name=l88 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 700 1000 0 0 {name=M9 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {weak pull-up, on in preset} 740 1010 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 720 970 0 0 {name=l83 lab=vdd}
-C {devices/lab_pin.sym} 680 1000 0 0 {name=l84 lab=pb}
+C {devices/lab_pin.sym} 720 970 0 0 {name=l89 lab=vdd}
+C {devices/lab_pin.sym} 680 1000 0 0 {name=l90 lab=pb}
 C {sky130_fd_pr/nfet_01v8.sym} 700 1100 0 0 {name=M10 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 1130 0 0 {name=l85 lab=vss}
+C {devices/lab_pin.sym} 720 1130 0 0 {name=l91 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1100 0 0 {name=M11 L=0.35 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 1130 0 0 {name=l86 lab=vss}
-C {devices/lab_pin.sym} 580 1100 0 0 {name=l87 lab=pb}
-C {sky130_fd_pr/nfet_01v8.sym} 860 1000 0 0 {name=M12 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 1130 0 0 {name=l92 lab=vss}
+C {devices/lab_pin.sym} 580 1100 0 0 {name=l93 lab=pb}
+C {sky130_fd_pr/nfet_01v8.sym} 860 1000 0 0 {name=M12 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {start-up} 900 1010 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 880 1030 0 0 {name=l88 lab=vss}
+C {devices/lab_pin.sym} 880 1030 0 0 {name=l94 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 760 1250 0 0 {name=M13 L=0.35 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 780 1280 0 0 {name=l89 lab=vss}
-C {devices/lab_pin.sym} 740 1250 0 0 {name=l90 lab=pb}
+C {devices/lab_pin.sym} 780 1280 0 0 {name=l95 lab=vss}
+C {devices/lab_pin.sym} 740 1250 0 0 {name=l96 lab=pb}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1500 0 0 {name=M6 L=8 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 1500 0 0 {name=M7 L=8 W=16 nf=2 mult=14 model=nfet_01v8 spiceprefix=X}
 T {14 times M6, long for output resistance} 1640 1510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 1500 0 0 {name=M14 L=0.35 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 1530 0 0 {name=l91 lab=vss}
-C {devices/lab_pin.sym} 1520 1530 0 0 {name=l92 lab=vss}
-C {devices/lab_pin.sym} 1620 1530 0 0 {name=l93 lab=vss}
-C {devices/lab_pin.sym} 1480 1500 0 0 {name=l94 lab=pb}
+C {devices/lab_pin.sym} 1420 1530 0 0 {name=l97 lab=vss}
+C {devices/lab_pin.sym} 1520 1530 0 0 {name=l98 lab=vss}
+C {devices/lab_pin.sym} 1620 1530 0 0 {name=l99 lab=vss}
+C {devices/lab_pin.sym} 1480 1500 0 0 {name=l100 lab=pb}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 850 0 0 {name=M22 L=0.35 W=96 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 T {string header, about 75 ohm, so the taps float and draw nothing outside preset} 1640 860 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1620 820 0 0 {name=l95 lab=vdd}
-C {devices/lab_pin.sym} 1580 850 0 0 {name=l96 lab=pb}
-C {sky130_fd_pr/res_high_po.sym} 1620 970 0 0 {name=R5 W=1.41 L=19.85 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1620 820 0 0 {name=l101 lab=vdd}
+C {devices/lab_pin.sym} 1580 850 0 0 {name=l102 lab=pb}
+C {sky130_fd_pr/res_high_po.sym} 1620 970 0 0 {name=R5 W=1.41 L=20.31 model=res_high_po spiceprefix=X mult=1}
 T {0.99 V at the string current} 1640 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1620 1170 0 0 {name=R6 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=2}
 T {10 mV} 1640 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1620 1370 0 0 {name=R7 W=1.41 L=0.954 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1620 1370 0 0 {name=R7 W=1.41 L=0.967 model=res_high_po spiceprefix=X mult=1}
 T {0.10 V} 1640 1380 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1600 970 0 0 {name=l97 lab=vss}
-C {devices/lab_pin.sym} 1600 1170 0 0 {name=l98 lab=vss}
-C {devices/lab_pin.sym} 1600 1370 0 0 {name=l99 lab=vss}
+C {devices/lab_pin.sym} 1600 970 0 0 {name=l103 lab=vss}
+C {devices/lab_pin.sym} 1600 1170 0 0 {name=l104 lab=vss}
+C {devices/lab_pin.sym} 1600 1370 0 0 {name=l105 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 800 0 0 {name=M15n L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 800 0 0 {name=M15p L=0.35 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1780 800 0 0 {name=l100 lab=slow}
-C {devices/lab_pin.sym} 1880 800 0 0 {name=l101 lab=slowb}
-C {devices/lab_pin.sym} 1820 800 0 0 {name=l102 lab=vss}
-C {devices/lab_pin.sym} 1920 800 0 0 {name=l103 lab=vdd}
+C {devices/lab_pin.sym} 1780 800 0 0 {name=l106 lab=slow}
+C {devices/lab_pin.sym} 1880 800 0 0 {name=l107 lab=slowb}
+C {devices/lab_pin.sym} 1820 800 0 0 {name=l108 lab=vss}
+C {devices/lab_pin.sym} 1920 800 0 0 {name=l109 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2050 800 0 0 {name=M17n L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2150 800 0 0 {name=M17p L=0.35 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2030 800 0 0 {name=l104 lab=mid}
-C {devices/lab_pin.sym} 2130 800 0 0 {name=l105 lab=midb}
-C {devices/lab_pin.sym} 2070 800 0 0 {name=l106 lab=vss}
-C {devices/lab_pin.sym} 2170 800 0 0 {name=l107 lab=vdd}
+C {devices/lab_pin.sym} 2030 800 0 0 {name=l110 lab=mid}
+C {devices/lab_pin.sym} 2130 800 0 0 {name=l111 lab=midb}
+C {devices/lab_pin.sym} 2070 800 0 0 {name=l112 lab=vss}
+C {devices/lab_pin.sym} 2170 800 0 0 {name=l113 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 800 0 0 {name=M19n L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 800 0 0 {name=M19p L=0.35 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2280 800 0 0 {name=l108 lab=fast}
-C {devices/lab_pin.sym} 2380 800 0 0 {name=l109 lab=fastb}
-C {devices/lab_pin.sym} 2320 800 0 0 {name=l110 lab=vss}
-C {devices/lab_pin.sym} 2420 800 0 0 {name=l111 lab=vdd}
+C {devices/lab_pin.sym} 2280 800 0 0 {name=l114 lab=fast}
+C {devices/lab_pin.sym} 2380 800 0 0 {name=l115 lab=fastb}
+C {devices/lab_pin.sym} 2320 800 0 0 {name=l116 lab=vss}
+C {devices/lab_pin.sym} 2420 800 0 0 {name=l117 lab=vdd}
 T {lvt transmission gates, conduct at mid-rail at ss and -40 C} 1780 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2560 800 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=22 spiceprefix=X}
-C {devices/lab_pin.sym} 2560 830 0 0 {name=l112 lab=vdd}
+C {devices/lab_pin.sym} 2560 830 0 0 {name=l118 lab=vdd}
 T {22 units of 1.82 pF, 40 pF at tt, sized with the pump unit for damping near 1} 2580 810 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2640 740 0 0 {name=l113 lab=vctrl}
+C {devices/lab_pin.sym} 2640 740 0 0 {name=l119 lab=vctrl}
 C {devices/iopin.sym} -200 100 0 0 {name=p1 lab=vctrl}
 C {devices/ipin.sym} -200 160 0 0 {name=p2 lab=preset}
 C {devices/ipin.sym} -200 220 0 0 {name=p3 lab=tap1}
@@ -283,9 +293,9 @@ N 2380 160 2440 160 {lab=mid}
 N 2340 100 2340 160 {lab=midb}
 N 2340 160 2340 220 {lab=midb}
 N 2300 160 2340 160 {lab=midb}
-N 1020 970 1020 1000 {lab=vddc}
-N 1220 970 1220 1000 {lab=vddc}
-N 1420 970 1420 1000 {lab=vddc}
+N 1020 910 1020 970 {lab=s3}
+N 1220 910 1220 970 {lab=s4}
+N 1420 910 1420 970 {lab=s5}
 N 1720 850 1720 880 {lab=vdd}
 N 880 940 1520 940 {lab=pg}
 N 980 1000 980 940 {lab=pg}
