@@ -215,7 +215,7 @@ def draw():
     wire((620, 1050), (720, 1050), net="s")
     wire((720, 1050), (780, 1050), net="s")
     wire((680, 1100), (680, 1180), net="ng")
-    mosfet("nfet", "M12", 860, ROW, 0.42, 1, ["pg", "s", "vss", "vss"], body_wire=True, note="start-up")
+    mosfet("nfet", "M12", 860, ROW, 1, 0.5, ["pg", "s", "vss", "vss"], body_wire=True, note="start-up")
     label(880, ROW+30, "vss")
     wire((880, 970), (880, 940), net="pg")
     wire((840, ROW), (780, ROW), net="s")
