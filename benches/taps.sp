@@ -8,8 +8,8 @@ vdd vdd 0 {vdd}
 
 * window places, read back in the control block
 vwinmid winmid 0 {win_mid}
-vwinfast winfast 0 {win_guard_fast}
-vwinslow winslow 0 {win_guard_slow}
+vwinfast winfast 0 {win_fast}
+vwinslow winslow 0 {win_slow}
 
 * codes settle first, then preset rises, all through 50 ohm with 80 ps edges
 vpreset preset0 0 pulse(0 {vdd} {tpre} 80p 80p 1 2)
@@ -18,7 +18,7 @@ vhigh high0 0 pulse(0 {vdd} 2n 80p 80p 1 2)
 rhigh high0 high 50
 vlow low 0 0
 
-* codes 00 mid, 01 fast guard, 10 slow guard, 11 mid, each from vctrl = vdd
+* codes 00 mid, 01 fast edge, 10 slow edge, 11 mid, each from vctrl = vdd
 xmid vmid preset low low vdd 0 loop_filter
 xfast vfast preset low high vdd 0 loop_filter
 xslow vslow preset high low vdd 0 loop_filter
@@ -44,13 +44,13 @@ vrm1 rm1 0 {vdd - win_mid + 0.05}
 xrm2 rm2 preset low low vdd 0 loop_filter
 vrm2 rm2 0 {vdd - win_mid - 0.05}
 xrf1 rf1 preset low high vdd 0 loop_filter
-vrf1 rf1 0 {vdd - win_guard_fast + 0.05}
+vrf1 rf1 0 {vdd - win_fast + 0.05}
 xrf2 rf2 preset low high vdd 0 loop_filter
-vrf2 rf2 0 {vdd - win_guard_fast - 0.05}
+vrf2 rf2 0 {vdd - win_fast - 0.05}
 xrs1 rs1 preset high low vdd 0 loop_filter
-vrs1 rs1 0 {vdd - win_guard_slow + 0.05}
+vrs1 rs1 0 {vdd - win_slow + 0.05}
 xrs2 rs2 preset high low vdd 0 loop_filter
-vrs2 rs2 0 {vdd - win_guard_slow - 0.05}
+vrs2 rs2 0 {vdd - win_slow - 0.05}
 
 * preset held low, supply current of the whole cell
 vddoff vddoff 0 {vdd}
@@ -145,18 +145,18 @@ end
 
 * largest distance of any tap from its place in the window, over the supply range
 let win_mid = v(winmid)[k]
-let win_guard_fast = v(winfast)[k]
-let win_guard_slow = v(winslow)[k]
+let win_fast = v(winfast)[k]
+let win_slow = v(winslow)[k]
 let error = vector(9)
 let error[0] = abs(mid_drop - win_mid)
 let error[1] = abs(mid_drop_lo - win_mid)
 let error[2] = abs(mid_drop_hi - win_mid)
-let error[3] = abs(fast_drop - win_guard_fast)
-let error[4] = abs(fast_drop_lo - win_guard_fast)
-let error[5] = abs(fast_drop_hi - win_guard_fast)
-let error[6] = abs(slow_drop - win_guard_slow)
-let error[7] = abs(slow_drop_lo - win_guard_slow)
-let error[8] = abs(slow_drop_hi - win_guard_slow)
+let error[3] = abs(fast_drop - win_fast)
+let error[4] = abs(fast_drop_lo - win_fast)
+let error[5] = abs(fast_drop_hi - win_fast)
+let error[6] = abs(slow_drop - win_slow)
+let error[7] = abs(slow_drop_lo - win_slow)
+let error[8] = abs(slow_drop_hi - win_slow)
 let error_mv = vecmax(error)*1e3
 if abs(mid11_v - mid_v) > 1e-3 | slow_drop >= mid_drop | mid_drop >= fast_drop
   let ok = 0

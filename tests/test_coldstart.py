@@ -112,7 +112,7 @@ def test_lock_is_not_declared_while_the_proportional_step_holds_the_count():
     # band 1 starts 136 MHz slow at N = 16; fb lags by more than half a cycle until the main
     # pump catches up, so a lock declared then would see a count of 31 when fb crosses the
     # falling edge of ref
-    table = BandTable.read(os.path.join(CASES, "bands_min_overlap.txt"))
+    table = BandTable.read(os.path.join(CASES, "bands_overlap_first_window.txt"))
     run = coldstart.ColdStart(table, 16, Taps(mid=0.904, fast=1.196, slow=0.612))
     run.run()
     assert run.band == 1

@@ -4,8 +4,8 @@
 
 With the run.log of an osc bench run, bands_tt.txt is written again from its
 tuning points.  The other tables are derived from bands_tt.txt or built from
-bands of constant gain, f = A_k (vdd - vctrl + 0.4 V), which tune 1.6:1 over
-the 0.6 to 1.2 V window.
+bands of constant gain, f = A_k (vdd - vctrl + 0.4 V), over the control window
+of benches/window.inc.
 """
 
 import os
@@ -23,6 +23,15 @@ DROPS = np.round(np.arange(0.6, 1.2001, 0.1), 3)
 OFFSET = 0.4
 TAPS = TapTable.read(os.path.join(CASES, "taps_tt.txt")).at(1.8)
 TAP_SLOW, TAP_FAST = TAPS.slow, TAPS.fast
+
+
+def read_window():
+    with open(os.path.join(ROOT, "benches", "window.inc")) as handle:
+        found = dict(re.findall(r"^\.param\s+(\w+)\s*=\s*(\S+)", handle.read(), re.MULTILINE))
+    return float(found["win_slow"]), float(found["win_fast"])
+
+
+WIN_SLOW, WIN_FAST = read_window()
 
 
 def write(name, header, drops, freqs_mhz):
@@ -73,32 +82,33 @@ def main(argv):
     write("bands_hot.txt", "bands_tt.txt lowered by 5 %, standing for 125 C until the osc bench measures it",
           drops, tt * 0.95)
 
-    # exactly 10 % overlap across the window: A_k / A_k+1 = 0.9 r + 0.1 with r = 1.6,
-    # and 800 MHz in the middle of the overlap of bands 0 and 1
-    tune = (1.2 + OFFSET) / (0.6 + OFFSET)
+    # exactly 10 % overlap across the window: A_k / A_k+1 = 0.9 r + 0.1 with r the band's
+    # tuning ratio, and 800 MHz in the middle of the overlap of bands 0 and 1
+    tune = (WIN_FAST + OFFSET) / (WIN_SLOW + OFFSET)
     step = 0.9 * tune + 0.1
-    top = 800.0 / ((1.0 + tune / step) / 2.0 * (0.6 + OFFSET))
-    write("bands_min_overlap.txt", "adjacent bands overlap by exactly 10 % of the narrower band over 0.6 to 1.2 V",
+    top = 800.0 / ((1.0 + tune / step) / 2.0 * (WIN_SLOW + OFFSET))
+    write("bands_min_overlap.txt",
+          f"adjacent bands overlap by exactly 10 % of the narrower band over {WIN_SLOW} to {WIN_FAST} V",
           DROPS, constant_gain([top / step**k for k in range(8)]))
 
     fast = 820.0 / (TAP_FAST + OFFSET)
-    write("bands_fast_edge.txt", "band 0 reaches 800 MHz only near the fast guard tap (820 MHz there)",
+    write("bands_fast_edge.txt", "band 0 reaches 800 MHz only near the fast tap (820 MHz there)",
           DROPS, constant_gain([fast / 1.3**k for k in range(8)]))
 
     slow = 390.0 / (TAP_SLOW + OFFSET)
-    write("bands_slow_edge.txt", "band 7 reaches 400 MHz only near the slow guard tap (390 MHz there)",
+    write("bands_slow_edge.txt", "band 7 reaches 400 MHz only near the slow tap (390 MHz there)",
           DROPS, constant_gain([slow * 1.3 ** (7 - k) for k in range(8)]))
 
     too_slow = 700.0 / (TAP_FAST + OFFSET)
-    write("bands_too_slow.txt", "band 0 runs at 700 MHz at the fast guard tap, so no band reaches 800 MHz",
+    write("bands_too_slow.txt", "band 0 runs at 700 MHz at the fast tap, so no band reaches 800 MHz",
           DROPS, constant_gain([too_slow / 1.3**k for k in range(8)]))
 
     too_fast = 450.0 / (TAP_SLOW + OFFSET)
-    write("bands_too_fast.txt", "band 7 runs at 450 MHz at the slow guard tap, so no band reaches 400 MHz",
+    write("bands_too_fast.txt", "band 7 runs at 450 MHz at the slow tap, so no band reaches 400 MHz",
           DROPS, constant_gain([too_fast * 1.3 ** (7 - k) for k in range(8)]))
 
-    # 10 % drift from -40 to 125 C; guard taps set in by that drift leave each band 1.296:1,
-    # so bands step by 1.25 and every N is reached between the guard taps at both ends
+    # 10 % drift from -40 to 125 C leaves each band 1.296:1 between taps set in by that drift,
+    # so bands step by 1.25 and every N is reached at both ends
     cold = [900.0 / 1.25**k for k in range(8)]
     write("bands_drift_cold.txt", "bands of constant gain for a 10 % drift, at -40 C", DROPS, constant_gain(cold))
     write("bands_drift_hot.txt", "the same bands 10 % slower, at 125 C", DROPS, constant_gain([a * 0.9 for a in cold]))
