@@ -4,8 +4,8 @@
 
 With the run.log of an osc bench run, bands_tt.txt is written again from its
 tuning points.  The other tables are derived from bands_tt.txt or built from
-bands of constant gain, f = A_k (vdd - vctrl + 0.4 V), which tune 1.6:1 over
-the 0.6 to 1.2 V window.
+bands of constant gain, f = A_k (vdd - vctrl + 0.4 V), over the control window
+of benches/window.inc.
 """
 
 import os
@@ -14,10 +14,24 @@ import sys
 
 import numpy as np
 
-CASES = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cases")
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, ROOT)
+from radphase.loopsim import TapTable  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
 DROPS = np.round(np.arange(0.6, 1.2001, 0.1), 3)
 OFFSET = 0.4
-TAP_SLOW, TAP_FAST = 0.612, 1.196
+TAPS = TapTable.read(os.path.join(CASES, "taps_tt.txt")).at(1.8)
+TAP_SLOW, TAP_FAST = TAPS.slow, TAPS.fast
+
+
+def read_window():
+    with open(os.path.join(ROOT, "benches", "window.inc")) as handle:
+        found = dict(re.findall(r"^\.param\s+(\w+)\s*=\s*(\S+)", handle.read(), re.MULTILINE))
+    return float(found["win_slow"]), float(found["win_fast"])
+
+
+WIN_SLOW, WIN_FAST = read_window()
 
 
 def write(name, header, drops, freqs_mhz):
@@ -68,12 +82,13 @@ def main(argv):
     write("bands_hot.txt", "bands_tt.txt lowered by 5 %, standing for 125 C until the osc bench measures it",
           drops, tt * 0.95)
 
-    # exactly 10 % overlap across the window: A_k / A_k+1 = 0.9 r + 0.1 with r = 1.6,
-    # and 800 MHz in the middle of the overlap of bands 0 and 1
-    tune = (1.2 + OFFSET) / (0.6 + OFFSET)
+    # exactly 10 % overlap across the window: A_k / A_k+1 = 0.9 r + 0.1 with r the band's
+    # tuning ratio, and 800 MHz in the middle of the overlap of bands 0 and 1
+    tune = (WIN_FAST + OFFSET) / (WIN_SLOW + OFFSET)
     step = 0.9 * tune + 0.1
-    top = 800.0 / ((1.0 + tune / step) / 2.0 * (0.6 + OFFSET))
-    write("bands_min_overlap.txt", "adjacent bands overlap by exactly 10 % of the narrower band over 0.6 to 1.2 V",
+    top = 800.0 / ((1.0 + tune / step) / 2.0 * (WIN_SLOW + OFFSET))
+    write("bands_min_overlap.txt",
+          f"adjacent bands overlap by exactly 10 % of the narrower band over {WIN_SLOW} to {WIN_FAST} V",
           DROPS, constant_gain([top / step**k for k in range(8)]))
 
     fast = 820.0 / (TAP_FAST + OFFSET)
@@ -92,8 +107,8 @@ def main(argv):
     write("bands_too_fast.txt", "band 7 runs at 450 MHz at the slow tap, so no band reaches 400 MHz",
           DROPS, constant_gain([too_fast * 1.3 ** (7 - k) for k in range(8)]))
 
-    # 10 % drift from -40 to 125 C; guard taps set in by that drift leave each band 1.296:1,
-    # so bands step by 1.25 and every N is reached between the guard taps at both ends
+    # 10 % drift from -40 to 125 C leaves each band 1.296:1 between taps set in by that drift,
+    # so bands step by 1.25 and every N is reached at both ends
     cold = [900.0 / 1.25**k for k in range(8)]
     write("bands_drift_cold.txt", "bands of constant gain for a 10 % drift, at -40 C", DROPS, constant_gain(cold))
     write("bands_drift_hot.txt", "the same bands 10 % slower, at 125 C", DROPS, constant_gain([a * 0.9 for a in cold]))
