@@ -51,8 +51,8 @@ Ports
      - bias generator enable
    * - preset_en, tap1, tap0
      - in
-     - hold vctrl at a divider tap: 00 and 11 mid-window (vdd/2), 01 fast
-       edge (vdd/3), 10 slow edge (2 vdd/3)
+     - hold vctrl at a tap a fixed drop below vdd: 00 and 11 mid-window
+       (1.00 V), 01 fast edge (1.20 V), 10 slow edge (0.80 V)
    * - pump_en
      - in
      - pump enable; low steers both pump currents to their idle branches
@@ -240,19 +240,29 @@ noise.
      - 0.00003 %
      - pump bench
    * - bias settling from vctrl = vdd through the preset (limit 1000 ns)
-     - 418 ns
-     - 676 ns
-     - 234 ns
+     - 304 ns
+     - 774 ns
+     - 169 ns
      - bias_start bench
-   * - preset taps (mid, fast, slow) as vctrl
-     - 0.896, 0.604, 1.188 V
-     - 0.853, 0.576, 1.130 V
-     - 0.940, 0.633, 1.247 V
+   * - preset taps (slow, mid, fast) as vdd - vctrl
+     - 0.802, 0.999, 1.195 V
+     - 0.790, 0.982, 1.173 V
+     - 0.809, 1.010, 1.210 V
      - taps bench
-   * - preset divider Thevenin resistance (limit 10 kOhm)
-     - 3.2 kOhm
-     - 4.0 kOhm
-     - 2.6 kOhm
+   * - largest tap spread from 1.71 to 1.89 V
+     - 18.9 mV
+     - 17.0 mV
+     - 25.5 mV
+     - taps bench
+   * - preset tap Thevenin resistance (limit 10 kOhm)
+     - 6.1 kOhm
+     - 7.4 kOhm
+     - 5.2 kOhm
+     - taps bench
+   * - tap settling to 3 mV after preset (limit 4600 ns)
+     - 1860 ns
+     - 2396 ns
+     - 1448 ns
      - taps bench
    * - divider at the ring's fastest (band 0, vctrl = 0.25 V), every N
      - no miscount at 2755 MHz
@@ -472,12 +482,12 @@ fb runs at the reference when the ring runs at N times the reference.
      - three counts (11.04 us), four when the search ends in band 0
    * - 4, 5
      - reach check
-     - preset at the guard tap towards N
+     - preset at the window edge towards N
      - one count, or two when the first misses (3.68 or 7.36 us)
    * - 6
      - return to mid-window
      - preset at mid-window
-     - 6 tau (2.4 us) when the last count was at a guard tap
+     - 6 tau (2.4 us) when the last count was at an edge tap
    * - 7
      - acquire
      - preset released, pump_en
@@ -497,7 +507,7 @@ mid-window. A bit stays set while the count is at least 64, so the search
 ends with band b fast and band b + 1 slow at mid-window. Band 0 gets one more
 count when no step passed, because it is the only result that no step has
 counted. The reach check then counts the nearer of the two bands, by their
-mid-window counts, at the guard tap towards N: band b at the slow tap, where
+mid-window counts, at the edge tap towards N: band b at the slow tap, where
 it must count at most 64, and band b + 1 at the fast tap, where it must count
 at least 64. On a miss the other band is checked. no_band is raised when the
 end band towards N misses (band 0 at the fast tap or band 7 at the slow tap),

@@ -134,7 +134,7 @@ Cases of the second review of the plan
        it keeps misses one of the two. Neither is an end band, so no reach
        check runs and no_band stays low.
      - serious
-     - The reach check runs at the guard tap towards N after every search
+     - The reach check runs at the preset tap towards N after every search
        result, and moves one band towards N when it fails.
      - The reach check and its one-band move are in pll_ctrl. The logic
        bench runs all five N on a band table at exactly the least overlap,
@@ -158,9 +158,11 @@ Cases of the second review of the plan
      - serious
      - The taps are offsets below vdd, or range and overlap are taken at the
        real tap voltages, and the model's cold start uses the real taps.
-     - Open. The preset taps are still fractions of vdd and the slow tap
-       lies outside the 0.8 to 1.2 V window, so the cold-start model uses
-       the real taps. Listed in signoff/pending (case_taps_follow_vdd).
+     - The taps are a string from vdd carrying a bandgap-weighted current,
+       so each is a fixed drop below vdd. The taps bench prints each drop at
+       1.71, 1.80 and 1.89 V and the largest spread (17 to 26 mV at tt, ss
+       and ff, schematic), and the logic bench reads the taps at the three
+       supplies from the tt taps bench.
    * - C4
      - A band chosen at -40 C need not reach N at 125 C while locked. With
        10 % drift the top of a band falls below N f_ref and lock is lost.
@@ -261,7 +263,11 @@ loop's measured figures. No circuit was simulated for the review.
        mid-window count is nearer N is kept.
      - Guard taps of 0.99 and 1.10 V below vdd follow from the measured
        drift, and pll_ctrl keeps the nearer of two passing neighbours. The
-       overlap rule cannot be met with the present bands. Listed in
+       overlap rule cannot be met with the present bands. With the reach
+       check at those guard taps the logic bench raised no_band on good
+       parts (15 failed checks, among them N = 8 on the measured tt table at
+       1.89 V), so the preset's outer taps sit at the window edges (0.80 and
+       1.20 V below vdd) and the temperature margin is not held. Listed in
        signoff/pending (case_band_over_temperature).
    * - R6
      - The buffer was allowed 50 +/- 1.5 % before mismatch, and mismatch
