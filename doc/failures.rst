@@ -358,3 +358,88 @@ Split net when spreading a sheet
    line, and the netlist held 20 internal nets instead of 13. Devices within
    40 units of each other now move as one column, and the netlist is byte for
    byte the one before.
+
+Preset taps
+-----------
+
+Reference resting with both pnps off
+   The first tap reference had no amplifier, and equal currents in its two
+   R2 legs satisfy its balance at any level, so it could rest with both
+   pnps off. M2 is now twice M1, so that state starts up.
+
+Second state from a compensation resistor
+   A resistor from vdd into the reference's y node, meant to cancel the
+   mirrors' supply sensitivity, made a second stable state. The start-up
+   transient at tt landed in it and put the taps 0.32 V below vdd. The
+   resistor was removed.
+
+Off current over its row
+   The lvt devices of the reference drew 15 nA at tt and 14.6 nA at ss with
+   preset low, against 10 nA. Header switches now cut the string and the
+   reference supply.
+
+Slow settling with large mirrors
+   With 8 um mirrors, about 130 pF sat on the mirror gates, a strong start-up
+   pulled vctrl to 0.28 V at 0.5 us, and the taps needed over 3 us to settle.
+   The mirrors are 4 um with 5 kOhm degeneration and the start-up device is
+   1 um long.
+
+Weak start-up at ss
+   A 0.42/1 um start-up device left vctrl 108 mV short of its tap when the
+   bias started at ss, and bias settling took 862 of its 1000 ns. The device
+   is 1/0.5 um, and settling takes 774 ns.
+
+Lock never armed near the mid tap
+   With the mid tap 3 mV from the lock point (1.89 V, N = 12) the near-side
+   condition never came, fb stayed in the first half of the cycle and lock
+   was never declared. pll_ctrl now arms the lock count at once when the kept
+   band counts within one of N at mid-window, and the cold-start model does
+   the same.
+
+Guard taps too narrow for the band grid
+   With the outer taps at the guard places (0.99 and 1.10 V below vdd) the
+   reach check sees only about 1.2:1 of each band, and the logic bench failed
+   15 checks: no_band at every N on the minimum-overlap table, no_band at
+   N = 8 on the measured tt table at 1.89 V and in the warming case, and a
+   band kept 3 mV past the slow guard. The outer taps are now at the window
+   edges. The temperature margin that the guard taps were for is not held
+   (case_band_over_temperature in signoff/pending).
+
+Minimum-overlap case of the first window
+   The minimum-overlap band table was still drawn over the first loop's
+   0.6 to 1.2 V window. Over the present 0.8 to 1.2 V window its bands leave
+   a gap, and with the slow tap at 0.80 V the logic bench raised no_band at
+   N = 12. The generator now reads the window from benches/window.inc, and the
+   old table is kept for the cold-start tests that were written on it.
+
+Bench speed
+-----------
+
+Ringing bias after an unbalanced start
+   The ring's unbalanced initial condition kicked the bias lines, which rang
+   for more than ten periods and moved a short frequency window by up to
+   0.8 %. Frequency points now start on the fundamental travelling wave at
+   their own vctrl.
+
+Third harmonic without the divider
+   With the divider taken out of the oscillator fixture to save time, the
+   ring started in its third-harmonic mode (2.2 GHz) for about six periods.
+   The divider stays, and each point compares the two halves of its window
+   and runs on when they disagree.
+
+Coarse steps in the noise runs
+   At 50 steps a cycle the charge-kick run kept tt within 2 % but moved the
+   ISF's rms value by 11 % at ff, and shorter bias-gain runs moved k_vbn by
+   18 % at ss. Both stay at their full length and 100 steps a cycle.
+
+Larger steps in the settling run
+   The behavioural fb source gets no step control from the simulator, so a
+   300 ps or 1 ns step cap skipped over its edges and moved the first phase
+   error from -2003 to about -1830 ps at ff. The cap stays at 100 ps.
+
+Restart of the ten cycles at ff
+   From the free-run state saved in the clean-clone CI run at ff, the
+   restarted ring fell from 800 to 777 MHz within 30 ns with the pumps off,
+   while vbp rose by 26 mV in the bias generator. A second restart from the
+   777 MHz state held within 3 MHz, and a later run restarted faithfully from
+   its own state. The cause was not found.
