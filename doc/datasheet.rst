@@ -273,57 +273,100 @@ Phase spacing on the schematic
 ------------------------------
 
 The phases bench runs outside CI on the schematic with 20 fixed-seed mismatch
-samples a corner. ``make phases`` runs ``signoff sim -j 2 dev/phases.toml
-phases --corner tt,ss,ff --samples 20``, which takes about 100 minutes a
-corner on two shared cores. The figures below come from the tt part of it,
-``signoff sim -j 2 dev/phases.toml phases --corner tt --samples 20``, with the
-ring's loads on pfet_01v8_lvt and the phase buffer's tapered output chain. That
-run was stopped during its ninth and tenth samples, so the tt figures cover
-samples 1 to 8. Sample 4 gave no figure. Its log stops in the operating point of the first
-band-search transient, after gmin and source stepping failed. The ss and ff corners were not run with 20 samples. The
-first sample at ss (``--corner ss --samples 2``, stopped after it) chose band 1
-and gave 9.5 ps and 50.0 to 51.9 %.
+samples a corner (``make phases``, which runs ``signoff sim -j 2
+dev/phases.toml phases --corner tt,ss,ff --samples 20``). Each sample runs two
+transients. The first is a 100 ns probe in three steps: band 0 halfway between
+the slow window edge and mid-window, band 0 at mid-window, and band 7 at
+mid-window. The ring frequency is read over the second half of each step. The
+bench keeps the slowest band that reaches 800 MHz at mid-window, taking the
+period to grow with the band code by the same fraction at every control
+voltage, and sets vdd - vctrl by linear interpolation of band 0 between its two
+probe points. The second transient settles for 12 cycles and hands the next 18
+cycles to ``radphase/phases.py``, which takes the spacing error as a fraction
+of the measured period, scales it to 800 MHz, and fails the sample when ph0
+runs more than 5 % from 800 MHz. A sample takes about 4.5 CPU minutes, against
+about 15 for the earlier bench, which searched the band and bisected vctrl with
+twelve probe transients. The probe lands at 784 MHz at tt, 827 MHz at ss and
+791 MHz at ff. The 3 % at ss is the error of the probe's band and control
+voltage model there, and mismatch moves it by under 0.1 %.
+
+The 20-sample run at three corners was not completed. The figures below cover
+its first four samples at each corner. Samples 1 and 2 at ss and ff and sample
+2 at tt come from ``signoff sim -j 1 dev/phases.toml phases --corner C
+--samples 2``. The others ran as copies of the deck that signoff wrote for the
+same corner with the seed changed (``.option seed``, which is k in signoff's
+sample k), because the signoff run of tt sample 1 passed the bench's former
+10-minute limit on a loaded machine.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Limit
-     - tt
-   * - largest adjacent-phase spacing error
-     - 6 ps
-     - 12.6 ps (4.9 to 12.6 over seven samples, five over the limit)
-   * - duty cycle of the eight phases
-     - 47 to 53 %
+   * - Corner
+     - Band
+     - Frequency
+     - Largest adjacent-phase spacing error (limit 6 ps)
+     - Duty cycle (limit 47 to 53 %)
+   * - tt
+     - 1
+     - 784 to 789 MHz
+     - 8.0 to 12.6 ps (9.5, 12.6, 9.0, 8.0)
      - 49.4 to 52.1 %
+   * - ss
+     - 1
+     - 827 to 829 MHz
+     - 9.9 to 15.2 ps (9.9, 15.2, 12.9, 11.6)
+     - 48.8 to 51.9 %
+   * - ff
+     - 3 (2 in sample 4)
+     - 791 to 792 MHz
+     - 6.7 to 9.7 ps (8.5, 9.7, 6.7, 8.0)
+     - 49.3 to 51.5 %
 
-The shares of ring and buffer were measured in scratch runs at tt, band 0 and
-800 MHz, with mismatch switched on for one group of devices at a time and the
-same seeds (1 to 3). They were taken before the ring's loads moved to
-pfet_01v8_lvt and before the buffer's output chain was added.
+Without mismatch the duty cycle is 50.8 % at tt, within the 1 % that the
+design review allows before mismatch.
+
+The shares of ring and buffer were measured at tt on sample 2, the worst tt
+sample, with mismatch switched off in every cell but the one under study
+(``mismatch_factor=0`` on the other subcircuits), and inside the buffer with
+the kit's device models copied without their mismatch term for every device
+but those under study. The draw of every device is the same in each run.
 
 .. list-table::
    :header-rows: 1
 
    * - Devices with mismatch
      - Largest of the eight spacing errors
-   * - ring loads (pfet_01v8, L = 0.15 um)
-     - 6.2 to 8.0 ps
-   * - ring input pairs and tails
-     - 1.6 to 2.2 ps
-   * - band banks
-     - 0.07 ps
-   * - buffer mirrors and degeneration
-     - 3.9 to 10.5 ps
+   * - all
+     - 12.6 ps
+   * - delay cells only
+     - 4.4 ps (4.8 ps on sample 1)
+   * - phase buffers only
+     - 11.1 ps
+   * - buffer mirrors (Ma4, Ma5, Mb4, Mb5) and degeneration resistors
+     - 6.2 ps
+   * - buffer output chain's first inverter and its dummy (Mo1, Mo2, Md1, Md2)
+     - 3.0 ps
+   * - buffer first inverters (Ma6, Ma7, Mb6, Mb7)
+     - 2.1 ps
    * - buffer input pairs
-     - 2.9 to 4.0 ps
-   * - buffer inverters, latch and output
-     - 2.4 to 3.4 ps
+     - 1.8 ps
+   * - buffer latch (Mc1 to Mc4)
+     - 1.2 ps
+   * - buffer tails
+     - 1.2 ps
+   * - buffer output chain's last two inverters
+     - 1.0 ps
 
-Both the ring and the buffer miss the 1.3 ps a spacing of the design review,
-so the row stays open. Larger buffer input pairs do not help on their own,
-because the buffers are a large part of the ring node capacitance: doubling
-their width slowed the ring from 776 to 604 MHz at fixed vctrl.
+The buffer rows below the third each carry the degeneration resistors' mismatch
+as well. The buffer is the larger share and its mirrors the largest part of it.
+Two scratch changes of the buffer were run on the same sample, with every other
+bench left unrun, and neither was kept. Twice the amplifier current (tails,
+mirrors and degeneration scaled to keep every voltage) gave 12.0 ps, and mirrors
+of four times the area at the same W/L (8/0.7 um) gave 12.1 ps, so neither the
+slew nor the mirrors' offset alone sets the buffer's share. The ring alone is
+close to the limit as well, so both must improve before the row can be met.
+Larger buffer input pairs do not help on their own, because the buffers are a
+large part of the ring node capacitance.
 
 Control logic
 -------------
