@@ -291,7 +291,7 @@ twelve probe transients. The probe lands at 784 MHz at tt, 827 MHz at ss and
 voltage model there, and mismatch moves it by under 0.1 %.
 
 The 20-sample run at three corners was not completed. The figures below cover
-its first four samples at each corner. Samples 1 and 2 at ss and ff and sample
+its first six samples at each corner. Samples 1 and 2 at ss and ff and sample
 2 at tt come from ``signoff sim -j 1 dev/phases.toml phases --corner C
 --samples 2``. The others ran as copies of the deck that signoff wrote for the
 same corner with the seed changed (``.option seed``, which is k in signoff's
@@ -309,17 +309,17 @@ sample k), because the signoff run of tt sample 1 passed the bench's former
    * - tt
      - 1
      - 784 to 789 MHz
-     - 8.0 to 12.6 ps (9.5, 12.6, 9.0, 8.0)
+     - 5.5 to 12.6 ps (9.5, 12.6, 9.0, 8.0, 7.8, 5.5)
      - 49.4 to 52.1 %
    * - ss
      - 1
      - 827 to 829 MHz
-     - 9.9 to 15.2 ps (9.9, 15.2, 12.9, 11.6)
+     - 6.5 to 15.2 ps (9.9, 15.2, 12.9, 11.6, 7.8, 6.5)
      - 48.8 to 51.9 %
    * - ff
-     - 3 (2 in sample 4)
-     - 791 to 792 MHz
-     - 6.7 to 9.7 ps (8.5, 9.7, 6.7, 8.0)
+     - 3 (2 in samples 4 and 6)
+     - 790 to 793 MHz
+     - 5.5 to 9.7 ps (8.5, 9.7, 6.7, 8.0, 7.2, 5.5)
      - 49.3 to 51.5 %
 
 Without mismatch the duty cycle is 50.8 % at tt, within the 1 % that the

@@ -47,7 +47,7 @@ figure is named beside it.
 | pfd minimum pulse | at least 150 ps | 215 (ff) to 395 (ss) ps | pfd bench |
 | divider at the ring's fastest, every N | no miscount | none at 2755 (tt), 1975 (ss) and 3861 (ff) MHz | overspeed bench |
 | logic bench and reset test | no failure, no unknown | 16 cases, 338 checks, no failure; no unknown after reset | logic bench (Icarus) |
-| adjacent-phase spacing and duty cycle, mismatch samples | at most 6 ps, 47 to 53 % | 8.0 to 12.6 ps (tt), 9.9 to 15.2 ps (ss), 6.7 to 9.7 ps (ff), not met; duty 48.8 to 52.1 % | phases bench outside CI, first four samples a corner |
+| adjacent-phase spacing and duty cycle, mismatch samples | at most 6 ps, 47 to 53 % | 5.5 to 12.6 ps (tt), 6.5 to 15.2 ps (ss), 5.5 to 9.7 ps (ff), not met; duty 48.8 to 52.1 % | phases bench outside CI, first six samples a corner |
 
 Every figure in the table is from the clean-clone CI run of commit 6d374dc
 (`make check`), except the phase spacing. The loop bench at ff ran past its
