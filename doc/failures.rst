@@ -309,8 +309,8 @@ Buffer input pairs as ring load
 
 Lost phases sample
    One sample of the phases bench at tt stopped in the operating point of its
-   first band-search transient after gmin and source stepping failed. It is
-   not mended, and the bench may need nodesets.
+   first band-search transient after gmin and source stepping failed. The
+   two-transient bench that replaced it runs that sample (8.0 ps).
 
 Bias generator noise
    The noise model put 18.8 ps of the 19.5 ps integrated jitter at tt on the
@@ -443,3 +443,14 @@ Restart of the ten cycles at ff
    while vbp rose by 26 mV in the bias generator. A second restart from the
    777 MHz state held within 3 MHz, and a later run restarted faithfully from
    its own state. The cause was not found.
+
+Phases bench too slow
+   Three band probes and nine vctrl bisection transients took about 15
+   minutes a sample, and the first 20-sample run stopped after eight. The
+   bench now runs one three-step probe that picks the band and vctrl, and a
+   measurement whose spacing is scaled to 800 MHz from within 5 % of it.
+
+Probe bias at ss
+   The probe's band and vctrl estimate lands about 3.3 % above 800 MHz at ss
+   in every sample, with every probe step settled, so the linear model of the
+   band is the cause. It is not mended and stays inside the 5 % check.
