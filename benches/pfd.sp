@@ -8,13 +8,8 @@ pfd: reset pulse width and phase characteristic
 vdd vdd 0 {vdd}
 
 * ref leads fb by offset
-vref ref_src ref_sync pulse(0 {vdd} {start - offset/2} 80p 80p {period/2} {period})
-vfb fb_src fb_sync pulse(0 {vdd} {start + offset/2} 80p 80p {period/2} {period})
-
-* two ref edges and then one fb edge leave the pfd idle from any state, because its
-* operating point can be the metastable one with up and dn both high and reset half way
-vref_sync ref_sync 0 pwl(0 0 0.3n 0 0.38n {vdd} 0.6n {vdd} 0.68n 0 1.0n 0 1.08n {vdd} 1.3n {vdd} 1.38n 0)
-vfb_sync fb_sync 0 pwl(0 0 1.7n 0 1.78n {vdd} 2.0n {vdd} 2.08n 0)
+vref ref_src 0 pulse(0 {vdd} {start - offset/2} 80p 80p {period/2} {period})
+vfb fb_src 0 pulse(0 {vdd} {start + offset/2} 80p 80p {period/2} {period})
 rref ref_src ref 50
 rfb fb_src fb 50
 
@@ -67,7 +62,7 @@ while i lt 19
   let vmid = v(vdd)[0]/2
   let vfull = v(vdd)[0]
 
-  * second cycle only
+  * second cycle only, the first clears the power-up state
   let up_area = -1
   let dn_area = -1
   meas tran up_area integ v(up) from=21.5n to=28.5n
