@@ -8,8 +8,14 @@ pfd: reset pulse width and phase characteristic
 vdd vdd 0 {vdd}
 
 * ref leads fb by offset
-vref ref_src 0 pulse(0 {vdd} {start - offset/2} 80p 80p {period/2} {period})
-vfb fb_src 0 pulse(0 {vdd} {start + offset/2} 80p 80p {period/2} {period})
+vref ref_src ref_sync pulse(0 {vdd} {start - offset/2} 80p 80p {period/2} {period})
+vfb fb_src fb_sync pulse(0 {vdd} {start + offset/2} 80p 80p {period/2} {period})
+
+* three ref edges and then one fb edge leave the pfd idle before the first cycle. The
+* operating point is the metastable one (up and dn high, reset half way), and the
+* first edge out of it can leave either flip-flop set.
+vref_sync ref_sync 0 pwl(0 0 0.2n 0 0.28n {vdd} 0.4n {vdd} 0.48n 0 0.8n 0 0.88n {vdd} 1.0n {vdd} 1.08n 0 1.4n 0 1.48n {vdd} 1.6n {vdd} 1.68n 0)
+vfb_sync fb_sync 0 pwl(0 0 2.0n 0 2.08n {vdd} 2.2n {vdd} 2.28n 0)
 rref ref_src ref 50
 rfb fb_src fb 50
 
@@ -62,7 +68,7 @@ while i lt 19
   let vmid = v(vdd)[0]/2
   let vfull = v(vdd)[0]
 
-  * second cycle only, the first clears the power-up state
+  * second cycle only
   let up_area = -1
   let dn_area = -1
   meas tran up_area integ v(up) from=21.5n to=28.5n
