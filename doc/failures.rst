@@ -454,3 +454,17 @@ Probe bias at ss
    The probe's band and vctrl estimate lands about 3.3 % above 800 MHz at ss
    in every sample, with every probe step settled, so the linear model of the
    band is the cause. It is not mended and stays inside the 5 % check.
+
+Pfd bench start
+   The pfd bench's operating point is the pfd's metastable state, with up and
+   dn both high and the reset node half way, at every corner. At the ss_cold
+   crossing the +-2 ns cases then settled with one flip-flop set, and the
+   gain sign read -1. Two ref edges and one fb edge before the first cycle
+   mended ss_cold but left dn set at tt. Three ref edges and then one fb edge
+   start the pfd idle at every corner, and tt, ss and ff give the figures of
+   the old start.
+
+Low frequency guesses in the osc bench
+   The osc bench guessed each point's frequency from a fixed table, up to 3.3
+   times too low at the gain points, so those transients ran that many more
+   periods. The guesses now come from the bands already measured.
