@@ -119,7 +119,7 @@ Measured figures
 ----------------
 
 All figures are from the schematic, from the clean-clone CI run of this
-release (``make check``, commit 6d374dc), except where another run is named.
+release (``make check``, commit d2b2ed5), except where another run is named.
 "Settling run" is the first of the loop bench's two runs (pfd, pumps, filter
 and bias on transistors, ring and dividers as equations fitted at the corner),
 and "ten cycles" is its second, on transistors alone. "Model" means the
@@ -137,9 +137,9 @@ noise.
      - Run
    * - lock at N = 16, peak deviation of the phase error over the last 20
        reference cycles (limit 10 ps)
-     - 0.0010 ps
-     - 0.87 ps
-     - 0.74 ps (bench then ran past its 50 minutes)
+     - 0.00088 ps
+     - 0.66 ps
+     - 0.099 ps
      - loop bench, settling run
    * - static phase offset (fb early)
      - 61 ps
@@ -147,65 +147,65 @@ noise.
      - 33 ps
      - loop bench, settling run
    * - model against the settling run (limit 20 %)
-     - 12.0 %
-     - 8.9 %
-     - 11.7 % (same run)
+     - 11.7 %
+     - 9.8 %
+     - 11.5 %
      - loop bench
    * - phase margin and bandwidth, N = 16 (limits 55 degrees, 1 to 5 MHz)
-     - 64.4 degrees, 1.90 MHz
-     - 69.3 degrees, 1.47 MHz
-     - 62.4 degrees, 2.27 MHz
+     - 64.9 degrees, 1.92 MHz
+     - 70.1 degrees, 1.49 MHz
+     - 62.8 degrees, 2.29 MHz
      - model bench
    * - phase margin and bandwidth, N = 8
-     - 68.4 degrees, 1.97 MHz
-     - 71.5 degrees, 1.58 MHz
-     - 66.7 degrees, 2.40 MHz
+     - 68.6 degrees, 1.98 MHz
+     - 71.7 degrees, 1.58 MHz
+     - 66.9 degrees, 2.41 MHz
      - model bench
    * - ring gain and main pump current at N = 16
-     - 1.72 GHz/V, 9.5 uA
-     - 1.48 GHz/V, 6.6 uA
+     - 1.72 GHz/V, 9.6 uA
+     - 1.47 GHz/V, 6.7 uA
      - 1.80 GHz/V, 11.6 uA
      - model bench
    * - proportional steps up and down at N = 16 (aim within 1.5:1)
-     - +151, -105 MHz
-     - +111, -101 MHz
-     - +190, -106 MHz (1.79:1, not met)
+     - +152, -107 MHz
+     - +114, -104 MHz
+     - +192, -108 MHz (1.78:1, not met)
      - model bench
    * - cold start to lock, largest over N = 8 to 16 (limit 40 us)
-     - 15.2 us
-     - 17.8 us
-     - 13.1 us
+     - 17.6 us
+     - 33.9 us (N = 12)
+     - 14.8 us
      - model bench, pll_ctrl's sequence on the measured band table and
        taps
    * - random jitter, 10 kHz to 25 MHz at 800 MHz (limit 10 ps at tt)
-     - 20.3 ps (bias generator 19.6, ring 5.3, pumps 0.6)
-     - 22.5 ps
-     - 18.1 ps
+     - 20.0 ps (bias generator 19.3, ring 5.2, pumps 0.6)
+     - 22.0 ps
+     - 17.8 ps
      - model bench, model estimate
    * - ring phase noise at 1 MHz, free running
-     - -95.8 dBc/Hz
+     - -95.9 dBc/Hz
      -
      -
      - model bench, model estimate
    * - single-period jitter, jitter over 200 cycles
-     - 1.1 ps, 27.7 ps
-     - 1.3 ps, 28.1 ps
-     - 1.1 ps, 26.0 ps
+     - 1.1 ps, 27.3 ps
+     - 1.3 ps, 27.5 ps
+     - 1.1 ps, 25.6 ps
      - model bench, model estimate
    * - jitter for 10 mV of supply ripple, 100 kHz to 50 MHz
-     - 216 ps peak to peak (-133 MHz/V)
-     - 144 ps
-     - 81 ps
+     - 213 ps peak to peak
+     - 137 ps
+     - 82 ps
      - model bench, model estimate
    * - divider count in lock, correction of a 300 ps error
-     - 16 every cycle; -300 to +9 ps against 11 ps of drift, vctrl +0.37 mV
-     - 16 every cycle; -300 to +44 ps against 33 ps of drift, vctrl +0.38 mV
-     - not reached in the bench's 50 minutes
+     - 16 every cycle; -322 to +17 ps against 32 ps of drift
+     - 16 every cycle; -323 to +46 ps against 89 ps of drift
+     - 16 every cycle; -330 to +7 ps against 50 ps of drift, vctrl +0.46 mV
      - loop bench, ten cycles
-   * - supply power near 800 MHz, 50 fF lane loads (limit 20 mW)
-     - 15.9 mW
-     -
-     -
+   * - supply power near 800 MHz, 50 fF lane loads (limit 20 mW at tt)
+     - 16.0 mW
+     - 12.1 mW
+     - 19.3 mW
      - loop bench, ten cycles
    * - band 0 at the fast window edge, band 7 at the slow edge
      - 1889, 212 MHz
@@ -213,19 +213,19 @@ noise.
      - 2367, 279 MHz
      - osc bench
    * - least overlap of adjacent bands, least tuning ratio of a band
-     - 71.7 %, 2.35
-     - 52.4 %, 1.92
-     - 79.6 %, 2.50
+     - 71.9 %, 2.35
+     - 52.5 %, 1.92
+     - 79.4 %, 2.50
      - osc bench
    * - least slope of df/dvbp with vbn held, every band at both window
        edges (classic sign)
-     - -592 MHz/V
+     - -593 MHz/V
      - -437 MHz/V
-     - -844 MHz/V
+     - -837 MHz/V
      - osc bench
    * - 800 MHz point: band, vdd - vctrl, tail current a stage
      - band 2, 1.026 V, 699 uA
-     - band 1, 0.976 V, 553 uA
+     - band 1, 0.975 V, 552 uA
      - band 3, 0.988 V, 739 uA
      - osc bench
    * - pump mismatch, main pump over the window and proportional pump over
@@ -235,8 +235,8 @@ noise.
      - 0.79 %
      - pump bench
    * - leakage onto vctrl in lock, in percent of the main pump (limit 0.5 %)
-     - 0.00003 %
-     - 0.0055 % (0.25 nA)
+     - 0.00004 %
+     - 0.015 % (0.66 nA)
      - 0.00003 %
      - pump bench
    * - bias settling from vctrl = vdd through the preset (limit 1000 ns)
@@ -265,12 +265,12 @@ noise.
      - 1448 ns
      - taps bench
    * - divider at the ring's fastest (band 0, vctrl = 0.25 V), every N
-     - no miscount at 2755 MHz
-     - no miscount at 1975 MHz
-     - no miscount at 3861 MHz
+     - no miscount at 2751 MHz
+     - no miscount at 1972 MHz
+     - no miscount at 3858 MHz
      - overspeed bench
    * - logic bench, reset test
-     - 16 cases, 338 checks, no failure; no unknown output after reset
+     - 16 cases, 334 checks, no failure; no unknown output after reset
      -
      -
      - logic bench (Icarus)
@@ -687,7 +687,7 @@ and counts outputs that are unknown after reset.
      - Result
      - Run
    * - failed checks of the logic bench
-     - 0 of 338 in 16 cases
+     - 0 of 334 in 16 cases
      - ``signoff sim signoff/radphase.toml logic --corner tt``
    * - outputs unknown after reset
      - 0
@@ -698,17 +698,20 @@ and counts outputs that are unknown after reset.
        Yosys warning
      - run by hand
    * - cold-start lock time at tt (model)
-     - 21.9 (N = 8), 22.5 (10), 21.9 (12), 25.6 (14), 26.2 (16) us
-     - ``radphase.coldstart.lock_time`` on the tt table of the osc bench
-       (schematic) with the taps at 0.612, 0.904 and 1.196 V below vdd
+     - 17.0 (N = 8, 10, 12 and 14), 17.6 (16) us
+     - model bench at tt in the CI run of d2b2ed5, on the band table it
+       measures (schematic) with the taps at 0.802, 0.999 and 1.195 V below
+       vdd
 
 Figures not met or not measured
 -------------------------------
 
 Random jitter misses its 10 ps at tt, because the flicker noise of the bias
-generator's replica tails and mirrors on vbn and vbp moves the ring. The loop
-bench at ff ran past its 50 minutes in the ten transistor cycles, so its
-settling figures are not recorded by signoff. Range, overlap, phase spacing,
+generator's replica tails and mirrors on vbn and vbp moves the ring. The
+proportional steps at ff are 1.78:1 at N = 16 and 1.94:1 at N = 8, and the
+typical bandwidth is 1.92 MHz against a centre near 2.2 MHz. At the ff_hot
+crossing band 7 runs at 432 MHz at the slow window edge, so N = 8 is not
+reached there (osc bench, ``make crossings``). Range, overlap, phase spacing,
 duty cycle and reference spur are held on the drawn vco, which comes with the
 third release, and the lane wires come with the fourth. These rows stand in
 ``signoff/pending`` with their reasons.

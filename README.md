@@ -28,32 +28,30 @@ figure is named beside it.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| lock at N = 16: peak deviation of the phase error over the last 20 reference cycles | at most 10 ps | 0.0010 (tt), 0.87 (ss), 0.74 ps (ff, printed before the bench ran past its 50 minutes) | loop bench, settling run (pumps, filter, bias and pfd on transistors; ring and dividers fitted at the corner) |
-| model against the settling run | at most 20 % | 12.0 (tt), 8.9 (ss), 11.7 % (ff, same run) | loop bench |
-| divider count and correction over ten cycles, reference 300 ps late | 16 each cycle, right sign | 16 every cycle; -300 to +9 ps against 11 ps of drift (tt), -300 to +44 ps against 33 ps (ss) | loop bench, ten transistor cycles |
-| supply power near 800 MHz, 50 fF lane loads | at most 20 mW | 15.9 mW (tt) | loop bench, ten transistor cycles |
-| phase margin and bandwidth at N = 16 | 55 degrees, 1 to 5 MHz | 64.4 degrees, 1.90 MHz (tt); 69.3, 1.47 (ss); 62.4, 2.27 (ff) | model bench, model from measured blocks |
-| phase margin and bandwidth at N = 8 | 55 degrees, 1 to 5 MHz | 68.4 degrees, 1.97 MHz (tt); 71.5, 1.58 (ss); 66.7, 2.40 (ff) | model bench, model from measured blocks |
-| cold start to lock, worst N | at most 40 us | 15.2 (tt), 17.8 (ss), 13.1 us (ff) | model bench, pll_ctrl's sequence on the measured band table and taps |
-| random jitter, 10 kHz to 25 MHz at 800 MHz | at most 10 ps at tt | 20.3 ps at tt (not met; bias generator 19.6 ps, ring 5.3 ps) | model bench, model estimate from device noise |
-| jitter over 200 cycles, supply ripple jitter | 15 ps, 30 ps (stretch) | 27.7 ps, 216 ps peak to peak (tt, not met) | model bench, model estimate |
-| sign of df/dvbp with vbn held, every band at both window edges | classic (f falls) | classic at tt, ss and ff, least slope -437 MHz/V (ss) | osc bench |
+| lock at N = 16: peak deviation of the phase error over the last 20 reference cycles | at most 10 ps | 0.00088 (tt), 0.66 (ss), 0.099 ps (ff) | loop bench, settling run (pumps, filter, bias and pfd on transistors; ring and dividers fitted at the corner) |
+| model against the settling run | at most 20 % | 11.7 (tt), 9.8 (ss), 11.5 % (ff) | loop bench |
+| divider count and correction over ten cycles, reference 300 ps late | 16 each cycle, right sign | 16 every cycle at every corner; -322 to +17 ps against 32 ps of drift (tt), -323 to +46 ps against 89 ps (ss), -330 to +7 ps against 50 ps (ff) | loop bench, ten transistor cycles |
+| supply power near 800 MHz, 50 fF lane loads | at most 20 mW | 16.0 mW (tt); 12.1 (ss) and 19.3 mW (ff) for reference | loop bench, ten transistor cycles |
+| phase margin and bandwidth at N = 16 | 55 degrees, 1 to 5 MHz | 64.9 degrees, 1.92 MHz (tt); 70.1, 1.49 (ss); 62.8, 2.29 (ff) | model bench, model from measured blocks |
+| phase margin and bandwidth at N = 8 | 55 degrees, 1 to 5 MHz | 68.6 degrees, 1.98 MHz (tt); 71.7, 1.58 (ss); 66.9, 2.41 (ff) | model bench, model from measured blocks |
+| cold start to lock, worst N | at most 40 us | 17.6 (tt), 33.9 (ss), 14.8 us (ff) | model bench, pll_ctrl's sequence on the measured band table and taps |
+| random jitter, 10 kHz to 25 MHz at 800 MHz | at most 10 ps at tt | 20.0 ps at tt (not met; bias generator 19.3 ps, ring 5.2 ps) | model bench, model estimate from device noise |
+| jitter over 200 cycles, supply ripple jitter | 15 ps, 30 ps (stretch) | 27.3 ps, 213 ps peak to peak (tt, not met) | model bench, model estimate |
+| sign of df/dvbp with vbn held, every band at both window edges | classic (f falls) | classic at tt, ss and ff, least fall 437 MHz/V (ss) | osc bench |
 | band 0 at the fast edge, band 7 at the slow edge | at least 1250, at most 350 MHz before extraction | 1575 to 2367 MHz, 188 to 279 MHz | osc bench |
-| least overlap, least tuning ratio of a band | 10 %, 1.5 | 52.4 %, 1.92 (ss) | osc bench |
+| least overlap, least tuning ratio of a band | 10 %, 1.5 | 52.5 %, 1.92 (ss) | osc bench |
 | pump mismatch | at most 10 % | 0.70 (tt) to 0.99 % (ss) | pump bench |
-| leakage onto vctrl in lock | at most 0.5 % of the main pump | 0.0055 % (ss, 125 C) | pump bench |
-| bias settling from vctrl = vdd | at most 1000 ns | 234 (ff) to 676 (ss) ns | bias_start bench |
-| preset divider Thevenin resistance | at most 10 kOhm | 2.6 to 4.0 kOhm | taps bench |
+| leakage onto vctrl in lock | at most 0.5 % of the main pump | 0.015 % (ss, 125 C, 0.66 nA) | pump bench |
+| bias settling from vctrl = vdd | at most 1000 ns | 169 (ff) to 774 (ss) ns | bias_start bench |
+| preset taps: Thevenin resistance, spread from 1.71 to 1.89 V | at most 10 kOhm | 5.2 to 7.4 kOhm, 17 to 26 mV | taps bench |
 | pfd minimum pulse | at least 150 ps | 215 (ff) to 395 (ss) ps | pfd bench |
-| divider at the ring's fastest, every N | no miscount | none at 2755 (tt), 1975 (ss) and 3861 (ff) MHz | overspeed bench |
-| logic bench and reset test | no failure, no unknown | 16 cases, 338 checks, no failure; no unknown after reset | logic bench (Icarus) |
+| divider at the ring's fastest, every N | no miscount | none at 2751 (tt), 1972 (ss) and 3858 (ff) MHz | overspeed bench |
+| logic bench and reset test | no failure, no unknown | 16 cases, 334 checks, no failure; no unknown after reset | logic bench (Icarus) |
 | adjacent-phase spacing and duty cycle, mismatch samples | at most 6 ps, 47 to 53 % | 5.5 to 12.6 ps (tt), 6.5 to 15.2 ps (ss), 5.5 to 9.7 ps (ff), not met; duty 48.8 to 52.1 % | phases bench outside CI, first six samples a corner |
 
-Every figure in the table is from the clean-clone CI run of commit 6d374dc
-(`make check`), except the phase spacing. The loop bench at ff ran past its
-50 minutes in its ten transistor cycles, so signoff records no ff lock figure.
-The whole loop on transistors (`make loop-full`) was not run with this
-release's ring.
+Every figure in the table is from the clean-clone CI run of commit d2b2ed5
+(`make check`, spec check 44 minutes on 8 cores), except the phase spacing.
+The whole loop on transistors (`make loop-full`) is described below.
 
 The figures at every corner, with the rows that are not met yet, are in the
 signoff report (`build/signoff/radphase/report.json` and
