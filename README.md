@@ -50,7 +50,9 @@ figure is named beside it.
 | adjacent-phase spacing and duty cycle, mismatch samples | at most 6 ps, 47 to 53 % | 5.5 to 12.6 ps (tt), 6.5 to 15.2 ps (ss), 5.5 to 9.7 ps (ff), not met; duty 48.8 to 52.1 % | phases bench outside CI, first six samples a corner |
 
 Every figure in the table is from the clean-clone CI run of commit d2b2ed5
-(`make check`, spec check 44 minutes on 8 cores), except the phase spacing.
+(`make check`, 56 minutes on 8 cores with an empty HOME, about 267 CPU
+minutes, SIGNOFF OPEN with every open item on the pending list and the three
+faults caught), except the phase spacing.
 The whole loop on transistors (`make loop-full`) is described below.
 
 The figures at every corner, with the rows that are not met yet, are in the
