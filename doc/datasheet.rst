@@ -19,7 +19,11 @@ vctrl by setting vbn, and a second replica drives vbp at vctrl with an output
 resistance of 1/gm of the load. The proportional pump (m = 76) injects its
 pulses into vbp, where that resistance turns them into the proportional path
 that a filter resistor would otherwise give. Every current in the loop is
-mirrored from vbn, so the ratios a and x are device ratios.
+mirrored from vbn, so the ratios a and x are device ratios. For the band
+search the loop filter holds vctrl at one of three taps of a resistor string
+from vdd, which carries a bandgap-weighted current, so each tap is a fixed
+drop below vdd (mid-window and the two window edges). The string and its
+reference are switched off outside preset.
 
 The ring has four symmetric-load stages, whose loads are pfet_01v8_lvt with the
 biased device twice the width of the diode. A 3-bit bank of cap_mim_m3_1 units on
