@@ -279,9 +279,11 @@ noise.
      -
      - logic bench (Icarus)
 
-The whole loop on transistors (``make loop-full``) has not been run with this
-release's ring at any corner. The first release's one run, at tt, settled to
-1.35 ps in 6012 CPU seconds.
+The whole loop on transistors (``make loop-full``) was started at tt, ss and
+ff with this release's ring and none finished. The tt run was stopped after
+149 CPU minutes without a result, and the ss and ff runs after about 9 CPU
+minutes each. The first release's one run, at tt, settled to 1.35 ps in 6012
+CPU seconds.
 
 Phase spacing on the schematic
 ------------------------------

@@ -137,12 +137,18 @@ transistors; `make loop-full` takes it from the settled tail of the whole
 transistor run.
 
 `make loop-full` runs the whole loop on transistors at one corner for 4 us and
-prints its settling figure and CPU time. It is not part of CI, and it has not
-been run with the present ring. Its one run, on the first release's ring
-(schematic, tt), started with a phase error of 8.2 ns, because the divider
-starts from its own power-up state, and settled within about 1.4 us. The peak
-deviation over the last 20 reference cycles was 1.35 ps and the final error
-about -1 ps. It took 6012 CPU seconds, on a machine shared with other runs.
+prints its settling figure and CPU time. It is not part of CI. With the
+present ring it was started at tt, ss and ff on the netlists of 5b931fe
+(before the preset taps changed), from the operating point that the loop
+bench measures at each corner. None finished: the tt run was stopped after
+149 CPU minutes (2 hours 49 minutes on a shared machine) without a result,
+and the ss and ff runs after about 9 CPU minutes each, so no figure of the
+present ring exists from it. Its one finished run, on the first release's
+ring (schematic, tt), started with a phase error of 8.2 ns, because the
+divider starts from its own power-up state, and settled within about 1.4 us.
+The peak deviation over the last 20 reference cycles was 1.35 ps and the
+final error about -1 ps. It took 6012 CPU seconds, on a machine shared with
+other runs.
 
 ## Documents
 
