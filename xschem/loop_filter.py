@@ -106,8 +106,10 @@ def nand3(name, x, y, inputs, output, note=None):
 
 
 def transmission_gate(name, x, select, select_bar, tap, tap_y):
-    mosfet("nfet", f"{name}n", x, 800, 4, 0.15, ["vctrl", select, tap, "vss"], model="nfet_01v8_lvt")
-    mosfet("pfet", f"{name}p", x+100, 800, 8, 0.35, ["vctrl", select_bar, tap, "vdd"], model="pfet_01v8_lvt")
+    mosfet("nfet", f"{name}n", x, 800, 4, 0.15, ["vctrl", select, tap, "vss"], model="nfet_01v8_lvt",
+        note="on-resistance small against the tap")
+    mosfet("pfet", f"{name}p", x+100, 800, 8, 0.35, ["vctrl", select_bar, tap, "vdd"], model="pfet_01v8_lvt",
+        note="twice the nfet, near vdd")
     connections[f"X{name}p"] = [tap, select_bar, "vctrl", "vdd"]
     label(x-20, 800, select)
     label(x+80, 800, select_bar)
@@ -131,31 +133,32 @@ def draw():
     # decode
     text(60, -80, "preset decode: 00 and 11 mid-window, 01 fast edge, 10 slow edge")
     inverter("I1", 100, 100, "preset", "pb", note="logic, 0.35 um pfets against leakage at 125 C")
-    inverter("I2", 300, 100, "tap1", "t1b")
-    inverter("I3", 500, 100, "tap0", "t0b")
+    inverter("I2", 300, 100, "tap1", "t1b", note="logic, as I1")
+    inverter("I3", 500, 100, "tap0", "t0b", note="logic, as I1")
     nand3("N1", 700, 100, ["preset", "t1b", "tap0"], "fastb", note="series nfets widened by the stack height")
-    nand3("N2", 1100, 100, ["preset", "tap1", "t0b"], "slowb")
-    nand3("N3", 1500, 100, ["preset", "fastb", "slowb"], "midb")
-    inverter("I4", 1960, 100, "fastb", "fast")
-    inverter("I5", 2160, 100, "slowb", "slow")
-    inverter("I6", 2360, 100, "midb", "mid")
+    nand3("N2", 1100, 100, ["preset", "tap1", "t0b"], "slowb", note="as N1")
+    nand3("N3", 1500, 100, ["preset", "fastb", "slowb"], "midb", note="as N1")
+    inverter("I4", 1960, 100, "fastb", "fast", note="drives one gate")
+    inverter("I5", 2160, 100, "slowb", "slow", note="drives one gate")
+    inverter("I6", 2360, 100, "midb", "mid", note="drives one gate")
 
     # reference core
     text(560, 760, "tap current reference: the bandgap-weighted current Vbe/R2 + dVbe/R1, mirrored into the string from vdd, so each tap sits a fixed drop below vdd")
     ROW = 1000
     mosfet("pfet", "M3", 1000, ROW, 80, 4, ["ng", "pg", "s3", "vddc"], nf=8, mult=4, model="pfet_01v8_lvt",
         note="lvt: headroom above ng at 1.71 V and -40 C")
-    mosfet("pfet", "M4", 1200, ROW, 80, 4, ["pg", "pg", "s4", "vddc"], nf=8, mult=4, model="pfet_01v8_lvt")
+    mosfet("pfet", "M4", 1200, ROW, 80, 4, ["pg", "pg", "s4", "vddc"], nf=8, mult=4, model="pfet_01v8_lvt",
+        note="diode of the mirror, matched to M3")
     mosfet("pfet", "M5", 1400, ROW, 80, 4, ["nd", "pg", "s5", "vddc"], nf=8, mult=4, model="pfet_01v8_lvt",
         note="copy of M4 to the sink mirror")
     for index, column in enumerate((1000, 1200, 1400)):
         source = ("s3", "s4", "s5")[index]
-        resistor("res_high_po", f"R{8 + index}", column+20, 880, 1.41, 20, "vddc", source)
+        resistor("res_high_po", f"R{8 + index}", column+20, 880, 1.41, 20, "vddc", source, note="5 kOhm degeneration")
         label(column+20, 850, "vddc")
         label(column, 880, "vss")
         label(column+20, ROW, "vddc")
         wire((column+20, 910), (column+20, ROW-30), net=source)
-    text(1040, 860, "source degeneration, about 5 kOhm, raises the mirrors' output resistance so the taps hold over vdd")
+    text(1040, 820, "source degeneration raises the mirrors' output resistance so the taps hold over vdd")
     mosfet("pfet", "M16", 1700, 880, 20, 0.5, ["vddc", "pb", "vdd", "vdd"], body_wire=True,
         note="core supply, off outside preset against lvt leakage at 125 C")
     label(1720, 850, "vdd")
@@ -184,7 +187,7 @@ def draw():
     wire((1180, 1180), (1180, 1100), net="ng")
 
     wire((1020, 1130), (1020, 1270), net="x")
-    bipolar("Q1", 1000, 1300, "x", 2)
+    bipolar("Q1", 1000, 1300, "x", 2, note="unit density, two devices")
     resistor("res_high_po", "R2", 900, 1300, 1.41, 390, "x", "vss", note="R2 / R1 sets the temperature slope")
     label(900, 1330, "vss")
     label(880, 1300, "vss")
@@ -192,11 +195,11 @@ def draw():
     wire((900, 1220), (1020, 1220), net="x")
 
     wire((1220, 1130), (1220, 1270), net="y")
-    resistor("res_high_po", "R1", 1220, 1300, 1.41, 60, "y", "q2e")
+    resistor("res_high_po", "R1", 1220, 1300, 1.41, 60, "y", "q2e", note="dVbe / R1, the PTAT part")
     label(1200, 1300, "vss")
     wire((1220, 1330), (1220, 1370), net="q2e")
     bipolar("Q2", 1200, 1400, "q2e", 16, note="eight times the density of Q1")
-    resistor("res_high_po", "R3", 1320, 1300, 1.41, 390, "y", "vss")
+    resistor("res_high_po", "R3", 1320, 1300, 1.41, 390, "y", "vss", note="equal to R2, the CTAT part")
     label(1320, 1330, "vss")
     label(1300, 1300, "vss")
     wire((1320, 1270), (1320, 1220), net="y")
@@ -205,9 +208,9 @@ def draw():
     mosfet("pfet", "M9", 700, ROW, 0.42, 2, ["s", "pb", "vdd", "vdd"], body_wire=True, note="weak pull-up, on in preset")
     label(720, ROW-30, "vdd")
     label(680, ROW, "pb")
-    mosfet("nfet", "M10", 700, 1100, 1, 0.5, ["s", "ng", "vss", "vss"], body_wire=True)
+    mosfet("nfet", "M10", 700, 1100, 1, 0.5, ["s", "ng", "vss", "vss"], body_wire=True, note="releases start-up once ng rises")
     label(720, 1130, "vss")
-    mosfet("nfet", "M11", 600, 1100, 0.42, 0.35, ["s", "pb", "vss", "vss"], body_wire=True)
+    mosfet("nfet", "M11", 600, 1100, 0.42, 0.35, ["s", "pb", "vss", "vss"], body_wire=True, note="holds start-up off outside preset, minimum")
     label(620, 1130, "vss")
     label(580, 1100, "pb")
     wire((720, 1030), (720, 1070), net="s")
@@ -220,17 +223,17 @@ def draw():
     wire((880, 970), (880, 940), net="pg")
     wire((840, ROW), (780, ROW), net="s")
     wire((780, ROW), (780, 1050), net="s")
-    mosfet("nfet", "M13", 760, 1250, 0.42, 0.35, ["ng", "pb", "vss", "vss"], body_wire=True)
+    mosfet("nfet", "M13", 760, 1250, 0.42, 0.35, ["ng", "pb", "vss", "vss"], body_wire=True, note="ng to ground when off, minimum")
     label(780, 1280, "vss")
     label(740, 1250, "pb")
     wire((780, 1220), (780, 1180), net="ng")
 
     # sink mirror
     wire((1420, 1030), (1420, 1470), net="nd")
-    mosfet("nfet", "M6", 1400, 1500, 16, 8, ["nd", "nd", "vss", "vss"], nf=2, body_wire=True)
+    mosfet("nfet", "M6", 1400, 1500, 16, 8, ["nd", "nd", "vss", "vss"], nf=2, body_wire=True, note="sink diode, long for matching")
     mosfet("nfet", "M7", 1600, 1500, 16, 8, ["t_fast", "nd", "vss", "vss"], nf=2, mult=14, body_wire=True,
         note="14 times M6, long for output resistance")
-    mosfet("nfet", "M14", 1500, 1500, 0.42, 0.35, ["nd", "pb", "vss", "vss"], body_wire=True)
+    mosfet("nfet", "M14", 1500, 1500, 0.42, 0.35, ["nd", "pb", "vss", "vss"], body_wire=True, note="sink off outside preset, minimum")
     label(1420, 1530, "vss")
     label(1520, 1530, "vss")
     label(1620, 1530, "vss")
