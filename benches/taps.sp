@@ -26,13 +26,15 @@ xmid11 vmid11 preset high high vdd 0 loop_filter
 
 * the same taps at both supply ends, with logic levels of their own supply
 vddlo vddlo 0 {vlow}
-vprelo prelo 0 pulse(0 {vlow} {tpre} 80p 80p 1 2)
+vprelo prelo0 0 pulse(0 {vlow} {tpre} 80p 80p 1 2)
+rprelo prelo0 prelo 50
 vhilo hilo 0 {vlow}
 xmidlo vmidlo prelo 0 0 vddlo 0 loop_filter
 xfastlo vfastlo prelo 0 hilo vddlo 0 loop_filter
 xslowlo vslowlo prelo hilo 0 vddlo 0 loop_filter
 vddhi vddhi 0 {vhigh}
-vprehi prehi 0 pulse(0 {vhigh} {tpre} 80p 80p 1 2)
+vprehi prehi0 0 pulse(0 {vhigh} {tpre} 80p 80p 1 2)
+rprehi prehi0 prehi 50
 vhihi hihi 0 {vhigh}
 xmidhi vmidhi prehi 0 0 vddhi 0 loop_filter
 xfasthi vfasthi prehi 0 hihi vddhi 0 loop_filter
