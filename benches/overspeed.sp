@@ -4,7 +4,6 @@ overspeed: divider count with the ring at its fastest
 
 * the pump bench states no lower compliance for vctrl, so 0.25 V is taken as the lowest level the pumps reach
 .param vctrl_min = 0.25
-.param nsel = 0
 
 vdd vdd 0 {vdd}
 
