@@ -157,8 +157,8 @@ other runs.
 - `doc/design_review.rst`: the faults found in the plan, with the test or run
   that covers each.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
-- Plots, drawn by `radphase/plots.py` from the bench folders of the clean-clone CI run of d2b2ed5
-  folders: `doc/tuning_tt.png`, `doc/tuning_ss.png` and `doc/tuning_ff.png`
+- Plots, drawn by `radphase/plots.py` from the bench folders of the
+  clean-clone CI run of d2b2ed5 (schematic): `doc/tuning_tt.png`, `doc/tuning_ss.png` and `doc/tuning_ff.png`
   (osc bench), `doc/lock_transient.png` (loop bench settling run at tt) and
   `doc/phase_noise.png` (model bench at tt, model estimate by source).
 
