@@ -70,6 +70,20 @@ class Taps:
         return {0: self.mid, 1: self.fast, 2: self.slow, 3: self.mid}[code]
 
 
+def table_lines(path, form):
+    """(line number, fields) of each line of a whitespace table; '#' starts a comment."""
+    count = len(form.split())
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            text = line.split("#", 1)[0].strip()
+            if not text:
+                continue
+            fields = text.split()
+            if len(fields) != count:
+                raise ValueError(f"{path}:{number}: expected '{form}', got {line.strip()!r}")
+            yield number, fields
+
+
 class TapTable:
     """Preset taps measured at several supplies, as vdd - vctrl in volts."""
 
@@ -85,21 +99,14 @@ class TapTable:
     def read(cls, path):
         """Lines of 'vdd slow_v mid_v fast_v'; '#' starts a comment."""
         rows = []
-        with open(path) as handle:
-            for number, line in enumerate(handle, 1):
-                text = line.split("#", 1)[0].strip()
-                if not text:
-                    continue
-                fields = text.split()
-                if len(fields) != 4:
-                    raise ValueError(f"{path}:{number}: expected 'vdd slow_v mid_v fast_v', got {line.strip()!r}")
-                try:
-                    vdd, slow, mid, fast = (float(field) for field in fields)
-                except ValueError as error:
-                    raise ValueError(f"{path}:{number}: {error}") from None
-                if not math.isfinite(vdd):
-                    raise ValueError(f"{path}:{number}: supply is not finite")
-                rows.append((vdd, Taps(mid=mid, fast=fast, slow=slow)))
+        for number, fields in table_lines(path, "vdd slow_v mid_v fast_v"):
+            try:
+                vdd, slow, mid, fast = (float(field) for field in fields)
+            except ValueError as error:
+                raise ValueError(f"{path}:{number}: {error}") from None
+            if not math.isfinite(vdd):
+                raise ValueError(f"{path}:{number}: supply is not finite")
+            rows.append((vdd, Taps(mid=mid, fast=fast, slow=slow)))
         rows.sort(key=lambda row: row[0])
         return cls([row[0] for row in rows], [row[1] for row in rows])
 
@@ -135,21 +142,14 @@ class BandTable:
     def read(cls, path):
         """Lines of 'band drop_v f_mhz'; '#' starts a comment."""
         points = {}
-        with open(path) as handle:
-            for number, line in enumerate(handle, 1):
-                text = line.split("#", 1)[0].strip()
-                if not text:
-                    continue
-                fields = text.split()
-                if len(fields) != 3:
-                    raise ValueError(f"{path}:{number}: expected 'band drop_v f_mhz', got {line.strip()!r}")
-                try:
-                    band, drop, freq = int(fields[0]), float(fields[1]), float(fields[2])
-                except ValueError as error:
-                    raise ValueError(f"{path}:{number}: {error}") from None
-                if not 0 <= band < BANDS:
-                    raise ValueError(f"{path}:{number}: band {band} out of range")
-                points.setdefault(band, {})[drop] = freq * 1e6
+        for number, fields in table_lines(path, "band drop_v f_mhz"):
+            try:
+                band, drop, freq = int(fields[0]), float(fields[1]), float(fields[2])
+            except ValueError as error:
+                raise ValueError(f"{path}:{number}: {error}") from None
+            if not 0 <= band < BANDS:
+                raise ValueError(f"{path}:{number}: band {band} out of range")
+            points.setdefault(band, {})[drop] = freq * 1e6
         if sorted(points) != list(range(BANDS)):
             raise ValueError(f"{path}: holds bands {sorted(points)}, not 0 to {BANDS - 1}")
         drops = sorted(points[0])
