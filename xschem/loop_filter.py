@@ -106,10 +106,10 @@ def nand3(name, x, y, inputs, output, note=None):
 
 
 def transmission_gate(name, x, select, select_bar, tap, tap_y):
-    mosfet("nfet", f"{name}n", x, 800, 4, 0.15, ["vctrl", select, tap, "vss"], model="nfet_01v8_lvt",
-        note="on-resistance small against the tap")
-    mosfet("pfet", f"{name}p", x+100, 800, 8, 0.35, ["vctrl", select_bar, tap, "vdd"], model="pfet_01v8_lvt",
-        note="twice the nfet, near vdd")
+    mosfet("nfet", f"{name}n", x, 800, 4, 0.15, ["vctrl", select, tap, "vss"], model="nfet_01v8_lvt")
+    mosfet("pfet", f"{name}p", x+100, 800, 8, 0.35, ["vctrl", select_bar, tap, "vdd"], model="pfet_01v8_lvt")
+    text(x, 885, "n: low on-resistance")
+    text(x, 905, "p: twice the n, near vdd")
     connections[f"X{name}p"] = [tap, select_bar, "vctrl", "vdd"]
     label(x-20, 800, select)
     label(x+80, 800, select_bar)
@@ -210,7 +210,8 @@ def draw():
     label(680, ROW, "pb")
     mosfet("nfet", "M10", 700, 1100, 1, 0.5, ["s", "ng", "vss", "vss"], body_wire=True, note="releases start-up once ng rises")
     label(720, 1130, "vss")
-    mosfet("nfet", "M11", 600, 1100, 0.42, 0.35, ["s", "pb", "vss", "vss"], body_wire=True, note="holds start-up off outside preset, minimum")
+    mosfet("nfet", "M11", 600, 1100, 0.42, 0.35, ["s", "pb", "vss", "vss"], body_wire=True)
+    text(560, 1170, "M11 holds start-up off outside preset, minimum")
     label(620, 1130, "vss")
     label(580, 1100, "pb")
     wire((720, 1030), (720, 1070), net="s")
