@@ -26,7 +26,6 @@ SETTLE_STEP = 100e-12
 FB_START = 5e-9
 REF_DELAY = 2e-9
 LOOP_STEP = 40e-12
-FULL_STEP = 20e-12
 CYCLES = 10
 CYCLE_OFFSET = 300e-12
 FREE_TIME = 100e-9
@@ -34,7 +33,8 @@ FREE_WINDOW = 20e-9
 FREE_TOLERANCE = 0.05
 POWER_CYCLES = 5
 SPUR_CYCLES = 20
-FULL_TIME = 4.0e-6
+FULL_FLOOR = 2e-12
+FULL_MAX_CYCLES = 250
 
 
 def model_parameters(op, network):
@@ -358,6 +358,23 @@ def phase_drift(offset, slope, span, target):
     return -(offset * span + 0.5 * slope * span**2) / target
 
 
+def start_free(corner, op, name, waves, state):
+    """A free run with the pumps off, its state saved; returns the ring frequency, its slope,
+    N ring periods and the first fb edge that a run restarted from the state will show."""
+    target = op.n * F_REF
+    run_ngspice(corner, name, transistor_deck(corner, op.band, op.vctrl, FREE_TIME, waves, save=state))
+    found, slope, fb_edges = free_run(corner, os.path.join(corner.folder, waves), FREE_TIME)
+    if abs(found / target - 1) > FREE_TOLERANCE:
+        raise BenchError(f"the transistor ring runs at {found / 1e6:.2f} MHz at vctrl = {op.vctrl:.4f} V, "
+                         f"more than {100 * FREE_TOLERANCE:.0f} % from {target / 1e6:.0f} MHz")
+    # the first compared fb edge follows on from the free run
+    period = op.n / found
+    first_fb = fb_edges[-1] + period - FREE_TIME
+    while first_fb < 4e-9:
+        first_fb += period
+    return found, slope, period, first_fb
+
+
 def run_cycles(corner, op):
     """Ten reference cycles on transistors alone, started in lock with the reference late.
 
@@ -369,20 +386,8 @@ def run_cycles(corner, op):
     start the bias transient again.
     """
     before = cpu_seconds()
-    target = op.n * F_REF
-    run_ngspice(corner, "cycles_free",
-                transistor_deck(corner, op.band, op.vctrl, FREE_TIME, "free.txt", save="state.ic"))
-    found, slope, fb_edges = free_run(corner, os.path.join(corner.folder, "free.txt"), FREE_TIME)
-    if abs(found / target - 1) > FREE_TOLERANCE:
-        raise BenchError(f"the transistor ring runs at {found / 1e6:.2f} MHz at vctrl = {op.vctrl:.4f} V, "
-                         f"more than {100 * FREE_TOLERANCE:.0f} % from {target / 1e6:.0f} MHz")
-
-    # the first compared fb edge follows on from the free run; one early
-    # reference edge clears the dn state that the free run's fb edges left
-    period = op.n / found
-    first_fb = fb_edges[-1] + period - FREE_TIME
-    while first_fb < 4e-9:
-        first_fb += period
+    found, slope, period, first_fb = start_free(corner, op, "cycles_free", "free.txt", "state.ic")
+    # one early reference edge clears the dn state that the free run's fb edges left
     rises = [1e-9] + [first_fb + CYCLE_OFFSET + k * period for k in range(CYCLES + 1)]
     switch = first_fb - 1e-9
     pump_en = f"pwl(0 0 {switch:.5e} 0 {switch + 100e-12:.5e} {corner.vdd})"
@@ -449,27 +454,57 @@ def run_loop(corner, results):
     run_cycles(corner, op)
 
 
+def full_cycles(params, first, floor=FULL_FLOOR):
+    """Reference cycles the whole-loop run lasts: until the model's phase error from the
+    same first error has stayed under floor, and then the cycles the lock figure reads."""
+    predicted = np.abs(model.phase_error_response(params, first, FULL_MAX_CYCLES))
+    above = np.nonzero(predicted >= floor)[0]
+    settled = int(above[-1]) + 1 if above.size else 0
+    if settled + SETTLE_CYCLES > FULL_MAX_CYCLES:
+        raise BenchError(f"the model settles under {floor * 1e12:.1f} ps only after {settled} cycles, "
+                         f"beyond the run's {FULL_MAX_CYCLES}")
+    return settled + SETTLE_CYCLES
+
+
 def run_full(corner, results):
-    """The whole loop on transistors, outside CI: its CPU time is over the bench budget."""
+    """The whole loop on transistors, outside CI: its CPU time is over the bench budget.
+
+    It starts as the ten cycles do, from a free run with the pumps off, and then
+    takes the 50 MHz reference REF_DELAY late, as the settling run does, so that
+    the loop both corrects the phase error and pulls the free ring's frequency.
+    """
     op, params, _ = results[16]
     before = cpu_seconds()
-    run_ngspice(corner, "full", transistor_deck(corner, op.band, op.vctrl, FULL_TIME, "full_waves.txt",
-                                                reference=reference_source(corner, FB_START + REF_DELAY),
-                                                pump_en=1, step=FULL_STEP))
+    _, _, _, first_fb = start_free(corner, op, "full_free", "full_free.txt", "full_state.ic")
+    cycles = full_cycles(params, -REF_DELAY)
+    # one early reference edge clears the dn state that the free run's fb edges left
+    rises = [1e-9] + [first_fb + REF_DELAY + k / F_REF for k in range(cycles + 1)]
+    switch = first_fb - 1e-9
+    pump_en = f"pwl(0 0 {switch:.5e} 0 {switch + 100e-12:.5e} {corner.vdd})"
+    stop = rises[-1] + 0.5 / F_REF
+    run_ngspice(corner, "full", transistor_deck(corner, op.band, op.vctrl, stop, "full_waves.txt",
+                                                reference=reference_edges(corner, rises), pump_en=pump_en,
+                                                state=os.path.join(corner.folder, "full_state.ic")))
     cpu = cpu_seconds() - before
-    time, (ref, fb, ph0, supply, vctrl) = measure.read_wrdata(os.path.join(corner.folder, "full_waves.txt"))
-    half = corner.vdd / 2
-    ref_edges = measure.crossings(time, ref, half, "rise")
-    errors = measure.phase_errors(ref_edges, measure.crossings(time, fb, half, "rise"))
-    np.savetxt(os.path.join(corner.folder, "full_phase_error.txt"), errors)
+    run = cycle_figures(corner, op, os.path.join(corner.folder, "full_waves.txt"), first_fb, switch)
+    errors = run["errors"]
     settle = measure.settle_error(errors, SETTLE_CYCLES)
+    predicted = model.phase_error_response(params, errors[0], len(errors))
+    model_error = 100.0 * np.max(np.abs(predicted - errors)) / abs(errors[0])
+    np.savetxt(os.path.join(corner.folder, "full_phase_error.txt"),
+               np.column_stack([np.arange(len(errors)), errors, predicted]))
+    print_figure("full_cycles", len(errors))
+    print_figure("full_count_min", run["count_min"])
+    print_figure("full_count_max", run["count_max"])
     print_figure("full_settle_error_ps", settle * 1e12)
     print_figure("full_initial_error_ps", errors[0] * 1e12)
     print_figure("full_final_error_ps", float(np.mean(errors[-SETTLE_CYCLES:])) * 1e12)
-    print_figure("full_power_mw", measure.average_power(time, -supply, corner.vdd, ref_edges[-1 - POWER_CYCLES],
-                                                        ref_edges[-1]) * 1e3)
+    print_figure("full_model_error_pct", model_error)
+    print_figure("full_power_mw", run["power"] * 1e3)
     # the spur is taken from the settled tail of this run alone
     if settle < 10e-12:
+        time, (ref, fb, ph0, supply, vctrl) = measure.read_wrdata(os.path.join(corner.folder, "full_waves.txt"))
+        ref_edges = measure.crossings(time, ref, corner.vdd / 2, "rise")
         tail = window(time, ph0, ref_edges[-1 - SPUR_CYCLES], ref_edges[-1])
         print_figure("full_spur_dbc", measure.spur_dbc(*tail, op.n * F_REF, F_REF))
     print_figure("full_cpu_s", cpu)

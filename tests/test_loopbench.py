@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from radphase import blocks, loopbench
+from radphase import blocks, loopbench, model
 
 
 class Corner:
@@ -93,3 +93,21 @@ def test_deck_from_a_state_skips_the_operating_point_and_saves_what_is_read():
     cold = loopbench.transistor_deck(corner, 2, 0.9032, 100e-9, "free.txt", save="state.ic").splitlines()
     assert not next(line for line in cold if line.startswith("tran ")).endswith("uic")
     assert "wrnodev state.ic" in cold
+
+
+def test_full_run_lasts_until_the_model_settles_and_then_the_lock_window():
+    params = model.LoopParameters(n=16, f_ref=50e6, i_cp=9.6e-6, k_v=1.72e9, c1=40e-12, df_prop=130e6,
+                                  df_up=152e6, df_dn=107e6)
+    cycles = loopbench.full_cycles(params, -2e-9, floor=2e-12)
+    predicted = np.abs(model.phase_error_response(params, -2e-9, cycles))
+    settled = cycles - loopbench.SETTLE_CYCLES
+    assert np.all(predicted[settled:] < 2e-12)
+    assert predicted[settled - 1] >= 2e-12
+    # no error at the start: only the lock window
+    assert loopbench.full_cycles(params, 0.0) == loopbench.SETTLE_CYCLES
+
+
+def test_full_run_that_the_model_cannot_settle_fails():
+    params = model.LoopParameters(n=16, f_ref=50e6, i_cp=9.6e-6, k_v=1.72e9, c1=40e-12, df_prop=130e6)
+    with pytest.raises(loopbench.BenchError):
+        loopbench.full_cycles(params, -2e-9, floor=1e-30)
