@@ -454,10 +454,10 @@ def run_loop(corner, results):
     run_cycles(corner, op)
 
 
-def full_cycles(params, first, floor=FULL_FLOOR):
+def full_cycles(params, first, df_start=0.0, floor=FULL_FLOOR):
     """Reference cycles the whole-loop run lasts: until the model's phase error from the
-    same first error has stayed under floor, and then the cycles the lock figure reads."""
-    predicted = np.abs(model.phase_error_response(params, first, FULL_MAX_CYCLES))
+    same start has stayed under floor, and then the cycles the lock figure reads."""
+    predicted = np.abs(model.phase_error_response(params, first, FULL_MAX_CYCLES, df_start))
     above = np.nonzero(predicted >= floor)[0]
     settled = int(above[-1]) + 1 if above.size else 0
     if settled + SETTLE_CYCLES > FULL_MAX_CYCLES:
@@ -475,8 +475,9 @@ def run_full(corner, results):
     """
     op, params, _ = results[16]
     before = cpu_seconds()
-    _, _, _, first_fb = start_free(corner, op, "full_free", "full_free.txt", "full_state.ic")
-    cycles = full_cycles(params, -REF_DELAY)
+    found, _, _, first_fb = start_free(corner, op, "full_free", "full_free.txt", "full_state.ic")
+    df_start = found - op.n * F_REF
+    cycles = full_cycles(params, -REF_DELAY, df_start)
     # one early reference edge clears the dn state that the free run's fb edges left
     rises = [1e-9] + [first_fb + REF_DELAY + k / F_REF for k in range(cycles + 1)]
     switch = first_fb - 1e-9
@@ -489,10 +490,12 @@ def run_full(corner, results):
     run = cycle_figures(corner, op, os.path.join(corner.folder, "full_waves.txt"), first_fb, switch)
     errors = run["errors"]
     settle = measure.settle_error(errors, SETTLE_CYCLES)
-    predicted = model.phase_error_response(params, errors[0], len(errors))
+    # the model starts from the free ring's own offset, which the settling run does not have
+    predicted = model.phase_error_response(params, errors[0], len(errors), df_start)
     model_error = 100.0 * np.max(np.abs(predicted - errors)) / abs(errors[0])
     np.savetxt(os.path.join(corner.folder, "full_phase_error.txt"),
                np.column_stack([np.arange(len(errors)), errors, predicted]))
+    print_figure("full_ring_offset_mhz", df_start / 1e6)
     print_figure("full_cycles", len(errors))
     print_figure("full_count_min", run["count_min"])
     print_figure("full_count_max", run["count_max"])

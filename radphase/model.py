@@ -103,13 +103,14 @@ def bandwidth(p):
     return omega[below[0]] / (2.0 * math.pi)
 
 
-def phase_error_response(p, error0, cycles):
+def phase_error_response(p, error0, cycles, df_start=0.0):
     """Reference-to-feedback phase error (s) for an initial error, once a reference cycle.
 
     Discrete-time form of the same loop: the pumps run for the error's duration
     each cycle, the integral path moves the ring frequency for good and the
     proportional path adds its step while it is on, df_up while fb is late and
     df_dn while it is early where they are given.  Positive error is fb late.
+    df_start is the ring's offset from N f_ref before the loop acts (Hz).
     """
     p.check()
     t_ref = 1.0 / p.f_ref
@@ -117,7 +118,7 @@ def phase_error_response(p, error0, cycles):
     up = p.df_up if p.df_up is not None else p.df_prop
     down = p.df_dn if p.df_dn is not None else p.df_prop
     error = float(error0)
-    df_int = 0.0
+    df_int = float(df_start)
     errors = []
     for _ in range(cycles):
         errors.append(error)

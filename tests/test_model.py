@@ -60,6 +60,17 @@ def test_first_step_is_the_proportional_correction():
     assert errors[1] == pytest.approx(1e-9 - step, rel=1e-9)
 
 
+def test_slow_ring_start_pulls_fb_late_before_the_loop_acts():
+    loop = plan_loop()
+    errors = model.phase_error_response(loop, 0.0, 3, df_start=-4e6)
+    # one cycle of a ring 4 MHz slow: 4e6 * 20 ns cycles late, at 800 MHz
+    assert errors[1] == pytest.approx(4e6 * 20e-9 / (16 * 50e6), rel=1e-9)
+    fast = model.phase_error_response(loop, 0.0, 3, df_start=4e6)
+    assert fast[1] == pytest.approx(-errors[1], rel=1e-9)
+    # the integral path ends the offset, so the error still settles
+    assert abs(model.phase_error_response(loop, -2e-9, 200, df_start=-4e6)[-1]) < 1e-12
+
+
 @pytest.mark.parametrize("name", ["f_ref", "i_cp", "k_v", "c1", "df_prop"])
 def test_rejects_non_positive_parameters(name):
     with pytest.raises(ValueError):
