@@ -3,6 +3,7 @@
     python3 -m radphase.plots LOOP_FOLDER OSC_FOLDER OUT_FOLDER
     python3 -m radphase.plots tuning CORNER OSC_FOLDER OUT_FOLDER
     python3 -m radphase.plots noise CORNER MODEL_FOLDER OUT_FOLDER
+    python3 -m radphase.plots full CORNER LOOP_FULL_FOLDER OUT_FOLDER
 """
 
 import os
@@ -37,6 +38,28 @@ def lock_transient(loop_folder, out_folder):
     figure.suptitle("Lock at N = 16, tt (loop bench settling run, schematic)")
     figure.tight_layout()
     figure.savefig(os.path.join(out_folder, "lock_transient.png"), dpi=90)
+    plt.close(figure)
+
+
+def lock_full(folder, out_folder, corner="tt"):
+    time, (_, _, _, _, vctrl) = measure.read_wrdata(os.path.join(folder, "full_waves.txt"))
+    errors = np.loadtxt(os.path.join(folder, "full_phase_error.txt"))
+    cycles, measured, predicted = errors[:, 0], errors[:, 1], errors[:, 2]
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5))
+    top.plot(time * 1e6, vctrl, color="tab:blue")
+    top.set_xlabel("time (us)")
+    top.set_ylabel("vctrl (V)")
+    top.grid(True, alpha=0.3)
+    bottom.plot(cycles, measured * 1e12, "o-", markersize=2, label="whole loop on transistors")
+    bottom.plot(cycles, predicted * 1e12, "--", label="model")
+    bottom.set_xlabel("reference cycle")
+    bottom.set_ylabel("phase error (ps)")
+    bottom.grid(True, alpha=0.3)
+    bottom.legend()
+    figure.suptitle(f"Lock at N = 16, {corner} (make loop-full, schematic)")
+    figure.tight_layout()
+    figure.savefig(os.path.join(out_folder, f"lock_full_{corner}.png"), dpi=90)
     plt.close(figure)
 
 
@@ -87,13 +110,11 @@ def phase_noise(folder, out_folder, corner="tt"):
 
 
 def main(argv):
-    if len(argv) == 5 and argv[1] in ("tuning", "noise"):
+    if len(argv) == 5 and argv[1] in ("tuning", "noise", "full"):
         corner, folder, out_folder = argv[2:]
         os.makedirs(out_folder, exist_ok=True)
-        if argv[1] == "tuning":
-            tuning_curves(folder, out_folder, corner)
-        else:
-            phase_noise(folder, out_folder, corner)
+        draw = {"tuning": tuning_curves, "noise": phase_noise, "full": lock_full}[argv[1]]
+        draw(folder, out_folder, corner)
         return 0
     if len(argv) != 4:
         print(__doc__, file=sys.stderr)
