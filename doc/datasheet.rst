@@ -306,13 +306,11 @@ twelve probe transients. The probe lands at 784 MHz at tt, 827 MHz at ss and
 791 MHz at ff. The 3 % at ss is the error of the probe's band and control
 voltage model there, and mismatch moves it by under 0.1 %.
 
-The 20-sample run at three corners was not completed. The figures below cover
-its first six samples at each corner. Samples 1 and 2 at ss and ff and sample
-2 at tt come from ``signoff sim -j 1 dev/phases.toml phases --corner C
---samples 2``. The others ran as copies of the deck that signoff wrote for the
-same corner with the seed changed (``.option seed``, which is k in signoff's
-sample k), because the signoff run of tt sample 1 passed the bench's former
-10-minute limit on a loaded machine.
+The 20-sample run at three corners (``signoff sim -j 5 dev/phases.toml phases
+--corner tt,ss,ff --samples 20`` on the netlists of 135545d) took 55 minutes on
+5 cores and about 269 CPU minutes. Its first six samples at each corner repeat
+the figures of the earlier partial run. 47 of the 60 samples miss 6 ps, so the
+row is not met on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -325,18 +323,18 @@ sample k), because the signoff run of tt sample 1 passed the bench's former
    * - tt
      - 1
      - 784 to 789 MHz
-     - 5.5 to 12.6 ps (9.5, 12.6, 9.0, 8.0, 7.8, 5.5)
-     - 49.4 to 52.1 %
+     - 4.9 to 19.0 ps, 14 of 20 above 6 ps
+     - 49.2 to 52.3 %
    * - ss
      - 1
      - 827 to 829 MHz
-     - 6.5 to 15.2 ps (9.9, 15.2, 12.9, 11.6, 7.8, 6.5)
-     - 48.8 to 51.9 %
+     - 6.5 to 22.7 ps, 20 of 20 above 6 ps
+     - 48.6 to 51.9 %
    * - ff
-     - 3 (2 in samples 4 and 6)
-     - 790 to 793 MHz
-     - 5.5 to 9.7 ps (8.5, 9.7, 6.7, 8.0, 7.2, 5.5)
-     - 49.3 to 51.5 %
+     - 3 (2 in six samples)
+     - 790 to 794 MHz
+     - 4.1 to 15.0 ps, 13 of 20 above 6 ps
+     - 49.0 to 51.7 %
 
 Without mismatch the duty cycle is 50.8 % at tt, within the 1 % that the
 design review allows before mismatch.
@@ -383,6 +381,15 @@ slew nor the mirrors' offset alone sets the buffer's share. The ring alone is
 close to the limit as well, so both must improve before the row can be met.
 Larger buffer input pairs do not help on their own, because the buffers are a
 large part of the ring node capacitance.
+
+A third round of buffer variants, run at the band and vctrl of sample 2 with
+the measurement transient alone, is described under Phase spacing, third
+attempt in the failures record. None reached 4 ps at tt and ss sample 2. With
+mismatch only in the ring and the buffers' input pairs, samples already reach
+9.2 ps at tt, and the ring through a buffer without mismatch gives 6.1 ps at tt
+sample 4 and 6.0 ps at ss sample 4, because the buffer's tail current follows
+the input common mode. A bias shared by the eight buffers, with saturated tails
+and a wider input pair, is the next change to try.
 
 Control logic
 -------------

@@ -276,7 +276,7 @@ loop's measured figures. No circuit was simulated for the review.
      - minor
      - +/- 1 % systematic and +/- 1.5 % from mismatch.
      - Rows duty_low and duty_high on the drawn vco. On the schematic the
-       phases bench gave 48.8 to 52.1 % over six samples at each of tt,
+       phases bench gave 48.6 to 52.3 % over 20 samples at each of tt,
        ss and ff.
    * - R7
      - With a 1.75 uA main pump, -35 dBc allows only a few nA of leakage on

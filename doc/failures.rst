@@ -307,6 +307,53 @@ Buffer input pairs as ring load
    input area. Its mirrors and the ring loads remain the largest shares of the
    phase spacing error.
 
+Whole loop from a cold start
+   The whole loop on transistors ran 4 us from its operating point with a
+   20 ps step cap, so the ring and bias generator started cold and the
+   divider from its power-up state. At tt it was stopped after 149 CPU
+   minutes without a result. The run now starts as the ten cycles do, from
+   the saved state of a 100 ns free run with the pumps off, takes the 50 MHz
+   reference 2 ns late with the ten cycles' 40 ps step cap, and lasts until
+   the model has stayed under 2 ps for the first error, plus the 20 cycles
+   of the lock figure (107, 141 and 101 cycles at tt, ss and ff).
+
+Model start in the whole-loop comparison
+   At ss the whole loop overshot to about 600 ps against the model's 300 ps,
+   and the model differed by 29.5 % of the first error. The free ring ran
+   3.78 MHz below 800 MHz, so fb fell behind by about 95 ps a cycle until the
+   integral path took up the offset. The model now starts from the free
+   ring's measured offset, which gives 10.0 % on the same run's phase errors.
+
+Mirror area in the phase buffer
+   The lvt mirror's offset acts at its gate node, which slews at 2.45 mV/ps
+   at tt (sample 2 of the phases bench, schematic). Four times the mirror
+   area halves the offset but slows that node to 1.63 mV/ps and delays the
+   first crossing from 144 to 236 ps, so the spacing error did not fall (12.1
+   against 12.6 ps). The kit's matching coefficient of pfet_01v8_lvt is about
+   three times that of nfet_01v8, which is why the mirror is the largest share.
+
+Phase spacing, third attempt
+   Buffer variants were run at fixed band and vctrl from sample 2 of each
+   corner (the measurement transient of the phases bench alone, which gave
+   the bench's own figure within 0.01 ps). None reached 4 ps at tt and ss
+   sample 2. Regular-Vt mirrors gave 10.6 to 14.2 ps with the duty cycle down
+   to 44.8 %, feedback around the first inverter 10.8 to 11.1 ps, a mirror-free
+   pair with pseudo-differential inverters 11.3 to 13.3 ps (the inverters
+   read each side's level, so the ring's share doubled), and saturated tails
+   from a local bias 9.8 ps at tt sample 2 but 11.7 ps at tt sample 1. With
+   only the ring and the buffer's input pairs mismatched, samples reach 9.2
+   (tt), 7.8 (ss) and 8.2 ps (ff), and the input pairs alone give 5.9 ps at tt
+   sample 1, because their offset (about 3.9 mV sigma) over the ring's
+   differential slope (3.2 mV/ps at tt) is about 1.2 ps sigma a buffer. The
+   ring through a buffer without mismatch gives 6.1 ps (tt sample 4) and 6.0 ps
+   (ss sample 4), although the ring's own differential crossings spread only
+   2.8 to 3.8 ps, because the buffer's tail at vdd lets its current follow
+   the input common mode. No variant was kept. A bias shared by the eight
+   buffers with saturated tails and a wider input pair is the next step.
+   Note that adding or removing a buffer device moves every later mismatch
+   draw, so designs were compared with the device order kept or over several
+   samples.
+
 Lost phases sample
    One sample of the phases bench at tt stopped in the operating point of its
    first band-search transient after gmin and source stepping failed. The

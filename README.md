@@ -47,7 +47,7 @@ figure is named beside it.
 | pfd minimum pulse | at least 150 ps | 215 (ff) to 395 (ss) ps | pfd bench |
 | divider at the ring's fastest, every N | no miscount | none at 2751 (tt), 1972 (ss) and 3858 (ff) MHz | overspeed bench |
 | logic bench and reset test | no failure, no unknown | 16 cases, 334 checks, no failure; no unknown after reset | logic bench (Icarus) |
-| adjacent-phase spacing and duty cycle, mismatch samples | at most 6 ps, 47 to 53 % | 5.5 to 12.6 ps (tt), 6.5 to 15.2 ps (ss), 5.5 to 9.7 ps (ff), not met; duty 48.8 to 52.1 % | phases bench outside CI, first six samples a corner |
+| adjacent-phase spacing and duty cycle, mismatch samples | at most 6 ps, 47 to 53 % | 4.9 to 19.0 ps (tt), 6.5 to 22.7 ps (ss), 4.1 to 15.0 ps (ff), not met; duty 48.6 to 52.3 % | phases bench outside CI, 20 samples a corner (`make phases`) |
 
 Every figure in the table is from the clean-clone CI run of commit d2b2ed5
 (`make check`, 56 minutes on 8 cores with an empty HOME, about 267 CPU
