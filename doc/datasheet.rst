@@ -279,11 +279,50 @@ noise.
      -
      - logic bench (Icarus)
 
-The whole loop on transistors (``make loop-full``) was started at tt, ss and
-ff with this release's ring and none finished. The tt run was stopped after
-149 CPU minutes without a result, and the ss and ff runs after about 9 CPU
-minutes each. The first release's one run, at tt, settled to 1.35 ps in 6012
-CPU seconds.
+The whole loop on transistors (``make loop-full``, schematic, netlists of
+135545d, run outside CI) starts from a 100 ns free run with the pumps off and
+takes the 50 MHz reference 2 ns late. It locks at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - reference cycles run
+     - 108
+     - 141
+     - 102
+   * - lock, peak deviation over the last 20 cycles (limit 10 ps)
+     - 0.037 ps
+     - 4.9 ps
+     - 7.3 ps
+   * - final phase error
+     - -7.2 ps
+     - +29.0 ps
+     - -17.8 ps
+   * - model difference, in percent of the first error
+     - 11.5 %
+     - 29.5 % (10.0 % from the free ring's offset)
+     - 9.9 %
+   * - reference spur (limit -35 dBc at ss)
+     - -48.2 dBc
+     - -50.0 dBc
+     - -49.5 dBc
+   * - power
+     - 15.9 mW
+     - 12.1 mW
+     - 19.3 mW
+   * - CPU time, block measurements included
+     - 136 min
+     - 129 min
+     - 161 min
+
+The model difference is the bench's figure from that run, with the model
+started at 800 MHz. The free ring ran 3.78 MHz slow at ss, and the model started
+from that offset gives 10.0 % on the same phase errors. The bench now starts
+the model there. The lock transient at tt is in ``doc/lock_full_tt.png``.
 
 Phase spacing on the schematic
 ------------------------------

@@ -315,7 +315,8 @@ Whole loop from a cold start
    the saved state of a 100 ns free run with the pumps off, takes the 50 MHz
    reference 2 ns late with the ten cycles' 40 ps step cap, and lasts until
    the model has stayed under 2 ps for the first error, plus the 20 cycles
-   of the lock figure (107, 141 and 101 cycles at tt, ss and ff).
+   of the lock figure (108, 141 and 102 measured cycles at tt, ss and ff,
+   which took 136, 129 and 161 CPU minutes).
 
 Model start in the whole-loop comparison
    At ss the whole loop overshot to about 600 ps against the model's 300 ps,

@@ -102,8 +102,9 @@ target stops only when a simulation fails.
 
 ## The loop bench
 
-The whole loop on transistors takes 45 to 70 minutes of CPU a corner, because
-ngspice needs 20 to 33 ms a time point for its 730 devices. The loop bench
+The whole loop on transistors takes 130 to 160 minutes of CPU a corner to
+settle (see below), because ngspice needs 20 to 33 ms a time point for its 730
+devices. The loop bench
 therefore uses the two-run form that the specification allows when the full
 run would take over 30 minutes:
 
@@ -136,19 +137,28 @@ No spur is taken from these runs, because neither is a settled loop on
 transistors; `make loop-full` takes it from the settled tail of the whole
 transistor run.
 
-`make loop-full` runs the whole loop on transistors at one corner for 4 us and
-prints its settling figure and CPU time. It is not part of CI. With the
-present ring it was started at tt, ss and ff on the netlists of 5b931fe
-(before the preset taps changed), from the operating point that the loop
-bench measures at each corner. None finished: the tt run was stopped after
-149 CPU minutes (2 hours 49 minutes on a shared machine) without a result,
-and the ss and ff runs after about 9 CPU minutes each, so no figure of the
-present ring exists from it. Its one finished run, on the first release's
-ring (schematic, tt), started with a phase error of 8.2 ns, because the
-divider starts from its own power-up state, and settled within about 1.4 us.
-The peak deviation over the last 20 reference cycles was 1.35 ps and the
-final error about -1 ps. It took 6012 CPU seconds, on a machine shared with
-other runs.
+`make loop-full` runs the whole loop on transistors at one corner, outside CI.
+A 100 ns free run with the pumps off settles the bias generator and the band
+banks, and the loop then runs on from that saved state with the 50 MHz
+reference 2 ns late, until the model's phase error for the same start has
+stayed under 2 ps, plus the 20 cycles that the lock figure reads. On the
+netlists of 135545d, with the three corners run side by side on a shared
+machine, it gave:
+
+| corner | cycles | lock (peak deviation, last 20 cycles) | final error | model difference | reference spur | power | CPU time |
+|---|---|---|---|---|---|---|---|
+| tt | 108 | 0.037 ps | -7.2 ps | 11.5 % | -48.2 dBc | 15.9 mW | 136 min |
+| ss | 141 | 4.9 ps | +29.0 ps | 29.5 % (10.0 % from the free ring's offset) | -50.0 dBc | 12.1 mW | 129 min |
+| ff | 102 | 7.3 ps | -17.8 ps | 9.9 % | -49.5 dBc | 19.3 mW | 161 min |
+
+Every run locks within the 10 ps lock limit, with the spur under -35 dBc and
+the power under 20 mW. The CPU time includes the block measurements that set
+the operating point. The model
+difference is the bench's own figure, with the model started at exactly
+800 MHz. The free ring ran 3.78 MHz slow at ss, and the model started from that
+offset differs by 10.0 % (recomputed after the run from its saved phase errors
+with the bench's present code, which now starts the model there). At tt the
+whole loop overshoots less than the model (`doc/lock_full_tt.png`).
 
 ## Documents
 
@@ -160,7 +170,10 @@ other runs.
 - Plots, drawn by `radphase/plots.py` from the bench folders of the
   clean-clone CI run of d2b2ed5 (schematic): `doc/tuning_tt.png`, `doc/tuning_ss.png` and `doc/tuning_ff.png`
   (osc bench), `doc/lock_transient.png` (loop bench settling run at tt) and
-  `doc/phase_noise.png` (model bench at tt, model estimate by source).
+  `doc/phase_noise.png` (model bench at tt, model estimate by source), and
+  `doc/lock_full_tt.png`, drawn by `python3 -m radphase.plots full tt` from the
+  folder of `make loop-full CORNER=tt` on the netlists of 135545d (whole loop
+  on transistors, schematic).
 
 ## Required packages
 
