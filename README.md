@@ -53,8 +53,8 @@ Every figure in the table is from the clean-clone CI run of commit d2b2ed5
 (`make check`, 56 minutes on 8 cores with an empty HOME, about 267 CPU
 minutes, SIGNOFF OPEN with every open item on the pending list and the three
 faults caught), except the phase spacing. A second clean-clone CI run, of
-40eec8a, took 51 minutes and about 266 CPU minutes and gave the same value for
-every row of the signoff report.
+40eec8a, took 51 minutes and about 266 CPU minutes and gave every figure of
+the table to its printed precision.
 The whole loop on transistors (`make loop-full`) is described below.
 
 The figures at every corner, with the rows that are not met yet, are in the
