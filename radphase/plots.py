@@ -19,48 +19,37 @@ import numpy as np
 from radphase import measure
 
 
-def lock_transient(loop_folder, out_folder):
-    time, (_, _, vctrl, _) = measure.read_wrdata(os.path.join(loop_folder, "settle_waves.txt"))
-    errors = np.loadtxt(os.path.join(loop_folder, "phase_error.txt"))
-    cycles, measured, predicted = errors[:, 0], errors[:, 1], errors[:, 2]
-
+def lock_plot(time, vctrl, errors_path, label, title, out_path):
+    errors = np.loadtxt(errors_path)
+    ref_time = errors[:, 0] / 50.0
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
     top.plot(time * 1e6, vctrl, color="tab:blue")
     top.set_ylabel("vctrl (V)")
     top.grid(True, alpha=0.3)
-    ref_time = cycles / 50.0
-    bottom.plot(ref_time, measured * 1e12, "o-", markersize=2, label="settling run")
-    bottom.plot(ref_time, predicted * 1e12, "--", label="model")
+    bottom.plot(ref_time, errors[:, 1] * 1e12, "o-", markersize=2, label=label)
+    bottom.plot(ref_time, errors[:, 2] * 1e12, "--", label="model")
     bottom.set_xlabel("time (us)")
     bottom.set_ylabel("phase error (ps)")
     bottom.grid(True, alpha=0.3)
     bottom.legend()
-    figure.suptitle("Lock at N = 16, tt (loop bench settling run, schematic)")
+    figure.suptitle(title)
     figure.tight_layout()
-    figure.savefig(os.path.join(out_folder, "lock_transient.png"), dpi=90)
+    figure.savefig(out_path, dpi=90)
     plt.close(figure)
+
+
+def lock_transient(loop_folder, out_folder):
+    time, (_, _, vctrl, _) = measure.read_wrdata(os.path.join(loop_folder, "settle_waves.txt"))
+    lock_plot(time, vctrl, os.path.join(loop_folder, "phase_error.txt"), "settling run",
+              "Lock at N = 16, tt (loop bench settling run, schematic)",
+              os.path.join(out_folder, "lock_transient.png"))
 
 
 def lock_full(folder, out_folder, corner="tt"):
     time, (_, _, _, _, vctrl) = measure.read_wrdata(os.path.join(folder, "full_waves.txt"))
-    errors = np.loadtxt(os.path.join(folder, "full_phase_error.txt"))
-    cycles, measured, predicted = errors[:, 0], errors[:, 1], errors[:, 2]
-
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5))
-    top.plot(time * 1e6, vctrl, color="tab:blue")
-    top.set_xlabel("time (us)")
-    top.set_ylabel("vctrl (V)")
-    top.grid(True, alpha=0.3)
-    bottom.plot(cycles, measured * 1e12, "o-", markersize=2, label="whole loop on transistors")
-    bottom.plot(cycles, predicted * 1e12, "--", label="model")
-    bottom.set_xlabel("reference cycle")
-    bottom.set_ylabel("phase error (ps)")
-    bottom.grid(True, alpha=0.3)
-    bottom.legend()
-    figure.suptitle(f"Lock at N = 16, {corner} (make loop-full, schematic)")
-    figure.tight_layout()
-    figure.savefig(os.path.join(out_folder, f"lock_full_{corner}.png"), dpi=90)
-    plt.close(figure)
+    lock_plot(time, vctrl, os.path.join(folder, "full_phase_error.txt"), "whole loop on transistors",
+              f"Lock at N = 16, {corner} (make loop-full, schematic)",
+              os.path.join(out_folder, f"lock_full_{corner}.png"))
 
 
 def tuning_curves(osc_folder, out_folder, corner="tt"):
