@@ -20,12 +20,25 @@ $(VENV)/done: requirements.txt
 	$(VENV)/bin/pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 	touch $@
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/vco.spice
 
 build/xschem/%.spice: xschem/%.sch $(XSCHEMRC)
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem -N $*.spice $<
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+# the vco's schematic with its leaves, the netlist that its layout is matched against
+VCO_LEAVES := delay_cell band_bank phase_buffer feed_inverter
+
+build/vco.spice: spice/vco.sp spice/ring.sp $(VCO_LEAVES:%=build/xschem/%.spice)
+	@mkdir -p build
+	{ echo "* vco with its leaf cells, made by make from spice/ and the xschem netlists"; \
+	  for leaf in $(VCO_LEAVES); do \
+	    sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$$leaf.spice; \
+	  done; \
+	  grep -v '^\.include' spice/ring.sp; \
+	  grep -v '^\.include' spice/vco.sp; \
+	  echo ".end"; } > $@
 
 build/xschem/pfd.spice: $(addprefix xschem/,pfd_flop.sch pfd_flop.sym pfd_reset.sch pfd_reset.sym)
 build/xschem/div_counter.spice: $(addprefix xschem/,$(foreach part,flop decode next,div_counter_$(part).sch div_counter_$(part).sym))

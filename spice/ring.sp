@@ -17,16 +17,4 @@ xb2n s2n b2 b1 b0 vdd vss band_bank
 xb3p s3p b2 b1 b0 vdd vss band_bank
 xb3n s3n b2 b1 b0 vdd vss band_bank
 
-* wire loads, at about 0.2 fF per um of route: 40 um a ring node, 100 um of
-* bias line along the four stages
-cw_s0p s0p vss 8f
-cw_s0n s0n vss 8f
-cw_s1p s1p vss 8f
-cw_s1n s1n vss 8f
-cw_s2p s2p vss 8f
-cw_s2n s2n vss 8f
-cw_s3p s3p vss 8f
-cw_s3n s3n vss 8f
-cw_vbp vbp vss 20f
-cw_vbn vbn vss 20f
 .ends ring

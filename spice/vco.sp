@@ -24,22 +24,4 @@ xdummy5 ph5 spare5 vdd vss feed_inverter
 xdummy6 ph6 spare6 vdd vss feed_inverter
 xdummy7 ph7 spare7 vdd vss feed_inverter
 
-* wire loads, at about 0.2 fF per um of route: 20 um from each buffer, 30 um
-* to the divider, 5 um to each dummy inverter output
-cw_ph0 ph0 vss 4f
-cw_ph1 ph1 vss 4f
-cw_ph2 ph2 vss 4f
-cw_ph3 ph3 vss 4f
-cw_ph4 ph4 vss 4f
-cw_ph5 ph5 vss 4f
-cw_ph6 ph6 vss 4f
-cw_ph7 ph7 vss 4f
-cw_div_in div_in vss 6f
-cw_spare1 spare1 vss 1f
-cw_spare2 spare2 vss 1f
-cw_spare3 spare3 vss 1f
-cw_spare4 spare4 vss 1f
-cw_spare5 spare5 vss 1f
-cw_spare6 spare6 vss 1f
-cw_spare7 spare7 vss 1f
 .ends vco
