@@ -1,5 +1,6 @@
 bias generator start-up from vctrl at vdd
 .include $ROOT/benches/window.inc
+.include $ROOT/spice/pumps.inc
 
 vdd vdd 0 {vdd}
 vring vddring 0 {vdd}
@@ -25,8 +26,8 @@ xd0 vddring 0 o0p o0n vbp vbn vddring 0 delay_cell
 xd1 vddring 0 o1p o1n vbp vbn vddring 0 delay_cell
 xd2 vddring 0 o2p o2n vbp vbn vddring 0 delay_cell
 xd3 vddring 0 o3p o3n vbp vbn vddring 0 delay_cell
-xmain 0 vddpump 0 vddpump 0 vbn vctrl vddpump 0 charge_pump
-xprop 0 vddpump 0 vddpump 0 vbn vbp vddpump 0 charge_pump m=56
+xmain 0 vddpump 0 vddpump 0 vbn vctrl vddpump 0 charge_pump m={pump_main_m}
+xprop 0 vddpump 0 vddpump 0 vbn vbp vddpump 0 charge_pump m={pump_prop_m}
 
 .tran 0.5n 3.5u
 .ic v(vctrl)={vdd}

@@ -1,5 +1,6 @@
 pfd: reset pulse width and phase characteristic
 .include $ROOT/benches/window.inc
+.include $ROOT/spice/pumps.inc
 
 .param offset = 0
 .param period = 20n
@@ -25,8 +26,8 @@ xpfd ref fb up upb dn dnb vdd 0 pfd
 vwin vdd vctrl {win_mid}
 ven en 0 {vdd}
 xbias vctrl en vbp vbn vdd 0 bias_gen
-xmain up upb dn dnb en vbn vctrl vdd 0 charge_pump
-xprop up upb dn dnb en vbn vbp vdd 0 charge_pump m=24
+xmain up upb dn dnb en vbn vctrl vdd 0 charge_pump m={pump_main_m}
+xprop up upb dn dnb en vbn vbp vdd 0 charge_pump m={pump_prop_m}
 cw_up up 0 6f
 cw_upb upb 0 6f
 cw_dn dn 0 6f

@@ -1,9 +1,6 @@
 charge pump currents over the control window
 .include $ROOT/benches/window.inc
-
-* multipliers of xpump_main and xpump_prop in spice/pll.sp
-.param main_m = 4
-.param prop_m = 76
+.include $ROOT/spice/pumps.inc
 
 vdd vdd 0 {vdd}
 vwin vdd vctrl {win_mid}
@@ -18,39 +15,39 @@ ivt vtg 0 {0.1u*2/0.15}
 xvt vtg vtg vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15
 
 * main pump on vctrl
-xmu vdd 0 0 vdd en vbn mu vdd 0 charge_pump m={main_m}
+xmu vdd 0 0 vdd en vbn mu vdd 0 charge_pump m={pump_main_m}
 vmu vctrl mu 0
-xmd 0 vdd vdd 0 en vbn md vdd 0 charge_pump m={main_m}
+xmd 0 vdd vdd 0 en vbn md vdd 0 charge_pump m={pump_main_m}
 vmd vctrl md 0
 
 * main pump disabled with both requests asserted
-xmo vdd 0 vdd 0 0 vbn mo vdd 0 charge_pump m={main_m}
+xmo vdd 0 vdd 0 0 vbn mo vdd 0 charge_pump m={pump_main_m}
 vmo vctrl mo 0
 
 * leakage onto vctrl in lock: main pump enabled and idle, preset switch open
-xlp 0 vdd 0 vdd en vbn lp vdd 0 charge_pump m={main_m}
+xlp 0 vdd 0 vdd en vbn lp vdd 0 charge_pump m={pump_main_m}
 vlp vctrl lp 0
 xlf lf 0 0 0 vdd 0 loop_filter
 vlf vctrl lf 0
 
 * proportional pump at vctrl
-xpu vdd 0 0 vdd en vbn pu vdd 0 charge_pump m={prop_m}
+xpu vdd 0 0 vdd en vbn pu vdd 0 charge_pump m={pump_prop_m}
 vpu vctrl pu 0
-xpd 0 vdd vdd 0 en vbn pd vdd 0 charge_pump m={prop_m}
+xpd 0 vdd vdd 0 en vbn pd vdd 0 charge_pump m={pump_prop_m}
 vpd vctrl pd 0
 
 * proportional pump at vctrl - 0.3 V_gt
 bstep vctrl low v = 0.3*max(v(vtg)-v(vctrl), 0)
-xlu vdd 0 0 vdd en vbn lu vdd 0 charge_pump m={prop_m}
+xlu vdd 0 0 vdd en vbn lu vdd 0 charge_pump m={pump_prop_m}
 vlu low lu 0
-xld 0 vdd vdd 0 en vbn ld vdd 0 charge_pump m={prop_m}
+xld 0 vdd vdd 0 en vbn ld vdd 0 charge_pump m={pump_prop_m}
 vld low ld 0
 
 * proportional pump at vctrl + 0.3 V_gt, where vbp goes while ref leads
 bstep_high high vctrl v = 0.3*max(v(vtg)-v(vctrl), 0)
-xhu vdd 0 0 vdd en vbn hu vdd 0 charge_pump m={prop_m}
+xhu vdd 0 0 vdd en vbn hu vdd 0 charge_pump m={pump_prop_m}
 vhu high hu 0
-xhd 0 vdd vdd 0 en vbn hd vdd 0 charge_pump m={prop_m}
+xhd 0 vdd vdd 0 en vbn hd vdd 0 charge_pump m={pump_prop_m}
 vhd high hd 0
 
 .dc vwin {win_slow} {win_fast+1e-6} 0.05

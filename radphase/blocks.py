@@ -112,11 +112,46 @@ def includes(*files):
 
 # oscillator measurements
 
+def pump_multipliers(path=None):
+    """pump_main_m and pump_prop_m as spice/pumps.inc states them."""
+    path = path or os.path.join(ROOT, "spice", "pumps.inc")
+    found = {}
+    with open(path) as handle:
+        for line in handle:
+            match = re.match(r"\.param\s+(pump_\w+_m)\s*=\s*(\S+)\s*$", line.strip())
+            if match:
+                found[match.group(1)] = match.group(2)
+    multipliers = {}
+    for name in ("pump_main_m", "pump_prop_m"):
+        if name not in found:
+            raise BenchError(f"{path} does not set {name}")
+        try:
+            value = int(found[name])
+        except ValueError:
+            raise BenchError(f"{name} = {found[name]} in {path} is not a whole number") from None
+        if value < 1:
+            raise BenchError(f"{name} = {value} in {path} is not positive")
+        multipliers[name] = value
+    return multipliers
+
+
+def pump_values(line):
+    """A line of spice/pll.sp with the pump multipliers written out as numbers."""
+    multipliers = pump_multipliers()
+
+    def value(match):
+        if match.group(1) not in multipliers:
+            raise BenchError(f"unknown parameter {match.group(1)} in '{line.strip()}'")
+        return str(multipliers[match.group(1)])
+
+    return re.sub(r"\{\s*(\w+)\s*\}", value, line)
+
+
 def proportional_pump_line():
     with open(os.path.join(ROOT, "spice", "pll.sp")) as handle:
         for line in handle:
             if line.startswith("xpump_prop "):
-                return line.strip()
+                return pump_values(line.strip())
     raise BenchError("spice/pll.sp has no xpump_prop instance")
 
 
@@ -125,7 +160,7 @@ def main_pump_line():
     with open(os.path.join(ROOT, "spice", "pll.sp")) as handle:
         for line in handle:
             if line.startswith("xpump_main "):
-                fields = line.split()
+                fields = pump_values(line).split()
                 if fields[7] != "vctrl":
                     raise BenchError(f"xpump_main does not drive vctrl: {line.strip()}")
                 fields[5], fields[7], fields[9] = "en", "out", "0"

@@ -160,7 +160,7 @@ def pll_lines(prefix):
     with open(os.path.join(ROOT, "spice", "pll.sp")) as handle:
         for line in handle:
             if line.startswith(prefix):
-                found.append(re.sub(r"\bvss\b", "0", line.strip()))
+                found.append(re.sub(r"\bvss\b", "0", blocks.pump_values(line.strip())))
     if not found:
         raise BenchError(f"spice/pll.sp has no line starting with {prefix}")
     return found

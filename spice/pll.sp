@@ -1,4 +1,6 @@
 * radphase loop: pfd, main and proportional pumps, loop filter, bias, vco and divider
+.include pumps.inc
+
 .subckt pll ref b2 b1 b0 nsel2 nsel1 nsel0 bias_en preset_en tap1 tap0 pump_en
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb vdd vss
 
@@ -7,8 +9,8 @@ xpfd ref fb up upb dn dnb vdd vss pfd
 * main pump on vctrl (a = m / tail units) and proportional pump on vbp (x a),
 * both wired the classic way: up sinks, so vctrl and vbp fall and the ring
 * speeds up
-xpump_main up upb dn dnb pump_en vbn vctrl vdd vss charge_pump m=4
-xpump_prop up upb dn dnb pump_en vbn vbp vdd vss charge_pump m=76
+xpump_main up upb dn dnb pump_en vbn vctrl vdd vss charge_pump m={pump_main_m}
+xpump_prop up upb dn dnb pump_en vbn vbp vdd vss charge_pump m={pump_prop_m}
 
 xfilter vctrl preset_en tap1 tap0 vdd vss loop_filter
 xbias vctrl bias_en vbp vbn vdd vss bias_gen

@@ -1,6 +1,6 @@
 import pytest
 
-from radphase import blocks
+from radphase import blocks, loopbench
 
 
 def test_band_nearest_target_at_mid_window_is_chosen():
@@ -64,7 +64,26 @@ def test_proportional_pump_is_taken_from_pll():
     line = blocks.proportional_pump_line().split()
     assert line[0] == "xpump_prop"
     assert line[7] == "vbp"
-    assert any(field.startswith("m=") for field in line)
+    assert f"m={blocks.pump_multipliers()['pump_prop_m']}" in line
+
+
+def test_pump_multipliers_are_written_out_from_their_file():
+    multipliers = blocks.pump_multipliers()
+    assert blocks.main_pump_line().split()[-1] == f"m={multipliers['pump_main_m']}"
+    assert not any("{" in line for line in loopbench.pll_lines("xpump_"))
+
+
+@pytest.mark.parametrize("text", [
+    ".param pump_main_m = 4\n",
+    ".param pump_main_m = 4\n.param pump_prop_m = 7.5\n",
+    ".param pump_main_m = 4\n.param pump_prop_m = 0\n",
+    ".param pump_main_m = 4\n.param pump_prop_m = {76}\n",
+])
+def test_pump_file_must_set_both_whole_multipliers(tmp_path, text):
+    path = tmp_path / "pumps.inc"
+    path.write_text(text)
+    with pytest.raises(blocks.BenchError):
+        blocks.pump_multipliers(str(path))
 
 
 def test_ring_starts_on_the_fundamental_travelling_wave():
