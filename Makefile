@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists test check signoff loop loop-full crossings phases logic clean
+.PHONY: all netlists test check signoff loop loop-full crossings phases logic band-tables clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -80,6 +80,16 @@ phases: netlists $(VENV)/done
 
 logic: $(VENV)/done
 	python3 tests/logic/run.py
+
+# the logic bench's measured band tables, from the osc bench at tt, ss and ff and at tt at
+# -40 and 125 C. signoff sim exits 1 while the rows about the drawn vco cannot be measured,
+# so its exit status is not the test here; the generator refuses a run that is not whole.
+BAND_RUNS := build/signoff/bands build/signoff/bands-temperature
+
+band-tables: netlists $(VENV)/done
+	-signoff sim -j 2 $(CONFIG) osc --corner tt,ss,ff --out build/signoff/bands
+	-signoff sim -j 2 $(CONFIG) osc --corner tt --at temp=-40,125 --out build/signoff/bands-temperature
+	python3 tests/logic/make_cases.py --all $(BAND_RUNS:%=--osc %)
 
 loop-full: netlists $(VENV)/done
 	signoff sim $(LOOP_CONFIG) loop_full --corner $(CORNER) --out build/signoff/loop-full-$(CORNER)

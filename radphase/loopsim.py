@@ -192,6 +192,33 @@ class BandTable:
         return BandTable(self.drops, self.freqs * factor)
 
 
+def guard_taps(cold, hot, slow_edge, fast_edge):
+    """Guard taps as vdd - vctrl, placed from band tables at both temperature ends.
+
+    A band holds a target at both temperatures when the target lies between the
+    higher of its two slow-edge frequencies and the lower of its two fast-edge
+    frequencies.  The slow guard sits where the band's other table reaches the
+    first of these, the fast guard where it reaches the second, each taken at
+    the band that sets it furthest in, so that a reach check at the guards
+    passes only for targets that the band holds at both ends.
+    """
+    slows, fasts = [], []
+    for band in range(BANDS):
+        low = max(cold.frequency(band, slow_edge), hot.frequency(band, slow_edge))
+        high = min(cold.frequency(band, fast_edge), hot.frequency(band, fast_edge))
+        if not low < high:
+            raise ValueError(f"band {band} holds no frequency at both temperatures: {low / 1e6:.1f} MHz at the "
+                             f"slow edge against {high / 1e6:.1f} MHz at the fast edge")
+        slow = [table.drop_for(band, low) for table in (cold, hot)]
+        fast = [table.drop_for(band, high) for table in (cold, hot)]
+        slows.append(max(d for d in slow if d is not None))
+        fasts.append(min(d for d in fast if d is not None))
+    slow, fast = max(slows), min(fasts)
+    if not slow < fast:
+        raise ValueError(f"guard taps cross: slow {slow:.3f} V, fast {fast:.3f} V")
+    return slow, fast
+
+
 @dataclass
 class Drift:
     """The band table moves from start to end over [t0, t1], as a part warms or cools."""

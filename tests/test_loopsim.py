@@ -4,7 +4,7 @@ import os
 import numpy as np
 import pytest
 
-from radphase.loopsim import BandTable, Controls, Drift, Loop, LoopParams, Taps, TapTable
+from radphase.loopsim import BandTable, Controls, Drift, Loop, LoopParams, Taps, TapTable, guard_taps
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 TAPS = Taps(mid=0.9, fast=1.1, slow=0.7)
@@ -145,3 +145,20 @@ def test_ref_edge_in_the_past_fails():
     loop.run(1e-6, [], Controls(bias_en=True))
     with pytest.raises(ValueError):
         loop.run(2e-6, [0.5e-6], Controls(bias_en=True))
+
+
+def constant_gain(scale):
+    return BandTable([0.8, 1.2], [[scale * a * 1.2, scale * a * 1.6] for a in (900e6 / 1.3**k for k in range(8))])
+
+
+def test_guard_taps_keep_what_both_temperature_ends_hold():
+    # the hot table 10 % faster: the cold curve reaches 1.1 x 1.2 A at 0.92 V, the hot curve 1.6 A at 1.6 / 1.1 - 0.4
+    slow, fast = guard_taps(constant_gain(1.0), constant_gain(1.1), 0.8, 1.2)
+    assert slow == pytest.approx(0.92)
+    assert fast == pytest.approx(1.6 / 1.1 - 0.4)
+    assert guard_taps(constant_gain(1.1), constant_gain(1.0), 0.8, 1.2) == pytest.approx((slow, fast))
+
+
+def test_guard_taps_fail_when_a_band_holds_nothing_at_both_ends():
+    with pytest.raises(ValueError):
+        guard_taps(constant_gain(1.0), constant_gain(1.5), 0.8, 1.2)

@@ -1,13 +1,19 @@
 """Writes the band tables of the logic bench into tests/cases.
 
-    python3 tests/logic/make_cases.py [OSC_RUN_LOG]
+    python3 tests/logic/make_cases.py [--all] [--osc FOLDER ...]
 
-With the run.log of an osc bench run, bands_tt.txt is written again from its
-tuning points.  The other tables are derived from bands_tt.txt or built from
-bands of constant gain, f = A_k (vdd - vctrl + 0.4 V), over the control window
-of benches/window.inc.
+Each FOLDER is an osc bench run (its output folder, its spec/osc folder or one
+corner's folder); every run.log below it is written out as the measured table
+of its condition: bands_tt.txt, bands_ss.txt and bands_ff.txt at the corners
+of signoff/radphase.toml, and bands_cold.txt and bands_hot.txt at tt, 1.8 V,
+-40 and 125 C.  With --all every one of the five must be among the runs.
+
+The other tables are built from bands of constant gain,
+f = A_k (vdd - vctrl + 0.4 V), over the control window of benches/window.inc,
+and are written on every run.
 """
 
+import argparse
 import os
 import re
 import sys
@@ -16,7 +22,7 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, ROOT)
-from radphase.loopsim import TapTable  # noqa: E402
+from radphase.loopsim import BandTable, TapTable, guard_taps  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases")
 DROPS = np.round(np.arange(0.6, 1.2001, 0.1), 3)
@@ -24,14 +30,24 @@ OFFSET = 0.4
 TAPS = TapTable.read(os.path.join(CASES, "taps_tt.txt")).at(1.8)
 TAP_SLOW, TAP_FAST = TAPS.slow, TAPS.fast
 
+# measured tables by corner, supply and temperature, the corners as signoff/radphase.toml sets them
+MEASURED = {
+    ("tt", 1.8, 27.0): "bands_tt.txt",
+    ("ss", 1.71, 125.0): "bands_ss.txt",
+    ("ff", 1.89, -40.0): "bands_ff.txt",
+    ("tt", 1.8, -40.0): "bands_cold.txt",
+    ("tt", 1.8, 125.0): "bands_hot.txt",
+}
+
 
 def read_window():
     with open(os.path.join(ROOT, "benches", "window.inc")) as handle:
         found = dict(re.findall(r"^\.param\s+(\w+)\s*=\s*(\S+)", handle.read(), re.MULTILINE))
-    return float(found["win_slow"]), float(found["win_fast"])
+    return {name: float(value) for name, value in found.items() if name.startswith("win_")}
 
 
-WIN_SLOW, WIN_FAST = read_window()
+WINDOW = read_window()
+WIN_SLOW, WIN_FAST = WINDOW["win_slow"], WINDOW["win_fast"]
 
 
 def write(name, header, drops, freqs_mhz):
@@ -45,43 +61,111 @@ def write(name, header, drops, freqs_mhz):
                 handle.write(f"{band} {drop:.3f} {freq:.4f}\n")
 
 
-def read(name):
-    points = {}
-    with open(os.path.join(CASES, name)) as handle:
-        for line in handle:
-            text = line.split("#", 1)[0].split()
-            if text:
-                points.setdefault(int(text[0]), []).append((float(text[1]), float(text[2])))
-    drops = [d for d, _ in sorted(points[0])]
-    return np.array(drops), np.array([[f for _, f in sorted(points[b])] for b in sorted(points)])
+def shown(path):
+    path = os.path.abspath(path)
+    return os.path.relpath(path, ROOT) if path.startswith(ROOT + os.sep) else path
 
 
-def from_osc_log(path):
+# measured tables
+
+def run_logs(folder):
+    if not os.path.isdir(folder):
+        raise ValueError(f"{folder} is not a folder")
+    logs = []
+    for here, _, files in os.walk(folder):
+        if "run.log" in files and os.path.isfile(os.path.join(here, "run.sp")):
+            logs.append(os.path.join(here, "run.log"))
+    if not logs:
+        raise ValueError(f"{folder} holds no osc bench run (run.log beside run.sp)")
+    return sorted(logs)
+
+
+def condition(run_sp):
+    """Corner, supply and temperature from the title line that signoff writes."""
+    with open(run_sp) as handle:
+        title = handle.readline()
+    found = re.match(r"^\*\s*run at (\w+), ([0-9.]+) V, (-?[0-9.]+) C(,|\s*$)", title)
+    if not found:
+        raise ValueError(f"{run_sp} does not begin with the line '* run at CORNER, VDD V, TEMP C'")
+    return found.group(1), float(found.group(2)), float(found.group(3))
+
+
+def netlist_kinds(run_log):
+    """Netlists that signoff placed for the run, such as delay_cell.schematic."""
+    folder = os.path.dirname(os.path.abspath(run_log))
+    for _ in range(6):
+        netlists = os.path.join(folder, "netlists")
+        if os.path.isdir(netlists):
+            return sorted(name[:-len(".spice")] for name in os.listdir(netlists) if name.endswith(".spice"))
+        folder = os.path.dirname(folder)
+    return []
+
+
+def from_osc_log(run_log):
+    """The measured table of one osc bench run, with the condition it was run at."""
+    with open(run_log) as handle:
+        text = handle.read()
+    corner, vdd, temp = condition(os.path.join(os.path.dirname(run_log), "run.sp"))
+    failures = re.findall(r"^osc_failures = (\S+)\s*$", text, re.MULTILINE)
+    if failures != ["0"]:
+        raise ValueError(f"{run_log} did not run to its end without failures (osc_failures {failures or 'missing'})")
     points = {}
-    with open(path) as handle:
-        for band, drop, freq in re.findall(r"^band (\d) vdd-vctrl (\S+) f_mhz (\S+)", handle.read(), re.MULTILINE):
-            points.setdefault(int(band), {})[float(drop)] = float(freq)
+    for band, drop, freq in re.findall(r"^band (\d) vdd-vctrl (\S+) f_mhz (\S+)", text, re.MULTILINE):
+        points.setdefault(int(band), {})[round(float(drop), 6)] = float(freq)
     if sorted(points) != list(range(8)):
-        raise ValueError(f"{path} holds tuning points for bands {sorted(points)}")
+        raise ValueError(f"{run_log} holds tuning points for bands {sorted(points)}")
     drops = sorted(points[0])
-    write("bands_tt.txt", "ring frequency in every band, osc bench at tt on the schematic with estimated wire loads\n"
-          "(signoff sim signoff/radphase.toml osc --corner tt)",
-          drops, [[points[b][d] for d in drops] for b in range(8)])
+    if any(sorted(points[band]) != drops for band in range(8)):
+        raise ValueError(f"{run_log} does not give every band at the same control voltages")
+    return (corner, vdd, temp), drops, [[points[band][drop] for drop in drops] for band in range(8)]
 
+
+def write_measured(run_logs, every=False):
+    tables = {}
+    for run_log in run_logs:
+        (corner, vdd, temp), drops, freqs = from_osc_log(run_log)
+        name = MEASURED.get((corner, vdd, temp))
+        if name is None:
+            raise ValueError(f"{run_log} is a run at {corner}, {vdd} V, {temp:g} C, "
+                             "for which the logic bench has no table")
+        if name in tables:
+            raise ValueError(f"{tables[name][0]} and {run_log} are both runs for {name}")
+        netlists = netlist_kinds(run_log)
+        header = (f"ring frequency in every band, osc bench at {corner}, {vdd} V, {temp:g} C\n"
+                  f"from {shown(run_log)}\n"
+                  f"netlists: {', '.join(netlists) if netlists else 'not listed by the run'}")
+        tables[name] = (run_log, header, drops, freqs)
+    missing = sorted(set(MEASURED.values()) - set(tables))
+    if every and missing:
+        raise ValueError(f"no osc bench run given for {', '.join(missing)}")
+    for name, (run_log, header, drops, freqs) in tables.items():
+        write(name, header, drops, freqs)
+        print(f"{name} from {shown(run_log)}")
+
+
+def temperature_report():
+    """Guard taps placed from the measured -40 and 125 C tables, and what they leave a hot search."""
+    paths = [os.path.join(CASES, name) for name in ("bands_cold.txt", "bands_hot.txt")]
+    cold, hot = (BandTable.read(path) for path in paths)
+    placed = guard_taps(cold, hot, WIN_SLOW, WIN_FAST)
+    stated = (WINDOW["win_guard_slow"], WINDOW["win_guard_fast"])
+    steps = [max(hot.freqs[band] / hot.freqs[band + 1]) for band in range(7)]
+    print("adjacent band steps at 125 C, larger of the two window edges: " + " ".join(f"{step:.3f}" for step in steps))
+    for name, (slow, fast) in (("placed from the tables", placed), ("benches/window.inc", stated)):
+        spans = [hot.frequency(band, fast) / hot.frequency(band, slow) for band in range(8)]
+        print(f"guard taps {name}: slow {slow:.3f} V, fast {fast:.3f} V below vdd")
+        print("  span of each band between them, search at 125 C: " + " ".join(f"{span:.3f}" for span in spans))
+        print(f"  least span {min(spans):.3f} against the largest step {max(steps):.3f} "
+              f"(the sizing rule asks for {1.1 * max(steps):.3f})")
+
+
+# synthetic tables
 
 def constant_gain(gains):
     return [[a * (d + OFFSET) for d in DROPS] for a in gains]
 
 
-def main(argv):
-    if len(argv) > 1:
-        from_osc_log(argv[1])
-    drops, tt = read("bands_tt.txt")
-    write("bands_cold.txt", "bands_tt.txt raised by 5 %, standing for -40 C until the osc bench measures it",
-          drops, tt * 1.05)
-    write("bands_hot.txt", "bands_tt.txt lowered by 5 %, standing for 125 C until the osc bench measures it",
-          drops, tt * 0.95)
-
+def write_synthetic():
     # exactly 10 % overlap across the window: A_k / A_k+1 = 0.9 r + 0.1 with r the band's
     # tuning ratio, and 800 MHz in the middle of the overlap of bands 0 and 1
     tune = (WIN_FAST + OFFSET) / (WIN_SLOW + OFFSET)
@@ -119,5 +203,18 @@ def main(argv):
           DROPS, constant_gain(gains))
 
 
+def main(argv):
+    parser = argparse.ArgumentParser(description="band tables of the logic bench")
+    parser.add_argument("--osc", action="append", default=[], metavar="FOLDER",
+                        help="an osc bench run whose tables are written out")
+    parser.add_argument("--all", action="store_true", help="fail unless every measured table is written")
+    args = parser.parse_args(argv[1:])
+
+    write_measured([run_log for folder in args.osc for run_log in run_logs(folder)], args.all)
+    write_synthetic()
+    temperature_report()
+    return 0
+
+
 if __name__ == "__main__":
-    main(sys.argv)
+    sys.exit(main(sys.argv))
