@@ -3,7 +3,8 @@
 .param win_mid = 1.0
 .param win_slow = 0.8
 
-* guard places, set in from each edge by the ring's drift from -40 to 125 C at tt;
+* guard places, inside which every band holds its frequency at both -40 and 125 C at tt,
+* rounded inwards from the places that tests/logic/make_cases.py prints from the osc bench;
 * the preset taps sit at the edges instead, because the bands are too coarse for these
-.param win_guard_fast = 1.1
-.param win_guard_slow = 0.99
+.param win_guard_fast = 1.09
+.param win_guard_slow = 0.98

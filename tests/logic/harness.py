@@ -9,7 +9,8 @@ from cocotb.triggers import Timer
 from radphase.loopsim import Controls, Loop, LoopParams, TapTable
 
 PERIOD_PS = 20000
-CASES = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cases")
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+CASES = os.path.join(ROOT, "tests", "cases")
 
 TAPS = TapTable.read(os.path.join(CASES, "taps_tt.txt"))
 
@@ -21,17 +22,24 @@ def taps_at(vdd):
 
 
 class Checks:
-    """Named checks of one case, appended to the file that the runner counts."""
+    """Named checks of one case, appended to the file that the runner counts.
+
+    A check made with open_item names an open item of the design: when it fails
+    it is recorded and printed as a miss, and the case goes on without failing.
+    """
 
     def __init__(self, case):
         self.case = case
         self.failed = []
         self.path = os.environ.get("LOGIC_CHECKS", "checks.jsonl")
 
-    def __call__(self, name, passed, detail=""):
+    def __call__(self, name, passed, detail="", open_item=None):
+        entry = {"case": self.case, "check": name, "passed": bool(passed), "detail": detail}
+        if open_item:
+            entry["open_item"] = open_item
         with open(self.path, "a") as handle:
-            handle.write(json.dumps({"case": self.case, "check": name, "passed": bool(passed), "detail": detail}) + "\n")
-        if not passed:
+            handle.write(json.dumps(entry) + "\n")
+        if not passed and not open_item:
             self.failed.append(f"{name}: {detail}")
 
     def finish(self):

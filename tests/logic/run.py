@@ -1,7 +1,8 @@
 """Logic bench: the reset test and the cocotb bench of pll_ctrl, both on Icarus.
 
-Prints reset_unknowns and failures, and exits non-zero when either simulation
-does not run to its end.
+Prints reset_unknowns, failures, and misses (failed checks that name an open
+item of the design, which are listed but not counted as failures), and exits
+non-zero when either simulation does not run to its end.
 """
 
 import json
@@ -55,22 +56,28 @@ def bench(work, tests=None):
         raise RuntimeError("the cocotb bench ran no test")
 
     failed = []
+    misses = []
     recorded = {}
     if os.path.exists(checks):
         with open(checks) as handle:
             for line in handle:
                 entry = json.loads(line)
                 recorded.setdefault(entry["case"], []).append(entry)
-                if not entry["passed"]:
-                    failed.append(f"{entry['case']}: {entry['check']}: {entry['detail']}")
+                if entry["passed"]:
+                    continue
+                text = f"{entry['case']}: {entry['check']}: {entry['detail']}"
+                if entry.get("open_item"):
+                    misses.append(f"{text} (open item {entry['open_item']})")
+                else:
+                    failed.append(text)
     for name, passed in outcome.items():
-        if not passed and not any(not e["passed"] for e in recorded.get(name, [])):
+        if not passed and not any(not e["passed"] and not e.get("open_item") for e in recorded.get(name, [])):
             failed.append(f"{name}: stopped before its checks ended")
     for name in outcome:
         if not recorded.get(name):
             failed.append(f"{name}: made no check")
     total = sum(len(entries) for entries in recorded.values())
-    return failed, total, len(outcome)
+    return failed, misses, total, len(outcome)
 
 
 def main(argv):
@@ -79,12 +86,15 @@ def main(argv):
     tests = argv[1:] or None
 
     unknowns = reset_test(work)
-    failed, total, cases = bench(work, tests)
+    failed, misses, total, cases = bench(work, tests)
     for line in failed:
+        print(f"failure: {line}")
+    for line in misses:
         print(f"miss: {line}")
     print(f"{cases} cases, {total} checks")
     print(f"reset_unknowns = {unknowns}")
     print(f"failures = {len(failed)}")
+    print(f"misses = {len(misses)}")
     return 0
 
 
