@@ -79,8 +79,17 @@ Other targets: `make netlists`, `make test` (pytest only), `make signoff`,
 ff, outside CI),
 `make crossings` (each block's shortest bench at the crossings of
 `dev/crossings.toml`, outside CI), `make logic` (the logic bench and the reset
-test alone) and `make loop-full CORNER=tt`, which runs the whole loop on
-transistors at one corner (see below).
+test alone), `make band-tables` and `make loop-full CORNER=tt`, which runs the
+whole loop on transistors at one corner (see below).
+
+`make band-tables` runs the osc bench at tt, ss and ff and at tt at -40 and
+125 C, and `tests/logic/make_cases.py` writes the logic bench's measured band
+tables (`tests/cases/bands_tt.txt`, `bands_ss.txt`, `bands_ff.txt`,
+`bands_cold.txt` and `bands_hot.txt`) from those runs. It must be rerun, and
+the tables committed, whenever the ring changes. Each table names the run and
+the netlists it was taken from. The guard taps in `benches/window.inc` must
+then agree with the ones that the generator places from the two temperature
+tables, which pytest checks.
 
 `make loop` uses `dev/loop.toml` because the locked ref_spur row belongs to the
 drawn vco: in `signoff/radphase.toml` that row is printed but cannot be
@@ -93,7 +102,7 @@ target stops only when a simulation fails.
 | path | contents |
 |---|---|
 | `xschem/` | leaf cells as xschem schematics, with the reason for each size beside the device. pfd and div_counter are built from sub-cell sheets (flops, reset, preset decode, next-state logic), which `xschem/draw.py` generates together with div2, and `xschem/xschemrc` adds the folder to the kit's symbol path |
-| `spice/` | the hand-written levels above them: ring, vco, divider and pll, with estimated wire loads (cw_NET) |
+| `spice/` | the hand-written levels above them: ring, vco, divider and pll, with estimated wire loads (cw_NET), and `pumps.inc`, which states the two pump multipliers once for pll, the benches and the model's decks |
 | `benches/` | ngspice testbenches, and `window.inc`, which states the control window once |
 | `rtl/` | pll_ctrl, the control logic in SystemVerilog |
 | `radphase/` | block measurements (`blocks.py`), the loop runs (`loopbench.py`), the phase-domain model (`model.py`), the noise model (`noise.py`), the loop around the logic (`loopsim.py`), the cold-start model (`coldstart.py`), measurement code and plots |
