@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists test check signoff loop loop-full crossings phases logic clean
+.PHONY: all layout netlists test check signoff loop loop-full crossings phases logic clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -20,7 +20,21 @@ $(VENV)/done: requirements.txt
 	$(VENV)/bin/pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 	touch $@
 
-netlists: $(NETLISTS) build/vco.spice
+netlists: $(NETLISTS) build/vco.spice layout
+
+# the drawn vco, from its Magic script alone
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/vco.gds
+
+build/layout/vco.gds: layout/vco.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco.tcl < /dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+doc/vco_layout.png: build/layout/vco.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
 
 build/xschem/%.spice: xschem/%.sch $(XSCHEMRC)
 	@mkdir -p build/xschem $(HOME)/.xschem
