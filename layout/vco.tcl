@@ -55,16 +55,17 @@ set wire_w 0.3
 set rail_w 0.8
 set row_gap 2.0
 set bank_gap 3.0
-set bank_sep 1.0
-set bus_space 0.4
+set bank_sep 1.4
+set bus_space 1.0
 set bus_margin 1.2
 set strap_w 2.0
-set buffer_offset 2.0
+set buffer_gap 1.4
+set drop_pitch 1.2
 
 # sub-cell outlines and pins, cell coordinates in um
 set size(delay_cell) {13.8 19.13}
-set size(band_bank) {12.92 64.1}
-set size(phase_buffer) {20 23.6}
+set size(band_bank) {14.2 63.6}
+set size(phase_buffer) {20.46 23.6}
 set size(feed_inverter) {2.6 7.22}
 set pin(delay_cell,inp) 8.7
 set pin(delay_cell,inn) 5.1
@@ -76,13 +77,13 @@ set pin(delay_cell,vbp) {15.495 15.755}
 set pin(delay_cell,vbn) {2.68 2.94}
 set pin(delay_cell,shields) {2.105 2.365 3.255 3.515 14.575 14.835 16.415 16.675}
 set pin_reach 0.26
-set pin(band_bank,node) 8.7
-set pin(band_bank,b2) {62.6 62.9}
-set pin(band_bank,b1) {62.0 62.3}
-set pin(band_bank,b0) {61.4 61.7}
-set pin(phase_buffer,inp) 1.9
-set pin(phase_buffer,inn) 18.1
-set pin(phase_buffer,out) 12.2
+set pin(band_bank,node) 9.5
+set pin(band_bank,b2) {62.1 62.4}
+set pin(band_bank,b1) {61.5 61.8}
+set pin(band_bank,b0) {60.9 61.2}
+set pin(phase_buffer,inp) 2.73
+set pin(phase_buffer,inn) 17.73
+set pin(phase_buffer,out) 12.33
 set pin(feed_inverter,in) 1.85
 set pin(feed_inverter,out) 0.86
 
@@ -136,7 +137,7 @@ proc place {cell name x y {flip ""}} {
 }
 
 proc draw_vco {} {
-  global size pin pin_reach wire_w rail_w row_gap bank_gap bank_sep bus_space bus_margin strap_w buffer_offset
+  global size pin pin_reach wire_w rail_w row_gap bank_gap bank_sep bus_space bus_margin strap_w buffer_gap drop_pitch
   units microns
   foreach cell {delay_cell band_bank phase_buffer feed_inverter} {
     load $cell
@@ -153,7 +154,7 @@ proc draw_vco {} {
   lassign $size(band_bank) bank_w bank_h
   lassign $size(phase_buffer) buffer_w buffer_h
   lassign $size(feed_inverter) feed_w feed_h
-  set pitch [expr {max($delay_w, 2 * $bank_w + $bank_sep, 2 * $buffer_w)}]
+  set pitch [expr {max($delay_w, 2 * $bank_w + $bank_sep, 2 * ($buffer_w + $buffer_gap))}]
   set width [expr {4 * $pitch}]
 
   # rows from the bottom
@@ -187,31 +188,43 @@ proc draw_vco {} {
     lappend bank_left [expr {$centre - $bank_sep / 2.0 - $bank_w}] [expr {$centre + $bank_sep / 2.0}]
     lappend bank_right [expr {$centre - $bank_sep / 2.0}] [expr {$centre + $bank_sep / 2.0 + $bank_w}]
     foreach {buffer half} [list $k 0 [expr {$k + 4}] 1] {
-      set buffer_x($buffer) [expr {$x + $half * $pitch / 2.0 + $buffer_offset}]
-      place phase_buffer xbuf$buffer $buffer_x($buffer) $buffer_y
-      set phase_x($buffer) [expr {$buffer_x($buffer) + $pin(phase_buffer,out)}]
+      set buffer_x($buffer) [expr {$x + ($half + 0.5) * $pitch / 2.0 - $buffer_w / 2.0}]
+      if {$half} {
+        place phase_buffer xbuf$buffer $buffer_x($buffer) $buffer_y h
+      } else {
+        place phase_buffer xbuf$buffer $buffer_x($buffer) $buffer_y
+      }
+      foreach term {inp inn out} {
+        set buffer_pin($buffer,$term) [expr {$buffer_x($buffer) + ($half ? $buffer_w - $pin(phase_buffer,$term) : $pin(phase_buffer,$term))}]
+      }
+      set phase_x($buffer) $buffer_pin($buffer,out)
       set feed_name [expr {$buffer == 0 ? "xfeed" : "xdummy$buffer"}]
       set feed_x($buffer) [expr {$phase_x($buffer) - $pin(feed_inverter,in)}]
       place feed_inverter $feed_name $feed_x($buffer) $feed_y
     }
 
-    # delay cell inputs and outputs down to their tracks
+    # delay cell inputs and outputs down to their tracks, drawn together between
+    # the buffers' inner inputs
     if {$k == 0} {
       set inputs {s3n s3p}
     } else {
       set inputs [list s${prev}p s${prev}n]
     }
-    foreach term {inp inn outp outn} node [concat $inputs s${k}p s${k}n] {
+    set jog_y [expr {$delay_y - $bus_margin / 2.0}]
+    foreach term {inp inn outp outn} node [concat $inputs s${k}p s${k}n] slot {1 -1 -2 2} {
       set px [expr {$delay_x + $pin(delay_cell,$term)}]
-      vline metal2 $px [expr {$bus_y + $wire_w / 2.0}] [expr {$delay_y + $pin_reach}]
-      via2_at $px [expr {$track_y($node) + $wire_w / 2.0}]
-      lappend bus_x $px
+      set drop_x [expr {$centre + $slot * $drop_pitch}]
+      vline metal2 $px $jog_y [expr {$delay_y + $pin_reach}]
+      hline metal2 $jog_y [expr {min($px, $drop_x) - $wire_w / 2.0}] [expr {max($px, $drop_x) + $wire_w / 2.0}]
+      vline metal2 $drop_x [expr {$bus_y + $wire_w / 2.0}] [expr {$jog_y + $wire_w / 2.0}]
+      via2_at $drop_x [expr {$track_y($node) + $wire_w / 2.0}]
+      lappend bus_x $drop_x
     }
 
     # phase buffer inputs up to their tracks
     foreach buffer [list $k [expr {$k + 4}]] first [list s${k}p s${k}n] second [list s${k}n s${k}p] {
       foreach term {inp inn} node [list $first $second] {
-        set px [expr {$buffer_x($buffer) + $pin(phase_buffer,$term)}]
+        set px $buffer_pin($buffer,$term)
         vline metal2 $px [expr {$buffer_y + $buffer_h - 0.5}] [expr {$bus_top - $wire_w / 2.0}]
         via2_at $px [expr {$track_y($node) + $wire_w / 2.0}]
         lappend bus_x $px
@@ -228,6 +241,12 @@ proc draw_vco {} {
       hline metal2 $jog_y [expr {min($px, $node_x) - $wire_w / 2.0}] [expr {max($px, $node_x) + $wire_w / 2.0}]
       vline metal2 $node_x [expr {$jog_y - $wire_w / 2.0}] [expr {$bank_y + 0.5}]
     }
+  }
+
+  # every vertical through the bus needs its own place
+  set sorted [lsort -real $bus_x]
+  foreach a [lrange $sorted 0 end-1] b [lrange $sorted 1 end] {
+    if {$b - $a < 0.9} { error "bus verticals at $a and $b collide" }
   }
 
   # tracks, shields and node labels
@@ -734,38 +753,37 @@ proc draw_band_bank {} {
         box values ${x1}um ${y1}um ${x2}um ${y2}um
         paint $layer
     }}
+    set via1 {{x y} {
+        box values [expr {$x - 0.13}]um [expr {$y - 0.13}]um [expr {$x + 0.13}]um [expr {$y + 0.13}]um
+        paint via1
+    }}
     set place {{device name x y args} {
         box position ${x}um ${y}um
         box size 0 0
         magic::gencell sky130::$device $name {*}$args
     }}
 
-    # column of nine units, one switch beside each, dummies at both ends
-    set bits {dummy 2 1 2 0 2 1 2 dummy}
+    # one column of nine units with a switch beside each, dummies at both ends;
+    # each bit's units are adjacent and near its own pull-up, which keeps the
+    # wiring on the open bottom plates short
+    set bits {dummy 2 2 2 2 1 1 0 dummy}
     set pitch 6.2
     set y0 3.2
     set x_unit 1.5
     set x_switch [expr {$x_unit + 5.35}]
     set x_tap 7.8
-    set index 0
-    foreach net {b0 b1 b2 bottom0 bottom1 bottom2 vdd} {
-        set spine($net) [expr {8.7 + $index * 0.62}]
-        incr index
-    }
-    set width [expr {$spine(vdd) + 0.5}]
+    set x_vdd 0.5
+    set x_node 9.2
+    array set spine {bottom 8.9 b0 10.1 bottom1 11.3 b1 12.5 b2 13.7}
+    set width [expr {$spine(b2) + 0.5}]
     set column_top [expr {$y0 + 8 * $pitch + 4.8}]
-
-    # spine extents, widened as rows and pull-ups attach
-    foreach net [array names spine] {
-        set low($net) 1e9
-        set high($net) -1e9
-    }
-
     set finger_w [expr {double($band_switch_w) / $band_switch_nf}]
+
     set row 0
     foreach bit $bits {
         set y [expr {$y0 + $row * $pitch}]
         set c [expr {$y + 2.4}]
+        set center($row) $c
         apply $place sky130_fd_pr__cap_mim_m3_1 unit$row $x_unit $y \
             w $band_unit_w l $band_unit_l
         apply $place sky130_fd_pr__nfet_01v8 switch$row \
@@ -783,33 +801,33 @@ proc draw_band_bank {} {
         foreach side {-1 1} {
             set xa [expr {$xs + $side * 0.48}]
             apply $rect metal1 [expr {$xa - 0.16}] [expr {$c + 1.25}] [expr {$xa + 0.16}] [expr {$c + 1.65}]
-            apply $rect via1 [expr {$xa - 0.13}] [expr {$c + 1.32}] [expr {$xa + 0.13}] [expr {$c + 1.58}]
+            apply $via1 $xa [expr {$c + 1.45}]
             set xg [expr {$xs + $side * 0.24}]
             set yg [expr {$c + $side * 2.29}]
             apply $rect metal1 [expr {$xg - 0.16}] [expr {$yg - 0.13}] [expr {$xg + 0.16}] [expr {$yg + 0.13}]
-            apply $rect via1 [expr {$xg - 0.13}] [expr {$yg - 0.13}] [expr {$xg + 0.13}] [expr {$yg + 0.13}]
+            apply $via1 $xg $yg
         }
 
         # bands to the spines
         if {$bit eq "dummy"} {
             set gate_x [expr {$x_tap + 0.21}]
             set drain_x $gate_x
+        } elseif {$bit == 1} {
+            set gate_x $spine(b1)
+            set drain_x $spine(bottom1)
         } else {
             set gate_x $spine(b$bit)
-            set drain_x $spine(bottom$bit)
-            foreach net [list b$bit bottom$bit] {
-                set low($net) [expr {min($low($net), $c - 2.5)}]
-            }
+            set drain_x $spine(bottom)
         }
         apply $rect metal2 [expr {$xs - 0.64}] [expr {$c + 1.3}] [expr {$x_tap + 0.42}] [expr {$c + 1.6}]
-        apply $rect via1 [expr {$x_tap + 0.08}] [expr {$c + 1.32}] [expr {$x_tap + 0.34}] [expr {$c + 1.58}]
+        apply $via1 [expr {$x_tap + 0.21}] [expr {$c + 1.45}]
         apply $rect metal2 $xs [expr {$c - 1.0}] [expr {$drain_x + 0.16}] [expr {$c - 0.7}]
-        apply $rect via1 [expr {$drain_x - 0.13}] [expr {$c - 0.98}] [expr {$drain_x + 0.13}] [expr {$c - 0.72}]
+        apply $via1 $drain_x [expr {$c - 0.85}]
         foreach side {-1 1} {
             set xg [expr {$xs + $side * 0.24}]
             set yg [expr {$c + $side * 2.29}]
             apply $rect metal2 [expr {$xg - 0.16}] [expr {$yg - 0.15}] [expr {$gate_x + 0.16}] [expr {$yg + 0.15}]
-            apply $rect via1 [expr {$gate_x - 0.13}] [expr {$yg - 0.13}] [expr {$gate_x + 0.13}] [expr {$yg + 0.13}]
+            apply $via1 $gate_x $yg
         }
 
         # a dummy unit has both plates on vss
@@ -830,7 +848,6 @@ proc draw_band_bank {} {
     # inside the cell, so that no two banks' nodes run side by side at an edge
     set y1 [expr {$y0 + $pitch}]
     set y7 [expr {$y0 + 7 * $pitch}]
-    set x_node 8.4
     apply $rect metal4 [expr {$x_unit + 1.9}] [expr {$y1 - 1.0}] [expr {$x_unit + 2.9}] [expr {$y7 + 5.8}]
     apply $rect metal4 [expr {$x_unit + 1.9}] [expr {$y1 - 1.0}] [expr {$x_node + 0.6}] [expr {$y1 - 0.4}]
     apply $rect metal4 $x_node 0.3 [expr {$x_node + 0.6}] [expr {$y1 - 0.4}]
@@ -838,72 +855,109 @@ proc draw_band_bank {} {
     apply $rect via2 $x_node 0.3 [expr {$x_node + 0.6}] 0.9
     apply $rect metal2 $x_node 0 [expr {$x_node + 0.6}] 0.9
 
-    # pull-up resistors under the column, vdd at their lower ends
-    set y_res 1.2
-    set res_x {1.7 3.4 5.1}
-    foreach bit {0 1 2} x $res_x {
-        apply $place sky130_fd_pr__res_xhigh_po_0p35 pull$bit [expr {$x - 0.175}] $y_res \
+    # resistors under the column: bits 0 and 1 pull up from above, bit 2 from below
+    set y_res 3.5
+    set res_low [expr {$y_res + 1.0}]
+    set res_high [expr {$y_res + 53.1}]
+    array set res_x {1 1.7 0 3.4 2 5.1}
+    foreach bit {0 1 2} {
+        apply $place sky130_fd_pr__res_xhigh_po_0p35 pull$bit [expr {$res_x($bit) - 0.175}] $y_res \
             w $band_res_w l $band_res_l guard 0
-        apply $rect metal1 [expr {$x - 0.16}] [expr {$y_res + 0.2}] [expr {$x + 0.16}] [expr {$y_res + 0.8}]
-        apply $rect via1 [expr {$x - 0.13}] [expr {$y_res + 0.35}] [expr {$x + 0.13}] [expr {$y_res + 0.61}]
     }
-    apply $rect metal2 [expr {[lindex $res_x 0] - 0.16}] [expr {$y_res + 0.33}] [expr {$spine(vdd) + 0.16}] [expr {$y_res + 0.63}]
-    apply $rect via1 [expr {$spine(vdd) - 0.13}] [expr {$y_res + 0.35}] [expr {$spine(vdd) + 0.13}] [expr {$y_res + 0.61}]
-    set low(vdd) [expr {$y_res + 0.3}]
 
-    # pull-up switches above the column, each beside its resistor's upper end
+    # pull-up of bit 2, below the column
+    set y_low 2.0
+    set x [expr {$res_x(2) + 0.7}]
+    apply $place sky130_fd_pr__pfet_01v8 up2 [expr {$x - 0.545}] [expr {$y_low - 0.71}] \
+        w $band_pull_w l $band_pull_l nf 1 guard 0
+    apply $rect metal1 [expr {$res_x(2) - 0.16}] [expr {$y_low - 0.15}] [expr {$res_x(2) + 0.16}] $res_low
+    apply $rect metal1 [expr {$res_x(2) - 0.16}] [expr {$y_low - 0.15}] [expr {$x - 0.105}] [expr {$y_low + 0.15}]
+    apply $rect metal1 [expr {$x - 0.16}] [expr {$y_low + 0.4}] [expr {$x + 0.16}] [expr {$y_low + 0.68}]
+    apply $rect metal1 [expr {$x - 0.16}] [expr {$y_low - 0.68}] [expr {$x + 0.16}] [expr {$y_low - 0.4}]
+    apply $via1 $x [expr {$y_low - 0.54}]
+    apply $rect metal2 [expr {$x - 0.16}] [expr {$y_low - 0.69}] [expr {$spine(b2) + 0.16}] [expr {$y_low - 0.39}]
+    apply $via1 $spine(b2) [expr {$y_low - 0.54}]
+    set xd [expr {$x + 0.22}]
+    apply $rect metal1 [expr {$xd - 0.16}] [expr {$y_low - 0.15}] [expr {$xd + 0.16}] [expr {$y_low + 0.15}]
+    apply $via1 $xd $y_low
+    apply $rect metal2 [expr {$xd - 0.16}] [expr {$y_low - 0.15}] [expr {$spine(bottom) + 0.16}] [expr {$y_low + 0.15}]
+    apply $via1 $spine(bottom) $y_low
+    apply $rect nwell [expr {$x - 1.8}] [expr {$y_low - 0.9}] [expr {$x + 0.8}] [expr {$y_low + 0.9}]
+    set x_ntap [expr {$x - 1.6}]
+    apply $rect nsubstratendiff $x_ntap [expr {$y_low - 0.5}] [expr {$x_ntap + 0.42}] [expr {$y_low + 0.5}]
+    apply $rect nsubstratencontact [expr {$x_ntap + 0.125}] [expr {$y_low - 0.4}] [expr {$x_ntap + 0.295}] [expr {$y_low + 0.4}]
+    apply $rect locali [expr {$x_ntap + 0.045}] [expr {$y_low - 0.5}] [expr {$x_ntap + 0.375}] [expr {$y_low + 0.5}]
+    apply $rect viali [expr {$x_ntap + 0.125}] [expr {$y_low - 0.4}] [expr {$x_ntap + 0.295}] [expr {$y_low + 0.4}]
+    apply $rect metal1 $x_ntap [expr {$y_low - 0.5}] [expr {$x_ntap + 0.42}] [expr {$y_low + 0.5}]
+    apply $rect metal1 [expr {$x_vdd - 0.2}] [expr {$y_low - 0.15}] [expr {$x_ntap + 0.42}] [expr {$y_low + 0.15}]
+
+    # vdd to the lower ends of the other two resistors
+    set y_tie [expr {$y_res - 0.6}]
+    apply $rect metal1 [expr {$x_vdd - 0.2}] [expr {$y_tie - 0.15}] [expr {$res_x(0) + 0.16}] [expr {$y_tie + 0.15}]
+    foreach bit {0 1} {
+        apply $rect metal1 [expr {$res_x($bit) - 0.16}] [expr {$y_tie - 0.15}] [expr {$res_x($bit) + 0.16}] $res_low
+    }
+
+    # pull-ups of bits 1 and 0, above the column, in one well with its tap on the vdd spine
     set y_pull [expr {$column_top + 1.3}]
-    set res_top [expr {$y_res + 53.5}]
-    set strap_y [expr {$y_pull + 2.5}]
-    foreach bit {0 1 2} rx $res_x {
+    set strap_y [expr {$y_pull + 2.0}]
+    foreach bit {1 0} {
+        set rx $res_x($bit)
         set x [expr {$rx + 0.7}]
         set strap($bit) [expr {$strap_y + $bit * 0.6}]
         apply $place sky130_fd_pr__pfet_01v8 up$bit [expr {$x - 0.545}] [expr {$y_pull - 0.71}] \
             w $band_pull_w l $band_pull_l nf 1 guard 0
 
         # source from the resistor
-        apply $rect metal1 [expr {$rx - 0.16}] $res_top [expr {$rx + 0.16}] [expr {$y_pull + 0.15}]
+        apply $rect metal1 [expr {$rx - 0.16}] $res_high [expr {$rx + 0.16}] [expr {$y_pull + 0.15}]
         apply $rect metal1 [expr {$rx - 0.16}] [expr {$y_pull - 0.15}] [expr {$x - 0.105}] [expr {$y_pull + 0.15}]
 
         # gate up to its strap, the unused lower contact padded to area
         apply $rect metal1 [expr {$x - 0.16}] [expr {$y_pull - 0.68}] [expr {$x + 0.16}] [expr {$y_pull - 0.4}]
         apply $rect metal1 [expr {$x - 0.16}] [expr {$y_pull + 0.415}] [expr {$x + 0.16}] [expr {$strap($bit) + 0.3}]
-        apply $rect via1 [expr {$x - 0.13}] [expr {$strap($bit) + 0.02}] [expr {$x + 0.13}] [expr {$strap($bit) + 0.28}]
+        apply $via1 $x [expr {$strap($bit) + 0.15}]
 
-        # drain over to its spine, the left switch highest so that no band crosses a riser
-        set yb [expr {$y_pull + 0.7 + 0.6 * (2 - $bit)}]
+        # drain over to its spine, the left switch higher so that no band crosses a riser
+        set yb [expr {$y_pull + 0.7 + 0.6 * $bit}]
         set xd [expr {$x + 0.22}]
-        set sx $spine(bottom$bit)
+        set sx [expr {$bit == 1 ? $spine(bottom1) : $spine(bottom)}]
         apply $rect metal1 [expr {$xd - 0.16}] [expr {$y_pull - 0.15}] [expr {$xd + 0.16}] [expr {$y_pull + 0.15}]
-        apply $rect via1 [expr {$xd - 0.13}] [expr {$y_pull - 0.13}] [expr {$xd + 0.13}] [expr {$y_pull + 0.13}]
+        apply $via1 $xd $y_pull
         apply $rect metal2 [expr {$xd - 0.16}] [expr {$y_pull - 0.15}] [expr {$xd + 0.16}] [expr {$yb + 0.15}]
         apply $rect metal2 [expr {$xd - 0.15}] [expr {$yb - 0.15}] [expr {$sx + 0.16}] [expr {$yb + 0.15}]
-        apply $rect via1 [expr {$sx - 0.13}] [expr {$yb - 0.13}] [expr {$sx + 0.13}] [expr {$yb + 0.13}]
-        set high(bottom$bit) [expr {$yb + 0.16}]
+        apply $via1 $sx $yb
+        set band_y($bit) $yb
     }
+    set strap(2) [expr {$strap_y + 1.2}]
+    apply $rect nwell 0 [expr {$y_pull - 0.9}] [expr {$res_x(0) + 1.45}] [expr {$y_pull + 0.9}]
+    apply $rect nsubstratendiff 0.29 [expr {$y_pull - 0.5}] 0.71 [expr {$y_pull + 0.5}]
+    apply $rect nsubstratencontact 0.415 [expr {$y_pull - 0.4}] 0.585 [expr {$y_pull + 0.4}]
+    apply $rect locali 0.335 [expr {$y_pull - 0.5}] 0.665 [expr {$y_pull + 0.5}]
+    apply $rect viali 0.415 [expr {$y_pull - 0.4}] 0.585 [expr {$y_pull + 0.4}]
 
-    # well and its tap
+    # vdd to the upper end of the bit 2 resistor
     set rail [expr {$strap(2) + 0.7}]
-    apply $rect nwell 0.7 [expr {$y_pull - 0.9}] [expr {[lindex $res_x 2] + 1.3}] [expr {$y_pull + 0.9}]
-    apply $rect nsubstratendiff 0.9 [expr {$y_pull - 0.5}] 1.32 [expr {$y_pull + 0.5}]
-    apply $rect nsubstratencontact 1.025 [expr {$y_pull - 0.4}] 1.195 [expr {$y_pull + 0.4}]
-    apply $rect locali 0.945 [expr {$y_pull - 0.5}] 1.275 [expr {$y_pull + 0.5}]
-    apply $rect viali 1.025 [expr {$y_pull - 0.4}] 1.195 [expr {$y_pull + 0.4}]
-    apply $rect metal1 0.9 [expr {$y_pull - 0.5}] 1.32 [expr {$rail + 0.4}]
+    apply $rect metal1 [expr {$res_x(2) - 0.16}] $res_high [expr {$res_x(2) + 0.16}] [expr {$rail + 0.4}]
 
     # control straps across the full width
     foreach bit {0 1 2} {
         apply $rect metal2 0 $strap($bit) $width [expr {$strap($bit) + 0.3}]
-        set yv [expr {$strap($bit) + 0.15}]
-        apply $rect via1 [expr {$spine(b$bit) - 0.13}] [expr {$yv - 0.13}] [expr {$spine(b$bit) + 0.13}] [expr {$yv + 0.13}]
-        set high(b$bit) [expr {$yv + 0.16}]
+        apply $via1 $spine(b$bit) [expr {$strap($bit) + 0.15}]
     }
-    set high(vdd) [expr {$rail + 0.4}]
 
     # spines
-    foreach net [array names spine] {
-        apply $rect metal1 [expr {$spine($net) - 0.16}] $low($net) [expr {$spine($net) + 0.16}] $high($net)
+    set spans [list \
+        $x_vdd [expr {$y_low - 0.15}] [expr {$rail + 0.4}] \
+        $spine(bottom) [expr {$y_low - 0.16}] [expr {$center(4) - 0.69}] \
+        $spine(bottom) [expr {$center(7) - 1.01}] [expr {$band_y(0) + 0.16}] \
+        $spine(bottom1) [expr {$center(5) - 1.01}] [expr {$band_y(1) + 0.16}] \
+        $spine(b0) [expr {$center(7) - 2.45}] [expr {$strap(0) + 0.3}] \
+        $spine(b1) [expr {$center(5) - 2.45}] [expr {$strap(1) + 0.3}] \
+        $spine(b2) [expr {$y_low - 0.7}] [expr {$strap(2) + 0.3}]]
+    foreach {x low high} $spans {
+        apply $rect metal1 [expr {$x - 0.16}] $low [expr {$x + 0.16}] $high
     }
+    apply $rect metal1 [expr {$x_vdd - 0.2}] [expr {$y_pull - 0.5}] [expr {$x_vdd + 0.2}] [expr {$rail + 0.4}]
 
     # rails
     apply $rect metal1 0 0 $width 0.8
@@ -981,20 +1035,20 @@ proc draw_phase_buffer {} {
     }
 
     # columns, as offsets from the centre line
-    set half 10.0
+    set half 10.23
     set xc $half
     set ::phase_buffer::xc $xc
     set width [expr {2 * $half}]
     set col_final 1.0
-    set col_drive 2.2
-    set col_chain 3.4
-    set col_latch 4.6
-    set col_out 5.8
-    set col_mirror 7.25
-    set col_diode 8.95
+    set col_drive 2.1
+    set col_chain 3.25
+    set col_latch 4.4
+    set col_out 5.55
+    set col_mirror 6.8
+    set col_diode 8.2
+    set col_dummy 9.56
     set col_tail [expr {($col_mirror + $col_diode) / 2}]
-    set col_strap 9.725
-    set col_exit 2.2
+    set col_exit $col_drive
 
     # rows, bottom up
     set rail 0.8
@@ -1038,15 +1092,20 @@ proc draw_phase_buffer {} {
     ::phase_buffer::both nsc 0 [expr {$strap_y0 + 0.315}] [expr {$strap_end - 0.25}] [expr {$strap_y1 - 0.315}]
     ::phase_buffer::both mcon 0 [expr {$strap_y0 + 0.315}] [expr {$strap_end - 0.25}] [expr {$strap_y1 - 0.315}]
     ::phase_buffer::both locali 0 [expr {$strap_y0 + 0.315}] [expr {$strap_end - 0.17}] [expr {$strap_y1 - 0.315}]
-    ::phase_buffer::both metal1 [expr {$col_strap - 0.125}] 1.15 [expr {$col_strap + 0.125}] $height
+    set strap_in [expr {$col_dummy - max($sd_mirror, $sd_pair) - 0.115}]
+    set strap_out [expr {$col_dummy - min($sd_mirror, $sd_pair) + 0.115}]
+    set col_strap [expr {($strap_in + $strap_out) / 2}]
+    ::phase_buffer::both metal1 $strap_in 1.15 $strap_out $height
 
     # resistors, vdd ends at the centre line
+    # the extracted length counts 0.16 um of the heads
     set res_l [expr {$res_l - 0.16}]
     set head 2.16
-    foreach {y name} [list $res_y1 a1 $res_y2 a2] {
+    set res_in 0.3
+    foreach y [list $res_y1 $res_y2] {
         set y0 [expr {$y - $res_w / 2}]
         set y1 [expr {$y + $res_w / 2}]
-        set o0 0.3
+        set o0 $res_in
         set o1 [expr {$o0 + $head}]
         set o2 [expr {$o1 + $res_l}]
         set o3 [expr {$o2 + $head}]
@@ -1054,10 +1113,10 @@ proc draw_phase_buffer {} {
         ::phase_buffer::both xhrpoly $o1 $y0 $o2 $y1
         ::phase_buffer::both xpc $o2 $y0 $o3 $y1
         ::phase_buffer::both mcon [expr {$o0 + 0.2}] [expr {$y0 + 0.08}] [expr {$o1 - 0.2}] [expr {$y1 - 0.08}]
-        ::phase_buffer::both mcon [expr {$o2 + 0.2}] [expr {$y0 + 0.08}] [expr {$o3 - 0.2}] [expr {$y1 - 0.08}]
-        ::phase_buffer::both metal1 [expr {$o2 + 0.1}] [expr {$y0 + 0.02}] [expr {$o3 - 0.1}] [expr {$y1 - 0.02}]
+        ::phase_buffer::both mcon [expr {$o2 + 0.2}] [expr {$y0 + 0.08}] [expr {$o3 - 0.66}] [expr {$y1 - 0.08}]
+        ::phase_buffer::both metal1 [expr {$o2 + 0.1}] [expr {$y0 + 0.02}] [expr {$o3 - 0.6}] [expr {$y1 - 0.02}]
     }
-    ::phase_buffer::rect metal1 [expr {$xc - 2.46}] $strap_y0 [expr {$xc + 2.46}] [expr {$height - $rail}]
+    ::phase_buffer::both metal1 $res_in $strap_y0 [expr {$res_in + $head}] [expr {$height - $rail}]
 
     # mirrors, pairs and tails, a half on the left and b half on the right
     foreach s {-1 1} h {a b} {
@@ -1071,6 +1130,18 @@ proc draw_phase_buffer {} {
         ::phase_buffer::device M${h}1 nfet_01v8 $pair_w $pair_l $x4 $nc
         ::phase_buffer::device M${h}2 nfet_01v8 $pair_w $pair_l $x5 $nc
         ::phase_buffer::device M${h}3 nfet_01v8 $tail_w $tail_l $x3 $tail_y
+
+        # dummies closing the mirror and pair rows, every terminal on vdd
+        set xd [expr {$xc + $s * $col_dummy}]
+        ::phase_buffer::device M${h}8 pfet_01v8_lvt $mirror_w $mirror_l $xd $pc
+        ::phase_buffer::device M${h}9 nfet_01v8 $pair_w $pair_l $xd $nc
+        set tie_out [expr {$col_dummy + 0.51}]
+        ::phase_buffer::side $s metal1 [expr {$col_dummy + $sd_mirror - 0.115}] $p_top [expr {$col_dummy + $sd_mirror + 0.115}] [expr {$p_top + 0.45}]
+        ::phase_buffer::side $s metal1 $strap_in $p_top $tie_out [expr {$p_top + 0.45}]
+        ::phase_buffer::mcon $xd [expr {$p_top + $pad_p}]
+        ::phase_buffer::side $s metal1 [expr {$col_dummy + $sd_pair - 0.115}] [expr {$n_bot - 0.45}] [expr {$col_dummy + $sd_pair + 0.115}] $n_bot
+        ::phase_buffer::side $s metal1 $strap_in [expr {$n_bot - 0.45}] $tie_out $n_bot
+        ::phase_buffer::mcon $xd [expr {$n_bot - $pad_n}]
 
         # diode and mirror gate line
         set gy [expr {$p_bot - $pad_p}]
@@ -1278,8 +1349,11 @@ proc draw_feed_inverter {} {
     save feed_inverter
 }
 
-# each sub-cell is saved in build/layout, where the top cell finds it
+# each sub-cell is saved in build/layout, where the top cell finds it; copies
+# left there by an earlier run are removed first, because a stale cell that names
+# the kit's generated devices cannot be read back
 file mkdir build/layout
+file delete {*}[glob -nocomplain build/layout/*.mag]
 addpath build/layout
 cd build/layout
 draw_delay_cell
