@@ -1,15 +1,15 @@
 # delay cell
 set delay_diode_w 6      ;# M1, M4: diode loads, lvt so the current holds over temperature
-set delay_diode_nf 4
+set delay_diode_nf 4     ;# two units of two fingers, one in each load row
 set delay_bias_w 12      ;# M2, M3: twice the diode, each node reaches vdd within a half period
-set delay_bias_nf 8
-set delay_load_l 0.35
+set delay_bias_nf 8      ;# four units of two fingers, two in each load row
+set delay_load_l 0.35    ;# shortest pfet_01v8_lvt
 set delay_pair_w 12      ;# M5, M6: 2.4 times the gate area of a 5 um pair, for phase spacing
-set delay_pair_nf 6
+set delay_pair_nf 6      ;# three units of two fingers, interdigitated with the other side
 set delay_pair_l 0.15    ;# minimum length, 0.3 um costs a quarter of the speed at ss
 set delay_tail_w 1.2     ;# M7: one unit of the tail
-set delay_tail_m 40      ;# 0.65 mA at mid-window (tt)
-set delay_tail_l 0.5
+set delay_tail_m 40      ;# 0.65 mA at mid-window (tt), ten units in each of four rows
+set delay_tail_l 0.5     ;# the tail unit's length in the schematic
 
 # band bank
 set band_unit_w 4.4         ;# 41 fF unit, a 4.4 um MIM square
@@ -23,26 +23,26 @@ set band_res_w 0.35         ;# holds the open bottom plate at vdd through 0.3 to
 set band_res_l 50
 
 # phase buffer
-set phase_buffer_res_w 1         ;# about 2 kOhm of degeneration lowers the mirror offset
+set phase_buffer_res_w 1         ;# five squares, about 2 kOhm of degeneration against mirror offset
 set phase_buffer_res_l 5         ;# 5 kOhm let the latch hold ya at 4 GHz (ff, -40 C)
-set phase_buffer_mirror_w 4      ;# lvt mirror keeps the diode drop near 0.8 V at 1.71 V
-set phase_buffer_mirror_l 0.35
+set phase_buffer_mirror_w 4      ;# lvt diode drop near 0.8 V keeps the pair saturated at 1.71 V
+set phase_buffer_mirror_l 0.35   ;# mirror equal to the diode
 set phase_buffer_pair_w 3        ;# 1.5 um2 a device gives 2.7 mV sigma at about 21 fF
-set phase_buffer_pair_l 0.5
-set phase_buffer_tail_w 1.5      ;# triode tail with its gate on vdd, 110 uA (tt)
-set phase_buffer_tail_l 1
+set phase_buffer_pair_l 0.5      ;# more area slows the ring
+set phase_buffer_tail_w 1.5      ;# triode tail with its gate on vdd, 110 uA (tt), no bias line
+set phase_buffer_tail_l 1        ;# same tail current
 set phase_buffer_outp_w 4        ;# trip point matched at a light load on x
-set phase_buffer_outp_l 0.15
-set phase_buffer_outn_w 3        ;# L 0.25 keeps the area-scaled offset of a short nfet down
-set phase_buffer_outn_l 0.25
-set phase_buffer_latch_p_w 2     ;# cross-coupled pair, chain input and the dummy on yb
-set phase_buffer_latch_n_w 1
+set phase_buffer_outp_l 0.15     ;# same trip point
+set phase_buffer_outn_w 3        ;# same trip point
+set phase_buffer_outn_l 0.25     ;# a short narrow nfet has 2 to 3 times the area-scaled offset
+set phase_buffer_latch_p_w 2     ;# cross-coupled pair averages the halves, chain input and dummy equal
+set phase_buffer_latch_n_w 1     ;# same latch, chain input and dummy
 set phase_buffer_drive_p_w 5     ;# fanout about 2.5
-set phase_buffer_drive_n_w 2
-set phase_buffer_final_p_w 4     ;# three of each drive the 54 fF lane and the feed inverter
+set phase_buffer_drive_n_w 2     ;# fanout about 2.5
+set phase_buffer_final_p_w 4     ;# three of each drive the 54 fF lane and the feed inverter at 4.4 GHz
 set phase_buffer_final_n_w 2.5   ;# 2.5 um nfet centres the duty cycle
-set phase_buffer_final_m 3
-set phase_buffer_logic_l 0.15
+set phase_buffer_final_m 3       ;# three of each, as above
+set phase_buffer_logic_l 0.15    ;# latch and output chain at minimum length for speed
 
 # feed inverter
 set feed_pfet_w 1.68  ;# twice the nfet, a wider one loads ph0 more than div2 allows at top speed
@@ -59,18 +59,17 @@ set bank_sep 1.4
 set bus_space 1.0
 set bus_margin 1.2
 set strap_w 2.0
-set buffer_gap 1.4
-set drop_pitch 1.2
+set buffer_gap 0.0
 
 # sub-cell outlines and pins, cell coordinates in um
 set size(delay_cell) {13.8 19.13}
 set size(band_bank) {14.2 63.6}
-set size(phase_buffer) {20.46 23.6}
+set size(phase_buffer) {20.0 23.35}
 set size(feed_inverter) {2.6 7.22}
-set pin(delay_cell,inp) 8.7
-set pin(delay_cell,inn) 5.1
-set pin(delay_cell,outp) 3.9
-set pin(delay_cell,outn) 9.9
+set pin(delay_cell,inp) 10.6
+set pin(delay_cell,inn) 3.2
+set pin(delay_cell,outp) 1.7
+set pin(delay_cell,outn) 12.1
 set pin(delay_cell,top_outp) 0.4
 set pin(delay_cell,top_outn) 13.4
 set pin(delay_cell,vbp) {15.495 15.755}
@@ -81,9 +80,9 @@ set pin(band_bank,node) 9.5
 set pin(band_bank,b2) {62.1 62.4}
 set pin(band_bank,b1) {61.5 61.8}
 set pin(band_bank,b0) {60.9 61.2}
-set pin(phase_buffer,inp) 2.73
-set pin(phase_buffer,inn) 17.73
-set pin(phase_buffer,out) 12.33
+set pin(phase_buffer,inp) 1.9
+set pin(phase_buffer,inn) 18.1
+set pin(phase_buffer,out) 12.2
 set pin(feed_inverter,in) 1.85
 set pin(feed_inverter,out) 0.86
 
@@ -137,7 +136,7 @@ proc place {cell name x y {flip ""}} {
 }
 
 proc draw_vco {} {
-  global size pin pin_reach wire_w rail_w row_gap bank_gap bank_sep bus_space bus_margin strap_w buffer_gap drop_pitch
+  global size pin pin_reach wire_w rail_w row_gap bank_gap bank_sep bus_space bus_margin strap_w buffer_gap
   units microns
   foreach cell {delay_cell band_bank phase_buffer feed_inverter} {
     load $cell
@@ -203,22 +202,17 @@ proc draw_vco {} {
       place feed_inverter $feed_name $feed_x($buffer) $feed_y
     }
 
-    # delay cell inputs and outputs down to their tracks, drawn together between
-    # the buffers' inner inputs
+    # delay cell inputs and outputs down to their tracks
     if {$k == 0} {
       set inputs {s3n s3p}
     } else {
       set inputs [list s${prev}p s${prev}n]
     }
-    set jog_y [expr {$delay_y - $bus_margin / 2.0}]
-    foreach term {inp inn outp outn} node [concat $inputs s${k}p s${k}n] slot {1 -1 -2 2} {
+    foreach term {inp inn outp outn} node [concat $inputs s${k}p s${k}n] {
       set px [expr {$delay_x + $pin(delay_cell,$term)}]
-      set drop_x [expr {$centre + $slot * $drop_pitch}]
-      vline metal2 $px $jog_y [expr {$delay_y + $pin_reach}]
-      hline metal2 $jog_y [expr {min($px, $drop_x) - $wire_w / 2.0}] [expr {max($px, $drop_x) + $wire_w / 2.0}]
-      vline metal2 $drop_x [expr {$bus_y + $wire_w / 2.0}] [expr {$jog_y + $wire_w / 2.0}]
-      via2_at $drop_x [expr {$track_y($node) + $wire_w / 2.0}]
-      lappend bus_x $drop_x
+      vline metal2 $px [expr {$bus_y + $wire_w / 2.0}] [expr {$delay_y + $pin_reach}]
+      via2_at $px [expr {$track_y($node) + $wire_w / 2.0}]
+      lappend bus_x $px
     }
 
     # phase buffer inputs up to their tracks
@@ -412,8 +406,9 @@ proc draw_delay_cell {} {
     select area
     delete
 
-    # unit patterns: the loads in two rows that are each other's mirror image,
-    # the pair interdigitated (p drives outp, n drives outn)
+    # unit patterns, outp side on the left: loads a and b on outn, c and d on
+    # outp, in two rows that are each other's mirror image; the pair
+    # interdigitated (p drives outp, n drives outn)
     set load_rows {{c d b c a b} {b a c b d c}}
     set pair_units {p n n p p n}
     set tail_rows 4
@@ -433,6 +428,9 @@ proc draw_delay_cell {} {
     set col1 5.5
     set col2 6.0
     set col3 6.5
+
+    # the kit's generator puts the gate contacts 0.275 um (nfet) or 0.32 um
+    # (pfet) off the diffusion and its guard ring 0.51 um beyond them
 
     # tail: one array of rows, dummies at both ends, gates joined by poly between rows
     set tail_nf [expr {$delay_tail_m / $tail_rows + 2}]
@@ -544,13 +542,11 @@ proc draw_delay_cell {} {
     set y_outp [expr {$pair_y + 0.45}]
     set y_outn [expr {$pair_y - 0.45}]
     cell_rect m2 [expr {$xc - $col1}] [expr {$y_net1 - 0.13}] [expr {$xc + $col1}] [expr {$y_net1 + 0.13}]
-    for {set k 0} {$k <= $pair_nf} {incr k 2} {
-        cell_via1 [expr {$pair_s0 + ($k == 0 ? 0 : $k - 1) * $pair_pitch}] $y_net1
+    for {set k 0} {$k <= $pair_nf} {incr k} {
+        if {$k % 2 || $k == 0 || $k == $pair_nf} {
+            cell_via1 [expr {$pair_s0 + $k * $pair_pitch}] $y_net1
+        }
     }
-    for {set k 1} {$k < $pair_nf} {incr k 2} {
-        cell_via1 [expr {$pair_s0 + $k * $pair_pitch}] $y_net1
-    }
-    cell_via1 [expr {$pair_sn}] $y_net1
     cell_via1 [expr {$xc - $col1}] $y_net1
     cell_via1 [expr {$xc + $col1}] $y_net1
     set p_right 0
@@ -578,33 +574,39 @@ proc draw_delay_cell {} {
     set top_far [expr {$top_near + 0.42}]
     set bottom_near [expr {$pair_y - $pair_w / 2.0 - 0.305}]
     set bottom_far [expr {$bottom_near - 0.42}]
-    set inn_right 0
-    set inp_left $width
+    set gate_track(top,inp) $top_near
+    set gate_track(top,inn) $top_far
+    set gate_track(bottom,inp) $bottom_far
+    set gate_track(bottom,inn) $bottom_near
+    set column(inp) [expr {$xc + $col2}]
+    set column(inn) [expr {$xc - $col2}]
+    foreach name [array names gate_track] {
+        set left($name) $column([lindex [split $name ,] 1])
+        set right($name) $left($name)
+    }
     set j 0
     foreach unit $pair_units {
-        set x_top [expr {$pair_f0 + (2 * $j + 1) * $pair_pitch}]
-        set x_bottom [expr {$pair_f0 + (2 * $j + 2) * $pair_pitch}]
-        if {$unit eq "n"} {
-            cell_via1 $x_top $top_near
-            cell_rect m1 [expr {$x_bottom - 0.13}] [expr {$bottom_far - 0.16}] [expr {$x_bottom + 0.13}] \
-                [expr {$pair_y - $pair_w / 2.0 - 0.16}]
-            cell_via1 $x_bottom $bottom_far
-            if {$x_top < $inp_left} {set inp_left $x_top}
-        } else {
-            cell_rect m1 [expr {$x_top - 0.13}] [expr {$pair_y + $pair_w / 2.0 + 0.16}] [expr {$x_top + 0.13}] \
-                [expr {$top_far + 0.16}]
-            cell_via1 $x_top $top_far
-            cell_via1 $x_bottom $bottom_near
-            set inn_right $x_bottom
+        set net [expr {$unit eq "n" ? "inp" : "inn"}]
+        foreach side {top bottom} finger [list [expr {2 * $j + 1}] [expr {2 * $j + 2}]] {
+            set x [expr {$pair_f0 + $finger * $pair_pitch}]
+            set y $gate_track($side,$net)
+            if {$side eq "top" && $y != $top_near} {
+                cell_rect m1 [expr {$x - 0.13}] [expr {$pair_y + $pair_w / 2.0 + 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+            }
+            if {$side eq "bottom" && $y != $bottom_near} {
+                cell_rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$pair_y - $pair_w / 2.0 - 0.16}]
+            }
+            cell_via1 $x $y
+            set left($side,$net) [expr {min($left($side,$net), $x - 0.16)}]
+            set right($side,$net) [expr {max($right($side,$net), $x + 0.16)}]
         }
         incr j
     }
-    cell_rect m2 [expr {$inp_left - 0.16}] [expr {$top_near - 0.13}] [expr {$xc + $col2}] [expr {$top_near + 0.13}]
-    cell_rect m2 [expr {$inp_left - 0.16}] [expr {$bottom_far - 0.13}] [expr {$xc + $col2}] [expr {$bottom_far + 0.13}]
-    cell_rect m2 [expr {$xc - $col2}] [expr {$top_far - 0.13}] [expr {$inn_right + 0.16}] [expr {$top_far + 0.13}]
-    cell_rect m2 [expr {$xc - $col2}] [expr {$bottom_near - 0.13}] [expr {$inn_right + 0.16}] [expr {$bottom_near + 0.13}]
-    foreach y [list $top_near $bottom_far] {cell_via1 [expr {$xc + $col2}] $y}
-    foreach y [list $top_far $bottom_near] {cell_via1 [expr {$xc - $col2}] $y}
+    foreach name [array names gate_track] {
+        set y $gate_track($name)
+        cell_rect m2 $left($name) [expr {$y - 0.13}] $right($name) [expr {$y + 0.13}]
+        cell_via1 $column([lindex [split $name ,] 1]) $y
+    }
 
     # loads: finger and stripe positions
     set load_s0 [expr {$xc - $load_nf / 2.0 * $load_pitch}]
@@ -635,6 +637,10 @@ proc draw_delay_cell {} {
     set tracks [list \
         [list [expr {$load_row0 + 0.42}] vdd] [list $load_row0 outp] [list [expr {$load_row0 - 0.42}] outn] \
         [list [expr {$load_row1 - 0.42}] vdd] [list $load_row1 outn] [list [expr {$load_row1 + 0.42}] outp]]
+    # every output track runs to the farthest drain of either row, so the two
+    # outputs see the same length on the middle and the outer track
+    set p_right [expr {$load_s0 + ($load_nf - 2) * $load_pitch}]
+    set n_left [expr {$load_s0 + 2 * $load_pitch}]
     foreach row {0 1} {
         set y_row [expr {$row ? $load_row1 : $load_row0}]
         set units [lindex $load_rows $row]
@@ -648,17 +654,13 @@ proc draw_delay_cell {} {
         }
         cell_via1 $load_s0 $track_y(vdd)
         cell_via1 $load_sn $track_y(vdd)
-        set p_right 0
-        set n_left $width
         set j 0
         foreach unit $units {
             set x [expr {$load_s0 + (2 * $j + 2) * $load_pitch}]
             if {$unit eq "c" || $unit eq "d"} {
                 cell_via1 $x $track_y(outp)
-                set p_right $x
             } else {
                 cell_via1 $x $track_y(outn)
-                if {$x < $n_left} {set n_left $x}
             }
 
             # diode loads: gate to drain on the outer gate contacts
@@ -712,10 +714,12 @@ proc draw_delay_cell {} {
         cell_rect m2 [expr {$x - 0.13}] $y_top_via [expr {$x + 0.13}] $height
     }
 
-    # bottom pins: inputs 1.8 um and outputs 3 um either side of the centre line
+    # bottom pins near the sides, clear of the buffers' verticals under the centre
+    set pin_in 3.7
+    set pin_out 5.2
     foreach side {-1 1} {
-        set x_in [expr {$xc + $side * 1.8}]
-        set x_out [expr {$xc + $side * 3.0}]
+        set x_in [expr {$xc + $side * $pin_in}]
+        set x_out [expr {$xc + $side * $pin_out}]
         set x2 [expr {$xc + $side * $col2}]
         set x3 [expr {$xc + $side * $col3}]
         cell_rect m2 [expr {$x2 - 0.13}] 0.47 [expr {$x2 + 0.13}] $y_pin_via
@@ -727,10 +731,10 @@ proc draw_delay_cell {} {
     }
 
     # ports in the schematic's order
-    cell_pin inp m2 [expr {$xc + 1.8 - 0.13}] 0 [expr {$xc + 1.8 + 0.13}] 0.26 1
-    cell_pin inn m2 [expr {$xc - 1.8 - 0.13}] 0 [expr {$xc - 1.8 + 0.13}] 0.26 2
-    cell_pin outp m2 [expr {$xc - 3.0 - 0.13}] 0 [expr {$xc - 3.0 + 0.13}] 0.26 3
-    cell_pin outn m2 [expr {$xc + 3.0 - 0.13}] 0 [expr {$xc + 3.0 + 0.13}] 0.26 4
+    cell_pin inp m2 [expr {$xc + $pin_in - 0.13}] 0 [expr {$xc + $pin_in + 0.13}] 0.26 1
+    cell_pin inn m2 [expr {$xc - $pin_in - 0.13}] 0 [expr {$xc - $pin_in + 0.13}] 0.26 2
+    cell_pin outp m2 [expr {$xc - $pin_out - 0.13}] 0 [expr {$xc - $pin_out + 0.13}] 0.26 3
+    cell_pin outn m2 [expr {$xc + $pin_out - 0.13}] 0 [expr {$xc + $pin_out + 0.13}] 0.26 4
     cell_pin outp m2 [expr {$xc - $col3 - 0.13}] [expr {$height - 0.26}] [expr {$xc - $col3 + 0.13}] $height 3
     cell_pin outn m2 [expr {$xc + $col3 - 0.13}] [expr {$height - 0.26}] [expr {$xc + $col3 + 0.13}] $height 4
     cell_pin vbp m2 0 [expr {$y_vbp - 0.13}] 0.26 [expr {$y_vbp + 0.13}] 5
@@ -746,7 +750,12 @@ proc draw_band_bank {} {
     global band_unit_w band_unit_l band_switch_w band_switch_nf band_switch_l
     global band_pull_w band_pull_l band_res_w band_res_l
 
+    # a band_bank.mag left by an earlier run names kit cells that were never
+    # written, so everything it loaded is cleared before drawing
     load band_bank -force
+    box values -1000um -1000um 1000um 1000um
+    select area
+    delete
     box values 0 0 0 0
 
     set rect {{layer x1 y1 x2 y2} {
@@ -898,7 +907,7 @@ proc draw_band_bank {} {
         apply $rect metal1 [expr {$res_x($bit) - 0.16}] [expr {$y_tie - 0.15}] [expr {$res_x($bit) + 0.16}] $res_low
     }
 
-    # pull-ups of bits 1 and 0, above the column, in one well with its tap on the vdd spine
+    # pull-ups of bits 1 and 0, above the column, in one well tapped beside the vdd spine
     set y_pull [expr {$column_top + 1.3}]
     set strap_y [expr {$y_pull + 2.0}]
     foreach bit {1 0} {
@@ -929,11 +938,12 @@ proc draw_band_bank {} {
         set band_y($bit) $yb
     }
     set strap(2) [expr {$strap_y + 1.2}]
-    apply $rect nwell 0 [expr {$y_pull - 0.9}] [expr {$res_x(0) + 1.45}] [expr {$y_pull + 0.9}]
-    apply $rect nsubstratendiff 0.29 [expr {$y_pull - 0.5}] 0.71 [expr {$y_pull + 0.5}]
-    apply $rect nsubstratencontact 0.415 [expr {$y_pull - 0.4}] 0.585 [expr {$y_pull + 0.4}]
-    apply $rect locali 0.335 [expr {$y_pull - 0.5}] 0.665 [expr {$y_pull + 0.5}]
-    apply $rect viali 0.415 [expr {$y_pull - 0.4}] 0.585 [expr {$y_pull + 0.4}]
+    apply $rect nwell 0.7 [expr {$y_pull - 0.9}] [expr {$res_x(0) + 1.45}] [expr {$y_pull + 0.9}]
+    apply $rect nsubstratendiff 0.9 [expr {$y_pull - 0.5}] 1.32 [expr {$y_pull + 0.5}]
+    apply $rect nsubstratencontact 1.025 [expr {$y_pull - 0.4}] 1.195 [expr {$y_pull + 0.4}]
+    apply $rect locali 0.945 [expr {$y_pull - 0.5}] 1.275 [expr {$y_pull + 0.5}]
+    apply $rect viali 1.025 [expr {$y_pull - 0.4}] 1.195 [expr {$y_pull + 0.4}]
+    apply $rect metal1 [expr {$x_vdd - 0.16}] [expr {$y_pull - 0.5}] 1.32 [expr {$y_pull + 0.5}]
 
     # vdd to the upper end of the bit 2 resistor
     set rail [expr {$strap(2) + 0.7}]
@@ -957,7 +967,6 @@ proc draw_band_bank {} {
     foreach {x low high} $spans {
         apply $rect metal1 [expr {$x - 0.16}] $low [expr {$x + 0.16}] $high
     }
-    apply $rect metal1 [expr {$x_vdd - 0.2}] [expr {$y_pull - 0.5}] [expr {$x_vdd + 0.2}] [expr {$rail + 0.4}]
 
     # rails
     apply $rect metal1 0 0 $width 0.8
@@ -990,6 +999,8 @@ proc draw_phase_buffer {} {
         set [string range $name 13 end] [expr {double([set ::$name])}]
     }
     load phase_buffer -force
+
+    # clear an earlier drawing
     box values -1000um -1000um 1000um 1000um
     select area
     delete
@@ -1021,7 +1032,8 @@ proc draw_phase_buffer {} {
         ::phase_buffer::rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
         ::phase_buffer::rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     }
-    # one kit device with its centre on (x, y), gate contacts above and below
+    # one kit device with its centre on (x, y), gate contacts above and below; gencell
+    # places the bounding box, so the instance is placed again by the cell's own origin
     proc ::phase_buffer::device {name type w l x y} {
         box values 0 0 0 0
         magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf 1 m 1 \
@@ -1034,47 +1046,51 @@ proc draw_phase_buffer {} {
         select clear
     }
 
-    # columns, as offsets from the centre line
-    set half 10.23
+    # columns, as offsets from the centre line; the spacing is at the rule minimum for
+    # these lengths, so a longer device needs its neighbours moved out
+    set half 10.0
     set xc $half
     set ::phase_buffer::xc $xc
     set width [expr {2 * $half}]
     set col_final 1.0
-    set col_drive 2.1
-    set col_chain 3.25
-    set col_latch 4.4
-    set col_out 5.55
-    set col_mirror 6.8
-    set col_diode 8.2
-    set col_dummy 9.56
+    set col_drive 2.04
+    set col_chain 3.15
+    set col_latch 4.26
+    set col_out 5.37
+    set col_mirror 6.595
+    set col_diode 7.945
+    set col_dummy 9.295
     set col_tail [expr {($col_mirror + $col_diode) / 2}]
-    set col_exit $col_drive
+    set col_in 8.1
+    set col_exit 2.2
+    set reach 0.42
+    set ::phase_buffer::reach $reach
 
     # rows, bottom up
     set rail 0.8
     set tail_y [expr {1.65 + $tail_w / 2}]
     set ta_y [expr {$tail_y + $tail_w / 2 + 0.7}]
     set inn_y [expr {$ta_y + 0.6}]
-    set inp_y [expr {$inn_y + 0.6}]
+    set inp_y [expr {$inn_y + 1.3}]
     set n_bot [expr {$inp_y + 1.15}]
     set n_top [expr {$n_bot + max($pair_w, $outn_w, $latch_n_w, $drive_n_w, $final_n_w)}]
-    set bar_y [expr {$n_top + 0.95}]
-    set ya_y [expr {$bar_y + 0.5}]
-    set yb_y [expr {$ya_y + 0.6}]
+    set ya_y [expr {$n_top + 0.5}]
+    set bar_y [expr {$ya_y + 0.45}]
+    set gate_y [expr {$bar_y + 0.55}]
+    set yb_y [expr {$gate_y + 0.55}]
     set p_bot [expr {$yb_y + 0.75}]
     set p_top [expr {$p_bot + $mirror_w}]
     set strap_y0 [expr {$p_bot + max($mirror_w, $outp_w, $latch_p_w, $drive_p_w, $final_p_w) + 0.5}]
     set strap_y1 [expr {$strap_y0 + 0.8}]
-    set res_y1 [expr {$strap_y1 + 0.7 + $res_w / 2}]
-    set res_y2 [expr {$res_y1 + $res_w + 1.0}]
-    set height [expr {$res_y2 + $res_w / 2 + 0.8 + $rail}]
+    set res_y1 [expr {$strap_y1 + 0.45 + $res_w / 2}]
+    set res_y2 [expr {$res_y1 + $res_w + 0.6}]
+    set height [expr {$res_y2 + $res_w / 2 + 0.5 + $rail}]
 
     # source and drain strips sit half a gate plus 0.145 um from the gate
     set sd_pair [expr {$pair_l / 2 + 0.145}]
     set sd_mirror [expr {$mirror_l / 2 + 0.145}]
     set sd_tail [expr {$tail_l / 2 + 0.145}]
     set sd_logic [expr {$logic_l / 2 + 0.145}]
-    set sd_outn [expr {$outn_l / 2 + 0.145}]
     set pad_n [expr {0.19 + 0.085}]
     set pad_p [expr {0.235 + 0.085}]
 
@@ -1113,8 +1129,8 @@ proc draw_phase_buffer {} {
         ::phase_buffer::both xhrpoly $o1 $y0 $o2 $y1
         ::phase_buffer::both xpc $o2 $y0 $o3 $y1
         ::phase_buffer::both mcon [expr {$o0 + 0.2}] [expr {$y0 + 0.08}] [expr {$o1 - 0.2}] [expr {$y1 - 0.08}]
-        ::phase_buffer::both mcon [expr {$o2 + 0.2}] [expr {$y0 + 0.08}] [expr {$o3 - 0.66}] [expr {$y1 - 0.08}]
-        ::phase_buffer::both metal1 [expr {$o2 + 0.1}] [expr {$y0 + 0.02}] [expr {$o3 - 0.6}] [expr {$y1 - 0.02}]
+        ::phase_buffer::both mcon [expr {$o2 + 0.2}] [expr {$y0 + 0.08}] [expr {$col_diode + 0.515}] [expr {$y1 - 0.08}]
+        ::phase_buffer::both metal1 [expr {$o2 + 0.1}] [expr {$y0 + 0.02}] [expr {$col_diode + 0.575}] [expr {$y1 - 0.02}]
     }
     ::phase_buffer::both metal1 $res_in $strap_y0 [expr {$res_in + $head}] [expr {$height - $rail}]
 
@@ -1175,7 +1191,8 @@ proc draw_phase_buffer {} {
         ::phase_buffer::mcon [expr {$xc + $s * $col_strap}] $tg
     }
 
-    # inverters between the rows: nfet under pfet, drain inside, source outside
+    # inverters between the rows: nfet under pfet, drain inside, source outside; the gate
+    # link leans to the source side so that it does not run under the drain link
     proc ::phase_buffer::inverter {s col name_p w_p l_p name_n w_n l_n} {
         upvar 1 p_bot p_bot n_top n_top strap_y0 strap_y0
         set xc $::phase_buffer::xc
@@ -1187,16 +1204,17 @@ proc draw_phase_buffer {} {
         set d0 [expr {min($col - $sd_p, $col - $sd_n) - 0.115}]
         set d1 [expr {max($col - $sd_p, $col - $sd_n) + 0.115}]
         ::phase_buffer::side $s metal1 $d0 $n_top $d1 $p_bot
-        ::phase_buffer::side $s locali [expr {$col - 0.165}] [expr {$n_top + 0.19}] [expr {$col + 0.165}] [expr {$p_bot - 0.235}]
+        ::phase_buffer::side $s locali $col [expr {$n_top + 0.19}] [expr {$col + 0.25}] [expr {$p_bot - 0.235}]
         ::phase_buffer::side $s metal1 [expr {$col + $sd_p - 0.115}] [expr {$p_bot + $w_p}] [expr {$col + $sd_p + 0.115}] $strap_y0
         ::phase_buffer::side $s metal1 [expr {$col + $sd_n - 0.115}] 0 [expr {$col + $sd_n + 0.115}] [expr {$n_top - $w_n}]
     }
     # gate reached from m1 through a short li stub on the source side
     proc ::phase_buffer::stub {s col y} {
         set xc $::phase_buffer::xc
-        ::phase_buffer::side $s locali $col [expr {$y - 0.085}] [expr {$col + 0.45}] [expr {$y + 0.085}]
-        ::phase_buffer::mcon [expr {$xc + $s * ($col + 0.45)}] $y
-        return [expr {$xc + $s * ($col + 0.45)}]
+        set end [expr {$col + $::phase_buffer::reach}]
+        ::phase_buffer::side $s locali $col [expr {$y - 0.085}] $end [expr {$y + 0.085}]
+        ::phase_buffer::mcon [expr {$xc + $s * $end}] $y
+        return [expr {$xc + $s * $end}]
     }
 
     # output inverters, latch, chain input and its dummy
@@ -1217,10 +1235,10 @@ proc draw_phase_buffer {} {
         ::phase_buffer::via [::phase_buffer::stub $s $col_latch [set $other]] [set $other]
     }
 
-    # cross-coupling tracks
+    # cross-coupling tracks, kept apart because ya and yb swing in opposite directions
     foreach s {-1 1} y [list $ya_y $yb_y] {
         ::phase_buffer::rect metal2 [expr {$xc + $s * ($col_latch - $sd_logic + 0.16)}] [expr {$y - 0.16}] \
-            [expr {$xc - $s * ($col_latch + 0.45 + 0.16)}] [expr {$y + 0.16}]
+            [expr {$xc - $s * ($col_latch + $reach + 0.16)}] [expr {$y + 0.16}]
     }
 
     # drive chain, a side
@@ -1232,14 +1250,15 @@ proc draw_phase_buffer {} {
         ::phase_buffer::device Mo5_$k pfet_01v8 $final_p_w $logic_l $x [expr {$p_bot + $final_p_w / 2}]
         ::phase_buffer::device Mo6_$k nfet_01v8 $final_n_w $logic_l $x [expr {$n_top - $final_n_w / 2}]
         ::phase_buffer::rect metal1 [expr {$x + $sd_logic - 0.115}] $n_top [expr {$x + $sd_logic + 0.115}] $p_bot
-        ::phase_buffer::rect locali [expr {$x - 0.165}] [expr {$n_top + 0.19}] [expr {$x + 0.165}] [expr {$p_bot - 0.235}]
+        ::phase_buffer::rect locali [expr {$x - 0.25}] [expr {$n_top + 0.19}] $x [expr {$p_bot - 0.235}]
         ::phase_buffer::rect metal1 [expr {$x - $sd_logic - 0.115}] [expr {$p_bot + $final_p_w}] [expr {$x - $sd_logic + 0.115}] $strap_y0
         ::phase_buffer::rect metal1 [expr {$x - $sd_logic - 0.115}] 0 [expr {$x - $sd_logic + 0.115}] [expr {$n_top - $final_n_w}]
     }
-    set gate_x [expr {$xc - ($final_m - 1) / 2 * $col_final - 0.45}]
-    ::phase_buffer::rect locali $gate_x [expr {$bar_y - 0.085}] [expr {$xc + ($final_m - 1) / 2 * $col_final}] [expr {$bar_y + 0.085}]
-    ::phase_buffer::mcon $gate_x $bar_y
-    ::phase_buffer::rect metal1 [expr {$xc - $col_drive + $sd_logic}] [expr {$bar_y - 0.15}] $gate_x [expr {$bar_y + 0.15}]
+    # gate line above the out bar, to keep the coupling between the two down
+    set gate_x [expr {$xc - ($final_m - 1) / 2 * $col_final - $reach}]
+    ::phase_buffer::rect locali $gate_x [expr {$gate_y - 0.085}] [expr {$xc + ($final_m - 1) / 2 * $col_final}] [expr {$gate_y + 0.085}]
+    ::phase_buffer::mcon $gate_x $gate_y
+    ::phase_buffer::rect metal1 [expr {$xc - $col_drive + $sd_logic}] [expr {$gate_y - 0.15}] $gate_x [expr {$gate_y + 0.15}]
 
     # out, down the free column of the b side
     set exit_x [expr {$xc + $col_exit}]
@@ -1249,11 +1268,13 @@ proc draw_phase_buffer {} {
     ::phase_buffer::via $exit_x 1.2
     ::phase_buffer::rect metal2 [expr {$exit_x - 0.16}] 0 [expr {$exit_x + 0.16}] 1.36
 
-    # inputs: inp on the left, inn on the right, buses crossing under the pairs
+    # inputs: inp on the left, inn on the right, buses crossing under the pairs and held
+    # apart, since inp and inn swing in opposite directions
     foreach s {-1 1} y [list $inp_y $inn_y] {
         set far [expr {$xc + $s * ($col_diode - 0.05)}]
         set near [expr {$xc - $s * ($col_mirror - 0.05)}]
-        ::phase_buffer::rect metal2 [expr {$far - $s * 0.16}] [expr {$y - 0.16}] [expr {$near + $s * 0.16}] [expr {$y + 0.16}]
+        set end [expr {$xc + $s * max($col_diode - 0.05 + 0.16, $col_in + 0.15)}]
+        ::phase_buffer::rect metal2 $end [expr {$y - 0.16}] [expr {$near + $s * 0.16}] [expr {$y + 0.16}]
         foreach x [list $far $near] {
             ::phase_buffer::via $x $y
             ::phase_buffer::rect metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$n_bot - $pad_n}]
@@ -1263,13 +1284,13 @@ proc draw_phase_buffer {} {
     # inp lands on the upper bus, so its vertical runs on below it by three times the
     # bus spacing to give both inputs the same length of wire
     set extra [expr {3 * ($inp_y - $inn_y)}]
-    ::phase_buffer::rect metal2 [expr {$xc - $col_tail - 0.15}] [expr {$inp_y - $extra}] [expr {$xc - $col_tail + 0.15}] $height
-    ::phase_buffer::rect metal2 [expr {$xc + $col_tail - 0.15}] [expr {$inn_y - 0.16}] [expr {$xc + $col_tail + 0.15}] $height
+    ::phase_buffer::rect metal2 [expr {$xc - $col_in - 0.15}] [expr {$inp_y - $extra}] [expr {$xc - $col_in + 0.15}] $height
+    ::phase_buffer::rect metal2 [expr {$xc + $col_in - 0.15}] [expr {$inn_y - 0.16}] [expr {$xc + $col_in + 0.15}] $height
 
     # ports
     set pins [list \
-        inp metal2 [expr {$xc - $col_tail - 0.15}] [expr {$height - 0.5}] [expr {$xc - $col_tail + 0.15}] $height \
-        inn metal2 [expr {$xc + $col_tail - 0.15}] [expr {$height - 0.5}] [expr {$xc + $col_tail + 0.15}] $height \
+        inp metal2 [expr {$xc - $col_in - 0.15}] [expr {$height - 0.5}] [expr {$xc - $col_in + 0.15}] $height \
+        inn metal2 [expr {$xc + $col_in - 0.15}] [expr {$height - 0.5}] [expr {$xc + $col_in + 0.15}] $height \
         out metal2 [expr {$exit_x - 0.16}] 0 [expr {$exit_x + 0.16}] 0.5 \
         vdd metal1 0 [expr {$height - $rail}] $width $height \
         vss metal1 0 0 $width $rail]
