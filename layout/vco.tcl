@@ -60,6 +60,7 @@ set bus_space 1.0
 set bus_margin 1.2
 set strap_w 2.0
 set buffer_gap 0.0
+set stage_column {0 1 3 2}
 
 # sub-cell outlines and pins, cell coordinates in um
 set size(delay_cell) {13.8 19.13}
@@ -136,7 +137,7 @@ proc place {cell name x y {flip ""}} {
 }
 
 proc draw_vco {} {
-  global size pin pin_reach wire_w rail_w row_gap bank_gap bank_sep bus_space bus_margin strap_w buffer_gap
+  global size pin pin_reach wire_w rail_w row_gap bank_gap bank_sep bus_space bus_margin strap_w buffer_gap stage_column
   units microns
   foreach cell {delay_cell band_bank phase_buffer feed_inverter} {
     load $cell
@@ -177,7 +178,7 @@ proc draw_vco {} {
   set bank_left {}
   set bank_right {}
   for {set k 0} {$k < 4} {incr k} {
-    set x [expr {$k * $pitch}]
+    set x [expr {[lindex $stage_column $k] * $pitch}]
     set centre [expr {$x + $pitch / 2.0}]
     set prev [expr {($k + 3) % 4}]
     set delay_x [expr {$centre - $delay_w / 2.0}]
@@ -210,18 +211,20 @@ proc draw_vco {} {
     }
     foreach term {inp inn outp outn} node [concat $inputs s${k}p s${k}n] {
       set px [expr {$delay_x + $pin(delay_cell,$term)}]
-      vline metal2 $px [expr {$bus_y + $wire_w / 2.0}] [expr {$delay_y + $pin_reach}]
+      vline metal2 $px [expr {$track_y($node) + $wire_w / 2.0}] [expr {$delay_y + $pin_reach}]
       via2_at $px [expr {$track_y($node) + $wire_w / 2.0}]
       lappend bus_x $px
+      lappend tap_x($node) $px
     }
 
     # phase buffer inputs up to their tracks
     foreach buffer [list $k [expr {$k + 4}]] first [list s${k}p s${k}n] second [list s${k}n s${k}p] {
       foreach term {inp inn} node [list $first $second] {
         set px $buffer_pin($buffer,$term)
-        vline metal2 $px [expr {$buffer_y + $buffer_h - 0.5}] [expr {$bus_top - $wire_w / 2.0}]
+        vline metal2 $px [expr {$buffer_y + $buffer_h - 0.5}] [expr {$track_y($node) + $wire_w / 2.0}]
         via2_at $px [expr {$track_y($node) + $wire_w / 2.0}]
         lappend bus_x $px
+        lappend tap_x($node) $px
       }
     }
 
@@ -243,17 +246,27 @@ proc draw_vco {} {
     if {$b - $a < 0.9} { error "bus verticals at $a and $b collide" }
   }
 
-  # tracks, shields and node labels
-  set track_x1 [expr {[tcl::mathfunc::min {*}$bus_x] - 0.5}]
-  set track_x2 [expr {[tcl::mathfunc::max {*}$bus_x] + 0.5}]
+  # tracks, shields and node labels; every track is as long as the longest link
+  # needs, the shorter ones running on past their last tap
+  set track_length 0
+  foreach node $nodes {
+    set track_x1($node) [expr {[tcl::mathfunc::min {*}$tap_x($node)] - 0.5}]
+    set track_x2($node) [expr {[tcl::mathfunc::max {*}$tap_x($node)] + 0.5}]
+    set track_length [expr {max($track_length, $track_x2($node) - $track_x1($node))}]
+  }
+  set bus_x2 [expr {[tcl::mathfunc::max {*}$bus_x] + 0.5}]
+  foreach node $nodes {
+    set track_x1($node) [expr {min($track_x1($node), $bus_x2 - $track_length)}]
+    set track_x2($node) [expr {$track_x1($node) + $track_length}]
+  }
   for {set i 0} {$i <= 8} {incr i} {
     set y [expr {$bus_y + $i * $track_pitch}]
     rect metal3 [expr {-2 * $strap_w}] $y [expr {$width + 2 * $strap_w}] [expr {$y + $wire_w}]
   }
   foreach node $nodes {
     set y $track_y($node)
-    rect metal3 $track_x1 $y $track_x2 [expr {$y + $wire_w}]
-    box [um $track_x1] [um $y] [um [expr {$track_x1 + $wire_w}]] [um [expr {$y + $wire_w}]]
+    rect metal3 $track_x1($node) $y $track_x2($node) [expr {$y + $wire_w}]
+    box [um $track_x1($node)] [um $y] [um [expr {$track_x1($node) + $wire_w}]] [um [expr {$y + $wire_w}]]
     label $node c metal3
   }
 
