@@ -305,6 +305,8 @@ proc draw_vco {} {
   foreach {y1 y2} [concat $pin(delay_cell,vbp) $pin(delay_cell,vbn) $pin(delay_cell,shields)] {
     rect metal2 $port_x [expr {$delay_y + $y1}] $delay_end [expr {$delay_y + $y2}]
   }
+  set bank_left [lsort -real $bank_left]
+  set bank_right [lsort -real $bank_right]
   foreach term {b2 b1 b0} {
     lassign $pin(band_bank,$term) y1 y2
     set x1 $port_x
