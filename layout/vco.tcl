@@ -55,12 +55,12 @@ set wire_w 0.3
 set rail_w 0.8
 set row_gap 2.0
 set bank_gap 3.0
-set bank_sep 1.4
-set bus_space 1.0
+set bank_sep 1.4       ;# each bank takes its band straps through a bridge of its own
+set bus_space 1.0      ;# over three times the rule, for less track capacitance
 set bus_margin 1.2
 set strap_w 2.0
 set buffer_gap 0.0
-set stage_column {0 1 3 2}
+set stage_column {0 1 3 2}  ;# folded, so no ring link spans more than two columns
 
 # sub-cell outlines and pins, cell coordinates in um
 set size(delay_cell) {13.8 19.13}
