@@ -65,12 +65,22 @@ test: netlists $(VENV)/done
 # loop bench at ff runs to its limit
 JOBS := $(shell echo $$(( $$(nproc) + 1 )))
 
+# the configurations run side by side, each into its own log, which is printed when
+# all have finished, so that the drawn vco's three osc runs overlap the loop benches
+SIGNOFF_ALL = status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  jobs=$(JOBS); case $$config in */vco.toml) jobs=3;; esac; \
+	  signoff run -j $$jobs $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done
+
 signoff: netlists $(VENV)/done
-	@status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; exit $$status
+	@$(SIGNOFF_ALL); exit $$status
 
 check: netlists $(VENV)/done
 	python3 -m pytest -q tests
-	@status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; \
+	@$(SIGNOFF_ALL); \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # the loop runs in a development configuration, whose rows are all printed on the
