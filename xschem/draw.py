@@ -259,10 +259,10 @@ def pfd_flop():
     s.wire("c", (2030, MID), (2420, MID), (2700, MID))
 
     # q = nor(c, rst)
-    m18 = s.p("M18", 2800, P1, 2, note="nor pull-up, two in series, drives the output stages and the reset nand")
-    m19 = s.p("M19", 2800, P2, 2, note="nor pull-up, reset side")
-    m20 = s.n("M20", 2800, N2, 0.84, note="nor pull-down")
-    m21 = s.n("M21", 3200, N2, 0.84, note="reset clears the output at once")
+    m18 = s.p("M18", 2800, P1, 4, note="nor pull-up, two in series, wide to drive the output buffer and the reset nand")
+    m19 = s.p("M19", 2800, P2, 4, note="nor pull-up, reset side, as wide as its partner")
+    m20 = s.n("M20", 2800, N2, 1.5, note="nor pull-down, sized to the output buffer")
+    m21 = s.n("M21", 3200, N2, 1.5, note="reset clears the output at once, as wide as the pull-down")
     s.tap("vdd", m18["s"], VDD_Y)
     s.tap("vss", m20["s"], VSS_Y)
     s.tap("vss", m21["s"], VSS_Y)
@@ -371,8 +371,8 @@ def pfd_output(s, y0, names, sizes, notes, nets):
     s.wire(outb_i, b[1], c[0])
 
     # weak latch between the two outputs
-    e = inverter(s, latch[0:2], 2400, 0.84, 0.42, out, outb, notes[5], y0=y0)
-    f = inverter(s, latch[2:4], 2400, 0.84, 0.42, outb, out, (notes[5][1], notes[5][1]), y0=u2)
+    e = inverter(s, latch[0:2], 2400, *sizes[5], out, outb, notes[5], y0=y0)
+    f = inverter(s, latch[2:4], 2400, *sizes[5], outb, out, (notes[5][1], notes[5][1]), y0=u2)
     s.wire(out, d[1], e[0])
     s.wire(outb, c[1], f[0])
     s.wire(out, (2420, u2 + 180), (2720, u2 + 180), (2720, y0 + 180), (2380, y0 + 180))
@@ -417,25 +417,30 @@ def pfd(flop, reset):
     pfd_output(
         s, 0,
         (("M57", "M58"), ("M59", "M60"), ("M61", "M62"), ("M63", "M64"), ("M65", "M66"), ("M67", "M68", "M69", "M70")),
-        ((3, 1.5), (1, 1), (8, 4), (3, 1.5), (13, 6.5)),
-        (("buffer between the flop and the up and upb paths", "half the pfet width"),
-         ("always-on pass gate, narrow to slow up to the two-inverter upb path", "pfet half of the pass gate"),
-         ("up driver, about 85 fF of pump gates (m = 1 plus m = 24)", "nfet of the driver"),
-         ("first stage of the upb path, sized to the upb driver", "half the pfet width"),
-         ("upb driver, about 140 fF of pump gates, so wider than the up driver", "nfet of the driver"),
-         ("weak cross-coupled inverter, aligns the up and upb edges", "weak cross-coupled inverter")),
+        ((12, 6), (6, 2.5), (36, 16), (12, 6), (56, 26), (3, 1.5)),
+        (("buffer between the flop and the up and upb paths, a fanout of about four", "half the pfet width"),
+         ("always-on pass gate, the narrow nfet half delays the up rise to the upb fall",
+          "pfet half of the pass gate, wide so that the up fall meets the upb rise"),
+         ("up driver, 265 fF of pump gates at tt (m = 4 plus m = 76)", "nfet of the driver, fall as fast as the rise"),
+         ("first stage of the upb path, a fanout of about five into the upb driver", "half the pfet width"),
+         ("upb driver, 440 fF of pump gates at tt, so wider than the up driver", "nfet of the driver, fall as fast as the rise"),
+         ("weak cross-coupled inverter, about a twelfth of the drivers, aligns the up and upb edges",
+          "weak cross-coupled inverter")),
         ("qu", "up_n", "up_i", "up", "upb_i", "upb"),
     )
     pfd_output(
         s, 1400,
         (("M71", "M72"), ("M73", "M74"), ("M75", "M76"), ("M77", "M78"), ("M79", "M80"), ("M81", "M82", "M83", "M84")),
-        ((3, 1.5), (1.5, 1.5), (8, 4), (2, 1), (5, 4)),
-        (("buffer between the flop and the dn and dnb paths", "half the pfet width"),
-         ("always-on pass gate, matches the first inverter of the dnb path", "pfet half of the pass gate"),
-         ("dn driver, about 95 fF of pump gates (m = 1 plus m = 24)", "nfet of the driver"),
+        ((12, 6), (10, 4), (40, 16), (8, 4), (22, 16), (3, 1.5)),
+        (("buffer between the flop and the dn and dnb paths, a fanout of about four", "half the pfet width"),
+         ("always-on pass gate, the nfet half sets the dn rise against the dnb fall",
+          "pfet half of the pass gate, wide so that the dn fall meets the dnb rise"),
+         ("dn driver, 305 fF of pump gates at tt (m = 4 plus m = 76), the wider pfet sharpens the dn rise",
+          "nfet of the driver, fall as fast as the rise"),
          ("first stage of the dnb path, sized to the dnb driver", "half the pfet width"),
-         ("dnb driver, about 60 fF of pump gates, the narrow pfet slows its rise to meet dn", "nfet of the driver"),
-         ("weak cross-coupled inverter, aligns the dn and dnb edges", "weak cross-coupled inverter")),
+         ("dnb driver, 200 fF of pump gates at tt, the narrow pfet slows its rise to meet dn", "nfet of the driver"),
+         ("weak cross-coupled inverter, about a twelfth of the drivers, aligns the dn and dnb edges",
+          "weak cross-coupled inverter")),
         ("qd", "dn_n", "dn_i", "dn", "dnb_i", "dnb"),
     )
 

@@ -185,48 +185,55 @@ C {devices/lab_pin.sym} 600 1600 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 600 1800 0 0 {name=l10 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 600 920 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 600 1080 0 0 {name=l12 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet3_01v8.sym} 1200 80 0 0 {name=M57 L=0.15 W=3 body=vdd nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1200 80 0 0 {name=M57 L=0.15 W=12 body=vdd nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {buffer between the flop
-and the up and upb paths} 1345 66 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 1200 440 0 0 {name=M58 L=0.15 W=1.5 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+and the up and upb paths,
+a fanout of about four} 1345 66 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1200 440 0 0 {name=M58 L=0.15 W=6 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {half the pfet width} 1345 426 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 1700 160 3 1 {name=M64 L=0.15 W=1 body=vdd nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {pfet half of the pass gate} 1750 90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 1700 320 1 1 {name=M63 L=0.15 W=1 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {always-on pass gate,
-narrow to slow up to the
-two-inverter upb path} 1750 350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1700 160 3 1 {name=M64 L=0.15 W=6 body=vdd nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {pfet half of the pass
+gate, wide so that the up
+fall meets the upb rise} 1750 90 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1700 320 1 1 {name=M63 L=0.15 W=2.5 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {always-on pass gate, the
+narrow nfet half delays
+the up rise to the upb
+fall} 1750 350 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1700 110 0 0 {name=l13 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1700 370 0 0 {name=l14 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet3_01v8.sym} 2000 80 0 0 {name=M65 L=0.15 W=8 body=vdd nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {up driver, about 85 fF of
-pump gates (m = 1 plus m =
-24)} 2145 66 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 2000 440 0 0 {name=M66 L=0.15 W=4 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {nfet of the driver} 2145 426 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 1600 720 0 0 {name=M59 L=0.15 W=3 body=vdd nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 2000 80 0 0 {name=M65 L=0.15 W=36 body=vdd nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {up driver, 265 fF of pump
+gates at tt (m = 4 plus m
+= 76)} 2145 66 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 2000 440 0 0 {name=M66 L=0.15 W=16 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {nfet of the driver, fall
+as fast as the rise} 2145 426 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1600 720 0 0 {name=M59 L=0.15 W=12 body=vdd nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {first stage of the upb
-path, sized to the upb
-driver} 1745 706 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 1600 1080 0 0 {name=M60 L=0.15 W=1.5 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+path, a fanout of about
+five into the upb driver} 1745 706 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1600 1080 0 0 {name=M60 L=0.15 W=6 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {half the pfet width} 1745 1066 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 2000 720 0 0 {name=M61 L=0.15 W=13 body=vdd nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {upb driver, about 140 fF
-of pump gates, so wider
-than the up driver} 2145 706 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 2000 1080 0 0 {name=M62 L=0.15 W=6.5 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {nfet of the driver} 2145 1066 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 2400 80 0 0 {name=M67 L=0.15 W=0.84 body=vdd nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 2000 720 0 0 {name=M61 L=0.15 W=56 body=vdd nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {upb driver, 440 fF of pump
+gates at tt, so wider than
+the up driver} 2145 706 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 2000 1080 0 0 {name=M62 L=0.15 W=26 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {nfet of the driver, fall
+as fast as the rise} 2145 1066 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 2400 80 0 0 {name=M67 L=0.15 W=3 body=vdd nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {weak cross-coupled
-inverter, aligns the up
-and upb edges} 2545 66 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 2400 440 0 0 {name=M68 L=0.15 W=0.42 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+inverter, about a twelfth
+of the drivers, aligns the
+up and upb edges} 2545 66 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 2400 440 0 0 {name=M68 L=0.15 W=1.5 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {weak cross-coupled
 inverter} 2545 426 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 2400 720 0 0 {name=M69 L=0.15 W=0.84 body=vdd nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 2400 720 0 0 {name=M69 L=0.15 W=3 body=vdd nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {weak cross-coupled
 inverter} 2545 706 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 2400 1080 0 0 {name=M70 L=0.15 W=0.42 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 2400 1080 0 0 {name=M70 L=0.15 W=1.5 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {weak cross-coupled
 inverter} 2545 1066 0 0 0.15 0.15 {}
 C {devices/opin.sym} 2900 180 0 0 {name=p3 lab=up}
@@ -235,49 +242,55 @@ C {devices/lab_pin.sym} 1120 0 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1120 520 0 0 {name=l16 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1120 640 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1120 1160 0 0 {name=l18 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet3_01v8.sym} 1200 1480 0 0 {name=M71 L=0.15 W=3 body=vdd nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1200 1480 0 0 {name=M71 L=0.15 W=12 body=vdd nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {buffer between the flop
-and the dn and dnb paths} 1345 1466 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 1200 1840 0 0 {name=M72 L=0.15 W=1.5 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+and the dn and dnb paths,
+a fanout of about four} 1345 1466 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1200 1840 0 0 {name=M72 L=0.15 W=6 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {half the pfet width} 1345 1826 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 1700 1560 3 1 {name=M78 L=0.15 W=1.5 body=vdd nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {pfet half of the pass gate} 1750 1490 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 1700 1720 1 1 {name=M77 L=0.15 W=1.5 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {always-on pass gate,
-matches the first inverter
-of the dnb path} 1750 1750 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1700 1560 3 1 {name=M78 L=0.15 W=10 body=vdd nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {pfet half of the pass
+gate, wide so that the dn
+fall meets the dnb rise} 1750 1490 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1700 1720 1 1 {name=M77 L=0.15 W=4 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {always-on pass gate, the
+nfet half sets the dn rise
+against the dnb fall} 1750 1750 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1700 1510 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1700 1770 0 0 {name=l20 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet3_01v8.sym} 2000 1480 0 0 {name=M79 L=0.15 W=8 body=vdd nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {dn driver, about 95 fF of
-pump gates (m = 1 plus m =
-24)} 2145 1466 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 2000 1840 0 0 {name=M80 L=0.15 W=4 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {nfet of the driver} 2145 1826 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 1600 2120 0 0 {name=M73 L=0.15 W=2 body=vdd nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 2000 1480 0 0 {name=M79 L=0.15 W=40 body=vdd nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {dn driver, 305 fF of pump
+gates at tt (m = 4 plus m
+= 76), the wider pfet
+sharpens the dn rise} 2145 1466 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 2000 1840 0 0 {name=M80 L=0.15 W=16 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {nfet of the driver, fall
+as fast as the rise} 2145 1826 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1600 2120 0 0 {name=M73 L=0.15 W=8 body=vdd nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {first stage of the dnb
 path, sized to the dnb
 driver} 1745 2106 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 1600 2480 0 0 {name=M74 L=0.15 W=1 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1600 2480 0 0 {name=M74 L=0.15 W=4 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {half the pfet width} 1745 2466 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 2000 2120 0 0 {name=M75 L=0.15 W=5 body=vdd nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {dnb driver, about 60 fF of
-pump gates, the narrow
+C {sky130_fd_pr/pfet3_01v8.sym} 2000 2120 0 0 {name=M75 L=0.15 W=22 body=vdd nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {dnb driver, 200 fF of pump
+gates at tt, the narrow
 pfet slows its rise to
 meet dn} 2145 2106 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 2000 2480 0 0 {name=M76 L=0.15 W=4 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 2000 2480 0 0 {name=M76 L=0.15 W=16 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {nfet of the driver} 2145 2466 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 2400 1480 0 0 {name=M81 L=0.15 W=0.84 body=vdd nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 2400 1480 0 0 {name=M81 L=0.15 W=3 body=vdd nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {weak cross-coupled
-inverter, aligns the dn
-and dnb edges} 2545 1466 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 2400 1840 0 0 {name=M82 L=0.15 W=0.42 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+inverter, about a twelfth
+of the drivers, aligns the
+dn and dnb edges} 2545 1466 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 2400 1840 0 0 {name=M82 L=0.15 W=1.5 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {weak cross-coupled
 inverter} 2545 1826 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 2400 2120 0 0 {name=M83 L=0.15 W=0.84 body=vdd nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 2400 2120 0 0 {name=M83 L=0.15 W=3 body=vdd nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {weak cross-coupled
 inverter} 2545 2106 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 2400 2480 0 0 {name=M84 L=0.15 W=0.42 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 2400 2480 0 0 {name=M84 L=0.15 W=1.5 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {weak cross-coupled
 inverter} 2545 2466 0 0 0.15 0.15 {}
 C {devices/opin.sym} 2900 1580 0 0 {name=p5 lab=dn}
