@@ -259,10 +259,10 @@ def pfd_flop():
     s.wire("c", (2030, MID), (2420, MID), (2700, MID))
 
     # q = nor(c, rst)
-    m18 = s.p("M18", 2800, P1, 4, note="nor pull-up, two in series, wide to drive the output buffer and the reset nand")
-    m19 = s.p("M19", 2800, P2, 4, note="nor pull-up, reset side, as wide as its partner")
-    m20 = s.n("M20", 2800, N2, 1.5, note="nor pull-down, sized to the output buffer")
-    m21 = s.n("M21", 3200, N2, 1.5, note="reset clears the output at once, as wide as the pull-down")
+    m18 = s.p("M18", 2800, P1, 2, note="nor pull-up, two in series, drives the output stages and the reset nand")
+    m19 = s.p("M19", 2800, P2, 2, note="nor pull-up, reset side")
+    m20 = s.n("M20", 2800, N2, 0.84, note="nor pull-down")
+    m21 = s.n("M21", 3200, N2, 0.84, note="reset clears the output at once")
     s.tap("vdd", m18["s"], VDD_Y)
     s.tap("vss", m20["s"], VSS_Y)
     s.tap("vss", m21["s"], VSS_Y)
@@ -343,47 +343,55 @@ def pfd_reset():
 def pfd_output(s, y0, names, sizes, notes, nets):
     """One output pair: the true output through an always-on pass gate, the
     complement through two inverters, and a weak latch between them."""
-    q, n, i, out, outb_i, outb = nets
-    buf, first, driver_b, passgate, driver, latch = names
+    q, pre, q_late, n, i, out, outb_i, outb = nets
+    pre_names, buf, first, driver_b, passgate, driver, latch = names
+    pre_sizes, buf_size, pg_size, driver_size, first_size, driver_b_size, latch_size = sizes
+    pre_notes, buf_note, pg_notes, driver_notes, first_notes, driver_b_notes, latch_notes = notes
     u2 = y0 + 640
 
-    a = inverter(s, buf, 1200, *sizes[0], q, n, notes[0], y0=y0)
-    s.wire(q, (720, y0 + MID), a[0])
+    # taper from the flop
+    p1 = inverter(s, pre_names[0:2], 1200, *pre_sizes[0], q, pre, pre_notes[0], y0=y0)
+    p2 = inverter(s, pre_names[2:4], 1600, *pre_sizes[1], pre, q_late, pre_notes[1], y0=y0)
+    s.wire(q, (720, y0 + MID), p1[0])
+    s.wire(pre, p1[1], p2[0])
+
+    a = inverter(s, buf, 2000, *buf_size, q_late, n, buf_note, y0=y0)
+    s.wire(q_late, p2[1], a[0])
 
     # pass gate, on at all times
-    pg_p = s.p(passgate[1], 1700, y0 + 160, sizes[1][0], rot=3, flip=1, note=notes[1][1], note_at=(1750, y0 + 90))
-    pg_n = s.n(passgate[0], 1700, y0 + 320, sizes[1][1], rot=1, flip=1, note=notes[1][0], note_at=(1750, y0 + 350))
+    pg_p = s.p(passgate[1], 2500, y0 + 160, pg_size[0], rot=3, flip=1, note=pg_notes[1], note_at=(2550, y0 + 90))
+    pg_n = s.n(passgate[0], 2500, y0 + 320, pg_size[1], rot=1, flip=1, note=pg_notes[0], note_at=(2550, y0 + 350))
     s.wire(n, pg_p["s"], pg_n["s"])
     s.wire(i, pg_p["d"], pg_n["d"])
-    s.wire("vss", pg_p["g"], (1700, y0 + 110))
-    s.label(1700, y0 + 110, "vss")
-    s.wire("vdd", pg_n["g"], (1700, y0 + 370))
-    s.label(1700, y0 + 370, "vdd")
-    s.wire(n, (1220, y0 + 240), (1670, y0 + 240))
+    s.wire("vss", pg_p["g"], (2500, y0 + 110))
+    s.label(2500, y0 + 110, "vss")
+    s.wire("vdd", pg_n["g"], (2500, y0 + 370))
+    s.label(2500, y0 + 370, "vdd")
+    s.wire(n, (2020, y0 + 240), (2470, y0 + 240))
 
-    d = inverter(s, driver, 2000, *sizes[2], i, out, notes[2], y0=y0)
-    s.wire(i, (1730, y0 + 240), (1980, y0 + 240))
+    d = inverter(s, driver, 2800, *driver_size, i, out, driver_notes, y0=y0)
+    s.wire(i, (2530, y0 + 240), (2780, y0 + 240))
 
     # complement path
-    b = inverter(s, first, 1600, *sizes[3], n, outb_i, notes[3], y0=u2)
-    c = inverter(s, driver_b, 2000, *sizes[4], outb_i, outb, notes[4], y0=u2)
-    s.wire(n, (1500, y0 + 240), (1500, u2 + MID), b[0])
+    b = inverter(s, first, 2400, *first_size, n, outb_i, first_notes, y0=u2)
+    c = inverter(s, driver_b, 2800, *driver_b_size, outb_i, outb, driver_b_notes, y0=u2)
+    s.wire(n, (2300, y0 + 240), (2300, u2 + MID), b[0])
     s.wire(outb_i, b[1], c[0])
 
     # weak latch between the two outputs
-    e = inverter(s, latch[0:2], 2400, *sizes[5], out, outb, notes[5], y0=y0)
-    f = inverter(s, latch[2:4], 2400, *sizes[5], outb, out, (notes[5][1], notes[5][1]), y0=u2)
+    e = inverter(s, latch[0:2], 3200, *latch_size, out, outb, latch_notes, y0=y0)
+    f = inverter(s, latch[2:4], 3200, *latch_size, outb, out, (latch_notes[1], latch_notes[1]), y0=u2)
     s.wire(out, d[1], e[0])
     s.wire(outb, c[1], f[0])
-    s.wire(out, (2420, u2 + 180), (2720, u2 + 180), (2720, y0 + 180), (2380, y0 + 180))
-    s.wire(outb, (2420, y0 + 340), (2780, y0 + 340), (2780, u2 + 320), (2380, u2 + 320))
-    s.wire(out, (2720, y0 + 180), (2900, y0 + 180))
-    s.port("opin", 2900, y0 + 180, out)
-    s.wire(outb, (2780, u2 + 320), (2900, u2 + 320))
-    s.port("opin", 2900, u2 + 320, outb)
+    s.wire(out, (3220, u2 + 180), (3520, u2 + 180), (3520, y0 + 180), (3180, y0 + 180))
+    s.wire(outb, (3220, y0 + 340), (3580, y0 + 340), (3580, u2 + 320), (3180, u2 + 320))
+    s.wire(out, (3520, y0 + 180), (3700, y0 + 180))
+    s.port("opin", 3700, y0 + 180, out)
+    s.wire(outb, (3580, u2 + 320), (3700, u2 + 320))
+    s.port("opin", 3700, u2 + 320, outb)
 
     for y in (y0, u2):
-        taps = [1620, 2020, 2420] if y == u2 else [1220, 2020, 2420]
+        taps = [2420, 2820, 3220] if y == u2 else [1220, 1620, 2020, 2820, 3220]
         s.rail("vdd", y + VDD_Y, taps, x_from=1120)
         s.rail("vss", y + VSS_Y, taps, x_from=1120)
         s.label(1120, y + VDD_Y, "vdd")
@@ -416,9 +424,13 @@ def pfd(flop, reset):
 
     pfd_output(
         s, 0,
-        (("M57", "M58"), ("M59", "M60"), ("M61", "M62"), ("M63", "M64"), ("M65", "M66"), ("M67", "M68", "M69", "M70")),
-        ((12, 6), (6, 2.5), (36, 16), (12, 6), (56, 26), (3, 1.5)),
-        (("buffer between the flop and the up and upb paths, a fanout of about four", "half the pfet width"),
+        (("M85", "M86", "M87", "M88"), ("M57", "M58"), ("M59", "M60"), ("M61", "M62"), ("M63", "M64"), ("M65", "M66"),
+         ("M67", "M68", "M69", "M70")),
+        (((3, 1.5), (8, 4)), (20, 10), (6, 2.5), (36, 16), (12, 6), (56, 26), (3, 1.5)),
+        ((("first inverter after the flop, kept small because a heavier flop output delays the reset "
+           "and widens the window in which an edge is lost", "half the pfet width"),
+          ("second inverter, a fanout of under three", "half the pfet width")),
+         ("buffer into the up and upb paths, a fanout of under three", "half the pfet width"),
          ("always-on pass gate, the narrow nfet half delays the up rise to the upb fall",
           "pfet half of the pass gate, wide so that the up fall meets the upb rise"),
          ("up driver, 265 fF of pump gates at tt (m = 4 plus m = 76)", "nfet of the driver, fall as fast as the rise"),
@@ -426,22 +438,26 @@ def pfd(flop, reset):
          ("upb driver, 440 fF of pump gates at tt, so wider than the up driver", "nfet of the driver, fall as fast as the rise"),
          ("weak cross-coupled inverter, about a twelfth of the drivers, aligns the up and upb edges",
           "weak cross-coupled inverter")),
-        ("qu", "up_n", "up_i", "up", "upb_i", "upb"),
+        ("qu", "up_pre", "up_late", "up_n", "up_i", "up", "upb_i", "upb"),
     )
     pfd_output(
         s, 1400,
-        (("M71", "M72"), ("M73", "M74"), ("M75", "M76"), ("M77", "M78"), ("M79", "M80"), ("M81", "M82", "M83", "M84")),
-        ((12, 6), (10, 4), (40, 16), (8, 4), (22, 16), (3, 1.5)),
-        (("buffer between the flop and the dn and dnb paths, a fanout of about four", "half the pfet width"),
+        (("M89", "M90", "M91", "M92"), ("M71", "M72"), ("M73", "M74"), ("M75", "M76"), ("M77", "M78"), ("M79", "M80"),
+         ("M81", "M82", "M83", "M84")),
+        (((3, 1.5), (8, 4)), (20, 10), (10, 4), (40, 16), (8, 4), (22, 16), (3, 1.5)),
+        ((("first inverter after the flop, kept small because a heavier flop output delays the reset "
+           "and widens the window in which an edge is lost", "half the pfet width"),
+          ("second inverter, a fanout of under three", "half the pfet width")),
+         ("buffer into the dn and dnb paths, a fanout of under three", "half the pfet width"),
          ("always-on pass gate, the nfet half sets the dn rise against the dnb fall",
           "pfet half of the pass gate, wide so that the dn fall meets the dnb rise"),
          ("dn driver, 305 fF of pump gates at tt (m = 4 plus m = 76), the wider pfet sharpens the dn rise",
           "nfet of the driver, fall as fast as the rise"),
-         ("first stage of the dnb path, sized to the dnb driver", "half the pfet width"),
+         ("first stage of the dnb path, a fanout of about three into the dnb driver", "half the pfet width"),
          ("dnb driver, 200 fF of pump gates at tt, the narrow pfet slows its rise to meet dn", "nfet of the driver"),
          ("weak cross-coupled inverter, about a twelfth of the drivers, aligns the dn and dnb edges",
           "weak cross-coupled inverter")),
-        ("qd", "dn_n", "dn_i", "dn", "dnb_i", "dnb"),
+        ("qd", "dn_pre", "dn_late", "dn_n", "dn_i", "dn", "dnb_i", "dnb"),
     )
 
     s.port("iopin", 300, -100, "vdd", flip=1)

@@ -145,21 +145,17 @@ C {sky130_fd_pr/nfet3_01v8.sym} 2400 440 0 0 {name=M17 L=0.15 W=0.42 body=vss nf
 T {slave keeper nfet, minimum} 2545 426 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2380 200 0 0 {name=l9 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 2380 320 0 0 {name=l10 sig_type=std_logic lab=inb}
-C {sky130_fd_pr/pfet3_01v8.sym} 2800 80 0 0 {name=M18 L=0.15 W=4 body=vdd nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 2800 80 0 0 {name=M18 L=0.15 W=2 body=vdd nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {nor pull-up, two in
-series, wide to drive the
-output buffer and the
-reset nand} 2945 66 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 2800 200 0 0 {name=M19 L=0.15 W=4 body=vdd nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {nor pull-up, reset side,
-as wide as its partner} 2945 186 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 2800 440 0 0 {name=M20 L=0.15 W=1.5 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {nor pull-down, sized to
-the output buffer} 2945 426 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 3200 440 0 0 {name=M21 L=0.15 W=1.5 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+series, drives the output
+stages and the reset nand} 2945 66 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 2800 200 0 0 {name=M19 L=0.15 W=2 body=vdd nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {nor pull-up, reset side} 2945 186 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 2800 440 0 0 {name=M20 L=0.15 W=0.84 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {nor pull-down} 2945 426 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 3200 440 0 0 {name=M21 L=0.15 W=0.84 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {reset clears the output at
-once, as wide as the pull-
-down} 3345 426 0 0 0.15 0.15 {}
+once} 3345 426 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2780 200 0 0 {name=l11 sig_type=std_logic lab=rst}
 C {devices/lab_pin.sym} 3180 440 0 0 {name=l12 sig_type=std_logic lab=rst}
 C {devices/opin.sym} 3400 300 0 0 {name=p2 lab=q}
