@@ -516,3 +516,86 @@ Low frequency guesses in the osc bench
    The osc bench guessed each point's frequency from a fixed table, up to 3.3
    times too low at the gain points, so those transients ran that many more
    periods. The guesses now come from the bands already measured.
+
+Pfd drive
+---------
+
+Drivers sized for the first loop's pumps
+   The pfd bench loaded up, upb, dn and dnb with pumps of m = 1 and m = 24,
+   the first loop's multipliers, so the output drivers were sized for 85 to
+   140 fF. With the loop's own pumps (m = 4 and m = 76, read from
+   spice/pumps.inc) the load is 265 fF on up, 439 on upb, 305 on dn and 198 on
+   dnb at tt. Up then peaked at 0.90 V, up and dn never crossed vdd/2 with ref
+   and fb coincident at tt and ff, and the shortest pulse at ss was 95 ps
+   against 150 ps. The output stages are now tapered drivers sized for the
+   measured load (pfd bench, schematic, 210 to 368 ps over tt, ss and ff).
+
+Reset delayed by the new drivers
+   The first resized drivers loaded the flop outputs directly, which delayed
+   the reset by 140 ps at ss. The bench's first ref edge, 1 ns after its last
+   start-up edge, then arrived during the reset and was lost, and the gain
+   sign read -1. Two small inverters between each flop and its driver keep
+   the flop's old load and reset timing.
+
+Layout
+------
+
+Cell saved under its path
+   ``save build/layout/vco`` renamed the cell to its path, and the sign-off
+   check found no cell vco in the GDS. The script now changes into
+   build/layout and saves each cell by name.
+
+Stale cells read back
+   A second build read band_bank.mag from the first, which named the kit's
+   generated devices that were never saved, and ``gds write`` stopped with
+   "Failure to read entire subtree". Reloading the top cell also doubled
+   every top-level shape with a small offset (met3.2). The script deletes
+   build/layout/*.mag first, and every procedure clears its cell after
+   loading it.
+
+Placement in the wrong units
+   The merged sub-cell procedures place devices by box values in the
+   internal grid, and a global ``units microns`` in the top procedure moved
+   them (diff/tap.9, diff/tap.11, met1.2, met1.6 in the feed inverter, via2
+   and via3 overlaps in the banks). Microns are set only while the top reads
+   the cells' outlines.
+
+Integer sizes in Tcl
+   Sizes written as 1 and 3 were integers, so W/2 gave 0 and the phase
+   buffer's resistor heads were drawn with no height (84 errors in Magic).
+   Every size is converted to a real number first.
+
+Minimum metal1 area at unused contacts
+   The kit's cells leave unused gate contacts of the loads and pull-ups below
+   the metal1 minimum area (met1.6, 0.067 um2). They are padded to 0.09 um2
+   or more.
+
+Guard rings and wells too close
+   The feed inverter's two guard rings overlapped at a 1.2 um device spacing,
+   its nwell covered the nfet's p-tap, and LVS found vdd shorted to vss. The
+   nwell follows the pfet's own outline and the gap is 2.2 um. Band banks
+   placed face to face 1.0 um apart broke nwell.2a, so the pull-up nwell moved
+   0.7 um in from the cell edge and the banks stand 1.4 um apart.
+
+Buffers that did not abut
+   The phase buffer's dummy diffusion was 0.13 um from the cell edge, so two
+   buffers side by side broke the diffusion spacing (difftap.3). It is now
+   0.165 um from the edge.
+
+Band strap shorted to vdd
+   The band bank's vdd rail overlapped the gate wire of the b2 pull-up, and
+   LVS merged b2 with vdd. The rail sits above the top strap.
+
+Ring nodes merged at the bus
+   After the buffer pins moved, two bus verticals came too close, met2.2 and
+   met3.2 failed and LVS merged two ring nodes. The script stops with an
+   error when two verticals come within 0.9 um.
+
+Band 0 under 800 MHz at ss
+   The first vco layout ran the ring bus across the whole row, which put
+   about 93 fF on every ring node, and band 0 reached only 776 MHz at the
+   fast edge at ss (osc bench, extracted). The stages are placed in the
+   column order 0 1 3 2, so no ring link spans more than two columns, the
+   tracks are cut to the longest link and every vertical stops at its own
+   track. Each node now carries 76.4 to 76.9 fF and band 0 reaches 865 MHz
+   at ss.
