@@ -1,5 +1,4 @@
 osc: ring frequency, gain and response to vbp in every band
-.include $ROOT/spice/vco.sp
 .include $ROOT/benches/window.inc
 
 .param dv = {win_mid}

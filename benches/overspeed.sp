@@ -1,5 +1,4 @@
 overspeed: divider count with the ring at its fastest
-.include $ROOT/spice/vco.sp
 .include $ROOT/spice/divider.sp
 
 * the pump bench states no lower compliance for vctrl, so 0.25 V is taken as the lowest level the pumps reach

@@ -1,5 +1,4 @@
 phases: eight phase outputs near 800 MHz, spacing and duty cycle
-.include $ROOT/spice/vco.sp
 .include $ROOT/benches/window.inc
 
 .param vprobe = {(win_slow + win_mid) / 2}

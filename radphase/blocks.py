@@ -106,6 +106,63 @@ def read_values(text, names):
     return out
 
 
+def netlist_lines(path):
+    """Lines of a SPICE netlist with continuations joined, comments and blank lines dropped."""
+    lines = []
+    with open(path) as handle:
+        for raw in handle:
+            line = re.split(r"\s[$;]", raw)[0].strip()
+            if not line or line.startswith("*"):
+                continue
+            if line.startswith("+"):
+                if not lines:
+                    raise BenchError(f"{path} begins with a continuation line")
+                lines[-1] += " " + line[1:].strip()
+            else:
+                lines.append(line)
+    return lines
+
+
+VCO_PORTS = "vbp vbn b2 b1 b0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div_in vdd vss".split()
+
+
+def vco_body(netlist):
+    """Lines inside the vco subcircuit of a netlist, hierarchical (schematic) or flat (extracted)."""
+    lines, inside, found = [], False, False
+    for line in netlist_lines(netlist):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and inside:
+            raise BenchError(f"{netlist}: a subcircuit is defined inside vco")
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == "vco":
+            if [word.lower() for word in words[2:]] != VCO_PORTS:
+                raise BenchError(f"{netlist}: vco ports changed to {' '.join(words[2:])}")
+            inside = found = True
+        elif keyword == ".ends" and inside:
+            inside = False
+        elif inside:
+            lines.append(line)
+    if not found:
+        raise BenchError(f"{netlist} holds no vco subcircuit")
+    if inside:
+        raise BenchError(f"{netlist}: the vco subcircuit has no .ends")
+    return lines
+
+
+def vco_hash_nodes(netlist):
+    """Nets of the vco whose names hold '#', as an extraction names nets without a label.
+
+    ngspice's wrnodev leaves such nodes out of a saved state, so a run restarted
+    from it would start them at 0 V.
+    """
+    nodes = set()
+    for line in vco_body(netlist):
+        if line.startswith("."):
+            continue
+        nodes.update(word for word in line.split()[1:] if "#" in word and "=" not in word)
+    return sorted(nodes)
+
+
 def includes(*files):
     return "".join(f".include {os.path.join(ROOT, path)}\n" for path in files)
 
@@ -153,7 +210,7 @@ def ring_start(vdd, vctrl, prefix="xvco."):
 
 def oscillator_fixture(corner, prop_pump=None, start=None):
     lines = [
-        includes("spice/vco.sp", "spice/divider.sp"),
+        includes("spice/divider.sp"),
         f".param vdd={corner.vdd}",
         "vsupply vdd 0 {vdd}",
         "vctrl vctrl 0 0.9",
@@ -539,7 +596,7 @@ echo "c1 = $&c1"
 
 def ring_loads(corner, op):
     """Small-signal capacitance of the vco's vbp and vbn inputs at the operating point."""
-    body = f"""{includes("spice/vco.sp", "spice/divider.sp")}
+    body = f"""{includes("spice/divider.sp")}
 .param vdd={corner.vdd}
 vsupply vdd 0 {{vdd}}
 vctrl vctrl 0 {op.vctrl:.5f}

@@ -286,8 +286,9 @@ def transistor_deck(corner, band, vctrl, stop, waves, reference=None, pump_en=0,
         # unbalanced start, so the ring never rests at its balanced point
         start = [f".ic v(xpll.vctrl)={vctrl:.6f} v(xpll.xvco.s0p)={corner.vdd:.3f} v(xpll.xvco.s0n)={vctrl:.5f}"]
         tran = f"tran {step:.3e} {stop:.4e} 0 {step:.3e}"
+    hidden = [f"xpll.xvco.{node}" for node in blocks.vco_hash_nodes(corner.netlist)] if save else []
     lines = [
-        includes("spice/vco.sp", "spice/divider.sp", "spice/pll.sp"),
+        includes("spice/divider.sp", "spice/pll.sp"),
         f".param vdd={corner.vdd}",
         "vsupply vdd 0 {vdd}",
         *(reference or ["vref ref_source 0 0", "rref ref_source ref 50"]),
@@ -299,12 +300,15 @@ def transistor_deck(corner, band, vctrl, stop, waves, reference=None, pump_en=0,
         ".options method=trap",
         ".control",
         "set num_threads=1",
-        f"save {vectors}",
+        f"save {vectors}" + "".join(f" v({node})" for node in hidden),
         tran,
         f"wrdata {waves} {vectors}",
         *([f"wrnodev {save}"] if save else []),
-        ".endc",
     ]
+    # wrnodev leaves out nets named with '#', so their last values are added by hand
+    for node in hidden:
+        lines += [f"let last = v({node})[length(time) - 1]", f'echo ".ic v({node}) = $&last" >> {save}']
+    lines.append(".endc")
     return "\n".join(lines) + "\n"
 
 

@@ -21,7 +21,7 @@ import sys
 import numpy as np
 
 from radphase import measure, model
-from radphase.blocks import ROOT, BenchError, includes, read_values, run_ngspice
+from radphase.blocks import ROOT, BenchError, includes, read_values, run_ngspice, vco_body
 
 JITTER_BAND = (10e3, 25e6)
 ACCUMULATED_CYCLES = 200
@@ -295,29 +295,13 @@ def supply_jitter(sensitivity, loop, f0, ripple_pp=RIPPLE_PP, band=RIPPLE_BAND, 
 
 # decks
 
-def vco_lines():
-    """The vco's body at top level, so that the ring nodes can be driven and probed."""
-    path = os.path.join(ROOT, "spice", "vco.sp")
-    ports = "vbp vbn b2 b1 b0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div_in vdd vss".split()
-    lines, extra, inside, found = [], [], False, False
-    with open(path) as handle:
-        for line in handle:
-            words = line.split()
-            if not words or words[0].startswith("*"):
-                continue
-            if words[0].lower() == ".include":
-                extra.append(f".include {os.path.join(ROOT, 'spice', words[1])}")
-            elif words[0].lower() == ".subckt" and words[1] == "vco":
-                if words[2:] != ports:
-                    raise BenchError(f"{path}: vco ports changed to {' '.join(words[2:])}")
-                inside = found = True
-            elif words[0].lower() == ".ends":
-                inside = False
-            elif inside:
-                lines.append(re.sub(r"\bvss\b", "0", line.strip()))
-    if not found:
-        raise BenchError(f"{path} holds no vco subcircuit")
-    return extra + lines
+def vco_lines(netlist):
+    """The vco's body at top level, so that the ring nodes can be driven and probed.
+
+    The body is taken from the netlist that signoff gives, which every deck also
+    includes, so the subcircuits of a schematic vco stay defined.
+    """
+    return [re.sub(r"(?<![\w.#])vss(?![\w.#])", "0", line, flags=re.IGNORECASE) for line in vco_body(netlist)]
 
 
 def band_sources(corner, band):
@@ -332,7 +316,7 @@ def oscillator(corner, band, vctrl, bias=True):
     ring, and it would cost a third of the run time.
     """
     lines = [
-        *vco_lines(),
+        *vco_lines(corner.netlist),
         f".param vdd={corner.vdd}",
         "vsupply vdd 0 {vdd}",
         f"vctrl vctrl 0 {vctrl:.6f}",
@@ -670,7 +654,7 @@ def pump_noise(corner, vctrl):
 def bias_noise(corner, band, vctrl, k_vbp, k_vbn):
     """Frequency noise (Hz^2/Hz) that the bias generator's noise on vbp and vbn gives the ring."""
     lines = [
-        includes("spice/vco.sp", "spice/divider.sp"),
+        includes("spice/divider.sp"),
         f".param vdd={corner.vdd}",
         "vsupply vdd 0 {vdd}",
         "ven en 0 {vdd}",

@@ -90,9 +90,13 @@ def test_deck_from_a_state_skips_the_operating_point_and_saves_what_is_read():
     written = next(line for line in lines if line.startswith("wrdata ")).split()[2:]
     assert lines[save].split()[1:] == written
 
+    corner.netlist = "tests/cases/vco_flat.spice"
     cold = loopbench.transistor_deck(corner, 2, 0.9032, 100e-9, "free.txt", save="state.ic").splitlines()
     assert not next(line for line in cold if line.startswith("tran ")).endswith("uic")
     assert "wrnodev state.ic" in cold
+    # the unlabelled net that wrnodev leaves out is saved and added by hand
+    assert next(line for line in cold if line.startswith("save ")).endswith(" v(xpll.xvco.a_120_n48#)")
+    assert cold.index('echo ".ic v(xpll.xvco.a_120_n48#) = $&last" >> state.ic') > cold.index("wrnodev state.ic")
 
 
 def test_full_run_lasts_until_the_model_settles_and_then_the_lock_window():

@@ -313,3 +313,25 @@ def test_measured_spectrum_is_interpolated_in_log_log_and_held_at_its_ends():
 def test_silent_node_fails():
     with pytest.raises(BenchError):
         noise.effective_gammas(np.cos, lambda x: 0 * x, lambda x: 0 * x)
+
+
+def test_vco_body_comes_from_a_flat_netlist_with_vss_as_ground():
+    lines = noise.vco_lines("tests/cases/vco_flat.spice")
+    assert lines[0] == ("X0 s0p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt ad=0.87 pd=6.58 as=0.87 ps=6.58 "
+                        "w=3 l=0.35")
+    assert lines[1].split()[1:5] == ["a_120_n48#", "s3n", "xring_xd0_tail", "0"]
+    assert "comment" not in lines[1]
+    assert lines[3:] == ["C1 a_120_n48# 0 0.4f", "C2 xring_xb0p_bottom0 s0p 12.5f"]
+
+
+def test_vco_with_other_ports_or_no_end_fails(tmp_path):
+    path = tmp_path / "vco.spice"
+    path.write_text(".subckt vco vbp vbn b2 b1 b0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss\nC0 vbp vss 1f\n.ends\n")
+    with pytest.raises(BenchError):
+        noise.vco_lines(str(path))
+    path.write_text(".subckt vco vbp vbn b2 b1 b0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div_in vdd vss\nC0 vbp vss 1f\n")
+    with pytest.raises(BenchError):
+        noise.vco_lines(str(path))
+    path.write_text(".subckt ring a b\n.ends\n")
+    with pytest.raises(BenchError):
+        noise.vco_lines(str(path))
