@@ -21,7 +21,7 @@ import sys
 import numpy as np
 
 from radphase import measure, model
-from radphase.blocks import ROOT, BenchError, includes, read_values, run_ngspice, vco_body
+from radphase.blocks import BenchError, includes, read_values, run_ngspice, vco_body
 
 JITTER_BAND = (10e3, 25e6)
 ACCUMULATED_CYCLES = 200
