@@ -32,6 +32,8 @@ cw_upb upb 0 6f
 cw_dn dn 0 6f
 cw_dnb dnb 0 6f
 
+.options klu
+
 .control
 set num_threads=1
 let offsets = vector(19)
