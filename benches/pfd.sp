@@ -66,7 +66,7 @@ while i lt 19
   let phase = offsets[i]
   alterparam offset = $&phase
   reset
-  tran 1p 29n 0 5p
+  tran 1p 28.5n 0 5p
   let vmid = v(vdd)[0]/2
   let vfull = v(vdd)[0]
 
