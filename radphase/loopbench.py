@@ -391,7 +391,8 @@ def run_cycles(corner, op):
     rises = [1e-9] + [first_fb + CYCLE_OFFSET + k * period for k in range(CYCLES + 1)]
     switch = first_fb - 1e-9
     pump_en = f"pwl(0 0 {switch:.5e} 0 {switch + 100e-12:.5e} {corner.vdd})"
-    stop = rises[-1] + 0.5 * period
+    # nothing is read past the last fb edge, which lies within the phase error of the last ref edge
+    stop = rises[-1] + 0.25 * period
     run_ngspice(corner, "cycles", transistor_deck(corner, op.band, op.vctrl, stop, "cycles.txt",
                                                   reference=reference_edges(corner, rises),
                                                   pump_en=pump_en, state=os.path.join(corner.folder, "state.ic")))
