@@ -33,6 +33,8 @@ cw_upb upb 0 6f
 cw_dn dn 0 6f
 cw_dnb dnb 0 6f
 
+.options klu
+
 .control
 set num_threads=1
 let offsets = vector(19)
@@ -65,7 +67,7 @@ while i lt 19
   let phase = offsets[i]
   alterparam offset = $&phase
   reset
-  tran 1p 29n 0 5p
+  tran 1p 28.5n 0 5p
   let vmid = v(vdd)[0]/2
   let vfull = v(vdd)[0]
 
