@@ -1,5 +1,8 @@
 bias generator start-up from vctrl at vdd
 .include $ROOT/benches/window.inc
+* held stages come from the vco's schematic, because the drawn vco is flat and its
+* running ring takes this bench past 30 minutes
+.include $ROOT/build/vco.spice
 
 vdd vdd 0 {vdd}
 vring vddring 0 {vdd}
