@@ -6,7 +6,9 @@ eight phases, 45 degrees apart, at 400 to 800 MHz to the lanes of a SerDes
 receiver. The ring uses symmetric-load delay cells, a replica-feedback bias
 generator sets their current, and a second charge pump on the bias line vbp
 stands in for the loop filter resistor. A switched-capacitor band bank on every
-ring node covers the spread of the ring over corners.
+ring node covers the spread of the ring over corners. The vco (ring, band banks,
+phase buffers and divider feed) is drawn in Magic Tcl and simulated from its
+extracted netlist; every other block is a schematic.
 
 ```
  ref ──► pfd ──up/dn──► charge_pump (main, m = 4) ──► vctrl ── loop_filter (C1 to vdd, preset)
@@ -72,6 +74,7 @@ item is on the pending list.
 | command | what it does |
 |---|---|
 | `make loop` | installs the Python packages into `build/venv`, netlists the cells, runs the loop bench and the osc bench at tt in the development configuration `dev/loop.toml`, and draws `doc/lock_transient.png` and `doc/tuning_tt.png` |
+| `make layout` | draws the vco from `layout/vco.tcl` into `build/layout/vco.gds` (every target below runs it) |
 | `make check` | the test command that CI runs (`.ci/run`): installs the Python packages, netlists the cells, runs pytest, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
 Other targets: `make netlists`, `make test` (pytest only), `make signoff`,
@@ -102,12 +105,13 @@ target stops only when a simulation fails.
 | path | contents |
 |---|---|
 | `xschem/` | leaf cells as xschem schematics, with the reason for each size beside the device. pfd and div_counter are built from sub-cell sheets (flops, reset, preset decode, next-state logic), which `xschem/draw.py` generates together with div2, and `xschem/xschemrc` adds the folder to the kit's symbol path |
-| `spice/` | the hand-written levels above them: ring, vco, divider and pll, with estimated wire loads (cw_NET), and `pumps.inc`, which states the two pump multipliers once for pll, the benches and the model's decks |
+| `spice/` | the hand-written levels above the leaf cells: ring, vco, divider and pll, with estimated wire loads (cw_NET) between the blocks in pll; the pump multipliers are stated once in `spice/pumps.inc` |
+| `layout/` | `vco.tcl`, the Magic script that draws the vco from the kit's devices, with every size named at its top and one procedure for each kind of sub-cell, and `plot.py`, which draws `doc/vco_layout.png` from its GDS |
 | `benches/` | ngspice testbenches, and `window.inc`, which states the control window once |
 | `rtl/` | pll_ctrl, the control logic in SystemVerilog |
 | `radphase/` | block measurements (`blocks.py`), the loop runs (`loopbench.py`), the phase-domain model (`model.py`), the noise model (`noise.py`), the loop around the logic (`loopsim.py`), the cold-start model (`coldstart.py`), measurement code and plots |
 | `tests/` | pytest tests of the Python, the logic bench and reset test (`tests/logic/`), band tables and garbled inputs (`tests/cases/`), and the planted faults (`tests/faults/`) |
-| `signoff/` | the signoff configuration, the locked limits and the pending list |
+| `signoff/` | the signoff configurations (`radphase.toml` for every row, `vco.toml` for the drawn vco alone), the locked limits and the pending list |
 | `dev/` | development configurations for runs outside CI (loop, phases, crossings) and a behavioural loop deck used while the blocks were designed; they feed no locked row |
 | `doc/` | design review, design failures, datasheet, and plots drawn by `radphase/plots.py` from the loop and osc bench folders (`make loop`) |
 
