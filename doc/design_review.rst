@@ -336,3 +336,98 @@ A wider biased load gives the classic sign at ff and -40 C only from about
 longer load raises |V_tp| to 0.86 to 1.0 V. With pfet_01v8_lvt loads at
 L = 0.35 um and the biased load twice the diode, band 0 at ff and -40 C gives
 -2377, -2636 and -2790 MHz/V at 0.8, 0.9 and 1.0 V below vdd.
+
+Review of the second release
+----------------------------
+
+The second release was read (the netlists of delay_cell, phase_buffer,
+bias_gen and charge_pump, the SPICE levels, the benches, the sign-off
+configuration, the pending list, the test inputs and the documents) and run
+(the clean-clone CI run of 3fcf21c, and one 100 ns free run of the whole
+transistor deck at tt with each of ngspice's matrix solvers).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The bias start-up bench loaded vbp with a proportional pump of
+       m = 56, the first loop's ratio, while the loop has m = 76. A bench
+       that loads a block differently from the product can pass while the
+       product fails.
+     - serious
+     - The pump multipliers are stated once, and the loop and every bench
+       read them from there.
+     - spice/pumps.inc states the main and proportional multipliers
+       (4 and 76). spice/pll.sp, the pump, bias_start and pfd benches and the
+       model's decks read them, and the wrong-multiplier fault patches that
+       file. On the real load the pfd's drivers proved too weak (its rows
+       were not measured at tt and ff), and the pfd was mended (see
+       doc/failures.rst, Pfd drive).
+   * - F2
+     - CI took 56.6 minutes on 8 cores and 294 CPU minutes before the
+       layout checks, the extracted osc bench and the extracted vco in the
+       loop benches were added, and no deck named a matrix solver. KLU ran
+       the whole deck's 100 ns free run at tt in 296 s of CPU against 400 s
+       for Sparse, with the same time points and edges.
+     - serious
+     - KLU in transient decks where it gives the same figures, the cost of
+       the slowest benches cut, and a 75-minute bound on the clean-clone
+       run.
+     - The pfd bench uses KLU, which gives the same figures. On the
+       loop, model and osc decks KLU moved printed figures in their last
+       digit (scratch runs of each bench at tt and ff), so they stay on
+       Sparse. The two signoff configurations run side by side in
+       ``make check``. The CI time of each release is recorded in the
+       README and in ``signoff/pending`` (ci_time).
+   * - F3
+     - The bias generator draws 1.0 mA at tt (1.8 mW of 16.0 mW), because
+       both replica half-cells run at a whole stage's tail current.
+     - minor
+     - None in this release. The replicas are resized together with their
+       noise when jitter is reopened.
+     - The power row at tt.
+   * - F4
+     - At ff, 1.71 V and 125 C band 7 runs at 432 MHz at the slow edge on
+       the schematic, so N = 8 cannot lock on a legal part. Extraction slows
+       the ring.
+     - serious
+     - The osc bench is run on the extracted vco at the crossings, and the
+       figure is recorded.
+     - Not yet covered. The osc bench on the extracted vco at the
+       crossings was not run in this release, and the schematic figure
+       stays in ``signoff/pending`` (crossings_blocks). At ff the extracted
+       ring's band 7 runs at 0.85 of the schematic's at the slow edge.
+   * - F5
+     - The logic bench's measured band table was the osc bench of the ring
+       before its loads became pfet_01v8_lvt, with band 0 at 379 MHz at
+       0.8 V below vdd where the present ring runs near 800 MHz. The logic
+       bench was closed around a ring that no longer exists.
+     - serious
+     - The band tables are generated from the osc bench of the present
+       ring at tt, ss and ff, and the cases that read a measured table run
+       on all three.
+     - tests/logic/make_cases.py generates the tables from the osc
+       bench of the extracted vco at tt, ss and ff (``make band-tables``),
+       and the logic bench runs every case that reads a measured table at
+       the three corners (logic_bench, no failure).
+   * - F6
+     - Between guard taps that hold for any search temperature, a band of
+       the schematic ring spans 1.17 to 1.27:1 when the search runs hot
+       (tt), against band steps of up to 1.36:1, and 1.03 to 1.11:1 at ss
+       against up to 1.40:1. A part searched hot can find no band for some
+       N.
+     - serious
+     - The window and band grid change after the fourth release. The
+       warming and cooling cases now read measured tables.
+     - The warming and cooling cases read the extracted vco's tables
+       at -40 and 125 C (tt), with the guard places of benches/window.inc
+       placed from them (0.97 and 1.10 V below vdd). They pass with no
+       miss, but a band spans only 1.199:1 between the guards in a search at
+       125 C against the 1.321:1 that the sizing rule asks, so
+       case_band_over_temperature stays in ``signoff/pending``.
