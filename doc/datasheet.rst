@@ -3,11 +3,13 @@ radphase datasheet
 
 radphase is an integer-N self-biased ring PLL for SKY130 at 1.8 V. It
 multiplies a 50 MHz reference by N = 8, 10, 12, 14 or 16 and delivers eight
-phases, 45 degrees apart, at 400 to 800 MHz. This sheet covers the second
-release: every analog block on transistors at tt, ss and ff, the control logic,
-and the phase-domain model with its noise part. Every figure is from the
-schematic with estimated wire loads or from the model built on it, because no
-block is drawn yet, and names the run that made it.
+phases, 45 degrees apart, at 400 to 800 MHz. This sheet covers the third
+release in its first part: the vco (ring, band banks, phase buffers and the
+divider feed) drawn in Magic and simulated from its extracted netlist, with
+every other analog block on its schematic, the control logic, and the
+phase-domain model with its noise part. Every figure names the run that made
+it and says whether it comes from the extracted vco, the schematic or the
+model.
 
 Operation
 ---------
@@ -118,6 +120,76 @@ Departures from the classic self-biased design
        clamp on vctrl
      - the divider then counts every edge with the ring at its fastest
        (band 0, vctrl = 0.25 V), up to 3.9 GHz at ff
+
+Layout
+------
+
+The vco is drawn by ``layout/vco.tcl`` from the kit's parameterised devices,
+with every device size named once at the top of the script and one procedure
+for each kind of sub-cell (delay cell, band bank, phase buffer, feed
+inverter). ``make layout`` writes ``build/layout/vco.gds``. The four stages
+stand in columns of 40 um, placed left to right in the order 0, 1, 3, 2, so
+that no ring link spans more than two columns. Each column carries the two band
+banks of its stage face to face above the delay cell and the two phase buffers
+with their feed inverters below it, with the second buffer mirrored. The eight
+ring nodes run on met3 tracks of equal length with a vss shield between every
+two, and vbp and vbn run on the delay cells' straps between vdd and vss
+shields. The delay cell's two halves mirror each other, its input pair is
+interdigitated and its loads lie in two mirrored rows with their centroids on
+the centre line. Each bank's seven MIM units stand in one column between two
+dummy units tied to vss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - area
+     - 24957 um2 (about 160 by 156 um)
+   * - devices
+     - 380, matched to the schematic with 16 ports
+   * - extracted wiring capacitance, whole block
+     - 2059 fF
+   * - extracted capacitance on each ring node, wiring inside the cells
+       included
+     - 76.4 to 76.9 fF
+   * - extracted capacitance on each phase output
+     - 11.3 fF
+
+DRC (the kit's KLayout deck and Magic's full rules), LVS and the capacitance
+extraction are run by ``signoff run signoff/vco.toml``, which also runs the
+osc bench on the extracted vco at tt, ss and ff. The layout is in
+``doc/vco_layout.png``.
+
+The extracted ring runs at about half the speed of its schematic at the fast
+window edge and at 0.84 of it at the slow edge, where the bias current is
+lower (osc bench, extracted vco against ``--schematic`` on the same netlists,
+runs ``build/signoff/bands`` and ``build/signoff/osc-schematic`` made during
+this release).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band 0 at the fast edge, extracted and schematic
+     - Ratio
+     - Band 7 at the slow edge, extracted and schematic
+     - Ratio
+   * - tt
+     - 1048, 2053 MHz
+     - 0.51
+     - 182.7, 216.9 MHz
+     - 0.84
+   * - ss
+     - 864.9, 1706 MHz
+     - 0.51
+     - 160.5, 191.4 MHz
+     - 0.84
+   * - ff
+     - 1338, 2576 MHz
+     - 0.52
+     - 243.0, 286.2 MHz
+     - 0.85
 
 Measured figures
 ----------------
