@@ -145,7 +145,7 @@ dummy units tied to vss.
    * - Quantity
      - Value
    * - area
-     - 24957 um2 (about 160 by 156 um)
+     - 24957 um2 (176.0 by 141.8 um)
    * - devices
      - 380, matched to the schematic with 16 ports
    * - extracted wiring capacitance, whole block
@@ -163,9 +163,9 @@ osc bench on the extracted vco at tt, ss and ff. The layout is in
 
 The extracted ring runs at about half the speed of its schematic at the fast
 window edge and at 0.84 of it at the slow edge, where the bias current is
-lower (osc bench, extracted vco against ``--schematic`` on the same netlists,
-runs ``build/signoff/bands`` and ``build/signoff/osc-schematic`` made during
-this release).
+lower. The figures come from the osc bench on the extracted vco at tt, ss and
+ff (``make band-tables``) and from the same bench with ``--schematic`` on the
+same netlists, in runs made for this release outside CI.
 
 .. list-table::
    :header-rows: 1
