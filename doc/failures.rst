@@ -599,3 +599,27 @@ Band 0 under 800 MHz at ss
    tracks are cut to the longest link and every vertical stops at its own
    track. Each node now carries 76.4 to 76.9 fF and band 0 reaches 865 MHz
    at ss.
+
+Extracted vco in the benches
+----------------------------
+
+Bias start with the whole vco as load
+   The bias start-up bench held four bare delay cells on vbp and vbn. Once
+   the vco became one leaf cell, sign-off no longer supplied delay_cell and
+   the deck stopped with an unknown subcircuit. With the whole extracted vco
+   as its load the running ring took the bench past its 30 minutes. The held
+   stages now come from the vco's schematic (build/vco.spice), which carries
+   the same gates on vbp and vbn.
+
+Osc runs voided by a retried guess
+   On the extracted vco the osc bench's first frequency guess for band 0 is
+   about twice too high, the bench retries that band with a longer run, and
+   the first run's edge measures find no crossing. Sign-off voided the whole
+   run for them. The bench now lists those measures as ones that may fail,
+   and its own retry decides the figure.
+
+Band 0 under 800 MHz in the first layout
+   On the first drawn vco (about 97 fF on every ring node) band 0 reached
+   766 MHz at the fast edge at ss, and the osc, model and loop benches at ss
+   stopped with no band at 800 MHz. The layout was refolded (see Layout) and
+   the loop benches were run again on the present vco.
