@@ -125,13 +125,14 @@ run would take over 30 minutes:
 
 1. The settling run keeps the pfd, both pumps, the loop filter and the bias
    generator on transistors, and replaces the ring and the dividers by
-   equations fitted at the same corner (the band's frequency, its gain against
+   equations fitted to the extracted vco and the divider schematics at the
+   same corner (the band's frequency, its gain against
    vctrl, the frequency steps of the proportional pump in both directions, and
    the ring's gate load on vbp and vbn). It starts at the vctrl that gives
    800 MHz, with the reference 2 ns late, and gives `settle_error_ps` and the
    model comparison `model_error_pct`.
-2. Ten reference cycles on transistors alone, started in lock with the
-   reference 300 ps late. A free run of 100 ns with the pumps off comes
+2. Ten reference cycles on transistors alone (the extracted vco and every
+   other block's schematic), started in lock with the reference 300 ps late. A free run of 100 ns with the pumps off comes
    first, because a cold start of the ring drifts by several MHz while the
    bias generator and the band banks settle, and the cycles continue from its
    saved node voltages (ngspice `wrnodev`). Every saved node is set and the
