@@ -399,10 +399,11 @@ transistor deck at tt with each of ngspice's matrix solvers).
      - serious
      - The osc bench is run on the extracted vco at the crossings, and the
        figure is recorded.
-     - Not yet covered. The osc bench on the extracted vco at the
-       crossings was not run in this release, and the schematic figure
-       stays in ``signoff/pending`` (crossings_blocks). At ff the extracted
-       ring's band 7 runs at 0.85 of the schematic's at the slow edge.
+     - The osc bench on the extracted vco at ff_hot (``signoff sim
+       dev/crossings.toml osc --corner ff_hot``, outside CI) gives band 7 at
+       367.9 MHz at the slow edge, so N = 8 is reached. The other three
+       crossings were not run on the extracted vco and stay in
+       ``signoff/pending`` (crossings_blocks).
    * - F5
      - The logic bench's measured band table was the osc bench of the ring
        before its loads became pfet_01v8_lvt, with band 0 at 379 MHz at
