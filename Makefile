@@ -20,7 +20,7 @@ $(VENV)/done: requirements.txt
 	$(VENV)/bin/pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 	touch $@
 
-netlists: $(NETLISTS) build/vco.spice layout
+netlists: $(NETLISTS) build/vco.spice build/osc_vco.sp layout
 
 # the drawn vco, from its Magic script alone
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -53,6 +53,17 @@ build/vco.spice: spice/vco.sp spice/ring.sp $(VCO_LEAVES:%=build/xschem/%.spice)
 	  grep -v '^\.include' spice/ring.sp; \
 	  grep -v '^\.include' spice/vco.sp; \
 	  echo ".end"; } > $@
+
+# the osc bench as signoff/vco.toml runs it: the drawn vco is that configuration's only
+# cell, so the bias generator and divider load come in as a fixture from their schematics
+build/osc_fixture.spice: build/xschem/bias_gen.spice build/xschem/div2.spice
+	{ echo "* osc bench fixture, made by make from the xschem netlists"; \
+	  for cell in bias_gen div2; do \
+	    sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$$cell.spice; \
+	  done; } > $@
+
+build/osc_vco.sp: benches/osc.sp build/osc_fixture.spice
+	{ head -n 1 $<; echo '.include $$ROOT/build/osc_fixture.spice'; tail -n +2 $<; } > $@
 
 build/xschem/pfd.spice: $(addprefix xschem/,pfd_flop.sch pfd_flop.sym pfd_reset.sch pfd_reset.sym)
 build/xschem/div_counter.spice: $(addprefix xschem/,$(foreach part,flop decode next,div_counter_$(part).sch div_counter_$(part).sym))

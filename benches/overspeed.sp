@@ -41,20 +41,22 @@ c_logic fb 0 20f
 .control
 set num_threads=1
 
-* ring period from a short first run, which sets the schedule and the time step
-tran 4p 5n 0 4p
-let r2 = -1
-let r6 = -1
-meas tran r2 when v(xvco.s0p)=v(xvco.s0n) rise=2
-meas tran r6 when v(xvco.s0p)=v(xvco.s0n) rise=6
+* ring period from a short first run, which sets the schedule and the time step. The
+* extracted ring at ss takes over 3 ns to start, so the period is read from its 6th to
+* its 10th rising edge.
+tran 4p 12n 0 4p
+let r_first = -1
+let r_last = -1
+meas tran r_first when v(xvco.s0p)=v(xvco.s0n) rise=6
+meas tran r_last when v(xvco.s0p)=v(xvco.s0n) rise=10
 let bad_start = 0
-if r2 le 0
+if r_first le 0
   let bad_start = 1
 end
-if r6 le r2
+if r_last le r_first
   let bad_start = 1
 end
-let tring = 1.05*(r6 - r2)/4
+let tring = 1.05*(r_last - r_first)/4
 if bad_start gt 0
   echo "error: the ring does not start"
   let tring = 400p

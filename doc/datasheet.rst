@@ -85,7 +85,7 @@ Operating conditions
    * - temperature
      - -40 to 125 C
    * - control window, vdd - vctrl
-     - 0.6 to 1.2 V (stated once in benches/window.inc)
+     - 0.8 to 1.2 V (stated once in benches/window.inc)
    * - corners run
      - tt (1.8 V, 27 C), ss (1.71 V, 125 C, high R and C), ff (1.89 V,
        -40 C, low R and C)
@@ -194,12 +194,13 @@ same netlists, in runs made for this release outside CI.
 Measured figures
 ----------------
 
-All figures are from the schematic, from the clean-clone CI run of this
-release (``make check``, commit d2b2ed5), except where another run is named.
-"Settling run" is the first of the loop bench's two runs (pfd, pumps, filter
-and bias on transistors, ring and dividers as equations fitted at the corner),
-and "ten cycles" is its second, on transistors alone. "Model" means the
-phase-domain model built on blocks measured at the same corner, and every
+All figures come from the clean-clone CI run of c56091e (``make check``),
+except where another run is named. The vco is its extracted layout in every
+bench, and every other block is its schematic. "Settling run" is the first of
+the loop bench's two runs (pfd, pumps, filter and bias on transistors, ring and
+dividers as equations fitted to the extracted vco and the divider at the
+corner), and "ten cycles" is its second, on transistors alone. "Model" means
+the phase-domain model built on blocks measured at the same corner, and every
 jitter figure is a model estimate from simulated sensitivities and device
 noise.
 
@@ -213,96 +214,96 @@ noise.
      - Run
    * - lock at N = 16, peak deviation of the phase error over the last 20
        reference cycles (limit 10 ps)
-     - 0.00088 ps
-     - 0.66 ps
-     - 0.099 ps
+     - 0.0011 ps
+     - 0.053 ps
+     - 0.014 ps
      - loop bench, settling run
    * - static phase offset (fb early)
-     - 61 ps
-     - 73 ps
-     - 33 ps
+     - 14.4 ps
+     - -4.7 ps
+     - 29.9 ps
      - loop bench, settling run
    * - model against the settling run (limit 20 %)
-     - 11.7 %
-     - 9.8 %
+     - 4.5 %
      - 11.5 %
+     - 4.6 %
      - loop bench
    * - phase margin and bandwidth, N = 16 (limits 55 degrees, 1 to 5 MHz)
-     - 64.9 degrees, 1.92 MHz
-     - 70.1 degrees, 1.49 MHz
-     - 62.8 degrees, 2.29 MHz
+     - 66.7 degrees, 1.93 MHz
+     - 68.5 degrees, 1.39 MHz
+     - 64.8 degrees, 2.41 MHz
      - model bench
    * - phase margin and bandwidth, N = 8
-     - 68.6 degrees, 1.98 MHz
-     - 71.7 degrees, 1.58 MHz
-     - 66.9 degrees, 2.41 MHz
+     - 69.8 degrees, 2.06 MHz
+     - 71.1 degrees, 1.59 MHz
+     - 67.5 degrees, 2.53 MHz
      - model bench
-   * - ring gain and main pump current at N = 16
-     - 1.72 GHz/V, 9.6 uA
-     - 1.47 GHz/V, 6.7 uA
-     - 1.80 GHz/V, 11.6 uA
+   * - band at N = 16, ring gain and main pump current
+     - band 0, 1.61 GHz/V, 9.7 uA
+     - band 0, 1.01 GHz/V, 9.2 uA
+     - band 1, 1.77 GHz/V, 12.0 uA
      - model bench
    * - proportional steps up and down at N = 16 (aim within 1.5:1)
-     - +152, -107 MHz
-     - +114, -104 MHz
-     - +192, -108 MHz (1.78:1, not met)
+     - +158, -110 MHz
+     - +99, -99 MHz
+     - +205, -119 MHz (1.71:1, not met)
      - model bench
    * - cold start to lock, largest over N = 8 to 16 (limit 40 us)
-     - 17.6 us
-     - 33.9 us (N = 12)
-     - 14.8 us
+     - 20.4 us
+     - 24.4 us
+     - 17.1 us
      - model bench, pll_ctrl's sequence on the measured band table and
        taps
    * - random jitter, 10 kHz to 25 MHz at 800 MHz (limit 10 ps at tt)
-     - 20.0 ps (bias generator 19.3, ring 5.2, pumps 0.6)
-     - 22.0 ps
-     - 17.8 ps
+     - 18.3 ps (bias generator 17.5, ring 5.2, pumps 0.5)
+     - 15.9 ps
+     - 16.9 ps
      - model bench, model estimate
    * - ring phase noise at 1 MHz, free running
-     - -95.9 dBc/Hz
-     -
-     -
+     - -95.7 dBc/Hz
+     - -98.2 dBc/Hz
+     - -96.7 dBc/Hz
      - model bench, model estimate
    * - single-period jitter, jitter over 200 cycles
-     - 1.1 ps, 27.3 ps
-     - 1.3 ps, 27.5 ps
-     - 1.1 ps, 25.6 ps
+     - 1.07 ps, 24.8 ps
+     - 0.76 ps, 19.6 ps
+     - 1.06 ps, 24.3 ps
      - model bench, model estimate
    * - jitter for 10 mV of supply ripple, 100 kHz to 50 MHz
-     - 213 ps peak to peak
-     - 137 ps
-     - 82 ps
+     - 154 ps peak to peak
+     - 62 ps
+     - 94 ps
      - model bench, model estimate
    * - divider count in lock, correction of a 300 ps error
-     - 16 every cycle; -322 to +17 ps against 32 ps of drift
-     - 16 every cycle; -323 to +46 ps against 89 ps of drift
-     - 16 every cycle; -330 to +7 ps against 50 ps of drift, vctrl +0.46 mV
+     - 16 every cycle; -327 to +61 ps against 339 ps of drift, sign not shown
+     - 16 every cycle; -309 to +44 ps against -165 ps of drift
+     - 16 every cycle; -335 to +86 ps against -9 ps of drift
      - loop bench, ten cycles
    * - supply power near 800 MHz, 50 fF lane loads (limit 20 mW at tt)
+     - 17.4 mW
      - 16.0 mW
-     - 12.1 mW
-     - 19.3 mW
+     - 21.4 mW
      - loop bench, ten cycles
    * - band 0 at the fast window edge, band 7 at the slow edge
-     - 1889, 212 MHz
-     - 1575, 188 MHz
-     - 2367, 279 MHz
+     - 1048, 182.7 MHz
+     - 864.9, 160.5 MHz
+     - 1338, 243.0 MHz
      - osc bench
    * - least overlap of adjacent bands, least tuning ratio of a band
-     - 71.9 %, 2.35
-     - 52.5 %, 1.92
-     - 79.4 %, 2.50
+     - 86.1 %, 2.38
+     - 79.0 %, 2.06
+     - 89.2 %, 2.50
      - osc bench
    * - least slope of df/dvbp with vbn held, every band at both window
        edges (classic sign)
-     - -593 MHz/V
-     - -437 MHz/V
-     - -837 MHz/V
+     - -535 MHz/V
+     - -377 MHz/V
+     - -817 MHz/V
      - osc bench
    * - 800 MHz point: band, vdd - vctrl, tail current a stage
-     - band 2, 1.026 V, 699 uA
-     - band 1, 0.975 V, 552 uA
-     - band 3, 0.988 V, 739 uA
+     - band 0, 1.038 V, 724 uA
+     - band 0, 1.142 V, 834 uA
+     - band 1, 1.003 V, 777 uA
      - osc bench
    * - pump mismatch, main pump over the window and proportional pump over
        its step (limit 10 %)
@@ -316,9 +317,9 @@ noise.
      - 0.00003 %
      - pump bench
    * - bias settling from vctrl = vdd through the preset (limit 1000 ns)
-     - 304 ns
-     - 774 ns
-     - 169 ns
+     - 286 ns
+     - 781 ns
+     - 224 ns
      - bias_start bench
    * - preset taps (slow, mid, fast) as vdd - vctrl
      - 0.802, 0.999, 1.195 V
@@ -338,15 +339,21 @@ noise.
    * - tap settling to 3 mV after preset (limit 4600 ns)
      - 1860 ns
      - 2396 ns
-     - 1448 ns
+     - 1449 ns
      - taps bench
+   * - pfd shortest pulse with the loop's two pumps as load (limit 150 ps),
+       dead zone
+     - 279 ps, 1 ps
+     - 368 ps, 1 ps
+     - 210 ps, 1 ps
+     - pfd bench
    * - divider at the ring's fastest (band 0, vctrl = 0.25 V), every N
-     - no miscount at 2751 MHz
-     - no miscount at 1972 MHz
-     - no miscount at 3858 MHz
-     - overspeed bench
+     - no miscount at 1533 MHz
+     - no miscount at 1089 MHz
+     - no miscount at 2179 MHz
+     - overspeed bench, rerun after the start fix (see the README)
    * - logic bench, reset test
-     - 16 cases, 334 checks, no failure; no unknown output after reset
+     - 16 cases, 678 checks, no failure, no miss; no unknown output after reset
      -
      -
      - logic bench (Icarus)

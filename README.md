@@ -23,40 +23,71 @@ extracted netlist; every other block is a schematic.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (no layout
-is drawn yet). The rows marked model are the phase-domain model evaluated on
-blocks measured on that schematic at the same corner. The run that made each
-figure is named beside it.
+The vco figures are from its extracted layout (capacitance only), and every
+other block is simulated from its schematic with the estimated wire loads
+between blocks. The rows marked model are the phase-domain model evaluated on
+blocks measured at the same corner. The run that made each figure is named
+beside it.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| lock at N = 16: peak deviation of the phase error over the last 20 reference cycles | at most 10 ps | 0.00088 (tt), 0.66 (ss), 0.099 ps (ff) | loop bench, settling run (pumps, filter, bias and pfd on transistors; ring and dividers fitted at the corner) |
-| model against the settling run | at most 20 % | 11.7 (tt), 9.8 (ss), 11.5 % (ff) | loop bench |
-| divider count and correction over ten cycles, reference 300 ps late | 16 each cycle, right sign | 16 every cycle at every corner; -322 to +17 ps against 32 ps of drift (tt), -323 to +46 ps against 89 ps (ss), -330 to +7 ps against 50 ps (ff) | loop bench, ten transistor cycles |
-| supply power near 800 MHz, 50 fF lane loads | at most 20 mW | 16.0 mW (tt); 12.1 (ss) and 19.3 mW (ff) for reference | loop bench, ten transistor cycles |
-| phase margin and bandwidth at N = 16 | 55 degrees, 1 to 5 MHz | 64.9 degrees, 1.92 MHz (tt); 70.1, 1.49 (ss); 62.8, 2.29 (ff) | model bench, model from measured blocks |
-| phase margin and bandwidth at N = 8 | 55 degrees, 1 to 5 MHz | 68.6 degrees, 1.98 MHz (tt); 71.7, 1.58 (ss); 66.9, 2.41 (ff) | model bench, model from measured blocks |
-| cold start to lock, worst N | at most 40 us | 17.6 (tt), 33.9 (ss), 14.8 us (ff) | model bench, pll_ctrl's sequence on the measured band table and taps |
-| random jitter, 10 kHz to 25 MHz at 800 MHz | at most 10 ps at tt | 20.0 ps at tt (not met; bias generator 19.3 ps, ring 5.2 ps) | model bench, model estimate from device noise |
-| jitter over 200 cycles, supply ripple jitter | 15 ps, 30 ps (stretch) | 27.3 ps, 213 ps peak to peak (tt, not met) | model bench, model estimate |
-| sign of df/dvbp with vbn held, every band at both window edges | classic (f falls) | classic at tt, ss and ff, least fall 437 MHz/V (ss) | osc bench |
-| band 0 at the fast edge, band 7 at the slow edge | at least 1250, at most 350 MHz before extraction | 1575 to 2367 MHz, 188 to 279 MHz | osc bench |
-| least overlap, least tuning ratio of a band | 10 %, 1.5 | 52.5 %, 1.92 (ss) | osc bench |
+| vco layout: DRC, LVS, area | no error, match | no error in the kit's KLayout deck or Magic's full rules; 380 devices and 16 ports match; 24957 um2 | signoff/vco.toml |
+| band 0 at the fast window edge | at least 800 MHz | 1048 (tt), 864.9 (ss), 1338 MHz (ff) | osc bench, extracted vco |
+| band 7 at the slow window edge | at most 400 MHz | 182.7 (tt), 160.5 (ss), 243.0 MHz (ff) | osc bench, extracted vco |
+| least overlap, least tuning ratio of a band | 10 %, 1.5 | 79.0 %, 2.06 (ss) | osc bench, extracted vco |
+| sign of df/dvbp with vbn held, every band at both window edges | classic (f falls), at least 300 MHz/V | classic at tt, ss and ff, least fall 377 MHz/V (ss) | osc bench, extracted vco |
+| lock at N = 16: peak deviation of the phase error over the last 20 reference cycles | at most 10 ps | 0.0011 (tt), 0.053 (ss), 0.014 ps (ff) | loop bench, settling run (pumps, filter, bias and pfd on transistors; ring and dividers fitted to the extracted vco at the corner) |
+| model against the settling run | at most 20 % | 4.5 (tt), 11.5 (ss), 4.6 % (ff) | loop bench |
+| divider count and correction over ten cycles, reference 300 ps late | 16 each cycle, right sign | 16 every cycle at every corner; -309 to +44 ps against -165 ps of drift (ss) and -335 to +86 ps against -9 ps (ff), sign shown; -327 to +61 ps against 339 ps of drift at tt, sign not shown (see `signoff/pending`) | loop bench, ten transistor cycles, extracted vco |
+| supply power near 800 MHz, 50 fF lane loads | at most 20 mW at tt | 17.4 mW (tt); 16.0 (ss) and 21.4 mW (ff) for reference | loop bench, ten transistor cycles, extracted vco |
+| phase margin and bandwidth at N = 16 | 55 degrees, 1 to 5 MHz | 66.7 degrees, 1.93 MHz (tt); 68.5, 1.39 (ss); 64.8, 2.41 (ff) | model bench, model from measured blocks |
+| phase margin and bandwidth at N = 8 | 55 degrees, 1 to 5 MHz | 69.8 degrees, 2.06 MHz (tt); 71.1, 1.59 (ss); 67.5, 2.53 (ff) | model bench, model from measured blocks |
+| cold start to lock, worst N | at most 40 us | 20.4 (tt), 24.4 (ss), 17.1 us (ff) | model bench, pll_ctrl's sequence on the measured band table and taps |
+| random jitter, 10 kHz to 25 MHz at 800 MHz | at most 10 ps at tt | 18.3 ps at tt (not met; bias generator 17.5 ps, ring 5.2 ps) | model bench, model estimate from device noise |
+| jitter over 200 cycles, supply ripple jitter | 15 ps, 30 ps (stretch) | 24.8 ps, 154 ps peak to peak (tt, not met) | model bench, model estimate |
 | pump mismatch | at most 10 % | 0.70 (tt) to 0.99 % (ss) | pump bench |
 | leakage onto vctrl in lock | at most 0.5 % of the main pump | 0.015 % (ss, 125 C, 0.66 nA) | pump bench |
-| bias settling from vctrl = vdd | at most 1000 ns | 169 (ff) to 774 (ss) ns | bias_start bench |
+| bias settling from vctrl = vdd | at most 1000 ns | 224 (ff) to 781 (ss) ns | bias_start bench |
 | preset taps: Thevenin resistance, spread from 1.71 to 1.89 V | at most 10 kOhm | 5.2 to 7.4 kOhm, 17 to 26 mV | taps bench |
-| pfd minimum pulse | at least 150 ps | 215 (ff) to 395 (ss) ps | pfd bench |
-| divider at the ring's fastest, every N | no miscount | none at 2751 (tt), 1972 (ss) and 3858 (ff) MHz | overspeed bench |
-| logic bench and reset test | no failure, no unknown | 16 cases, 334 checks, no failure; no unknown after reset | logic bench (Icarus) |
-| adjacent-phase spacing and duty cycle, mismatch samples | at most 6 ps, 47 to 53 % | 4.9 to 19.0 ps (tt), 6.5 to 22.7 ps (ss), 4.1 to 15.0 ps (ff), not met; duty 48.6 to 52.3 % | phases bench outside CI, 20 samples a corner (`make phases`) |
+| pfd minimum pulse, loaded by the loop's two pumps | at least 150 ps | 210 (ff) to 368 (ss) ps | pfd bench |
+| divider at the ring's fastest, every N | no miscount | none at 1533 (tt), 1089 (ss) and 2179 MHz (ff) | overspeed bench, extracted vco (rerun after the start fix below) |
+| logic bench and reset test | no failure, no unknown | 16 cases, 678 checks, no failure and no miss; no unknown after reset | logic bench (Icarus), band tables of the extracted vco |
+| adjacent-phase spacing and duty cycle, mismatch samples | at most 6 ps, 47 to 53 % | 4.9 to 19.0 ps (tt), 6.5 to 22.7 ps (ss), 4.1 to 15.0 ps (ff), not met; duty 48.6 to 52.3 % | phases bench on the schematic, outside CI, 20 samples a corner (`make phases`, netlists of 135545d) |
 
-Every figure in the table is from the clean-clone CI run of commit d2b2ed5
-(`make check`, 56 minutes on 8 cores with an empty HOME, about 267 CPU
-minutes, SIGNOFF OPEN with every open item on the pending list and the three
-faults caught), except the phase spacing. A second clean-clone CI run, of
-40eec8a, took 51 minutes and about 266 CPU minutes and gave every figure of
-the table to its printed precision.
+Every figure in the table is from the clean-clone CI run of commit c56091e
+(`make check` with an empty HOME on 8 cores: 73 minutes of wall time and about
+445 CPU minutes), except the phase spacing and the overspeed figures. That run
+ended SIGNOFF FAIL on two faults of the benches, both mended afterwards. The
+overspeed bench read the ring period from a 5 ns first run, in which the
+extracted ring at ss had not yet given its sixth edge, so the bench gave no
+value at ss. It now reads the 6th to 10th edge of a 12 ns run, and at tt, ss
+and ff it counts every edge at every N (the figures in the table, from runs of
+the mended bench at the three corners). signoff/vco.toml listed the osc
+bench's bias generator and divider as cells with no layout, so its range row
+counted as met on the schematic only. They are now a fixture built by make
+(`build/osc_vco.sp`), and the drawn vco is that configuration's only cell.
+Every other item of the run passed or is on the pending list, and the three
+faults of the circuits and the logic other than the divider decode were caught
+(the divider fault could not be judged while its row failed).
+
+Wall time of each bench in that run, with about 15 simulations sharing the 8
+cores for its first 40 minutes:
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| loop (settling run 186, 193 and 198 CPU s; ten cycles 1359, 1059 and 1376 CPU s) | 50 min | 45 min | 56 min |
+| model | 36 min | 33 min | 57 min |
+| osc | 33 min | 29 min | 52 min |
+| osc in signoff/vco.toml | 52 min for the three corners side by side | | |
+| overspeed | 14 min | 12 min | 16 min |
+| pfd | 5.1 min | 4.4 min | 4.7 min |
+| taps | 4.1 min | 3.3 min | 4.1 min |
+| logic (Icarus, one run) | 2.5 min | | |
+| pump, bias_start | under 0.5 min each | | |
+| faults | 15.5 min (divider decode, proportional multiplier, band search), 9 s (band switch gate) | | |
+
+Only the loop bench prints its own CPU time. The run's total of 445 CPU
+minutes is over the aim of 200 (see ci_time in `signoff/pending`).
 The whole loop on transistors (`make loop-full`) is described below.
 
 The figures at every corner, with the rows that are not met yet, are in the
