@@ -623,3 +623,27 @@ Band 0 under 800 MHz in the first layout
    766 MHz at the fast edge at ss, and the osc, model and loop benches at ss
    stopped with no band at 800 MHz. The layout was refolded (see Layout) and
    the loop benches were run again on the present vco.
+
+Overspeed bench start at ss
+   The overspeed bench read the ring period from the 2nd to 6th rising edge of
+   a 5 ns first run. The extracted ring at ss, in band 0 with vctrl at 0.25 V,
+   gave its 2nd edge at 1.45 ns and no 6th edge within 5 ns, so the bench
+   fell back to a fixed period and reported about 1000 miscounts at every N
+   (clean-clone CI run of c56091e). The first run now lasts 12 ns and the
+   period comes from the 6th to 10th edge. The bench then counts every edge at
+   every N at tt, ss and ff (1533, 1089 and 2179 MHz).
+
+Osc fixture without layout
+   signoff/vco.toml listed the osc bench's bias generator and divider as cells
+   of their own with no layout, so its range row was counted as met on the
+   schematic only and failed. They are now a fixture that make builds from
+   their schematics into a copy of the osc deck (build/osc_vco.sp), and the
+   drawn vco is the configuration's only cell.
+
+Ring still sliding after the free run at tt
+   On the extracted vco at tt the free ring was still sliding at -13.5 MHz/us
+   at the end of its 100 ns free run (6.4 at ss, 0.37 at ff). The ten cycles
+   then corrected 388 ps, about as much as at ss and ff, but the drift
+   allowance of 339 ps left the loop's own share at 49 ps and the bench's
+   sign test read 0. A longer free run at every corner was not tried in this
+   release.
