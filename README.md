@@ -66,9 +66,13 @@ the mended bench at the three corners). signoff/vco.toml listed the osc
 bench's bias generator and divider as cells with no layout, so its range row
 counted as met on the schematic only. They are now a fixture built by make
 (`build/osc_vco.sp`), and the drawn vco is that configuration's only cell.
-Every other item of the run passed or is on the pending list, and the three
-faults of the circuits and the logic other than the divider decode were caught
-(the divider fault could not be judged while its row failed).
+After both fixes `signoff run signoff/vco.toml` ended SIGNOFF PASS (22
+minutes, band 0 at the fast edge 1048, 864.9 and 1338 MHz), and the divider
+decode fault, applied to a copy, gave 4 miscounts in the mended overspeed bench
+at tt. Every other item of the CI run passed or is on the pending list, and the
+faults of the proportional multiplier, the band search and the band switch gate
+were caught (the divider fault could not be judged while its row failed). No
+whole CI run was made after the fixes.
 
 Wall time of each bench in that run, with about 15 simulations sharing the 8
 cores for its first 40 minutes:
