@@ -41,7 +41,7 @@ def lock_plot(time, vctrl, errors_path, label, title, out_path):
 def lock_transient(loop_folder, out_folder):
     time, (_, _, vctrl, _) = measure.read_wrdata(os.path.join(loop_folder, "settle_waves.txt"))
     lock_plot(time, vctrl, os.path.join(loop_folder, "phase_error.txt"), "settling run",
-              "Lock at N = 16, tt (loop bench settling run, schematic)",
+              "Lock at N = 16, tt (loop bench settling run, extracted vco)",
               os.path.join(out_folder, "lock_transient.png"))
 
 
@@ -70,7 +70,7 @@ def tuning_curves(osc_folder, out_folder, corner="tt"):
     axis.set_xlabel("vdd - vctrl (V)")
     axis.set_yscale("log")
     axis.set_ylabel("frequency (MHz)")
-    axis.set_title(f"Ring tuning at {corner} (osc bench, schematic)")
+    axis.set_title(f"Ring tuning at {corner} (osc bench, extracted vco)")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7, ncol=2)
     figure.tight_layout()
@@ -90,7 +90,7 @@ def phase_noise(folder, out_folder, corner="tt"):
     axis.set_ylim(max(min(np.min(level) for level in curves.values()), -180), np.max(curves["total"]) + 10)
     axis.set_xlabel("offset from 800 MHz (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")
-    axis.set_title(f"Phase noise by source at {corner} (model estimate, schematic)")
+    axis.set_title(f"Phase noise by source at {corner} (model estimate, extracted vco)")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=7)
     figure.tight_layout()

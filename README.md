@@ -219,9 +219,12 @@ whole loop overshoots less than the model (`doc/lock_full_tt.png`).
   that covers each.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
 - Plots, drawn by `radphase/plots.py` from the bench folders of the
-  clean-clone CI run of d2b2ed5 (schematic): `doc/tuning_tt.png`, `doc/tuning_ss.png` and `doc/tuning_ff.png`
-  (osc bench), `doc/lock_transient.png` (loop bench settling run at tt) and
-  `doc/phase_noise.png` (model bench at tt, model estimate by source), and
+  clean-clone CI run of c56091e (extracted vco): `doc/tuning_tt.png`,
+  `doc/tuning_ss.png` and `doc/tuning_ff.png` (osc bench),
+  `doc/lock_transient.png` (loop bench settling run at tt) and
+  `doc/phase_noise.png` (model bench at tt, model estimate by source);
+  `doc/vco_layout.png`, drawn by `layout/plot.py` from the GDS that
+  `make layout` writes; and
   `doc/lock_full_tt.png`, drawn by `python3 -m radphase.plots full tt` from the
   folder of `make loop-full CORNER=tt` on the netlists of 135545d (whole loop
   on transistors, schematic).
