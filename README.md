@@ -101,7 +101,7 @@ met or not built are listed in `signoff/pending`, which CI prints.
 
 ## Set-up and use
 
-The project needs the SKY130 PDK in `$PDK_ROOT`, ngspice, xschem and
+The project needs the SKY130 PDK in `$PDK_ROOT`, ngspice, xschem, Magic and
 `signoff`, the project's sign-off command. Only a signoff run whose last line
 reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing
 item is on the pending list.
@@ -232,5 +232,6 @@ whole loop overshoots less than the model (`doc/lock_full_tt.png`).
 ## Required packages
 
 The Makefile installs NumPy, SciPy, Matplotlib, pytest and cocotb from PyPI
-into a private environment in `build/venv`. ngspice, xschem, Icarus Verilog,
-the SKY130 PDK and `signoff` come with the machine.
+into a private environment in `build/venv`. ngspice, xschem, Magic, Icarus
+Verilog, the SKY130 PDK and `signoff` come with the machine, and
+`doc/vco_layout.png` is drawn with the KLayout module of `$PYTHON_EXE`.
