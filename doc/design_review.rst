@@ -401,9 +401,10 @@ transistor deck at tt with each of ngspice's matrix solvers).
        figure is recorded.
      - The osc bench on the extracted vco at ff_hot (``signoff sim
        dev/crossings.toml osc --corner ff_hot``, outside CI) gives band 7 at
-       367.9 MHz at the slow edge, so N = 8 is reached. The other three
-       crossings were not run on the extracted vco and stay in
-       ``signoff/pending`` (crossings_blocks).
+       367.9 MHz at the slow edge, so N = 8 is reached. At ss_cold (ss,
+       1.71 V, -40 C) band 0 reaches only 724.1 MHz at the fast edge, so
+       800 MHz is out of reach there, and the least df/dvbp slope is
+       225.6 MHz/V. Both stay in ``signoff/pending`` (crossings_blocks).
    * - F5
      - The logic bench's measured band table was the osc bench of the ring
        before its loads became pfet_01v8_lvt, with band 0 at 379 MHz at

@@ -647,3 +647,13 @@ Ring still sliding after the free run at tt
    allowance of 339 ps left the loop's own share at 49 ps and the bench's
    sign test read 0. A longer free run at every corner was not tried in this
    release.
+
+Band 0 under 800 MHz at ss and -40 C
+   At the ss_cold crossing (ss, 1.71 V, -40 C) the extracted ring reaches
+   only 724.1 MHz in band 0 at the fast window edge, and its least df/dvbp
+   slope is 225.6 MHz/V (osc bench with dev/crossings.toml, outside CI). The
+   loads' threshold rises in the cold, and the extracted wiring halves the
+   ring's speed at the fast edge. It is not mended; the ring's node
+   capacitance (76 fF a node, of which the band banks' open units and the
+   phase buffers' input wiring are the largest parts) is where a fix would
+   start.
