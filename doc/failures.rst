@@ -651,9 +651,6 @@ Ring still sliding after the free run at tt
 Band 0 under 800 MHz at ss and -40 C
    At the ss_cold crossing (ss, 1.71 V, -40 C) the extracted ring reaches
    only 724.1 MHz in band 0 at the fast window edge, and its least df/dvbp
-   slope is 225.6 MHz/V (osc bench with dev/crossings.toml, outside CI). The
-   loads' threshold rises in the cold, and the extracted wiring halves the
-   ring's speed at the fast edge. It is not mended; the ring's node
-   capacitance (76 fF a node, of which the band banks' open units and the
-   phase buffers' input wiring are the largest parts) is where a fix would
-   start.
+   slope is 225.6 MHz/V (osc bench with dev/crossings.toml, outside CI),
+   against 864.9 MHz at ss and 125 C. The cause was not studied, and it is not
+   mended.
