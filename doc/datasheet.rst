@@ -114,12 +114,15 @@ Departures from the classic self-biased design
      - floating plates forward-biased the switches' junctions and the ring
        crept by several MHz
    * - a main pump of 4 units, a proportional pump of 76 units, C1 = 40 pF
-     - sized from the measured ring gain (1.6 to 1.8 GHz/V at 800 MHz) and
-       proportional steps, with the steps up and down within 1.5:1 at tt
+     - sized from the ring gain and proportional steps measured on the
+       schematic in the second release (1.6 to 1.8 GHz/V at 800 MHz), with
+       the steps up and down within 1.5:1 at tt; on the extracted vco the gain
+       at N = 16 is 1.01 to 1.77 GHz/V (model bench)
    * - divider fed from a phase buffer with a tapered output chain, and no
        clamp on vctrl
      - the divider then counts every edge with the ring at its fastest
-       (band 0, vctrl = 0.25 V), up to 3.9 GHz at ff
+       (band 0, vctrl = 0.25 V), up to 2.18 GHz at ff on the extracted vco
+       (overspeed bench)
 
 Layout
 ------
@@ -829,11 +832,9 @@ and counts outputs that are unknown after reset.
      - Result
      - Run
    * - failed checks of the logic bench
-     - 0 of 699 in 16 cases, and 3 misses of the open temperature item
-       (cooling: no_band at N = 8, band 4 kept at N = 12 3.5 mV past the
-       slow guard)
-     - ``signoff sim signoff/radphase.toml logic --corner tt`` on 411d3f5,
-       whose tables are from the osc bench on the schematic
+     - 0 of 678 in 16 cases, and no miss of the open temperature item
+     - logic bench in the clean-clone CI run of c56091e, on the tables of
+       the extracted vco's osc bench
    * - outputs unknown after reset
      - 0
      - the same run
@@ -841,22 +842,25 @@ and counts outputs that are unknown after reset.
      - Verilator ``--lint-only -Wall`` clean; Yosys ``read_slang``,
        ``synth -top pll_ctrl``: 181 flip-flops in 1075 generic cells, no
        Yosys warning
-     - run by hand
+     - run outside CI in the second release, not repeated since
    * - cold-start lock time at tt (model)
-     - 17.0 (N = 8, 10, 12 and 14), 17.6 (16) us
-     - model bench at tt in the CI run of d2b2ed5, on the band table it
-       measures (schematic) with the taps at 0.802, 0.999 and 1.195 V below
-       vdd
+     - 17.6 (N = 8), 17.0 (10 and 12), 19.7 (14), 20.4 (16) us
+     - model bench at tt in the clean-clone CI run of c56091e, on the band
+       table it measures on the extracted vco, with the taps at 0.802, 0.999
+       and 1.195 V below vdd
 
 Figures not met or not measured
 -------------------------------
 
 Random jitter misses its 10 ps at tt, because the flicker noise of the bias
-generator's replica tails and mirrors on vbn and vbp moves the ring. The
-proportional steps at ff are 1.78:1 at N = 16 and 1.94:1 at N = 8, and the
-typical bandwidth is 1.92 MHz against a centre near 2.2 MHz. At the ff_hot
-crossing band 7 runs at 432 MHz at the slow window edge, so N = 8 is not
-reached there (osc bench, ``make crossings``). Range, overlap, phase spacing,
-duty cycle and reference spur are held on the drawn vco, which comes with the
-third release, and the lane wires come with the fourth. These rows stand in
+generator's replica tails and mirrors on vbn and vbp moves the ring (18.3 ps
+at tt, model estimate). The proportional steps at ff are 1.71:1 at N = 16 and
+1.78:1 at N = 8, and the typical bandwidth is 1.93 MHz against a centre near
+2.2 MHz (model bench, CI run of c56091e). At the ss_cold crossing band 0 of
+the extracted vco reaches only 724 MHz at the fast window edge, so 800 MHz is
+out of reach there (osc bench with dev/crossings.toml). At tt the ten
+transistor cycles count correctly but do not show the sign of the correction
+against the free ring's drift. Phase spacing, duty cycle and reference spur on
+the extracted vco come with the second part of the third release, and the lane
+wires with the fourth. These rows stand in
 ``signoff/pending`` with their reasons.
