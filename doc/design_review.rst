@@ -42,9 +42,10 @@ Findings of the first review
      - The schematic with estimated wire loads must reach 1.25 GHz in band 0
        at ss and 350 MHz in band 7 at ff until the layout measures the real
        factor.
-     - Stretch rows osc_high_schematic and osc_low_schematic print the
-       schematic figures at every corner. range_high and range_low on the
-       extracted vco belong to the layout release.
+     - range_high and range_low on the extracted vco at every corner (osc
+       bench): band 0 reaches 864.9 MHz at the fast edge at ss, and the
+       extracted ring runs at 0.51 of its schematic there. The schematic
+       stretch rows were removed once the vco was drawn.
    * - D3
      - With sigma 2 ps a spacing and 1 ps systematic, 160 spacings a corner
        miss 6 ps at one of three corners with a probability of 0.7 to 0.9.

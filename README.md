@@ -129,11 +129,12 @@ the netlists it was taken from. The guard taps in `benches/window.inc` must
 then agree with the ones that the generator places from the two temperature
 tables, which pytest checks.
 
-`make loop` uses `dev/loop.toml` because the locked ref_spur row belongs to the
-drawn vco: in `signoff/radphase.toml` that row is printed but cannot be
-measured by the loop bench, and `signoff sim` then exits 1 before the plots. In
-the development configuration every row prints a schematic figure, so the
-target stops only when a simulation fails.
+`make loop` uses `dev/loop.toml` because the locked ref_spur row needs a
+settled loop on transistors, which the loop bench does not make: in
+`signoff/radphase.toml` that row is printed but cannot be measured, and
+`signoff sim` then exits 1 before the plots. In the development configuration
+every row is measured by the two benches, so the target stops only when a
+simulation fails.
 
 ## Layout of the repository
 
