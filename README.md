@@ -133,8 +133,8 @@ tables, which pytest checks.
 settled loop on transistors, which the loop bench does not make: in
 `signoff/radphase.toml` that row is printed but cannot be measured, and
 `signoff sim` then exits 1 before the plots. In the development configuration
-every row is measured by the two benches, so the target stops only when a
-simulation fails.
+the rows of the loop and osc benches are all measured by them, so the target
+stops only when a simulation fails.
 
 ## Layout of the repository
 
