@@ -275,8 +275,9 @@ def read_state(path, vctrl):
 
 
 def transistor_deck(corner, band, vctrl, stop, waves, reference=None, pump_en=0, state=None, save=None,
-                    step=LOOP_STEP):
-    """The whole pll on transistors at N = 16, from a cold start or from a state saved by wrnodev."""
+                    step=LOOP_STEP, klu=False):
+    """The whole pll on transistors at N = 16, from a cold start or from a state saved by wrnodev.
+    With klu the deck names ngspice's KLU solver, which the whole-loop run outside CI uses."""
     vectors = "v(ref) v(fb) v(ph0) i(vsupply) v(xpll.vctrl)"
     if state:
         # every node is set from the state, so no operating point is solved
@@ -298,6 +299,7 @@ def transistor_deck(corner, band, vctrl, stop, waves, reference=None, pump_en=0,
         *[f"clane{k} ph{k} 0 {LANE_LOAD}" for k in range(8)],
         *start,
         ".options method=trap",
+        *([".options klu"] if klu else []),
         ".control",
         "set num_threads=1",
         f"save {vectors}" + "".join(f" v({node})" for node in hidden),
@@ -362,11 +364,11 @@ def phase_drift(offset, slope, span, target):
     return -(offset * span + 0.5 * slope * span**2) / target
 
 
-def start_free(corner, op, name, waves, state):
+def start_free(corner, op, name, waves, state, klu=False):
     """A free run with the pumps off, its state saved; returns the ring frequency, its slope,
     N ring periods and the first fb edge that a run restarted from the state will show."""
     target = op.n * F_REF
-    run_ngspice(corner, name, transistor_deck(corner, op.band, op.vctrl, FREE_TIME, waves, save=state))
+    run_ngspice(corner, name, transistor_deck(corner, op.band, op.vctrl, FREE_TIME, waves, save=state, klu=klu))
     found, slope, fb_edges = free_run(corner, os.path.join(corner.folder, waves), FREE_TIME)
     if abs(found / target - 1) > FREE_TOLERANCE:
         raise BenchError(f"the transistor ring runs at {found / 1e6:.2f} MHz at vctrl = {op.vctrl:.4f} V, "
@@ -480,7 +482,9 @@ def run_full(corner, results):
     """
     op, params, _ = results[16]
     before = cpu_seconds()
-    found, _, _, first_fb = start_free(corner, op, "full_free", "full_free.txt", "full_state.ic")
+    # KLU: about a quarter less CPU than Sparse on this deck (tool notes), and this run's
+    # figures are a cross-check outside CI, not the CI loop bench's printed digits
+    found, _, _, first_fb = start_free(corner, op, "full_free", "full_free.txt", "full_state.ic", klu=True)
     df_start = found - op.n * F_REF
     cycles = full_cycles(params, -REF_DELAY, df_start)
     # one early reference edge clears the dn state that the free run's fb edges left
@@ -490,7 +494,7 @@ def run_full(corner, results):
     stop = rises[-1] + 0.5 / F_REF
     run_ngspice(corner, "full", transistor_deck(corner, op.band, op.vctrl, stop, "full_waves.txt",
                                                 reference=reference_edges(corner, rises), pump_en=pump_en,
-                                                state=os.path.join(corner.folder, "full_state.ic")))
+                                                state=os.path.join(corner.folder, "full_state.ic"), klu=True))
     cpu = cpu_seconds() - before
     run = cycle_figures(corner, op, os.path.join(corner.folder, "full_waves.txt"), first_fb, switch)
     errors = run["errors"]
@@ -515,6 +519,10 @@ def run_full(corner, results):
         ref_edges = measure.crossings(time, ref, corner.vdd / 2, "rise")
         tail = window(time, ph0, ref_edges[-1 - SPUR_CYCLES], ref_edges[-1])
         print_figure("full_spur_dbc", measure.spur_dbc(*tail, op.n * F_REF, F_REF))
+        # a Hann window over whole reference cycles; its bins are 1/window apart
+        span = ref_edges[-1] - ref_edges[-1 - SPUR_CYCLES]
+        print_figure("full_spur_window_ns", span * 1e9)
+        print_figure("full_spur_resolution_mhz", 1e-6 / span)
     print_figure("full_cpu_s", cpu)
 
 
