@@ -54,9 +54,11 @@ def measure_ratio(corner, table, edges, n):
     return op, blocks.pump_and_bias(corner, op.vctrl, f"pump_bias_n{n}")
 
 
-def run_model(corner, ratios=(16, 8), whole_grid=True):
+def run_model(corner, ratios=(16, 8), whole_grid=True, follow=None):
     """Block measurements and the model at each ratio.  Without whole_grid only the bands
-    that the search needs for the first ratio are measured, and only they are printed."""
+    that the search needs for the first ratio are measured, and only they are printed.
+    follow(op, params) starts as soon as the first ratio is measured, beside the others,
+    and its future is returned last."""
     if whole_grid:
         # two ngspice runs side by side, so the model bench keeps to its time
         with ThreadPoolExecutor(JOBS) as pool:
@@ -69,8 +71,11 @@ def run_model(corner, ratios=(16, 8), whole_grid=True):
                 edges.update(part_edges)
     else:
         table, edges = blocks.grid_near(corner, ratios[0] * F_REF)
-    with ThreadPoolExecutor(JOBS) as pool:
+    with ThreadPoolExecutor(JOBS + (1 if follow else 0)) as pool:
         points = {n: pool.submit(measure_ratio, corner, table, edges, n) for n in ratios}
+        if follow:
+            first = points[ratios[0]]
+            followed = pool.submit(lambda: follow(first.result()[0], model_parameters(*first.result())))
         points = {n: point.result() for n, point in points.items()}
 
     for band in BANDS:
@@ -108,6 +113,8 @@ def run_model(corner, ratios=(16, 8), whole_grid=True):
         print_figure(f"crossover_n{n}_mhz", summary["crossover_mhz"])
         print_figure(f"phase_margin_n{n}_deg", summary["phase_margin_deg"])
         print_figure(f"bandwidth_n{n}_mhz", summary["bandwidth_mhz"])
+    if follow:
+        return table, edges, results, followed
     return table, edges, results
 
 
@@ -142,12 +149,15 @@ def run_cold_start(corner, table, edges, results):
         print_figure("lock_time_us", max(times.values()))
 
 
-def run_noise(corner, results):
-    """Jitter and phase-noise estimates at 800 MHz, N = 16 (model estimate)."""
+def noise_estimate(corner):
+    """Jitter and phase-noise estimates at 800 MHz, N = 16 (model estimate), as a follow of run_model."""
     from radphase import noise
 
-    op, params, _ = results[16]
-    figures = noise.estimate(corner, op.band, op.vctrl, params)
+    return lambda op, params: noise.estimate(corner, op.band, op.vctrl, params)
+
+
+def print_noise(estimate):
+    figures = estimate.result()
     for name in sorted(figures):
         print_figure(name, figures[name])
 
@@ -539,12 +549,12 @@ def main(argv):
         corner = blocks.corner_from_environment()
         # the loop runs at N = 16 only, so it measures that operating point alone
         if argv[1] == "model":
-            table, edges, results = run_model(corner)
+            table, edges, results, noise = run_model(corner, follow=noise_estimate(corner))
         else:
             table, edges, results = run_model(corner, (16,), whole_grid=False)
         if argv[1] == "model":
             run_cold_start(corner, table, edges, results)
-            run_noise(corner, results)
+            print_noise(noise)
         if argv[1] == "loop":
             run_loop(corner, results)
         if argv[1] == "full":

@@ -17,6 +17,7 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -399,8 +400,6 @@ def sensitivity_runs(corner, band, vctrl, f_guess):
             *frequency_lines(label, f_guess, SUPPLY_CYCLES, SUPPLY_CYCLES // 2),
         ]
     supply.append(".endc")
-    text = run_ngspice(corner, "noise_supply", "\n".join(supply), measures_may_fail=True)
-    found = read_values(text, ["f_vdd_up", "f_vdd_down"])
 
     held = [
         oscillator(corner, band, vctrl, bias=False),
@@ -426,8 +425,13 @@ def sensitivity_runs(corner, band, vctrl, f_guess):
             *frequency_lines(label, f_guess, BIAS_CYCLES, 4),
         ]
     held.append(".endc")
-    text = run_ngspice(corner, "noise_bias_gain", "\n".join(held), measures_may_fail=True)
-    found.update(read_values(text, ["vbp_op", "vbn_op", "f_held", "f_vbp_up", "f_vbn_up"]))
+
+    # the two decks are independent, so they run side by side
+    with ThreadPoolExecutor(2) as pool:
+        supply_run = pool.submit(run_ngspice, corner, "noise_supply", "\n".join(supply), measures_may_fail=True)
+        held_run = pool.submit(run_ngspice, corner, "noise_bias_gain", "\n".join(held), measures_may_fail=True)
+        found = read_values(supply_run.result(), ["f_vdd_up", "f_vdd_down"])
+        found.update(read_values(held_run.result(), ["vbp_op", "vbn_op", "f_held", "f_vbp_up", "f_vbn_up"]))
     for name, value in found.items():
         if name.startswith("f_") and value <= 0:
             raise BenchError(f"the ring found no steady oscillation in the {name[2:]} run")
