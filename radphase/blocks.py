@@ -4,6 +4,7 @@ import math
 import os
 import re
 import subprocess
+import threading
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -12,6 +13,8 @@ F_REF = 50e6
 BANDS = range(8)
 LANE_LOAD = "50f"
 ROOT = os.getcwd()
+CPU_SECONDS = {}
+CPU_LOCK = threading.Lock()
 
 
 @dataclass
@@ -72,18 +75,36 @@ def run_ngspice(corner, name, body, measures_may_fail=False):
         handle.write(f".include {corner.netlist}\n")
         handle.write(body)
         handle.write("\n.end\n")
-    result = subprocess.run(["ngspice", "-b", deck], cwd=corner.folder, capture_output=True, text=True)
-    with open(log, "w") as handle:
-        handle.write(result.stdout)
-        handle.write(result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}); see {log}")
-    for line in (result.stdout + result.stderr).splitlines():
+    errors = os.path.join(corner.folder, name + ".stderr")
+    with open(log, "w") as out, open(errors, "w") as err:
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=corner.folder, stdout=out, stderr=err)
+        # reaped here rather than by Popen, so that this run's own CPU time is known while
+        # other threads run ngspice beside it
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    with open(log) as handle:
+        stdout = handle.read()
+    with open(errors) as handle:
+        stderr = handle.read()
+    os.remove(errors)
+    with open(log, "a") as handle:
+        handle.write(stderr)
+    with CPU_LOCK:
+        CPU_SECONDS[deck] = usage.ru_utime + usage.ru_stime
+    if process.returncode != 0:
+        raise BenchError(f"ngspice failed on {deck} (exit {process.returncode}); see {log}")
+    for line in (stdout + stderr).splitlines():
         if measures_may_fail and re.search(r"measure|meas ", line, re.IGNORECASE):
             continue
         if re.search(r"\berror\b", line, re.IGNORECASE) and "error(s)" not in line.lower():
             raise BenchError(f"ngspice reported '{line.strip()}' in {log}")
-    return result.stdout
+    return stdout
+
+
+def ngspice_cpu(corner, *names):
+    """CPU seconds of the named runs in the corner's folder."""
+    with CPU_LOCK:
+        return sum(CPU_SECONDS[os.path.join(corner.folder, name + ".sp")] for name in names)
 
 
 def read_values(text, names):

@@ -10,7 +10,6 @@ whole loop on transistors runs outside CI.
 
 import os
 import re
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -324,16 +323,10 @@ def transistor_deck(corner, band, vctrl, stop, waves, reference=None, pump_en=0,
     return "\n".join(lines) + "\n"
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def run_settling(corner, op, params):
+    """The settling run's figures, as (name, value) pairs for the caller to print."""
     loads = blocks.ring_loads(corner, op)
-    before = cpu_seconds()
     run_ngspice(corner, "settle", settling_deck(corner, op, loads))
-    cpu = cpu_seconds() - before
 
     time, (ref, fb, vctrl, vbp) = measure.read_wrdata(os.path.join(corner.folder, "settle_waves.txt"))
     half = corner.vdd / 2
@@ -345,13 +338,15 @@ def run_settling(corner, op, params):
     np.savetxt(os.path.join(corner.folder, "phase_error.txt"),
                np.column_stack([np.arange(len(errors)), errors, predicted]))
 
-    print_figure("c_vbp_ff", loads["c_vbp"] * 1e15)
-    print_figure("c_vbn_ff", loads["c_vbn"] * 1e15)
-    print_figure("settle_error_ps", settle * 1e12)
-    print_figure("initial_error_ps", first * 1e12)
-    print_figure("static_offset_ps", float(np.mean(errors[-SETTLE_CYCLES:])) * 1e12)
-    print_figure("model_error_pct", model_error)
-    print_figure("settle_cpu_s", cpu)
+    return [
+        ("c_vbp_ff", loads["c_vbp"] * 1e15),
+        ("c_vbn_ff", loads["c_vbn"] * 1e15),
+        ("settle_error_ps", settle * 1e12),
+        ("initial_error_ps", first * 1e12),
+        ("static_offset_ps", float(np.mean(errors[-SETTLE_CYCLES:])) * 1e12),
+        ("model_error_pct", model_error),
+        ("settle_cpu_s", blocks.ngspice_cpu(corner, "settle")),
+    ]
 
 
 def free_run(corner, path, stop):
@@ -401,7 +396,6 @@ def run_cycles(corner, op):
     ring periods so that the loop starts in lock: trimming vctrl instead would
     start the bias transient again.
     """
-    before = cpu_seconds()
     found, slope, period, first_fb = start_free(corner, op, "cycles_free", "free.txt", "state.ic")
     # one early reference edge clears the dn state that the free run's fb edges left
     rises = [1e-9] + [first_fb + CYCLE_OFFSET + k * period for k in range(CYCLES + 1)]
@@ -412,7 +406,7 @@ def run_cycles(corner, op):
     run_ngspice(corner, "cycles", transistor_deck(corner, op.band, op.vctrl, stop, "cycles.txt",
                                                   reference=reference_edges(corner, rises),
                                                   pump_en=pump_en, state=os.path.join(corner.folder, "state.ic")))
-    cpu = cpu_seconds() - before
+    cpu = blocks.ngspice_cpu(corner, "cycles_free", "cycles")
 
     run = cycle_figures(corner, op, os.path.join(corner.folder, "cycles.txt"), first_fb, switch)
     errors = run["errors"]
@@ -467,8 +461,13 @@ def cycle_figures(corner, op, path, first_fb, switch):
 
 def run_loop(corner, results):
     op, params, _ = results[16]
-    run_settling(corner, op, params)
-    run_cycles(corner, op)
+
+    # the settling run shares nothing with the transistor runs, so it runs beside them
+    with ThreadPoolExecutor(1) as pool:
+        settling = pool.submit(run_settling, corner, op, params)
+        run_cycles(corner, op)
+    for name, value in settling.result():
+        print_figure(name, value)
 
 
 def full_cycles(params, first, df_start=0.0, floor=FULL_FLOOR):
@@ -491,7 +490,6 @@ def run_full(corner, results):
     the loop both corrects the phase error and pulls the free ring's frequency.
     """
     op, params, _ = results[16]
-    before = cpu_seconds()
     # KLU: about a quarter less CPU than Sparse on this deck (tool notes), and this run's
     # figures are a cross-check outside CI, not the CI loop bench's printed digits
     found, _, _, first_fb = start_free(corner, op, "full_free", "full_free.txt", "full_state.ic", klu=True)
@@ -505,7 +503,7 @@ def run_full(corner, results):
     run_ngspice(corner, "full", transistor_deck(corner, op.band, op.vctrl, stop, "full_waves.txt",
                                                 reference=reference_edges(corner, rises), pump_en=pump_en,
                                                 state=os.path.join(corner.folder, "full_state.ic"), klu=True))
-    cpu = cpu_seconds() - before
+    cpu = blocks.ngspice_cpu(corner, "full_free", "full")
     run = cycle_figures(corner, op, os.path.join(corner.folder, "full_waves.txt"), first_fb, switch)
     errors = run["errors"]
     settle = measure.settle_error(errors, SETTLE_CYCLES)
