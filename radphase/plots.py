@@ -48,7 +48,7 @@ def lock_transient(loop_folder, out_folder):
 def lock_full(folder, out_folder, corner="tt"):
     time, (_, _, _, _, vctrl) = measure.read_wrdata(os.path.join(folder, "full_waves.txt"))
     lock_plot(time, vctrl, os.path.join(folder, "full_phase_error.txt"), "whole loop on transistors",
-              f"Lock at N = 16, {corner} (make loop-full, schematic)",
+              f"Lock at N = 16, {corner} (make loop-full, extracted vco)",
               os.path.join(out_folder, f"lock_full_{corner}.png"))
 
 
