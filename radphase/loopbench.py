@@ -4,13 +4,15 @@ As `model`, the blocks are measured at the corner (radphase.blocks) and the
 phase-domain model is evaluated at N = 8 and N = 16.  As `loop`, the N = 16
 measurements are followed by the two runs that stand in for the whole loop on
 transistors: a settling run with the ring and dividers fitted at the corner,
-and reference cycles on transistors alone, started in lock.  As `full`, the
-whole loop on transistors runs outside CI.
+and reference cycles on transistors alone, started in lock.  At ss a spur run
+on transistors starts in lock from the same state with the reference in phase.
+As `full`, the whole loop on transistors runs outside CI.
 """
 
 import os
 import re
 import resource
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -33,6 +35,9 @@ FREE_WINDOW = 20e-9
 FREE_TOLERANCE = 0.05
 POWER_CYCLES = 5
 SPUR_CYCLES = 20
+SPUR_RUN_CYCLES = 26
+SPUR_ERROR = 10e-12
+SPUR_LEAST_CYCLES = 8
 FULL_FLOOR = 2e-12
 FULL_MAX_CYCLES = 250
 
@@ -399,9 +404,13 @@ def run_cycles(corner, op):
     pump_en = f"pwl(0 0 {switch:.5e} 0 {switch + 100e-12:.5e} {corner.vdd})"
     # nothing is read past the last fb edge, which lies within the phase error of the last ref edge
     stop = rises[-1] + 0.25 * period
-    run_ngspice(corner, "cycles", transistor_deck(corner, op.band, op.vctrl, stop, "cycles.txt",
-                                                  reference=reference_edges(corner, rises),
-                                                  pump_en=pump_en, state=os.path.join(corner.folder, "state.ic")))
+    with ThreadPoolExecutor(1) as pool:
+        # the ref_spur row holds ss alone, so the spur run is made at ss only.  It runs
+        # beside the cycles and adds CPU but little wall time
+        spur = pool.submit(spur_run, corner, op, period, first_fb) if corner.name == "ss" else None
+        run_ngspice(corner, "cycles", transistor_deck(corner, op.band, op.vctrl, stop, "cycles.txt",
+                                                      reference=reference_edges(corner, rises),
+                                                      pump_en=pump_en, state=os.path.join(corner.folder, "state.ic")))
     cpu = cpu_seconds() - before
 
     run = cycle_figures(corner, op, os.path.join(corner.folder, "cycles.txt"), first_fb, switch)
@@ -429,7 +438,114 @@ def run_cycles(corner, op):
     print_figure("cycle_vctrl_step_mv", run["vctrl_step"] * 1e3)
     print_figure("correction_sign_right", right_sign)
     print_figure("power_mw", run["power"] * 1e3)
-    print_figure("cycles_cpu_s", cpu)
+    if spur is None:
+        print_figure("cycles_cpu_s", cpu)
+        return
+
+    # a spur run that failed raises here, after the cycles' own figures
+    spur_cpu = spur.result()
+    print_figure("cycles_cpu_s", cpu - spur_cpu)
+    figures = spur_figures(corner, op, os.path.join(corner.folder, "spur.txt"), period, first_fb)
+    # Hann window over whole reference cycles, bins 1/window apart
+    print_figure("spur_dbc", figures["spur_dbc"])
+    print_figure("spur_window_cycles", figures["cycles"])
+    print_figure("spur_window_ns", figures["window"] * 1e9)
+    print_figure("spur_resolution_mhz", 1e-6 / figures["window"])
+    print_figure("spur_lead_cycles", figures["lead"])
+    print_figure("spur_window_deviation_ps", figures["deviation"] * 1e12)
+    print_figure("spur_static_error_ps", figures["static_error"] * 1e12)
+    print_figure("spur_max_error_ps", figures["max_error"] * 1e12)
+    print_figure("spur_cpu_s", spur_cpu)
+
+
+def spur_run(corner, op, period, first_fb):
+    """The loop from the free run's state with the reference in phase and the pumps on;
+    returns the run's own CPU seconds.
+
+    The loop moves from the free run's phase to its own static phase error over the
+    first cycles, and that error is not under 10 ps at ss, so the spectrum window
+    is judged by the error's deviation from its mean, as the lock figure is.
+    """
+    rises = [1e-9] + [first_fb + k * period for k in range(SPUR_RUN_CYCLES + 1)]
+    switch = first_fb - 1e-9
+    pump_en = f"pwl(0 0 {switch:.5e} 0 {switch + 100e-12:.5e} {corner.vdd})"
+    stop = rises[-1] + 0.25 * period
+    deck = transistor_deck(corner, op.band, op.vctrl, stop, "spur.txt", reference=reference_edges(corner, rises),
+                           pump_en=pump_en, state=os.path.join(corner.folder, "state.ic"))
+    return run_timed(corner, "spur", deck)
+
+
+def run_timed(corner, name, body):
+    """run_ngspice for a run beside another: the CPU seconds of this ngspice alone are
+    taken from its own wait, because the children's total would hold both runs."""
+    deck = os.path.join(corner.folder, name + ".sp")
+    log = os.path.join(corner.folder, name + ".log")
+    with open(deck, "w") as handle:
+        handle.write(f"radphase {name}\n")
+        handle.write(f".include {corner.header}\n")
+        handle.write(f".include {corner.netlist}\n")
+        handle.write(body)
+        handle.write("\n.end\n")
+    with open(log, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=corner.folder, stdin=subprocess.DEVNULL,
+                                   stdout=handle, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    if process.returncode != 0:
+        raise BenchError(f"ngspice failed on {deck} (exit {process.returncode}); see {log}")
+    with open(log) as handle:
+        for line in handle:
+            if re.search(r"\berror\b", line, re.IGNORECASE) and "error(s)" not in line.lower():
+                raise BenchError(f"ngspice reported '{line.strip()}' in {log}")
+    return usage.ru_utime + usage.ru_stime
+
+
+def spur_start(errors, limit=SPUR_ERROR, least=SPUR_LEAST_CYCLES):
+    """First compared reference edge of the longest tail, at least least whole cycles long,
+    over which the phase error keeps within limit of its mean, as the lock figure reads it."""
+    errors = np.asarray(errors, dtype=float)
+    if not np.all(np.isfinite(errors)):
+        raise BenchError("the spur run's phase errors hold a non-finite value")
+    for start in range(len(errors) - least):
+        if measure.settle_error(errors, len(errors) - start) < limit:
+            return start
+    raise BenchError(f"the phase error of the spur run keeps within {limit * 1e12:.0f} ps of its mean "
+                     f"over fewer than the last {least} whole reference cycles")
+
+
+def spur_spectrum(time, ph0, ref_edges, errors, period, n):
+    """Spur of ph0 over the whole reference cycles from spur_start to the last reference edge."""
+    if len(errors) != len(ref_edges):
+        raise BenchError(f"{len(ref_edges)} reference edges but {len(errors)} phase errors")
+    start = spur_start(errors)
+    cycles = len(errors) - 1 - start
+    window = cycles * period
+    # the record is cut at exactly whole reference periods, so that spur_dbc keeps every one
+    stop = ref_edges[-1]
+    inside = (time > stop - window) & (time < stop)
+    cut = np.concatenate(([stop - window], time[inside], [stop]))
+    return {
+        "spur_dbc": measure.spur_dbc(cut, np.interp(cut, time, ph0), n / period, 1 / period),
+        "cycles": cycles,
+        "window": window,
+        "lead": start,
+        "deviation": measure.settle_error(errors, cycles + 1),
+        "static_error": float(np.mean(errors[start:])),
+        "max_error": float(np.max(np.abs(errors))),
+    }
+
+
+def spur_figures(corner, op, path, period, first_fb):
+    half = corner.vdd / 2
+    time, (ref, fb, ph0, _, _) = measure.read_wrdata(path)
+    ref_edges = measure.crossings(time, ref, half, "rise")
+    ref_edges = ref_edges[ref_edges > first_fb - 1e-9]
+    fb_edges = measure.crossings(time, fb, half, "rise")
+    fb_edges = fb_edges[fb_edges > first_fb - 0.5 * period]
+    if len(ref_edges) != SPUR_RUN_CYCLES + 1:
+        raise BenchError(f"{path}: {len(ref_edges)} reference edges, {SPUR_RUN_CYCLES + 1} expected")
+    errors = measure.phase_errors(ref_edges, fb_edges)
+    return spur_spectrum(time, ph0, ref_edges, errors, period, op.n)
 
 
 def cycle_figures(corner, op, path, first_fb, switch):

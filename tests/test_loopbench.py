@@ -115,3 +115,37 @@ def test_full_run_that_the_model_cannot_settle_fails():
     params = model.LoopParameters(n=16, f_ref=50e6, i_cp=9.6e-6, k_v=1.72e9, c1=40e-12, df_prop=130e6)
     with pytest.raises(loopbench.BenchError):
         loopbench.full_cycles(params, -2e-9, floor=1e-30)
+
+
+def test_spur_window_is_the_longest_tail_within_the_limit_of_its_mean():
+    # a static error of about 120 ps is reached after a lead, as in the spur run at ss
+    errors = np.array([-10, 12, 44, 74, 95, 106, 115, 118, 121, 122, 123, 124, 124, 123, 124]) * 1e-12
+    assert loopbench.spur_start(errors) == 6
+    assert loopbench.spur_start(np.full(9, 30e-12)) == 0
+
+
+def test_spur_window_too_short_or_unsettled_fails():
+    with pytest.raises(loopbench.BenchError):
+        loopbench.spur_start(np.array([-10, 12, 44, 74, 95, 106, 115, 118, 121, 122, 123, 124]) * 1e-12)
+    with pytest.raises(loopbench.BenchError):
+        loopbench.spur_start(np.array([1, 1, 1, 1, 1, 1, 1, 1, 1, 25]) * 1e-12)
+    with pytest.raises(loopbench.BenchError):
+        loopbench.spur_start(np.array([1, 1, 1, 1, 1, 1, 1, 1, 1, np.nan]) * 1e-12)
+
+
+def test_spur_is_read_from_the_settled_cycles_alone():
+    # 800 MHz square wave, phase-modulated at the reference by 0.02 rad (-40 dBc sidebands)
+    # in the window and by 0.3 rad in the three lead cycles before it
+    period, n = 20e-9, 16
+    ref_edges = 5e-9 + period * np.arange(13)
+    errors = np.array([-40, 25, 80] + [103] * 10) * 1e-12
+    time = np.arange(0.0, ref_edges[-1] + 2e-9, 20e-12)
+    beta = np.where(time < ref_edges[3], 0.3, 0.02)
+    ph0 = 0.9 * (1 + np.tanh(8 * np.sin(2 * np.pi * n / period * time + beta * np.sin(2 * np.pi * time / period))))
+    figures = loopbench.spur_spectrum(time, ph0, ref_edges, errors, period, n)
+    assert figures["lead"] == 3 and figures["cycles"] == 9
+    assert figures["window"] == pytest.approx(9 * period)
+    assert figures["spur_dbc"] == pytest.approx(-40.0, abs=0.1)
+    assert figures["deviation"] == pytest.approx(0.0, abs=1e-15)
+    assert figures["static_error"] == pytest.approx(103e-12)
+    assert figures["max_error"] == pytest.approx(103e-12)
