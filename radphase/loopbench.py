@@ -470,8 +470,9 @@ def spur_run(corner, op, period, first_fb):
     switch = first_fb - 1e-9
     pump_en = f"pwl(0 0 {switch:.5e} 0 {switch + 100e-12:.5e} {corner.vdd})"
     stop = rises[-1] + 0.25 * period
+    # KLU: a third less CPU than Sparse, with the same printed figures on this run at ss
     deck = transistor_deck(corner, op.band, op.vctrl, stop, "spur.txt", reference=reference_edges(corner, rises),
-                           pump_en=pump_en, state=os.path.join(corner.folder, "state.ic"))
+                           pump_en=pump_en, state=os.path.join(corner.folder, "state.ic"), klu=True)
     return run_timed(corner, "spur", deck)
 
 
