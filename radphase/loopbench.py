@@ -36,6 +36,9 @@ FREE_TOLERANCE = 0.05
 POWER_CYCLES = 5
 SPUR_CYCLES = 20
 SPUR_RUN_CYCLES = 26
+SPUR_STEP = 20e-12
+SPUR_FREE_TIME = 22e-9
+SPUR_FREE_WINDOW = 10e-9
 SPUR_ERROR = 10e-12
 SPUR_LEAST_CYCLES = 8
 FULL_FLOOR = 2e-12
@@ -407,7 +410,7 @@ def run_cycles(corner, op):
     with ThreadPoolExecutor(1) as pool:
         # the ref_spur row holds ss alone, so the spur run is made at ss only.  It runs
         # beside the cycles and adds CPU but little wall time
-        spur = pool.submit(spur_run, corner, op, period, first_fb) if corner.name == "ss" else None
+        spur = pool.submit(spur_run, corner, op) if corner.name == "ss" else None
         run_ngspice(corner, "cycles", transistor_deck(corner, op.band, op.vctrl, stop, "cycles.txt",
                                                       reference=reference_edges(corner, rises),
                                                       pump_en=pump_en, state=os.path.join(corner.folder, "state.ic")))
@@ -443,10 +446,11 @@ def run_cycles(corner, op):
         return
 
     # a spur run that failed raises here, after the cycles' own figures
-    spur_cpu = spur.result()
+    spur_cpu, spur_period, spur_first_fb = spur.result()
     print_figure("cycles_cpu_s", cpu - spur_cpu)
-    figures = spur_figures(corner, op, os.path.join(corner.folder, "spur.txt"), period, first_fb)
+    figures = spur_figures(corner, op, os.path.join(corner.folder, "spur.txt"), spur_period, spur_first_fb)
     # Hann window over whole reference cycles, bins 1/window apart
+    print_figure("spur_ref_mhz", 1e-6 / spur_period, 6)
     print_figure("spur_dbc", figures["spur_dbc"])
     print_figure("spur_window_cycles", figures["cycles"])
     print_figure("spur_window_ns", figures["window"] * 1e9)
@@ -458,22 +462,48 @@ def run_cycles(corner, op):
     print_figure("spur_cpu_s", spur_cpu)
 
 
-def spur_run(corner, op, period, first_fb):
+def spur_run(corner, op):
     """The loop from the free run's state with the reference in phase and the pumps on;
-    returns the run's own CPU seconds.
+    returns the CPU seconds of its two ngspice runs, the reference period and the first fb edge.
 
     The loop moves from the free run's phase to its own static phase error over the
     first cycles, and that error is not under 10 ps at ss, so the spectrum window
     is judged by the error's deviation from its mean, as the lock figure is.
     """
+    # at LOOP_STEP the spur came out 5.5 dB low against SPUR_STEP, and the ring runs
+    # 0.2 % faster at SPUR_STEP, so a short free run at that step sets the reference period
+    state = os.path.join(corner.folder, "spur_state.ic")
+    # KLU: a third less CPU than Sparse, with the same printed figures on a spur run at ss
+    cpu = run_timed(corner, "spur_free", transistor_deck(
+        corner, op.band, op.vctrl, SPUR_FREE_TIME, "spur_free.txt", state=os.path.join(corner.folder, "state.ic"),
+        save=state, step=SPUR_STEP, klu=True))
+    period, first_fb = restart_ring(corner, os.path.join(corner.folder, "spur_free.txt"), SPUR_FREE_TIME, op.n)
+
     rises = [1e-9] + [first_fb + k * period for k in range(SPUR_RUN_CYCLES + 1)]
     switch = first_fb - 1e-9
     pump_en = f"pwl(0 0 {switch:.5e} 0 {switch + 100e-12:.5e} {corner.vdd})"
     stop = rises[-1] + 0.25 * period
-    # KLU: a third less CPU than Sparse, with the same printed figures on this run at ss
-    deck = transistor_deck(corner, op.band, op.vctrl, stop, "spur.txt", reference=reference_edges(corner, rises),
-                           pump_en=pump_en, state=os.path.join(corner.folder, "state.ic"), klu=True)
-    return run_timed(corner, "spur", deck)
+    cpu += run_timed(corner, "spur", transistor_deck(
+        corner, op.band, op.vctrl, stop, "spur.txt", reference=reference_edges(corner, rises), pump_en=pump_en,
+        state=state, step=SPUR_STEP, klu=True))
+    return cpu, period, first_fb
+
+
+def restart_ring(corner, path, stop, n):
+    """N ring periods over the last SPUR_FREE_WINDOW of a free run, and the first fb edge
+    that a run restarted from its state will show.  The run must be longer than an fb
+    period of the slowest ring that start_free accepts."""
+    half = corner.vdd / 2
+    time, (_, fb, ph0, _, _) = measure.read_wrdata(path)
+    ph0_edges = measure.crossings(time, ph0, half, "rise")
+    late = ph0_edges[ph0_edges > stop - SPUR_FREE_WINDOW]
+    if len(late) < 6:
+        raise BenchError(f"{path}: the ring did not run")
+    period = n * (late[-1] - late[0]) / (len(late) - 1)
+    first_fb = measure.crossings(time, fb, half, "rise")[-1] + period - stop
+    while first_fb < 4e-9:
+        first_fb += period
+    return period, first_fb
 
 
 def run_timed(corner, name, body):
