@@ -149,3 +149,16 @@ def test_spur_is_read_from_the_settled_cycles_alone():
     assert figures["deviation"] == pytest.approx(0.0, abs=1e-15)
     assert figures["static_error"] == pytest.approx(103e-12)
     assert figures["max_error"] == pytest.approx(103e-12)
+
+
+def test_restarted_ring_sets_the_reference_period_and_the_next_fb_edge(tmp_path):
+    # 795 MHz ring and its fb edge at 15 ns in a 22 ns free run
+    time = np.arange(0.0, 22e-9, 10e-12)
+    ph0 = 0.9 * (1 + np.tanh(8 * np.sin(2 * np.pi * 795e6 * time)))
+    fb = np.where((time > 15e-9) & (time < 25e-9), 1.8, 0.0)
+    level = np.ones_like(time)
+    columns = [time, 0 * level, time, fb, time, ph0, time, level, time, level]
+    np.savetxt(tmp_path / "free.txt", np.column_stack(columns))
+    period, first_fb = loopbench.restart_ring(Corner, str(tmp_path / "free.txt"), 22e-9, 16)
+    assert period == pytest.approx(16 / 795e6, rel=1e-6)
+    assert first_fb == pytest.approx(15e-9 + period - 22e-9, abs=10e-12)
