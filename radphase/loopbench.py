@@ -470,8 +470,8 @@ def spur_run(corner, op):
     first cycles, and that error is not under 10 ps at ss, so the spectrum window
     is judged by the error's deviation from its mean, as the lock figure is.
     """
-    # at LOOP_STEP the spur came out 5.5 dB low against SPUR_STEP, and the ring runs
-    # 0.2 % faster at SPUR_STEP, so a short free run at that step sets the reference period
+    # at LOOP_STEP the spur read 5 dB lower than at 20 or 10 ps, which agreed within 0.1 dB.
+    # The ring runs 0.2 % faster at SPUR_STEP, so a short free run at that step sets the reference period
     state = os.path.join(corner.folder, "spur_state.ic")
     # KLU: a third less CPU than Sparse, with the same printed figures on a spur run at ss
     cpu = run_timed(corner, "spur_free", transistor_deck(
