@@ -4,8 +4,9 @@ As `model`, the blocks are measured at the corner (radphase.blocks) and the
 phase-domain model is evaluated at N = 8 and N = 16.  As `loop`, the N = 16
 measurements are followed by the two runs that stand in for the whole loop on
 transistors: a settling run with the ring and dividers fitted at the corner,
-and reference cycles on transistors alone, started in lock.  As `full`, the
-whole loop on transistors runs outside CI.
+and reference cycles on transistors alone, started in lock.  At ss a spur run
+on transistors starts in lock from the same state with the reference in phase.
+As `full`, the whole loop on transistors runs outside CI.
 """
 
 import os
@@ -32,6 +33,12 @@ FREE_WINDOW = 20e-9
 FREE_TOLERANCE = 0.05
 POWER_CYCLES = 5
 SPUR_CYCLES = 20
+SPUR_RUN_CYCLES = 26
+SPUR_STEP = 20e-12
+SPUR_FREE_TIME = 22e-9
+SPUR_FREE_WINDOW = 10e-9
+SPUR_ERROR = 10e-12
+SPUR_LEAST_CYCLES = 8
 FULL_FLOOR = 2e-12
 FULL_MAX_CYCLES = 250
 
@@ -369,11 +376,12 @@ def phase_drift(offset, slope, span, target):
     return -(offset * span + 0.5 * slope * span**2) / target
 
 
-def start_free(corner, op, name, waves, state, klu=False):
+def start_free(corner, op, name, waves, state, klu=False, step=LOOP_STEP):
     """A free run with the pumps off, its state saved; returns the ring frequency, its slope,
     N ring periods and the first fb edge that a run restarted from the state will show."""
     target = op.n * F_REF
-    run_ngspice(corner, name, transistor_deck(corner, op.band, op.vctrl, FREE_TIME, waves, save=state, klu=klu))
+    run_ngspice(corner, name, transistor_deck(corner, op.band, op.vctrl, FREE_TIME, waves, save=state, klu=klu,
+                                              step=step))
     found, slope, fb_edges = free_run(corner, os.path.join(corner.folder, waves), FREE_TIME)
     if abs(found / target - 1) > FREE_TOLERANCE:
         raise BenchError(f"the transistor ring runs at {found / 1e6:.2f} MHz at vctrl = {op.vctrl:.4f} V, "
@@ -403,9 +411,13 @@ def run_cycles(corner, op):
     pump_en = f"pwl(0 0 {switch:.5e} 0 {switch + 100e-12:.5e} {corner.vdd})"
     # nothing is read past the last fb edge, which lies within the phase error of the last ref edge
     stop = rises[-1] + 0.25 * period
-    run_ngspice(corner, "cycles", transistor_deck(corner, op.band, op.vctrl, stop, "cycles.txt",
-                                                  reference=reference_edges(corner, rises),
-                                                  pump_en=pump_en, state=os.path.join(corner.folder, "state.ic")))
+    with ThreadPoolExecutor(1) as pool:
+        # the ref_spur row holds ss alone, so the spur run is made at ss only.  It runs
+        # beside the cycles and adds CPU but little wall time
+        spur = pool.submit(spur_run, corner, op) if corner.name == "ss" else None
+        run_ngspice(corner, "cycles", transistor_deck(corner, op.band, op.vctrl, stop, "cycles.txt",
+                                                      reference=reference_edges(corner, rises),
+                                                      pump_en=pump_en, state=os.path.join(corner.folder, "state.ic")))
     cpu = blocks.ngspice_cpu(corner, "cycles_free", "cycles")
 
     run = cycle_figures(corner, op, os.path.join(corner.folder, "cycles.txt"), first_fb, switch)
@@ -433,7 +445,117 @@ def run_cycles(corner, op):
     print_figure("cycle_vctrl_step_mv", run["vctrl_step"] * 1e3)
     print_figure("correction_sign_right", right_sign)
     print_figure("power_mw", run["power"] * 1e3)
+    if spur is None:
+        print_figure("cycles_cpu_s", cpu)
+        return
+
+    # a spur run that failed raises here, after the cycles' own figures
+    spur_cpu, spur_period, spur_first_fb = spur.result()
     print_figure("cycles_cpu_s", cpu)
+    figures = spur_figures(corner, op, os.path.join(corner.folder, "spur.txt"), spur_period, spur_first_fb)
+    # Hann window over whole reference cycles, bins 1/window apart
+    print_figure("spur_ref_mhz", 1e-6 / spur_period, 6)
+    print_figure("spur_dbc", figures["spur_dbc"])
+    print_figure("spur_window_cycles", figures["cycles"])
+    print_figure("spur_window_ns", figures["window"] * 1e9)
+    print_figure("spur_resolution_mhz", 1e-6 / figures["window"])
+    print_figure("spur_lead_cycles", figures["lead"])
+    print_figure("spur_window_deviation_ps", figures["deviation"] * 1e12)
+    print_figure("spur_static_error_ps", figures["static_error"] * 1e12)
+    print_figure("spur_max_error_ps", figures["max_error"] * 1e12)
+    print_figure("spur_cpu_s", spur_cpu)
+
+
+def spur_run(corner, op):
+    """The loop from the free run's state with the reference in phase and the pumps on;
+    returns the CPU seconds of its two ngspice runs, the reference period and the first fb edge.
+
+    The loop moves from the free run's phase to its own static phase error over the
+    first cycles, and that error is not under 10 ps at ss, so the spectrum window
+    is judged by the error's deviation from its mean, as the lock figure is.
+    """
+    # at LOOP_STEP the spur read 5 dB lower than at 20 or 10 ps, which agreed within 0.1 dB.
+    # The ring runs 0.2 % faster at SPUR_STEP, so a short free run at that step sets the reference period
+    state = os.path.join(corner.folder, "spur_state.ic")
+    # KLU: a third less CPU than Sparse, with the same printed figures on a spur run at ss
+    run_ngspice(corner, "spur_free", transistor_deck(
+        corner, op.band, op.vctrl, SPUR_FREE_TIME, "spur_free.txt", state=os.path.join(corner.folder, "state.ic"),
+        save=state, step=SPUR_STEP, klu=True))
+    period, first_fb = restart_ring(corner, os.path.join(corner.folder, "spur_free.txt"), SPUR_FREE_TIME, op.n)
+
+    rises = [1e-9] + [first_fb + k * period for k in range(SPUR_RUN_CYCLES + 1)]
+    switch = first_fb - 1e-9
+    pump_en = f"pwl(0 0 {switch:.5e} 0 {switch + 100e-12:.5e} {corner.vdd})"
+    stop = rises[-1] + 0.25 * period
+    run_ngspice(corner, "spur", transistor_deck(
+        corner, op.band, op.vctrl, stop, "spur.txt", reference=reference_edges(corner, rises), pump_en=pump_en,
+        state=state, step=SPUR_STEP, klu=True))
+    return blocks.ngspice_cpu(corner, "spur_free", "spur"), period, first_fb
+
+
+def restart_ring(corner, path, stop, n):
+    """N ring periods over the last SPUR_FREE_WINDOW of a free run, and the first fb edge
+    that a run restarted from its state will show.  The run must be longer than an fb
+    period of the slowest ring that start_free accepts."""
+    half = corner.vdd / 2
+    time, (_, fb, ph0, _, _) = measure.read_wrdata(path)
+    ph0_edges = measure.crossings(time, ph0, half, "rise")
+    late = ph0_edges[ph0_edges > stop - SPUR_FREE_WINDOW]
+    if len(late) < 6:
+        raise BenchError(f"{path}: the ring did not run")
+    period = n * (late[-1] - late[0]) / (len(late) - 1)
+    first_fb = measure.crossings(time, fb, half, "rise")[-1] + period - stop
+    while first_fb < 4e-9:
+        first_fb += period
+    return period, first_fb
+
+
+def spur_start(errors, limit=SPUR_ERROR, least=SPUR_LEAST_CYCLES):
+    """First compared reference edge of the longest tail, at least least whole cycles long,
+    over which the phase error keeps within limit of its mean, as the lock figure reads it."""
+    errors = np.asarray(errors, dtype=float)
+    if not np.all(np.isfinite(errors)):
+        raise BenchError("the spur run's phase errors hold a non-finite value")
+    for start in range(len(errors) - least):
+        if measure.settle_error(errors, len(errors) - start) < limit:
+            return start
+    raise BenchError(f"the phase error of the spur run keeps within {limit * 1e12:.0f} ps of its mean "
+                     f"over fewer than the last {least} whole reference cycles")
+
+
+def spur_spectrum(time, ph0, ref_edges, errors, period, n):
+    """Spur of ph0 over the whole reference cycles from spur_start to the last reference edge."""
+    if len(errors) != len(ref_edges):
+        raise BenchError(f"{len(ref_edges)} reference edges but {len(errors)} phase errors")
+    start = spur_start(errors)
+    cycles = len(errors) - 1 - start
+    window = cycles * period
+    # the record is cut at exactly whole reference periods, so that spur_dbc keeps every one
+    stop = ref_edges[-1]
+    inside = (time > stop - window) & (time < stop)
+    cut = np.concatenate(([stop - window], time[inside], [stop]))
+    return {
+        "spur_dbc": measure.spur_dbc(cut, np.interp(cut, time, ph0), n / period, 1 / period),
+        "cycles": cycles,
+        "window": window,
+        "lead": start,
+        "deviation": measure.settle_error(errors, cycles + 1),
+        "static_error": float(np.mean(errors[start:])),
+        "max_error": float(np.max(np.abs(errors))),
+    }
+
+
+def spur_figures(corner, op, path, period, first_fb):
+    half = corner.vdd / 2
+    time, (ref, fb, ph0, _, _) = measure.read_wrdata(path)
+    ref_edges = measure.crossings(time, ref, half, "rise")
+    ref_edges = ref_edges[ref_edges > first_fb - 1e-9]
+    fb_edges = measure.crossings(time, fb, half, "rise")
+    fb_edges = fb_edges[fb_edges > first_fb - 0.5 * period]
+    if len(ref_edges) != SPUR_RUN_CYCLES + 1:
+        raise BenchError(f"{path}: {len(ref_edges)} reference edges, {SPUR_RUN_CYCLES + 1} expected")
+    errors = measure.phase_errors(ref_edges, fb_edges)
+    return spur_spectrum(time, ph0, ref_edges, errors, period, op.n)
 
 
 def cycle_figures(corner, op, path, first_fb, switch):
@@ -492,7 +614,9 @@ def run_full(corner, results):
     op, params, _ = results[16]
     # KLU: about a quarter less CPU than Sparse on this deck (tool notes), and this run's
     # figures are a cross-check outside CI, not the CI loop bench's printed digits
-    found, _, _, first_fb = start_free(corner, op, "full_free", "full_free.txt", "full_state.ic", klu=True)
+    # the spur run's step, because LOOP_STEP reads the spur about 5 dB low
+    found, _, _, first_fb = start_free(corner, op, "full_free", "full_free.txt", "full_state.ic", klu=True,
+                                       step=SPUR_STEP)
     df_start = found - op.n * F_REF
     cycles = full_cycles(params, -REF_DELAY, df_start)
     # one early reference edge clears the dn state that the free run's fb edges left
@@ -502,7 +626,8 @@ def run_full(corner, results):
     stop = rises[-1] + 0.5 / F_REF
     run_ngspice(corner, "full", transistor_deck(corner, op.band, op.vctrl, stop, "full_waves.txt",
                                                 reference=reference_edges(corner, rises), pump_en=pump_en,
-                                                state=os.path.join(corner.folder, "full_state.ic"), klu=True))
+                                                state=os.path.join(corner.folder, "full_state.ic"), klu=True,
+                                                step=SPUR_STEP))
     cpu = blocks.ngspice_cpu(corner, "full_free", "full")
     run = cycle_figures(corner, op, os.path.join(corner.folder, "full_waves.txt"), first_fb, switch)
     errors = run["errors"]
