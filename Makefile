@@ -110,8 +110,9 @@ CROSSING_BENCHES := pump taps bias_start pfd osc overspeed
 crossings: netlists $(VENV)/done
 	-signoff sim dev/crossings.toml $(CROSSING_BENCHES) --out build/signoff/crossings
 
+# the phases bench alone, with the samples and corners of its rows in CI
 phases: netlists $(VENV)/done
-	signoff sim -j 2 dev/phases.toml phases --corner tt,ss,ff --samples 20
+	signoff sim -j 2 $(CONFIG) phases --out build/signoff/phases
 
 logic: $(VENV)/done
 	python3 tests/logic/run.py

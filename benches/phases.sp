@@ -1,11 +1,6 @@
 phases: eight phase outputs near 800 MHz, spacing and duty cycle
 .include $ROOT/benches/window.inc
 
-.param vprobe = {(win_slow + win_mid) / 2}
-.param tstep1 = 40n
-.param tstep2 = 70n
-.param tprobe = 100n
-
 vdd vdd 0 {vdd}
 vss vss 0 0
 
@@ -13,20 +8,20 @@ vss vss 0 0
 vwin_slow win_slow 0 {win_slow}
 vwin_mid win_mid 0 {win_mid}
 vwin_fast win_fast 0 {win_fast}
-vwin_probe win_probe 0 {vprobe}
-vstep1 step1 0 {tstep1}
-vstep2 step2 0 {tstep2}
-vprobe_stop probe_stop 0 {tprobe}
 
-* probe: band 0 halfway to the slow edge, band 0 at mid-window, band 7 at mid-window
-vc vc_src 0 pwl(0 {vdd - vprobe} {tstep1} {vdd - vprobe} {tstep1 + 1n} {vdd - win_mid})
+* control voltage where the loop capacitor would be, band 0 at mid-window to begin with
+vc vc_src 0 pwl(0 {vdd - win_mid} 1n {vdd - win_mid})
 rc vc_src vctrl 1k
 cc vctrl vss 1p
 xbias vctrl vdd vbp vbn vdd vss bias_gen
 
-vb2 b2 0 pwl(0 0 {tstep2} 0 {tstep2 + 1n} {vdd})
-vb1 b1 0 pwl(0 0 {tstep2} 0 {tstep2 + 1n} {vdd})
-vb0 b0 0 pwl(0 0 {tstep2} 0 {tstep2 + 1n} {vdd})
+* band code
+vb2 b2x 0 pwl(0 0 1n 0)
+vb1 b1x 0 pwl(0 0 1n 0)
+vb0 b0x 0 pwl(0 0 1n 0)
+rb2 b2x b2 1k
+rb1 b1x b1 1k
+rb0 b0x b0 1k
 
 xvco vbp vbn b2 b1 b0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div_in vdd vss vco
 xdiv div_in div_q vdd vss div2
@@ -49,19 +44,17 @@ cl7 ph7 vss 50f
 + v(xvco.s2p)={vdd - win_mid / 2} v(xvco.s2n)={vdd - win_mid / 2}
 + v(xvco.s3p)={vdd - win_mid / 2} v(xvco.s3n)={vdd - win_mid / 2}
 
+.options klu
+
 .control
 set num_threads=1
 set target = 800e6
-set ncyc = 16
+set kept = 4
 op
 set vsup = "$&v(vdd)"
 set wslow = "$&v(win_slow)"
 set wmid = "$&v(win_mid)"
 set wfast = "$&v(win_fast)"
-set wprobe = "$&v(win_probe)"
-set t1 = "$&v(step1)"
-set t2 = "$&v(step2)"
-set t3 = "$&v(probe_stop)"
 destroy all
 let vh = $vsup / 2
 set vh = "$&vh"
@@ -70,55 +63,98 @@ set tstep = "$&tstep"
 let tfine = 0.005 / $target
 set tfine = "$&tfine"
 
-* probe, one transient with three steps; each step's frequency is read over its second half
-tran $tstep $t3
-let npt = length(time)
-let tleft = time[0,npt-2]
-let a = v(ph0)[0,npt-2]
-let b = v(ph0)[1,npt-1]
-let rising = (a lt $vh) and (b ge $vh)
-let tcross = tleft + ($vh - a) / (b - a + 1e-9) * (time[1,npt-1] - tleft)
-let starts = vector(3)
-let stops = vector(3)
-let starts[0] = $t1 / 2
-let stops[0] = $t1
-let starts[1] = ($t1 + $t2) / 2
-let stops[1] = $t2
-let starts[2] = ($t2 + $t3) / 2
-let stops[2] = $t3
-let fprobe = vector(3)
-let k = 0
-while k < 3
-  let up = rising and (tleft gt starts[k]) and (tleft lt stops[k])
+* probe dwell times: the ring's start, a band switch and a vctrl step; each frequency is
+* read over the last 5 ns of its dwell
+let dwell_start = 10e-9
+let dwell_band = 10e-9
+let dwell_vctrl = 14e-9
+let tread = 5e-9
+
+* d(ln f)/d(vdd - vctrl) near 800 MHz, which only places the second vctrl point; the
+* extracted ring gives about 1.5 at ss and 2.2 at tt and ff
+let slope = 1.6
+
+* The probe is one transient, paused at the end of every dwell to read ph0 and set the next
+* step. It climbs from band 0 at mid-window while the band runs at or above the target, as
+* the loop's search ends in the slowest band that still reaches it, then tries one vctrl
+* in that band and takes vctrl for the target from the line through the two points.
+let band = 0
+let fmid = vector(8)
+let dv_second = 0
+let f_second = 0
+let searching = 1
+let tend = dwell_start
+set tend = "$&tend"
+stop when time > $tend
+tran $tstep 100e-9
+let step = 0
+while step < 9
+  let npt = length(time)
+  let tleft = time[0,npt-2]
+  let a = v(ph0)[0,npt-2]
+  let b = v(ph0)[1,npt-1]
+  let rising = (a lt $vh) and (b ge $vh)
+  let tcross = tleft + ($vh - a) / (b - a + 1e-9) * (time[1,npt-1] - tleft)
+  let up = rising and (tleft gt time[npt-1] - tread)
   let nup = mean(up) * length(up)
-  if nup < 3
-    echo "error: ph0 does not toggle in probe step $&k"
+  if nup < 2
+    echo "error: ph0 does not toggle in probe step $&step"
     quit 1
   end
-  let fprobe[k] = (nup - 1) / (vecmax(up * tcross) - vecmin(up * tcross + (1 - up) * 1))
-  let k = k + 1
-end
-let f0_probe = fprobe[0]
-let f0_mid = fprobe[1]
-let f7_mid = fprobe[2]
-set f0_probe = "$&f0_probe"
-set f0_mid = "$&f0_mid"
-set f7_mid = "$&f7_mid"
-destroy all
+  let fread = (nup - 1) / (vecmax(up * tcross) - vecmin(up * tcross + (1 - up) * 1))
 
-* The period grows with the band code by the same fraction at every vdd - vctrl,
-* and band 0's frequency is taken as linear in vdd - vctrl through the two probe points.
-let ratio = ($f0_mid / $f7_mid - 1) / 7
-let band = 0
-let trial = 1
-while trial <= 7
-  if $f0_mid / (1 + trial * ratio) >= $target
-    let band = trial
+  if searching eq 0
+    let f_second = fread
+    break
   end
-  let trial = trial + 1
+  let fmid[band] = fread
+  if (fread >= $target) and (band < 7)
+    let band = band + 1
+    let tend = time[npt-1] + dwell_band
+  else
+    if (fread < $target) and (band > 0)
+      let band = band - 1
+    end
+    let dv_second = $wmid + ln($target / fmid[band]) / slope
+    if dv_second < $wslow
+      let dv_second = $wslow
+    end
+    if dv_second > $wfast
+      let dv_second = $wfast
+    end
+    let vcv = $vsup - dv_second
+    set vcv = "$&vcv"
+    alter @vc[pwl] = [ 0 $vcv 1e-9 $vcv ]
+    let searching = 0
+    let tend = time[npt-1] + dwell_vctrl
+  end
+  let b2v = floor(band / 4) * $vsup
+  let b1v = floor((band - 4 * floor(band / 4)) / 2) * $vsup
+  let b0v = (band - 2 * floor(band / 2)) * $vsup
+  set b2v = "$&b2v"
+  set b1v = "$&b1v"
+  set b0v = "$&b0v"
+  alter @vb2[pwl] = [ 0 $b2v 1e-9 $b2v ]
+  alter @vb1[pwl] = [ 0 $b1v 1e-9 $b1v ]
+  alter @vb0[pwl] = [ 0 $b0v 1e-9 $b0v ]
+  set tend = "$&tend"
+  delete all
+  stop when time > $tend
+  resume
+  let step = step + 1
 end
-let fneed = $target * (1 + band * ratio)
-let dv = $wprobe + (fneed - $f0_probe) / ($f0_mid - $f0_probe) * ($wmid - $wprobe)
+if searching
+  echo "error: the probe did not finish"
+  quit 1
+end
+delete all
+
+* vctrl for the target, from the mid-window point and the second point of the band
+let fmid_band = fmid[band]
+let dv = $wmid
+if abs(dv_second - $wmid) > 1e-3
+  let dv = $wmid + ($target - fmid_band) / (f_second - fmid_band) * (dv_second - $wmid)
+end
 if dv < $wslow
   let dv = $wslow
 end
@@ -126,33 +162,30 @@ if dv > $wfast
   let dv = $wfast
 end
 let vcv = $vsup - dv
-let b2v = floor(band / 4) * $vsup
-let b1v = floor((band - 4 * floor(band / 4)) / 2) * $vsup
-let b0v = (band - 2 * floor(band / 2)) * $vsup
 set band = "$&band"
 set vcv = "$&vcv"
-set b2v = "$&b2v"
-set b1v = "$&b1v"
-set b0v = "$&b0v"
+set fmid_band = "$&fmid_band"
+set f_second = "$&f_second"
+set dv_second = "$&dv_second"
+destroy all
 alter @vc[pwl] = [ 0 $vcv 1e-9 $vcv ]
-alter @vb2[pwl] = [ 0 $b2v 1e-9 $b2v ]
-alter @vb1[pwl] = [ 0 $b1v 1e-9 $b1v ]
-alter @vb0[pwl] = [ 0 $b0v 1e-9 $b0v ]
 
-* measurement: settle 12 cycles, then keep the rest for the post script
-let tsettle = 12 / $target
-let tstop = tsettle + ($ncyc + 2) / $target
+* The measurement starts afresh so that no band-bank plate keeps the probe's charge. After
+* its start the ring takes 8 cycles at tt and ff and 7 at ss before spacing and duty stay
+* within 0.1 ps and 0.05 % of their settled values, and from then on every cycle repeats,
+* so 9 cycles are skipped and 4 are kept.
+let tsettle = 9 / $target
+let tstop = tsettle + ($kept + 1.5) / $target
 set tsettle = "$&tsettle"
 set tstop = "$&tstop"
 tran $tfine $tstop $tsettle
 wrdata phases.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
 echo "band = $band"
 echo "vctrl_v = $vcv"
-let probe_band0_low_mhz = 1e-6 * $f0_probe
-let probe_band0_mid_mhz = 1e-6 * $f0_mid
-let probe_band7_mid_mhz = 1e-6 * $f7_mid
-echo "probe_band0_low_mhz = $&probe_band0_low_mhz"
-echo "probe_band0_mid_mhz = $&probe_band0_mid_mhz"
-echo "probe_band7_mid_mhz = $&probe_band7_mid_mhz"
+let probe_mid_mhz = 1e-6 * $fmid_band
+let probe_second_mhz = 1e-6 * $f_second
+echo "probe_mid_mhz = $&probe_mid_mhz"
+echo "probe_second_mhz = $&probe_second_mhz"
+echo "probe_second_v = $dv_second"
 .endc
 .end

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -81,7 +82,7 @@ def test_rejects_frequency_off_target(frequency):
 
 
 def test_rejects_short_or_missing():
-    t, traces = phase_traces(800e6, cycles=5)
+    t, traces = phase_traces(800e6, cycles=2)
     with pytest.raises(ValueError):
         phases.phase_figures(t, traces, VDD / 2)
     t, traces = phase_traces(800e6)
@@ -92,6 +93,27 @@ def test_rejects_short_or_missing():
     traces[4] = np.full_like(t, VDD)
     with pytest.raises(ValueError):
         phases.phase_figures(t, traces, VDD / 2)
+
+
+def deck_window():
+    deck = (Path(__file__).parent.parent / "benches" / "phases.sp").read_text()
+    kept = int(re.search(r"^set kept = (\d+)$", deck, re.MULTILINE).group(1))
+    margin = float(re.search(r"\(\$kept \+ ([0-9.]+)\) / \$target", deck).group(1))
+    return kept, margin
+
+
+def test_deck_keeps_enough_cycles():
+    kept, margin = deck_window()
+    assert kept >= phases.MIN_CYCLES
+    window = (kept + margin) / phases.TARGET_HZ
+    for scale in (1 - 0.99 * phases.FREQUENCY_TOLERANCE, 1, 1 + 0.99 * phases.FREQUENCY_TOLERANCE):
+        for offset in np.linspace(0, 1, 7, endpoint=False):
+            frequency = phases.TARGET_HZ / scale
+            t, traces = phase_traces(frequency, cycles=kept + 4)
+            start = (1 + offset) / frequency
+            inside = (t >= start) & (t <= start + window)
+            figures = phases.phase_figures(t[inside], [trace[inside] for trace in traces], VDD / 2)
+            assert figures["spacing_error_ps"] == pytest.approx(0, abs=0.01)
 
 
 def write_traces(path, t, traces):
