@@ -50,14 +50,6 @@ cl7 ph7 vss 50f
 set num_threads=1
 set target = 800e6
 set kept = 4
-op
-set vsup = "$&v(vdd)"
-set wslow = "$&v(win_slow)"
-set wmid = "$&v(win_mid)"
-set wfast = "$&v(win_fast)"
-destroy all
-let vh = $vsup / 2
-set vh = "$&vh"
 let tstep = 0.02 / $target
 set tstep = "$&tstep"
 let tfine = 0.005 / $target
@@ -87,6 +79,20 @@ let tend = dwell_start
 set tend = "$&tend"
 stop when time > $tend
 tran $tstep 100e-9
+
+* The window is read from the probe's own first point. A separate op first would look for
+* the ring's balanced point, which fails to converge in some samples at ss.
+let vsup = v(vdd)[0]
+let vwin = v(win_slow)[0]
+set wslow = "$&vwin"
+let vwin = v(win_mid)[0]
+set wmid = "$&vwin"
+let vwin = v(win_fast)[0]
+set wfast = "$&vwin"
+let vh = vsup / 2
+set vh = "$&vh"
+set vsup = "$&vsup"
+
 let step = 0
 while step < 9
   let npt = length(time)
