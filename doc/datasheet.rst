@@ -4,7 +4,7 @@ radphase datasheet
 radphase is an integer-N self-biased ring PLL for SKY130 at 1.8 V. It
 multiplies a 50 MHz reference by N = 8, 10, 12, 14 or 16 and delivers eight
 phases, 45 degrees apart, at 400 to 800 MHz. This sheet covers the third
-release in its first part: the vco (ring, band banks, phase buffers and the
+release: the vco (ring, band banks, phase buffers and the
 divider feed) drawn in Magic and simulated from its extracted netlist, with
 every other analog block on its schematic, the control logic, and the
 phase-domain model with its noise part. Every figure names the run that made
@@ -197,8 +197,10 @@ same netlists, in runs made for this release outside CI.
 Measured figures
 ----------------
 
-All figures come from the clean-clone CI run of c56091e (``make check``),
-except where another run is named. The vco is its extracted layout in every
+All figures come from the clean-clone CI run of 2eea7e5 (``make check``),
+except where another run is named. Its osc, model, loop, pump, bias_start,
+taps and pfd figures are the same to the last printed digit as in the run of
+c56091e. The vco is its extracted layout in every
 bench, and every other block is its schematic. "Settling run" is the first of
 the loop bench's two runs (pfd, pumps, filter and bias on transistors, ring and
 dividers as equations fitted to the extracted vco and the divider at the
@@ -221,7 +223,7 @@ noise.
      - 0.053 ps
      - 0.014 ps
      - loop bench, settling run
-   * - static phase offset (fb early)
+   * - static phase offset (positive when fb lags ref)
      - 14.4 ps
      - -4.7 ps
      - 29.9 ps
@@ -354,16 +356,42 @@ noise.
      - no miscount at 1533 MHz
      - no miscount at 1089 MHz
      - no miscount at 2179 MHz
-     - overspeed bench, rerun after the start fix (see the README)
+     - overspeed bench
    * - logic bench, reset test
      - 16 cases, 678 checks, no failure, no miss; no unknown output after reset
      -
      -
      - logic bench (Icarus)
+   * - reference spur at 800 MHz, settled loop (limit -35 dBc at ss)
+     -
+     - -46.0 dBc, Hann window over 12 whole reference cycles (241.5 ns), bins
+       4.14 MHz apart
+     -
+     - loop bench, spur run on transistors
+   * - largest adjacent-phase spacing error, 20 mismatch samples (limit 6 ps)
+     - 5.32 to 15.07 ps, 17 of 20 above 6 ps
+     - 6.46 to 21.71 ps, 20 of 20 above
+     - 5.04 to 14.17 ps, 17 of 20 above
+     - phases bench
+   * - duty cycle of the eight phases, 20 mismatch samples (limit 47 to 53 %)
+     - 49.76 to 52.43 %
+     - 48.24 to 52.20 %
+     - 49.51 to 52.27 %
+     - phases bench
 
-The whole loop on transistors (``make loop-full``, schematic, netlists of
-135545d, run outside CI) starts from a 100 ns free run with the pumps off and
-takes the 50 MHz reference 2 ns late. It locks at every corner.
+The spur run of the loop bench at ss starts from the ten cycles' free-run
+state, runs the ring free for 22 ns more at a 20 ps step, sets the reference
+period to 16 of its periods and closes the loop with the reference in phase
+and no step, for 26 reference cycles at 20 ps. The loop settles to a static
+phase error of +140 ps (fb lagging) within 14 cycles, so the window is the
+longest tail of whole reference cycles over which the error keeps within
+10 ps of its mean, as the lock figure reads it. At the ten cycles' 40 ps step
+the spur reads about 5 dB low.
+
+The whole loop on transistors with the extracted vco (``make loop-full``,
+commit 97452e2, KLU, 40 ps step, run outside CI with the three corners side by
+side) starts from a 100 ns free run with the pumps off and takes the 50 MHz
+reference 2 ns late. It locks at every corner and counts 16 in every cycle.
 
 .. list-table::
    :header-rows: 1
@@ -373,91 +401,93 @@ takes the 50 MHz reference 2 ns late. It locks at every corner.
      - ss
      - ff
    * - reference cycles run
-     - 108
-     - 141
-     - 102
+     - 122
+     - 143
+     - 109
    * - lock, peak deviation over the last 20 cycles (limit 10 ps)
-     - 0.037 ps
-     - 4.9 ps
-     - 7.3 ps
-   * - final phase error
-     - -7.2 ps
-     - +29.0 ps
-     - -17.8 ps
-   * - model difference, in percent of the first error
-     - 11.5 %
-     - 29.5 % (10.0 % from the free ring's offset)
-     - 9.9 %
-   * - reference spur (limit -35 dBc at ss)
-     - -48.2 dBc
-     - -50.0 dBc
-     - -49.5 dBc
+     - 4.17 ps
+     - 3.39 ps
+     - 3.06 ps
+   * - final (static) phase error, positive when fb lags
+     - +92.3 ps
+     - +98.8 ps
+     - +71.3 ps
+   * - model difference, in percent of the first error, model started from
+       the free ring's offset
+     - 8.8 %
+     - 10.7 %
+     - 5.7 %
+   * - reference spur over the last 20 cycles, at the 40 ps step
+     - -57.6 dBc
+     - -60.8 dBc
+     - -59.4 dBc
    * - power
-     - 15.9 mW
-     - 12.1 mW
-     - 19.3 mW
-   * - CPU time, block measurements included
-     - 136 min
-     - 129 min
-     - 161 min
+     - 17.5 mW
+     - 16.2 mW
+     - 21.4 mW
+   * - CPU time of the free run and the loop run
+     - 118 min
+     - 103 min
+     - 110 min
 
-The model difference is the bench's figure from that run, with the model
-started at 800 MHz. The free ring ran 3.78 MHz slow at ss, and the model started
-from that offset gives 10.0 % on the same phase errors. The bench now starts
-the model there. The lock transient at tt is in ``doc/lock_full_tt.png``.
+The spur figures of this table read about 5 dB low because of the 40 ps step
+and are no check of the CI figure. A rerun of ss at the 20 ps step was started
+and stopped unfinished, so no whole-loop spur at that step exists yet. The
+static phase error is 71 to 99 ps against -18 to +29 ps on the schematic of the
+second release, and the model, which holds no offset, differs from the run
+mostly by it. The lock transient at tt is in ``doc/lock_full_tt.png``.
 
-Phase spacing on the schematic
-------------------------------
+Phase spacing and duty cycle
+----------------------------
 
-The phases bench runs outside CI on the schematic with 20 fixed-seed mismatch
-samples a corner (``make phases``, which runs ``signoff sim -j 2
-dev/phases.toml phases --corner tt,ss,ff --samples 20``). Each sample runs two
-transients. The first is a 100 ns probe in three steps: band 0 halfway between
-the slow window edge and mid-window, band 0 at mid-window, and band 7 at
-mid-window. The ring frequency is read over the second half of each step. The
-bench keeps the slowest band that reaches 800 MHz at mid-window, taking the
-period to grow with the band code by the same fraction at every control
-voltage, and sets vdd - vctrl by linear interpolation of band 0 between its two
-probe points. The second transient settles for 12 cycles and hands the next 18
-cycles to ``radphase/phases.py``, which takes the spacing error as a fraction
-of the measured period, scales it to 800 MHz, and fails the sample when ph0
-runs more than 5 % from 800 MHz. A sample takes about 4.5 CPU minutes, against
-about 15 for the earlier bench, which searched the band and bisected vctrl with
-twelve probe transients. The probe lands at 784 MHz at tt, 827 MHz at ss and
-791 MHz at ff. The 3 % at ss is the error of the probe's band and control
-voltage model there, and mismatch moves it by under 0.1 %.
+The phases bench runs in CI on the extracted vco with 20 fixed-seed mismatch
+samples at each of tt, ss and ff. Each sample is one ngspice run of two
+transients, so both see the same mismatch draws. The first is a probe of 24 to
+34 ns, paused at the end of each dwell: band 0 at mid-window, then one band
+slower while the ring still runs at or above 800 MHz, as the band search ends
+in the slowest band that reaches the target, then one more control voltage in
+that band. vdd - vctrl for 800 MHz comes from the line through the two points
+of the band. The second transient starts afresh at that band and control
+voltage, skips 9 cycles and hands the next 4 to ``radphase/phases.py``, which
+takes the spacing error as a fraction of the measured period, scales it to
+800 MHz, and fails the sample when ph0 runs more than 5 % from 800 MHz. After
+its start the ring takes 8 cycles at tt and ff and 7 at ss before spacing and
+duty stay within 0.1 ps and 0.05 % of their settled values, and 4 kept cycles
+land within 0.06 ps of 30 (64-cycle runs of seeds 1 and 2 at each corner). The
+deck uses KLU, which gave identical figures on three ss samples. A sample costs
+about 14k to 24k solver iterations, against 46k for the probe of the second
+release, and on seeds 1 and 2 at tt the two benches agree within 0.04 ps.
 
-The 20-sample run at three corners (``signoff sim -j 5 dev/phases.toml phases
---corner tt,ss,ff --samples 20`` on the netlists of 135545d) took 55 minutes on
-5 cores and about 269 CPU minutes. Its first six samples at each corner repeat
-the figures of the earlier partial run. 47 of the 60 samples miss 6 ps, so the
-row is not met on the schematic.
+Every sample at every corner lands in band 0. At ff band 1 runs below 800 MHz
+at mid-window in every sample.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Band
      - Frequency
      - Largest adjacent-phase spacing error (limit 6 ps)
      - Duty cycle (limit 47 to 53 %)
    * - tt
-     - 1
-     - 784 to 789 MHz
-     - 4.9 to 19.0 ps, 14 of 20 above 6 ps
-     - 49.2 to 52.3 %
+     - 801.5 to 803.6 MHz
+     - 5.32 to 15.07 ps, 17 of 20 above 6 ps, worst sample 14
+     - 49.76 to 52.43 %
    * - ss
-     - 1
-     - 827 to 829 MHz
-     - 6.5 to 22.7 ps, 20 of 20 above 6 ps
-     - 48.6 to 51.9 %
+     - 796.7 to 802.5 MHz
+     - 6.46 to 21.71 ps, 20 of 20 above 6 ps, worst sample 14
+     - 48.24 to 52.20 %
    * - ff
-     - 3 (2 in six samples)
-     - 790 to 794 MHz
-     - 4.1 to 15.0 ps, 13 of 20 above 6 ps
-     - 49.0 to 51.7 %
+     - 796.1 to 799.3 MHz
+     - 5.04 to 14.17 ps, 17 of 20 above 6 ps, worst sample 14
+     - 49.51 to 52.27 %
 
-Without mismatch the duty cycle is 50.8 % at tt, within the 1 % that the
+The duty rows are met. phase_spacing is not, and stays in ``signoff/pending``
+with these figures. The study below was made on the schematic of the second
+release (``make phases`` on the netlists of 135545d, with the probe of that
+release), where 47 of 60 samples missed 6 ps (4.9 to 19.0 ps at tt, 6.5 to
+22.7 ps at ss, 4.1 to 15.0 ps at ff).
+
+On the schematic without mismatch the duty cycle is 50.8 % at tt, within the 1 % that the
 design review allows before mismatch.
 
 The shares of ring and buffer were measured at tt on sample 2, the worst tt
@@ -833,7 +863,7 @@ and counts outputs that are unknown after reset.
      - Run
    * - failed checks of the logic bench
      - 0 of 678 in 16 cases, and no miss of the open temperature item
-     - logic bench in the clean-clone CI run of c56091e, on the tables of
+     - logic bench in the clean-clone CI runs of c56091e and 2eea7e5, on the tables of
        the extracted vco's osc bench
    * - outputs unknown after reset
      - 0
@@ -845,7 +875,7 @@ and counts outputs that are unknown after reset.
      - run outside CI in the second release, not repeated since
    * - cold-start lock time at tt (model)
      - 17.6 (N = 8), 17.0 (10 and 12), 19.7 (14), 20.4 (16) us
-     - model bench at tt in the clean-clone CI run of c56091e, on the band
+     - model bench at tt in the clean-clone CI runs of c56091e and 2eea7e5, on the band
        table it measures on the extracted vco, with the taps at 0.802, 0.999
        and 1.195 V below vdd
 
@@ -856,11 +886,11 @@ Random jitter misses its 10 ps at tt, because the flicker noise of the bias
 generator's replica tails and mirrors on vbn and vbp moves the ring (18.3 ps
 at tt, model estimate). The proportional steps at ff are 1.71:1 at N = 16 and
 1.78:1 at N = 8, and the typical bandwidth is 1.93 MHz against a centre near
-2.2 MHz (model bench, CI run of c56091e). At the ss_cold crossing band 0 of
+2.2 MHz (model bench, CI runs of c56091e and 2eea7e5). At the ss_cold crossing band 0 of
 the extracted vco reaches only 724 MHz at the fast window edge, so 800 MHz is
 out of reach there (osc bench with dev/crossings.toml). At tt the ten
 transistor cycles count correctly but do not show the sign of the correction
-against the free ring's drift. Phase spacing, duty cycle and reference spur on
-the extracted vco come with the second part of the third release, and the lane
-wires with the fourth. These rows stand in
+against the free ring's drift. The adjacent-phase spacing on the extracted vco
+misses 6 ps in 54 of the 60 mismatch samples (worst 21.7 ps at ss), and the
+lane wires come with the fourth release. These rows stand in
 ``signoff/pending`` with their reasons.

@@ -52,9 +52,10 @@ Findings of the first review
      - serious
      - Sigma at most 1.3 ps a spacing for ring and buffer together, by gate
        area in the input pairs.
-     - The phases bench with 20 mismatch samples on the schematic at tt, run
-       outside CI (see the phases run below). phase_spacing on the
-       extracted vco belongs to the layout release.
+     - Row phase_spacing, judged in CI by the phases bench on the extracted
+       vco with 20 mismatch samples at each of tt, ss and ff: 5.32 to
+       15.07 ps at tt, 6.46 to 21.71 ps at ss and 5.04 to 14.17 ps at ff,
+       54 of 60 samples above 6 ps. Not met, and listed in signoff/pending.
    * - D4
      - At ss and 1.71 V, band 0 reaches 800 MHz only near the fast window
        edge, so a count at mid-window cannot separate a band that reaches N
@@ -276,9 +277,9 @@ loop's measured figures. No circuit was simulated for the review.
        53.1 %.
      - minor
      - +/- 1 % systematic and +/- 1.5 % from mismatch.
-     - Rows duty_low and duty_high on the drawn vco. On the schematic the
-       phases bench gave 48.6 to 52.3 % over 20 samples at each of tt,
-       ss and ff.
+     - Rows duty_low and duty_high, judged in CI by the phases bench on the
+       extracted vco with 20 mismatch samples a corner: 48.24 % (ss) to
+       52.43 % (tt), met.
    * - R7
      - With a 1.75 uA main pump, -35 dBc allows only a few nA of leakage on
        vctrl at 125 C, and a clamp that bounds the fast edge within the
@@ -289,7 +290,9 @@ loop's measured figures. No circuit was simulated for the review.
      - The pump bench prints the leakage onto vctrl in percent of the main
        pump current (row vctrl_leakage): 0.0055 % at ss and 125 C, with a
        7.1 uA main pump. No clamp was needed, because the divider counts
-       at the ring's fastest (row divider_overspeed).
+       at the ring's fastest (row divider_overspeed). Row ref_spur, from
+       the loop bench's spur run on transistors with the extracted vco at
+       ss, reads -46.0 dBc.
    * - R8
      - Acquisition from a guard tap 0.22 V from the lock point slews at
        44 mV/us, at least 5 us, and each extra reach check adds 1.7 us.
@@ -384,8 +387,14 @@ transistor deck at tt with each of ngspice's matrix solvers).
        loop, model and osc decks KLU moved printed figures in their last
        digit (scratch runs of each bench at tt and ff), so they stay on
        Sparse. The two signoff configurations run side by side in
-       ``make check``. The CI time of each release is recorded in the
-       README and in ``signoff/pending`` (ci_time).
+       ``make check``. The model bench's noise runs start beside its N = 8
+       measurements, and the loop bench's settling run beside its
+       transistor runs, with every printed figure the same (runs at tt
+       and the CI run of 2eea7e5). The phases and spur decks use KLU. The
+       landing run of 72f5a86 took 60.5 minutes; the clean-clone run of
+       2eea7e5, with the 60 phases samples and the spur run, took
+       77.6 minutes and 538 CPU minutes, over the bound, and ci_time stays
+       in ``signoff/pending``.
    * - F3
      - The bias generator draws 1.0 mA at tt (1.8 mW of 16.0 mW), because
        both replica half-cells run at a whole stage's tail current.

@@ -654,3 +654,44 @@ Band 0 under 800 MHz at ss and -40 C
    slope is 225.6 MHz/V (osc bench with dev/crossings.toml, outside CI),
    against 864.9 MHz at ss and 125 C. The cause was not studied, and it is not
    mended.
+
+Phases, spur and the whole extracted loop
+-----------------------------------------
+
+Phases bench hanging in its operating point
+   The phases bench first read the window voltages from a separate operating
+   point. At ss sample 3 that operating point failed gmin and source stepping
+   and ngspice hung until the bench's 15-minute limit. The window voltages are
+   now read from the probe's first time point, and samples 1 and 2 at ss print
+   the same figures as before.
+
+Coarse probe step
+   A 50 ps probe step (40 steps of an 800 MHz cycle) took more solver
+   iterations than the 25 ps step, 8.0k against 6.9k at tt and 14.5k against
+   13.2k at ff, so the probe keeps 25 ps.
+
+Spur read at the loop step
+   The spur run at the ten cycles' 40 ps step read -51.2 dBc at ss, while
+   20 ps and 10 ps gave -46.04 and -45.95 dBc. The spur run now uses 20 ps.
+
+Spur run restarted at a new step
+   A spur run at 20 ps started straight from the state of the 40 ps free run
+   found the ring 0.23 % fast, because the ring runs faster at the finer step.
+   The loop was still pulling it in when the window began (error down to
+   -148 ps) and the spur read -34 dBc. The spur run now has its own 22 ns free
+   run at 20 ps, which sets the reference period.
+
+Phase error never under 10 ps
+   The spur run was to be read once its phase error had stayed under 10 ps.
+   The transistor loop at ss settles to a static phase error of +122 to
+   +140 ps (fb lagging, depending on the step), so that level is never
+   reached. The window is the longest tail, at least 8 whole reference
+   cycles, over which the error keeps within 10 ps of its mean. The cause of
+   the offset was not studied in this release. The whole loop with the
+   extracted vco ends 71 to 99 ps late at tt, ss and ff, against -18 to
+   +29 ps on the schematic of the second release.
+
+Time column of a fine-step record
+   At a 10 ps step, wrdata writes time with 10 digits, which repeats seven
+   time values in a spur run, and the reader refuses the file. The spur run
+   uses 20 ps.

@@ -50,48 +50,45 @@ beside it.
 | bias settling from vctrl = vdd | at most 1000 ns | 224 (ff) to 781 (ss) ns | bias_start bench |
 | preset taps: Thevenin resistance, spread from 1.71 to 1.89 V | at most 10 kOhm | 5.2 to 7.4 kOhm, 17 to 26 mV | taps bench |
 | pfd minimum pulse, loaded by the loop's two pumps | at least 150 ps | 210 (ff) to 368 (ss) ps | pfd bench |
-| divider at the ring's fastest, every N | no miscount | none at 1533 (tt), 1089 (ss) and 2179 MHz (ff) | overspeed bench, extracted vco (rerun after the start fix below) |
+| divider at the ring's fastest, every N | no miscount | none at 1533 (tt), 1089 (ss) and 2179 MHz (ff) | overspeed bench, extracted vco |
 | logic bench and reset test | no failure, no unknown | 16 cases, 678 checks, no failure and no miss; no unknown after reset | logic bench (Icarus), band tables of the extracted vco |
-| adjacent-phase spacing and duty cycle, mismatch samples | at most 6 ps, 47 to 53 % | 4.9 to 19.0 ps (tt), 6.5 to 22.7 ps (ss), 4.1 to 15.0 ps (ff), not met; duty 48.6 to 52.3 % | phases bench on the schematic, outside CI, 20 samples a corner (`make phases`, netlists of 135545d) |
+| reference spur at 800 MHz, settled loop | at most -35 dBc at ss | -46.0 dBc (ss) | loop bench, spur run on transistors, extracted vco (Hann window over the last 12 whole reference cycles, 241.5 ns, bins 4.14 MHz apart) |
+| adjacent-phase spacing, 20 mismatch samples a corner | at most 6 ps | 5.32 to 15.07 ps (tt), 6.46 to 21.71 ps (ss), 5.04 to 14.17 ps (ff), not met | phases bench, extracted vco |
+| duty cycle of the eight phases, 20 mismatch samples a corner | 47 to 53 % | 49.76 to 52.43 % (tt), 48.24 to 52.20 % (ss), 49.51 to 52.27 % (ff) | phases bench, extracted vco |
 
-Every figure in the table is from the clean-clone CI run of commit c56091e
-(`make check` with an empty HOME on 8 cores: 73 minutes of wall time and about
-445 CPU minutes), except the phase spacing and the overspeed figures. That run
-ended SIGNOFF FAIL on two faults of the benches, both mended afterwards. The
-overspeed bench read the ring period from a 5 ns first run, in which the
-extracted ring at ss had not yet given its sixth edge, so the bench gave no
-value at ss. It now reads the 6th to 10th edge of a 12 ns run, and at tt, ss
-and ff it counts every edge at every N (the figures in the table, from runs of
-the mended bench at the three corners). signoff/vco.toml listed the osc
-bench's bias generator and divider as cells with no layout, so its range row
-counted as met on the schematic only. They are now a fixture built by make
-(`build/osc_vco.sp`), and the drawn vco is that configuration's only cell.
-After both fixes `signoff run signoff/vco.toml` ended SIGNOFF PASS (22
-minutes, band 0 at the fast edge 1048, 864.9 and 1338 MHz), and the divider
-decode fault, applied to a copy, gave 4 miscounts in the mended overspeed bench
-at tt. Every other item of the CI run passed or is on the pending list, and the
-faults of the proportional multiplier, the band search and the band switch gate
-were caught (the divider fault could not be judged while its row failed). No
-whole CI run was made after the fixes.
+Every figure in the table is from the clean-clone CI run of commit 2eea7e5
+(`make check` with an empty HOME on 8 cores: exit 0, 77 minutes 38 seconds of
+wall time and 538 CPU minutes). signoff/radphase.toml ended SIGNOFF OPEN, with
+31 of its 38 items passed and the other seven on the pending list, and every
+planted fault caught; signoff/vco.toml ended SIGNOFF PASS. Every figure of the
+osc, model, loop, pump, bias_start, taps and pfd benches is the same to the
+last printed digit as in the CI run of c56091e, the run before the phases
+bench and the spur run came in; only the CPU figures differ. The CI run at the
+landing of 72f5a86, the last commit before them, passed in 60.5 minutes on the
+landing machine.
 
-Wall time of each bench in that run, with about 15 simulations sharing the 8
-cores for its first 40 minutes:
+Wall time of each bench in the run of 2eea7e5, with 12 to 17 simulations
+sharing the 8 cores for its first 50 minutes:
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| loop (settling run 186, 193 and 198 CPU s; ten cycles 1359, 1059 and 1376 CPU s) | 50 min | 45 min | 56 min |
-| model | 36 min | 33 min | 57 min |
-| osc | 33 min | 29 min | 52 min |
-| osc in signoff/vco.toml | 52 min for the three corners side by side | | |
-| overspeed | 14 min | 12 min | 16 min |
-| pfd | 5.1 min | 4.4 min | 4.7 min |
-| taps | 4.1 min | 3.3 min | 4.1 min |
-| logic (Icarus, one run) | 2.5 min | | |
+| loop (settling run 186, 189 and 227 CPU s; ten cycles 1373, 1038 and 1324 CPU s; spur run at ss 1059 CPU s) | 48 min | 47 min | 50 min |
+| model | 33 min | 30 min | 49 min |
+| osc | 32 min | 29 min | 51 min |
+| osc in signoff/vco.toml | 51 min for the three corners side by side | | |
+| phases, 20 samples a corner | 1.4 to 3.8 min a sample, 60 samples between 30 and 59 min into the run | | |
+| overspeed | 7.1 min | 7.4 min | 8.9 min |
+| pfd | 3.1 min | 3.0 min | 3.4 min |
+| taps | 2.3 min | 2.0 min | 2.3 min |
+| logic (Icarus, one run) | 1.7 min | | |
 | pump, bias_start | under 0.5 min each | | |
-| faults | 15.5 min (divider decode, proportional multiplier, band search), 9 s (band switch gate) | | |
+| faults | 11.7 min (divider decode, proportional multiplier, band search), 10 s (band switch gate) | | |
 
-Only the loop bench prints its own CPU time. The run's total of 445 CPU
-minutes is over the aim of 200 (see ci_time in `signoff/pending`).
+signoff started the phases samples before the overspeed, pfd, taps, pump and
+bias_start benches, which then ran from 57 to 66 minutes into the run, and the
+faults took the last 12 minutes. The run is over the 75 minutes asked of this
+release and over the aim of 30 minutes and 200 CPU minutes (see ci_time in
+`signoff/pending`).
 The whole loop on transistors (`make loop-full`) is described below.
 
 The figures at every corner, with the rows that are not met yet, are in the
@@ -113,8 +110,8 @@ item is on the pending list.
 | `make check` | the test command that CI runs (`.ci/run`): installs the Python packages, netlists the cells, runs pytest, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
 Other targets: `make netlists`, `make test` (pytest only), `make signoff`,
-`make phases` (the 20-sample mismatch run of the phases bench at tt, ss and
-ff, outside CI),
+`make phases` (the phases bench alone, with its 20 mismatch samples at tt, ss
+and ff, as CI runs it),
 `make crossings` (each block's shortest bench at the crossings of
 `dev/crossings.toml`, outside CI), `make logic` (the logic bench and the reset
 test alone), `make band-tables` and `make loop-full CORNER=tt`, which runs the
@@ -148,16 +145,16 @@ stops only when a simulation fails.
 | `radphase/` | block measurements (`blocks.py`), the loop runs (`loopbench.py`), the phase-domain model (`model.py`), the noise model (`noise.py`), the loop around the logic (`loopsim.py`), the cold-start model (`coldstart.py`), measurement code and plots |
 | `tests/` | pytest tests of the Python, the logic bench and reset test (`tests/logic/`), band tables and garbled inputs (`tests/cases/`), and the planted faults (`tests/faults/`) |
 | `signoff/` | the signoff configurations (`radphase.toml` for every row, `vco.toml` for the drawn vco alone), the locked limits and the pending list |
-| `dev/` | development configurations for runs outside CI (loop, phases, crossings) and a behavioural loop deck used while the blocks were designed; they feed no locked row |
+| `dev/` | development configurations for runs outside CI (loop, crossings) and a behavioural loop deck used while the blocks were designed; they feed no locked row |
 | `doc/` | design review, design failures, datasheet, and plots drawn by `radphase/plots.py` from the loop and osc bench folders (`make loop`) |
 
 ## The loop bench
 
-The whole loop on transistors takes 130 to 160 minutes of CPU a corner to
-settle (see below), because ngspice needs 20 to 33 ms a time point for its 730
-devices. The loop bench
-therefore uses the two-run form that the specification allows when the full
-run would take over 30 minutes:
+The whole loop on transistors with the extracted vco takes 103 to 118 minutes
+of CPU a corner to settle, even with KLU (see below). The loop bench therefore
+uses the two-run form that the specification allows when the full run would
+take over 30 minutes. The two runs share nothing, so the settling run runs
+beside the transistor runs:
 
 1. The settling run keeps the pfd, both pumps, the loop filter and the bias
    generator on transistors, and replaces the ring and the dividers by
@@ -185,32 +182,50 @@ run would take over 30 minutes:
    than the drift, so that an error of 100 % in the drift estimate cannot
    change its sign.
 
-No spur is taken from these runs, because neither is a settled loop on
-transistors; `make loop-full` takes it from the settled tail of the whole
-transistor run.
+At ss a third transistor run gives the reference spur, because the ref_spur
+row holds ss alone. It starts from the free run's saved state, runs the ring
+free for 22 ns more at a 20 ps step to set the reference period to 16 of its
+periods, and then closes the loop with the reference in phase, no step and the
+pumps on, for 26 reference cycles at 20 ps with KLU. It runs beside the ten
+cycles. The loop moves from the free run's phase to its own static phase error
+(+140 ps at ss) over the first 14 cycles, so the phase error is never under
+10 ps in absolute terms. The spectrum window is therefore the longest tail of
+whole reference cycles, at least 8, over which the error keeps within 10 ps of
+its mean, as the lock figure reads it. `spur_dbc` is the larger sideband at
+800 MHz plus or minus 50 MHz in a Hann-windowed spectrum of ph0 over that
+window, and the bench prints the window (`spur_window_ns`, 241.5 ns at ss, 12
+cycles) and its bin spacing (`spur_resolution_mhz`, 4.14 MHz) beside it. At the
+40 ps step of the ten cycles the spur read about 5 dB low (-51.2 dBc), while
+20 ps and 10 ps agreed within 0.1 dB (-46.04 and -45.95 dBc, scratch runs on
+the loop folder of an earlier CI run at ss).
 
-`make loop-full` runs the whole loop on transistors at one corner, outside CI.
-A 100 ns free run with the pumps off settles the bias generator and the band
-banks, and the loop then runs on from that saved state with the 50 MHz
-reference 2 ns late, until the model's phase error for the same start has
-stayed under 2 ps, plus the 20 cycles that the lock figure reads. On the
-netlists of 135545d, with the three corners run side by side on a shared
-machine, it gave:
+`make loop-full` runs the whole loop on transistors with the extracted vco at
+one corner, outside CI. A 100 ns free run with the pumps off settles the bias
+generator and the band banks, and the loop then runs on from that saved state
+with the 50 MHz reference 2 ns late, until the model's phase error for the same
+start has stayed under 2 ps, plus the 20 cycles that the lock figure reads. It
+uses KLU and now the spur run's 20 ps step. The spur is taken from the last 20
+reference cycles (400 ns, bins 2.5 MHz apart) when the lock figure is under
+10 ps. With the three corners run side by side on a shared machine at the
+earlier 40 ps step (commit 97452e2), it gave:
 
 | corner | cycles | lock (peak deviation, last 20 cycles) | final error | model difference | reference spur | power | CPU time |
 |---|---|---|---|---|---|---|---|
-| tt | 108 | 0.037 ps | -7.2 ps | 11.5 % | -48.2 dBc | 15.9 mW | 136 min |
-| ss | 141 | 4.9 ps | +29.0 ps | 29.5 % (10.0 % from the free ring's offset) | -50.0 dBc | 12.1 mW | 129 min |
-| ff | 102 | 7.3 ps | -17.8 ps | 9.9 % | -49.5 dBc | 19.3 mW | 161 min |
+| tt | 122 | 4.17 ps | +92.3 ps | 8.8 % | -57.6 dBc | 17.5 mW | 118 min |
+| ss | 143 | 3.39 ps | +98.8 ps | 10.7 % | -60.8 dBc | 16.2 mW | 103 min |
+| ff | 109 | 3.06 ps | +71.3 ps | 5.7 % | -59.4 dBc | 21.4 mW | 110 min |
 
-Every run locks within the 10 ps lock limit, with the spur under -35 dBc and
-the power under 20 mW. The CPU time includes the block measurements that set
-the operating point. The model
-difference is the bench's own figure, with the model started at exactly
-800 MHz. The free ring ran 3.78 MHz slow at ss, and the model started from that
-offset differs by 10.0 % (recomputed after the run from its saved phase errors
-with the bench's present code, which now starts the model there). At tt the
-whole loop overshoots less than the model (`doc/lock_full_tt.png`).
+Every run counts 16 in every cycle and locks within the 10 ps lock limit, with
+the spur under -35 dBc. The spur figures of this table were taken at the 40 ps
+step, which reads the spur about 5 dB low, so they are no check of the CI
+figure. A rerun of ss at 20 ps was started during the CI run at the lowest
+priority and stopped unfinished, so no whole-loop spur at 20 ps exists yet. The
+CPU time is that of the free run and the loop run. The model difference is the
+bench's own figure, with the model started from the free ring's own offset
+(-1.47, -6.80 and -0.91 MHz at tt, ss and ff). The final error is the static
+phase error, fb lagging ref, which the model does not hold: it is 71 to 99 ps
+here against -18 to +29 ps on the schematic of the second release, and most of
+the model difference at tt and ss is that offset (`doc/lock_full_tt.png`).
 
 ## Documents
 
