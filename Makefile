@@ -94,9 +94,8 @@ check: netlists $(VENV)/done
 	@$(SIGNOFF_ALL); \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-# the loop runs in a development configuration, whose rows are all printed on the
-# schematic: the locked ref_spur row is about the drawn vco, so signoff/radphase.toml
-# would stop here with a row that this run cannot measure
+# the loop runs in a development configuration: the loop bench makes its spur run at
+# ss alone, so signoff/radphase.toml would stop at tt with ref_spur unmeasured
 LOOP_CONFIG := dev/loop.toml
 CORNER := tt
 

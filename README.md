@@ -126,12 +126,11 @@ the netlists it was taken from. The guard taps in `benches/window.inc` must
 then agree with the ones that the generator places from the two temperature
 tables, which pytest checks.
 
-`make loop` uses `dev/loop.toml` because the locked ref_spur row needs a
-settled loop on transistors, which the loop bench does not make: in
-`signoff/radphase.toml` that row is printed but cannot be measured, and
-`signoff sim` then exits 1 before the plots. In the development configuration
-the rows of the loop and osc benches are all measured by them, so the target
-stops only when a simulation fails.
+`make loop` runs at tt and uses `dev/loop.toml`, because the loop bench makes
+its spur run at ss alone: `signoff sim` with `signoff/radphase.toml` at tt
+prints the ref_spur row as not measured and exits 1 before the plots. In the
+development configuration the rows of the loop and osc benches are all
+measured at every corner, so the target stops only when a simulation fails.
 
 ## Layout of the repository
 
