@@ -382,8 +382,8 @@ noise.
 The spur run of the loop bench at ss starts from the ten cycles' free-run
 state, runs the ring free for 22 ns more at a 20 ps step, sets the reference
 period to 16 of its periods and closes the loop with the reference in phase
-and no step, for 26 reference cycles at 20 ps. The loop settles to a static
-phase error of +140 ps (fb lagging) within 14 cycles, so the window is the
+and no step, for 26 reference cycles at 20 ps. In the CI run of 2eea7e5 the
+loop settles to a static phase error of +140 ps (fb lagging) within 14 cycles, so the window is the
 longest tail of whole reference cycles over which the error keeps within
 10 ps of its mean, as the lock figure reads it. At the ten cycles' 40 ps step
 the spur reads about 5 dB low.
@@ -453,10 +453,12 @@ takes the spacing error as a fraction of the measured period, scales it to
 800 MHz, and fails the sample when ph0 runs more than 5 % from 800 MHz. After
 its start the ring takes 8 cycles at tt and ff and 7 at ss before spacing and
 duty stay within 0.1 ps and 0.05 % of their settled values, and 4 kept cycles
-land within 0.06 ps of 30 (64-cycle runs of seeds 1 and 2 at each corner). The
-deck uses KLU, which gave identical figures on three ss samples. A sample costs
-about 14k to 24k solver iterations, against 46k for the probe of the second
-release, and on seeds 1 and 2 at tt the two benches agree within 0.04 ps.
+land within 0.06 ps of 30 (scratch runs of 64 cycles, seeds 1 and 2 at each
+corner, extracted vco). The deck uses KLU, which gave identical figures on
+three ss samples. A sample costs about 14k to 24k solver iterations, against
+46k with the probe of the second release, and on seeds 1 and 2 at tt, both on
+the extracted vco, the two benches agree within 0.04 ps. The figures below are
+from the CI run of 2eea7e5.
 
 Every sample at every corner lands in band 0. At ff band 1 runs below 800 MHz
 at mid-window in every sample.

@@ -187,7 +187,7 @@ free for 22 ns more at a 20 ps step to set the reference period to 16 of its
 periods, and then closes the loop with the reference in phase, no step and the
 pumps on, for 26 reference cycles at 20 ps with KLU. It runs beside the ten
 cycles. The loop moves from the free run's phase to its own static phase error
-(+140 ps at ss) over the first 14 cycles, so the phase error is never under
+(+140 ps at ss in the CI run of 2eea7e5) over the first 14 cycles, so the phase error is never under
 10 ps in absolute terms. The spectrum window is therefore the longest tail of
 whole reference cycles, at least 8, over which the error keeps within 10 ps of
 its mean, as the lock figure reads it. `spur_dbc` is the larger sideband at
@@ -195,8 +195,8 @@ its mean, as the lock figure reads it. `spur_dbc` is the larger sideband at
 window, and the bench prints the window (`spur_window_ns`, 241.5 ns at ss, 12
 cycles) and its bin spacing (`spur_resolution_mhz`, 4.14 MHz) beside it. At the
 40 ps step of the ten cycles the spur read about 5 dB low (-51.2 dBc), while
-20 ps and 10 ps agreed within 0.1 dB (-46.04 and -45.95 dBc, scratch runs on
-the loop folder of an earlier CI run at ss).
+20 ps and 10 ps agreed within 0.1 dB (-46.04 and -45.95 dBc, scratch runs with
+the extracted vco on the loop folder of the CI run of c56091e at ss).
 
 `make loop-full` runs the whole loop on transistors with the extracted vco at
 one corner, outside CI. A 100 ns free run with the pumps off settles the bias
