@@ -55,7 +55,8 @@ Findings of the first review
      - Row phase_spacing, judged in CI by the phases bench on the extracted
        vco with 20 mismatch samples at each of tt, ss and ff: 5.32 to
        15.07 ps at tt, 6.46 to 21.71 ps at ss and 5.04 to 14.17 ps at ff,
-       54 of 60 samples above 6 ps. Not met, and listed in signoff/pending.
+       54 of 60 samples above 6 ps (CI run of 2eea7e5). Not met, and listed
+       in signoff/pending.
    * - D4
      - At ss and 1.71 V, band 0 reaches 800 MHz only near the fast window
        edge, so a count at mid-window cannot separate a band that reaches N
@@ -279,7 +280,7 @@ loop's measured figures. No circuit was simulated for the review.
      - +/- 1 % systematic and +/- 1.5 % from mismatch.
      - Rows duty_low and duty_high, judged in CI by the phases bench on the
        extracted vco with 20 mismatch samples a corner: 48.24 % (ss) to
-       52.43 % (tt), met.
+       52.43 % (tt), met (CI run of 2eea7e5).
    * - R7
      - With a 1.75 uA main pump, -35 dBc allows only a few nA of leakage on
        vctrl at 125 C, and a clamp that bounds the fast edge within the
@@ -292,7 +293,7 @@ loop's measured figures. No circuit was simulated for the review.
        7.1 uA main pump. No clamp was needed, because the divider counts
        at the ring's fastest (row divider_overspeed). Row ref_spur, from
        the loop bench's spur run on transistors with the extracted vco at
-       ss, reads -46.0 dBc.
+       ss, reads -46.0 dBc (CI run of 2eea7e5).
    * - R8
      - Acquisition from a guard tap 0.22 V from the lock point slews at
        44 mV/us, at least 5 us, and each extra reach check adds 1.7 us.
