@@ -325,6 +325,13 @@ Model start in the whole-loop comparison
    integral path took up the offset. The model now starts from the free
    ring's measured offset, which gives 10.0 % on the same run's phase errors.
 
+Twice the phase-buffer current
+   Doubling the current of every phase buffer gave 12.0 ps of spacing error
+   against 12.6 ps at tt sample 2 (phases bench on the schematic, dev
+   configuration of the second release), because the lvt mirror's offset and
+   the ring's loads, not the buffer's slew, set most of the error. The
+   change was not kept.
+
 Mirror area in the phase buffer
    The lvt mirror's offset acts at its gate node, which slews at 2.45 mV/ps
    at tt (sample 2 of the phases bench, schematic). Four times the mirror
@@ -359,6 +366,15 @@ Lost phases sample
    One sample of the phases bench at tt stopped in the operating point of its
    first band-search transient after gmin and source stepping failed. The
    two-transient bench that replaced it runs that sample (8.0 ps).
+
+Classic ring and resized pumps against random jitter
+   The first noise estimate, on the ring whose proportional path had the
+   wrong sign, gave 42 ps of integrated jitter at tt (model estimate,
+   schematic, model bench of the second release). With the classic-sign
+   ring and the pumps resized for it the same bench gave 19.5 ps, 18.8 ps
+   of it from the bias generator. The change was kept for the loop's own sake, and the row was
+   still not met. Those runs' folders were not kept, so the figures are the
+   ones recorded in the pending list of that release.
 
 Bias generator noise
    The noise model put 18.8 ps of the 19.5 ps integrated jitter at tt on the
