@@ -844,6 +844,63 @@ so they are no check of the CI figure. The static phase error is 71 to 99 ps
 here against -18 to +29 ps on the schematic of the second release, and the
 model, which holds no offset, differs from the run mostly by it.
 
+Static phase error
+~~~~~~~~~~~~~~~~~~
+
+In lock the loop settles where the main pump's net charge per reference cycle
+is zero, so any charge that the pumps deliver with ref and fb coincident is
+balanced by a static phase error. With coincident edges the pfd holds up and
+dn high for about 290 ps at tt, and the main pump then leaves +1.01 fC a cycle
+on vctrl at vdd - vctrl = 1.038 V, the 800 MHz point of the extracted vco at
+tt. Nearly all of it is the switching charge of the pump's output steering
+switches. Driven by identical ideal pulses the pump gives +1.02, +1.11 and
++1.10 fC for pulses of 150, 290 and 450 ps, so the charge does not follow the
+pulse width, and +0.84 fC with its bias off. The pfd's own skew of dn against
+up removes about 0.1 fC, and the static current mismatch (0.7 %) and the
+leakage (0.66 nA) each amount to about 0.02 fC. The charge falls as vctrl
+rises, to 0.34 fC at vdd - vctrl = 0.9 V.
+
+.. list-table:: Static phase error, fb lagging ref
+   :header-rows: 1
+
+   * - Corner
+     - vdd - vctrl at 800 MHz
+     - Main pump charge a cycle
+     - Offset that balances it
+     - Whole loop on transistors
+   * - tt
+     - 1.038 V
+     - +1.007 fC
+     - +89.3 ps
+     - +92.3 ps
+   * - ss
+     - 1.142 V
+     - +1.032 fC
+     - +93.6 ps
+     - +98.8 ps
+   * - ff
+     - 1.003 V
+     - +0.929 fC
+     - +69.0 ps
+     - +71.3 ps
+
+The charge and the offset are from ``dev/offset.sp`` at commit a2e2a8b, with
+the pfd, both pumps, the loop filter and the bias generator from their
+schematics and the ring as its extracted gate load on vbp and vbn (303 and
+970 fF at tt), at a 5 ps step (a 20 ps step read the charge 10 % low). The
+whole-loop figures are from ``make loop-full`` at commit 97452e2. In scratch
+runs at tt the running extracted ring moved the offset by 1.5 ps and the
+proportional pump's coupling through vbn by 2.7 ps, and the schematic vco at
+its own 800 MHz point (vctrl 0.79 V) gave +85.3 ps, so the offset comes from
+the pumps and not from the extraction. The whole-loop runs of the second
+release read -18 to +29 ps because their pfd, before its output drivers were
+sized for the loop's pumps, gave runt up and dn pulses with coincident edges.
+That pfd gives -26, +43 and -41 ps at tt, ss and ff at the same vctrl
+(scratch runs). The proportional pump delivers the same switching charge
+scaled by its multiplier, +17.0 fC a cycle onto vbp at tt, which lifts vbp by
+about 5 mV for 0.7 ns and is balanced at the static offset as well.
+The spur run's +140 ps at ss was not compared with the deck.
+
 Lane distribution
 -----------------
 

@@ -400,6 +400,17 @@ Charge kicks of one sign
    peak. The kicks alternate in sign, and the fit takes out a slow drift of
    the period.
 
+Static phase error from the pumps' switching charge
+   Once the pfd's tapered drivers gave full-swing up and dn pulses with
+   coincident edges, the steering switches of both pumps left a net charge
+   every reference cycle, +1.01 fC on vctrl at tt and vdd - vctrl = 1.038 V
+   (``dev/offset.sp``, commit a2e2a8b). The loop balances it with fb lagging
+   by +89.3, +93.6 and +69.0 ps at tt, ss and ff, against +92.3, +98.8 and
+   +71.3 ps in the whole loop on transistors (``make loop-full``, commit
+   97452e2). The charge depends on vctrl, not on the pulse width. No fix was
+   tried. Half-size dummy switches driven by the opposite phase, or matched
+   turn-on and turn-off edges of the steering gates, are the changes to try.
+
 Schematic drawing
 -----------------
 
