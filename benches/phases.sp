@@ -49,76 +49,83 @@ cl7 ph7 vss 50f
 .control
 set num_threads=1
 set target = 800e6
-set kept = 4
+set kept = 2
 let tstep = 0.02 / $target
 set tstep = "$&tstep"
 let tfine = 0.005 / $target
 set tfine = "$&tfine"
 
-* probe dwell times: the ring's start, a band switch and a vctrl step; each frequency is
-* read over the last 5 ns of its dwell
-let dwell_start = 10e-9
-let dwell_band = 10e-9
-let dwell_vctrl = 14e-9
-let tread = 5e-9
+* Each probe point is read over the last 4 ns of its 8 ns. The climb through the bands runs
+* on in one transient, paused at every point, but the second vctrl point starts a transient
+* of its own from the operating point: a vctrl step in a running ring takes 10 to 14 ns to
+* settle, while from a fresh start the frequency read between 4 and 8 ns is within about
+* 1 % of its later value.
+set tprobe = 8e-9
+set tread = 4e-9
 
 * d(ln f)/d(vdd - vctrl) near 800 MHz, which only places the second vctrl point; the
 * extracted ring gives about 1.5 at ss and 2.2 at tt and ff
 let slope = 1.6
 
-* The probe is one transient, paused at the end of every dwell to read ph0 and set the next
-* step. It climbs from band 0 at mid-window while the band runs at or above the target, as
+* The probe climbs from band 0 at mid-window while the band runs at or above the target, as
 * the loop's search ends in the slowest band that still reaches it, then tries one vctrl
-* in that band and takes vctrl for the target from the line through the two points.
+* in that band and takes vctrl for the target from the line through the two points. Its
+* state lives in the const plot, because a transient's plot is destroyed once read.
 let band = 0
 let fmid = vector(8)
 let dv_second = 0
 let f_second = 0
 let searching = 1
-let tend = dwell_start
-set tend = "$&tend"
-stop when time > $tend
+let step = 0
+save v(ph0) v(vdd) v(win_slow) v(win_mid) v(win_fast)
+stop when time > $tprobe
 tran $tstep 100e-9
 
-* The window is read from the probe's own first point. A separate op first would look for
-* the ring's balanced point, which fails to converge in some samples at ss.
-let vsup = v(vdd)[0]
-let vwin = v(win_slow)[0]
-set wslow = "$&vwin"
-let vwin = v(win_mid)[0]
-set wmid = "$&vwin"
-let vwin = v(win_fast)[0]
-set wfast = "$&vwin"
-let vh = vsup / 2
-set vh = "$&vh"
-set vsup = "$&vsup"
-
-let step = 0
 while step < 9
+  * The window is read from the probe's own first point. A separate op first would look
+  * for the ring's balanced point, which fails to converge in some samples at ss.
+  if step eq 0
+    let vsup = v(vdd)[0]
+    let vwin = v(win_slow)[0]
+    set wslow = "$&vwin"
+    let vwin = v(win_mid)[0]
+    set wmid = "$&vwin"
+    let vwin = v(win_fast)[0]
+    set wfast = "$&vwin"
+    let vh = vsup / 2
+    set vh = "$&vh"
+    set vsup = "$&vsup"
+  end
+
   let npt = length(time)
   let tleft = time[0,npt-2]
   let a = v(ph0)[0,npt-2]
   let b = v(ph0)[1,npt-1]
   let rising = (a lt $vh) and (b ge $vh)
   let tcross = tleft + ($vh - a) / (b - a + 1e-9) * (time[1,npt-1] - tleft)
-  let up = rising and (tleft gt time[npt-1] - tread)
+  let up = rising and (tleft gt time[npt-1] - $tread)
   let nup = mean(up) * length(up)
   if nup < 2
     echo "error: ph0 does not toggle in probe step $&step"
     quit 1
   end
   let fread = (nup - 1) / (vecmax(up * tcross) - vecmin(up * tcross + (1 - up) * 1))
+  set fread = "$&fread"
+  let tend = time[npt-1] + $tprobe
+  set tend = "$&tend"
+  set probe_plot = $curplot
+  setplot const
 
   if searching eq 0
-    let f_second = fread
+    let f_second = $fread
     break
   end
-  let fmid[band] = fread
-  if (fread >= $target) and (band < 7)
+  let fmid[band] = $fread
+  let climbing = ($fread ge $target) and (band lt 7)
+  if climbing
     let band = band + 1
-    let tend = time[npt-1] + dwell_band
   else
-    if (fread < $target) and (band > 0)
+    if ($fread < $target) and (band > 0)
       let band = band - 1
     end
     let dv_second = $wmid + ln($target / fmid[band]) / slope
@@ -132,7 +139,6 @@ while step < 9
     set vcv = "$&vcv"
     alter @vc[pwl] = [ 0 $vcv 1e-9 $vcv ]
     let searching = 0
-    let tend = time[npt-1] + dwell_vctrl
   end
   let b2v = floor(band / 4) * $vsup
   let b1v = floor((band - 4 * floor(band / 4)) / 2) * $vsup
@@ -143,17 +149,22 @@ while step < 9
   alter @vb2[pwl] = [ 0 $b2v 1e-9 $b2v ]
   alter @vb1[pwl] = [ 0 $b1v 1e-9 $b1v ]
   alter @vb0[pwl] = [ 0 $b0v 1e-9 $b0v ]
-  set tend = "$&tend"
   delete all
-  stop when time > $tend
-  resume
+  save v(ph0) v(vdd) v(win_slow) v(win_mid) v(win_fast)
   let step = step + 1
+  if climbing
+    stop when time > $tend
+    setplot $probe_plot
+    resume
+  else
+    destroy $probe_plot
+    tran $tstep $tprobe
+  end
 end
 if searching
   echo "error: the probe did not finish"
   quit 1
 end
-delete all
 
 * vctrl for the target, from the mid-window point and the second point of the band
 let fmid_band = fmid[band]
@@ -177,13 +188,16 @@ destroy all
 alter @vc[pwl] = [ 0 $vcv 1e-9 $vcv ]
 
 * The measurement starts afresh so that no band-bank plate keeps the probe's charge. After
-* its start the ring takes 8 cycles at tt and ff and 7 at ss before spacing and duty stay
-* within 0.1 ps and 0.05 % of their settled values, and from then on every cycle repeats,
-* so 9 cycles are skipped and 4 are kept.
-let tsettle = 9 / $target
+* its start the frequency drifts by a few tenths of a percent for about 12 cycles, and from
+* the 8th cycle on the figures only wander by a few hundredths of a ps and of a percent
+* around their later values. The divider on ph0 toggles once a cycle, so the cycles repeat
+* in pairs, and 8 cycles are skipped and 2 kept.
+let tsettle = 8 / $target
 let tstop = tsettle + ($kept + 1.5) / $target
 set tsettle = "$&tsettle"
 set tstop = "$&tstop"
+delete all
+save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
 tran $tfine $tstop $tsettle
 wrdata phases.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
 echo "band = $band"

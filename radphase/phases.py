@@ -8,7 +8,7 @@ from radphase import measure
 
 TARGET_HZ = 800e6
 FREQUENCY_TOLERANCE = 0.05
-MIN_CYCLES = 4
+MIN_CYCLES = 2
 TRACE_FILE = "phases.txt"
 
 

@@ -203,7 +203,7 @@ def test_phases_deck_is_split():
     assert probe.startswith(".control") and probe.rstrip().endswith(".endc")
     assert lanes.OPTRAN in probe.splitlines()
     assert "destroy all" not in probe and "wrdata" not in probe
-    assert settings == {"kept": 4, "step": 0.005, "settle": 9, "margin": 1.5, "target": 800e6, "slope": 1.6}
+    assert settings == {"kept": 2, "step": 0.005, "settle": 8, "margin": 1.5, "target": 800e6, "slope": 1.6}
     for name in ("band", "vctrl_v", "probe_mid_hz", "probe_second_hz", "probe_second_dv"):
         assert f'echo "{name} = ' in probe
 
@@ -219,13 +219,13 @@ def test_phases_deck_without_its_loads_fails():
 
 
 def test_sample_control_sets_band_and_window():
-    control = lanes.sample_control({"kept": 4, "step": 0.005, "settle": 9, "margin": 1.5, "target": 800e6},
+    control = lanes.sample_control({"kept": 2, "step": 0.005, "settle": 8, "margin": 1.5, "target": 800e6},
                                    5, 0.77, VDD, "lanes_3.txt")
     assert "alter @vc[pwl] = [ 0 0.77 1e-9 0.77 ]" in control
     assert "alter @vb2[pwl] = [ 0 1.8 1e-9 1.8 ]" in control
     assert "alter @vb1[pwl] = [ 0 0 1e-9 0 ]" in control
     assert "alter @vb0[pwl] = [ 0 1.8 1e-9 1.8 ]" in control
-    assert "tran 6.25e-12 1.8125e-08 1.125e-08" in control
+    assert "tran 6.25e-12 1.4375e-08 1e-08" in control
     assert lanes.OPTRAN in control.splitlines()
     written = control.split("wrdata lanes_3.txt ")[1].splitlines()[0].split()
     assert written[:8] == [f"v(ph{phase})" for phase in range(8)]

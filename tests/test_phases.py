@@ -11,15 +11,19 @@ PS = 1e-12
 VDD = 1.8
 
 
-def phase_traces(frequency, cycles=12, shifts=None, duties=None, step=5 * PS, slew=20 * PS):
-    """Eight square waves with linear edges sampled on one grid; every mid-level crossing is exact."""
+def phase_traces(frequency, cycles=12, shifts=None, duties=None, step=5 * PS, slew=20 * PS, odd_shifts=None):
+    """Eight square waves with linear edges sampled on one grid; every mid-level crossing is exact.
+    odd_shifts move a phase's rising edges in every other cycle only, as the divider on ph0 does."""
     period = 1 / frequency
     shifts = shifts or {}
     duties = duties or {}
+    odd_shifts = odd_shifts or {}
     t = np.arange(0, (cycles + 2) * period, step)
     traces = []
     for index in range(8):
-        rises = (np.arange(-1, cycles + 3) + index / 8 + 0.3) * period + shifts.get(index, 0.0)
+        cycle = np.arange(-1, cycles + 3)
+        rises = ((cycle + index / 8 + 0.3) * period + shifts.get(index, 0.0)
+                 + (cycle % 2) * odd_shifts.get(index, 0.0))
         falls = rises + duties.get(index, 50) / 100 * period
         edges = np.sort(np.concatenate((rises - slew / 2, rises + slew / 2, falls - slew / 2, falls + slew / 2)))
         levels = np.tile([0.0, VDD, VDD, 0.0], rises.size)
@@ -82,7 +86,7 @@ def test_rejects_frequency_off_target(frequency):
 
 
 def test_rejects_short_or_missing():
-    t, traces = phase_traces(800e6, cycles=2)
+    t, traces = phase_traces(800e6, cycles=0)
     with pytest.raises(ValueError):
         phases.phase_figures(t, traces, VDD / 2)
     t, traces = phase_traces(800e6)
@@ -114,6 +118,25 @@ def test_deck_keeps_enough_cycles():
             inside = (t >= start) & (t <= start + window)
             figures = phases.phase_figures(t[inside], [trace[inside] for trace in traces], VDD / 2)
             assert figures["spacing_error_ps"] == pytest.approx(0, abs=0.01)
+
+
+@pytest.mark.parametrize("phase, shift", [(3, 3 * PS), (6, -2.5 * PS)])
+def test_deck_window_sees_both_cycles_of_a_pair(phase, shift):
+    # an error in every other cycle only must be found wherever the kept window starts
+    kept, margin = deck_window()
+    window = (kept + margin) / phases.TARGET_HZ
+    t, traces = phase_traces(phases.TARGET_HZ, cycles=kept + 4, odd_shifts={phase: shift})
+    for offset in np.linspace(0, 2, 9, endpoint=False):
+        start = (1 + offset) / phases.TARGET_HZ
+        inside = (t >= start) & (t <= start + window)
+        figures = phases.phase_figures(t[inside], [trace[inside] for trace in traces], VDD / 2)
+        assert figures["spacing_error_ps"] == pytest.approx(abs(shift) / PS, abs=0.01)
+
+
+def test_two_whole_cycles_are_enough():
+    t, traces = phase_traces(800e6, cycles=1, shifts={2: 1.5 * PS})
+    figures = phases.phase_figures(t, traces, VDD / 2)
+    assert figures["spacing_error_ps"] == pytest.approx(1.5, abs=0.01)
 
 
 def write_traces(path, t, traces):
