@@ -331,10 +331,11 @@ def frequency_deck(corner, points, prop_pump, window):
     start = sum(point[2] for point in points) / len(points)
     body = [oscillator_fixture(corner, prop_pump, start)]
     # the run ends at the window's last edge, whatever its stop time
-    body.append(".options method=trap noopiter autostop")
+    body.append(".options method=trap noopiter autostop klu")
     body.append(f".meas tran t_stop when v(xvco.s0p)=v(xvco.s0n) rise={last}")
     body.append(".control")
     body.append("set num_threads=1")
+    body.append("save v(xvco.s0p) v(xvco.s0n) v(vbp) v(vctrl)")
     for label, band, vctrl, guess, *state in points:
         bits = [(band >> k) & 1 for k in (2, 1, 0)]
         if state:

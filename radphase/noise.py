@@ -56,8 +56,7 @@ FROZEN_POINTS = 12
 NOISE_BAND = (1e3, 100e6)
 BIAS_BAND = (1e3, 2e9)
 SUPPLY_STEP = 0.05
-SUPPLY_CYCLES = 20
-# the band runs read two periods once the bias lines have stopped ringing after
+# the supply runs read two periods once the bias lines have stopped ringing after
 # start (about 10 ns), at 100 steps a period: at 50 the settled sensitivity read
 # 13 % low in band 0 and 26 % low in band 2 against 100 and 200 steps
 SUPPLY_SETTLE = 10e-9
@@ -434,33 +433,15 @@ def unbalanced_start(corner):
 def sensitivity_runs(corner, band, vctrl, f_guess):
     """Ring frequency at vdd +- SUPPLY_STEP with vdd - vctrl held, and its gains on vbp and vbn.
 
-    The ring's period keeps drifting by about 1 % for a hundred cycles after
-    start, so the supply runs are long and are compared with each other, never
-    with a run of another length.
+    The supply runs read the same settled edges as the band runs of
+    band_supply_deck(), and are compared with each other only.
     """
-    bits = [(band >> k) & 1 for k in (2, 1, 0)]
-    supply = [
-        oscillator(corner, band, vctrl),
-        unbalanced_start(corner),
-        ".options method=trap",
-        ".control",
-        "set num_threads=1",
-    ]
-    for label, step in (("vdd_up", SUPPLY_STEP), ("vdd_down", -SUPPLY_STEP)):
-        level = corner.vdd + step
-        supply += [
-            f"alter vsupply dc = {level:.5f}",
-            f"alter ven dc = {level:.5f}",
-            f"alter vctrl dc = {vctrl + step:.6f}",
-            *[f"alter v{name} dc = {bit * level:.5f}" for name, bit in zip(("b2", "b1", "b0"), bits)],
-            *frequency_lines(label, f_guess, SUPPLY_CYCLES, SUPPLY_CYCLES // 2),
-        ]
-    supply.append(".endc")
+    supply = supply_deck(corner, [("vdd", band, vctrl, f_guess)])
 
     held = [
         oscillator(corner, band, vctrl, bias=False),
         unbalanced_start(corner),
-        ".options method=trap",
+        ".options method=trap klu",
         ".control",
         "set num_threads=1",
         "op",
@@ -484,7 +465,7 @@ def sensitivity_runs(corner, band, vctrl, f_guess):
 
     # the two decks are independent, so they run side by side where cores are idle
     with ThreadPoolExecutor(side_by_side(2)) as pool:
-        supply_run = pool.submit(run_ngspice, corner, "noise_supply", "\n".join(supply), measures_may_fail=True)
+        supply_run = pool.submit(run_ngspice, corner, "noise_supply", supply, measures_may_fail=True)
         held_run = pool.submit(run_ngspice, corner, "noise_bias_gain", "\n".join(held), measures_may_fail=True)
         found = read_values(supply_run.result(), ["f_vdd_up", "f_vdd_down"])
         found.update(read_values(held_run.result(), ["vbp_op", "vbn_op", "f_held", "f_vbp_up", "f_vbn_up"]))
@@ -527,30 +508,38 @@ def supply_edges(frequency):
     return first, first + SUPPLY_WINDOW
 
 
-def band_supply_deck(corner, bands, frequencies):
-    """The ring at mid-window in each of bands, at vdd +- SUPPLY_STEP with vdd - vctrl held.
-    Both runs of a band start on the ring's travelling wave and read the same edges."""
-    vctrl = corner.vdd - corner.window["win_mid"]
+def supply_deck(corner, points):
+    """The ring at each point (label, band, vctrl, frequency), at vdd +- SUPPLY_STEP with vdd -
+    vctrl held, echoing f_{label}_up and f_{label}_down.  Both runs of a point start on the
+    ring's travelling wave, take SUPPLY_STEPS a period and read the same edges."""
+    _, first_band, first_vctrl, _ = points[0]
     lines = [
-        oscillator(corner, bands[0], vctrl),
-        ring_start(corner.vdd, vctrl, prefix=""),
+        oscillator(corner, first_band, first_vctrl),
+        ring_start(corner.vdd, first_vctrl, prefix=""),
         ".options method=trap klu noopiter",
         ".control",
         "set num_threads=1",
+        "save v(s0p) v(s0n)",
     ]
-    for band in bands:
+    for label, band, vctrl, frequency in points:
         bits = [(band >> k) & 1 for k in (2, 1, 0)]
-        for label, step in (("up", SUPPLY_STEP), ("down", -SUPPLY_STEP)):
+        for direction, step in (("up", SUPPLY_STEP), ("down", -SUPPLY_STEP)):
             level = corner.vdd + step
             lines += [
                 f"alter vsupply dc = {level:.5f}",
                 f"alter ven dc = {level:.5f}",
                 f"alter vctrl dc = {vctrl + step:.6f}",
                 *[f"alter v{name} dc = {bit * level:.5f}" for name, bit in zip(("b2", "b1", "b0"), bits)],
-                *edge_lines(f"b{band}_{label}", frequencies[band], *supply_edges(frequencies[band]), SUPPLY_STEPS),
+                *edge_lines(f"{label}_{direction}", frequency, *supply_edges(frequency), SUPPLY_STEPS),
             ]
     lines.append(".endc")
     return "\n".join(lines) + "\n"
+
+
+def band_supply_deck(corner, bands, frequencies):
+    """The supply runs of each of bands at mid-window."""
+    vctrl = corner.vdd - corner.window["win_mid"]
+    return supply_deck(corner, [(f"b{band}", band, vctrl, frequencies[band]) for band in bands])
 
 
 def band_sensitivities(values, bands, frequencies):
@@ -613,9 +602,10 @@ def kick_run(corner, band, vctrl, frequency):
         unbalanced_start(corner),
         # charge kicks into s0p, a test stimulus outside the circuit
         "ikick 0 s0p pwl(" + " ".join(points) + ")",
-        ".options method=trap",
+        ".options method=trap klu",
         ".control",
         "set num_threads=1",
+        f"save {signals}",
         f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
         f"wrdata kick_waves.txt {signals}",
         ".endc",

@@ -1,4 +1,5 @@
 import os
+import re
 
 import pytest
 
@@ -194,3 +195,17 @@ def test_side_by_side_fails_on_a_garbled_load_file(tmp_path, text):
     path.write_text(text)
     with pytest.raises(blocks.BenchError):
         blocks.side_by_side(2, str(path), samples=1)
+
+
+def test_frequency_deck_saves_every_vector_it_reads():
+    corner = corner_for_grid()
+    deck = blocks.frequency_deck(corner, [("a", 2, 0.8, 8e8, "up"), ("b", 3, 0.8, None, "dn")], "idle",
+                                 blocks.SHORT_WINDOW)
+    lines = deck.splitlines()
+    assert ".options method=trap noopiter autostop klu" in lines
+    save = next(line for line in lines if line.startswith("save "))
+    assert lines.index(save) < lines.index(next(line for line in lines if line.strip().startswith("tran ")))
+    saved = set(save.split()[1:])
+    read = {vector for line in lines if not line.startswith(("save ", ".ic ")) for vector in
+            re.findall(r"v\([\w.]+\)", line)}
+    assert read == saved == {"v(xvco.s0p)", "v(xvco.s0n)", "v(vbp)", "v(vctrl)"}

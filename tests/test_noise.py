@@ -382,6 +382,54 @@ def test_band_supply_deck_runs_every_band_twice_for_equally_long():
     assert "meas tran t_last when v(s0p)=v(s0n) rise=6" in block
 
 
+def supply_corner():
+    return blocks.Corner(name="tt", header="h", netlist="tests/cases/vco_flat.spice", folder=".", vdd=1.8,
+                         window={"win_fast": 1.2, "win_mid": 1.0, "win_slow": 0.8})
+
+
+def test_locked_point_supply_runs_take_100_steps_a_period_on_settled_edges():
+    lines = noise.supply_deck(supply_corner(), [("vdd", 2, 0.9032, 800e6)]).splitlines()
+    assert ".options method=trap klu noopiter" in lines
+    assert next(line for line in lines if line.startswith(".ic ")).startswith(".ic v(s0p)=1.8000 v(s0n)=0.9032")
+    runs = [line.split() for line in lines if line.startswith("tran ")]
+    assert len(runs) == 2
+    for _, step, stop, _, limit in runs:
+        assert float(step) == pytest.approx(1 / 800e6 / 100, rel=1e-3) and float(limit) == float(step)
+        # the window opens 10 ns after start, at edge 8, and the run stops half a period past edge 10
+        assert float(stop) == pytest.approx(10.5 / 800e6, rel=1e-3)
+    assert "meas tran t_first when v(s0p)=v(s0n) rise=8" in lines
+    assert "meas tran t_last when v(s0p)=v(s0n) rise=10" in lines
+    assert 'echo "f_vdd_up = $&f_run"' in lines and 'echo "f_vdd_down = $&f_run"' in lines
+    # b1 high in band 2, at each supply level with vctrl held 0.8968 V below it
+    assert lines.index("alter vsupply dc = 1.85000") < lines.index("alter vctrl dc = 0.953200")
+    assert "alter vb1 dc = 1.75000" in lines and "alter vctrl dc = 0.853200" in lines
+
+
+def test_supply_runs_save_the_ring_nodes_they_read():
+    lines = noise.supply_deck(supply_corner(), [("vdd", 2, 0.9, 800e6)]).splitlines()
+    saved = next(line for line in lines if line.startswith("save ")).split()[1:]
+    assert saved == ["v(s0p)", "v(s0n)"]
+    assert lines.index(next(line for line in lines if line.startswith("save "))) < lines.index(
+        next(line for line in lines if line.startswith("tran ")))
+
+
+def test_kick_run_saves_what_it_writes(monkeypatch):
+    decks = []
+
+    def run_ngspice(corner, name, body, measures_may_fail=False):
+        decks.append(body)
+        raise BenchError("stop here")
+
+    monkeypatch.setattr(noise, "run_ngspice", run_ngspice)
+    with pytest.raises(BenchError):
+        noise.kick_run(supply_corner(), 2, 0.9, 800e6)
+    lines = decks[0].splitlines()
+    assert ".options method=trap klu" in lines
+    saved = next(line for line in lines if line.startswith("save ")).split()[1:]
+    written = next(line for line in lines if line.startswith("wrdata ")).split()[2:]
+    assert saved == written and len(written) == len(noise.RING_NODES) + 2
+
+
 def test_supply_window_opens_after_the_settling_time():
     assert noise.supply_edges(733e6) == (8, 8 + noise.SUPPLY_WINDOW)
     assert noise.supply_edges(302e6) == (4, 4 + noise.SUPPLY_WINDOW)
