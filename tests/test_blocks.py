@@ -209,3 +209,7 @@ def test_frequency_deck_saves_every_vector_it_reads():
     read = {vector for line in lines if not line.startswith(("save ", ".ic ")) for vector in
             re.findall(r"v\([\w.]+\)", line)}
     assert read == saved == {"v(xvco.s0p)", "v(xvco.s0n)", "v(vbp)", "v(vctrl)"}
+    # the run stops at the window's last edge and the two halves are one period each
+    assert ".meas tran t_stop when v(xvco.s0p)=v(xvco.s0n) rise=4" in lines
+    assert "      if abs(log(rough/late)) < log(1.02)" in lines
+    assert "    let rough = 1/(tb - ta)" in lines and "        let found = 2/(tc - ta)" in lines
