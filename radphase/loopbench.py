@@ -686,12 +686,12 @@ def window(time, values, start, stop):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("model", "loop", "full"):
-        print("usage: python3 -m radphase.loopbench model|loop|full", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("model", "margin", "loop", "full"):
+        print("usage: python3 -m radphase.loopbench model|margin|loop|full", file=sys.stderr)
         return 2
     try:
         corner = blocks.corner_from_environment()
-        # the loop runs at N = 16 only, so it measures that operating point alone
+        # the loop and the margin check run at N = 16 only, so they measure that operating point alone
         if argv[1] == "model":
             table, edges, results, noise, bands = run_model(corner, follow=noise_runs(corner),
                                                             on_grid=supply_runs(corner))
