@@ -54,8 +54,9 @@ build/vco.spice: spice/vco.sp spice/ring.sp $(VCO_LEAVES:%=build/xschem/%.spice)
 	  grep -v '^\.include' spice/vco.sp; \
 	  echo ".end"; } > $@
 
-# the osc bench as signoff/vco.toml runs it: the drawn vco is that configuration's only
-# cell, so the bias generator and divider load come in as a fixture from their schematics
+# the osc deck as signoff/vco.toml runs it, on its range points alone: the drawn vco is that
+# configuration's only cell, so the bias generator and divider load come in as a fixture from
+# their schematics
 build/osc_fixture.spice: build/xschem/bias_gen.spice build/xschem/div2.spice
 	{ echo "* osc bench fixture, made by make from the xschem netlists"; \
 	  for cell in bias_gen div2; do \
@@ -63,7 +64,10 @@ build/osc_fixture.spice: build/xschem/bias_gen.spice build/xschem/div2.spice
 	  done; } > $@
 
 build/osc_vco.sp: benches/osc.sp build/osc_fixture.spice
-	{ head -n 1 $<; echo '.include $$ROOT/build/osc_fixture.spice'; tail -n +2 $<; } > $@
+	{ echo "osc range: band 0 at the fast window edge and the last band at the slow edge"; \
+	  echo '.include $$ROOT/build/osc_fixture.spice'; \
+	  tail -n +2 $< | sed -e '/^\.param osc_first /s/osc_range = 0/osc_range = 1/'; } > $@
+	@grep -q '^\.param osc_first .*osc_range = 1' $@ || { echo "$< sets no osc_range"; rm -f $@; exit 1; }
 
 build/xschem/pfd.spice: $(addprefix xschem/,pfd_flop.sch pfd_flop.sym pfd_reset.sch pfd_reset.sym)
 build/xschem/div_counter.spice: $(addprefix xschem/,$(foreach part,flop decode next,div_counter_$(part).sch div_counter_$(part).sym))
@@ -126,15 +130,21 @@ logic: $(VENV)/done
 flow:
 	bash flow/run.sh
 
-# the logic bench's measured band tables, from the osc bench at tt, ss and ff and at tt at
-# -40 and 125 C. signoff sim exits 1 while the rows about the drawn vco cannot be measured,
-# so its exit status is not the test here; the generator refuses a run that is not whole.
+# the logic bench's measured band tables and the tuning plots, from the osc bench's curves
+# of five points a band (frequency alone) at tt, ss and ff, each at its own temperature and
+# at -40 and 125 C. signoff sim exits 1 while rows it prints are not measured, so its exit
+# status is not the test here; the generator refuses a run that is not whole.
 BAND_RUNS := build/signoff/bands build/signoff/bands-temperature
+CURVE_POINTS := 5
 
 band-tables: netlists $(VENV)/done
-	-signoff sim -j 2 $(CONFIG) osc --corner tt,ss,ff --out build/signoff/bands
-	-signoff sim -j 2 $(CONFIG) osc --corner tt --at temp=-40,125 --out build/signoff/bands-temperature
+	-OSC_CURVE_POINTS=$(CURVE_POINTS) signoff sim $(CONFIG) osc --corner tt,ss,ff --out build/signoff/bands
+	-OSC_CURVE_POINTS=$(CURVE_POINTS) signoff sim $(CONFIG) osc --corner tt,ss,ff --at temp=-40,125 \
+	  --out build/signoff/bands-temperature
 	python3 tests/logic/make_cases.py --all $(BAND_RUNS:%=--osc %)
+	for corner in tt ss ff; do \
+	  python3 -m radphase.plots curves $$corner build/signoff/bands/spec/osc/$$corner doc || exit 1; \
+	done
 
 loop-full: netlists $(VENV)/done
 	signoff sim $(LOOP_CONFIG) loop_full --corner $(CORNER) --out build/signoff/loop-full-$(CORNER)

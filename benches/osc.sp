@@ -1,20 +1,43 @@
 osc: ring frequency, gain and response to vbp in every band
 .include $ROOT/benches/window.inc
 
+* bands osc_first to osc_last, each at osc_points control voltages from the fast window edge
+* to the slow one, then the pass near 800 MHz when osc_gain is 1. osc_steps = 0 measures the
+* free-running frequency alone, and osc_range = 1 measures band osc_first at the fast edge
+* and band osc_last at the slow edge, nothing else.
+.param osc_first = 0 osc_last = 7 osc_points = 2 osc_steps = 1 osc_range = 0 osc_gain = 1
+* band and vdd - vctrl of the gain pass; a band of -1 takes the band run here whose 800 MHz
+* crossing lies nearest mid-window
+.param osc_gain_band = -1 osc_gain_dv = 0
+* run lengths in periods of the frequency guess
+.param osc_free = 6 osc_seg = 4.5
+
 .param dv = {win_mid}
 .param code2 = 0 code1 = 0 code0 = 0
 .param tfree = 10n
 .param tseg = 10n
 .param istep = 40u
 
+.options klu
+
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* window edges as node voltages, read once by the control section
+* settings as node voltages, read once by the control section
 vwin_slow win_slow 0 {win_slow}
 vwin_mid win_mid 0 {win_mid}
 vwin_fast win_fast 0 {win_fast}
 vistep istep_n 0 {istep}
+vosc_first osc_first_n 0 {osc_first}
+vosc_last osc_last_n 0 {osc_last}
+vosc_points osc_points_n 0 {osc_points}
+vosc_steps osc_steps_n 0 {osc_steps}
+vosc_range osc_range_n 0 {osc_range}
+vosc_gain osc_gain_n 0 {osc_gain}
+vosc_gain_band osc_gain_band_n 0 {osc_gain_band}
+vosc_gain_dv osc_gain_dv_n 0 {osc_gain_dv}
+vosc_free osc_free_n 0 {osc_free}
+vosc_seg osc_seg_n 0 {osc_seg}
 
 * control voltage where the loop capacitor would be
 vc vc_src 0 {vdd - dv}
@@ -63,6 +86,23 @@ set wslow = "$&v(win_slow)"
 set wmid = "$&v(win_mid)"
 set wfast = "$&v(win_fast)"
 set istep = "$&v(istep_n)"
+let x = floor(v(osc_first_n) + 0.5)
+set first = "$&x"
+let x = floor(v(osc_last_n) + 0.5)
+set last = "$&x"
+let x = floor(v(osc_points_n) + 0.5)
+set npts = "$&x"
+let x = floor(v(osc_steps_n) + 0.5)
+set steps = "$&x"
+let x = floor(v(osc_range_n) + 0.5)
+set range = "$&x"
+let x = floor(v(osc_gain_n) + 0.5)
+set gain = "$&x"
+let x = floor(v(osc_gain_band_n) + 0.5)
+set gain_band = "$&x"
+set gain_dv = "$&v(osc_gain_dv_n)"
+set nfree = "$&v(osc_free_n)"
+set nseg = "$&v(osc_seg_n)"
 destroy all
 save v(xvco.s0p) v(xvco.s0n) v(vbp) v(vbn) i(vtail)
 
@@ -82,78 +122,111 @@ set f_fast_last = 0
 set f_fast_before = 0
 set slow_ratio_last = 0
 set failed = 0
-set npoints = 0
+set nbands = 0
 
-* one transient a point: free run, then istep into vbp, then out of it
-let code = 0
-set code = 0
+if $npts < 2
+  echo "error: osc_points must be at least 2"
+  set failed = 1
+end
+if $range = 1
+  set steps = 0
+  set gain = 0
+end
+if $steps = 0
+  set gain = 0
+end
+if $failed = 1
+  set last = -1
+  set gain = 0
+end
+
+* one transient a point: free run, then istep into vbp, then out of it.
+* code 8 is the gain pass near 800 MHz
+set code = $first
 while $code < 9
-  * the ninth pass measures the gain near 800 MHz in the band found below
-  if $code = 8
-    if $band_800 < 0
-      echo "error: no band crosses 800 MHz in the window"
-      set failed = 1
-      break
+  set run_band = 1
+  if $code > $last
+    set run_band = 0
+  end
+  if $range = 1
+    if $code > $first
+      if $code < $last
+        set run_band = 0
+      end
     end
+  end
+  if $code = 8
+    set run_band = 0
+    if $gain = 1
+      set run_band = 1
+      if $gain_band >= 0
+        set band_800 = $gain_band
+        set dv_800 = $gain_dv
+      end
+      if $band_800 < 0
+        echo "error: no band crosses 800 MHz in the window"
+        set failed = 1
+        set run_band = 0
+      end
+    end
+  end
+  if $run_band = 0
+    let cn = $code + 1
+    set code = "$&cn"
+    continue
+  end
+  if $code = 8
     set bcode = $band_800
   else
     set bcode = $code
   end
+  * sources are altered in place, so the deck is parsed once
   let c2 = floor($bcode/4)
   let c1 = floor(($bcode - 4*c2)/2)
   let c0 = $bcode - 4*c2 - 2*c1
-  set c2 = "$&c2"
-  set c1 = "$&c1"
-  set c0 = "$&c0"
-  alterparam code2 = $c2
-  alterparam code1 = $c1
-  alterparam code0 = $c0
+  let v2 = c2*$vsup
+  let v1 = c1*$vsup
+  let v0 = c0*$vsup
+  alter vb2 dc = $&v2
+  alter vb1 dc = $&v1
+  alter vb0 dc = $&v0
   set fmax = 0
   set fmin = 1e12
   set f_prev = 0
   set i_prev = 0
 
-  set npts = 2
-  let k = 0
-  set k = 0
-  while $k < $npts
+  set kfirst = 0
+  let x = $npts - 1
+  set klast = "$&x"
+  if $code = 8
+    set klast = 1
+  end
+  if $range = 1
+    if $code = $first
+      set klast = 0
+    else
+      set kfirst = $klast
+    end
+  end
+  set k = $kfirst
+  while $k <= $klast
     if $code < 8
-      let d = $wfast - $k*($wfast - $wslow)
+      let d = $wfast - $k*($wfast - $wslow)/($npts - 1)
     else
       let d = $dv_800 - 0.03 + $k*0.06
     end
     set d = "$&d"
-    alterparam dv = $d
+    let vcs = $vsup - $d
+    alter vc dc = $&vcs
 
-    * the tail current does not depend on the band, so each window edge needs one op
-    set need_op = 1
-    if $code > 0
-      if $code < 8
-        set need_op = 0
-      end
-    end
-    if $need_op = 1
-      reset
-      op
-      let it = i(vtail)
-      set it = "$&it"
-      if $code = 0
-        if $k = 0
-          set i_fast = $it
-        else
-          set i_slow = $it
-        end
-      end
-    else
-      if $k = 0
-        set it = $i_fast
-      else
-        set it = $i_slow
-      end
-    end
+    * the tail current of this point, for the figures and for the next guess
+    op
+    let it = i(vtail)
+    set it = "$&it"
 
     * frequency guess, low rather than high: a guess above the ring is retried at a
-    * fraction of itself, which costs more than a few spare periods
+    * fraction of itself, which costs more than a few spare periods. The first point of a
+    * band that runs alone scales with the tail current and falls by 1/(1 + 0.2 band).
     if $code = 8
       if $k = 0
         let fe = 0.85*800e6
@@ -161,18 +234,22 @@ while $code < 9
         let fe = 0.95*$f_prev*exp(0.7*ln($it/$i_prev))
       end
     else
-      if $k = 0
-        if $code = 0
-          let fe = 1.5e9*$it/1e-3
+      set alone = $range
+      if $f_fast_last = 0
+        set alone = 1
+      end
+      if $k = $kfirst
+        if $alone = 1
+          let fe = 0.75e9*$it/1e-3/(1 + 0.2*$code)
         else
-          if $code = 1
+          if $f_fast_before = 0
             let fe = 0.68*$f_fast_last
           else
             let fe = 0.97*$f_fast_last*$f_fast_last/$f_fast_before
           end
         end
       else
-        if $code = 0
+        if $slow_ratio_last = 0
           let fe = 0.9*$f_prev*exp(0.7*ln($it/$i_prev))
         else
           let fe = 0.9*$f_prev*$slow_ratio_last
@@ -190,18 +267,24 @@ while $code < 9
       if $tries > 2
         break
       end
-      * six periods of free run, then four and a half after each step of istep
-      let tfr = 6/$fe
-      let ts = 4.5/$fe
+      * osc_free periods of free run, then osc_seg after each step of istep
+      let tfr = $nfree/$fe
+      let ts = $nseg/$fe
       let tstep = 1/$fe/50
-      let tstop = tfr + 2*ts
+      if $steps = 1
+        let tstop = tfr + 2*ts
+      else
+        let tstop = tfr
+      end
+      let p1 = tfr + 50p
+      let p2 = tfr + ts
+      let p3 = tfr + ts + 50p
+      let ineg = -$istep
       set tfr = "$&tfr"
       set ts = "$&ts"
       set tstep = "$&tstep"
       set tstop = "$&tstop"
-      alterparam tfree = $tfr
-      alterparam tseg = $ts
-      reset
+      alter @iprop[pwl] = [ 0 0 $tfr 0 $&p1 $istep $&p2 $istep $&p3 $&ineg ]
       tran $tstep $tstop 0 $tstep
       * a failed measure keeps its old value, so each one starts out of range
       let a0 = -1
@@ -228,17 +311,20 @@ while $code < 9
       meas tran a0 when v(xvco.s0p)=v(xvco.s0n) rise=1 from=$ta
       meas tran b0 when v(xvco.s0p)=v(xvco.s0n) rise=last from=$ta to=$tb
       meas tran n0 when v(xvco.s0p)=v(xvco.s0n) rise=4 from=$ta
-      meas tran a1 when v(xvco.s0p)=v(xvco.s0n) rise=1 from=$tc
-      meas tran b1 when v(xvco.s0p)=v(xvco.s0n) rise=last from=$tc to=$tdd
-      meas tran n1 when v(xvco.s0p)=v(xvco.s0n) rise=3 from=$tc
-      meas tran a2 when v(xvco.s0p)=v(xvco.s0n) rise=1 from=$te
-      meas tran b2 when v(xvco.s0p)=v(xvco.s0n) rise=last from=$te to=$tf
-      meas tran n2 when v(xvco.s0p)=v(xvco.s0n) rise=3 from=$te
-      meas tran vbp1 avg v(vbp) from=$tc to=$tdd
-      meas tran vbp2 avg v(vbp) from=$te to=$tf
-      meas tran vbn1 avg v(vbn) from=$tc to=$tdd
-      meas tran vbn2 avg v(vbn) from=$te to=$tf
-      let good = (a0 gt $ta) * (b0 lt $tb) * (n0 lt $tb) * (a1 gt $tc) * (b1 lt $tdd) * (n1 lt $tdd) * (a2 gt $te) * (b2 lt $tf) * (n2 lt $tf)
+      let good = (a0 gt $ta) * (b0 lt $tb) * (n0 lt $tb)
+      if $steps = 1
+        meas tran a1 when v(xvco.s0p)=v(xvco.s0n) rise=1 from=$tc
+        meas tran b1 when v(xvco.s0p)=v(xvco.s0n) rise=last from=$tc to=$tdd
+        meas tran n1 when v(xvco.s0p)=v(xvco.s0n) rise=3 from=$tc
+        meas tran a2 when v(xvco.s0p)=v(xvco.s0n) rise=1 from=$te
+        meas tran b2 when v(xvco.s0p)=v(xvco.s0n) rise=last from=$te to=$tf
+        meas tran n2 when v(xvco.s0p)=v(xvco.s0n) rise=3 from=$te
+        meas tran vbp1 avg v(vbp) from=$tc to=$tdd
+        meas tran vbp2 avg v(vbp) from=$te to=$tf
+        meas tran vbn1 avg v(vbn) from=$tc to=$tdd
+        meas tran vbn2 avg v(vbn) from=$te to=$tf
+        let good = good * (a1 gt $tc) * (b1 lt $tdd) * (n1 lt $tdd) * (a2 gt $te) * (b2 lt $tf) * (n2 lt $tf)
+      end
       if good > 0.5
         set ok = 1
       else
@@ -258,50 +344,58 @@ while $code < 9
       let sl = 0
     else
       let f0 = floor((b0 - a0)/(n0 - a0)*3 + 0.5)/(b0 - a0)
-      let f1 = floor((b1 - a1)/(n1 - a1)*2 + 0.5)/(b1 - a1)
-      let f2 = floor((b2 - a2)/(n2 - a2)*2 + 0.5)/(b2 - a2)
-      let sl = (f1 - f2)/(vbp1 - vbp2)
+      if $steps = 1
+        let f1 = floor((b1 - a1)/(n1 - a1)*2 + 0.5)/(b1 - a1)
+        let f2 = floor((b2 - a2)/(n2 - a2)*2 + 0.5)/(b2 - a2)
+        let sl = (f1 - f2)/(vbp1 - vbp2)
+      end
     end
     set f = "$&f0"
     let fm = f0/1e6
     let ia = $it*1e6
-    let slm = sl/1e6
-    let dvb = (vbp1 - vbp2)*1e3
-    let dvn = (vbn1 - vbn2)*1e3
-    let stp = (f1 - f2)/(2*$istep)/1e12
+    if $steps = 0
+      echo "band $bcode vdd-vctrl $d f_mhz $&fm i_tail_ua $&ia"
+    else
+      let slm = sl/1e6
+      let dvb = (vbp1 - vbp2)*1e3
+      let dvn = (vbn1 - vbn2)*1e3
+      let stp = (f1 - f2)/(2*$istep)/1e12
+      if $code < 8
+        echo "band $bcode vdd-vctrl $d f_mhz $&fm i_tail_ua $&ia dfdvbp_mhz_per_v $&slm vbp_step_mv $&dvb vbn_step_mv $&dvn"
+        let cl = -sl/1e6
+        if cl < $slope_min
+          set slope_min = "$&cl"
+        end
+        if cl > $slope_max
+          set slope_max = "$&cl"
+        end
+        if sl ge 0
+          set sign_ok = 0
+        end
+      else
+        echo "gain point band $bcode vdd-vctrl $d f_mhz $&fm i_tail_ua $&ia dfdvbp_mhz_per_v $&slm step_mhz_per_ua $&stp"
+        if $k = 0
+          set f_gain_lo = $f
+          set i_gain_lo = "$&ia"
+          set step_gain_lo = "$&stp"
+          set slope_gain_lo = "$&slm"
+        else
+          set f_gain_hi = $f
+          let i8 = ($i_gain_lo + ia)/2
+          let st8 = ($step_gain_lo + stp)/2
+          let sl8 = ($slope_gain_lo + slm)/2
+          set i_tail_800 = "$&i8"
+          set step_800 = "$&st8"
+          set slope_800 = "$&sl8"
+        end
+      end
+    end
     if $code < 8
-      echo "band $bcode vdd-vctrl $d f_mhz $&fm i_tail_ua $&ia dfdvbp_mhz_per_v $&slm vbp_step_mv $&dvb vbn_step_mv $&dvn"
-      let cl = -sl/1e6
-      if cl < $slope_min
-        set slope_min = "$&cl"
-      end
-      if cl > $slope_max
-        set slope_max = "$&cl"
-      end
-      if sl ge 0
-        set sign_ok = 0
-      end
       if $f > $fmax
         set fmax = $f
       end
       if $f < $fmin
         set fmin = $f
-      end
-    else
-      echo "gain point band $bcode vdd-vctrl $d f_mhz $&fm i_tail_ua $&ia dfdvbp_mhz_per_v $&slm step_mhz_per_ua $&stp"
-      if $k = 0
-        set f_gain_lo = $f
-        set i_gain_lo = "$&ia"
-        set step_gain_lo = "$&stp"
-        set slope_gain_lo = "$&slm"
-      else
-        set f_gain_hi = $f
-        let i8 = ($i_gain_lo + ia)/2
-        let st8 = ($step_gain_lo + stp)/2
-        let sl8 = ($slope_gain_lo + slm)/2
-        set i_tail_800 = "$&i8"
-        set step_800 = "$&st8"
-        set slope_800 = "$&sl8"
       end
     end
 
@@ -330,8 +424,12 @@ while $code < 9
           set f_fast_before = $f_fast_last
           set f_fast_last = $f
         else
-          let sr = $f/$f_prev
-          set slow_ratio_last = "$&sr"
+          if $k = 1
+            if $f_prev > 0
+              let sr = $f/$f_prev
+              set slow_ratio_last = "$&sr"
+            end
+          end
         end
       end
     end
@@ -345,55 +443,79 @@ while $code < 9
 
   * per-band figures
   if $code < 8
-    let lo = $fmin/1e6
-    let hi = $fmax/1e6
-    echo "f{$code}_lo_mhz = $&lo"
-    echo "f{$code}_hi_mhz = $&hi"
-    let ratio = $fmax/$fmin
-    echo "tune_ratio_b{$code} = $&ratio"
-    if ratio < $tune_min
-      set tune_min = "$&ratio"
+    if $range = 0
+      let lo = $fmin/1e6
+      let hi = $fmax/1e6
+      echo "f{$code}_lo_mhz = $&lo"
+      echo "f{$code}_hi_mhz = $&hi"
+      let ratio = $fmax/$fmin
+      echo "tune_ratio_b{$code} = $&ratio"
+      if ratio < $tune_min
+        set tune_min = "$&ratio"
+      end
+      if $nbands > 0
+        let span = hi - lo
+        let span_prev = $prev_hi - $prev_lo
+        if span_prev < span
+          let span = span_prev
+        end
+        let ov = 100*(hi - $prev_lo)/span
+        if ov < $overlap_min
+          set overlap_min = "$&ov"
+        end
+      end
+      set prev_lo = "$&lo"
+      set prev_hi = "$&hi"
     end
     if $code = 0
+      let hi = $fmax/1e6
       set f_high = "$&hi"
     end
     if $code = 7
+      let lo = $fmin/1e6
       set f_low = "$&lo"
     end
-    if $code > 0
-      let span = hi - lo
-      let span_prev = $prev_hi - $prev_lo
-      if span_prev < span
-        let span = span_prev
-      end
-      let ov = 100*(hi - $prev_lo)/span
-      if ov < $overlap_min
-        set overlap_min = "$&ov"
-      end
-    end
-    set prev_lo = "$&lo"
-    set prev_hi = "$&hi"
+    let nb = $nbands + 1
+    set nbands = "$&nb"
   end
   let cn = $code + 1
   set code = "$&cn"
 end
 
-echo "f_low_mhz = $f_low"
-echo "f_high_mhz = $f_high"
-echo "overlap_min_pct = $overlap_min"
-echo "tune_min_ratio = $tune_min"
-echo "vbp_sign_ok = $sign_ok"
-echo "dfdvbp_min_mhz_per_v = $slope_min"
-echo "dfdvbp_max_mhz_per_v = $slope_max"
-echo "band_800 = $band_800"
-let v800 = $vsup - $dv_800
-echo "dv_800_v = $dv_800"
-echo "vctrl_800_v = $&v800"
-let kv = ($f_gain_hi - $f_gain_lo)/0.06/1e6
-echo "kv_800_mhz_per_v = $&kv"
-echo "i_tail_800_ua = $i_tail_800"
-echo "prop_step_800_mhz_per_ua = $step_800"
-echo "dfdvbp_800_mhz_per_v = $slope_800"
+* figures of the bands run here: the range figures need band 0 and band 7, the overlap two
+* adjacent bands, and the gain figures the pass near 800 MHz
+if $first = 0
+  echo "f_high_mhz = $f_high"
+end
+if $last = 7
+  echo "f_low_mhz = $f_low"
+end
+if $range = 0
+  if $nbands > 1
+    echo "overlap_min_pct = $overlap_min"
+  end
+  if $nbands > 0
+    echo "tune_min_ratio = $tune_min"
+  end
+end
+if $steps = 1
+  if $nbands > 0
+    echo "vbp_sign_ok = $sign_ok"
+    echo "dfdvbp_min_mhz_per_v = $slope_min"
+    echo "dfdvbp_max_mhz_per_v = $slope_max"
+  end
+  echo "band_800 = $band_800"
+  echo "dv_800_v = $dv_800"
+  if $gain = 1
+    let v800 = $vsup - $dv_800
+    echo "vctrl_800_v = $&v800"
+    let kv = ($f_gain_hi - $f_gain_lo)/0.06/1e6
+    echo "kv_800_mhz_per_v = $&kv"
+    echo "i_tail_800_ua = $i_tail_800"
+    echo "prop_step_800_mhz_per_ua = $step_800"
+    echo "dfdvbp_800_mhz_per_v = $slope_800"
+  end
+end
 echo "osc_failures = $failed"
 .endc
 .end

@@ -2,6 +2,7 @@
 
     python3 -m radphase.plots LOOP_FOLDER OSC_FOLDER OUT_FOLDER
     python3 -m radphase.plots tuning CORNER OSC_FOLDER OUT_FOLDER
+    python3 -m radphase.plots curves CORNER OSC_FOLDER OUT_FOLDER
     python3 -m radphase.plots noise CORNER MODEL_FOLDER OUT_FOLDER
     python3 -m radphase.plots full CORNER LOOP_FULL_FOLDER OUT_FOLDER
 """
@@ -52,29 +53,55 @@ def lock_full(folder, out_folder, corner="tt"):
               os.path.join(out_folder, f"lock_full_{corner}.png"))
 
 
-def tuning_curves(osc_folder, out_folder, corner="tt"):
-    log = os.path.join(osc_folder, "run.log")
-    with open(log) as handle:
-        text = handle.read()
+def tuning_points(text):
+    """{band: [(vdd - vctrl, MHz), ...]} from the point lines of an osc run, each band at two
+    or more control voltages, ascending."""
     points = {}
-    for band, drop, freq in re.findall(r"^band (\d) vdd-vctrl (\S+) f_mhz (\S+)", text, re.MULTILINE):
-        points.setdefault(int(band), []).append((float(drop), float(freq)))
-    if len(points) != 8:
-        raise ValueError(f"{log} holds tuning points for {len(points)} bands, not 8")
+    for band, drop, freq in re.findall(r"^band (\d+) vdd-vctrl (\S+) f_mhz (\S+)", text, re.MULTILINE):
+        try:
+            point = (float(drop), float(freq))
+        except ValueError:
+            raise ValueError(f"tuning point of band {band} is not a number: {drop} V, {freq} MHz") from None
+        if not all(np.isfinite(point)) or point[1] <= 0:
+            raise ValueError(f"tuning point of band {band} is not usable: {drop} V, {freq} MHz")
+        points.setdefault(int(band), []).append(point)
+    if sorted(points) != list(range(8)):
+        raise ValueError(f"tuning points for bands {sorted(points)}, not 0 to 7")
+    for band, curve in points.items():
+        drops = [drop for drop, _ in curve]
+        if len(curve) < 2 or len(set(drops)) != len(drops):
+            raise ValueError(f"band {band} has {len(curve)} tuning points at {drops} V")
+        points[band] = sorted(curve)
+    return points
+
+
+def osc_log(osc_folder):
+    """The output of an osc run: run.log of the deck or command.log of the command bench."""
+    for name in ("command.log", "run.log"):
+        path = os.path.join(osc_folder, name)
+        if os.path.isfile(path):
+            return path
+    raise ValueError(f"{osc_folder} holds neither command.log nor run.log")
+
+
+def tuning_curves(osc_folder, out_folder, corner="tt", run="osc bench"):
+    with open(osc_log(osc_folder)) as handle:
+        points = tuning_points(handle.read())
 
     figure, axis = plt.subplots(figsize=(6, 4))
     for band in sorted(points):
-        curve = sorted(points[band])
-        axis.plot([p[0] for p in curve], [p[1] for p in curve], "o-", markersize=3, label=f"band {band}")
+        curve = points[band]
+        axis.plot([p[0] for p in curve], [p[1] for p in curve], "o-", markersize=3, linewidth=1,
+                  label=f"band {band}")
     axis.axhspan(400, 800, color="grey", alpha=0.1)
     axis.set_xlabel("vdd - vctrl (V)")
     axis.set_yscale("log")
     axis.set_ylabel("frequency (MHz)")
-    axis.set_title(f"Ring tuning at {corner} (osc bench, extracted vco)")
+    axis.set_title(f"Ring tuning at {corner} ({run}, extracted vco)", fontsize=10)
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7, ncol=2)
     figure.tight_layout()
-    figure.savefig(os.path.join(out_folder, f"tuning_{corner}.png"), dpi=90)
+    figure.savefig(os.path.join(out_folder, f"tuning_{corner}.png"), dpi=80)
     plt.close(figure)
 
 
@@ -99,9 +126,12 @@ def phase_noise(folder, out_folder, corner="tt"):
 
 
 def main(argv):
-    if len(argv) == 5 and argv[1] in ("tuning", "noise", "full"):
+    if len(argv) == 5 and argv[1] in ("tuning", "curves", "noise", "full"):
         corner, folder, out_folder = argv[2:]
         os.makedirs(out_folder, exist_ok=True)
+        if argv[1] == "curves":
+            tuning_curves(folder, out_folder, corner, "osc bench curves, make band-tables")
+            return 0
         draw = {"tuning": tuning_curves, "noise": phase_noise, "full": lock_full}[argv[1]]
         draw(folder, out_folder, corner)
         return 0

@@ -159,12 +159,13 @@ async def no_band_reaches(dut):
     check.finish()
 
 
-async def drift_case(dut, case, start_name, end_name, taps=None, open_item=None):
-    check = Checks(case)
+async def drift_case(dut, case, start_name, end_name, taps=None, open_item=None, vdd=1.8, prefix="", check=None):
+    own = check is None
+    check = check or Checks(case)
     start, end = table(start_name), table(end_name)
     ramp_s = 50e-6
     for n in NS:
-        h = await cold_start(dut, f"N = {n}", start, n, taps=taps)
+        h = await cold_start(dut, f"{prefix}N = {n}", start, n, vdd, taps=taps)
         check_lock(check, h, start, open_item)
         if h.lock_us is None:
             continue
@@ -177,31 +178,52 @@ async def drift_case(dut, case, start_name, end_name, taps=None, open_item=None)
                 dropped = True
                 break
             lowest, highest = min(lowest, h.loop.drop), max(highest, h.loop.drop)
-        check(f"N = {n} lock held over temperature", not dropped,
+        check(f"{prefix}N = {n} lock held over temperature", not dropped,
               f"lock fell at {h.time_us():.1f} us in band {h.controls.band}", open_item)
-        check(f"N = {n} vctrl inside the window", start.drops[0] <= lowest and highest <= start.drops[-1],
+        check(f"{prefix}N = {n} vctrl inside the window", start.drops[0] <= lowest and highest <= start.drops[-1],
               f"vdd - vctrl from {lowest:.3f} to {highest:.3f} V in band {h.controls.band}", open_item)
-        dut._log.info("%s N = %d: band %d, vdd - vctrl %.3f to %.3f V", case, n, h.controls.band, lowest, highest)
-    check.finish()
+        dut._log.info("%s %sN = %d: band %d, vdd - vctrl %.3f to %.3f V", case, prefix, n, h.controls.band,
+                      lowest, highest)
+    if own:
+        check.finish()
 
 
-def window_guard_taps():
+def window_guard_taps(vdd=1.8):
     """Mid tap as built, reach taps at the guard places of benches/window.inc."""
     with open(os.path.join(ROOT, "benches", "window.inc")) as handle:
         found = dict(re.findall(r"^\.param\s+(win_guard_\w+)\s*=\s*(\S+)", handle.read(), re.MULTILINE))
-    return Taps(mid=taps_at(1.8).mid, fast=float(found["win_guard_fast"]), slow=float(found["win_guard_slow"]))
+    return Taps(mid=taps_at(vdd).mid, fast=float(found["win_guard_fast"]), slow=float(found["win_guard_slow"]))
+
+
+# tables at -40 and 125 C by corner, with the supply of the corner's own table
+TEMPERATURE_TABLES = {
+    "tt": ("bands_cold.txt", "bands_hot.txt"),
+    "ss": ("bands_ss_cold.txt", "bands_ss_hot.txt"),
+    "ff": ("bands_ff_cold.txt", "bands_ff_hot.txt"),
+}
+
+
+async def temperature_cases(dut, case, warming):
+    check = Checks(case)
+    supplies = {corner: supply for corner, _, supply in measured()}
+    for corner in CORNERS:
+        cold, hot = TEMPERATURE_TABLES[corner]
+        start, end = (cold, hot) if warming else (hot, cold)
+        await drift_case(dut, case, start, end, window_guard_taps(supplies[corner]), TEMPERATURE_ITEM, supplies[corner],
+                         f"{corner} ", check)
+    check.finish()
 
 
 # the band grid leaves a hot search less span between the guard taps than one band step,
 # so lock, no_band and reach checks here are listed as misses of the open item, not failures
 @cocotb.test()
 async def warming(dut):
-    await drift_case(dut, "warming", "bands_cold.txt", "bands_hot.txt", window_guard_taps(), TEMPERATURE_ITEM)
+    await temperature_cases(dut, "warming", True)
 
 
 @cocotb.test()
 async def cooling(dut):
-    await drift_case(dut, "cooling", "bands_hot.txt", "bands_cold.txt", window_guard_taps(), TEMPERATURE_ITEM)
+    await temperature_cases(dut, "cooling", False)
 
 
 # guard taps set in from the 0.6 and 1.2 V window edges by a 10 % drift of f = A (vdd - vctrl + 0.4 V)

@@ -3,10 +3,14 @@
     python3 tests/logic/make_cases.py [--all] [--osc FOLDER ...]
 
 Each FOLDER is an osc bench run (its output folder, its spec/osc folder or one
-corner's folder); every run.log below it is written out as the measured table
-of its condition: bands_tt.txt, bands_ss.txt and bands_ff.txt at the corners
-of signoff/radphase.toml, and bands_cold.txt and bands_hot.txt at tt, 1.8 V,
--40 and 125 C.  With --all every one of the five must be among the runs.
+corner's folder); every run below it is written out as the measured table of its
+condition: bands_tt.txt, bands_ss.txt and bands_ff.txt at the corners of
+signoff/radphase.toml, bands_cold.txt and bands_hot.txt at tt, 1.8 V, -40 and
+125 C, and bands_ss_cold.txt, bands_ss_hot.txt, bands_ff_cold.txt and
+bands_ff_hot.txt at the supplies of ss and ff at -40 and 125 C.  ss at 125 C and
+ff at -40 C are their corners' own conditions, so one run serves both of their
+tables, and two runs of one condition must agree.  With --all every table must
+be among the runs.
 
 The other tables are built from bands of constant gain,
 f = A_k (vdd - vctrl + 0.4 V), over the control window of benches/window.inc,
@@ -32,11 +36,18 @@ TAP_SLOW, TAP_FAST = TAPS.slow, TAPS.fast
 
 # measured tables by corner, supply and temperature, the corners as signoff/radphase.toml sets them
 MEASURED = {
-    ("tt", 1.8, 27.0): "bands_tt.txt",
-    ("ss", 1.71, 125.0): "bands_ss.txt",
-    ("ff", 1.89, -40.0): "bands_ff.txt",
-    ("tt", 1.8, -40.0): "bands_cold.txt",
-    ("tt", 1.8, 125.0): "bands_hot.txt",
+    ("tt", 1.8, 27.0): ["bands_tt.txt"],
+    ("ss", 1.71, 125.0): ["bands_ss.txt", "bands_ss_hot.txt"],
+    ("ff", 1.89, -40.0): ["bands_ff.txt", "bands_ff_cold.txt"],
+    ("tt", 1.8, -40.0): ["bands_cold.txt"],
+    ("tt", 1.8, 125.0): ["bands_hot.txt"],
+    ("ss", 1.71, -40.0): ["bands_ss_cold.txt"],
+    ("ff", 1.89, 125.0): ["bands_ff_hot.txt"],
+}
+TEMPERATURE_TABLES = {
+    "tt": ("bands_cold.txt", "bands_hot.txt"),
+    "ss": ("bands_ss_cold.txt", "bands_ss_hot.txt"),
+    "ff": ("bands_ff_cold.txt", "bands_ff_hot.txt"),
 }
 
 
@@ -69,14 +80,17 @@ def shown(path):
 # measured tables
 
 def run_logs(folder):
+    """Logs of the osc runs below a folder: run.log beside run.sp for the deck, command.log
+    beside header.spice for the command bench."""
     if not os.path.isdir(folder):
         raise ValueError(f"{folder} is not a folder")
     logs = []
     for here, _, files in os.walk(folder):
-        if "run.log" in files and os.path.isfile(os.path.join(here, "run.sp")):
-            logs.append(os.path.join(here, "run.log"))
+        for log, beside in (("run.log", "run.sp"), ("command.log", "header.spice")):
+            if log in files and beside in files:
+                logs.append(os.path.join(here, log))
     if not logs:
-        raise ValueError(f"{folder} holds no osc bench run (run.log beside run.sp)")
+        raise ValueError(f"{folder} holds no osc bench run (run.log beside run.sp, or command.log beside header.spice)")
     return sorted(logs)
 
 
@@ -88,6 +102,25 @@ def condition(run_sp):
     if not found:
         raise ValueError(f"{run_sp} does not begin with the line '* run at CORNER, VDD V, TEMP C'")
     return found.group(1), float(found.group(2)), float(found.group(3))
+
+
+def header_condition(header):
+    """Corner, supply and temperature from the header that signoff gives a command bench."""
+    with open(header) as handle:
+        text = handle.read()
+    corner = re.match(r"^\*\s*(\w+)\s*$", text, re.MULTILINE)
+    temps = re.findall(r"^\.temp\s+(-?[0-9.]+)\s*$", text, re.MULTILINE)
+    supplies = re.findall(r"^\.param\s+vdd\s*=\s*([0-9.]+)\s*$", text, re.MULTILINE)
+    if not corner or len(temps) != 1 or len(supplies) != 1:
+        raise ValueError(f"{header} does not give one corner, one .temp and one vdd")
+    return corner.group(1), float(supplies[0]), float(temps[0])
+
+
+def run_condition(run_log):
+    folder = os.path.dirname(run_log)
+    if os.path.basename(run_log) == "command.log":
+        return header_condition(os.path.join(folder, "header.spice"))
+    return condition(os.path.join(folder, "run.sp"))
 
 
 def netlist_kinds(run_log):
@@ -105,13 +138,16 @@ def from_osc_log(run_log):
     """The measured table of one osc bench run, with the condition it was run at."""
     with open(run_log) as handle:
         text = handle.read()
-    corner, vdd, temp = condition(os.path.join(os.path.dirname(run_log), "run.sp"))
+    corner, vdd, temp = run_condition(run_log)
     failures = re.findall(r"^osc_failures = (\S+)\s*$", text, re.MULTILINE)
     if failures != ["0"]:
         raise ValueError(f"{run_log} did not run to its end without failures (osc_failures {failures or 'missing'})")
     points = {}
-    for band, drop, freq in re.findall(r"^band (\d) vdd-vctrl (\S+) f_mhz (\S+)", text, re.MULTILINE):
-        points.setdefault(int(band), {})[round(float(drop), 6)] = float(freq)
+    for band, drop, freq in re.findall(r"^band (\d+) vdd-vctrl (\S+) f_mhz (\S+)", text, re.MULTILINE):
+        key = round(float(drop), 6)
+        if key in points.setdefault(int(band), {}):
+            raise ValueError(f"{run_log} gives band {band} twice at {drop} V")
+        points[int(band)][key] = float(freq)
     if sorted(points) != list(range(8)):
         raise ValueError(f"{run_log} holds tuning points for bands {sorted(points)}")
     drops = sorted(points[0])
@@ -121,42 +157,59 @@ def from_osc_log(run_log):
 
 
 def write_measured(run_logs, every=False):
-    tables = {}
+    runs = {}
+    if len(set(map(os.path.abspath, run_logs))) != len(run_logs):
+        raise ValueError("a run is given twice")
     for run_log in run_logs:
         (corner, vdd, temp), drops, freqs = from_osc_log(run_log)
-        name = MEASURED.get((corner, vdd, temp))
-        if name is None:
+        if (corner, vdd, temp) not in MEASURED:
             raise ValueError(f"{run_log} is a run at {corner}, {vdd} V, {temp:g} C, "
                              "for which the logic bench has no table")
-        if name in tables:
-            raise ValueError(f"{tables[name][0]} and {run_log} are both runs for {name}")
-        netlists = netlist_kinds(run_log)
-        header = (f"ring frequency in every band, osc bench at {corner}, {vdd} V, {temp:g} C\n"
-                  f"from {shown(run_log)}\n"
-                  f"netlists: {', '.join(netlists) if netlists else 'not listed by the run'}")
-        tables[name] = (run_log, header, drops, freqs)
-    missing = sorted(set(MEASURED.values()) - set(tables))
+        if (corner, vdd, temp) in runs:
+            first, first_drops, first_freqs = runs[(corner, vdd, temp)][0]
+            if (drops, freqs) != (first_drops, first_freqs):
+                raise ValueError(f"{first} and {run_log} are runs at {corner}, {vdd} V, {temp:g} C "
+                                 "that do not agree")
+        runs.setdefault((corner, vdd, temp), []).append((run_log, drops, freqs))
+    missing = sorted(name for key, names in MEASURED.items() if key not in runs for name in names)
     if every and missing:
         raise ValueError(f"no osc bench run given for {', '.join(missing)}")
-    for name, (run_log, header, drops, freqs) in tables.items():
-        write(name, header, drops, freqs)
-        print(f"{name} from {shown(run_log)}")
+    for (corner, vdd, temp), found in runs.items():
+        logs = [run_log for run_log, _, _ in found]
+        _, drops, freqs = found[0]
+        netlists = sorted({kind for run_log in logs for kind in netlist_kinds(run_log)})
+        header = (f"ring frequency in every band, osc bench at {corner}, {vdd} V, {temp:g} C\n"
+                  + "".join(f"from {shown(run_log)}\n" for run_log in logs)
+                  + f"netlists: {', '.join(netlists) if netlists else 'not listed by the run'}")
+        for name in MEASURED[(corner, vdd, temp)]:
+            write(name, header, drops, freqs)
+            print(f"{name} from {', '.join(shown(run_log) for run_log in logs)}")
 
 
 def temperature_report():
-    """Guard taps placed from the measured -40 and 125 C tables, and what they leave a hot search."""
-    paths = [os.path.join(CASES, name) for name in ("bands_cold.txt", "bands_hot.txt")]
-    cold, hot = (BandTable.read(path) for path in paths)
-    placed = guard_taps(cold, hot, WIN_SLOW, WIN_FAST)
+    """Guard taps placed from the measured -40 and 125 C tables of each corner, and the span
+    that they leave a band when the search runs at either end."""
     stated = (WINDOW["win_guard_slow"], WINDOW["win_guard_fast"])
-    steps = [max(hot.freqs[band] / hot.freqs[band + 1]) for band in range(7)]
-    print("adjacent band steps at 125 C, larger of the two window edges: " + " ".join(f"{step:.3f}" for step in steps))
-    for name, (slow, fast) in (("placed from the tables", placed), ("benches/window.inc", stated)):
-        spans = [hot.frequency(band, fast) / hot.frequency(band, slow) for band in range(8)]
-        print(f"guard taps {name}: slow {slow:.3f} V, fast {fast:.3f} V below vdd")
-        print("  span of each band between them, search at 125 C: " + " ".join(f"{span:.3f}" for span in spans))
-        print(f"  least span {min(spans):.3f} against the largest step {max(steps):.3f} "
-              f"(the sizing rule asks for {1.1 * max(steps):.3f})")
+    for corner, names in TEMPERATURE_TABLES.items():
+        paths = [os.path.join(CASES, name) for name in names]
+        if not all(os.path.exists(path) for path in paths):
+            print(f"{corner}: no temperature tables")
+            continue
+        cold, hot = (BandTable.read(path) for path in paths)
+        placed = guard_taps(cold, hot, WIN_SLOW, WIN_FAST)
+        print(f"{corner}: guard taps placed from {names[0]} and {names[1]}: "
+              f"slow {placed[0]:.3f} V, fast {placed[1]:.3f} V below vdd")
+        for label, (slow, fast) in (("placed", placed), ("benches/window.inc", stated)):
+            spans = {name: [table.frequency(band, fast) / table.frequency(band, slow) for band in range(8)]
+                     for name, table in (("-40 C", cold), ("125 C", hot))}
+            worst = min(spans, key=lambda name: min(spans[name]))
+            steps = [max(spans_table.freqs[band] / spans_table.freqs[band + 1])
+                     for spans_table in (cold, hot) for band in range(7)]
+            print(f"  {label} ({slow:.3f} and {fast:.3f} V): least guarded span {min(spans[worst]):.3f} "
+                  f"with the search at {worst}, largest band step {max(steps):.3f} "
+                  f"(the sizing rule asks for {1.1 * max(steps):.3f})")
+            for name, values in spans.items():
+                print(f"    span of each band, search at {name}: " + " ".join(f"{span:.3f}" for span in values))
 
 
 # synthetic tables
