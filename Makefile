@@ -132,15 +132,18 @@ flow:
 
 # the logic bench's measured band tables and the tuning plots, from the osc bench's curves
 # of five points a band (frequency alone) at tt, ss and ff, each at its own temperature and
-# at -40 and 125 C. signoff sim exits 1 while rows it prints are not measured, so its exit
-# status is not the test here; the generator refuses a run that is not whole.
-BAND_RUNS := build/signoff/bands build/signoff/bands-temperature
-CURVE_POINTS := 5
+# at -40 and 125 C; ss runs at 125 C and ff at -40 C already, so their other end alone is
+# added. signoff sim exits 1 while rows it prints are not measured, so its exit status is
+# not the test here; the generator refuses a run that is not whole.
+BAND_RUNS := build/signoff/bands build/signoff/bands-temperature build/signoff/bands-ss-cold \
+	build/signoff/bands-ff-hot
+CURVES := OSC_CURVE_POINTS=5 signoff sim $(CONFIG) osc
 
 band-tables: netlists $(VENV)/done
-	-OSC_CURVE_POINTS=$(CURVE_POINTS) signoff sim $(CONFIG) osc --corner tt,ss,ff --out build/signoff/bands
-	-OSC_CURVE_POINTS=$(CURVE_POINTS) signoff sim $(CONFIG) osc --corner tt,ss,ff --at temp=-40,125 \
-	  --out build/signoff/bands-temperature
+	-$(CURVES) --corner tt,ss,ff --out build/signoff/bands
+	-$(CURVES) --corner tt --at temp=-40,125 --out build/signoff/bands-temperature
+	-$(CURVES) --corner ss --at temp=-40 --out build/signoff/bands-ss-cold
+	-$(CURVES) --corner ff --at temp=125 --out build/signoff/bands-ff-hot
 	python3 tests/logic/make_cases.py --all $(BAND_RUNS:%=--osc %)
 	for corner in tt ss ff; do \
 	  python3 -m radphase.plots curves $$corner build/signoff/bands/spec/osc/$$corner doc || exit 1; \
