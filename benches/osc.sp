@@ -121,6 +121,8 @@ set prev_hi = 0
 set f_fast_last = 0
 set f_fast_before = 0
 set slow_ratio_last = 0
+set f_range = 0
+set i_range = 1
 set failed = 0
 set nbands = 0
 
@@ -241,6 +243,13 @@ while $code < 9
       if $k = $kfirst
         if $alone = 1
           let fe = 0.75e9*$it/1e-3/(1 + 0.2*$code)
+          * the last band of a range run starts at the slow edge, where the current alone
+          * guesses too low, so it scales from the first band's point instead
+          if $range = 1
+            if $code > $first
+              let fe = 0.9*$f_range*exp(0.7*ln($it/$i_range))/(1 + 0.2*($code - $first))
+            end
+          end
         else
           if $f_fast_before = 0
             let fe = 0.68*$f_fast_last
@@ -418,6 +427,10 @@ while $code < 9
     end
 
     * what the next guesses start from
+    if $code = $first
+      set f_range = $f
+      set i_range = $it
+    end
     if $code < 8
       if $f > 0
         if $k = 0

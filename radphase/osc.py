@@ -6,7 +6,8 @@
                                        frequency alone at that many points a band, for the
                                        band tables (make band-tables)
 
-OSC_JOBS caps the band runs that go side by side (8 by default); runs start only on idle cores.
+Band runs start side by side on idle cores, up to 8; OSC_JOBS=N runs N side by side whatever
+the load, for a machine given over to the bench.
 """
 
 import math
@@ -161,15 +162,17 @@ def combine(results, steps):
     return figures
 
 
-def run_bands(corner, settings, points, steps, limit):
-    """Each band in its own deck, started as cores fall idle."""
+def run_bands(corner, settings, points, steps, jobs=None):
+    """Each band in its own deck, started as cores fall idle, or jobs at a time."""
     with open(DECK) as handle:
         template = handle.read()
+    limit = jobs or 8
     pending, running, results = list(BANDS), {}, {}
     with ThreadPoolExecutor(limit) as pool:
         while pending or running:
             if pending and len(running) < limit:
-                for band in pending[:blocks.side_by_side(limit - len(running))]:
+                free = limit - len(running)
+                for band in pending[:free if jobs else blocks.side_by_side(free)]:
                     body = deck_body(template, dict(settings, osc_first=band, osc_last=band))
                     running[pool.submit(blocks.run_ngspice, corner, f"osc_b{band}", body, True)] = band
                     pending.remove(band)
@@ -210,10 +213,10 @@ def main(argv):
     try:
         corner = blocks.corner_from_environment()
         points = whole_setting("OSC_CURVE_POINTS", 2, 20)
-        limit = whole_setting("OSC_JOBS", 1, 8, 8)
+        jobs = whole_setting("OSC_JOBS", 1, 8)
         steps = points is None
         settings = dict(osc_gain=0) if steps else dict(osc_gain=0, osc_steps=0, osc_points=points)
-        results = run_bands(corner, settings, points or 2, steps, limit)
+        results = run_bands(corner, settings, points or 2, steps, jobs)
         figures = combine(results, steps)
         names = [f"osc_b{band}" for band in BANDS]
         if steps:

@@ -206,7 +206,7 @@ TEMPERATURE_TABLES = {
 async def temperature_cases(dut, case, warming):
     check = Checks(case)
     supplies = {corner: supply for corner, _, supply in measured()}
-    for corner in CORNERS:
+    for corner in TEMPERATURE_TABLES:
         cold, hot = TEMPERATURE_TABLES[corner]
         start, end = (cold, hot) if warming else (hot, cold)
         await drift_case(dut, case, start, end, window_guard_taps(supplies[corner]), TEMPERATURE_ITEM, supplies[corner],
