@@ -15,6 +15,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+from matplotlib import ticker
 import numpy as np
 
 from radphase import measure
@@ -96,6 +97,9 @@ def tuning_curves(osc_folder, out_folder, corner="tt", run="osc bench"):
     axis.axhspan(400, 800, color="grey", alpha=0.1)
     axis.set_xlabel("vdd - vctrl (V)")
     axis.set_yscale("log")
+    axis.yaxis.set_major_locator(ticker.FixedLocator([100, 150, 200, 300, 400, 600, 800, 1000, 1500, 2000, 3000]))
+    axis.yaxis.set_major_formatter(ticker.FormatStrFormatter("%g"))
+    axis.yaxis.set_minor_formatter(ticker.NullFormatter())
     axis.set_ylabel("frequency (MHz)")
     axis.set_title(f"Ring tuning at {corner} ({run}, extracted vco)", fontsize=10)
     axis.grid(True, alpha=0.3)
