@@ -75,7 +75,8 @@ def test_command_run_is_read_with_the_condition_of_its_header():
     lambda header: header.replace(".temp -40\n", ""),
     lambda header: header.replace(".temp -40\n", ".temp -40\n.temp 125\n"),
     lambda header: header.replace(".param vdd=1.8\n", ""),
-    lambda header: header.replace("* tt\n", ""),
+    lambda header: header.replace("* tt temp=-40.0\n", ""),
+    lambda header: header.replace("* tt temp=-40.0\n", "* tt temp=-40.0 garbled\n"),
 ])
 def test_command_run_without_a_whole_condition_fails(tmp_path, change):
     source = os.path.join(CASES, "osc_command_run", "tt_temp_-40.0")

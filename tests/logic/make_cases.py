@@ -108,7 +108,7 @@ def header_condition(header):
     """Corner, supply and temperature from the header that signoff gives a command bench."""
     with open(header) as handle:
         text = handle.read()
-    corner = re.match(r"^\*\s*(\w+)\s*$", text, re.MULTILINE)
+    corner = re.match(r"\*\s*(\w+)(\s+\w+=\S+)*\s*\n", text)
     temps = re.findall(r"^\.temp\s+(-?[0-9.]+)\s*$", text, re.MULTILINE)
     supplies = re.findall(r"^\.param\s+vdd\s*=\s*([0-9.]+)\s*$", text, re.MULTILINE)
     if not corner or len(temps) != 1 or len(supplies) != 1:

@@ -1,4 +1,4 @@
-* tt
+* tt temp=-40.0
 .param MC_MM_SWITCH=0
 .include /opt/pdk/sky130A/libs.tech/combined/corners/tt.spice
 .option seed=1 method=trap
