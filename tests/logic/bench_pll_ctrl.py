@@ -198,6 +198,7 @@ def window_guard_taps(vdd=1.8):
 # tables at -40 and 125 C by corner, with the supply of the corner's own table
 TEMPERATURE_TABLES = {
     "tt": ("bands_cold.txt", "bands_hot.txt"),
+    "ss": ("bands_ss_cold.txt", "bands_ss_hot.txt"),
     "ff": ("bands_ff_cold.txt", "bands_ff_hot.txt"),
 }
 
