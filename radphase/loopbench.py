@@ -28,6 +28,9 @@ LOOP_STEP = 40e-12
 CYCLES = 10
 CYCLE_OFFSET = 300e-12
 FREE_TIME = 100e-9
+FREE_SEGMENT = 60e-9
+FREE_SEGMENTS = 8
+FREE_SLOPE = 1e12
 FREE_WINDOW = 20e-9
 FREE_TOLERANCE = 0.05
 POWER_CYCLES = 5
@@ -263,6 +266,7 @@ def settling_deck(corner, op, loads):
         "rfb fb_source fb 200",
         f".ic v(vctrl)={op.vctrl:.6f} v(slip)=0",
         ".options method=trap",
+        ".options klu",
         ".control",
         "set num_threads=1",
         "save v(ref) v(fb) v(vctrl) v(vbp)",
@@ -314,7 +318,7 @@ def read_state(path, vctrl):
 def transistor_deck(corner, band, vctrl, stop, waves, reference=None, pump_en=0, state=None, save=None,
                     step=LOOP_STEP, klu=False):
     """The whole pll on transistors at N = 16, from a cold start or from a state saved by wrnodev.
-    With klu the deck names ngspice's KLU solver, which the whole-loop run outside CI uses."""
+    With klu the deck names ngspice's KLU solver."""
     vectors = "v(ref) v(fb) v(ph0) i(vsupply) v(xpll.vctrl)"
     if state:
         # every node is set from the state, so no operating point is solved
@@ -397,22 +401,36 @@ def phase_drift(offset, slope, span, target):
     return -(offset * span + 0.5 * slope * span**2) / target
 
 
-def start_free(corner, op, name, waves, state, klu=False, step=LOOP_STEP):
-    """A free run with the pumps off, its state saved; returns the ring frequency, its slope,
-    N ring periods and the first fb edge that a run restarted from the state will show."""
+def start_free(corner, op, name, klu=True, step=LOOP_STEP):
+    """A free run with the pumps off, continued from its saved state in segments of
+    FREE_SEGMENT until the ring's slope is under FREE_SLOPE.  Returns the ring frequency,
+    its slope, N ring periods, the first fb edge that a run restarted from the last state
+    will show, the length of the free run, the last state and the names of the runs."""
     target = op.n * F_REF
-    run_ngspice(corner, name, transistor_deck(corner, op.band, op.vctrl, FREE_TIME, waves, save=state, klu=klu,
-                                              step=step))
-    found, slope, fb_edges = free_run(corner, os.path.join(corner.folder, waves), FREE_TIME)
-    if abs(found / target - 1) > FREE_TOLERANCE:
-        raise BenchError(f"the transistor ring runs at {found / 1e6:.2f} MHz at vctrl = {op.vctrl:.4f} V, "
-                         f"more than {100 * FREE_TOLERANCE:.0f} % from {target / 1e6:.0f} MHz")
-    # the first compared fb edge follows on from the free run
+    runs, state, length = [], None, 0.0
+    for segment in range(FREE_SEGMENTS):
+        stop = FREE_TIME if state is None else FREE_SEGMENT
+        run = f"{name}{segment}"
+        run_ngspice(corner, run, transistor_deck(corner, op.band, op.vctrl, stop, f"{run}.txt", state=state,
+                                                 save=f"{run}.ic", klu=klu, step=step))
+        runs.append(run)
+        length += stop
+        state = os.path.join(corner.folder, f"{run}.ic")
+        found, slope, fb_edges = free_run(corner, os.path.join(corner.folder, f"{run}.txt"), stop)
+        if abs(found / target - 1) > FREE_TOLERANCE:
+            raise BenchError(f"the transistor ring runs at {found / 1e6:.2f} MHz at vctrl = {op.vctrl:.4f} V, "
+                             f"more than {100 * FREE_TOLERANCE:.0f} % from {target / 1e6:.0f} MHz")
+        if abs(slope) < FREE_SLOPE:
+            break
+    else:
+        raise BenchError(f"the free ring still slides at {slope / 1e12:+.2f} MHz/us after {length * 1e9:.0f} ns "
+                         f"in {FREE_SEGMENTS} runs, over the {FREE_SLOPE / 1e12:.0f} MHz/us the cycles allow")
+    # the first compared fb edge follows on from the last run
     period = op.n / found
-    first_fb = fb_edges[-1] + period - FREE_TIME
+    first_fb = fb_edges[-1] + period - stop
     while first_fb < 4e-9:
         first_fb += period
-    return found, slope, period, first_fb
+    return found, slope, period, first_fb, length, state, runs
 
 
 def run_cycles(corner, op):
@@ -423,9 +441,10 @@ def run_cycles(corner, op):
     the first 100 ns and would swamp the correction of ten cycles.  The cycles
     then continue from its saved state, with the reference period set to N
     ring periods so that the loop starts in lock: trimming vctrl instead would
-    start the bias transient again.
+    start the bias transient again.  The band-bank plates behind open switches
+    settle slowest, so the free run lasts until the ring's slope is small.
     """
-    found, slope, period, first_fb = start_free(corner, op, "cycles_free", "free.txt", "state.ic")
+    found, slope, period, first_fb, length, state, runs = start_free(corner, op, "free")
     # one early reference edge clears the dn state that the free run's fb edges left
     rises = [1e-9] + [first_fb + CYCLE_OFFSET + k * period for k in range(CYCLES + 1)]
     switch = first_fb - 1e-9
@@ -435,11 +454,11 @@ def run_cycles(corner, op):
     with ThreadPoolExecutor(1) as pool:
         # the ref_spur row holds ss alone, so the spur run is made at ss only.  It runs
         # beside the cycles and adds CPU but little wall time
-        spur = pool.submit(spur_run, corner, op) if corner.name == "ss" else None
+        spur = pool.submit(spur_run, corner, op, state) if corner.name == "ss" else None
         run_ngspice(corner, "cycles", transistor_deck(corner, op.band, op.vctrl, stop, "cycles.txt",
                                                       reference=reference_edges(corner, rises),
-                                                      pump_en=pump_en, state=os.path.join(corner.folder, "state.ic")))
-    cpu = blocks.ngspice_cpu(corner, "cycles_free", "cycles")
+                                                      pump_en=pump_en, state=state, klu=True))
+    cpu = blocks.ngspice_cpu(corner, *runs, "cycles")
 
     run = cycle_figures(corner, op, os.path.join(corner.folder, "cycles.txt"), first_fb, switch)
     errors = run["errors"]
@@ -455,6 +474,8 @@ def run_cycles(corner, op):
     print_figure("cycle_ring_mhz", found / 1e6, 6)
     print_figure("cycle_ref_mhz", 1e-6 / period, 6)
     print_figure("cycle_ring_slope_mhz_per_us", slope / 1e12)
+    print_figure("cycle_free_ns", length * 1e9)
+    print_figure("cycle_free_runs", len(runs))
     print_figure("cycle_count_min", run["count_min"])
     print_figure("cycle_count_max", run["count_max"])
     print_figure("cycle_miscounts", run["miscounts"])
@@ -487,7 +508,7 @@ def run_cycles(corner, op):
     print_figure("spur_cpu_s", spur_cpu)
 
 
-def spur_run(corner, op):
+def spur_run(corner, op, start):
     """The loop from the free run's state with the reference in phase and the pumps on;
     returns the CPU seconds of its two ngspice runs, the reference period and the first fb edge.
 
@@ -500,7 +521,7 @@ def spur_run(corner, op):
     state = os.path.join(corner.folder, "spur_state.ic")
     # KLU: a third less CPU than Sparse, with the same printed figures on a spur run at ss
     run_ngspice(corner, "spur_free", transistor_deck(
-        corner, op.band, op.vctrl, SPUR_FREE_TIME, "spur_free.txt", state=os.path.join(corner.folder, "state.ic"),
+        corner, op.band, op.vctrl, SPUR_FREE_TIME, "spur_free.txt", state=start,
         save=state, step=SPUR_STEP, klu=True))
     period, first_fb = restart_ring(corner, os.path.join(corner.folder, "spur_free.txt"), SPUR_FREE_TIME, op.n)
 
@@ -633,11 +654,8 @@ def run_full(corner, results):
     the loop both corrects the phase error and pulls the free ring's frequency.
     """
     op, params, _ = results[16]
-    # KLU: about a quarter less CPU than Sparse on this deck (tool notes), and this run's
-    # figures are a cross-check outside CI, not the CI loop bench's printed digits
     # the spur run's step, because LOOP_STEP reads the spur about 5 dB low
-    found, _, _, first_fb = start_free(corner, op, "full_free", "full_free.txt", "full_state.ic", klu=True,
-                                       step=SPUR_STEP)
+    found, _, _, first_fb, _, state, runs = start_free(corner, op, "full_free", step=SPUR_STEP)
     df_start = found - op.n * F_REF
     cycles = full_cycles(params, -REF_DELAY, df_start)
     # one early reference edge clears the dn state that the free run's fb edges left
@@ -647,9 +665,8 @@ def run_full(corner, results):
     stop = rises[-1] + 0.5 / F_REF
     run_ngspice(corner, "full", transistor_deck(corner, op.band, op.vctrl, stop, "full_waves.txt",
                                                 reference=reference_edges(corner, rises), pump_en=pump_en,
-                                                state=os.path.join(corner.folder, "full_state.ic"), klu=True,
-                                                step=SPUR_STEP))
-    cpu = blocks.ngspice_cpu(corner, "full_free", "full")
+                                                state=state, klu=True, step=SPUR_STEP))
+    cpu = blocks.ngspice_cpu(corner, *runs, "full")
     run = cycle_figures(corner, op, os.path.join(corner.folder, "full_waves.txt"), first_fb, switch)
     errors = run["errors"]
     settle = measure.settle_error(errors, SETTLE_CYCLES)

@@ -162,3 +162,86 @@ def test_restarted_ring_sets_the_reference_period_and_the_next_fb_edge(tmp_path)
     period, first_fb = loopbench.restart_ring(Corner, str(tmp_path / "free.txt"), 22e-9, 16)
     assert period == pytest.approx(16 / 795e6, rel=1e-6)
     assert first_fb == pytest.approx(15e-9 + period - 22e-9, abs=10e-12)
+
+
+class SlidingRing:
+    """Stands in for ngspice on the free runs: a ring whose frequency settles exponentially,
+    continued across runs, with fb every 16 ring periods and a state file for each run."""
+
+    def __init__(self, frequency=800e6, start=4.0e6, tau=50e-9):
+        self.frequency, self.start, self.tau = frequency, start, tau
+        self.elapsed = 0.0
+        self.decks = []
+
+    def phase(self, time):
+        return self.frequency * time + self.start * self.tau * (1 - np.exp(-time / self.tau))
+
+    def __call__(self, corner, name, body):
+        self.decks.append(body)
+        stop = float(next(line for line in body.splitlines() if line.startswith("tran ")).split()[2])
+        time = np.arange(0.0, stop + 5e-12, 10e-12)
+        cycles = self.phase(self.elapsed + time)
+        ph0 = 0.9 * (1 + np.tanh(8 * np.sin(2 * np.pi * cycles)))
+        fb = 0.9 * (1 + np.tanh(8 * np.sin(2 * np.pi * cycles / 16)))
+        level = np.ones_like(time)
+        np.savetxt(f"{corner.folder}/{name}.txt",
+                   np.column_stack([time, 0 * level, time, fb, time, ph0, time, -level, time, 0.9 * level]))
+        with open(f"{corner.folder}/{name}.ic", "w") as handle:
+            handle.write(f".ic v(vdd) = 1.8\n.ic v(xpll.vctrl) = 0.9\n.ic v(xpll.xvco.s0p) = {len(self.decks)}\n")
+        self.elapsed += stop
+
+
+def free_corner(tmp_path):
+    return blocks.Corner(name="tt", header="h", netlist="tests/cases/vco_flat.spice", folder=str(tmp_path), vdd=1.8)
+
+
+def free_point(vctrl=0.9):
+    return blocks.OperatingPoint(n=16, band=0, vctrl=vctrl, frequency=8e8, k_v=1.7e9, df_prop=1.27e8, reach=1e9,
+                                 df_up=1.52e8, df_dn=-1.03e8, vbp_offset=0.0, dv_up=-0.08, dv_dn=0.09)
+
+
+def test_free_run_continues_until_the_ring_slope_is_small(tmp_path, monkeypatch):
+    # 4 MHz above 800 MHz, settling at 50 ns: the slope of the last two fb periods is
+    # -16.4, -4.9, -1.5 and -0.45 MHz/us at the ends of the runs of 100, 160, 220 and 280 ns
+    ring = SlidingRing(start=4.0e6, tau=50e-9)
+    monkeypatch.setattr(loopbench, "run_ngspice", ring)
+    found, slope, period, first_fb, length, state, runs = loopbench.start_free(free_corner(tmp_path), free_point(),
+                                                                               "free")
+    assert runs == ["free0", "free1", "free2", "free3"]
+    assert length == pytest.approx(280e-9)
+    assert slope == pytest.approx(-0.447e12, rel=0.05)
+    assert found == pytest.approx(800e6 + 4.0e6 * np.exp(-270e-9 / 50e-9), abs=2e3)
+    assert period == pytest.approx(16 / found)
+    assert state == str(tmp_path / "free3.ic")
+    # the next fb edge after the end of the last run, counted from the restart
+    fb_phase = ring.phase(280e-9) / 16
+    assert first_fb == pytest.approx((np.ceil(fb_phase) - fb_phase) * period, abs=20e-12)
+
+    # each run after the first starts from the state the one before it saved
+    assert "uic" not in next(line for line in ring.decks[0].splitlines() if line.startswith("tran "))
+    for k, deck in enumerate(ring.decks[1:], 1):
+        lines = deck.splitlines()
+        assert next(line for line in lines if line.startswith("tran ")).endswith(" uic")
+        assert f".ic v(xpll.xvco.s0p)={k}" in lines
+        assert f"wrnodev free{k}.ic" in lines
+        assert ".options klu" in lines
+
+
+def test_free_run_of_a_rising_ring_stops_on_the_size_of_its_slope(tmp_path, monkeypatch):
+    monkeypatch.setattr(loopbench, "run_ngspice", SlidingRing(start=-4.0e6, tau=50e-9))
+    _, slope, _, _, length, _, runs = loopbench.start_free(free_corner(tmp_path), free_point(), "free")
+    assert len(runs) == 4 and length == pytest.approx(280e-9)
+    assert slope == pytest.approx(0.447e12, rel=0.05)
+
+
+def test_free_run_that_keeps_sliding_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(loopbench, "run_ngspice", SlidingRing(start=4.0e6, tau=50e-9))
+    monkeypatch.setattr(loopbench, "FREE_SEGMENTS", 3)
+    with pytest.raises(loopbench.BenchError, match="still slides"):
+        loopbench.start_free(free_corner(tmp_path), free_point(), "free")
+
+
+def test_free_ring_far_from_the_target_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(loopbench, "run_ngspice", SlidingRing(frequency=750e6, start=0.0))
+    with pytest.raises(loopbench.BenchError, match="more than 5 %"):
+        loopbench.start_free(free_corner(tmp_path), free_point(), "free")
