@@ -629,9 +629,12 @@ def run_loop(corner, results):
     # the settling run shares nothing with the transistor runs, so it runs beside them
     with ThreadPoolExecutor(1) as pool:
         settling = pool.submit(run_settling, corner, op, params)
-        run_cycles(corner, op)
-    for name, value in settling.result():
-        print_figure(name, value)
+        try:
+            run_cycles(corner, op)
+        finally:
+            # a free run that never settles still leaves the settling figures printed
+            for name, value in settling.result():
+                print_figure(name, value)
 
 
 def full_cycles(params, first, df_start=0.0, floor=FULL_FLOOR):

@@ -245,3 +245,14 @@ def test_free_ring_far_from_the_target_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(loopbench, "run_ngspice", SlidingRing(frequency=750e6, start=0.0))
     with pytest.raises(loopbench.BenchError, match="more than 5 %"):
         loopbench.start_free(free_corner(tmp_path), free_point(), "free")
+
+
+def test_settling_figures_are_printed_when_the_cycles_fail(monkeypatch, capsys):
+    def cycles(corner, op):
+        raise loopbench.BenchError("the free ring still slides")
+
+    monkeypatch.setattr(loopbench, "run_settling", lambda corner, op, params: [("settle_error_ps", 1.5)])
+    monkeypatch.setattr(loopbench, "run_cycles", cycles)
+    with pytest.raises(loopbench.BenchError, match="still slides"):
+        loopbench.run_loop(None, {16: (free_point(), None, None)})
+    assert "settle_error_ps = 1.5" in capsys.readouterr().out
