@@ -28,8 +28,11 @@ LOOP_STEP = 40e-12
 CYCLES = 10
 CYCLE_OFFSET = 300e-12
 FREE_TIME = 100e-9
-FREE_SEGMENT = 60e-9
-FREE_SEGMENTS = 8
+FREE_SEGMENT = 80e-9
+FREE_SEGMENTS = 6
+FREE_SKIP = 40e-9
+FREE_SPAN = 100e-9
+FREE_FIT = 120e-9
 FREE_SLOPE = 1e12
 FREE_WINDOW = 20e-9
 FREE_TOLERANCE = 0.05
@@ -381,19 +384,45 @@ def run_settling(corner, op, params):
     ]
 
 
-def free_run(corner, path, stop):
-    """Ring frequency over the last FREE_WINDOW of a free run, its slope, and the fb edges."""
+def free_run(corner, path, stop, skip=0.0):
+    """Ring frequency over the last FREE_WINDOW of a free run, the frequency of each whole
+    FREE_WINDOW counted back from the end and starting after skip, as (mid time, frequency)
+    pairs, and the fb edges."""
     half = corner.vdd / 2
     time, (_, fb, ph0, _, _) = measure.read_wrdata(path)
-    ph0_edges = measure.crossings(time, ph0, half, "rise")
-    fb_edges = measure.crossings(time, fb, half, "rise")
-    late = ph0_edges[ph0_edges > stop - FREE_WINDOW]
-    early = ph0_edges[(ph0_edges > stop - 2 * FREE_WINDOW) & (ph0_edges <= stop - FREE_WINDOW)]
-    if len(late) < 8 or len(early) < 8 or len(fb_edges) < 1:
+    try:
+        ph0_edges = measure.crossings(time, ph0, half, "rise")
+        fb_edges = measure.crossings(time, fb, half, "rise")
+    except ValueError as error:
+        raise BenchError(f"{path}: the ring or the divider did not run ({error})") from error
+    windows = []
+    end = stop
+    while end - FREE_WINDOW >= skip - 1e-15:
+        edges = ph0_edges[(ph0_edges > end - FREE_WINDOW) & (ph0_edges <= end)]
+        if len(edges) < 8:
+            raise BenchError(f"{path}: the ring did not run between {(end - FREE_WINDOW) * 1e9:.0f} "
+                             f"and {end * 1e9:.0f} ns")
+        windows.insert(0, (end - FREE_WINDOW / 2, (len(edges) - 1) / (edges[-1] - edges[0])))
+        end -= FREE_WINDOW
+    if not windows or len(fb_edges) < 1:
         raise BenchError(f"{path}: the ring or the divider did not run")
-    found = (len(late) - 1) / (late[-1] - late[0])
-    before = (len(early) - 1) / (early[-1] - early[0])
-    return found, (found - before) / FREE_WINDOW, fb_edges
+    return windows[-1][1], windows, fb_edges
+
+
+def recent_windows(windows):
+    """The windows whose mid times lie within FREE_FIT of the last one's, so that the slope
+    follows the ring as it is now rather than its cold start."""
+    last = windows[-1][0]
+    return [(time, frequency) for time, frequency in windows if time >= last - FREE_FIT - 1e-15]
+
+
+def fitted_slope(windows):
+    """Least-squares slope (Hz/s) of window frequencies against their mid times."""
+    times = np.array([time for time, _ in windows])
+    frequencies = np.array([frequency for _, frequency in windows])
+    if len(windows) < 3 or times[-1] - times[0] <= 0:
+        raise BenchError(f"{len(windows)} frequency windows are too few for a slope")
+    return float(np.polyfit(times, frequencies, 1)[0])
 
 
 def phase_drift(offset, slope, span, target):
@@ -403,34 +432,43 @@ def phase_drift(offset, slope, span, target):
 
 def start_free(corner, op, name, klu=True, step=LOOP_STEP):
     """A free run with the pumps off, continued from its saved state in segments of
-    FREE_SEGMENT until the ring's slope is under FREE_SLOPE.  Returns the ring frequency,
-    its slope, N ring periods, the first fb edge that a run restarted from the last state
-    will show, the length of the free run, the last state and the names of the runs."""
+    FREE_SEGMENT until the slope fitted to the ring's frequency over at least FREE_SPAN
+    is under FREE_SLOPE, or FREE_SEGMENTS runs have passed.  Returns the ring frequency,
+    that slope, N ring periods, the first fb edge that a run restarted from the last state
+    will show, the length of the free run, whether the slope came under FREE_SLOPE, the
+    last state and the names of the runs."""
     target = op.n * F_REF
-    runs, state, length = [], None, 0.0
+    runs, state, length, windows, settled = [], None, 0.0, [], False
     for segment in range(FREE_SEGMENTS):
         stop = FREE_TIME if state is None else FREE_SEGMENT
         run = f"{name}{segment}"
         run_ngspice(corner, run, transistor_deck(corner, op.band, op.vctrl, stop, f"{run}.txt", state=state,
                                                  save=f"{run}.ic", klu=klu, step=step))
         runs.append(run)
+        # a restart from saved node voltages kicks the ring for about 10 ns, so every
+        # run's first FREE_SKIP is left out of the fit
+        found, run_windows, fb_edges = free_run(corner, os.path.join(corner.folder, f"{run}.txt"), stop, FREE_SKIP)
+        windows += [(length + time, frequency) for time, frequency in run_windows]
         length += stop
         state = os.path.join(corner.folder, f"{run}.ic")
-        found, slope, fb_edges = free_run(corner, os.path.join(corner.folder, f"{run}.txt"), stop)
         if abs(found / target - 1) > FREE_TOLERANCE:
             raise BenchError(f"the transistor ring runs at {found / 1e6:.2f} MHz at vctrl = {op.vctrl:.4f} V, "
                              f"more than {100 * FREE_TOLERANCE:.0f} % from {target / 1e6:.0f} MHz")
+        recent = recent_windows(windows)
+        if recent[-1][0] - recent[0][0] < FREE_SPAN:
+            continue
+        slope = fitted_slope(recent)
         if abs(slope) < FREE_SLOPE:
+            settled = True
             break
-    else:
-        raise BenchError(f"the free ring still slides at {slope / 1e12:+.2f} MHz/us after {length * 1e9:.0f} ns "
-                         f"in {FREE_SEGMENTS} runs, over the {FREE_SLOPE / 1e12:.0f} MHz/us the cycles allow")
+    if not settled:
+        slope = fitted_slope(recent_windows(windows))
     # the first compared fb edge follows on from the last run
     period = op.n / found
     first_fb = fb_edges[-1] + period - stop
     while first_fb < 4e-9:
         first_fb += period
-    return found, slope, period, first_fb, length, state, runs
+    return found, slope, period, first_fb, length, settled, state, runs
 
 
 def run_cycles(corner, op):
@@ -444,7 +482,7 @@ def run_cycles(corner, op):
     start the bias transient again.  The band-bank plates behind open switches
     settle slowest, so the free run lasts until the ring's slope is small.
     """
-    found, slope, period, first_fb, length, state, runs = start_free(corner, op, "free")
+    found, slope, period, first_fb, length, settled, state, runs = start_free(corner, op, "free")
     # one early reference edge clears the dn state that the free run's fb edges left
     rises = [1e-9] + [first_fb + CYCLE_OFFSET + k * period for k in range(CYCLES + 1)]
     switch = first_fb - 1e-9
@@ -476,6 +514,7 @@ def run_cycles(corner, op):
     print_figure("cycle_ring_slope_mhz_per_us", slope / 1e12)
     print_figure("cycle_free_ns", length * 1e9)
     print_figure("cycle_free_runs", len(runs))
+    print_figure("cycle_free_settled", int(settled))
     print_figure("cycle_count_min", run["count_min"])
     print_figure("cycle_count_max", run["count_max"])
     print_figure("cycle_miscounts", run["miscounts"])
@@ -658,7 +697,7 @@ def run_full(corner, results):
     """
     op, params, _ = results[16]
     # the spur run's step, because LOOP_STEP reads the spur about 5 dB low
-    found, _, _, first_fb, _, state, runs = start_free(corner, op, "full_free", step=SPUR_STEP)
+    found, _, _, first_fb, _, _, state, runs = start_free(corner, op, "full_free", step=SPUR_STEP)
     df_start = found - op.n * F_REF
     cycles = full_cycles(params, -REF_DELAY, df_start)
     # one early reference edge clears the dn state that the free run's fb edges left

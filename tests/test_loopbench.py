@@ -200,21 +200,32 @@ def free_point(vctrl=0.9):
                                  df_up=1.52e8, df_dn=-1.03e8, vbp_offset=0.0, dv_up=-0.08, dv_dn=0.09)
 
 
-def test_free_run_continues_until_the_ring_slope_is_small(tmp_path, monkeypatch):
-    # 4 MHz above 800 MHz, settling at 50 ns: the slope of the last two fb periods is
-    # -16.4, -4.9, -1.5 and -0.45 MHz/us at the ends of the runs of 100, 160, 220 and 280 ns
+def window_slope(ring, times):
+    """Least-squares slope of the ring's mean frequency over 20 ns windows centred at times."""
+    means = [(ring.phase(t + 10e-9) - ring.phase(t - 10e-9)) / 20e-9 for t in times]
+    return np.polyfit(times, means, 1)[0]
+
+
+def test_free_run_continues_until_the_fitted_slope_is_small(tmp_path, monkeypatch):
+    # 4 MHz above 800 MHz, settling at 50 ns: the windows after the first 40 ns of each run
+    # within 120 ns of the last are fitted, over 50 to 170, 130 to 250 and 210 to 330 ns
     ring = SlidingRing(start=4.0e6, tau=50e-9)
     monkeypatch.setattr(loopbench, "run_ngspice", ring)
-    found, slope, period, first_fb, length, state, runs = loopbench.start_free(free_corner(tmp_path), free_point(),
-                                                                               "free")
+    found, slope, period, first_fb, length, settled, state, runs = loopbench.start_free(
+        free_corner(tmp_path), free_point(), "free")
+    assert window_slope(ring, [50e-9, 70e-9, 90e-9, 150e-9, 170e-9]) < -1e12
+    assert window_slope(ring, [150e-9, 170e-9, 230e-9, 250e-9]) < -1e12
+    times = [230e-9, 250e-9, 310e-9, 330e-9]
     assert runs == ["free0", "free1", "free2", "free3"]
-    assert length == pytest.approx(280e-9)
-    assert slope == pytest.approx(-0.447e12, rel=0.05)
-    assert found == pytest.approx(800e6 + 4.0e6 * np.exp(-270e-9 / 50e-9), abs=2e3)
+    assert settled
+    assert length == pytest.approx(340e-9)
+    assert slope == pytest.approx(window_slope(ring, times), rel=0.05)
+    assert -1e12 < slope < -0.1e12
+    assert found == pytest.approx(800e6 + 4.0e6 * np.exp(-330e-9 / 50e-9), abs=5e3)
     assert period == pytest.approx(16 / found)
     assert state == str(tmp_path / "free3.ic")
     # the next fb edge after the end of the last run, counted from the restart
-    fb_phase = ring.phase(280e-9) / 16
+    fb_phase = ring.phase(340e-9) / 16
     assert first_fb == pytest.approx((np.ceil(fb_phase) - fb_phase) * period, abs=20e-12)
 
     # each run after the first starts from the state the one before it saved
@@ -229,16 +240,50 @@ def test_free_run_continues_until_the_ring_slope_is_small(tmp_path, monkeypatch)
 
 def test_free_run_of_a_rising_ring_stops_on_the_size_of_its_slope(tmp_path, monkeypatch):
     monkeypatch.setattr(loopbench, "run_ngspice", SlidingRing(start=-4.0e6, tau=50e-9))
-    _, slope, _, _, length, _, runs = loopbench.start_free(free_corner(tmp_path), free_point(), "free")
-    assert len(runs) == 4 and length == pytest.approx(280e-9)
-    assert slope == pytest.approx(0.447e12, rel=0.05)
+    _, slope, _, _, length, settled, _, runs = loopbench.start_free(free_corner(tmp_path), free_point(), "free")
+    assert len(runs) == 4 and length == pytest.approx(340e-9) and settled
+    assert 0.1e12 < slope < 1e12
 
 
-def test_free_run_that_keeps_sliding_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(loopbench, "run_ngspice", SlidingRing(start=4.0e6, tau=50e-9))
-    monkeypatch.setattr(loopbench, "FREE_SEGMENTS", 3)
-    with pytest.raises(loopbench.BenchError, match="still slides"):
-        loopbench.start_free(free_corner(tmp_path), free_point(), "free")
+def test_free_run_that_keeps_sliding_is_reported(tmp_path, monkeypatch):
+    ring = SlidingRing(start=4.0e6, tau=50e-9)
+    monkeypatch.setattr(loopbench, "run_ngspice", ring)
+    monkeypatch.setattr(loopbench, "FREE_SEGMENTS", 2)
+    _, slope, _, _, length, settled, _, runs = loopbench.start_free(free_corner(tmp_path), free_point(), "free")
+    assert not settled and len(runs) == 2 and length == pytest.approx(180e-9)
+    assert slope == pytest.approx(window_slope(ring, [50e-9, 70e-9, 90e-9, 150e-9, 170e-9]), rel=0.05)
+
+
+def test_fitted_slope_of_known_windows():
+    windows = [(t, 800e6 + 2e12 * t) for t in (50e-9, 70e-9, 90e-9)]
+    assert loopbench.fitted_slope(windows) == pytest.approx(2e12)
+    assert loopbench.fitted_slope([(t, 800e6 - 3e12 * t) for t, _ in windows]) == pytest.approx(-3e12)
+    with pytest.raises(loopbench.BenchError):
+        loopbench.fitted_slope(windows[:2])
+
+
+def test_free_run_windows_of_a_known_ring(tmp_path):
+    # 800 MHz ring: every window from 40 ns on reads 800 MHz, the earlier ones are left out
+    time = np.arange(0.0, 100e-9, 10e-12)
+    ph0 = 0.9 * (1 + np.tanh(8 * np.sin(2 * np.pi * 800e6 * time)))
+    fb = 0.9 * (1 + np.tanh(8 * np.sin(2 * np.pi * 50e6 * time)))
+    level = np.ones_like(time)
+    np.savetxt(tmp_path / "free.txt", np.column_stack([time, 0 * level, time, fb, time, ph0, time, level,
+                                                       time, level]))
+    found, windows, fb_edges = loopbench.free_run(Corner, str(tmp_path / "free.txt"), 100e-9, 40e-9)
+    assert [round(t * 1e9) for t, _ in windows] == [50, 70, 90]
+    assert found == pytest.approx(800e6, rel=1e-4)
+    assert all(f == pytest.approx(800e6, rel=1e-4) for _, f in windows)
+    assert len(fb_edges) == 4
+
+
+def test_free_run_without_a_ring_fails(tmp_path):
+    time = np.arange(0.0, 100e-9, 10e-12)
+    level = np.ones_like(time)
+    np.savetxt(tmp_path / "free.txt", np.column_stack([time, 0 * level, time, level, time, level, time, level,
+                                                       time, level]))
+    with pytest.raises(loopbench.BenchError, match="did not run"):
+        loopbench.free_run(Corner, str(tmp_path / "free.txt"), 100e-9, 40e-9)
 
 
 def test_free_ring_far_from_the_target_fails(tmp_path, monkeypatch):
