@@ -7,4 +7,4 @@
 * rounded inwards from the places that tests/logic/make_cases.py prints from the osc bench;
 * the preset taps sit at the edges instead, because the bands are too coarse for these
 .param win_guard_fast = 1.10
-.param win_guard_slow = 0.97
+.param win_guard_slow = 0.99
