@@ -107,7 +107,7 @@ CORNER := tt
 
 loop: netlists $(VENV)/done
 	signoff sim $(LOOP_CONFIG) loop osc --corner tt --out build/signoff/loop
-	python3 -m radphase.plots build/signoff/loop/spec/loop/tt build/signoff/loop/spec/osc/tt doc
+	python3 -m radphase.plots build/signoff/loop/spec/loop/tt doc
 
 # each block's shortest bench at the crossings, outside CI; failures are recorded, not fatal
 CROSSING_BENCHES := pump taps bias_start pfd osc overspeed

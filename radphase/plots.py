@@ -1,6 +1,6 @@
 """Datasheet plots from the loop, osc and model bench folders.
 
-    python3 -m radphase.plots LOOP_FOLDER OSC_FOLDER OUT_FOLDER
+    python3 -m radphase.plots LOOP_FOLDER OUT_FOLDER
     python3 -m radphase.plots tuning CORNER OSC_FOLDER OUT_FOLDER
     python3 -m radphase.plots curves CORNER OSC_FOLDER OUT_FOLDER
     python3 -m radphase.plots noise CORNER MODEL_FOLDER OUT_FOLDER
@@ -139,13 +139,14 @@ def main(argv):
         draw = {"tuning": tuning_curves, "noise": phase_noise, "full": lock_full}[argv[1]]
         draw(folder, out_folder, corner)
         return 0
-    if len(argv) != 4:
+    if len(argv) != 3:
         print(__doc__, file=sys.stderr)
         return 2
-    loop_folder, osc_folder, out_folder = argv[1:]
+    # the tuning plots come from the five-point curves of make band-tables, not from the
+    # loop's two-point osc run
+    loop_folder, out_folder = argv[1:]
     os.makedirs(out_folder, exist_ok=True)
     lock_transient(loop_folder, out_folder)
-    tuning_curves(osc_folder, out_folder)
     return 0
 
 

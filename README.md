@@ -118,7 +118,7 @@ item is on the pending list.
 
 | command | what it does |
 |---|---|
-| `make loop` | installs the Python packages into `build/venv`, netlists the cells, runs the loop bench and the osc bench at tt in the development configuration `dev/loop.toml`, and draws `doc/lock_transient.png` and `doc/tuning_tt.png` |
+| `make loop` | installs the Python packages into `build/venv`, netlists the cells, runs the loop bench and the osc bench at tt in the development configuration `dev/loop.toml`, and draws `doc/lock_transient.png` |
 | `make layout` | draws the vco from `layout/vco.tcl` into `build/layout/vco.gds` (every target below runs it) |
 | `make check` | the test command that CI runs (`.ci/run`): installs the Python packages, netlists the cells, runs pytest, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
@@ -140,14 +140,28 @@ circuits match uniquely with the same sizes and the same port order. It also
 reports whether the netlist text is unchanged, in which case every simulation
 of the cell is unchanged too.
 
-`make band-tables` runs the osc bench at tt, ss and ff and at tt at -40 and
-125 C, and `tests/logic/make_cases.py` writes the logic bench's measured band
-tables (`tests/cases/bands_tt.txt`, `bands_ss.txt`, `bands_ff.txt`,
-`bands_cold.txt` and `bands_hot.txt`) from those runs. It must be rerun, and
-the tables committed, whenever the ring changes. Each table names the run and
-the netlists it was taken from. The guard taps in `benches/window.inc` must
-then agree with the ones that the generator places from the two temperature
-tables, which pytest checks.
+`make band-tables` runs the osc bench's curves (five points a band across
+the window, frequency alone) at tt, ss and ff and at -40 and 125 C at each.
+Because ss runs at 125 C and ff at -40 C, seven runs cover the nine
+conditions. `tests/logic/make_cases.py` then writes the logic bench's measured
+band tables (`tests/cases/bands_tt.txt`, `bands_ss.txt`, `bands_ff.txt`,
+`bands_cold.txt` and `bands_hot.txt` for tt at -40 and 125 C, and
+`bands_ss_cold.txt`, `bands_ss_hot.txt`, `bands_ff_cold.txt` and
+`bands_ff_hot.txt`), prints the guard places and the guarded span of every
+band at each corner, and `radphase/plots.py` draws `doc/tuning_tt.png`,
+`tuning_ss.png` and `tuning_ff.png` from the measured points. It must be
+rerun, and the tables committed, whenever the ring changes. Each table names
+the run and the netlists it was taken from. The guard taps in
+`benches/window.inc` must then agree with the ones that the generator places
+from the two tt temperature tables, which pytest checks. The curves took
+1125 to 2687 CPU s a run (runs of commits 10163ff to 45b8fc2, and of 005d71a
+for tt at -40 and 125 C, all on the same extracted vco).
+
+The osc bench of `signoff/radphase.toml` (`radphase/osc.py`) runs
+`benches/osc.sp` one band a deck, side by side on idle cores, and then the
+gain pass near 800 MHz in the band whose crossing lies nearest mid-window.
+`signoff/vco.toml` runs the same deck in its range form, band 0 at the fast
+edge and band 7 at the slow edge, frequency alone.
 
 `make loop` runs at tt and uses `dev/loop.toml`, because the loop bench makes
 its spur run at ss alone: `signoff sim` with `signoff/radphase.toml` at tt
@@ -165,11 +179,11 @@ measured at every corner, so the target stops only when a simulation fails.
 | `benches/` | ngspice testbenches, and `window.inc`, which states the control window once |
 | `rtl/` | pll_ctrl, the control logic in SystemVerilog |
 | `flow/` | `run.sh`, which takes pll_ctrl through the stock OpenROAD flow on sky130hd (`config.mk`, `pll_ctrl.sdc`, `post_cts.tcl`) and times the routed block at the slow and fast corners one at a time (`report.tcl`) |
-| `radphase/` | block measurements (`blocks.py`), the loop runs (`loopbench.py`), the phase-domain model (`model.py`), the noise model (`noise.py`), the loop around the logic (`loopsim.py`), the cold-start model (`coldstart.py`), measurement code and plots |
+| `radphase/` | block measurements (`blocks.py`), the loop runs and the margin bench (`loopbench.py`), the osc bench (`osc.py`), the phase-domain model (`model.py`), the noise model (`noise.py`), the loop around the logic (`loopsim.py`), the cold-start model (`coldstart.py`), measurement code and plots |
 | `tests/` | pytest tests of the Python, the logic bench and reset test (`tests/logic/`), band tables and garbled inputs (`tests/cases/`), and the planted faults (`tests/faults/`) |
 | `signoff/` | the signoff configurations (`radphase.toml` for every row, `vco.toml` for the drawn vco alone), the locked limits and the pending list |
-| `dev/` | development configurations for runs outside CI (loop, crossings) and a behavioural loop deck used while the blocks were designed; they feed no locked row |
-| `doc/` | design review, design failures, datasheet, and plots drawn by `radphase/plots.py` from the loop and osc bench folders (`make loop`) |
+| `dev/` | development configurations for runs outside CI (loop, crossings, and `offset.toml` with `offset.sp`, the pumps' net charge with ref and fb coincident and the static phase error it sets, run as `signoff sim dev/offset.toml offset --corner tt`) and a behavioural loop deck used while the blocks were designed; they feed no locked row |
+| `doc/` | design review, design failures, datasheet, and plots drawn by `radphase/plots.py` from the loop bench folder (`make loop`) and the curves of `make band-tables` |
 
 ## The loop bench
 
@@ -190,10 +204,19 @@ beside the transistor runs:
 2. Ten reference cycles on transistors alone (the extracted vco and every
    other block's schematic), started in lock with the reference 300 ps late. A free run of 100 ns with the pumps off comes
    first, because a cold start of the ring drifts by several MHz while the
-   bias generator and the band banks settle, and the cycles continue from its
-   saved node voltages (ngspice `wrnodev`). Every saved node is set and the
-   transient starts without an operating point (`uic`). Both runs limit the
-   step to 40 ps and save only the vectors that are read. The reference
+   bias generator and the band banks settle. It is continued from its saved
+   node voltages (ngspice `wrnodev`) in runs of 80 ns until a line fitted to
+   the ring's frequency in 20 ns windows over the last 120 ns falls under
+   1 MHz/us, at most six runs, and the cycles continue from the last state.
+   The first 40 ns of every run are left out of the fit, because a restart
+   from saved voltages lifts the ring by about 2 MHz for about 10 ns, and a
+   slope read from the difference of two windows was noise (the ring wanders
+   by about 0.2 MHz over 40 to 50 ns). The bench prints the free run's
+   length, runs, slope and whether it settled (`cycle_free_ns`,
+   `cycle_free_runs`, `cycle_ring_slope_mhz_per_us`, `cycle_free_settled`).
+   Every saved node is set and the transient starts without an operating
+   point (`uic`). Both runs limit the step to 40 ps, use KLU and save only
+   the vectors that are read. The reference
    period is set to 16 periods of the settled ring, so the loop starts in lock
    without a new vctrl step, and the run prints that reference
    (`cycle_ref_mhz`). The run
