@@ -1145,15 +1145,17 @@ of the flow took 4.0 minutes of wall time and 5.5 CPU minutes on two threads.
 Plots
 -----
 
-The tuning, lock and noise plots are drawn by ``radphase/plots.py`` from the
-bench folders of the clean-clone CI run of c56091e, whose osc, model and loop
-figures are those of the run of 2eea7e5. The title of each plot names its run
-and view.
+The lock and noise plots are drawn by ``radphase/plots.py`` from the bench
+folders of the clean-clone CI run of c56091e, whose model and loop figures are
+those of the run of 2eea7e5. The tuning plots are drawn from the five-point
+curves of ``make band-tables`` (runs of commits 5b2967a, 45b8fc2 and 6adad6c on the same
+extracted vco). The title of each plot names its run and view.
 
 .. figure:: tuning_tt.png
 
-   Frequency of the eight bands across the control window at tt (osc bench,
-   extracted vco). The shaded band is 400 to 800 MHz.
+   Frequency of the eight bands at five points across the control window at
+   tt (osc bench curves, extracted vco). Each marker is a measured point, and
+   the lines join them. The shaded band is 400 to 800 MHz.
 
 .. figure:: tuning_ss.png
 
@@ -1472,10 +1474,14 @@ keeps within 10 ps of its mean. At the ten cycles' 40 ps step the spur reads
 about 5 dB low (-51.2 dBc), while 20 and 10 ps agree within 0.1 dB.
 
 The phases bench runs 20 fixed-seed mismatch samples at each of tt, ss and
-ff, each one ngspice run of two transients on the same draws. A probe of 24 to
-34 ns picks the band that the search would keep and places vctrl for 800 MHz
-from two points of that band. The measurement then starts afresh there, skips
-9 cycles and reads 4. The spacing error is scaled to 800 MHz, and a sample
+ff, each one ngspice run of two transients on the same draws. A probe of 16 ns
+(24 ns at ff, the only corner that tries band 1) picks the band that the
+search would keep and places vctrl for 800 MHz from two points of that band,
+each point read over the last 4 ns of an 8 ns run from a fresh start. The
+measurement then starts afresh there, skips 8 cycles and reads 2. Because the
+divider on ph0 toggles once a cycle, the cycles repeat in pairs, and 2 kept
+cycles gave the figures of 4 within 0.08 ps and 0.015 % on samples 1 and 14
+of each corner (scratch runs of commit 5ce3fa7 against the bench before it). The spacing error is scaled to 800 MHz, and a sample
 fails when ph0 runs more than 5 % from 800 MHz. After its start the ring takes
 8 cycles at tt and ff and 7 at ss before spacing and duty stay within 0.1 ps
 and 0.05 % of their settled values, and 4 kept cycles land within 0.06 ps of
@@ -1500,17 +1506,19 @@ table runs on each of the three corner tables, with the taps and supply of
 that corner unless the case sets the supply.
 
 The warming and cooling cases start on the table that the osc bench measures
-at tt at one temperature end and move to the other, with the reach check at
-the guard taps of ``benches/window.inc`` (0.97 and 1.10 V below vdd), which sit
-just inside the places where every band holds its frequency at both ends.
+at one temperature end and move to the other, at tt, ss and ff, each with its
+corner's supply, with the reach check at the guard taps of
+``benches/window.inc`` (0.99 and 1.10 V below vdd), which sit just inside the
+places where every band of the tt tables holds its frequency at both ends.
 Because the hot search leaves a band less span between those taps than one
 band step, a lock, no_band or reach check that fails in these two cases is a
 miss of case_band_over_temperature. The bench names each miss in its log and
 counts it in ``logic.misses``, which no row gates. A second pair of drift
 cases uses bands of constant gain that drift by 10 %, with guard taps set in
 from the window edges by that drift (0.711 and 1.04 V below vdd). ``make
-band-tables`` reruns the osc bench at the five conditions and rewrites the
-measured tables with ``tests/logic/make_cases.py``. The reset test runs the
+band-tables`` measures five points a band at the nine conditions (tt, ss and
+ff, each at -40 and 125 C as well) and rewrites the measured tables with
+``tests/logic/make_cases.py``. The reset test runs the
 same RTL in Icarus from unknown flip-flops and counts outputs that are unknown
 after reset.
 
@@ -1521,9 +1529,11 @@ after reset.
      - Result
      - Run
    * - failed checks of the logic bench
-     - 0 of 678 in 16 cases, and no miss of the open temperature item
-     - logic bench in the clean-clone CI runs of c56091e and 2eea7e5, on the
-       tables of the extracted vco's osc bench
+     - 0 of 760 in 16 cases, and 15 misses of the open temperature item,
+       all at ss and ff (no lock and no_band at N = 12 to 16 at ss and at
+       N = 8 at ff, vctrl past the window edge at ss)
+     - logic bench at commit e440d11 (``make logic``), on the five-point
+       tables of the extracted vco's osc bench curves
    * - outputs unknown after reset
      - 0
      - the same runs

@@ -847,3 +847,42 @@ Lane spacing over the stretch limit
    delay and change the spacing by 0.02 ps at most. The high time also
    shrinks, to a duty cycle of 45.9 to 49.7 % at the lane ends. Not mended
    in this release.
+
+Fourth release cut
+------------------
+
+The figures in this section are from scratch runs of the bench named, on
+the extracted vco, unless an entry names another run.
+
+Ring slope read from two windows
+   The free ring's slope was the difference of its frequency in the last two
+   20 ns windows of the free run. The extracted ring wanders by about
+   0.2 MHz over 40 to 50 ns, so that difference read -13.5 MHz/us at tt on
+   Sparse, +2.03 MHz/us on KLU with the same deck, and +7.48, +1.47 and
+   -9.73 MHz/us in free runs continued from saved state for 60 ns each, while
+   the trend over 180 ns was about +0.7 MHz/us (loop bench at tt, commit
+   6a06c91). A free run continued until that difference fell under
+   1 MHz/us never stopped. The slope is now a line fitted to the windows of
+   the last 120 ns, leaving out the first 40 ns of each continued run,
+   because a restart from saved node voltages lifts the ring by about 2 MHz
+   for about 10 ns.
+
+Scratch decks without the simulator's init file
+   Decks copied out of a signoff run folder and run elsewhere missed the
+   ``.spiceinit`` that sets the kit's compatibility mode (``ngbehavior=hsa``).
+   In the loop bench's free-run deck the ring then ran at 756.7 MHz against
+   798.5 MHz, and in the model bench's ring fixture the bias generator
+   started with vbp 20 mV above vctrl and band 4 ran 4.5 % slow at tt. The
+   first difference was taken for an effect of KLU. Scratch decks are now run
+   from the run folder, where that file is read.
+
+Impulse sensitivity that follows where the kicks land
+   With every supply run at 100 steps a period the model bench's ring runs
+   0.09 % faster at tt (800.3 to 801.0 MHz), which moves the instants of
+   its charge kicks. The fitted impulse sensitivity then changed its dc term
+   by 19 % and its fit residual from 0.34 to 0.06, while its rms and the
+   ring's jitter share moved by 0.2 % (model bench at tt, commits before and
+   after 00dab1c). KLU was not the cause, since the earlier kick deck on KLU
+   gave the same fit as on Sparse. More kicks or more than one placement a
+   phase would show the spread, and were not tried.
+
