@@ -80,6 +80,11 @@ test: netlists $(VENV)/done
 # the longest runs, start at once
 JOBS := $(shell echo $$(( $$(nproc) + 1 )))
 
+# the osc bench runs two of its bands at a time whatever the load: the first wave of
+# benches fills the cores, so runs started only on idle cores went one band at a time
+# and the osc bench at ff ran past its 60 minutes
+OSC_JOBS := 2
+
 # the configurations run side by side, each into its own log, which is printed when
 # all have finished, so that the drawn vco's osc runs overlap the loop benches. The vco's
 # configuration takes two jobs: runs beyond the cores only share them and cost more CPU in
@@ -87,7 +92,7 @@ JOBS := $(shell echo $$(( $$(nproc) + 1 )))
 SIGNOFF_ALL = status=0; pids=""; \
 	for config in $(CONFIGS); do \
 	  jobs=$(JOBS); case $$config in */vco.toml) jobs=2;; esac; \
-	  signoff run -j $$jobs $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	  OSC_JOBS=$(OSC_JOBS) signoff run -j $$jobs $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done
@@ -163,7 +168,7 @@ redraw-check:
 # the release bars on every configuration, one after the other, with the project's
 # environment on PATH; not part of CI
 release: netlists $(VENV)/done
-	@status=0; for config in $(CONFIGS); do signoff run --release $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do OSC_JOBS=$(OSC_JOBS) signoff run --release $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

@@ -509,3 +509,94 @@ redrawn sheet with its earlier netlist).
        the noise figures stay those of the earlier runs.
      - model bench: supply_jitter_pp_ps 181.8 ps (tt, band 0), 125.1 ps (ss,
        band 1), 122.5 ps (ff, band 0) against the 30 ps stretch limit.
+
+Review of the fourth release and of the fifth-release plan
+----------------------------------------------------------
+
+The fourth release was read (netlists, layout script and picture, extracted
+node capacitances, tuning and noise plots, the pending list and the
+datasheet) and run on a clean clone. The rows below are the faults found in
+the release itself. The faults found in the fifth-release plan are covered by
+the fifth release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F7
+     - The pending rows of jitter_rms and phase_spacing named three
+       attempts each, but the design failures record held no entry for the
+       first jitter attempt (42 to 19.5 ps with the classic ring and
+       resized pumps) or for twice the phase-buffer current (12.0 ps).
+     - minor
+     - An entry for each, with its figures and run.
+     - doc/failures.rst (Classic ring and resized pumps against random
+       jitter, Twice the phase-buffer current), and the out_of_reach
+       records of the two rows in the locked limits.
+   * - F8
+     - The ten transistor cycles at tt showed no sign of the correction,
+       because the free ring read -13.5 MHz/us at the end of its 100 ns free
+       run and the drift allowance (339 ps) exceeded the loop's own share.
+     - moderate
+     - The free run continues from its saved state until a line fitted to
+       the ring's frequency over its last 120 ns falls under 1 MHz/us. The
+       -13.5 MHz/us was noise: the extracted ring wanders by about 0.2 MHz
+       over 40 to 50 ns, and the slope was the difference of two 20 ns
+       windows. No node was found whose settling sets a drift of that size.
+     - correction_sign_right of the loop bench at tt, ss and ff. In the
+       clean-clone CI run of e440d11 the free run settles after 180 ns at tt
+       and ff and 260 ns at ss (fitted slopes +0.89, +0.76 and
+       +0.68 MHz/us), and the loop's own correction is 425.5, 444.2 and
+       385.8 ps against a drift of -22.4, -19.2 and -17.6 ps at tt, ff and
+       ss, so the sign is shown at all three.
+   * - F9
+     - The whole loop on transistors with the extracted vco settles 71 to
+       99 ps off (fb lagging), against -18 to +29 ps on the schematic, and
+       no cause was given.
+     - minor
+     - The cause is the switching charge of the pumps' steering switches
+       with coincident up and dn pulses, +1.01 fC a cycle on vctrl at tt,
+       which the offset balances. The schematic loop read less because its
+       earlier pfd gave runt pulses. No fix was tried.
+     - ``dev/offset.sp`` (commit a2e2a8b) gives +89.3, +93.6 and +69.0 ps at
+       tt, ss and ff against +92.3, +98.8 and +71.3 ps in ``make
+       loop-full`` (commit 97452e2). Datasheet, Static phase error.
+   * - F10
+     - The clean-clone CI run took about 430 CPU minutes, so a machine of 2
+       cores would need over three and a half hours against CI's limit of
+       120 minutes.
+     - serious
+     - The drawn vco's configuration runs a short deck of its two points,
+       the osc bench runs one band a deck side by side, the model bench's
+       frequency, kick and bias-gain decks use KLU and shorter windows, the
+       phases sample a shorter probe and two kept cycles, the loop bench
+       KLU, and two faults are aimed at short benches of their own (the
+       divider bench and the margin bench). FIGURES_F10
+     - The recorded wall and CPU time of each clean-clone CI run (README).
+   * - F11
+     - The N = 16 supply runs kept 50 steps a period, which read 13 to 26 %
+       low against 100 and 200 steps, so that the noise figures stayed those
+       of earlier runs.
+     - moderate
+     - Every supply run takes 100 steps a period on settled edges.
+     - model bench: kvdd_mhz_per_v reads -109.8 MHz/V at tt at 100 steps
+       against -99.8 at 50 (clean-clone CI run of e440d11), and the
+       supply-ripple figure of the worst band 181.6 ps at tt.
+   * - F12
+     - The tuning plots drew each band as a straight line between its two
+       window edges, and the guard places were interpolated on that line,
+       while f is not linear in vdd - vctrl near threshold.
+     - moderate
+     - ``make band-tables`` measures five points a band across the window
+       at tt, ss and ff and at -40 and 125 C at each, and the plots draw
+       the measured points.
+     - doc/tuning_tt.png, tuning_ss.png and tuning_ff.png, the band tables
+       of the logic bench (tests/cases) and its warming and cooling cases
+       at tt, ss and ff, which give 15 listed misses at ss and ff and none
+       at tt (logic bench at commit e440d11), so case_band_over_temperature
+       stays in ``signoff/pending``.
