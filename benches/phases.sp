@@ -77,6 +77,7 @@ let dv_second = 0
 let f_second = 0
 let searching = 1
 let step = 0
+let starts = 0
 save v(ph0) v(vdd) v(win_slow) v(win_mid) v(win_fast)
 stop when time > $tprobe
 tran $tstep 100e-9
@@ -105,6 +106,21 @@ while step < 9
   let tcross = tleft + ($vh - a) / (b - a + 1e-9) * (time[1,npt-1] - tleft)
   let up = rising and (tleft gt time[npt-1] - $tread)
   let nup = mean(up) * length(up)
+  * A ring that starts slowly gets up to two more probe lengths at its first point, so that
+  * every sample that toggles at 8 ns keeps its figures (ss sample 12 had not started by then).
+  if (nup < 2) and (step eq 0) and (starts lt 2)
+    set probe_plot = $curplot
+    let tend = time[npt-1] + $tprobe
+    set tend = "$&tend"
+    setplot const
+    let starts = starts + 1
+    delete all
+    save v(ph0) v(vdd) v(win_slow) v(win_mid) v(win_fast)
+    stop when time > $tend
+    setplot $probe_plot
+    resume
+    continue
+  end
   if nup < 2
     echo "error: ph0 does not toggle in probe step $&step"
     quit 1
