@@ -32,27 +32,28 @@ beside it.
 | Figure | Limit | Result | Run |
 |---|---|---|---|
 | vco layout: DRC, LVS, area | no error, match | no error in the kit's KLayout deck or Magic's full rules; 380 devices and 16 ports match; 24957 um2 | signoff/vco.toml |
-| band 0 at the fast window edge | at least 800 MHz | 1048 (tt), 864.9 (ss), 1338 MHz (ff) | osc bench, extracted vco |
-| band 7 at the slow window edge | at most 400 MHz | 182.7 (tt), 160.5 (ss), 243.0 MHz (ff) | osc bench, extracted vco |
+| band 0 at the fast window edge | at least 800 MHz | 1049 (tt), 866.2 (ss), 1337 MHz (ff) | range deck of signoff/vco.toml, extracted vco, CI run of e440d11 |
+| band 7 at the slow window edge | at most 400 MHz | 182.7 (tt), 160.5 (ss), 243.0 MHz (ff) | range deck of signoff/vco.toml, extracted vco, CI run of e440d11 |
 | least overlap, least tuning ratio of a band | 10 %, 1.5 | 79.0 %, 2.06 (ss) | osc bench, extracted vco |
 | sign of df/dvbp with vbn held, every band at both window edges | classic (f falls), at least 300 MHz/V | classic at tt, ss and ff, least fall 377 MHz/V (ss) | osc bench, extracted vco |
-| lock at N = 16: peak deviation of the phase error over the last 20 reference cycles | at most 10 ps | 0.0011 (tt), 0.053 (ss), 0.014 ps (ff) | loop bench, settling run (pumps, filter, bias and pfd on transistors; ring and dividers fitted to the extracted vco at the corner) |
-| model against the settling run | at most 20 % | 4.5 (tt), 11.5 (ss), 4.6 % (ff) | loop bench |
-| divider count and correction over ten cycles, reference 300 ps late | 16 each cycle, right sign | 16 every cycle at every corner; -309 to +44 ps against -165 ps of drift (ss) and -335 to +86 ps against -9 ps (ff), sign shown; -327 to +61 ps against 339 ps of drift at tt, sign not shown (see `signoff/pending`) | loop bench, ten transistor cycles, extracted vco |
-| supply power near 800 MHz, 50 fF lane loads | at most 20 mW at tt | 17.4 mW (tt); 16.0 (ss) and 21.4 mW (ff) for reference | loop bench, ten transistor cycles, extracted vco |
-| phase margin and bandwidth at N = 16 | 55 degrees, 1 to 5 MHz | 66.7 degrees, 1.93 MHz (tt); 68.5, 1.39 (ss); 64.8, 2.41 (ff) | model bench, model from measured blocks |
-| phase margin and bandwidth at N = 8 | 55 degrees, 1 to 5 MHz | 69.8 degrees, 2.06 MHz (tt); 71.1, 1.59 (ss); 67.5, 2.53 (ff) | model bench, model from measured blocks |
+| lock at N = 16: peak deviation of the phase error over the last 20 reference cycles | at most 10 ps | 0.0013 (tt), 0.059 (ss), 0.48 ps (ff), CI run of e440d11 | loop bench, settling run (pumps, filter, bias and pfd on transistors; ring and dividers fitted to the extracted vco at the corner) |
+| model against the settling run | at most 20 % | 5.7 (tt), 16.1 (ss), 4.4 % (ff) | loop bench, CI run of e440d11 |
+| divider count and correction over ten cycles, reference 300 ps late | 16 each cycle, right sign | 16 every cycle at every corner; -322 to +81 ps (tt), -308 to +60 ps (ss) and -333 to +92 ps (ff), the loop's own share 425.5, 385.8 and 444.2 ps against -22.4, -17.6 and -19.2 ps of drift, sign shown at every corner | loop bench, ten transistor cycles after a free run of 180 to 260 ns, extracted vco, CI run of e440d11 |
+| supply power near 800 MHz, 50 fF lane loads | at most 20 mW at tt | 17.4 mW (tt); 16.0 (ss) and 21.4 mW (ff) for reference, CI run of e440d11 | loop bench, ten transistor cycles, extracted vco |
+| phase margin and bandwidth at N = 16 | 55 degrees, 1 to 5 MHz | 66.8 degrees, 1.93 MHz (tt); 68.8, 1.39 (ss) in the CI run of e440d11; 64.8, 2.42 (ff, scratch run of 00dab1c) | model bench, model from measured blocks |
+| phase margin and bandwidth at N = 8 | 55 degrees, 1 to 5 MHz | 69.8 degrees, 2.06 MHz (tt); 71.1, 1.59 (ss) in the CI run of e440d11; 67.6, 2.53 (ff, scratch run of 00dab1c) | model bench, model from measured blocks |
 | cold start to lock, worst N | at most 40 us | 20.4 (tt), 24.4 (ss), 17.1 us (ff) | model bench, pll_ctrl's sequence on the measured band table and taps |
-| random jitter, 10 kHz to 25 MHz at 800 MHz | at most 10 ps at tt | 18.3 ps at tt (not met; bias generator 17.5 ps, ring 5.2 ps) | model bench, model estimate from device noise |
-| jitter over 200 cycles, supply ripple jitter of the worst band | 15 ps, 30 ps (stretch) | 24.8 ps (tt, not met); 181.8 (tt, band 0), 125.1 (ss, band 1), 122.5 ps (ff, band 0) peak to peak, not met | model bench, model estimate from each band's measured supply sensitivity |
+| random jitter, 10 kHz to 25 MHz at 800 MHz | at most 10 ps at tt | 18.2 ps at tt (not met; bias generator 17.5 ps, ring 5.2 ps), CI run of e440d11 | model bench, model estimate from device noise |
+| jitter over 200 cycles, supply ripple jitter of the worst band | 15 ps, 30 ps (stretch) | 24.8 ps (tt, not met); 181.6 (tt, band 0), 125.2 (ss), 122.3 ps (ff, band 0, scratch run of 00dab1c) peak to peak, every supply run at 100 steps a period, not met | model bench, model estimate from each band's measured supply sensitivity |
 | pump mismatch | at most 10 % | 0.70 (tt) to 0.99 % (ss) | pump bench |
 | leakage onto vctrl in lock | at most 0.5 % of the main pump | 0.015 % (ss, 125 C, 0.66 nA) | pump bench |
 | bias settling from vctrl = vdd | at most 1000 ns | 224 (ff) to 781 (ss) ns | bias_start bench |
 | preset taps: Thevenin resistance, spread from 1.71 to 1.89 V | at most 10 kOhm | 5.2 to 7.4 kOhm, 17 to 26 mV | taps bench |
 | pfd minimum pulse, loaded by the loop's two pumps | at least 150 ps | 210 (ff) to 368 (ss) ps | pfd bench |
 | divider at the ring's fastest, every N | no miscount | none at 1533 (tt), 1089 (ss) and 2179 MHz (ff) | overspeed bench, extracted vco |
-| logic bench and reset test | no failure, no unknown | 16 cases, 678 checks, no failure and no miss; no unknown after reset | logic bench (Icarus), band tables of the extracted vco |
-| reference spur at 800 MHz, settled loop | at most -35 dBc at ss | -46.0 dBc (ss) | loop bench, spur run on transistors, extracted vco (Hann window over the last 12 whole reference cycles, 241.5 ns, bins 4.14 MHz apart) |
+| logic bench and reset test | no failure, no unknown | 16 cases, 760 checks, no failure, 15 listed misses of the temperature case at ss and ff; no unknown after reset | logic bench (Icarus) at e440d11, five-point band tables of the extracted vco |
+| divider at 2400 MHz through the feed inverter, every N | no miscount | none at tt, ss and ff | divider bench, schematic, scratch runs of 9b76263 (the divider-decode fault gives 14 miscounts at each corner) |
+| reference spur at 800 MHz, settled loop | at most -35 dBc at ss | -44.1 dBc (ss) | loop bench, spur run on transistors, extracted vco, CI run of e440d11 (Hann window over the last 11 whole reference cycles, 221.8 ns) |
 | adjacent-phase spacing, 20 mismatch samples a corner | at most 6 ps | 5.32 to 15.07 ps (tt), 6.46 to 21.71 ps (ss), 5.04 to 14.17 ps (ff), not met | phases bench, extracted vco |
 | duty cycle of the eight phases, 20 mismatch samples a corner | 47 to 53 % | 49.76 to 52.43 % (tt), 48.24 to 52.20 % (ss), 49.51 to 52.27 % (ff) | phases bench, extracted vco |
 | adjacent-phase spacing at the 32 lane ends, 20 mismatch samples a corner | 6 ps (stretch) | 14.53 (tt), 20.55 (ss), 14.93 ps (ff), not met; the buffers drive 252.5 fF each | lanes bench, extracted vco, four 250 um metal3 wires and sampler loads a phase |
