@@ -886,3 +886,13 @@ Impulse sensitivity that follows where the kicks land
    gave the same fit as on Sparse. More kicks or more than one placement a
    phase would show the spread, and were not tried.
 
+
+Phases probe shortened past a slow start
+   With the probe's first point read over 4 to 8 ns, ph0 at ss sample 12 had
+   not toggled twice in the read window, the sample gave no figure and
+   duty_low and duty_high went unmeasured at ss. This failed the clean-clone
+   CI runs of e440d11 and d3a553c. The ring in that sample starts later
+   than in the other 59. The first probe point now runs on for up to two
+   more probe lengths until ph0 toggles, so that every sample that started
+   by 8 ns keeps its figures, and ss gives 6.476 to 21.63 ps and 48.26 to
+   52.2 % over its 20 samples (phases bench at ss, commit b848c39).
