@@ -34,6 +34,7 @@ cw_dn dn 0 6f
 cw_dnb dnb 0 6f
 
 .options klu
+.save v(up) v(dn) v(vdd)
 
 .control
 set num_threads=1
@@ -67,7 +68,7 @@ while i lt 19
   let phase = offsets[i]
   alterparam offset = $&phase
   reset
-  tran 1p 28.5n 0 5p
+  tran 1p 28.5n 0 10p
   let vmid = v(vdd)[0]/2
   let vfull = v(vdd)[0]
 
