@@ -38,6 +38,7 @@ cw_fb fb 0 8f
 c_logic fb 0 20f
 
 .options klu
+.save v(clk) v(div_in) v(fb) v(xdivider.half) v(vdd)
 
 .control
 set num_threads=1
@@ -68,7 +69,7 @@ alterparam t2 = $&switch2
 alterparam t3 = $&switch3
 alterparam t4 = $&switch4
 let tstop = starts[5]
-let tstep = tclk/50
+let tstep = tclk/25
 reset
 tran $&tstep $&tstop 0 $&tstep
 
