@@ -63,6 +63,11 @@ voff voff 0 {vdd - win_mid}
 .ic v(vmidlo)={vlow} v(vfastlo)={vlow} v(vslowlo)={vlow}
 .ic v(vmidhi)={vhigh} v(vfasthi)={vhigh} v(vslowhi)={vhigh}
 
+.options klu
+.save v(vdd) v(preset) v(vmid) v(vfast) v(vslow) v(vmid11) v(vmidlo) v(vfastlo) v(vslowlo)
+.save v(vmidhi) v(vfasthi) v(vslowhi) v(winmid) v(winfast) v(winslow)
+.save i(vrm1) i(vrm2) i(vrf1) i(vrf2) i(vrs1) i(vrs2) i(vddoff)
+
 .control
 set num_threads=1
 
