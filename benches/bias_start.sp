@@ -34,6 +34,8 @@ xprop 0 vddpump 0 vddpump 0 vbn vbp vddpump 0 charge_pump m={pump_prop_m}
 
 .tran 0.5n 3.5u
 .ic v(vctrl)={vdd}
+.options klu
+.save v(vdd) v(en) v(vctrl) v(vbn) v(vbp) i(vring) i(vdd)
 
 .control
 set num_threads=1
