@@ -170,9 +170,12 @@ if abs(mid11_v - mid_v) > 1e-3 | slow_drop >= mid_drop | mid_drop >= fast_drop
 end
 
 * thevenin from the forced currents
-let r_mid = 0.1/abs(i(vrm1)[k] - i(vrm2)[k])/1e3
-let r_fast = 0.1/abs(i(vrf1)[k] - i(vrf2)[k])/1e3
-let r_slow = 0.1/abs(i(vrs1)[k] - i(vrs2)[k])/1e3
+* Trap alternates the forcing currents by about 8 % from one point to the next and the
+* swing never dies out, so each current is the mean of the last two points.
+let j = k - 1
+let r_mid = 0.2/abs(i(vrm1)[k] + i(vrm1)[j] - i(vrm2)[k] - i(vrm2)[j])/1e3
+let r_fast = 0.2/abs(i(vrf1)[k] + i(vrf1)[j] - i(vrf2)[k] - i(vrf2)[j])/1e3
+let r_slow = 0.2/abs(i(vrs1)[k] + i(vrs1)[j] - i(vrs2)[k] - i(vrs2)[j])/1e3
 let thevenin = r_mid
 if r_fast > thevenin
   let thevenin = r_fast

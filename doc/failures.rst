@@ -896,3 +896,11 @@ Phases probe shortened past a slow start
    more probe lengths until ph0 toggles, so that every sample that started
    by 8 ns keeps its figures, and ss gives 6.476 to 21.63 ps and 48.26 to
    52.2 % over its 20 samples (phases bench at ss, commit b848c39).
+
+Thevenin resistance read from trap ringing
+   The taps bench took the preset divider's Thevenin resistance from the
+   forcing currents at the last time point, but trap alternates those
+   currents by about 8 % from one point to the next without decay, so the
+   figure depended on which point came last (6.149 kOhm at tt, 6.83 kOhm at
+   a 5 ns step). Each current is now the mean of the last two points, which
+   gives 6.248 kOhm at tt (taps bench at tt, commit after 4db298b).
