@@ -23,21 +23,11 @@ osc: ring frequency, gain and response to vbp in every band
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* settings as node voltages, read once by the control section
-vwin_slow win_slow 0 {win_slow}
-vwin_mid win_mid 0 {win_mid}
-vwin_fast win_fast 0 {win_fast}
-vistep istep_n 0 {istep}
-vosc_first osc_first_n 0 {osc_first}
-vosc_last osc_last_n 0 {osc_last}
-vosc_points osc_points_n 0 {osc_points}
-vosc_steps osc_steps_n 0 {osc_steps}
-vosc_range osc_range_n 0 {osc_range}
-vosc_gain osc_gain_n 0 {osc_gain}
-vosc_gain_band osc_gain_band_n 0 {osc_gain_band}
-vosc_gain_dv osc_gain_dv_n 0 {osc_gain_dv}
-vosc_free osc_free_n 0 {osc_free}
-vosc_seg osc_seg_n 0 {osc_seg}
+* settings for the control section
+.csparam vsup = {vdd} wslow = {win_slow} wmid = {win_mid} wfast = {win_fast} istep = {istep}
+.csparam osc_first = {osc_first} osc_last = {osc_last} osc_points = {osc_points} osc_steps = {osc_steps}
+.csparam osc_range = {osc_range} osc_gain = {osc_gain} osc_gain_band = {osc_gain_band} osc_gain_dv = {osc_gain_dv}
+.csparam osc_free = {osc_free} osc_seg = {osc_seg}
 
 * control voltage where the loop capacitor would be
 vc vc_src 0 {vdd - dv}
@@ -80,30 +70,28 @@ xtail tail_m vbn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1.2 nf=1 ad=0.348 as=0.
 
 .control
 set num_threads=1
-op
-set vsup = "$&v(vdd)"
-set wslow = "$&v(win_slow)"
-set wmid = "$&v(win_mid)"
-set wfast = "$&v(win_fast)"
-set istep = "$&v(istep_n)"
-let x = floor(v(osc_first_n) + 0.5)
+set vsup = "$&vsup"
+set wslow = "$&wslow"
+set wmid = "$&wmid"
+set wfast = "$&wfast"
+set istep = "$&istep"
+let x = floor(osc_first + 0.5)
 set first = "$&x"
-let x = floor(v(osc_last_n) + 0.5)
+let x = floor(osc_last + 0.5)
 set last = "$&x"
-let x = floor(v(osc_points_n) + 0.5)
+let x = floor(osc_points + 0.5)
 set npts = "$&x"
-let x = floor(v(osc_steps_n) + 0.5)
+let x = floor(osc_steps + 0.5)
 set steps = "$&x"
-let x = floor(v(osc_range_n) + 0.5)
+let x = floor(osc_range + 0.5)
 set range = "$&x"
-let x = floor(v(osc_gain_n) + 0.5)
+let x = floor(osc_gain + 0.5)
 set gain = "$&x"
-let x = floor(v(osc_gain_band_n) + 0.5)
+let x = floor(osc_gain_band + 0.5)
 set gain_band = "$&x"
-set gain_dv = "$&v(osc_gain_dv_n)"
-set nfree = "$&v(osc_free_n)"
-set nseg = "$&v(osc_seg_n)"
-destroy all
+set gain_dv = "$&osc_gain_dv"
+set nfree = "$&osc_free"
+set nseg = "$&osc_seg"
 save v(xvco.s0p) v(xvco.s0n) v(vbp) v(vbn) i(vtail)
 
 set f_high = 0

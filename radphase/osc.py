@@ -1,7 +1,6 @@
 """Osc bench: benches/osc.sp run one band a deck, side by side on idle cores.
 
-    python3 -m radphase.osc            every band at both window edges with the steps into vbp,
-                                       then the pass near 800 MHz
+    python3 -m radphase.osc            every band at both window edges with the steps into vbp
     OSC_CURVE_POINTS=5 python3 -m radphase.osc
                                        frequency alone at that many points a band, for the
                                        band tables (make band-tables)
@@ -25,9 +24,7 @@ BANDS = list(blocks.BANDS)
 
 POINT = re.compile(r"^band (\d+) vdd-vctrl (\S+) f_mhz (\S+)")
 BAND_FIGURES = ("f{band}_lo_mhz", "f{band}_hi_mhz", "tune_ratio_b{band}")
-STEP_FIGURES = ("vbp_sign_ok", "dfdvbp_min_mhz_per_v", "dfdvbp_max_mhz_per_v", "band_800", "dv_800_v")
-GAIN_FIGURES = ("vctrl_800_v", "kv_800_mhz_per_v", "i_tail_800_ua", "prop_step_800_mhz_per_ua",
-                "dfdvbp_800_mhz_per_v")
+STEP_FIGURES = ("vbp_sign_ok", "dfdvbp_min_mhz_per_v", "dfdvbp_max_mhz_per_v")
 
 
 def deck_body(template, settings):
@@ -123,22 +120,6 @@ def overlap_min_pct(edges):
     return least
 
 
-def gain_band(results, mid):
-    """Band and vdd - vctrl of the 800 MHz crossing nearest mid-window, the lower band on a tie."""
-    best = None
-    for band in sorted(results):
-        if results[band]["band_800"] < 0:
-            continue
-        if results[band]["band_800"] != band:
-            raise BenchError(f"the run of band {band} found its 800 MHz crossing in band {results[band]['band_800']:g}")
-        distance = abs(results[band]["dv_800_v"] - mid)
-        if best is None or distance < best[0]:
-            best = (distance, band, results[band]["dv_800_v"])
-    if best is None:
-        raise BenchError("no band crosses 800 MHz in the window")
-    return best[1], best[2]
-
-
 def combine(results, steps):
     """The bench's figures from the runs of every band, as the whole deck prints them."""
     if sorted(results) != BANDS:
@@ -183,20 +164,6 @@ def run_bands(corner, settings, points, steps, jobs=None):
     return results
 
 
-def run_gain(corner, band, drop):
-    with open(DECK) as handle:
-        template = handle.read()
-    body = deck_body(template, dict(osc_first=8, osc_last=-1, osc_gain=1, osc_gain_band=band, osc_gain_dv=drop))
-    text = blocks.run_ngspice(corner, "osc_gain", body, True)
-    found = figures_of(text)
-    if numbers(found, ["osc_failures"], "osc_gain")["osc_failures"] != 0:
-        raise BenchError(f"osc_gain ended with osc_failures = {found['osc_failures']}")
-    lines = [line.strip() for line in text.splitlines() if line.strip().startswith("gain point band ")]
-    if len(lines) != 2:
-        raise BenchError(f"osc_gain gave {len(lines)} gain points, not 2")
-    return numbers(found, GAIN_FIGURES, "osc_gain"), lines
-
-
 def whole_setting(name, low, high, default=None):
     text = os.environ.get(name, "")
     if not text:
@@ -218,21 +185,13 @@ def main(argv):
         settings = dict(osc_gain=0) if steps else dict(osc_gain=0, osc_steps=0, osc_points=points)
         results = run_bands(corner, settings, points or 2, steps, jobs)
         figures = combine(results, steps)
-        names = [f"osc_b{band}" for band in BANDS]
-        if steps:
-            band, drop = gain_band(results, corner.window["win_mid"])
-            gain, gain_lines = run_gain(corner, band, drop)
-            figures.update(band_800=band, dv_800_v=drop, **gain)
-            names.append("osc_gain")
-        cpu = blocks.ngspice_cpu(corner, *names)
+        cpu = blocks.ngspice_cpu(corner, *[f"osc_b{band}" for band in BANDS])
     except (BenchError, ValueError, OSError) as error:
         print(f"osc: {error}", file=sys.stderr)
         return 1
 
     for band in BANDS:
         print("\n".join(results[band]["lines"]))
-    if steps:
-        print("\n".join(gain_lines))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print("osc_failures = 0")

@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from radphase import osc
@@ -12,12 +14,11 @@ vdd vdd 0 {vdd}
 """
 
 
-def band_text(band, points=((1.2, 900.0, -500.0), (0.8, 400.0, -300.0)), failures=0, sign=1, crossing=None):
+def band_text(band, points=((1.2, 900.0, -500.0), (0.8, 400.0, -300.0)), failures=0, sign=1):
     lines = [f"band {band} vdd-vctrl {drop} f_mhz {freq} i_tail_ua 1000 dfdvbp_mhz_per_v {slope} vbp_step_mv 30"
              for drop, freq, slope in points]
     freqs = [freq for _, freq, _ in points]
     slopes = [-slope for _, _, slope in points]
-    band_800, dv_800 = crossing if crossing else (-1, 0)
     lines += [
         f"f{band}_lo_mhz = {min(freqs)}",
         f"f{band}_hi_mhz = {max(freqs)}",
@@ -25,8 +26,6 @@ def band_text(band, points=((1.2, 900.0, -500.0), (0.8, 400.0, -300.0)), failure
         f"vbp_sign_ok = {sign}",
         f"dfdvbp_min_mhz_per_v = {min(slopes)}",
         f"dfdvbp_max_mhz_per_v = {max(slopes)}",
-        f"band_800 = {band_800}",
-        f"dv_800_v = {dv_800}",
         f"osc_failures = {failures}",
     ]
     return "\n".join(lines) + "\n"
@@ -60,6 +59,19 @@ def test_the_real_deck_takes_every_setting_of_the_bench():
                                         osc_gain=1, osc_gain_band=2, osc_gain_dv=1.0))
     assert ".param osc_first = 8 osc_last = -1 osc_points = 5 osc_steps = 0 osc_range = 0 osc_gain = 1" in body
     assert ".param osc_gain_band = 2 osc_gain_dv = 1" in body
+
+
+def test_the_control_section_sees_every_setting_of_the_deck():
+    with open(osc.DECK) as handle:
+        lines = handle.read().splitlines()
+    settings = {name for line in lines if line.startswith(".param")
+                for name in re.findall(r"\b(osc_\w+)\s*=", line)}
+    passed = {}
+    for line in lines:
+        if line.startswith(".csparam"):
+            passed.update(re.findall(r"\b(\w+)\s*=\s*\{(\w+)\}", line))
+    assert settings and settings <= set(passed)
+    assert all(passed[name] == name for name in settings)
 
 
 def test_band_result_reads_figures_and_points():
@@ -151,26 +163,6 @@ def test_combine_needs_every_band():
         osc.combine(found, True)
     with pytest.raises(BenchError):
         osc.combine(results(b2={"vbp_sign_ok": 0.5}), True)
-
-
-def test_gain_band_is_the_crossing_nearest_mid_window():
-    found = results(b0={"band_800": 0, "dv_800_v": 1.15}, b1={"band_800": 1, "dv_800_v": 0.97},
-                    b2={"band_800": 2, "dv_800_v": 1.05})
-    assert osc.gain_band(found, 1.0) == (1, 0.97)
-    found = results(b0={"band_800": 0, "dv_800_v": 1.02}, b1={"band_800": 1, "dv_800_v": 0.97})
-    assert osc.gain_band(found, 1.0) == (0, 1.02)
-
-
-def test_gain_band_on_a_tie_is_the_faster_band():
-    found = results(b3={"band_800": 3, "dv_800_v": 0.95}, b2={"band_800": 2, "dv_800_v": 1.05})
-    assert osc.gain_band(found, 1.0) == (2, 1.05)
-
-
-def test_gain_band_fails_without_a_crossing_or_with_a_foreign_one():
-    with pytest.raises(BenchError):
-        osc.gain_band(results(), 1.0)
-    with pytest.raises(BenchError):
-        osc.gain_band(results(b2={"band_800": 3, "dv_800_v": 1.0}), 1.0)
 
 
 @pytest.mark.parametrize("text, expected", [("", None), ("5", 5), ("20", 20)])

@@ -158,8 +158,8 @@ from the two tt temperature tables, which pytest checks. The curves took
 for tt at -40 and 125 C, all on the same extracted vco).
 
 The osc bench of `signoff/radphase.toml` (`radphase/osc.py`) runs
-`benches/osc.sp` one band a deck, side by side on idle cores, and then the
-gain pass near 800 MHz in the band whose crossing lies nearest mid-window.
+`benches/osc.sp` one band a deck, side by side on idle cores. The gain pass
+near 800 MHz, which no row reads, is left to a whole run of the deck.
 `signoff/vco.toml` runs the same deck in its range form, band 0 at the fast
 edge and band 7 at the slow edge, frequency alone.
 
