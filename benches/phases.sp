@@ -52,7 +52,10 @@ set target = 800e6
 set kept = 2
 let tstep = 0.02 / $target
 set tstep = "$&tstep"
-let tfine = 0.005 / $target
+* The measurement takes 150 steps a cycle. Against 200 steps the spacing moved by 0.07 ps
+* at most over the 20 samples at tt, no more than the placement of the step grid alone moves
+* the interpolated edges, and the duty cycle by under 0.01 %.
+let tfine = 0.00667 / $target
 set tfine = "$&tfine"
 
 * Each probe point is read over the last 4 ns of its 8 ns. The climb through the bands runs

@@ -203,7 +203,7 @@ def test_phases_deck_is_split():
     assert probe.startswith(".control") and probe.rstrip().endswith(".endc")
     assert lanes.OPTRAN in probe.splitlines()
     assert "destroy all" not in probe and "wrdata" not in probe
-    assert settings == {"kept": 2, "step": 0.005, "settle": 8, "margin": 1.5, "target": 800e6, "slope": 1.6}
+    assert settings == {"kept": 2, "step": 0.00667, "settle": 8, "margin": 1.5, "target": 800e6, "slope": 1.6}
     for name in ("band", "vctrl_v", "probe_mid_hz", "probe_second_hz", "probe_second_dv"):
         assert f'echo "{name} = ' in probe
 
