@@ -130,6 +130,12 @@ def ngspice_cpu(corner, *names):
         return sum(CPU_SECONDS[os.path.join(corner.folder, name + ".sp")] for name in names)
 
 
+def total_cpu():
+    """CPU seconds of every ngspice run so far."""
+    with CPU_LOCK:
+        return sum(CPU_SECONDS.values())
+
+
 def read_values(text, names):
     values = {}
     for line in text.splitlines():
@@ -453,6 +459,12 @@ def frequency_runs(corner, name, points, prop_pump=None):
     return result
 
 
+def mid_guess(band):
+    """A band's frequency at mid-window, within 1.4 times of the extracted ring's at tt, ss
+    and ff, so that its first run is not made again at the frequency found."""
+    return 0.77e9 / (1 + 0.2 * band)
+
+
 def band_grid(corner, bands, label):
     """Frequencies of the given bands at mid-window, as the band search counts them, and at both
     window edges: ({band: mid}, {band: (slow edge, fast edge)}) in Hz.
@@ -464,7 +476,7 @@ def band_grid(corner, bands, label):
     fast = corner.vdd - corner.window["win_fast"]
     points = []
     for previous, band in zip([None] + list(bands), bands):
-        guess = 1.2e9 / 1.25**band if previous is None else (0.8, f"b{previous}_mid")
+        guess = mid_guess(band) if previous is None else (0.8, f"b{previous}_mid")
         points.append((f"b{band}_mid", band, mid, guess))
     found = frequency_runs(corner, f"band_mid_{label}", points)
     table = {band: found[f"b{band}_mid"] for band in bands}
@@ -490,7 +502,7 @@ def grid_near(corner, target, start=2):
     table, edges = {}, {}
 
     def measure_mid(band):
-        table[band] = frequency_runs(corner, f"band_mid_b{band}", [(f"b{band}_mid", band, mid, target)])[f"b{band}_mid"]
+        table[band] = frequency_runs(corner, f"band_mid_b{band}", [(f"b{band}_mid", band, mid, mid_guess(band))])[f"b{band}_mid"]
 
     def measure_edges(band):
         low = frequency_runs(corner, f"band_slow_b{band}", [(f"b{band}_slow", band, slow, 0.6 * table[band])])

@@ -763,6 +763,8 @@ def main(argv):
             run_loop(corner, results)
         if argv[1] == "full":
             run_full(corner, results)
+        if argv[1] in ("model", "margin"):
+            print(f"cpu_s = {blocks.total_cpu():.0f}")
     except (BenchError, ValueError, OSError) as error:
         print(f"loopbench: {error}", file=sys.stderr)
         return 1

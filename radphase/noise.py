@@ -688,7 +688,7 @@ def pfd_on_time(corner, f_ref):
         "xbias vctrl en vbp vbn vdd 0 bias_gen",
         *pump_instances(),
         *pll_wire("cw_up"), *pll_wire("cw_upb"), *pll_wire("cw_dn"), *pll_wire("cw_dnb"),
-        ".options method=trap",
+        ".options method=trap klu",
         ".control",
         "set num_threads=1",
         f"tran 2p {2e-9 + 1.5 * period:.4e} 0 20p",

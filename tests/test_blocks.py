@@ -1,3 +1,4 @@
+import math
 import os
 import re
 
@@ -213,3 +214,19 @@ def test_frequency_deck_saves_every_vector_it_reads():
     assert ".meas tran t_stop when v(xvco.s0p)=v(xvco.s0n) rise=4" in lines
     assert "      if abs(log(rough/late)) < log(1.02)" in lines
     assert "    let rough = 1/(tb - ta)" in lines and "        let found = 2/(tc - ta)" in lines
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff", "cold", "hot"])
+def test_mid_guess_needs_no_second_run_on_the_measured_tables(corner):
+    path = os.path.join(os.path.dirname(__file__), "cases", f"bands_{corner}.txt")
+    with open(path) as handle:
+        rows = [line.split() for line in handle if line.strip() and not line.startswith("#")]
+    mid = {int(band): float(mhz) * 1e6 for band, drop, mhz in rows if float(drop) == 1.0}
+    assert sorted(mid) == list(blocks.BANDS)
+    for band, frequency in mid.items():
+        assert abs(math.log(blocks.mid_guess(band) / frequency)) < math.log(1.4)
+
+
+def test_total_cpu_adds_every_run(monkeypatch):
+    monkeypatch.setattr(blocks, "CPU_SECONDS", {"a.sp": 1.5, "b.sp": 2.0})
+    assert blocks.total_cpu() == pytest.approx(3.5)
