@@ -24,12 +24,12 @@ SETTLE_TIME = 3.0e-6
 SETTLE_STEP = 100e-12
 FB_START = 5e-9
 REF_DELAY = 2e-9
-LOOP_STEP = 40e-12
+LOOP_STEP = 20e-12
 CYCLES = 10
 CYCLE_OFFSET = 300e-12
-FREE_TIME = 100e-9
-FREE_SEGMENT = 80e-9
-FREE_SEGMENTS = 6
+FREE_TIME = 120e-9
+FREE_SEGMENT = 40e-9
+FREE_SEGMENTS = 10
 FREE_SKIP = 40e-9
 FREE_SPAN = 100e-9
 FREE_FIT = 120e-9
@@ -38,7 +38,8 @@ FREE_WINDOW = 20e-9
 FREE_TOLERANCE = 0.05
 POWER_CYCLES = 5
 SPUR_CYCLES = 20
-SPUR_RUN_CYCLES = 26
+SPUR_RUN_CYCLES = 20
+SPUR_LAG = 60e-12
 SPUR_STEP = 20e-12
 SPUR_FREE_TIME = 22e-9
 SPUR_FREE_WINDOW = 10e-9
@@ -324,9 +325,11 @@ def transistor_deck(corner, band, vctrl, stop, waves, reference=None, pump_en=0,
     With klu the deck names ngspice's KLU solver."""
     vectors = "v(ref) v(fb) v(ph0) i(vsupply) v(xpll.vctrl)"
     if state:
-        # every node is set from the state, so no operating point is solved
+        # The saved nodes are held through an operating point, which sets the internal
+        # body and series-resistance nodes of the transistors that wrnodev leaves out.
+        # With uic they started at 0 V and kicked the ring at every restart.
         start = read_state(state, vctrl)
-        tran = f"tran {step:.3e} {stop:.4e} 0 {step:.3e} uic"
+        tran = f"tran {step:.3e} {stop:.4e} 0 {step:.3e}"
     else:
         # unbalanced start, so the ring never rests at its balanced point
         start = [f".ic v(xpll.vctrl)={vctrl:.6f} v(xpll.xvco.s0p)={corner.vdd:.3f} v(xpll.xvco.s0n)={vctrl:.5f}"]
@@ -445,9 +448,9 @@ def start_free(corner, op, name, klu=True, step=LOOP_STEP):
         run_ngspice(corner, run, transistor_deck(corner, op.band, op.vctrl, stop, f"{run}.txt", state=state,
                                                  save=f"{run}.ic", klu=klu, step=step))
         runs.append(run)
-        # a restart from saved node voltages kicks the ring for about 10 ns, so every
-        # run's first FREE_SKIP is left out of the fit
-        found, run_windows, fb_edges = free_run(corner, os.path.join(corner.folder, f"{run}.txt"), stop, FREE_SKIP)
+        # only the cold start's first FREE_SKIP is left out, since a restart continues the ring
+        skip = FREE_SKIP if state is None else 0.0
+        found, run_windows, fb_edges = free_run(corner, os.path.join(corner.folder, f"{run}.txt"), stop, skip)
         windows += [(length + time, frequency) for time, frequency in run_windows]
         length += stop
         state = os.path.join(corner.folder, f"{run}.ic")
@@ -455,7 +458,7 @@ def start_free(corner, op, name, klu=True, step=LOOP_STEP):
             raise BenchError(f"the transistor ring runs at {found / 1e6:.2f} MHz at vctrl = {op.vctrl:.4f} V, "
                              f"more than {100 * FREE_TOLERANCE:.0f} % from {target / 1e6:.0f} MHz")
         recent = recent_windows(windows)
-        if recent[-1][0] - recent[0][0] < FREE_SPAN:
+        if recent[-1][0] - recent[0][0] < FREE_SPAN - 1e-15:
             continue
         slope = fitted_slope(recent)
         if abs(slope) < FREE_SLOPE:
@@ -548,15 +551,15 @@ def run_cycles(corner, op):
 
 
 def spur_run(corner, op, start):
-    """The loop from the free run's state with the reference in phase and the pumps on;
-    returns the CPU seconds of its two ngspice runs, the reference period and the first fb edge.
+    """The loop from the free run's state with fb SPUR_LAG behind the reference and the pumps
+    on; returns the CPU seconds of its two ngspice runs, the reference period and the first fb edge.
 
-    The loop moves from the free run's phase to its own static phase error over the
-    first cycles, and that error is not under 10 ps at ss, so the spectrum window
-    is judged by the error's deviation from its mean, as the lock figure is.
+    The loop moves from that phase to its own static phase error over the first cycles,
+    and that error is not under 10 ps at ss, so the spectrum window is judged by the
+    error's deviation from its mean, as the lock figure is.
     """
-    # at LOOP_STEP the spur read 5 dB lower than at 20 or 10 ps, which agreed within 0.1 dB.
-    # The ring runs 0.2 % faster at SPUR_STEP, so a short free run at that step sets the reference period
+    # at 40 ps the spur read 5 dB lower than at 20 or 10 ps, which agreed within 0.1 dB.
+    # The ring's frequency moves with the step, so a short free run at SPUR_STEP sets the reference period
     state = os.path.join(corner.folder, "spur_state.ic")
     # KLU: a third less CPU than Sparse, with the same printed figures on a spur run at ss
     run_ngspice(corner, "spur_free", transistor_deck(
@@ -564,7 +567,9 @@ def spur_run(corner, op, start):
         save=state, step=SPUR_STEP, klu=True))
     period, first_fb = restart_ring(corner, os.path.join(corner.folder, "spur_free.txt"), SPUR_FREE_TIME, op.n)
 
-    rises = [1e-9] + [first_fb + k * period for k in range(SPUR_RUN_CYCLES + 1)]
+    # fb starts SPUR_LAG behind the reference, near the static phase error that the loop
+    # settles to at ss, because the loop takes over ten cycles to move there from in phase
+    rises = [1e-9] + [first_fb - SPUR_LAG + k * period for k in range(SPUR_RUN_CYCLES + 1)]
     switch = first_fb - 1e-9
     pump_en = f"pwl(0 0 {switch:.5e} 0 {switch + 100e-12:.5e} {corner.vdd})"
     stop = rises[-1] + 0.25 * period
@@ -696,7 +701,7 @@ def run_full(corner, results):
     the loop both corrects the phase error and pulls the free ring's frequency.
     """
     op, params, _ = results[16]
-    # the spur run's step, because LOOP_STEP reads the spur about 5 dB low
+    # the spur run's step, which the spur needs
     found, _, _, first_fb, _, _, state, runs = start_free(corner, op, "full_free", step=SPUR_STEP)
     df_start = found - op.n * F_REF
     cycles = full_cycles(params, -REF_DELAY, df_start)

@@ -78,12 +78,12 @@ def test_behavioural_ring_takes_the_up_gain_on_the_side_up_drives_vbp():
     assert "*1 > 0 ? 1.86275e+09*" in line
 
 
-def test_deck_from_a_state_skips_the_operating_point_and_saves_what_is_read():
+def test_deck_from_a_state_holds_it_through_the_operating_point_and_saves_what_is_read():
     corner = blocks.Corner(name="tt", header="h", netlist="n", folder=".", vdd=1.8)
     deck = loopbench.transistor_deck(corner, 2, 0.9032, 200e-9, "cycles.txt", state="tests/cases/pll_state.ic")
     lines = deck.splitlines()
     tran = next(line for line in lines if line.startswith("tran "))
-    assert tran.endswith(" uic")
+    assert "uic" not in tran
     assert ".ic v(vdd)=1.8" in lines and ".ic v(xpll.vctrl)=0.903200" in lines
     save = lines.index(next(line for line in lines if line.startswith("save ")))
     assert save < lines.index(tran)
@@ -207,32 +207,31 @@ def window_slope(ring, times):
 
 
 def test_free_run_continues_until_the_fitted_slope_is_small(tmp_path, monkeypatch):
-    # 4 MHz above 800 MHz, settling at 50 ns: the windows after the first 40 ns of each run
-    # within 120 ns of the last are fitted, over 50 to 170, 130 to 250 and 210 to 330 ns
+    # 4 MHz above 800 MHz, settling at 50 ns: the windows after the cold start's first 40 ns
+    # within 120 ns of the last are fitted, from 160 ns on and every 40 ns
     ring = SlidingRing(start=4.0e6, tau=50e-9)
     monkeypatch.setattr(loopbench, "run_ngspice", ring)
     found, slope, period, first_fb, length, settled, state, runs = loopbench.start_free(
         free_corner(tmp_path), free_point(), "free")
-    assert window_slope(ring, [50e-9, 70e-9, 90e-9, 150e-9, 170e-9]) < -1e12
-    assert window_slope(ring, [150e-9, 170e-9, 230e-9, 250e-9]) < -1e12
-    times = [230e-9, 250e-9, 310e-9, 330e-9]
-    assert runs == ["free0", "free1", "free2", "free3"]
+    for first in (50e-9, 70e-9, 110e-9, 150e-9):
+        assert window_slope(ring, first + 20e-9 * np.arange(7 if first > 50e-9 else 6)) < -1e12
+    times = 190e-9 + 20e-9 * np.arange(7)
+    assert runs == [f"free{k}" for k in range(6)]
     assert settled
-    assert length == pytest.approx(340e-9)
+    assert length == pytest.approx(320e-9)
     assert slope == pytest.approx(window_slope(ring, times), rel=0.05)
     assert -1e12 < slope < -0.1e12
-    assert found == pytest.approx(800e6 + 4.0e6 * np.exp(-330e-9 / 50e-9), abs=5e3)
+    assert found == pytest.approx(800e6 + 4.0e6 * np.exp(-310e-9 / 50e-9), abs=5e3)
     assert period == pytest.approx(16 / found)
-    assert state == str(tmp_path / "free3.ic")
+    assert state == str(tmp_path / "free5.ic")
     # the next fb edge after the end of the last run, counted from the restart
-    fb_phase = ring.phase(340e-9) / 16
+    fb_phase = ring.phase(320e-9) / 16
     assert first_fb == pytest.approx((np.ceil(fb_phase) - fb_phase) * period, abs=20e-12)
 
-    # each run after the first starts from the state the one before it saved
-    assert "uic" not in next(line for line in ring.decks[0].splitlines() if line.startswith("tran "))
+    # each run after the first starts from the state the one before it saved, held through an operating point
+    assert all("uic" not in line for deck in ring.decks for line in deck.splitlines() if line.startswith("tran "))
     for k, deck in enumerate(ring.decks[1:], 1):
         lines = deck.splitlines()
-        assert next(line for line in lines if line.startswith("tran ")).endswith(" uic")
         assert f".ic v(xpll.xvco.s0p)={k}" in lines
         assert f"wrnodev free{k}.ic" in lines
         assert ".options klu" in lines
@@ -241,7 +240,7 @@ def test_free_run_continues_until_the_fitted_slope_is_small(tmp_path, monkeypatc
 def test_free_run_of_a_rising_ring_stops_on_the_size_of_its_slope(tmp_path, monkeypatch):
     monkeypatch.setattr(loopbench, "run_ngspice", SlidingRing(start=-4.0e6, tau=50e-9))
     _, slope, _, _, length, settled, _, runs = loopbench.start_free(free_corner(tmp_path), free_point(), "free")
-    assert len(runs) == 4 and length == pytest.approx(340e-9) and settled
+    assert len(runs) == 6 and length == pytest.approx(320e-9) and settled
     assert 0.1e12 < slope < 1e12
 
 
@@ -250,8 +249,8 @@ def test_free_run_that_keeps_sliding_is_reported(tmp_path, monkeypatch):
     monkeypatch.setattr(loopbench, "run_ngspice", ring)
     monkeypatch.setattr(loopbench, "FREE_SEGMENTS", 2)
     _, slope, _, _, length, settled, _, runs = loopbench.start_free(free_corner(tmp_path), free_point(), "free")
-    assert not settled and len(runs) == 2 and length == pytest.approx(180e-9)
-    assert slope == pytest.approx(window_slope(ring, [50e-9, 70e-9, 90e-9, 150e-9, 170e-9]), rel=0.05)
+    assert not settled and len(runs) == 2 and length == pytest.approx(160e-9)
+    assert slope == pytest.approx(window_slope(ring, 50e-9 + 20e-9 * np.arange(6)), rel=0.05)
 
 
 def test_fitted_slope_of_known_windows():
