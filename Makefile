@@ -75,10 +75,10 @@ build/xschem/div_counter.spice: $(addprefix xschem/,$(foreach part,flop decode n
 test: netlists $(VENV)/done
 	python3 -m pytest -q tests
 
-# one job more than the cores: signoff starts the runs in the order of the rows, so the
-# osc, model and loop benches at three corners make the first wave, and the loop benches,
-# the longest runs, start at once
-JOBS := $(shell echo $$(( $$(nproc) + 1 )))
+# one job a core: signoff starts the runs in the order of the rows, so the osc, model and
+# loop benches at three corners make the first wave. More jobs than cores only share them,
+# and every ngspice run then takes 1.1 to 1.8 times its CPU time on a quiet machine
+JOBS := $(shell nproc)
 
 # the osc bench runs two of its bands at a time whatever the load: the first wave of
 # benches fills the cores, so runs started only on idle cores went one band at a time
@@ -87,11 +87,10 @@ OSC_JOBS := 2
 
 # the configurations run side by side, each into its own log, which is printed when
 # all have finished, so that the drawn vco's osc runs overlap the loop benches. The vco's
-# configuration takes two jobs: runs beyond the cores only share them and cost more CPU in
-# all, and its three osc runs still end well before the loop benches
+# configuration takes one job: its range deck takes under two CPU minutes a corner
 SIGNOFF_ALL = status=0; pids=""; \
 	for config in $(CONFIGS); do \
-	  jobs=$(JOBS); case $$config in */vco.toml) jobs=2;; esac; \
+	  jobs=$(JOBS); case $$config in */vco.toml) jobs=1;; esac; \
 	  OSC_JOBS=$(OSC_JOBS) signoff run -j $$jobs $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
