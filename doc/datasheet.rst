@@ -1350,14 +1350,9 @@ At the ss_cold crossing (ss, 1.71 V, -40 C) band 0 of the extracted vco
 reaches only 724 MHz at the fast window edge, so 800 MHz is out of reach
 there (osc bench with ``dev/crossings.toml``, outside CI).
 
-At tt the ten transistor cycles count correctly but do not show the sign of
-the correction against the free ring's drift, because the ring was still
-sliding at -13.5 MHz/us at the end of its free run (loop bench, CI runs of
-c56091e and 2eea7e5).
-
 A band chosen at one end of the temperature range need not hold N at the
 other. The preset's outer taps sit at the window edges, not at the guard
-places of ``benches/window.inc`` (0.97 and 1.10 V below vdd), so the margin
+places of ``benches/window.inc`` (0.99 and 1.10 V below vdd), so the margin
 over temperature is not held (case_band_over_temperature).
 
 The reference spur has no whole-loop cross-check at the spur run's 20 ps
@@ -1458,18 +1453,18 @@ minutes a corner, so the loop bench uses two runs in its place. The settling
 run starts at the vctrl that gives 800 MHz, with the reference 2 ns late, and
 gives the lock, the static phase offset and the model comparison. The ten
 cycles start in lock with the reference 300 ps late, from the saved state of a
-100 ns free run with the pumps off and with the reference period set to 16
-periods of the settled ring. They give the divider count, the correction
+free run with the pumps off, which goes on in 40 ns runs until the ring's
+drift is under 1 MHz/us, and with the reference period set to 16 periods of
+the settled ring. They give the divider count, the correction
 against the drift that the free run's remaining frequency slope alone would
 give, and the supply power.
 
 At ss a third transistor run gives the reference spur. It starts from the
 free run's state, runs the ring free for 22 ns more at a 20 ps step to set
-the reference period, and closes the loop with the reference in phase and no
-step for 26 reference cycles at 20 ps with KLU. In the CI run of 2eea7e5 the
-loop settles to a static phase error of +140 ps (fb lagging) within 14 cycles,
-so the spectrum window
-is the longest tail of at least 8 whole reference cycles over which the error
+the reference period, and closes the loop with fb 60 ps behind the reference,
+near its static phase error, and no step for 20 reference cycles at 20 ps
+with KLU. The error holds between 59.0 and 83.9 ps (fb lagging) at ss, so
+the spectrum window is the longest tail of at least 8 whole reference cycles over which the error
 keeps within 10 ps of its mean. At the ten cycles' 40 ps step the spur reads
 about 5 dB low (-51.2 dBc), while 20 and 10 ps agree within 0.1 dB.
 
@@ -1478,7 +1473,9 @@ ff, each one ngspice run of two transients on the same draws. A probe of 16 ns
 (24 ns at ff, the only corner that tries band 1) picks the band that the
 search would keep and places vctrl for 800 MHz from two points of that band,
 each point read over the last 4 ns of an 8 ns run from a fresh start. The
-measurement then starts afresh there, skips 8 cycles and reads 2. Because the
+measurement then starts afresh there, skips 8 cycles and reads 2 at 150
+steps a cycle. A ring that has not toggled by the end of the first probe
+point gets up to two more probe lengths (ss sample 12). Because the
 divider on ph0 toggles once a cycle, the cycles repeat in pairs, and 2 kept
 cycles gave the figures of 4 within 0.08 ps and 0.015 % on samples 1 and 14
 of each corner (scratch runs of commit 5ce3fa7 against the bench before it). The spacing error is scaled to 800 MHz, and a sample

@@ -904,3 +904,28 @@ Thevenin resistance read from trap ringing
    figure depended on which point came last (6.149 kOhm at tt, 6.83 kOhm at
    a 5 ns step). Each current is now the mean of the last two points, which
    gives 6.248 kOhm at tt (taps bench at tt, commit after 4db298b).
+
+Restarts from saved node voltages under uic
+   ``wrnodev`` saves the 533 circuit nodes of the loop bench's transistor
+   runs but none of the transistors' internal body and series-resistance
+   nodes (6793 equations in all). Every restart under ``uic`` started those
+   at 0 V and lifted the ring to 799.6, 799.2 and 798.9 MHz over its first
+   15 ns, against 798.4, 798.4 and 798.6 MHz with the saved nodes held
+   through an operating point (scratch runs at tt from the free run of
+   b848c39). The spur run took its reference period from a free run still
+   lifted in this way, so the loop was still pulling the ring in over the
+   spectrum window and the spur read -44.07 dBc. Restarts now go through an
+   operating point, and the spur run starts with fb 60 ps behind the
+   reference, near its static error, which gives -63.75 dBc at ss (loop
+   bench, commit 5078111). With the kick gone every corner meets the drift
+   criterion at its first check after 160 ns.
+
+More runs than cores
+   ``make check`` started one signoff job more than the cores in
+   signoff/radphase.toml and two in signoff/vco.toml, beside two osc bands at
+   a time. On this machine an ngspice run then took 1.1 to 1.8 times the CPU
+   of the same run on a quiet machine (model, osc and phases benches, runs
+   of this cut), so the 795 CPU minutes of the clean-clone CI run of e440d11
+   were in part contention. The loop bench at tt took 1804 CPU s for its free
+   run and cycles in that run and 594 s alone (commit b848c39). ``make
+   check`` now starts one job a core and one for the vco's configuration.

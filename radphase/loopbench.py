@@ -5,7 +5,7 @@ phase-domain model is evaluated at N = 8 and N = 16.  As `loop`, the N = 16
 measurements are followed by the two runs that stand in for the whole loop on
 transistors: a settling run with the ring and dividers fitted at the corner,
 and reference cycles on transistors alone, started in lock.  At ss a spur run
-on transistors starts in lock from the same state with the reference in phase.
+on transistors starts from the same state with fb near its static phase error.
 As `full`, the whole loop on transistors runs outside CI.
 """
 

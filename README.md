@@ -203,21 +203,22 @@ beside the transistor runs:
    800 MHz, with the reference 2 ns late, and gives `settle_error_ps` and the
    model comparison `model_error_pct`.
 2. Ten reference cycles on transistors alone (the extracted vco and every
-   other block's schematic), started in lock with the reference 300 ps late. A free run of 100 ns with the pumps off comes
-   first, because a cold start of the ring drifts by several MHz while the
-   bias generator and the band banks settle. It is continued from its saved
-   node voltages (ngspice `wrnodev`) in runs of 80 ns until a line fitted to
-   the ring's frequency in 20 ns windows over the last 120 ns falls under
-   1 MHz/us, at most six runs, and the cycles continue from the last state.
-   The first 40 ns of every run are left out of the fit, because a restart
-   from saved voltages lifts the ring by about 2 MHz for about 10 ns, and a
-   slope read from the difference of two windows was noise (the ring wanders
-   by about 0.2 MHz over 40 to 50 ns). The bench prints the free run's
-   length, runs, slope and whether it settled (`cycle_free_ns`,
+   other block's schematic), started in lock with the reference 300 ps late. A free run of 120 ns
+   with the pumps off comes first, because a cold start of the ring drifts by
+   several MHz while the bias generator and the band banks settle. It is
+   continued from its saved node voltages (ngspice `wrnodev`) in runs of
+   40 ns until a line fitted to the ring's frequency in 20 ns windows over
+   the last 120 ns falls under 1 MHz/us, at most ten runs, and the cycles
+   continue from the last state. The first 40 ns of the cold start are left
+   out of the fit. A restart holds the saved nodes through an operating
+   point, because `wrnodev` leaves out the transistors' internal body and
+   series-resistance nodes, which started at 0 V under `uic` and lifted the
+   ring by about 1 MHz for 15 ns at every restart. The bench prints the free
+   run's length, runs, slope and whether it settled (`cycle_free_ns`,
    `cycle_free_runs`, `cycle_ring_slope_mhz_per_us`, `cycle_free_settled`).
-   Every saved node is set and the transient starts without an operating
-   point (`uic`). Both runs limit the step to 40 ps, use KLU and save only
-   the vectors that are read. The reference
+   The free runs and the cycles limit the step to 20 ps, which takes fewer
+   Newton iterations than 40 ps because far fewer steps are rejected, use KLU
+   and save only the vectors that are read. The reference
    period is set to 16 periods of the settled ring, so the loop starts in lock
    without a new vctrl step, and the run prints that reference
    (`cycle_ref_mhz`). The run
@@ -232,23 +233,26 @@ beside the transistor runs:
 At ss a third transistor run gives the reference spur, because the ref_spur
 row holds ss alone. It starts from the free run's saved state, runs the ring
 free for 22 ns more at a 20 ps step to set the reference period to 16 of its
-periods, and then closes the loop with the reference in phase, no step and the
-pumps on, for 26 reference cycles at 20 ps with KLU. It runs beside the ten
-cycles. The loop moves from the free run's phase to its own static phase error
-(+140 ps at ss in the CI run of 2eea7e5) over the first 14 cycles, so the phase error is never under
-10 ps in absolute terms. The spectrum window is therefore the longest tail of
-whole reference cycles, at least 8, over which the error keeps within 10 ps of
-its mean, as the lock figure reads it. `spur_dbc` is the larger sideband at
-800 MHz plus or minus 50 MHz in a Hann-windowed spectrum of ph0 over that
-window, and the bench prints the window (`spur_window_ns`, 241.5 ns at ss, 12
-cycles) and its bin spacing (`spur_resolution_mhz`, 4.14 MHz) beside it. At the
-40 ps step of the ten cycles the spur read about 5 dB low (-51.2 dBc), while
-20 ps and 10 ps agreed within 0.1 dB (-46.04 and -45.95 dBc, scratch runs with
-the extracted vco on the loop folder of the CI run of c56091e at ss).
+periods, and then closes the loop with fb 60 ps behind the reference (near
+the loop's static phase error at ss), no step and the pumps on, for 20
+reference cycles at 20 ps with KLU. It runs beside the ten cycles. The phase
+error is never under 10 ps in absolute terms, so the spectrum window is the
+longest tail of whole reference cycles, at least 8, over which the error keeps
+within 10 ps of its mean, as the lock figure reads it. `spur_dbc` is the
+larger sideband at 800 MHz plus or minus 50 MHz in a Hann-windowed spectrum of
+ph0 over that window, and the bench prints the window (`spur_window_ns`) and
+its bin spacing (`spur_resolution_mhz`) beside it. At 40 ps the spur read
+about 5 dB low, while 20 ps and 10 ps agreed within 0.1 dB (scratch runs at ss
+on the loop folder of the CI run of c56091e). Until commit 5078111 the run
+started with the reference in phase from a state that the restart under
+`uic` still lifted, so the loop was still pulling the ring in over the window
+and the spur read -44.1 dBc (CI run of e440d11). Started near its static
+error the loop holds the error between 59.0 and 83.9 ps and the spur reads
+-63.75 dBc over 16 cycles (`signoff sim loop --corner ss` at 5078111).
 
 `make loop-full` runs the whole loop on transistors with the extracted vco at
-one corner, outside CI. A 100 ns free run with the pumps off settles the bias
-generator and the band banks, and the loop then runs on from that saved state
+one corner, outside CI. A free run with the pumps off, continued as for the
+ten cycles, settles the bias generator and the band banks, and the loop then runs on from that saved state
 with the 50 MHz reference 2 ns late, until the model's phase error for the same
 start has stayed under 2 ps, plus the 20 cycles that the lock figure reads. It
 uses KLU and now the spur run's 20 ps step. The spur is taken from the last 20
