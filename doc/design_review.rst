@@ -252,7 +252,8 @@ loop's measured figures. No circuit was simulated for the review.
      - Power is budgeted from that relation before the window is fixed, and
        the band grid places 800 MHz at tt towards the slow part of the
        window.
-     - The ring draws 0.70 mA a stage at 800 MHz at tt (osc bench), and
+     - The ring draws 0.70 mA a stage at 800 MHz at tt (the osc deck's
+       pass near 800 MHz, which CI no longer runs), and
        the loop bench's transistor cycles give 15.1 mW in all at tt (row
        power).
    * - R5
