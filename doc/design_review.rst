@@ -549,12 +549,15 @@ the fifth release.
        -13.5 MHz/us was noise: the extracted ring wanders by about 0.2 MHz
        over 40 to 50 ns, and the slope was the difference of two 20 ns
        windows. No node was found whose settling sets a drift of that size.
+       Restarts under uic started the transistors' internal body and
+       series-resistance nodes at 0 V and lifted the ring by about 1 MHz
+       for 15 ns, so restarts now pass through an operating point.
      - correction_sign_right of the loop bench at tt, ss and ff. In the
-       clean-clone CI run of e440d11 the free run settles after 180 ns at tt
-       and ff and 260 ns at ss (fitted slopes +0.89, +0.76 and
-       +0.68 MHz/us), and the loop's own correction is 425.5, 444.2 and
-       385.8 ps against a drift of -22.4, -19.2 and -17.6 ps at tt, ff and
-       ss, so the sign is shown at all three.
+       clean-clone CI run of c1510ea, with the restarts held through an
+       operating point, the free run settles after 160 ns at every corner
+       (fitted slopes +0.66, +0.17 and -0.42 MHz/us at tt, ss and ff), and
+       the loop's own correction is 458.4, 326.4 and 404.4 ps against a
+       drift of -16.4, -4.3 and +10.4 ps, so the sign is shown at all three.
    * - F9
      - The whole loop on transistors with the extracted vco settles 71 to
        99 ps off (fb lagging), against -18 to +29 ps on the schematic, and
@@ -577,7 +580,12 @@ the fifth release.
        frequency, kick and bias-gain decks use KLU and shorter windows, the
        phases sample a shorter probe and two kept cycles, the loop bench
        KLU, and two faults are aimed at short benches of their own (the
-       divider bench and the margin bench). FIGURES_F10
+       divider bench and the margin bench). The loop bench's free runs
+       restart through an operating point at a 20 ps step, and ``make
+       check`` starts one job a core. The clean-clone CI run of c1510ea took
+       44 minutes 29 seconds and 326 CPU minutes, against 120 minutes and
+       795 CPU minutes for e440d11, so the aim of 40 minutes and 200 CPU
+       minutes is not met yet (ci_time in ``signoff/pending``).
      - The recorded wall and CPU time of each clean-clone CI run (README).
    * - F11
      - The N = 16 supply runs kept 50 steps a period, which read 13 to 26 %

@@ -32,76 +32,71 @@ beside it.
 | Figure | Limit | Result | Run |
 |---|---|---|---|
 | vco layout: DRC, LVS, area | no error, match | no error in the kit's KLayout deck or Magic's full rules; 380 devices and 16 ports match; 24957 um2 | signoff/vco.toml |
-| band 0 at the fast window edge | at least 800 MHz | 1049 (tt), 866.2 (ss), 1337 MHz (ff) | range deck of signoff/vco.toml, extracted vco, CI run of e440d11 |
-| band 7 at the slow window edge | at most 400 MHz | 182.7 (tt), 160.5 (ss), 243.0 MHz (ff) | range deck of signoff/vco.toml, extracted vco, CI run of e440d11 |
-| least overlap, least tuning ratio of a band | 10 %, 1.5 | 79.0 %, 2.06 (ss) | osc bench, extracted vco |
-| sign of df/dvbp with vbn held, every band at both window edges | classic (f falls), at least 300 MHz/V | classic at tt, ss and ff, least fall 377 MHz/V (ss) | osc bench, extracted vco |
-| lock at N = 16: peak deviation of the phase error over the last 20 reference cycles | at most 10 ps | 0.0013 (tt), 0.059 (ss), 0.48 ps (ff), CI run of e440d11 | loop bench, settling run (pumps, filter, bias and pfd on transistors; ring and dividers fitted to the extracted vco at the corner) |
-| model against the settling run | at most 20 % | 5.7 (tt), 16.1 (ss), 4.4 % (ff) | loop bench, CI run of e440d11 |
-| divider count and correction over ten cycles, reference 300 ps late | 16 each cycle, right sign | 16 every cycle at every corner; -322 to +81 ps (tt), -308 to +60 ps (ss) and -333 to +92 ps (ff), the loop's own share 425.5, 385.8 and 444.2 ps against -22.4, -17.6 and -19.2 ps of drift, sign shown at every corner | loop bench, ten transistor cycles after a free run of 180 to 260 ns, extracted vco, CI run of e440d11 |
-| supply power near 800 MHz, 50 fF lane loads | at most 20 mW at tt | 17.4 mW (tt); 16.0 (ss) and 21.4 mW (ff) for reference, CI run of e440d11 | loop bench, ten transistor cycles, extracted vco |
-| phase margin and bandwidth at N = 16 | 55 degrees, 1 to 5 MHz | 66.8 degrees, 1.93 MHz (tt); 68.8, 1.39 (ss) in the CI run of e440d11; 64.8, 2.42 (ff, scratch run of 00dab1c) | model bench, model from measured blocks |
-| phase margin and bandwidth at N = 8 | 55 degrees, 1 to 5 MHz | 69.8 degrees, 2.06 MHz (tt); 71.1, 1.59 (ss) in the CI run of e440d11; 67.6, 2.53 (ff, scratch run of 00dab1c) | model bench, model from measured blocks |
-| cold start to lock, worst N | at most 40 us | 20.4 (tt), 24.4 (ss), 17.1 us (ff) | model bench, pll_ctrl's sequence on the measured band table and taps |
-| random jitter, 10 kHz to 25 MHz at 800 MHz | at most 10 ps at tt | 18.2 ps at tt (not met; bias generator 17.5 ps, ring 5.2 ps), CI run of e440d11 | model bench, model estimate from device noise |
-| jitter over 200 cycles, supply ripple jitter of the worst band | 15 ps, 30 ps (stretch) | 24.8 ps (tt, not met); 181.6 (tt, band 0), 125.2 (ss), 122.3 ps (ff, band 0, scratch run of 00dab1c) peak to peak, every supply run at 100 steps a period, not met | model bench, model estimate from each band's measured supply sensitivity |
-| pump mismatch | at most 10 % | 0.70 (tt) to 0.99 % (ss) | pump bench |
-| leakage onto vctrl in lock | at most 0.5 % of the main pump | 0.015 % (ss, 125 C, 0.66 nA) | pump bench |
-| bias settling from vctrl = vdd | at most 1000 ns | 224 (ff) to 781 (ss) ns | bias_start bench |
-| preset taps: Thevenin resistance, spread from 1.71 to 1.89 V | at most 10 kOhm | 5.2 to 7.4 kOhm, 17 to 26 mV | taps bench |
-| pfd minimum pulse, loaded by the loop's two pumps | at least 150 ps | 210 (ff) to 368 (ss) ps | pfd bench |
-| divider at the ring's fastest, every N | no miscount | none at 1533 (tt), 1089 (ss) and 2179 MHz (ff) | overspeed bench, extracted vco |
-| logic bench and reset test | no failure, no unknown | 16 cases, 760 checks, no failure, 15 listed misses of the temperature case at ss and ff; no unknown after reset | logic bench (Icarus) at e440d11, five-point band tables of the extracted vco |
-| divider at 2400 MHz through the feed inverter, every N | no miscount | none at tt, ss and ff | divider bench, schematic, scratch runs of 9b76263 (the divider-decode fault gives 14 miscounts at each corner) |
-| reference spur at 800 MHz, settled loop | at most -35 dBc at ss | -44.1 dBc (ss) | loop bench, spur run on transistors, extracted vco, CI run of e440d11 (Hann window over the last 11 whole reference cycles, 221.8 ns) |
-| adjacent-phase spacing, 20 mismatch samples a corner | at most 6 ps | 5.32 to 15.07 ps (tt), 6.46 to 21.71 ps (ss), 5.04 to 14.17 ps (ff), not met | phases bench, extracted vco |
-| duty cycle of the eight phases, 20 mismatch samples a corner | 47 to 53 % | 49.76 to 52.43 % (tt), 48.24 to 52.20 % (ss), 49.51 to 52.27 % (ff) | phases bench, extracted vco |
-| adjacent-phase spacing at the 32 lane ends, 20 mismatch samples a corner | 6 ps (stretch) | 14.53 (tt), 20.55 (ss), 14.93 ps (ff), not met; the buffers drive 252.5 fF each | lanes bench, extracted vco, four 250 um metal3 wires and sampler loads a phase |
-| pll_ctrl through the OpenROAD flow (sky130hd): violations, worst setup and hold slack with a 5 % derate | none, at least 0 | none; +0.340 and +0.356 ns at slow, +2.491 and +0.102 ns at fast; 30 372 um2 | flow bench, routed layout with OpenRCX parasitics |
+| band 0 at the fast window edge | at least 800 MHz | 1049 (tt), 866.2 (ss), 1337 MHz (ff) | range deck of signoff/vco.toml and osc bench, extracted vco, CI run of c1510ea |
+| band 7 at the slow window edge | at most 400 MHz | 182.7 (tt), 160.5 (ss), 243.0 MHz (ff) | range deck of signoff/vco.toml and osc bench, extracted vco, CI run of c1510ea |
+| least overlap, least tuning ratio of a band | 10 %, 1.5 | 79.0 %, 2.06 (ss) | osc bench, extracted vco, CI run of c1510ea |
+| sign of df/dvbp with vbn held, every band at both window edges | classic (f falls), at least 300 MHz/V | classic at tt, ss and ff, least fall 377 MHz/V (ss) | osc bench, extracted vco, CI run of c1510ea |
+| lock at N = 16: peak deviation of the phase error over the last 20 reference cycles | at most 10 ps | 0.0044 (tt), 0.059 (ss), 0.50 ps (ff) | loop bench, settling run (pumps, filter, bias and pfd on transistors; ring and dividers fitted to the extracted vco at the corner), CI run of c1510ea |
+| model against the settling run | at most 20 % | 5.7 (tt), 16.1 (ss), 4.3 % (ff) | loop bench, CI run of c1510ea |
+| divider count and correction over ten cycles, reference 300 ps late | 16 each cycle, right sign | 16 every cycle at every corner; -301 to +141 ps (tt), -300 to +22 ps (ss) and -302 to +113 ps (ff), the loop's own share 458.4, 326.4 and 404.4 ps against -16.4, -4.3 and +10.4 ps of drift, sign shown at every corner | loop bench, ten transistor cycles after a free run of 160 ns, extracted vco, CI run of c1510ea |
+| supply power near 800 MHz, 50 fF lane loads | at most 20 mW at tt | 17.4 mW (tt); 16.0 (ss) and 21.4 mW (ff) for reference | loop bench, ten transistor cycles, extracted vco, CI run of c1510ea |
+| phase margin and bandwidth at N = 16 | 55 degrees, 1 to 5 MHz | 66.8 degrees, 1.93 MHz (tt); 68.8, 1.39 (ss); 64.7, 2.42 (ff) | model bench, model from measured blocks, CI run of c1510ea |
+| phase margin and bandwidth at N = 8 | 55 degrees, 1 to 5 MHz | 69.8 degrees, 2.06 MHz (tt); 71.1, 1.59 (ss); 67.6, 2.53 (ff) | model bench, model from measured blocks, CI run of c1510ea |
+| cold start to lock, worst N | at most 40 us | 20.4 (tt), 24.4 (ss), 17.1 us (ff) | model bench, pll_ctrl's sequence on the measured band table and taps, CI run of c1510ea |
+| random jitter, 10 kHz to 25 MHz at 800 MHz | at most 10 ps at tt | 18.2 ps at tt (not met; bias generator 17.5 ps, ring 5.2 ps) | model bench, model estimate from device noise, CI run of c1510ea |
+| jitter over 200 cycles, supply ripple jitter of the worst band | 15 ps, 30 ps (stretch) | 24.8 ps (tt, not met); 181.4 (tt, band 0), 125.2 (ss), 122.5 ps (ff) peak to peak, every supply run at 100 steps a period, not met | model bench, model estimate from each band's measured supply sensitivity, CI run of c1510ea |
+| pump mismatch | at most 10 % | 0.70 (tt) to 0.99 % (ss) | pump bench, CI run of c1510ea |
+| leakage onto vctrl in lock | at most 0.5 % of the main pump | 0.015 % (ss, 125 C, 0.66 nA) | pump bench, CI run of c1510ea |
+| bias settling from vctrl = vdd | at most 1000 ns | 224 (ff) to 781 (ss) ns | bias_start bench, CI run of c1510ea |
+| preset taps: Thevenin resistance, spread from 1.71 to 1.89 V | at most 10 kOhm | 5.2 to 7.5 kOhm, 17 to 26 mV | taps bench, CI run of c1510ea |
+| pfd minimum pulse, loaded by the loop's two pumps | at least 150 ps | 210 (ff) to 368 (ss) ps | pfd bench, CI run of c1510ea |
+| divider at the ring's fastest, every N | no miscount | none at 1533 (tt), 1089 (ss) and 2179 MHz (ff) | overspeed bench, extracted vco, CI run of c1510ea |
+| logic bench and reset test | no failure, no unknown | 16 cases, 760 checks, no failure, 15 listed misses of the temperature case at ss and ff; no unknown after reset | logic bench (Icarus), five-point band tables of the extracted vco, CI run of c1510ea |
+| divider at 2400 MHz through the feed inverter, every N | no miscount | none at tt, ss and ff (the divider-decode fault gives 14 miscounts at each corner) | divider bench, schematic, CI run of c1510ea |
+| reference spur at 800 MHz, settled loop | at most -35 dBc at ss | -63.7 dBc (ss) | loop bench, spur run on transistors, extracted vco, CI run of c1510ea (Hann window over the last 16 whole reference cycles, 322.9 ns) |
+| adjacent-phase spacing, 20 mismatch samples a corner | at most 6 ps | 5.30 to 15.07 ps (tt), 6.45 to 21.65 ps (ss), 5.07 to 14.20 ps (ff), 54 of 60 samples above, not met | phases bench, extracted vco, CI run of c1510ea |
+| duty cycle of the eight phases, 20 mismatch samples a corner | 47 to 53 % | 49.76 to 52.42 % (tt), 48.25 to 52.20 % (ss), 49.52 to 52.27 % (ff) | phases bench, extracted vco, CI run of c1510ea |
+| adjacent-phase spacing at the 32 lane ends, 20 mismatch samples a corner | 6 ps (stretch) | 14.44 (tt), 20.39 (ss), 14.88 ps (ff), not met; the buffers drive 252.5 fF each | lanes bench, extracted vco, four 250 um metal3 wires and sampler loads a phase, CI run of c1510ea |
+| pll_ctrl through the OpenROAD flow (sky130hd): violations, worst setup and hold slack with a 5 % derate | none, at least 0 | none; +0.340 and +0.356 ns at slow, +2.491 and +0.102 ns at fast; 30 372 um2 | flow bench, routed layout with OpenRCX parasitics, CI run of c1510ea |
 
-Every figure in the table is from the clean-clone CI run of commit c430c1c
-(`make check` with an empty HOME on 8 cores: exit 0, 52 minutes 25 seconds of
-wall time and 379 CPU minutes). signoff/radphase.toml ended SIGNOFF OPEN, with
-31 of its 38 items passed and the other seven on the pending list, and every
-planted fault caught; signoff/vco.toml ended SIGNOFF PASS. Every printed figure
-of every bench, the 60 phases samples included, is the same to the last digit
-as in the CI run of 2eea7e5 (77 minutes 38 seconds, 538 CPU minutes), which
-ran the same circuits and decks; only the CPU figures differ.
+Every figure in the table is from the clean-clone CI run of commit c1510ea
+(`.ci/run` with an empty HOME on 8 cores): exit 0 after 44 minutes 29
+seconds of wall time and 326 CPU minutes (19370 s user, 197 s system).
+signoff/radphase.toml ended SIGNOFF OPEN, with 37 of its 39 spec items passed
+and jitter_rms and phase_spacing on the pending list, and all three planted
+faults caught. signoff/vco.toml ended SIGNOFF PASS. The earlier clean-clone run
+of e440d11 took 120 minutes and 795 CPU minutes, and failed because the osc
+bench at ff ran past its time limit and one phases sample at ss gave no
+figure.
 
-Wall time of each bench in the run of c430c1c:
+CPU time of each bench in the run of c1510ea, in seconds, summed over its
+ngspice runs (sampled once a second from /proc, so runs shorter than a second
+are missed). Every run shared the 8 cores with seven others for most of the
+run, and on a quiet machine the same runs take 1.1 to 1.8 times less:
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| loop (settling run 176, 114 and 120 CPU s; ten cycles 1024, 851 and 984 CPU s; spur run at ss 798 CPU s) | 31 min | 33 min | 35 min |
-| model | 31 min | 30 min | 45 min |
-| osc | 22 min | 19 min | 33 min |
-| osc in signoff/vco.toml (two at a time) | the three corners and the layout checks end 43 min into the run | | |
-| phases, 20 samples a corner | 0.9 to 3.1 min a sample, 60 samples between 20 and 43 min into the run | | |
-| overspeed | 5.0 min | 4.8 min | 5.6 min |
-| pfd | 2.3 min | 2.2 min | 2.3 min |
-| taps | 1.6 min | 1.4 min | 1.5 min |
-| logic (Icarus, one run) | 1.4 min | | |
-| pump, bias_start | under 0.5 min each | | |
-| faults | 5.7 min (divider decode, proportional multiplier, band search, side by side), 10 s (band switch gate) | | |
+| phases, 20 samples | 1358 | 1106 | 2066 |
+| model | 919 | 755 | 1638 |
+| loop (settling run 84, 78 and 105; ten cycles with their free run 710, 545 and 1017; spur run at ss 681) | 841 | 1334 | 1332 |
+| lanes | 804 | 683 | 1245 |
+| osc | 522 | 409 | 1269 |
+| overspeed | 322 | 346 | 387 |
+| pfd | 98 | 96 | 104 |
+| taps | 77 | 76 | 90 |
+| divider | 53 | 47 | 57 |
+| margin | 96 | | |
+| logic (Icarus) | 103 | | |
+| pump, bias_start | 7, 7 | 7, 6 | 20, 6 |
+| osc range deck of signoff/vco.toml | not sampled | 23 | 64 |
+| faults: divider decode at three corners, wrong multiplier, band search | 158, 90, 82 | | |
 
-The run of 2eea7e5 had 12 to 17 simulations sharing the 8 cores for its first
-50 minutes, and every run took longer in CPU as well as in wall time: 16 copies
-of one phases sample on the 8 cores took about 125 s of CPU each, against about
-100 s for 8 copies. The model bench now starts its runs side by side only on
-idle cores, the vco's configuration takes two jobs, the model bench's noise runs
-start once vctrl is set, and the overspeed deck uses KLU, which gives the same
-time points and figures there. The run meets the 75 minutes asked of the third
-release, but not the aim of 30 minutes and about 100 CPU minutes (ci_time in
-`signoff/pending`).
+The benches alone sum to 312 CPU minutes. The rest is the flow bench,
+the vco's DRC, LVS and extraction, pytest and the netlists. The aim of 40
+minutes and 200 CPU minutes is not met yet (ci_time in `signoff/pending`).
+At ff every ngspice run costs about twice its tt figure, and the phases
+samples cost 55 to 103 CPU s each in this run against about 34 s alone.
 
-The clean-clone CI run of 1bffb64, which adds the lanes bench, the flow bench
-and the supply runs of every band, took 66 minutes 11 seconds and 427 CPU
-minutes (exit 0; signoff/radphase.toml SIGNOFF OPEN with 36 of 38 items
-passed, every fault caught; signoff/vco.toml SIGNOFF PASS), with a release run
-and other lanes runs sharing the machine for part of it. Every figure that the
-run of c430c1c printed is the same in it, except supply_jitter, which now
-reads the worst band. Later commits change the lanes bench's handling of a
-sample that needs its shunt, and documents only.
 The whole loop on transistors (`make loop-full`) is described below.
 
 The figures at every corner, with the rows that are not met yet, are in the
