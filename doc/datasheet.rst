@@ -396,10 +396,8 @@ of c56091e and 2eea7e5, with the taps at 0.802, 0.999 and 1.195 V below vdd).
 Performance by corner
 ---------------------
 
-The figures come from the clean-clone CI run of 2eea7e5 (``make check``)
-unless another run is named. Its osc, model, loop, pump, bias_start, taps and
-pfd figures are the same to the last printed digit as in the CI run of
-c56091e. The View column says what was simulated:
+The figures come from the clean-clone CI run of c1510ea (``make check``)
+unless another run is named. The View column says what was simulated:
 
 - extracted: the vco from its extracted layout (capacitance only), and every
   other block in the bench from its schematic with the estimated wire loads
@@ -428,45 +426,45 @@ specification.
      - View
    * - band 0 at the fast window edge
      - at least 800 MHz
-     - 1048 MHz
-     - 864.9 MHz
-     - 1338 MHz
-     - CI 2eea7e5, osc bench
+     - 1049 MHz
+     - 866.2 MHz
+     - 1337 MHz
+     - CI c1510ea, osc bench
      - extracted
    * - band 7 at the slow window edge
      - at most 400 MHz
      - 182.7 MHz
      - 160.5 MHz
      - 243.0 MHz
-     - CI 2eea7e5, osc bench
+     - CI c1510ea, osc bench
      - extracted
    * - least overlap of adjacent bands, least tuning ratio of a band
      - 10 %, 1.5
-     - 86.1 %, 2.38
+     - 86.2 %, 2.38
      - 79.0 %, 2.06
-     - 89.2 %, 2.50
-     - CI 2eea7e5, osc bench
+     - 89.3 %, 2.50
+     - CI c1510ea, osc bench
      - extracted
    * - least slope of df/dvbp with vbn held, every band at both window edges
      - classic sign (f falls), at least 300 MHz/V
      - -535 MHz/V
      - -377 MHz/V
-     - -817 MHz/V
-     - CI 2eea7e5, osc bench
+     - -818 MHz/V
+     - CI c1510ea, osc bench
      - extracted
    * - 800 MHz point: band, vdd - vctrl, tail current a stage
      -
-     - band 0, 1.038 V, 724 uA
-     - band 0, 1.142 V, 834 uA
+     - band 0, 1.038 V, 723 uA
+     - band 0, 1.141 V, 832 uA
      - band 1, 1.003 V, 777 uA
-     - CI 2eea7e5, osc bench
+     - commit b848c39, the osc deck's pass near 800 MHz (not run in CI)
      - extracted
    * - band at N = 16, ring gain, main pump current
      -
      - band 0, 1.61 GHz/V, 9.7 uA
-     - band 0, 1.01 GHz/V, 9.2 uA
-     - band 1, 1.77 GHz/V, 12.0 uA
-     - CI 2eea7e5, model bench
+     - band 0, 1.00 GHz/V, 9.2 uA
+     - band 1, 1.78 GHz/V, 12.0 uA
+     - CI c1510ea, model bench
      - model
 
 .. list-table:: Loop dynamics
@@ -481,31 +479,31 @@ specification.
      - View
    * - phase margin and bandwidth, N = 16
      - 55 degrees, 1 to 5 MHz
-     - 66.7 degrees, 1.93 MHz
-     - 68.5 degrees, 1.39 MHz
-     - 64.8 degrees, 2.41 MHz
-     - CI 2eea7e5, model bench
+     - 66.8 degrees, 1.93 MHz
+     - 68.8 degrees, 1.39 MHz
+     - 64.7 degrees, 2.42 MHz
+     - CI c1510ea, model bench
      - model
    * - phase margin and bandwidth, N = 8
      - 55 degrees, 1 to 5 MHz
      - 69.8 degrees, 2.06 MHz
      - 71.1 degrees, 1.59 MHz
-     - 67.5 degrees, 2.53 MHz
-     - CI 2eea7e5, model bench
+     - 67.6 degrees, 2.53 MHz
+     - CI c1510ea, model bench
      - model
    * - proportional steps up and down, N = 16
      - aim within 1.5:1
      - +158, -110 MHz
      - +99, -99 MHz
-     - +205, -119 MHz (1.71:1, not met)
-     - CI 2eea7e5, model bench
+     - +205, -120 MHz (1.71:1, not met)
+     - CI c1510ea, model bench
      - model
    * - model against the settling run
      - at most 20 %
-     - 4.5 %
-     - 11.5 %
-     - 4.6 %
-     - CI 2eea7e5, loop bench
+     - 5.7 %
+     - 16.1 %
+     - 4.3 %
+     - CI c1510ea, loop bench
      - model, fitted ring
 
 .. list-table:: Lock
@@ -521,32 +519,35 @@ specification.
    * - lock at N = 16, peak deviation of the phase error over the last 20
        reference cycles
      - at most 10 ps
-     - 0.0011 ps
-     - 0.053 ps
-     - 0.014 ps
-     - CI 2eea7e5, loop bench settling run
+     - 0.0044 ps
+     - 0.059 ps
+     - 0.50 ps
+     - CI c1510ea, loop bench settling run
      - fitted ring
    * - static phase offset, positive when fb lags ref
      -
      - 14.4 ps
-     - -4.7 ps
-     - 29.9 ps
-     - CI 2eea7e5, loop bench settling run
+     - -4.8 ps
+     - 27.9 ps
+     - CI c1510ea, loop bench settling run
      - fitted ring
    * - divider count in lock, correction of a 300 ps error against the free
        ring's drift
      - 16 each cycle, right sign
-     - 16 every cycle; -327 to +61 ps against 339 ps of drift, sign not shown
-     - 16 every cycle; -309 to +44 ps against -165 ps of drift
-     - 16 every cycle; -335 to +86 ps against -9 ps of drift
-     - CI 2eea7e5, loop bench ten cycles
+     - 16 every cycle; -301 to +141 ps, the loop's own 458.4 ps against
+       -16.4 ps of drift
+     - 16 every cycle; -300 to +22 ps, the loop's own 326.4 ps against
+       -4.3 ps of drift
+     - 16 every cycle; -302 to +113 ps, the loop's own 404.4 ps against
+       +10.4 ps of drift
+     - CI c1510ea, loop bench ten cycles
      - extracted
    * - cold start to lock, largest over N = 8 to 16
      - at most 40 us
      - 20.4 us
      - 24.4 us
      - 17.1 us
-     - CI 2eea7e5, model bench, pll_ctrl's sequence on the measured band
+     - CI c1510ea, model bench, pll_ctrl's sequence on the measured band
        table and taps
      - model
 
@@ -562,40 +563,40 @@ specification.
      - View
    * - random jitter, 10 kHz to 25 MHz at 800 MHz
      - at most 10 ps at tt
-     - 18.3 ps (bias generator 17.5, ring 5.2, pumps 0.5), not met
+     - 18.2 ps (bias generator 17.5, ring 5.2, pumps 0.5), not met
      - 15.9 ps
      - 16.9 ps
-     - CI 2eea7e5, model bench
+     - CI c1510ea, model bench
      - model
    * - ring phase noise at 1 MHz, free running
      -
      - -95.7 dBc/Hz
-     - -98.2 dBc/Hz
-     - -96.7 dBc/Hz
-     - CI 2eea7e5, model bench
+     - -98.6 dBc/Hz
+     - -96.6 dBc/Hz
+     - CI c1510ea, model bench
      - model
    * - single-period jitter, jitter over 200 cycles
      - 15 ps over 200 cycles (stretch)
      - 1.07 ps, 24.8 ps
-     - 0.76 ps, 19.6 ps
+     - 0.75 ps, 19.5 ps
      - 1.06 ps, 24.3 ps
-     - CI 2eea7e5, model bench
+     - CI c1510ea, model bench
      - model
    * - jitter for 10 mV of supply ripple, 100 kHz to 50 MHz, peak to peak,
        worst band
      - 30 ps (stretch)
-     - 181.8 ps (band 0)
-     - 125.1 ps (band 1)
+     - 181.4 ps (band 0)
+     - 125.2 ps (band 1)
      - 122.5 ps (band 0)
-     - commit cc4f330, model bench
+     - CI c1510ea, model bench
      - model
    * - reference spur at 800 MHz, settled loop
      - at most -35 dBc at ss
      -
-     - -46.0 dBc, Hann window over 12 whole reference cycles (241.5 ns),
-       bins 4.14 MHz apart
+     - -63.7 dBc, Hann window over 16 whole reference cycles (322.9 ns),
+       bins 3.10 MHz apart
      -
-     - CI 2eea7e5, loop bench spur run on transistors
+     - CI c1510ea, loop bench spur run on transistors
      - extracted
 
 Supply ripple moves the ring's frequency, and the loop removes the phase that
@@ -678,29 +679,28 @@ figures are likely low by a similar amount.
      - View
    * - frequency of the measured cycles
      - bench check, within 5 % of 800 MHz
-     - 801.5 to 803.6 MHz
-     - 796.7 to 802.5 MHz
-     - 796.1 to 799.3 MHz
-     - CI 2eea7e5, phases bench
+     - 803.1 to 806.1 MHz
+     - 794.2 to 796.4 MHz
+     - 802.6 to 807.2 MHz
+     - CI c1510ea, phases bench
      - extracted
    * - largest adjacent-phase spacing error
      - at most 6 ps
-     - 5.32 to 15.07 ps, 17 of 20 above 6 ps, not met
-     - 6.46 to 21.71 ps, 20 of 20 above 6 ps, not met
-     - 5.04 to 14.17 ps, 17 of 20 above 6 ps, not met
-     - CI 2eea7e5, phases bench
+     - 5.30 to 15.07 ps, 17 of 20 above 6 ps, not met
+     - 6.45 to 21.65 ps, 20 of 20 above 6 ps, not met
+     - 5.07 to 14.20 ps, 17 of 20 above 6 ps, not met
+     - CI c1510ea, phases bench
      - extracted
    * - duty cycle of the eight phases
      - 47 to 53 %
-     - 49.76 to 52.43 %
-     - 48.24 to 52.20 %
-     - 49.51 to 52.27 %
-     - CI 2eea7e5, phases bench
+     - 49.76 to 52.42 %
+     - 48.25 to 52.20 %
+     - 49.52 to 52.27 %
+     - CI c1510ea, phases bench
      - extracted
 
 Every sample at every corner lands in band 0, and the worst spacing at every
-corner is sample 14. At ff band 1 runs below 800 MHz at mid-window in every
-sample.
+corner is sample 14.
 
 .. list-table:: Pumps, bias and preset taps
    :header-rows: 1
@@ -718,49 +718,49 @@ sample.
      - 0.70 %
      - 0.99 %
      - 0.79 %
-     - CI 2eea7e5, pump bench
+     - CI c1510ea, pump bench
      - schematic
    * - leakage onto vctrl in lock, in percent of the main pump
      - at most 0.5 %
      - 0.00004 %
      - 0.015 % (0.66 nA)
      - 0.00003 %
-     - CI 2eea7e5, pump bench
+     - CI c1510ea, pump bench
      - schematic
    * - bias settling from vctrl = vdd through the preset
      - at most 1000 ns
      - 286 ns
      - 781 ns
      - 224 ns
-     - CI 2eea7e5, bias_start bench
+     - CI c1510ea, bias_start bench
      - schematic
    * - preset taps (slow, mid, fast) as vdd - vctrl
      -
      - 0.802, 0.999, 1.195 V
      - 0.790, 0.982, 1.173 V
      - 0.809, 1.010, 1.210 V
-     - CI 2eea7e5, taps bench
+     - CI c1510ea, taps bench
      - schematic
    * - largest tap spread from 1.71 to 1.89 V
      -
      - 18.9 mV
      - 17.0 mV
      - 25.5 mV
-     - CI 2eea7e5, taps bench
+     - CI c1510ea, taps bench
      - schematic
    * - preset tap Thevenin resistance
      - at most 10 kOhm
-     - 6.1 kOhm
-     - 7.4 kOhm
+     - 6.2 kOhm
+     - 7.5 kOhm
      - 5.2 kOhm
-     - CI 2eea7e5, taps bench
+     - CI c1510ea, taps bench
      - schematic
    * - tap settling to 3 mV after preset
      - at most 4600 ns
      - 1860 ns
      - 2396 ns
      - 1449 ns
-     - CI 2eea7e5, taps bench
+     - CI c1510ea, taps bench
      - schematic
 
 .. list-table:: Pfd and divider
@@ -775,17 +775,17 @@ sample.
      - View
    * - pfd shortest pulse with the loop's two pumps as load, dead zone
      - at least 150 ps
-     - 279 ps, 1 ps
+     - 280 ps, 1 ps
      - 368 ps, 1 ps
      - 210 ps, 1 ps
-     - CI 2eea7e5, pfd bench
+     - CI c1510ea, pfd bench
      - schematic
    * - divider at the ring's fastest (band 0, vctrl = 0.25 V), every N
      - no miscount
      - none at 1533 MHz
      - none at 1089 MHz
      - none at 2179 MHz
-     - CI 2eea7e5, overspeed bench
+     - CI c1510ea, overspeed bench
      - extracted
 
 The whole loop on transistors with the extracted vco (``make loop-full``) runs
@@ -999,7 +999,7 @@ Power
      - 17.4 mW
      - 16.0 mW
      - 21.4 mW
-     - CI 2eea7e5, loop bench ten cycles
+     - CI c1510ea, loop bench ten cycles
      - extracted
    * - supply power in lock at 800 MHz, whole loop
      -
@@ -1010,10 +1010,10 @@ Power
      - extracted
    * - ring tail current a stage at 800 MHz
      -
-     - 724 uA
-     - 834 uA
+     - 723 uA
+     - 832 uA
      - 777 uA
-     - CI 2eea7e5, osc bench
+     - commit b848c39, the osc deck's pass near 800 MHz (not run in CI)
      - extracted
 
 The ss and ff power figures are for reference, since the limit holds at tt
@@ -1428,10 +1428,11 @@ Verification
 ``make check`` runs pytest and then ``signoff run`` on every configuration in
 ``signoff/``. ``signoff/radphase.toml`` judges every row at tt, ss and ff with
 the extracted vco as a leaf cell, and ``signoff/vco.toml`` judges the drawn
-vco alone (DRC, LVS, extraction and the osc bench). In the clean-clone CI run
-of 2eea7e5 the first ended SIGNOFF OPEN, with 31 of its 38 items passed and
-the other seven on the pending list, and the second ended SIGNOFF PASS. Every
-planted fault was caught.
+vco alone (DRC, LVS, extraction and the osc bench's range deck). In the
+clean-clone CI run of c1510ea (44 minutes 29 seconds on 8 cores, 326 CPU
+minutes) the first ended SIGNOFF OPEN, with 37 of its 39 spec items passed and
+jitter_rms and phase_spacing on the pending list, and the second ended SIGNOFF
+PASS. Every planted fault was caught.
 
 The release bars (``signoff run --release``, ``make release``) were run once on
 each configuration, outside CI. ``signoff/vco.toml`` at commit 9c656ca ended
