@@ -1434,20 +1434,21 @@ minutes) the first ended SIGNOFF OPEN, with 37 of its 39 spec items passed and
 jitter_rms and phase_spacing on the pending list, and the second ended SIGNOFF
 PASS. Every planted fault was caught.
 
-The release bars (``signoff run --release``, ``make release``) were run once on
-each configuration, outside CI. ``signoff/vco.toml`` at commit 9c656ca ended
-SIGNOFF PASS (DRC, LVS, extraction, the osc bench at three corners and the
-band switch gate fault; the lock comparison was not made, because the run was
-in a clone with no locked files beside it). ``signoff/radphase.toml`` at commit
-faffefa, before the lanes bench and the supply runs of every band were added,
-ended SIGNOFF FAIL. The lock comparison passed, and jitter_rms and
-phase_spacing failed as not met, as they stand in the pending list with their
-three attempts; a release admits them only with the out_of_reach key, which
-their rows do not carry. The logic bench and the reset test gave no value in
-that run, because it was started without the project's Python environment on
-PATH (cocotb not found), so the band search fault could catch nothing; both
-rows pass in every ``make check``, which puts the environment first, and
-``make release`` now does the same.
+The release bars (``make release``, ``signoff run --release`` on each
+configuration with the project's environment on PATH) were run on commit
+6e25699, whose circuits and benches are those of the CI run of c1510ea,
+in the development checkout beside the locked files (46 minutes 47 seconds, 342 CPU
+minutes). ``signoff/vco.toml`` ended SIGNOFF PASS, with the lock comparison,
+extraction, LVS, DRC, the range deck at three corners and the band switch gate
+fault. ``signoff/radphase.toml`` ended SIGNOFF FAIL. The lock comparison
+passed, every planted fault was caught, and 37 of the 39 spec items passed
+with every figure equal to the CI run's. jitter_rms and phase_spacing stopped
+with "out_of_reach of jitter_rms: there is no file attempt 1, ...", because
+signoff reads each out_of_reach entry of the locked limits as the path of a
+file that holds an attempt's record, while the locked entries are the
+records' text. Both rows stay unmet with their best figures (18.24 ps at tt,
+and 15.07, 21.65 and 14.20 ps at tt, ss and ff), and a release cannot let
+them stand until the locked file names such records.
 
 The whole loop on transistors with the extracted vco takes 103 to 118 CPU
 minutes a corner, so the loop bench uses two runs in its place. The settling
