@@ -1432,7 +1432,9 @@ vco alone (DRC, LVS, extraction and the osc bench's range deck). In the
 clean-clone CI run of c1510ea (44 minutes 29 seconds on 8 cores, 326 CPU
 minutes) the first ended SIGNOFF OPEN, with 37 of its 39 spec items passed and
 jitter_rms and phase_spacing on the pending list, and the second ended SIGNOFF
-PASS. Every planted fault was caught.
+PASS. Every planted fault was caught. The clean-clone run of 66f3190, with the
+same circuits and benches, gave the same figures in 34 minutes 37 seconds and
+252 CPU minutes.
 
 The release bars (``make release``, ``signoff run --release`` on each
 configuration with the project's environment on PATH) were run on commit

@@ -584,8 +584,9 @@ the fifth release.
        restart through an operating point at a 20 ps step, and ``make
        check`` starts one job a core. The clean-clone CI run of c1510ea took
        44 minutes 29 seconds and 326 CPU minutes, against 120 minutes and
-       795 CPU minutes for e440d11, so the aim of 40 minutes and 200 CPU
-       minutes is not met yet (ci_time in ``signoff/pending``).
+       795 CPU minutes for e440d11, and the run of 66f3190 with the same
+       benches 34 minutes 37 seconds and 252 CPU minutes, so the aim of 200
+       CPU minutes is not met yet (ci_time in ``signoff/pending``).
      - The recorded wall and CPU time of each clean-clone CI run (README).
    * - F11
      - The N = 16 supply runs kept 50 steps a period, which read 13 to 26 %

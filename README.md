@@ -64,7 +64,11 @@ Every figure in the table is from the clean-clone CI run of commit c1510ea
 seconds of wall time and 326 CPU minutes (19370 s user, 197 s system).
 signoff/radphase.toml ended SIGNOFF OPEN, with 37 of its 39 spec items passed
 and jitter_rms and phase_spacing on the pending list, and all three planted
-faults caught. signoff/vco.toml ended SIGNOFF PASS. The earlier clean-clone run
+faults caught. signoff/vco.toml ended SIGNOFF PASS. A second clean-clone run,
+of 66f3190 (the same circuits and benches, with later documents), gave every
+figure of values.csv unchanged in 34 minutes 37 seconds and 252 CPU minutes
+(14930 s user, 180 s system), so the CPU time of the same runs on this host
+moves by about a quarter from run to run. The earlier clean-clone run
 of e440d11 took 120 minutes and 795 CPU minutes, and failed because the osc
 bench at ff ran past its time limit and one phases sample at ss gave no
 figure.
