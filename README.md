@@ -247,7 +247,13 @@ started with the reference in phase from a state that the restart under
 `uic` still lifted, so the loop was still pulling the ring in over the window
 and the spur read -44.1 dBc (CI run of e440d11). Started near its static
 error the loop holds the error between 59.0 and 83.9 ps and the spur reads
--63.75 dBc over 16 cycles (`signoff sim loop --corner ss` at 5078111).
+-63.75 dBc over 16 cycles (`signoff sim loop --corner ss` at 5078111). The
+error still creeps across that window: in the CI run of c1510ea its mean is
+76.6 ps, its largest value 84.2 ps and its peak deviation 9.4 ps against the
+10 ps that the window allows, so the run passes the settling test with little
+margin. The whole loop at the 40 ps step read -60.8 dBc (commit 97452e2), and
+40 ps reads the spur about 5 dB low, so -63.7 dBc may be optimistic by a few
+dB until `make loop-full` runs at ss at 20 ps (loop_full_spur_ss).
 
 `make loop-full` runs the whole loop on transistors with the extracted vco at
 one corner, outside CI. A free run with the pumps off, continued as for the
