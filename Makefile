@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all layout netlists test check signoff loop loop-full crossings phases lanes logic flow band-tables redraw-check release clean
+.PHONY: all layout netlists test check signoff loop loop-full crossings reach phases lanes logic flow band-tables redraw-check release clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -118,6 +118,13 @@ CROSSING_BENCHES := pump taps bias_start pfd osc overspeed
 
 crossings: netlists $(VENV)/done
 	-signoff sim dev/crossings.toml $(CROSSING_BENCHES) --out build/signoff/crossings
+
+# band 0's count at the fast tap on a slow part over the supply and temperature range, outside
+# CI; signoff sim exits 1 while a row it prints is missed, so its status is not the test here
+REACH_AT := --at vdd=1.71,1.8,1.89 --at temp=-40,0,27,125 --at reach_n=16
+
+reach: netlists $(VENV)/done
+	-signoff sim -j $(JOBS) $(CONFIG) reach --corner ss $(REACH_AT) --out build/signoff/reach
 
 # the phases bench alone, with the samples and corners of its rows in CI
 phases: netlists $(VENV)/done
