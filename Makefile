@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all layout netlists test check signoff loop loop-full crossings reach phases lanes logic flow band-tables redraw-check release clean
+.PHONY: all layout netlists test check signoff loop loop-full crossings reach taps-table phases lanes logic flow band-tables redraw-check release clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -125,6 +125,11 @@ REACH_AT := --at vdd=1.71,1.8,1.89 --at temp=-40,0,27,125 --at reach_n=16
 
 reach: netlists $(VENV)/done
 	-signoff sim -j $(JOBS) $(CONFIG) reach --corner ss $(REACH_AT) --out build/signoff/reach
+
+# the logic bench's tap table from the taps bench at tt; rerun whenever the loop filter changes
+taps-table: netlists $(VENV)/done
+	-signoff sim $(CONFIG) taps --corner tt --out build/signoff/taps-table
+	python3 tests/logic/make_cases.py --taps build/signoff/taps-table
 
 # the phases bench alone, with the samples and corners of its rows in CI
 phases: netlists $(VENV)/done

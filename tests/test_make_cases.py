@@ -121,3 +121,41 @@ def test_one_run_writes_both_tables_of_a_corner_at_its_own_temperature(tmp_path,
     monkeypatch.setattr(make_cases, "CASES", str(tmp_path))
     make_cases.write_measured([run])
     assert sorted(os.listdir(tmp_path)) == ["bands_ff.txt", "bands_ff_cold.txt", "ff"]
+
+
+def test_taps_run_is_read_at_three_supplies():
+    (corner, vdd, temp), rows = make_cases.from_taps_log(os.path.join(CASES, "taps_run", "tt", "run.log"))
+    assert (corner, vdd, temp) == ("tt", 1.8, 27.0)
+    assert sorted(rows) == [1.71, 1.8, 1.89]
+    assert (rows[1.71].slow, rows[1.71].mid, rows[1.71].fast) == (0.79, 0.99, 1.29)
+    assert (rows[1.8].slow, rows[1.8].mid, rows[1.8].fast) == (0.8, 1.0, 1.3)
+    assert (rows[1.89].slow, rows[1.89].mid, rows[1.89].fast) == (0.81, 1.01, 1.31)
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("tap_fast_drop_low_v = 1.29\n", ""),
+    lambda text: text.replace("tap_mid_drop_high_v = 1.01", "tap_mid_drop_high_v = garbled"),
+    lambda text: text.replace("tap_slow_drop_v = 0.8", "tap_slow_drop_v = 1.2"),
+])
+def test_broken_taps_run_fails(tmp_path, change):
+    folder = tmp_path / "tt"
+    folder.mkdir()
+    source = os.path.join(CASES, "taps_run", "tt")
+    for name in ("run.sp", "run.log"):
+        with open(os.path.join(source, name)) as handle:
+            text = handle.read()
+        (folder / name).write_text(change(text) if name == "run.log" else text)
+    with pytest.raises(ValueError):
+        make_cases.from_taps_log(str(folder / "run.log"))
+
+
+def test_taps_run_at_another_corner_fails(tmp_path):
+    folder = tmp_path / "ss"
+    folder.mkdir()
+    source = os.path.join(CASES, "taps_run", "tt")
+    with open(os.path.join(source, "run.sp")) as handle:
+        (folder / "run.sp").write_text(handle.read().replace("tt, 1.8 V", "ss, 1.71 V"))
+    with open(os.path.join(source, "run.log")) as handle:
+        (folder / "run.log").write_text(handle.read())
+    with pytest.raises(ValueError):
+        make_cases.from_taps_log(str(folder / "run.log"))
