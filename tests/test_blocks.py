@@ -5,6 +5,7 @@ import re
 import pytest
 
 from radphase import blocks, loopbench
+from radphase.loopsim import BandTable
 
 
 def test_band_nearest_target_at_mid_window_is_chosen():
@@ -218,12 +219,12 @@ def test_frequency_deck_saves_every_vector_it_reads():
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff", "cold", "hot"])
 def test_mid_guess_needs_no_second_run_on_the_measured_tables(corner):
-    path = os.path.join(os.path.dirname(__file__), "cases", f"bands_{corner}.txt")
-    with open(path) as handle:
-        rows = [line.split() for line in handle if line.strip() and not line.startswith("#")]
-    mid = {int(band): float(mhz) * 1e6 for band, drop, mhz in rows if float(drop) == 1.0}
-    assert sorted(mid) == list(blocks.BANDS)
-    for band, frequency in mid.items():
+    # the tables' five points need not fall on mid-window, so the band is read between them
+    table = BandTable.read(os.path.join(os.path.dirname(__file__), "cases", f"bands_{corner}.txt"))
+    mid = blocks.read_window(os.path.join(blocks.ROOT, "benches", "window.inc"))["win_mid"]
+    assert table.drops[0] <= mid <= table.drops[-1]
+    for band in blocks.BANDS:
+        frequency = table.frequency(band, mid)
         assert abs(math.log(blocks.mid_guess(band) / frequency)) < math.log(1.4)
 
 
