@@ -1,5 +1,5 @@
 * control window, as vdd - vctrl
-.param win_fast = 1.2
+.param win_fast = 1.3
 .param win_mid = 1.0
 .param win_slow = 0.8
 
