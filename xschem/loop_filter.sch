@@ -88,115 +88,6 @@ C {sky130_fd_pr/pfet_01v8.sym} 4250 -520 0 0 {name=I6p L=0.35 W=0.84 nf=1 mult=1
 C {sky130_fd_pr/nfet_01v8.sym} 4250 -340 0 0 {name=I6n L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4350 -430 0 1 {name=l36 lab=mid}
 T {drives one gate} 4380 -540 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} -100 300 0 0 {name=l37 lab=vdd}
-C {devices/lab_pin.sym} -100 1400 0 0 {name=l38 lab=vss}
-T {tap current reference, the bandgap-weighted current Vbe/R2 + dVbe/R1 mirrored into the
-string from vdd, so that each tap sits a fixed drop below vdd} 800 140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 600 0 1 {name=M3 L=4 W=80 nf=8 mult=4 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1100 600 0 0 {name=l44 lab=vddc}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 600 0 0 {name=M4 L=4 W=80 nf=8 mult=4 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2100 600 0 1 {name=l45 lab=vddc}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2730 600 0 0 {name=M5 L=4 W=80 nf=8 mult=4 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2750 600 0 1 {name=l46 lab=vddc}
-T {lvt for headroom
-above ng at 1.71 V
-and -40 C} 860 560 0 0 0.2 0.2 {}
-T {diode of the mirror,
-matched to M3} 2200 580 0 0 0.2 0.2 {}
-T {copy of M4 to the
-sink mirror} 2850 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1100 500 0 0 {name=R8 W=1.41 L=20 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1080 500 0 0 {name=l41 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2100 500 0 0 {name=R9 W=1.41 L=20 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2080 500 0 0 {name=l42 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2750 500 0 0 {name=R10 W=1.41 L=20 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2730 500 0 0 {name=l43 lab=vss}
-T {5 kOhm degeneration raises the
-mirror output resistance, so the
-taps hold over vdd} 1200 470 0 0 0.2 0.2 {}
-T {as R8} 2200 470 0 0 0.2 0.2 {}
-T {as R8} 2850 470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 370 0 0 {name=M16 L=0.5 W=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 370 0 0 {name=l39 lab=pb}
-C {devices/lab_wire.sym} 1600 440 0 0 {name=l40 lab=vddc}
-T {core supply, off outside preset
-against lvt leakage at 125 C} 1200 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2430 560 0 0 {name=M8 L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2410 560 0 0 {name=l47 lab=preset}
-T {off outside
-preset} 2550 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 1060 0 0 {name=M1 L=4 W=160 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1100 1060 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 1060 0 0 {name=M2 L=4 W=160 nf=8 mult=2 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2100 1060 0 1 {name=l49 lab=vss}
-T {lvt and wide for weak inversion,
-so the pair holds x = y} 1200 1050 0 0 0.2 0.2 {}
-T {twice M1, so the zero-current
-state starts up} 2200 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pnp_05v5.sym} 1080 1200 0 0 {name=Q1 model=pnp_05v5_W3p40L3p40 m=2 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 900 1200 0 0 {name=R2 W=1.41 L=390 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 880 1200 0 0 {name=l58 lab=vss}
-T {unit density,
-two devices} 1200 1190 0 0 0.2 0.2 {}
-T {R2 / R1 sets the
-temperature slope} 910 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 1200 0 0 {name=R1 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2080 1200 0 0 {name=l59 lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 2080 1300 0 0 {name=Q2 model=pnp_05v5_W3p40L3p40 m=16 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 2400 1200 0 0 {name=R3 W=1.41 L=390 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2380 1200 0 0 {name=l60 lab=vss}
-T {dVbe / R1, the
-PTAT part} 2200 1200 0 0 0.2 0.2 {}
-T {eight times the
-density of Q1} 2200 1290 0 0 0.2 0.2 {}
-T {equal to R2, the
-CTAT part} 2500 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 720 0 0 {name=M9 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 650 0 0 {name=l51 lab=vdd}
-C {devices/lab_pin.sym} 1480 720 0 0 {name=l52 lab=pb}
-T {weak pull-up, on in preset} 1620 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 880 0 0 {name=M10 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 950 0 1 {name=l53 lab=vss}
-T {releases start-up
-once ng rises} 1620 870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1850 880 0 0 {name=M11 L=0.35 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1830 880 0 0 {name=l54 lab=pb}
-C {devices/lab_pin.sym} 1870 950 0 1 {name=l55 lab=vss}
-T {holds start-up off
-outside preset,
-minimum} 1970 870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1250 630 0 0 {name=M12 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1270 700 0 1 {name=l50 lab=vss}
-T {start-up} 1370 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1030 0 0 {name=M13 L=0.35 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1780 1030 0 0 {name=l56 lab=pb}
-C {devices/lab_pin.sym} 1820 1100 0 1 {name=l57 lab=vss}
-T {ng to ground when
-off, minimum} 1920 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2730 960 0 0 {name=M6 L=8 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3230 960 0 0 {name=M7 L=8 W=16 nf=2 mult=14 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 930 0 0 {name=M14 L=0.35 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2980 930 0 0 {name=l61 lab=pb}
-T {sink diode, long
-for matching} 2850 1000 0 0 0.2 0.2 {}
-T {sink off outside
-preset, minimum} 3030 985 0 0 0.2 0.2 {}
-T {14 times M6, long for
-output resistance} 3370 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3230 480 0 0 {name=M22 L=0.35 W=96 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3210 480 0 0 {name=l62 lab=pb}
-T {string header, about 75 ohm, so the
-taps float and draw nothing outside
-preset} 3370 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3250 600 0 0 {name=R5 W=1.41 L=16.2 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3230 600 0 0 {name=l63 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 3250 720 0 0 {name=R6 W=1.41 L=3.14 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3230 720 0 0 {name=l64 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 3250 840 0 0 {name=R7 W=1.41 L=3.14 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3230 840 0 0 {name=l65 lab=vss}
-T {0.80 V at the string current} 3370 590 0 0 0.2 0.2 {}
-T {0.20 V} 3370 710 0 0 0.2 0.2 {}
-T {0.20 V} 3370 830 0 0 0.2 0.2 {}
 T {lvt transmission gates, conduct at mid-rail at ss and -40 C} 3650 400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3650 600 0 0 {name=M15n L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3630 600 0 0 {name=l66 lab=slow}
@@ -231,72 +122,14 @@ N 2210 -310 2210 -280 {}
 N 2210 -220 2210 -190 {}
 N 3010 -310 3010 -280 {}
 N 3010 -220 3010 -190 {}
-N 1100 530 1100 570 {}
-N 2100 530 2100 570 {}
-N 2750 530 2750 570 {}
-N 1140 600 1270 600 {}
-N 1270 600 2060 600 {}
-N 2060 600 2060 650 {}
-N 2060 650 2100 650 {}
-N 2100 630 2100 650 {}
-N 2100 650 2100 700 {}
-N 2100 700 2100 1030 {}
-N 2100 700 2450 700 {}
-N 2450 700 2710 700 {}
-N 2710 700 2710 600 {}
-N 2450 590 2450 700 {}
-N 1100 630 1100 980 {}
-N 1100 980 1100 1000 {}
-N 1100 1000 1100 1030 {}
-N 1060 1060 1060 980 {}
-N 1060 980 1100 980 {}
-N 1100 1000 1480 1000 {}
-N 1480 1000 1820 1000 {}
-N 1820 1000 2060 1000 {}
-N 2060 1000 2060 1060 {}
-N 1480 880 1480 1000 {}
-N 1100 1090 1100 1140 {}
-N 1100 1140 1100 1170 {}
-N 1100 1140 900 1140 {}
-N 900 1140 900 1170 {}
-N 2100 1090 2100 1140 {}
-N 2100 1140 2100 1170 {}
-N 2100 1140 2400 1140 {}
-N 2400 1140 2400 1170 {}
-N 2100 1230 2100 1270 {}
-N 1520 750 1520 780 {}
-N 1520 780 1520 820 {}
-N 1520 820 1520 850 {}
-N 1520 820 1870 820 {}
-N 1870 820 1870 850 {}
-N 1520 780 1230 780 {}
-N 1230 780 1230 630 {}
-N 2750 630 2750 870 {}
-N 2750 870 2750 900 {}
-N 2750 900 2750 930 {}
-N 2710 960 2710 870 {}
-N 2710 870 2750 870 {}
-N 2750 900 3020 900 {}
-N 3020 900 3210 900 {}
-N 3210 900 3210 960 {}
-N 3250 510 3250 570 {}
-N 3250 630 3250 660 {}
-N 3250 660 3250 690 {}
 N 3670 630 3670 660 {}
 N 3870 630 3870 660 {}
-N 3250 660 3670 660 {}
 N 3670 660 3870 660 {}
-N 3250 750 3250 780 {}
-N 3250 780 3250 810 {}
 N 4170 750 4170 780 {}
 N 4370 750 4370 780 {}
-N 3250 780 4170 780 {}
 N 4170 780 4370 780 {}
-N 3250 870 3250 900 {}
-N 3250 900 3250 930 {}
 N 4670 870 4670 900 {}
 N 4870 870 4870 900 {}
-N 3250 900 4670 900 {}
 N 4670 900 4870 900 {}
 N -100 -430 80 -430 {}
 N 120 -640 120 -570 {}
@@ -499,79 +332,6 @@ N 2210 -40 3010 -40 {}
 N 3010 -40 3470 -40 {}
 N 3470 -40 3870 -40 {}
 N 3870 -40 4270 -40 {}
-N 1100 300 1100 320 {}
-N 1100 320 1100 340 {}
-N 1100 370 1120 370 {}
-N 1120 370 1120 320 {}
-N 1120 320 1100 320 {}
-N 1100 400 1100 440 {}
-N 1100 440 1600 440 {}
-N 1600 440 2100 440 {}
-N 2100 440 2450 440 {}
-N 2450 440 2750 440 {}
-N 1100 440 1100 470 {}
-N 2100 440 2100 470 {}
-N 2750 440 2750 470 {}
-N 2450 440 2450 510 {}
-N 2450 510 2450 530 {}
-N 2450 560 2470 560 {}
-N 2470 560 2470 510 {}
-N 2470 510 2450 510 {}
-N 1270 660 1270 680 {}
-N 1270 680 1270 700 {}
-N 1270 630 1290 630 {}
-N 1290 630 1290 680 {}
-N 1290 680 1270 680 {}
-N 1520 650 1520 670 {}
-N 1520 670 1520 690 {}
-N 1520 720 1540 720 {}
-N 1540 720 1540 670 {}
-N 1540 670 1520 670 {}
-N 1520 910 1520 930 {}
-N 1520 930 1520 950 {}
-N 1520 880 1540 880 {}
-N 1540 880 1540 930 {}
-N 1540 930 1520 930 {}
-N 1870 910 1870 930 {}
-N 1870 930 1870 950 {}
-N 1870 880 1890 880 {}
-N 1890 880 1890 930 {}
-N 1890 930 1870 930 {}
-N 1820 1060 1820 1080 {}
-N 1820 1080 1820 1100 {}
-N 1820 1030 1840 1030 {}
-N 1840 1030 1840 1080 {}
-N 1840 1080 1820 1080 {}
-N 1060 1200 1060 1260 {}
-N 1060 1260 1100 1260 {}
-N 1100 1230 1100 1260 {}
-N 1100 1260 1100 1400 {}
-N 900 1230 900 1400 {}
-N 2060 1300 2060 1350 {}
-N 2060 1350 2100 1350 {}
-N 2100 1330 2100 1350 {}
-N 2100 1350 2100 1400 {}
-N 2400 1230 2400 1400 {}
-N 2750 990 2750 1010 {}
-N 2750 1010 2750 1400 {}
-N 2750 960 2770 960 {}
-N 2770 960 2770 1010 {}
-N 2770 1010 2750 1010 {}
-N 3020 960 3020 980 {}
-N 3020 980 3020 1400 {}
-N 3020 930 3040 930 {}
-N 3040 930 3040 980 {}
-N 3040 980 3020 980 {}
-N 3250 990 3250 1010 {}
-N 3250 1010 3250 1400 {}
-N 3250 960 3270 960 {}
-N 3270 960 3270 1010 {}
-N 3270 1010 3250 1010 {}
-N 3250 300 3250 430 {}
-N 3250 430 3250 450 {}
-N 3250 480 3270 480 {}
-N 3270 480 3270 430 {}
-N 3270 430 3250 430 {}
 N 3670 570 3670 520 {}
 N 3870 570 3870 520 {}
 N 4170 690 4170 520 {}
@@ -587,12 +347,274 @@ N 4370 520 4670 520 {}
 N 4670 520 4870 520 {}
 N 4870 520 5150 520 {}
 N 5150 520 5400 520 {}
-N -100 300 1100 300 {}
-N 1100 300 3250 300 {}
-N -100 1400 900 1400 {}
-N 900 1400 1100 1400 {}
-N 1100 1400 2100 1400 {}
-N 2100 1400 2400 1400 {}
-N 2400 1400 2750 1400 {}
-N 2750 1400 3020 1400 {}
-N 3020 1400 3250 1400 {}
+C {devices/lab_pin.sym} -100 300 0 0 {name=l101 lab=vdd}
+C {devices/lab_pin.sym} -100 1400 0 0 {name=l102 lab=vss}
+N -100 300 1100 300 {lab=vdd}
+N 1100 300 3250 300 {lab=vdd}
+N -100 1400 3250 1400 {lab=vss}
+T {tap current reference, a bandgap core held at va = vb by its own amplifier and copied
+fourteen times into the string from vdd, so that each tap sits a fixed drop below vdd} 800 140 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 370 0 0 {name=M16 L=0.5 W=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 370 0 0 {name=l103 lab=pb}
+N 1100 300 1100 340 {lab=vdd}
+N 1100 370 1120 370 {lab=vdd}
+N 1120 370 1120 320 {lab=vdd}
+N 1120 320 1100 320 {lab=vdd}
+N 1100 400 1100 440 {lab=vddc}
+N 1100 440 3000 440 {lab=vddc}
+C {devices/lab_wire.sym} 1400 440 0 0 {name=l99 lab=vddc}
+T {core supply, off outside preset
+against lvt leakage at 125 C} 1200 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 620 0 0 {name=M9 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 620 0 0 {name=l104 lab=pb}
+C {devices/lab_pin.sym} 1020 560 0 1 {name=l105 lab=vdd}
+N 1020 560 1020 590 {lab=vdd}
+N 1020 620 1040 620 {lab=vdd}
+N 1040 620 1040 570 {lab=vdd}
+N 1040 570 1020 570 {lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 780 0 0 {name=M10 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 980 780 0 0 {name=l106 lab=va}
+N 1020 780 1040 780 {lab=vss}
+N 1040 780 1040 830 {lab=vss}
+N 1040 830 1020 830 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 780 0 0 {name=M11 L=0.35 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1140 780 0 0 {name=l107 lab=pb}
+N 1180 780 1200 780 {lab=vss}
+N 1200 780 1200 830 {lab=vss}
+N 1200 830 1180 830 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 780 0 0 {name=M12 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1340 780 1360 780 {lab=vss}
+N 1360 780 1360 830 {lab=vss}
+N 1360 830 1340 830 {lab=vss}
+N 1020 650 1020 700 {lab=st}
+N 1020 700 1020 750 {lab=st}
+N 1020 700 1180 700 {lab=st}
+N 1180 700 1180 750 {lab=st}
+N 1180 700 1260 700 {lab=st}
+N 1260 700 1260 780 {lab=st}
+N 1260 780 1300 780 {lab=st}
+N 1340 750 1340 700 {lab=pg}
+C {devices/lab_pin.sym} 1340 700 0 1 {name=l108 lab=pg}
+N 1020 810 1020 850 {lab=vss}
+C {devices/lab_pin.sym} 1020 850 0 1 {name=l109 lab=vss}
+N 1180 810 1180 850 {lab=vss}
+C {devices/lab_pin.sym} 1180 850 0 1 {name=l110 lab=vss}
+N 1340 810 1340 850 {lab=vss}
+C {devices/lab_pin.sym} 1340 850 0 1 {name=l111 lab=vss}
+T {M9 weak pull-up, on in preset
+M10 lvt, releases M12 once
+va nears a Vbe at every corner
+M11 holds st low outside preset
+M12 pulls pg down to start} 940 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 520 0 1 {name=M23 L=4 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 520 0 0 {name=M24 L=4 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+N 1540 520 1520 520 {lab=vddc}
+N 1520 520 1520 470 {lab=vddc}
+N 1520 470 1540 470 {lab=vddc}
+N 1720 520 1740 520 {lab=vddc}
+N 1740 520 1740 470 {lab=vddc}
+N 1740 470 1720 470 {lab=vddc}
+N 1540 490 1540 440 {lab=vddc}
+N 1720 490 1720 440 {lab=vddc}
+N 1580 520 1630 520 {lab=ad}
+N 1630 520 1680 520 {lab=ad}
+N 1540 550 1540 580 {lab=ad}
+N 1540 580 1630 580 {lab=ad}
+N 1630 580 1630 520 {lab=ad}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 800 0 1 {name=M1 L=2 W=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 800 0 0 {name=M2 L=2 W=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1580 800 0 1 {name=l112 lab=vb}
+C {devices/lab_pin.sym} 1680 800 0 0 {name=l113 lab=va}
+N 1540 580 1540 770 {lab=ad}
+N 1720 550 1720 650 {lab=pg}
+N 1720 650 1720 770 {lab=pg}
+N 1540 830 1540 860 {lab=tail}
+N 1540 860 1720 860 {lab=tail}
+N 1720 860 1720 830 {lab=tail}
+C {sky130_fd_pr/nfet_01v8.sym} 1610 930 0 0 {name=M25 L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1630 860 1630 900 {lab=tail}
+C {devices/lab_pin.sym} 1590 930 0 0 {name=l114 lab=ng}
+N 1630 930 1650 930 {lab=vss}
+N 1650 930 1650 980 {lab=vss}
+N 1650 980 1630 980 {lab=vss}
+N 1630 960 1630 1000 {lab=vss}
+N 1540 800 1520 800 {lab=vss}
+N 1520 800 1520 980 {lab=vss}
+N 1520 980 1630 980 {lab=vss}
+N 1720 800 1740 800 {lab=vss}
+N 1740 800 1740 980 {lab=vss}
+N 1740 980 1650 980 {lab=vss}
+C {devices/lab_pin.sym} 1630 1000 0 1 {name=l115 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1860 620 0 0 {name=M8 L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 620 0 0 {name=l116 lab=preset}
+N 1880 620 1900 620 {lab=vddc}
+N 1900 620 1900 570 {lab=vddc}
+N 1900 570 1880 570 {lab=vddc}
+N 1880 590 1880 440 {lab=vddc}
+N 1720 650 1880 650 {lab=pg}
+N 1720 700 1800 700 {lab=pg}
+C {devices/lab_pin.sym} 1800 700 0 1 {name=l117 lab=pg}
+T {an eighth of M3 at
+its current density,
+so pg sits at the
+load diode voltage} 1360 600 0 0 0.2 0.2 {}
+T {lvt, for inputs
+down to 0.53 V
+at 125 C} 1800 780 0 0 0.2 0.2 {}
+T {a quarter of M6, so the
+loop crosses near 1 MHz
+with 60 degrees of margin} 1760 900 0 0 0.2 0.2 {}
+T {pg to vddc
+outside preset} 1910 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 520 0 0 {name=M3 L=4 W=80 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2380 520 0 0 {name=M4 L=4 W=80 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2680 520 0 0 {name=M5 L=4 W=80 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2980 520 0 0 {name=M20 L=4 W=80 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2060 520 0 0 {name=l118 lab=pg}
+N 2100 520 2120 520 {lab=vddc}
+N 2120 520 2120 470 {lab=vddc}
+N 2120 470 2100 470 {lab=vddc}
+N 2100 490 2100 440 {lab=vddc}
+C {devices/lab_pin.sym} 2360 520 0 0 {name=l119 lab=pg}
+N 2400 520 2420 520 {lab=vddc}
+N 2420 520 2420 470 {lab=vddc}
+N 2420 470 2400 470 {lab=vddc}
+N 2400 490 2400 440 {lab=vddc}
+C {devices/lab_pin.sym} 2660 520 0 0 {name=l120 lab=pg}
+N 2700 520 2720 520 {lab=vddc}
+N 2720 520 2720 470 {lab=vddc}
+N 2720 470 2700 470 {lab=vddc}
+N 2700 490 2700 440 {lab=vddc}
+C {devices/lab_pin.sym} 2960 520 0 0 {name=l121 lab=pg}
+N 3000 520 3020 520 {lab=vddc}
+N 3020 520 3020 470 {lab=vddc}
+N 3020 470 3000 470 {lab=vddc}
+N 3000 490 3000 440 {lab=vddc}
+T {all four equal, L = 4 um,
+lvt for headroom above
+va at 1.71 V and -40 C} 2130 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pnp_05v5.sym} 2080 1100 0 0 {name=Q1 model=pnp_05v5_W3p40L3p40 m=2 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1960 1100 0 0 {name=R2 W=1.41 L=390 model=res_high_po spiceprefix=X mult=1}
+N 2100 550 2100 760 {lab=va}
+N 2100 760 2100 1070 {lab=va}
+N 1960 1070 1960 980 {lab=va}
+N 1960 980 2100 980 {lab=va}
+N 2100 760 2040 760 {lab=va}
+C {devices/lab_pin.sym} 2040 760 0 0 {name=l122 lab=va}
+C {devices/lab_pin.sym} 1940 1100 0 0 {name=l123 lab=vss}
+N 2060 1100 2060 1160 {lab=vss}
+N 2060 1160 2100 1160 {lab=vss}
+N 2100 1130 2100 1160 {lab=vss}
+N 2100 1160 2100 1400 {lab=vss}
+N 1960 1130 1960 1400 {lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2400 1000 0 0 {name=R1 W=1.41 L=32 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/pnp_05v5.sym} 2380 1100 0 0 {name=Q2 model=pnp_05v5_W3p40L3p40 m=16 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 2600 1000 0 0 {name=R3 W=1.41 L=350 model=res_high_po spiceprefix=X mult=1}
+N 2400 550 2400 760 {lab=vb}
+N 2400 760 2400 970 {lab=vb}
+N 2600 970 2600 940 {lab=vb}
+N 2600 940 2400 940 {lab=vb}
+N 2400 760 2340 760 {lab=vb}
+C {devices/lab_pin.sym} 2340 760 0 0 {name=l124 lab=vb}
+N 2400 1030 2400 1070 {lab=ve2}
+C {devices/lab_pin.sym} 2380 1000 0 0 {name=l125 lab=vss}
+C {devices/lab_pin.sym} 2580 1000 0 0 {name=l126 lab=vss}
+N 2360 1100 2360 1160 {lab=vss}
+N 2360 1160 2400 1160 {lab=vss}
+N 2400 1130 2400 1160 {lab=vss}
+N 2400 1160 2400 1400 {lab=vss}
+N 2600 1030 2600 1400 {lab=vss}
+T {eight times Q1} 2430 1160 0 0 0.2 0.2 {}
+T {R2 / R1 sets the
+temperature slope} 1800 1180 0 0 0.2 0.2 {}
+T {R3 below R2, so a
+current too small for
+Q1 and Q2 still
+pulls pg down} 2440 1210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2680 700 0 0 {name=M26 L=1 W=32 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2680 820 0 0 {name=M6 L=2 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+N 2700 550 2700 620 {lab=ng}
+N 2700 620 2700 670 {lab=ng}
+N 2700 730 2700 790 {lab=x6}
+N 2660 820 2620 820 {lab=ng}
+N 2620 820 2620 620 {lab=ng}
+N 2620 620 2700 620 {lab=ng}
+C {devices/lab_pin.sym} 2620 620 0 0 {name=l127 lab=ng}
+C {devices/lab_pin.sym} 2660 700 0 0 {name=l128 lab=ncas}
+N 2700 700 2720 700 {lab=vss}
+N 2720 700 2720 820 {lab=vss}
+N 2700 820 2720 820 {lab=vss}
+N 2720 820 2720 870 {lab=vss}
+N 2720 870 2700 870 {lab=vss}
+N 2700 850 2700 1400 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 650 0 0 {name=M14 L=0.35 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 2700 620 2820 620 {lab=ng}
+C {devices/lab_pin.sym} 2780 650 0 0 {name=l129 lab=pb}
+N 2820 650 2840 650 {lab=vss}
+N 2840 650 2840 700 {lab=vss}
+N 2840 700 2820 700 {lab=vss}
+N 2820 680 2820 720 {lab=vss}
+C {devices/lab_pin.sym} 2820 720 0 1 {name=l130 lab=vss}
+T {ng to vss
+outside preset} 2860 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3000 680 0 0 {name=R4 W=1.41 L=57 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2980 800 0 0 {name=M28 L=1 W=32 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+N 3000 550 3000 650 {lab=ncas}
+N 3000 600 3080 600 {lab=ncas}
+C {devices/lab_pin.sym} 3080 600 0 1 {name=l131 lab=ncas}
+N 3000 710 3000 770 {lab=ncd}
+N 2960 800 2960 740 {lab=ncd}
+N 2960 740 3000 740 {lab=ncd}
+C {devices/lab_pin.sym} 2980 680 0 0 {name=l132 lab=vss}
+N 3000 800 3020 800 {lab=vss}
+N 3020 800 3020 850 {lab=vss}
+N 3020 850 3000 850 {lab=vss}
+N 3000 830 3000 1400 {lab=vss}
+T {L = 2 um, low Vdsat
+under the cascode} 2720 870 0 0 0.2 0.2 {}
+T {one branch current through
+R4 above a diode like M26,
+so M6 and M7 sit at 0.2 V
+and M27 keeps 0.2 V at 1.71 V} 3040 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3230 480 0 0 {name=M22 L=0.35 W=192 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3210 480 0 0 {name=l133 lab=pb}
+N 3250 300 3250 450 {lab=vdd}
+N 3250 480 3270 480 {lab=vdd}
+N 3270 480 3270 430 {lab=vdd}
+N 3270 430 3250 430 {lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 3250 600 0 0 {name=R5 W=1.41 L=13.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3250 720 0 0 {name=R6 W=1.41 L=2.58 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3250 840 0 0 {name=R7 W=1.41 L=4.51 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3230 600 0 0 {name=l134 lab=vss}
+C {devices/lab_pin.sym} 3230 720 0 0 {name=l135 lab=vss}
+C {devices/lab_pin.sym} 3230 840 0 0 {name=l136 lab=vss}
+N 3250 510 3250 570 {lab=vdd_s}
+N 3250 630 3250 660 {lab=tap_slow}
+N 3250 660 3250 690 {lab=tap_slow}
+N 3250 750 3250 780 {lab=tap_mid}
+N 3250 780 3250 810 {lab=tap_mid}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3230 960 0 0 {name=M27 L=1 W=32 nf=2 mult=14 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3230 1080 0 0 {name=M7 L=2 W=16 nf=2 mult=14 model=nfet_01v8 spiceprefix=X}
+N 3250 870 3250 900 {lab=tap_fast}
+N 3250 900 3250 930 {lab=tap_fast}
+N 3250 990 3250 1050 {lab=x7}
+C {devices/lab_pin.sym} 3210 960 0 0 {name=l137 lab=ncas}
+C {devices/lab_pin.sym} 3210 1080 0 0 {name=l138 lab=ng}
+N 3250 960 3270 960 {lab=vss}
+N 3270 960 3270 1080 {lab=vss}
+N 3250 1080 3270 1080 {lab=vss}
+N 3270 1080 3270 1130 {lab=vss}
+N 3270 1130 3250 1130 {lab=vss}
+N 3250 1110 3250 1400 {lab=vss}
+N 3250 660 3670 660 {lab=tap_slow}
+N 3250 780 4170 780 {lab=tap_mid}
+N 3250 900 4670 900 {lab=tap_fast}
+T {string header, about 40 ohm, so the taps
+float and draw nothing outside preset} 3370 460 0 0 0.2 0.2 {}
+T {0.80 V at the string current} 3370 590 0 0 0.2 0.2 {}
+T {0.20 V} 3370 710 0 0 0.2 0.2 {}
+T {0.30 V} 3370 830 0 0 0.2 0.2 {}
+T {fourteen times M26} 3370 950 0 0 0.2 0.2 {}
+T {fourteen times M6, cascoded so
+the string current holds while
+the fast tap moves with vdd} 3370 1070 0 0 0.2 0.2 {}
