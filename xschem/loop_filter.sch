@@ -361,7 +361,7 @@ N 1100 370 1120 370 {lab=vdd}
 N 1120 370 1120 320 {lab=vdd}
 N 1120 320 1100 320 {lab=vdd}
 N 1100 400 1100 440 {lab=vddc}
-N 1100 440 3000 440 {lab=vddc}
+N 1100 440 3020 440 {lab=vddc}
 C {devices/lab_wire.sym} 1400 440 0 0 {name=l99 lab=vddc}
 T {core supply, off outside preset
 against lvt leakage at 125 C} 1200 350 0 0 0.2 0.2 {}
@@ -406,200 +406,218 @@ M10 lvt, releases M12 once
 va nears a Vbe at every corner
 M11 holds st low outside preset
 M12 pulls pg down to start} 940 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 520 0 1 {name=M23 L=4 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 520 0 0 {name=M24 L=4 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-N 1540 520 1520 520 {lab=vddc}
-N 1520 520 1520 470 {lab=vddc}
-N 1520 470 1540 470 {lab=vddc}
-N 1720 520 1740 520 {lab=vddc}
-N 1740 520 1740 470 {lab=vddc}
-N 1740 470 1720 470 {lab=vddc}
-N 1540 490 1540 440 {lab=vddc}
-N 1720 490 1720 440 {lab=vddc}
-N 1580 520 1630 520 {lab=ad}
-N 1630 520 1680 520 {lab=ad}
-N 1540 550 1540 580 {lab=ad}
-N 1540 580 1630 580 {lab=ad}
-N 1630 580 1630 520 {lab=ad}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 800 0 1 {name=M1 L=2 W=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 800 0 0 {name=M2 L=2 W=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1580 800 0 1 {name=l112 lab=vb}
-C {devices/lab_pin.sym} 1680 800 0 0 {name=l113 lab=va}
-N 1540 580 1540 770 {lab=ad}
-N 1720 550 1720 650 {lab=pg}
-N 1720 650 1720 770 {lab=pg}
-N 1540 830 1540 860 {lab=tail}
-N 1540 860 1720 860 {lab=tail}
-N 1720 860 1720 830 {lab=tail}
-C {sky130_fd_pr/nfet_01v8.sym} 1610 930 0 0 {name=M25 L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-N 1630 860 1630 900 {lab=tail}
-C {devices/lab_pin.sym} 1590 930 0 0 {name=l114 lab=ng}
-N 1630 930 1650 930 {lab=vss}
-N 1650 930 1650 980 {lab=vss}
-N 1650 980 1630 980 {lab=vss}
-N 1630 960 1630 1000 {lab=vss}
-N 1540 800 1520 800 {lab=vss}
-N 1520 800 1520 980 {lab=vss}
-N 1520 980 1630 980 {lab=vss}
-N 1720 800 1740 800 {lab=vss}
-N 1740 800 1740 980 {lab=vss}
-N 1740 980 1650 980 {lab=vss}
-C {devices/lab_pin.sym} 1630 1000 0 1 {name=l115 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1860 620 0 0 {name=M8 L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1840 620 0 0 {name=l116 lab=preset}
-N 1880 620 1900 620 {lab=vddc}
-N 1900 620 1900 570 {lab=vddc}
-N 1900 570 1880 570 {lab=vddc}
-N 1880 590 1880 440 {lab=vddc}
-N 1720 650 1880 650 {lab=pg}
-N 1720 700 1800 700 {lab=pg}
-C {devices/lab_pin.sym} 1800 700 0 1 {name=l117 lab=pg}
-T {an eighth of M3 at
-its current density,
-so pg sits at the
-load diode voltage} 1360 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1540 500 0 1 {name=R12 W=2.85 L=416 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1720 500 0 0 {name=R13 W=2.85 L=416 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 600 0 1 {name=M23 L=4 W=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 600 0 0 {name=M24 L=4 W=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+N 1540 470 1540 440 {lab=vddc}
+N 1720 470 1720 440 {lab=vddc}
+C {devices/lab_pin.sym} 1560 500 0 1 {name=l112 lab=vss}
+C {devices/lab_pin.sym} 1700 500 0 0 {name=l113 lab=vss}
+N 1540 530 1540 570 {lab=s23}
+N 1720 530 1720 570 {lab=s24}
+N 1540 600 1520 600 {lab=vddc}
+N 1520 600 1520 440 {lab=vddc}
+N 1720 600 1740 600 {lab=vddc}
+N 1740 600 1740 440 {lab=vddc}
+N 1580 600 1630 600 {lab=ad}
+N 1630 600 1680 600 {lab=ad}
+N 1540 630 1540 660 {lab=ad}
+N 1540 660 1630 660 {lab=ad}
+N 1630 660 1630 600 {lab=ad}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 880 0 1 {name=M1 L=8 W=40 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 880 0 0 {name=M2 L=8 W=40 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1580 880 0 1 {name=l114 lab=vb}
+C {devices/lab_pin.sym} 1680 880 0 0 {name=l115 lab=va}
+N 1540 660 1540 850 {lab=ad}
+N 1720 630 1720 730 {lab=pg}
+N 1720 730 1720 850 {lab=pg}
+N 1540 910 1540 940 {lab=tail}
+N 1540 940 1720 940 {lab=tail}
+N 1720 940 1720 910 {lab=tail}
+C {sky130_fd_pr/nfet_01v8.sym} 1610 1010 0 0 {name=M25 L=4 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1630 940 1630 980 {lab=tail}
+C {devices/lab_pin.sym} 1590 1010 0 0 {name=l116 lab=ng}
+N 1630 1010 1650 1010 {lab=vss}
+N 1650 1010 1650 1060 {lab=vss}
+N 1650 1060 1630 1060 {lab=vss}
+N 1630 1040 1630 1080 {lab=vss}
+N 1540 880 1520 880 {lab=vss}
+N 1520 880 1520 1060 {lab=vss}
+N 1520 1060 1630 1060 {lab=vss}
+N 1720 880 1740 880 {lab=vss}
+N 1740 880 1740 1060 {lab=vss}
+N 1740 1060 1650 1060 {lab=vss}
+C {devices/lab_pin.sym} 1630 1080 0 1 {name=l117 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1860 700 0 0 {name=M8 L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 700 0 0 {name=l118 lab=preset}
+N 1880 700 1900 700 {lab=vddc}
+N 1900 700 1900 650 {lab=vddc}
+N 1900 650 1880 650 {lab=vddc}
+N 1880 670 1880 440 {lab=vddc}
+N 1720 730 1880 730 {lab=pg}
+N 1720 780 1800 780 {lab=pg}
+C {devices/lab_pin.sym} 1800 780 0 1 {name=l119 lab=pg}
+T {a quarter of M3 at
+its current density} 1340 630 0 0 0.2 0.2 {}
+T {R12 and R13 0.85 of
+four times R8, so the
+loads always carry the
+tail and pg has a single
+operating point} 1300 470 0 0 0.2 0.2 {}
 T {lvt, for inputs
 down to 0.53 V
-at 125 C} 1800 780 0 0 0.2 0.2 {}
-T {a quarter of M6, so the
-loop crosses near 1 MHz
-with 60 degrees of margin} 1760 900 0 0 0.2 0.2 {}
+at 125 C, 320 um2
+against offset} 1800 860 0 0 0.2 0.2 {}
+T {half of M6, so the loop
+crosses at 0.4 to 0.9 MHz
+with 70 degrees of margin} 1760 990 0 0 0.2 0.2 {}
 T {pg to vddc
-outside preset} 1910 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 520 0 0 {name=M3 L=4 W=80 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2380 520 0 0 {name=M4 L=4 W=80 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2680 520 0 0 {name=M5 L=4 W=80 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2980 520 0 0 {name=M20 L=4 W=80 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2060 520 0 0 {name=l118 lab=pg}
-N 2100 520 2120 520 {lab=vddc}
-N 2120 520 2120 470 {lab=vddc}
-N 2120 470 2100 470 {lab=vddc}
-N 2100 490 2100 440 {lab=vddc}
-C {devices/lab_pin.sym} 2360 520 0 0 {name=l119 lab=pg}
-N 2400 520 2420 520 {lab=vddc}
-N 2420 520 2420 470 {lab=vddc}
-N 2420 470 2400 470 {lab=vddc}
-N 2400 490 2400 440 {lab=vddc}
-C {devices/lab_pin.sym} 2660 520 0 0 {name=l120 lab=pg}
-N 2700 520 2720 520 {lab=vddc}
-N 2720 520 2720 470 {lab=vddc}
-N 2720 470 2700 470 {lab=vddc}
-N 2700 490 2700 440 {lab=vddc}
-C {devices/lab_pin.sym} 2960 520 0 0 {name=l121 lab=pg}
-N 3000 520 3020 520 {lab=vddc}
-N 3020 520 3020 470 {lab=vddc}
-N 3020 470 3000 470 {lab=vddc}
-N 3000 490 3000 440 {lab=vddc}
+outside preset} 1910 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 600 0 0 {name=M3 L=4 W=80 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2380 600 0 0 {name=M4 L=4 W=80 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2680 600 0 0 {name=M5 L=4 W=80 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2980 600 0 0 {name=M20 L=4 W=80 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 2100 500 0 0 {name=R8 W=2.85 L=121.5 model=res_high_po spiceprefix=X mult=1}
+N 2100 470 2100 440 {lab=vddc}
+N 2100 530 2100 570 {lab=sR8}
+C {devices/lab_pin.sym} 2080 500 0 0 {name=l120 lab=vss}
+C {devices/lab_pin.sym} 2060 600 0 0 {name=l121 lab=pg}
+N 2100 600 2120 600 {lab=vddc}
+N 2120 600 2120 440 {lab=vddc}
+C {sky130_fd_pr/res_high_po.sym} 2400 500 0 0 {name=R9 W=2.85 L=121.5 model=res_high_po spiceprefix=X mult=1}
+N 2400 470 2400 440 {lab=vddc}
+N 2400 530 2400 570 {lab=sR9}
+C {devices/lab_pin.sym} 2380 500 0 0 {name=l122 lab=vss}
+C {devices/lab_pin.sym} 2360 600 0 0 {name=l123 lab=pg}
+N 2400 600 2420 600 {lab=vddc}
+N 2420 600 2420 440 {lab=vddc}
+C {sky130_fd_pr/res_high_po.sym} 2700 500 0 0 {name=R10 W=2.85 L=121.5 model=res_high_po spiceprefix=X mult=1}
+N 2700 470 2700 440 {lab=vddc}
+N 2700 530 2700 570 {lab=sR10}
+C {devices/lab_pin.sym} 2680 500 0 0 {name=l124 lab=vss}
+C {devices/lab_pin.sym} 2660 600 0 0 {name=l125 lab=pg}
+N 2700 600 2720 600 {lab=vddc}
+N 2720 600 2720 440 {lab=vddc}
+C {sky130_fd_pr/res_high_po.sym} 3000 500 0 0 {name=R11 W=2.85 L=121.5 model=res_high_po spiceprefix=X mult=1}
+N 3000 470 3000 440 {lab=vddc}
+N 3000 530 3000 570 {lab=sR11}
+C {devices/lab_pin.sym} 2980 500 0 0 {name=l126 lab=vss}
+C {devices/lab_pin.sym} 2960 600 0 0 {name=l127 lab=pg}
+N 3000 600 3020 600 {lab=vddc}
+N 3020 600 3020 440 {lab=vddc}
 T {all four equal, L = 4 um,
 lvt for headroom above
-va at 1.71 V and -40 C} 2130 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pnp_05v5.sym} 2080 1100 0 0 {name=Q1 model=pnp_05v5_W3p40L3p40 m=2 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 1960 1100 0 0 {name=R2 W=1.41 L=390 model=res_high_po spiceprefix=X mult=1}
-N 2100 550 2100 760 {lab=va}
-N 2100 760 2100 1070 {lab=va}
-N 1960 1070 1960 980 {lab=va}
-N 1960 980 2100 980 {lab=va}
-N 2100 760 2040 760 {lab=va}
-C {devices/lab_pin.sym} 2040 760 0 0 {name=l122 lab=va}
-C {devices/lab_pin.sym} 1940 1100 0 0 {name=l123 lab=vss}
-N 2060 1100 2060 1160 {lab=vss}
-N 2060 1160 2100 1160 {lab=vss}
-N 2100 1130 2100 1160 {lab=vss}
-N 2100 1160 2100 1400 {lab=vss}
-N 1960 1130 1960 1400 {lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2400 1000 0 0 {name=R1 W=1.41 L=32 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/pnp_05v5.sym} 2380 1100 0 0 {name=Q2 model=pnp_05v5_W3p40L3p40 m=16 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 2600 1000 0 0 {name=R3 W=1.41 L=350 model=res_high_po spiceprefix=X mult=1}
-N 2400 550 2400 760 {lab=vb}
-N 2400 760 2400 970 {lab=vb}
-N 2600 970 2600 940 {lab=vb}
-N 2600 940 2400 940 {lab=vb}
-N 2400 760 2340 760 {lab=vb}
-C {devices/lab_pin.sym} 2340 760 0 0 {name=l124 lab=vb}
-N 2400 1030 2400 1070 {lab=ve2}
-C {devices/lab_pin.sym} 2380 1000 0 0 {name=l125 lab=vss}
-C {devices/lab_pin.sym} 2580 1000 0 0 {name=l126 lab=vss}
-N 2360 1100 2360 1160 {lab=vss}
-N 2360 1160 2400 1160 {lab=vss}
-N 2400 1130 2400 1160 {lab=vss}
-N 2400 1160 2400 1400 {lab=vss}
-N 2600 1030 2600 1400 {lab=vss}
-T {eight times Q1} 2430 1160 0 0 0.2 0.2 {}
+va at 1.71 V and -40 C,
+0.2 V across R8 to R11,
+so a Vth step moves the
+current seven times less} 2130 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pnp_05v5.sym} 2080 1180 0 0 {name=Q1 model=pnp_05v5_W3p40L3p40 m=2 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1960 1180 0 0 {name=R2 W=1.41 L=390 model=res_high_po spiceprefix=X mult=1}
+N 2100 630 2100 840 {lab=va}
+N 2100 840 2100 1150 {lab=va}
+N 1960 1150 1960 1060 {lab=va}
+N 1960 1060 2100 1060 {lab=va}
+N 2100 840 2040 840 {lab=va}
+C {devices/lab_pin.sym} 2040 840 0 0 {name=l128 lab=va}
+C {devices/lab_pin.sym} 1940 1180 0 0 {name=l129 lab=vss}
+N 2060 1180 2060 1240 {lab=vss}
+N 2060 1240 2100 1240 {lab=vss}
+N 2100 1210 2100 1240 {lab=vss}
+N 2100 1240 2100 1400 {lab=vss}
+N 1960 1210 1960 1400 {lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2400 1080 0 0 {name=R1 W=1.41 L=33 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/pnp_05v5.sym} 2380 1180 0 0 {name=Q2 model=pnp_05v5_W3p40L3p40 m=16 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 2600 1080 0 0 {name=R3 W=1.41 L=350 model=res_high_po spiceprefix=X mult=1}
+N 2400 630 2400 840 {lab=vb}
+N 2400 840 2400 1050 {lab=vb}
+N 2600 1050 2600 1020 {lab=vb}
+N 2600 1020 2400 1020 {lab=vb}
+N 2400 840 2340 840 {lab=vb}
+C {devices/lab_pin.sym} 2340 840 0 0 {name=l130 lab=vb}
+N 2400 1110 2400 1150 {lab=ve2}
+C {devices/lab_pin.sym} 2380 1080 0 0 {name=l131 lab=vss}
+C {devices/lab_pin.sym} 2580 1080 0 0 {name=l132 lab=vss}
+N 2360 1180 2360 1240 {lab=vss}
+N 2360 1240 2400 1240 {lab=vss}
+N 2400 1210 2400 1240 {lab=vss}
+N 2400 1240 2400 1400 {lab=vss}
+N 2600 1110 2600 1400 {lab=vss}
+T {eight times Q1} 2430 1240 0 0 0.2 0.2 {}
 T {R2 / R1 sets the
-temperature slope} 1800 1180 0 0 0.2 0.2 {}
-T {R3 below R2, so a
-current too small for
-Q1 and Q2 still
-pulls pg down} 2440 1210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2680 700 0 0 {name=M26 L=1 W=32 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2680 820 0 0 {name=M6 L=2 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-N 2700 550 2700 620 {lab=ng}
-N 2700 620 2700 670 {lab=ng}
-N 2700 730 2700 790 {lab=x6}
-N 2660 820 2620 820 {lab=ng}
-N 2620 820 2620 620 {lab=ng}
-N 2620 620 2700 620 {lab=ng}
-C {devices/lab_pin.sym} 2620 620 0 0 {name=l127 lab=ng}
-C {devices/lab_pin.sym} 2660 700 0 0 {name=l128 lab=ncas}
-N 2700 700 2720 700 {lab=vss}
-N 2720 700 2720 820 {lab=vss}
-N 2700 820 2720 820 {lab=vss}
-N 2720 820 2720 870 {lab=vss}
-N 2720 870 2700 870 {lab=vss}
-N 2700 850 2700 1400 {lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 650 0 0 {name=M14 L=0.35 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-N 2700 620 2820 620 {lab=ng}
-C {devices/lab_pin.sym} 2780 650 0 0 {name=l129 lab=pb}
-N 2820 650 2840 650 {lab=vss}
-N 2840 650 2840 700 {lab=vss}
-N 2840 700 2820 700 {lab=vss}
-N 2820 680 2820 720 {lab=vss}
-C {devices/lab_pin.sym} 2820 720 0 1 {name=l130 lab=vss}
+temperature slope} 1800 1260 0 0 0.2 0.2 {}
+T {R3 below R2, so a current
+too small for Q1 and Q2
+still pulls pg down} 2440 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2680 780 0 0 {name=M26 L=1 W=32 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2680 900 0 0 {name=M6 L=4 W=32 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+N 2700 630 2700 700 {lab=ng}
+N 2700 700 2700 750 {lab=ng}
+N 2700 810 2700 870 {lab=x6}
+N 2660 900 2620 900 {lab=ng}
+N 2620 900 2620 700 {lab=ng}
+N 2620 700 2700 700 {lab=ng}
+C {devices/lab_pin.sym} 2620 700 0 0 {name=l133 lab=ng}
+C {devices/lab_pin.sym} 2660 780 0 0 {name=l134 lab=ncas}
+N 2700 780 2720 780 {lab=vss}
+N 2720 780 2720 900 {lab=vss}
+N 2700 900 2720 900 {lab=vss}
+N 2720 900 2720 950 {lab=vss}
+N 2720 950 2700 950 {lab=vss}
+N 2700 930 2700 1400 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 730 0 0 {name=M14 L=0.35 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 2700 700 2820 700 {lab=ng}
+C {devices/lab_pin.sym} 2780 730 0 0 {name=l135 lab=pb}
+N 2820 730 2840 730 {lab=vss}
+N 2840 730 2840 780 {lab=vss}
+N 2840 780 2820 780 {lab=vss}
+N 2820 760 2820 800 {lab=vss}
+C {devices/lab_pin.sym} 2820 800 0 1 {name=l136 lab=vss}
 T {ng to vss
-outside preset} 2860 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3000 680 0 0 {name=R4 W=1.41 L=57 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2980 800 0 0 {name=M28 L=1 W=32 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-N 3000 550 3000 650 {lab=ncas}
-N 3000 600 3080 600 {lab=ncas}
-C {devices/lab_pin.sym} 3080 600 0 1 {name=l131 lab=ncas}
-N 3000 710 3000 770 {lab=ncd}
-N 2960 800 2960 740 {lab=ncd}
-N 2960 740 3000 740 {lab=ncd}
-C {devices/lab_pin.sym} 2980 680 0 0 {name=l132 lab=vss}
-N 3000 800 3020 800 {lab=vss}
-N 3020 800 3020 850 {lab=vss}
-N 3020 850 3000 850 {lab=vss}
-N 3000 830 3000 1400 {lab=vss}
-T {L = 2 um, low Vdsat
-under the cascode} 2720 870 0 0 0.2 0.2 {}
+outside preset} 2860 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3000 760 0 0 {name=R4 W=1.41 L=57 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2980 880 0 0 {name=M28 L=1 W=32 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+N 3000 630 3000 730 {lab=ncas}
+N 3000 680 3080 680 {lab=ncas}
+C {devices/lab_pin.sym} 3080 680 0 1 {name=l137 lab=ncas}
+N 3000 790 3000 850 {lab=ncd}
+N 2960 880 2960 820 {lab=ncd}
+N 2960 820 3000 820 {lab=ncd}
+C {devices/lab_pin.sym} 2980 760 0 0 {name=l138 lab=vss}
+N 3000 880 3020 880 {lab=vss}
+N 3020 880 3020 930 {lab=vss}
+N 3020 930 3000 930 {lab=vss}
+N 3000 910 3000 1400 {lab=vss}
+T {L = 4 um, low Vdsat
+under the cascode} 2720 950 0 0 0.2 0.2 {}
 T {one branch current through
 R4 above a diode like M26,
 so M6 and M7 sit at 0.2 V
-and M27 keeps 0.2 V at 1.71 V} 3040 860 0 0 0.2 0.2 {}
+and M27 keeps 0.2 V at 1.71 V} 2760 1010 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3230 480 0 0 {name=M22 L=0.35 W=192 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3210 480 0 0 {name=l133 lab=pb}
+C {devices/lab_pin.sym} 3210 480 0 0 {name=l139 lab=pb}
 N 3250 300 3250 450 {lab=vdd}
 N 3250 480 3270 480 {lab=vdd}
 N 3270 480 3270 430 {lab=vdd}
 N 3270 430 3250 430 {lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 3250 600 0 0 {name=R5 W=1.41 L=13.8 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 3250 720 0 0 {name=R6 W=1.41 L=2.58 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 3250 840 0 0 {name=R7 W=1.41 L=4.51 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3230 600 0 0 {name=l134 lab=vss}
-C {devices/lab_pin.sym} 3230 720 0 0 {name=l135 lab=vss}
-C {devices/lab_pin.sym} 3230 840 0 0 {name=l136 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3250 600 0 0 {name=R5 W=1.41 L=29.28 model=res_high_po spiceprefix=X mult=2}
+C {sky130_fd_pr/res_high_po.sym} 3250 720 0 0 {name=R6 W=1.41 L=6.49 model=res_high_po spiceprefix=X mult=2}
+C {sky130_fd_pr/res_high_po.sym} 3250 840 0 0 {name=R7 W=1.41 L=10.43 model=res_high_po spiceprefix=X mult=2}
+C {devices/lab_pin.sym} 3230 600 0 0 {name=l140 lab=vss}
+C {devices/lab_pin.sym} 3230 720 0 0 {name=l141 lab=vss}
+C {devices/lab_pin.sym} 3230 840 0 0 {name=l142 lab=vss}
 N 3250 510 3250 570 {lab=vdd_s}
 N 3250 630 3250 660 {lab=tap_slow}
 N 3250 660 3250 690 {lab=tap_slow}
 N 3250 750 3250 780 {lab=tap_mid}
 N 3250 780 3250 810 {lab=tap_mid}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3230 960 0 0 {name=M27 L=1 W=32 nf=2 mult=14 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3230 1080 0 0 {name=M7 L=2 W=16 nf=2 mult=14 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3230 1080 0 0 {name=M7 L=4 W=32 nf=4 mult=14 model=nfet_01v8 spiceprefix=X}
 N 3250 870 3250 900 {lab=tap_fast}
 N 3250 900 3250 930 {lab=tap_fast}
 N 3250 990 3250 1050 {lab=x7}
-C {devices/lab_pin.sym} 3210 960 0 0 {name=l137 lab=ncas}
-C {devices/lab_pin.sym} 3210 1080 0 0 {name=l138 lab=ng}
+C {devices/lab_pin.sym} 3210 960 0 0 {name=l143 lab=ncas}
+C {devices/lab_pin.sym} 3210 1080 0 0 {name=l144 lab=ng}
 N 3250 960 3270 960 {lab=vss}
 N 3270 960 3270 1080 {lab=vss}
 N 3250 1080 3270 1080 {lab=vss}
@@ -611,7 +629,9 @@ N 3250 780 4170 780 {lab=tap_mid}
 N 3250 900 4670 900 {lab=tap_fast}
 T {string header, about 40 ohm, so the taps
 float and draw nothing outside preset} 3370 460 0 0 0.2 0.2 {}
-T {0.80 V at the string current} 3370 590 0 0 0.2 0.2 {}
+T {0.80 V at the string current,
+each string resistor two in
+parallel against mismatch} 3370 590 0 0 0.2 0.2 {}
 T {0.20 V} 3370 710 0 0 0.2 0.2 {}
 T {0.30 V} 3370 830 0 0 0.2 0.2 {}
 T {fourteen times M26} 3370 950 0 0 0.2 0.2 {}
