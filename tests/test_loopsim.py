@@ -79,7 +79,7 @@ def test_drift_moves_the_table_over_its_span():
 
 def test_band_table_reads_and_inverts():
     table = BandTable.read(os.path.join(CASES, "bands_min_overlap.txt"))
-    assert table.freqs.shape == (8, 7)
+    assert table.freqs.shape == (8, 8)
     f = table.frequency(2, 0.95)
     assert table.drop_for(2, f) == pytest.approx(0.95)
     assert table.drop_for(2, 10 * table.freqs[2, -1]) is None
