@@ -37,9 +37,11 @@ ph0 feeds the divider (div2, then a divide-by-4-to-8 counter). The other seven
 phases carry identical dummy inverters.
 
 For the band search the loop filter holds vctrl at one of three taps of a
-resistor string from vdd, which carries a bandgap-weighted current, so each
-tap is a fixed drop below vdd (mid-window and the two window edges). The
-string and its reference are switched off outside preset. pll_ctrl runs the
+resistor string from vdd. The string carries a copy of a bandgap current,
+whose core is held balanced by its own amplifier, so each tap is a fixed drop
+below vdd (mid-window and the two window edges) within a few millivolts over
+supply, temperature and process. The string and its reference are switched
+off outside preset. pll_ctrl runs the
 start-up sequence, selects the band, checks that the band reaches N inside
 the taps, and reports lock, loss of lock and loss of reference.
 
@@ -63,7 +65,7 @@ Operating conditions
      - four lanes on each phase over 250 um of metal3 each, 252.5 fF in
        all (see Lane distribution); the phase buffers were sized for 50 fF
    * - control window, vdd - vctrl
-     - 0.8 to 1.2 V (stated once in ``benches/window.inc``)
+     - 0.8 to 1.3 V (stated once in ``benches/window.inc``)
    * - corners run
      - tt (1.8 V, 27 C), ss (1.71 V, 125 C, high R and C), ff (1.89 V,
        -40 C, low R and C)
@@ -95,7 +97,7 @@ inputs are driven by pll_ctrl.
    * - preset_en, tap1, tap0
      - in
      - hold vctrl at a tap a fixed drop below vdd: 00 and 11 mid-window
-       (1.00 V), 01 fast edge (1.20 V), 10 slow edge (0.80 V)
+       (1.00 V), 01 fast edge (1.30 V), 10 slow edge (0.80 V)
    * - pump_en
      - in
      - pump enable; low steers both pump currents to their idle branches
@@ -389,9 +391,9 @@ reference and, with automatic relock, starts the band search again.
 
 The time from cold start to lock, from the model bench's run of this sequence
 on the band table and taps measured at the same corner, is given under
-Performance by corner. At tt it is 17.6 us at N = 8, 17.0 us at N = 10 and
-12, 19.7 us at N = 14 and 20.4 us at N = 16 (model bench, clean-clone CI runs
-of c56091e and 2eea7e5, with the taps at 0.802, 0.999 and 1.195 V below vdd).
+Performance by corner. At tt it is 17.4 us at N = 8, 16.7 us at N = 10 and
+12 and 19.5 us at N = 14 and 16 (model bench at commit 6a8609c, with the taps
+at 0.802, 1.002 and 1.305 V below vdd).
 
 Performance by corner
 ---------------------
@@ -426,31 +428,31 @@ specification.
      - View
    * - band 0 at the fast window edge
      - at least 800 MHz
-     - 1049 MHz
-     - 866.2 MHz
-     - 1337 MHz
-     - CI c1510ea, osc bench
+     - 1197 MHz
+     - 953.1 MHz
+     - 1541 MHz
+     - commit bb884a3, osc bench
      - extracted
    * - band 7 at the slow window edge
      - at most 400 MHz
      - 182.7 MHz
      - 160.5 MHz
-     - 243.0 MHz
-     - CI c1510ea, osc bench
+     - 243.1 MHz
+     - commit bb884a3, osc bench
      - extracted
    * - least overlap of adjacent bands, least tuning ratio of a band
      - 10 %, 1.5
-     - 86.2 %, 2.38
-     - 79.0 %, 2.06
-     - 89.3 %, 2.50
-     - CI c1510ea, osc bench
+     - 88.9 %, 2.74
+     - 82.6 %, 2.27
+     - 91.6 %, 2.90
+     - commit bb884a3, osc bench
      - extracted
    * - least slope of df/dvbp with vbn held, every band at both window edges
      - classic sign (f falls), at least 300 MHz/V
-     - -535 MHz/V
-     - -377 MHz/V
-     - -818 MHz/V
-     - CI c1510ea, osc bench
+     - -536 MHz/V
+     - -378 MHz/V
+     - -813 MHz/V
+     - commit bb884a3, osc bench
      - extracted
    * - 800 MHz point: band, vdd - vctrl, tail current a stage
      -
@@ -462,9 +464,9 @@ specification.
    * - band at N = 16, ring gain, main pump current
      -
      - band 0, 1.61 GHz/V, 9.7 uA
-     - band 0, 1.00 GHz/V, 9.2 uA
+     - band 0, 0.98 GHz/V, 9.1 uA
      - band 1, 1.78 GHz/V, 12.0 uA
-     - CI c1510ea, model bench
+     - commit 6a8609c, model bench
      - model
 
 .. list-table:: Loop dynamics
@@ -480,9 +482,9 @@ specification.
    * - phase margin and bandwidth, N = 16
      - 55 degrees, 1 to 5 MHz
      - 66.8 degrees, 1.93 MHz
-     - 68.8 degrees, 1.39 MHz
+     - 69.0 degrees, 1.38 MHz
      - 64.7 degrees, 2.42 MHz
-     - CI c1510ea, model bench
+     - commit 6a8609c, model bench
      - model
    * - phase margin and bandwidth, N = 8
      - 55 degrees, 1 to 5 MHz
@@ -544,10 +546,10 @@ specification.
      - extracted
    * - cold start to lock, largest over N = 8 to 16
      - at most 40 us
-     - 20.4 us
-     - 24.4 us
-     - 17.1 us
-     - CI c1510ea, model bench, pll_ctrl's sequence on the measured band
+     - 19.5 us
+     - 23.9 us
+     - 17.0 us
+     - commit 6a8609c, model bench, pll_ctrl's sequence on the measured band
        table and taps
      - model
 
@@ -715,53 +717,61 @@ corner is sample 14.
    * - pump mismatch, main pump over the window and proportional pump over
        its step
      - at most 10 %
-     - 0.70 %
-     - 0.99 %
+     - 0.92 %
+     - 1.15 %
      - 0.79 %
-     - CI c1510ea, pump bench
+     - commit 5346aa2, pump bench
      - schematic
    * - leakage onto vctrl in lock, in percent of the main pump
      - at most 0.5 %
-     - 0.00004 %
-     - 0.015 % (0.66 nA)
+     - 0.0001 %
+     - 0.019 % (0.88 nA)
      - 0.00003 %
-     - CI c1510ea, pump bench
+     - commit 5346aa2, pump bench
      - schematic
    * - bias settling from vctrl = vdd through the preset
      - at most 1000 ns
-     - 286 ns
-     - 781 ns
+     - 294 ns
+     - 380 ns
      - 224 ns
-     - CI c1510ea, bias_start bench
+     - commit 5346aa2, bias_start bench
      - schematic
    * - preset taps (slow, mid, fast) as vdd - vctrl
      -
-     - 0.802, 0.999, 1.195 V
-     - 0.790, 0.982, 1.173 V
-     - 0.809, 1.010, 1.210 V
-     - CI c1510ea, taps bench
+     - 0.802, 1.002, 1.305 V
+     - 0.798, 0.996, 1.297 V
+     - 0.798, 0.998, 1.300 V
+     - commit 5346aa2, taps bench
      - schematic
    * - largest tap spread from 1.71 to 1.89 V
      -
-     - 18.9 mV
-     - 17.0 mV
-     - 25.5 mV
-     - CI c1510ea, taps bench
+     - 0.7 mV
+     - 1.1 mV
+     - 1.3 mV
+     - commit 5346aa2, taps bench
      - schematic
    * - preset tap Thevenin resistance
      - at most 10 kOhm
-     - 6.2 kOhm
-     - 7.5 kOhm
-     - 5.2 kOhm
-     - CI c1510ea, taps bench
+     - 6.0 kOhm
+     - 7.2 kOhm
+     - 5.0 kOhm
+     - commit 5346aa2, taps bench
      - schematic
    * - tap settling to 3 mV after preset
      - at most 4600 ns
-     - 1860 ns
-     - 2396 ns
-     - 1449 ns
-     - CI c1510ea, taps bench
+     - 1183 ns
+     - 1361 ns
+     - 961 ns
+     - commit 5346aa2, taps bench
      - schematic
+   * - band 0 at the fast tap, fb edges in 64 reference cycles at N = 16
+       (pll_ctrl's reach check), ss models at 1.71 to 1.89 V and -40 to 125 C
+     - at least 64
+     -
+     - 69.3 to 77.3 (least at -40 C and 1.89 V)
+     -
+     - commit 6a8609c, ``make reach``
+     - extracted
 
 .. list-table:: Pfd and divider
    :header-rows: 1
@@ -1065,9 +1075,9 @@ osc bench on the extracted vco at tt, ss and ff. In the clean-clone CI run of
 2eea7e5 it ended SIGNOFF PASS with no DRC error and an LVS match. The other
 analog blocks are not drawn.
 
-The extracted ring runs at about half the speed of its schematic at the fast
-window edge and at 0.84 of it at the slow edge, where the bias current is
-lower. The figures come from the osc bench on the extracted vco at tt, ss and
+The extracted ring runs at about half the speed of its schematic at 1.2 V
+below vdd (the fast window edge until commit bb884a3) and at 0.84 of it at
+the slow edge, where the bias current is lower. The figures come from the osc bench on the extracted vco at tt, ss and
 ff (``make band-tables``) and from the same bench with ``--schematic`` on the
 same netlists, in runs made for the third release outside CI.
 
@@ -1075,7 +1085,7 @@ same netlists, in runs made for the third release outside CI.
    :header-rows: 1
 
    * - Corner
-     - Band 0 at the fast edge, extracted and schematic
+     - Band 0 at 1.2 V below vdd, extracted and schematic
      - Ratio
      - Band 7 at the slow edge, extracted and schematic
      - Ratio
@@ -1148,8 +1158,8 @@ Plots
 The lock and noise plots are drawn by ``radphase/plots.py`` from the bench
 folders of the clean-clone CI run of c56091e, whose model and loop figures are
 those of the run of 2eea7e5. The tuning plots are drawn from the five-point
-curves of ``make band-tables`` (runs of commits 5b2967a, 45b8fc2 and 6adad6c on the same
-extracted vco). The title of each plot names its run and view.
+curves of ``make band-tables`` over the 0.8 to 1.3 V window (run at commit
+bb884a3 on the same extracted vco). The title of each plot names its run and view.
 
 .. figure:: tuning_tt.png
 
@@ -1211,16 +1221,16 @@ the figure that shows it.
        A pair at L = 0.3 um brought band 0 at the fast edge at ss down to
        1190 MHz on the schematic, below the 1250 MHz that the schematic had
        to reach before layout.
-     - Band 0 reaches 864.9 MHz at the fast edge at ss (osc bench,
-       extracted, CI 2eea7e5). At ss_cold it reaches 724.1 MHz, not met
-       (osc bench with ``dev/crossings.toml``, extracted, outside CI).
+     - Band 0 reaches 953.1 MHz at the fast edge at ss, and 888.7 MHz at
+       ss, -40 C and 1.71 V (osc bench and ``dev/crossings.toml``,
+       extracted, commit bb884a3).
    * - 3-bit switched-capacitor band bank on every ring node (1, 2 and 4
        cap_mim_m3_1 units of 4.4 by 4.4 um behind nfet switches)
      - The ring's frequency at fixed vctrl spreads about 2:1 over corners,
        which the bias cannot cover together with the 2:1 output range.
      - 400 to 800 MHz is covered at tt, ss and ff, with a least overlap of
-       79.0 % and a least tuning ratio of 2.06 at ss (osc bench, extracted,
-       CI 2eea7e5).
+       82.6 % and a least tuning ratio of 2.27 at ss (osc bench, extracted,
+       commit bb884a3).
    * - band-bank bottom plates held at vdd through 0.31 to 0.42 MOhm of
        res_xhigh_po and a minimum pfet while a switch is open
      - Floating plates swung -0.4 to +0.2 V, forward-biased the switches'
@@ -1285,22 +1295,25 @@ the figure that shows it.
        leakage onto vctrl is 0.015 % of the main pump at ss (pump bench,
        schematic, CI 2eea7e5).
    * - preset taps on the loop filter, from a resistor string fed from vdd
-       with a bandgap-weighted current through lvt transmission gates, all
-       off outside preset
+       with a copy of a bandgap current (core held by its own amplifier,
+       cascoded sink) through lvt transmission gates, all off outside preset
      - The band search and the reach check count at known control voltages.
        The taps are offsets below vdd, because taps that are fractions of
        vdd put the fast tap at 1.14 V at 1.71 V and raise no_band on a good
-       part. The preset also takes vctrl off vdd before the bias starts.
-     - The taps sit 0.802, 0.999 and 1.195 V below vdd at tt, spread by 17.0
-       to 25.5 mV from 1.71 to 1.89 V, with a Thevenin resistance of 5.2 to
-       7.4 kOhm (taps bench, schematic, CI 2eea7e5).
+       part. A reference without the amplifier lost current at low supply
+       and put the fast tap 4 to 5 % low on a slow part. The preset also
+       takes vctrl off vdd before the bias starts.
+     - The taps sit 0.802, 1.002 and 1.305 V below vdd at tt, within 5.2 mV
+       of their places and spread by at most 1.3 mV from 1.71 to 1.89 V at
+       tt, ss and ff, with a Thevenin resistance of 5.0 to 7.2 kOhm (taps
+       bench, schematic, commit 5346aa2).
    * - start-up sequence in pll_ctrl (preset, bias start, band search, reach
        check, acquisition)
      - The band must be chosen for N with the loop open before the pumps
        run, and the bias must start from the preset, not from vctrl at vdd.
-     - Cold start to lock takes 20.4, 24.4 and 17.1 us at tt, ss and ff,
-       against 40 us (model bench, CI 2eea7e5). The logic bench passes 678
-       checks in 16 cases (Icarus, CI 2eea7e5).
+     - Cold start to lock takes 19.5, 23.9 and 17.0 us at tt, ss and ff,
+       against 40 us (model bench, commit 6a8609c). The logic bench passes 770
+       checks in 16 cases (Icarus, commit 6a8609c).
    * - differential-to-CMOS phase buffers, each two degenerated
        five-transistor amplifiers on swapped inputs joined by a
        cross-coupled pair, then a tapered three-inverter chain with a
@@ -1346,13 +1359,17 @@ The proportional steps at ff are 1.71:1 at N = 16 and 1.78:1 at N = 8
 against the 1.5:1 aim, and the typical bandwidth is 1.93 MHz against a centre
 near 2.2 MHz (model bench, CI runs of c56091e and 2eea7e5).
 
-At the ss_cold crossing (ss, 1.71 V, -40 C) band 0 of the extracted vco
-reaches only 724 MHz at the fast window edge, so 800 MHz is out of reach
-there (osc bench with ``dev/crossings.toml``, outside CI).
+No N is lost at the reach check on a slow part. Band 0 at the fast tap
+counts 69.3 to 77.3 fb edges at N = 16 on ss models over 1.71 to 1.89 V and
+-40 to 125 C, against the 64 that pll_ctrl needs (``make reach`` at
+6a8609c, whole pll with the extracted vco), and N = 8 to 14 count more. At
+the ss_cold crossing (ss, 1.71 V, -40 C) the least df/dvbp slope is
+225.5 MHz/V in band 7 at the slow edge, against 300 MHz/V (osc bench with
+``dev/crossings.toml``, extracted, commit bb884a3).
 
 A band chosen at one end of the temperature range need not hold N at the
 other. The preset's outer taps sit at the window edges, not at the guard
-places of ``benches/window.inc`` (0.99 and 1.10 V below vdd), so the margin
+places of ``benches/window.inc`` (0.99 and 1.24 V below vdd), so the margin
 over temperature is not held (case_band_over_temperature).
 
 The reference spur has no whole-loop cross-check at the spur run's 20 ps
@@ -1509,7 +1526,7 @@ that corner unless the case sets the supply.
 The warming and cooling cases start on the table that the osc bench measures
 at one temperature end and move to the other, at tt, ss and ff, each with its
 corner's supply, with the reach check at the guard taps of
-``benches/window.inc`` (0.99 and 1.10 V below vdd), which sit just inside the
+``benches/window.inc`` (0.99 and 1.24 V below vdd), which sit just inside the
 places where every band of the tt tables holds its frequency at both ends.
 Because the hot search leaves a band less span between those taps than one
 band step, a lock, no_band or reach check that fails in these two cases is a
@@ -1530,10 +1547,11 @@ after reset.
      - Result
      - Run
    * - failed checks of the logic bench
-     - 0 of 760 in 16 cases, and 15 misses of the open temperature item,
-       all at ss and ff (no lock and no_band at N = 12 to 16 at ss and at
-       N = 8 at ff, vctrl past the window edge at ss)
-     - logic bench at commit e440d11 (``make logic``), on the five-point
+     - 0 of 770 in 16 cases, and 7 misses of the open temperature item,
+       all at ss and ff (no_band at N = 16 while warming at ss and at N = 8
+       while warming and cooling at ff, vctrl past the window edge at ss
+       at N = 8)
+     - logic bench at commit 6a8609c (``make logic``), on the five-point
        tables of the extracted vco's osc bench curves
    * - outputs unknown after reset
      - 0

@@ -419,9 +419,8 @@ transistor deck at tt with each of ngspice's matrix solvers).
      - The osc bench on the extracted vco at ff_hot (``signoff sim
        dev/crossings.toml osc --corner ff_hot``, outside CI) gives band 7 at
        367.9 MHz at the slow edge, so N = 8 is reached. At ss_cold (ss,
-       1.71 V, -40 C) band 0 reaches only 724.1 MHz at the fast edge, so
-       800 MHz is out of reach there, and the least df/dvbp slope is
-       225.6 MHz/V. Both stay in ``signoff/pending`` (crossings_blocks).
+       1.71 V, -40 C) the least df/dvbp slope is 225.5 MHz/V, which stays
+       in ``signoff/pending`` (crossings_blocks).
    * - F5
      - The logic bench's measured band table was the osc bench of the ring
        before its loads became pfet_01v8_lvt, with band 0 at 379 MHz at
@@ -610,3 +609,9 @@ the fifth release.
        at tt, ss and ff, which give 15 listed misses at ss and ff and none
        at tt (logic bench at commit e440d11), so case_band_over_temperature
        stays in ``signoff/pending``.
+   * - F13
+     - At ss, 27 C and 1.71 V band 0 counted 61.1 at the fast tap at
+       N = 16, raising no_band on a legal part.
+     - serious
+     - Fast edge at 1.3 V and taps from an amplifier-held bandgap.
+     - Reach rows and ``make reach``.

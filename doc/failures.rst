@@ -497,6 +497,71 @@ Minimum-overlap case of the first window
    N = 12. The generator now reads the window from benches/window.inc, and the
    old table is kept for the cold-start tests that were written on it.
 
+Fast tap inside the window edge on a slow part
+   The reach check counts band 0 at the fast tap, and on ss models the whole
+   pll counted 61.1 fb edges at N = 16 at 27 C and 1.71 V, and 57.8 at N = 14
+   at -40 C, against 64 (reach bench at 9cc96ee). The tap reference lost
+   current at low supply, because M2 had 0.06 V of Vds at ss, -40 C and
+   1.71 V, so every tap sat 4 to 5 % low (fast tap 1.142 V). Even at the 1.2 V
+   edge band 0 reached only 724 MHz there, because the slow ring runs faster
+   hot than cold at that bias. The fast edge is now 1.3 V below vdd, where
+   band 0 at ss, -40 C reaches 888.7 MHz, and the taps come from a bandgap
+   core held by its own amplifier, with a cascoded sink. The counts are 69.3
+   to 77.3 at N = 16 over 1.71 to 1.89 V and -40 to 125 C (make reach at
+   6a8609c).
+
+Oscillating tap amplifier
+   The first sizing of the reference's amplifier, with its tail at twice a
+   branch current and loads as large as the mirror, oscillated at ss, -40 C
+   and 1.89 V (pg swung 0.33 to 0.77 V and the fast tap read 1.762 V). Its
+   loop had 16 degrees of margin at 8.5 MHz. The tail now runs at a quarter
+   of a branch current, and the loop crosses at 0.36 to 0.88 MHz with at least
+   70 degrees.
+
+Start-up released by the sink diode
+   A start-up that released on the sink diode left the reference near zero
+   current at ss, -40 C and 1.71 V (va at 0.046 V). It now releases on va.
+
+Sink without a cascode
+   With the fast node at 0.41 V at 1.71 V, a plain sink lost its current
+   with the supply: 0.1 V of degeneration pushed M7 into triode (1.285 against
+   1.296 V from 1.71 to 1.89 V at 125 C), an lvt sink left 10 mV of slope, an
+   L = 16 um sink 24 mV at ff and 125 C, and a cascode over L = 8 um devices
+   left M7 in triode (Vdsat 0.33 V). The sink is a wide-swing cascode over
+   L = 4 um devices.
+
+Regular-Vt mirror pfets
+   pfet_01v8 mirrors put pg at 0.40 V at ss and -40 C, which left the
+   reference loop 28 dB of gain. The mirrors are pfet_01v8_lvt.
+
+Small amplifier pair
+   With a 10 um pair the fast tap's mismatch sigma was 27.1 mV (60 seeds at
+   tt, against 10.0 mV for the reference without an amplifier), because 1 mV
+   of offset moves the fast tap by 11.8 mV. The pair is 40 um at L = 8 um and
+   the mirrors carry 0.2 V of degeneration, which gives 8.9 mV.
+
+Latched state with matched load resistors
+   With the amplifier's load resistors exactly four times the mirror's, the
+   reference also rested at tt and -40 C with pg at 0.16 V and the taps
+   1.749 V below vdd. At 0.85 of four times, a sweep of pg with the loop open
+   shows one operating point at seven corners.
+
+String resistors of another width
+   String resistors 2.85 um wide against 1.41 um in the core moved the taps
+   by 11.5 mV between ss and ff, because the kit's poly width follows the
+   corner. The string resistors are now pairs of 1.41 um strips, the width of
+   the core's resistors.
+
+Large mirror gates
+   Mirrors at L = 8 um (22 pF on pg) with a 60 pF gate bank on the sink
+   stretched the taps' settling to 2.8 to 3.0 us and the bias start to 974 ns
+   at ss, against 1000 ns. The mirrors are at L = 4 um.
+
+Resistor tail in the amplifier
+   A resistor tail changed the amplifier's current against a branch current
+   2:1 over temperature and left a 9 mV error in the taps. The tail is a
+   mirror of the sink diode.
+
 Bench speed
 -----------
 
@@ -720,8 +785,9 @@ Band 0 under 800 MHz at ss and -40 C
    At the ss_cold crossing (ss, 1.71 V, -40 C) the extracted ring reaches
    only 724.1 MHz in band 0 at the fast window edge, and its least df/dvbp
    slope is 225.6 MHz/V (osc bench with dev/crossings.toml, outside CI),
-   against 864.9 MHz at ss and 125 C. The cause was not studied, and it is not
-   mended.
+   against 864.9 MHz at ss and 125 C. The fast edge is now 1.3 V below vdd,
+   where band 0 reaches 888.7 MHz there (Fast tap inside the window edge on a
+   slow part). The slope is not mended.
 
 Phases, spur and the whole extracted loop
 -----------------------------------------

@@ -129,8 +129,12 @@ with its own 20 mismatch samples),
 `make crossings` (each block's shortest bench at the crossings of
 `dev/crossings.toml`, outside CI), `make logic` (the logic bench and the reset
 test alone), `make flow` (pll_ctrl through the OpenROAD flow, results in
-`build/flow`), `make release` (`signoff run --release` on every configuration), `make band-tables` and `make loop-full CORNER=tt`, which runs the
-whole loop on transistors at one corner (see below).
+`build/flow`), `make release` (`signoff run --release` on every configuration),
+`make reach` (the reach bench at N = 16 on ss models at 1.71, 1.8 and 1.89 V
+and -40, 0, 27 and 125 C, outside CI), `make taps-table` (the taps bench at tt
+and the logic bench's tap table written from it, rerun whenever the loop
+filter changes), `make band-tables` and `make loop-full CORNER=tt`, which runs
+the whole loop on transistors at one corner (see below).
 
 A redrawn sheet is checked with `xschem/compare.sh CELL [REVISION]`, and every
 sheet with `make redraw-check REV=REVISION`. It
@@ -154,14 +158,24 @@ rerun, and the tables committed, whenever the ring changes. Each table names
 the run and the netlists it was taken from. The guard taps in
 `benches/window.inc` must then agree with the ones that the generator places
 from the two tt temperature tables, which pytest checks. The curves took
-1125 to 2687 CPU s a run (runs of commits 10163ff to 45b8fc2, and of 005d71a
-for tt at -40 and 125 C, all on the same extracted vco).
+816 to 1903 CPU s a run (run at commit bb884a3, over the 0.8 to 1.3 V window).
 
 The osc bench of `signoff/radphase.toml` (`radphase/osc.py`) runs
 `benches/osc.sp` one band a deck, side by side on idle cores. The gain pass
 near 800 MHz, which no row reads, is left to a whole run of the deck.
 `signoff/vco.toml` runs the same deck in its range form, band 0 at the fast
 edge and band 7 at the slow edge, frequency alone.
+
+The reach bench (`benches/reach.sp`, measured by `radphase/reach.py`) runs
+the whole pll on transistors with the extracted vco in the state that
+pll_ctrl's reach check leaves it: band 0, the preset on the fast tap, the bias
+on and the pumps off, with fb into the clock pins of two kit flip-flops. It
+starts from the operating point, leaves out the first 20 ns, in which the ring
+settles within 0.05 %, and turns the fb periods of the rest of its 80 ns into
+the fb edges that pll_ctrl counts in 64 reference cycles. Its rows hold ss at
+1.71 V (N = 16 at 27 C, N = 14 and 16 at -40 C), because the slow ring runs
+slower cold than hot at the fast tap, so the ss corner's own point at 125 C
+is its best case. Each run takes about 4.3 CPU minutes.
 
 `make loop` runs at tt and uses `dev/loop.toml`, because the loop bench makes
 its spur run at ss alone: `signoff sim` with `signoff/radphase.toml` at tt
