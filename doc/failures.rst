@@ -789,6 +789,16 @@ Band 0 under 800 MHz at ss and -40 C
    where band 0 reaches 888.7 MHz there (Fast tap inside the window edge on a
    slow part). The slope is not mended.
 
+Settling run started off the target frequency
+   With the fast window edge at 1.3 V the model bench's first guess of the
+   800 MHz point moved, and its one secant step left the ring at 797.6 MHz at
+   ss. The settling run started there, so its fitted ring began 2.4 MHz slow
+   while the model began on frequency, and model_match read 21.3 % at ss
+   against 20 % (clean-clone CI run of 464fc74; 21.2 % with the earlier loop
+   filter in the same deck). The settling run now starts at the vctrl where
+   its fitted ring runs at exactly N times the reference, which gives 6.1 %
+   on the same deck.
+
 Phases, spur and the whole extracted loop
 -----------------------------------------
 

@@ -246,6 +246,10 @@ def settling_deck(corner, op, loads):
     # the up gain applies on the side of vbp that up drives it to, which the wiring sets
     up_sign = 1 if op.dv_up > 0 else -1
     dv = f"(v(vbp) - v(vctrl) - {offset:.6e})"
+    # The run starts where the fitted ring runs at exactly N times the reference, so that it
+    # starts from the phase error alone, as the model does. op.vctrl comes from one secant
+    # step and leaves the ring up to 0.3 % off the target.
+    start = op.vctrl + (op.frequency - op.n * F_REF) / op.k_v
     lines = [
         f".param vdd={corner.vdd}",
         "vsupply vdd 0 {vdd}",
@@ -268,7 +272,7 @@ def settling_deck(corner, op, loads):
         f"bfb fb_source 0 v = {corner.vdd / 2}*(1 + tanh(6*sin(2*pi*({op.frequency:.8e}*(time - {FB_START:.4e}) "
         f"+ v(slip))/{op.n})))",
         "rfb fb_source fb 200",
-        f".ic v(vctrl)={op.vctrl:.6f} v(slip)=0",
+        f".ic v(vctrl)={start:.6f} v(slip)=0",
         ".options method=trap",
         ".options klu",
         ".control",

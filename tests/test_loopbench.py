@@ -78,6 +78,21 @@ def test_behavioural_ring_takes_the_up_gain_on_the_side_up_drives_vbp():
     assert "*1 > 0 ? 1.86275e+09*" in line
 
 
+def test_settling_run_starts_where_the_fitted_ring_runs_at_the_target():
+    corner = blocks.Corner(name="ss", header="h", netlist="n", folder=".", vdd=1.71)
+    loads = {"c_vbp": 2.6e-13, "c_vbn": 8.6e-13}
+    slow = blocks.OperatingPoint(n=16, band=0, vctrl=0.5811, frequency=797.6e6, k_v=1.0e9, df_prop=1e8, reach=9e8,
+                                 df_up=1e8, df_dn=-1e8, vbp_offset=0.0, dv_up=-0.08, dv_dn=0.09)
+    lines = loopbench.settling_deck(corner, slow, loads).splitlines()
+    # 2.4 MHz slow at 1 GHz/V starts 2.4 mV below op.vctrl, where the ring is faster
+    assert ".ic v(vctrl)=0.578700 v(slip)=0" in lines
+    fast = blocks.OperatingPoint(**{**slow.__dict__, "frequency": 801.0e6})
+    assert ".ic v(vctrl)=0.582100 v(slip)=0" in loopbench.settling_deck(corner, fast, loads).splitlines()
+    # the fitted ring keeps op.vctrl as its reference point
+    bring = next(line for line in lines if line.startswith("bring "))
+    assert "(0.581100 - v(vctrl))" in bring
+
+
 def test_deck_from_a_state_holds_it_through_the_operating_point_and_saves_what_is_read():
     corner = blocks.Corner(name="tt", header="h", netlist="n", folder=".", vdd=1.8)
     deck = loopbench.transistor_deck(corner, 2, 0.9032, 200e-9, "cycles.txt", state="tests/cases/pll_state.ic")
