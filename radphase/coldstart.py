@@ -1,9 +1,11 @@
 """Cold-start lock time and band choice of pll_ctrl, on the loop model.
 
 The waits are the RTL's own localparams, evaluated from rtl/pll_ctrl.sv with
-the same parameters (C1, the taps' resistance, the reference), and the band
-search, reach check and lock detection follow the RTL's rules cycle by cycle
-on the band table of the corner.
+the parameters that the RTL carries as shipped (C1_F, R_TAP_OHM, F_REF_HZ), as
+the flow builds it. The loop's measured C1, tap resistance and pumps set how
+vctrl and the ring move, and leave the waits as they are. The band search,
+reach check and lock detection follow the RTL's rules cycle by cycle on the
+band table of the corner.
 """
 
 import ast
@@ -59,7 +61,8 @@ def _evaluate(text, names):
 
 
 def rtl_parameters(path=RTL, **overrides):
-    """Parameters and integer localparams of pll_ctrl, with C1, R_tap or f_ref overridden."""
+    """Parameters and integer localparams of pll_ctrl, with C1, R_tap or f_ref overridden
+    as an instance that sets those parameters would have them."""
     with open(path) as handle:
         text = handle.read()
     names = {}
@@ -86,10 +89,10 @@ def rtl_parameters(path=RTL, **overrides):
     return names
 
 
-def sequence(path=RTL, loop=None):
-    """Durations of the start-up steps in reference cycles, for the loop's C1 and taps."""
-    loop = loop or LoopParams()
-    names = rtl_parameters(path, c1_f=loop.c1_f, r_tap_ohm=loop.r_tap_ohm, f_ref_hz=loop.f_ref_hz)
+def sequence(path=RTL, **overrides):
+    """Durations of the start-up steps in reference cycles, for the RTL's parameters as
+    shipped, or for an instance that overrides c1_f, r_tap_ohm or f_ref_hz."""
+    names = rtl_parameters(path, **overrides)
     return {
         "preset": names["PRESET_CYCLES"],
         "bias": names["BIAS_CYCLES"],
@@ -151,11 +154,15 @@ def choose_band(table, n, taps, f_ref_hz=50e6, path=RTL):
 
 
 class ColdStart:
-    """The logic's start-up sequence stepped one reference cycle at a time on the loop model."""
+    """The logic's start-up sequence stepped one reference cycle at a time on the loop model.
+
+    The waits are those of pll_ctrl as shipped; loop holds the circuit's own C1, tap
+    resistance, pumps and reference, which move vctrl and the ring during them.
+    """
 
     def __init__(self, table, n, taps, loop=None, path=RTL, drift=None):
         self.loop_params = loop or LoopParams()
-        self.steps = sequence(path, self.loop_params)
+        self.steps = sequence(path)
         self.period = 1.0 / self.loop_params.f_ref_hz
         self.loop = Loop(table, taps, self.loop_params, drop=0.0, drift=drift)
         self.controls = Controls(nsel=n // 2 - 4)

@@ -138,7 +138,9 @@ def run_model(corner, ratios=(16, 8), whole_grid=True, follow=None, on_grid=None
 
 
 def run_cold_start(corner, table, edges, results):
-    """Cold-start lock time of pll_ctrl on the band table and taps measured here (model)."""
+    """Cold-start lock time of pll_ctrl as shipped (model): the waits come from the RTL's own
+    parameters, and the band table, taps, tap resistance, C1 and pumps measured here move
+    vctrl and the ring during them."""
     from radphase import coldstart, loopsim
 
     slow = corner.window["win_slow"]

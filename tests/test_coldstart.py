@@ -17,7 +17,8 @@ def bands(mid_mhz):
 def test_waits_come_from_the_rtl():
     steps = coldstart.sequence()
     assert (steps["preset"], steps["settle"], steps["bias"], steps["search"]) == (60, 120, 50, 64)
-    half = coldstart.sequence(loop=LoopParams(c1_f=20e-12))
+    # an instance that sets C1_F to 20 pF
+    half = coldstart.sequence(c1_f=20e-12)
     assert (half["preset"], half["settle"]) == (30, 60)
 
 
@@ -61,8 +62,38 @@ def test_lock_time_of_a_ring_already_at_n():
     # the return to mid-window 120 and four lock windows of 32 cycles
     table = BandTable([0.6, 1.2], [[800e6, 800e6]] * 8)
     assert coldstart.lock_time(table, 16, TAPS) == pytest.approx(1095 * 0.02, abs=1e-6)
-    loop = LoopParams(c1_f=20e-12)
-    assert coldstart.lock_time(table, 16, TAPS, loop) == pytest.approx(765 * 0.02, abs=1e-6)
+
+
+def test_waits_stay_those_of_the_shipped_rtl_when_the_circuit_differs():
+    # a loop filter measured at 6.2 kOhm and 20 pF has a time constant of 0.124 us, under a
+    # third of the RTL's 0.4 us; pll_ctrl as shipped still waits 60 and 120 cycles, so the lock
+    # time stays 1095 cycles, where waits taken from the circuit would give
+    # 1 + 19 + 50 + 4 (38 + 64) + 38 + 128 = 644 cycles
+    table = BandTable([0.6, 1.2], [[800e6, 800e6]] * 8)
+    loop = LoopParams(c1_f=20e-12, r_tap_ohm=6.2e3)
+    assert coldstart.ColdStart(table, 16, TAPS, loop).steps == coldstart.sequence()
+    assert coldstart.lock_time(table, 16, TAPS, loop) == pytest.approx(1095 * 0.02, abs=1e-6)
+    circuit = coldstart.sequence(c1_f=loop.c1_f, r_tap_ohm=loop.r_tap_ohm)
+    assert (circuit["preset"], circuit["settle"]) == (19, 38)
+    cycles = (1 + circuit["preset"] + circuit["bias"] + 4 * (circuit["settle"] + circuit["search"])
+              + circuit["settle"] + circuit["lock_windows"] * circuit["lock_window"])
+    assert cycles == 644
+
+
+def test_a_slower_circuit_than_the_rtl_assumes_is_not_waited_for():
+    # with 40 kOhm the tap takes 1.6 us a time constant; the RTL's 2.4 us wait leaves vctrl
+    # part way to the fast tap, and the ring there runs slower than the settled tap makes it
+    table = BandTable.linear(800e6, 2e9, 0.9, [0.6, 1.2])
+    counts = []
+    for resistance in (10e3, 40e3):
+        run = coldstart.ColdStart(table, 16, TAPS, LoopParams(r_tap_ohm=resistance))
+        assert run.steps == coldstart.sequence()
+        run.controls.bias_en = True
+        counts.append(run.measure(0, coldstart.TAP_FAST))
+    # 1.2 GHz at the settled fast tap counts 96; with 40 kOhm the count starts 1.5 time
+    # constants after the tap change and ends 0.8 later, at 0.93 V on average, 862 MHz
+    assert counts[0] == 96
+    assert counts[1] == 69
 
 
 def test_acquisition_slews_at_the_pump_rate():
