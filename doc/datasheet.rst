@@ -276,9 +276,14 @@ Registers
 Start-up sequence and timing
 ----------------------------
 
-Every wait is a parameter of pll_ctrl computed from C1 and the taps' Thevenin
-resistance, so a change of either is made in one place. The cold-start model
-reads the same parameters from the RTL.
+Every wait is a localparam of pll_ctrl computed from its parameters, so a
+change of C1 or of the taps' resistance is made in one place. As shipped, and
+as the flow builds it, pll_ctrl carries the defaults below: 40 pF and
+10 kOhm, a tap time constant of 0.4 us, against the 5.0 to 7.2 kOhm that the
+taps bench measures, so each wait holds vctrl for at least eight of the
+measured time constants. The cold-start model takes its waits from these
+shipped parameters, and the measured C1, tap resistance, taps and pumps only
+for how vctrl and the ring move.
 
 .. list-table:: Parameters of pll_ctrl
    :header-rows: 1
@@ -389,11 +394,49 @@ is cleared at once and loss of reference is set, because pll_ctrl itself
 stops with ref. When ref returns, the reference domain sees the loss of
 reference and, with automatic relock, starts the band search again.
 
-The time from cold start to lock, from the model bench's run of this sequence
-on the band table and taps measured at the same corner, is given under
-Performance by corner. At tt it is 17.4 us at N = 8, 16.7 us at N = 10 and
-12 and 19.5 us at N = 14 and 16 (model bench at commit 6a8609c, with the taps
-at 0.802, 1.002 and 1.305 V below vdd).
+The time from cold start to lock is the model bench's run of this sequence
+with pll_ctrl's shipped parameters, on the band table, taps, tap resistance,
+C1 and pumps measured at the same corner (clean-clone CI run of f59d879):
+
+.. list-table:: Cold start to lock (model)
+   :header-rows: 1
+
+   * - Corner
+     - N = 8
+     - N = 10
+     - N = 12
+     - N = 14
+     - N = 16
+   * - tt
+     - 21.9 us
+     - 36.0 us
+     - 21.9 us
+     - 25.6 us
+     - 25.6 us
+   * - ss
+     - 21.9 us
+     - 21.9 us
+     - 26.2 us
+     - 25.6 us
+     - 26.9 us
+   * - ff
+     - 39.2 us
+     - 21.9 us
+     - 22.5 us
+     - 22.5 us
+     - 26.2 us
+
+A start whose first four lock windows count 32 takes 1095 reference cycles,
+21.9 us; a search that ends in band 0 adds a count, 3.68 us, and each window
+that misses or counts before it is armed adds 0.64 us. The two longest
+figures, N = 10 at tt and N = 8 at ff, start in a band that was fast at
+mid-window, and their first window counts 31. From then on the windows count
+only once fb rises in the second half of a cycle, while the model's loop
+settles with fb rising just after ref; it crosses only when its phase dithers
+about ref, 13.5 and 16.7 us after that window. The transistor loop settles
+with fb behind ref by its static phase error (69 to 99 ps at 800 MHz, see
+Static phase error); whether it crosses at all at these N was not run (the
+lock_arming_side entry of the pending list).
 
 Performance by corner
 ---------------------
@@ -546,11 +589,11 @@ specification.
      - extracted
    * - cold start to lock, largest over N = 8 to 16
      - at most 40 us
-     - 19.5 us
-     - 23.9 us
-     - 17.0 us
-     - commit 6a8609c, model bench, pll_ctrl's sequence on the measured band
-       table and taps
+     - 36.0 us (N = 10)
+     - 26.9 us (N = 16)
+     - 39.2 us (N = 8)
+     - CI f59d879, model bench, pll_ctrl's sequence with its shipped
+       parameters on the measured band table, taps and loop
      - model
 
 .. list-table:: Noise, jitter and spur
@@ -1311,8 +1354,9 @@ the figure that shows it.
        check, acquisition)
      - The band must be chosen for N with the loop open before the pumps
        run, and the bias must start from the preset, not from vctrl at vdd.
-     - Cold start to lock takes 19.5, 23.9 and 17.0 us at tt, ss and ff,
-       against 40 us (model bench, commit 6a8609c). The logic bench passes 770
+     - Cold start to lock takes at most 36.0, 26.9 and 39.2 us at tt, ss
+       and ff, against 40 us (model bench with pll_ctrl's shipped
+       parameters, CI run of f59d879). The logic bench passes 770
        checks in 16 cases (Icarus, commit 6a8609c).
    * - differential-to-CMOS phase buffers, each two degenerated
        five-transistor amplifiers on swapped inputs joined by a

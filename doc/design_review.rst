@@ -208,8 +208,8 @@ loop's measured figures. No circuit was simulated for the review.
        and the preset leads bias_en by at least three, as RTL parameters
        computed from C1 and the tap resistance. The logic bench models the
        tap's RC.
-     - The waits are RTL parameters of pll_ctrl computed from C1 and the
-       tap resistance, and the cold-start model reads them from the RTL.
+     - The waits are localparams of pll_ctrl computed from its C1_F and
+       R_TAP_OHM, and the cold-start model reads them from the shipped RTL.
        The logic bench models the tap's RC, with taps at 1.71 and 1.89 V
        (logic_bench). The bias_start bench measures settling from vctrl =
        vdd at every corner (bias_settle).
@@ -615,3 +615,9 @@ the fifth release.
      - serious
      - Fast edge at 1.3 V and taps from an amplifier-held bandgap.
      - Reach rows and ``make reach``.
+   * - F14
+     - The cold-start model took its waits from the taps' measured 6 kOhm,
+       not pll_ctrl's shipped 10 kOhm, so its lock times read short.
+     - minor
+     - Waits from the shipped RTL parameters.
+     - test_coldstart, lock_time.

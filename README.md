@@ -42,7 +42,7 @@ beside it.
 | supply power near 800 MHz, 50 fF lane loads | at most 20 mW at tt | 17.4 mW (tt); 16.0 (ss) and 21.4 mW (ff) for reference | loop bench, ten transistor cycles, extracted vco, CI run of c1510ea |
 | phase margin and bandwidth at N = 16 | 55 degrees, 1 to 5 MHz | 66.8 degrees, 1.93 MHz (tt); 68.8, 1.39 (ss); 64.7, 2.42 (ff) | model bench, model from measured blocks, CI run of c1510ea |
 | phase margin and bandwidth at N = 8 | 55 degrees, 1 to 5 MHz | 69.8 degrees, 2.06 MHz (tt); 71.1, 1.59 (ss); 67.6, 2.53 (ff) | model bench, model from measured blocks, CI run of c1510ea |
-| cold start to lock, worst N | at most 40 us | 20.4 (tt), 24.4 (ss), 17.1 us (ff) | model bench, pll_ctrl's sequence on the measured band table and taps, CI run of c1510ea |
+| cold start to lock, worst N | at most 40 us | 36.0 (tt, N = 10), 26.9 (ss, N = 16), 39.2 us (ff, N = 8); 21.9 to 26.2 us at the other N | model bench, pll_ctrl's sequence with its shipped parameters on the measured band table, taps and loop, CI run of f59d879 |
 | random jitter, 10 kHz to 25 MHz at 800 MHz | at most 10 ps at tt | 18.2 ps at tt (not met; bias generator 17.5 ps, ring 5.2 ps) | model bench, model estimate from device noise, CI run of c1510ea |
 | jitter over 200 cycles, supply ripple jitter of the worst band | 15 ps, 30 ps (stretch) | 24.8 ps (tt, not met); 181.4 (tt, band 0), 125.2 (ss), 122.5 ps (ff) peak to peak, every supply run at 100 steps a period, not met | model bench, model estimate from each band's measured supply sensitivity, CI run of c1510ea |
 | pump mismatch | at most 10 % | 0.70 (tt) to 0.99 % (ss) | pump bench, CI run of c1510ea |
