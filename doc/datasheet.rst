@@ -280,8 +280,9 @@ Every wait is a localparam of pll_ctrl computed from its parameters, so a
 change of C1 or of the taps' resistance is made in one place. As shipped, and
 as the flow builds it, pll_ctrl carries the defaults below: 40 pF and
 10 kOhm, a tap time constant of 0.4 us, against the 5.0 to 7.2 kOhm that the
-taps bench measures, so each wait holds vctrl for at least eight of the
-measured time constants. The cold-start model takes its waits from these
+taps bench measures (schematic, CI run of f59d879), so each count's wait holds
+vctrl for at least eight of the measured time constants and the preset for at
+least four. The cold-start model takes its waits from these
 shipped parameters, and the measured C1, tap resistance, taps and pumps only
 for how vctrl and the ring move.
 
@@ -434,8 +435,8 @@ mid-window, and their first window counts 31. From then on the windows count
 only once fb rises in the second half of a cycle, while the model's loop
 settles with fb rising just after ref; it crosses only when its phase dithers
 about ref, 13.5 and 16.7 us after that window. The transistor loop settles
-with fb behind ref by its static phase error (69 to 99 ps at 800 MHz, see
-Static phase error); whether it crosses at all at these N was not run (the
+at its own static phase error instead (Static phase error), which no run has
+measured at these N; whether it crosses at all there was not run (the
 lock_arming_side entry of the pending list).
 
 Performance by corner

@@ -91,7 +91,7 @@ def test_a_slower_circuit_than_the_rtl_assumes_is_not_waited_for():
         run.controls.bias_en = True
         counts.append(run.measure(0, coldstart.TAP_FAST))
     # 1.2 GHz at the settled fast tap counts 96; with 40 kOhm the count starts 1.5 time
-    # constants after the tap change and ends 0.8 later, at 0.93 V on average, 862 MHz
+    # constants after the tap change and ends 0.8 later, 0.93 V below vdd on average, 862 MHz
     assert counts[0] == 96
     assert counts[1] == 69
 
