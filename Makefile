@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all layout netlists test check signoff loop loop-full crossings reach taps-table phases lanes logic flow band-tables redraw-check release clean
+.PHONY: all layout netlists test check signoff loop loop-full crossings reach taps-table loop-tables phases lanes logic flow band-tables redraw-check release clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -130,6 +130,13 @@ reach: netlists $(VENV)/done
 taps-table: netlists $(VENV)/done
 	-signoff sim $(CONFIG) taps --corner tt --out build/signoff/taps-table
 	python3 tests/logic/make_cases.py --taps build/signoff/taps-table
+
+# the logic bench's loop by corner (pumps, C1, proportional steps, taps) from the model bench;
+# rerun whenever a loop block changes. signoff sim exits 1 while a row it prints is missed,
+# so its status is not the test here; the generator refuses a run that is not whole
+loop-tables: netlists $(VENV)/done
+	-signoff sim -j $(JOBS) $(CONFIG) model --corner tt,ss,ff --out build/signoff/loop-tables
+	python3 tests/logic/make_cases.py --model build/signoff/loop-tables
 
 # the phases bench alone, with the samples and corners of its rows in CI
 phases: netlists $(VENV)/done

@@ -160,11 +160,15 @@ class ColdStart:
     resistance, pumps and reference, which move vctrl and the ring during them.
     """
 
-    def __init__(self, table, n, taps, loop=None, path=RTL, drift=None):
+    def __init__(self, table, n, taps, loop=None, path=RTL, drift=None, phase=0.0):
         self.loop_params = loop or LoopParams()
         self.steps = sequence(path)
         self.period = 1.0 / self.loop_params.f_ref_hz
         self.loop = Loop(table, taps, self.loop_params, drop=0.0, drift=drift)
+        if not 0.0 <= phase < 1.0:
+            raise ValueError(f"start phase must lie in [0, 1) of an fb cycle, got {phase}")
+        # the divider's state and the ring's phase when the ring starts, in fb cycles
+        self.loop.phase = phase
         self.controls = Controls(nsel=n // 2 - 4)
         if n not in (8, 10, 12, 14, 16):
             raise ValueError(f"N must be 8, 10, 12, 14 or 16, got {n}")
@@ -232,6 +236,8 @@ class ColdStart:
             self.tick(s["settle"])
         c.preset_en, c.pump_en = False, True
         self.note("acquire")
+        self.fast_start = fast_start
+        self.windows = []
         start = self.cycles
         good = 0
         armed = False
@@ -241,6 +247,7 @@ class ColdStart:
                 count += self.tick()
                 near = self.first_half > 0 if slow_start else self.first_half == 0
                 armed = armed or near or not (slow_start or fast_start)
+            self.windows.append(count)
             if count == s["lock_window"] and armed:
                 good += 1
                 if good == s["lock_windows"]:
@@ -253,9 +260,33 @@ class ColdStart:
         raise ValueError(f"no lock within {s['acquire'] * self.period * 1e6:.1f} us of acquisition in band {kept}")
 
 
-def lock_time(table, n, taps, loop=None, rtl=RTL):
-    """Cold-start lock time in microseconds at one corner."""
-    return ColdStart(table, n, taps, loop, rtl).run() * 1e6
+def lock_time(table, n, taps, loop=None, rtl=RTL, phase=0.0):
+    """Cold-start lock time in microseconds at one corner, from one start phase of the ring."""
+    return ColdStart(table, n, taps, loop, rtl, phase=phase).run() * 1e6
+
+
+# The loop's static phase error, fb lagging ref, by corner: the main pump's charge a cycle with
+# ref and fb coincident over the main pump current, from dev/offset.sp (schematic pfd and pumps)
+# at the 800 MHz point of the extracted vco (the datasheet's Static phase error).
+STATIC_LAG_S = {"tt": 89.3e-12, "ss": 93.6e-12, "ff": 69.0e-12}
+
+# Nothing in the chip sets the ring's phase or the divider's state when the ring starts, and so
+# nothing sets where fb lies against ref when the pumps are enabled: every start is swept.
+START_PHASES = 20
+
+
+def lock_times(table, n, taps, loop=None, rtl=RTL, phases=START_PHASES):
+    """Lock time in microseconds from each of phases start phases, spread evenly over one fb
+    cycle, or None for a start that does not lock within the acquisition limit."""
+    times = []
+    for k in range(phases):
+        try:
+            times.append(lock_time(table, n, taps, loop, rtl, k / phases))
+        except ValueError as error:
+            if str(error).startswith("no_band"):
+                raise
+            times.append(None)
+    return times
 
 
 def temperature_misses(cold, hot, taps_cold, taps_hot, window, ns=(8, 10, 12, 14, 16), f_ref_hz=50e6, path=RTL):

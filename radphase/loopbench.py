@@ -140,7 +140,8 @@ def run_model(corner, ratios=(16, 8), whole_grid=True, follow=None, on_grid=None
 def run_cold_start(corner, table, edges, results):
     """Cold-start lock time of pll_ctrl as shipped (model): the waits come from the RTL's own
     parameters, and the band table, taps, tap resistance, C1 and pumps measured here move
-    vctrl and the ring during them."""
+    vctrl and the ring during them, with the loop's static phase error at the corner. Each
+    N's figure is the longest over the start phases of the ring."""
     from radphase import coldstart, loopsim
 
     slow = corner.window["win_slow"]
@@ -151,21 +152,35 @@ def run_cold_start(corner, table, edges, results):
     drops, resistance = blocks.preset_taps(corner)
     taps = loopsim.Taps(mid=drops["mid"], fast=drops["fast"], slow=drops["slow"])
     op, params, _ = results[16]
+    if corner.name not in coldstart.STATIC_LAG_S:
+        raise BenchError(f"no static phase error is recorded for corner {corner.name}")
+    lag = coldstart.STATIC_LAG_S[corner.name]
     loop = loopsim.LoopParams(pump_a=params.i_cp, c1_f=params.c1, prop_up_hz=op.df_up, prop_down_hz=-op.df_dn,
-                              r_tap_ohm=resistance, f_ref_hz=F_REF, vdd=corner.vdd)
+                              r_tap_ohm=resistance, f_ref_hz=F_REF, vdd=corner.vdd, lag_s=lag)
     print_figure("tap_mid_drop_v", drops["mid"])
     print_figure("tap_fast_drop_v", drops["fast"])
     print_figure("tap_slow_drop_v", drops["slow"])
     print_figure("tap_resistance_kohm", resistance / 1e3)
+    print_figure("static_lag_ps", lag * 1e12)
+    print_figure("start_phases", coldstart.START_PHASES)
     times = {}
     for n in (8, 10, 12, 14, 16):
         try:
-            times[n] = coldstart.lock_time(bands, n, taps, loop)
+            starts = coldstart.lock_times(bands, n, taps, loop)
         except ValueError as error:
-            # no lock is a result of the model, not a failed simulation: the row stays unmeasured
+            # no band is a result of the model, not a failed simulation: the row stays unmeasured
             print(f"loopbench: no lock time at N = {n}: {error}", file=sys.stderr)
             continue
+        missed = sum(time is None for time in starts)
+        print_figure(f"lock_misses_n{n}", missed)
+        if missed:
+            # a start that misses locks only after a second search; the row stays unmeasured
+            print(f"loopbench: {missed} of {len(starts)} starts at N = {n} do not lock within the acquisition "
+                  "limit", file=sys.stderr)
+            continue
+        times[n] = max(starts)
         print_figure(f"lock_time_n{n}_us", times[n])
+        print_figure(f"lock_time_n{n}_shortest_us", min(starts))
     if len(times) == 5:
         print_figure("lock_time_us", max(times.values()))
 

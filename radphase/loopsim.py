@@ -11,6 +11,10 @@ and with the pumps enabled the main pump moves it at
 
     dd/dt = s I_cp / C1.
 
+The pumps' switching charge leaves I_cp t_lag on C1 at every ref edge while
+they are enabled, raising vctrl, so the loop settles with fb t_lag after ref,
+its static phase error.
+
 fb is the ring's phase divided by N = 2 (4 + nsel); it rises at every whole
 cycle of that phase.  vctrl stays between the rails, and beyond the table the
 bands follow their end segments.
@@ -33,12 +37,16 @@ class LoopParams:
     r_tap_ohm: float = 10e3
     f_ref_hz: float = 50e6
     vdd: float = 1.8
+    # static phase error, fb lagging ref, that the pumps' switching charge holds in lock
+    lag_s: float = 0.0
 
     def __post_init__(self):
         for name in ("pump_a", "c1_f", "prop_up_hz", "prop_down_hz", "r_tap_ohm", "f_ref_hz", "vdd"):
             value = getattr(self, name)
             if not (math.isfinite(value) and value >= 0):
                 raise ValueError(f"loop parameter {name} must be finite and not negative, got {value}")
+        if not (math.isfinite(self.lag_s) and abs(self.lag_s) < 0.5 / self.f_ref_hz):
+            raise ValueError(f"static phase error must be finite and under half a reference period, got {self.lag_s}")
         for name in ("c1_f", "r_tap_ohm", "f_ref_hz", "vdd"):
             if getattr(self, name) <= 0:
                 raise ValueError(f"loop parameter {name} must be positive")
@@ -50,6 +58,11 @@ class LoopParams:
     @property
     def slew_v_per_s(self):
         return self.pump_a / self.c1_f
+
+    @property
+    def lag_step_v(self):
+        """Fall of vdd - vctrl at each ref edge from the pumps' switching charge."""
+        return self.pump_a * self.lag_s / self.c1_f
 
 
 @dataclass(frozen=True)
@@ -117,6 +130,28 @@ class TapTable:
         values = {name: float(np.interp(vdd, self.supplies, [getattr(t, name) for t in self.taps]))
                   for name in ("slow", "mid", "fast")}
         return Taps(**values)
+
+
+LOOP_NAMES = ("pump_a", "c1_f", "prop_up_hz", "prop_down_hz", "r_tap_ohm", "tap_slow_v", "tap_mid_v", "tap_fast_v")
+
+
+def read_loop(path, vdd, lag_s=0.0):
+    """Loop parameters and taps from lines of 'parameter value' in SI units, as the model bench
+    measured them; the supply and the static phase error are given."""
+    values = {}
+    for number, (name, value) in table_lines(path, "parameter value"):
+        if name not in LOOP_NAMES or name in values:
+            raise ValueError(f"{path}:{number}: {name} is not a loop parameter or is given twice")
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise ValueError(f"{path}:{number}: {value!r} is not a number") from None
+    missing = [name for name in LOOP_NAMES if name not in values]
+    if missing:
+        raise ValueError(f"{path} gives no {', '.join(missing)}")
+    params = LoopParams(pump_a=values["pump_a"], c1_f=values["c1_f"], prop_up_hz=values["prop_up_hz"],
+                        prop_down_hz=values["prop_down_hz"], r_tap_ohm=values["r_tap_ohm"], vdd=vdd, lag_s=lag_s)
+    return params, Taps(mid=values["tap_mid_v"], fast=values["tap_fast_v"], slow=values["tap_slow_v"])
 
 
 class BandTable:
@@ -329,6 +364,8 @@ class Loop:
             if pending and self.t >= pending[0]:
                 pending.pop(0)
                 self.detector = min(self.detector + 1, 1)
+                if controls.pump_en:
+                    self.drop = min(max(self.drop - self.params.lag_step_v, 0.0), self.params.vdd)
         return edges
 
 

@@ -68,6 +68,39 @@ def test_loop_pulls_in_and_aligns_fb_with_ref():
     assert np.max(np.abs(error)) < 50e-12
 
 
+@pytest.mark.parametrize("lag", [89.3e-12, -89.3e-12])
+def test_switching_charge_holds_fb_at_its_static_phase_error(lag):
+    # the charge that the pumps leave at each ref edge is balanced only by a lag of fb
+    table = BandTable.linear(800e6, 2e9, 0.9, [0.6, 1.2])
+    loop = Loop(table, TAPS, LoopParams(lag_s=lag), drop=0.95)
+    controls = Controls(bias_en=True, pump_en=True, nsel=4)
+    fb = []
+    for k in range(1000):
+        fb += loop.run((k + 1) * 20e-9, [k * 20e-9], controls)
+    rising = np.array([t for t, level in fb if level and t > 18e-6])
+    error = rising - np.round(rising / 20e-9) * 20e-9
+    assert np.mean(error) == pytest.approx(lag, abs=10e-12)
+    assert np.all(np.sign(error) == np.sign(lag))
+
+
+def test_switching_charge_is_left_at_each_ref_edge_with_the_pumps_enabled():
+    loop = Loop(flat(800e6), TAPS, LoopParams(pump_a=9.7e-6, c1_f=40e-12, lag_s=89.3e-12), drop=0.9)
+    without = Loop(flat(800e6), TAPS, LoopParams(pump_a=9.7e-6, c1_f=40e-12), drop=0.9)
+    for each in (loop, without):
+        each.run(1e-6, [0.2e-6, 0.4e-6], Controls(bias_en=True))
+        assert each.drop == 0.9
+        # then with the ring stopped the detector stays up from the first ref edge on
+        each.run(2e-6, [1.2e-6, 1.4e-6], Controls(bias_en=False, pump_en=True))
+        assert each.detector == 1
+    assert without.drop - loop.drop == pytest.approx(2 * 9.7e-6 * 89.3e-12 / 40e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("lag", [float("nan"), 10e-9, -10e-9])
+def test_static_phase_error_of_half_a_period_or_more_fails(lag):
+    with pytest.raises(ValueError, match="static phase error"):
+        LoopParams(lag_s=lag)
+
+
 def test_drift_moves_the_table_over_its_span():
     cold, hot = flat(800e6), flat(700e6)
     loop = Loop(cold, TAPS, drift=Drift(cold, hot, 1e-6, 3e-6), drop=0.9)

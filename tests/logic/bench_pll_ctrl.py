@@ -6,7 +6,8 @@ import re
 import cocotb
 
 from harness import CASES, ROOT, STATE_LOCKED, Checks, Harness, taps_at
-from radphase.loopsim import BandTable, Drift, LoopParams, Taps
+from radphase.coldstart import START_PHASES, STATIC_LAG_S
+from radphase.loopsim import BandTable, Drift, LoopParams, Taps, read_loop
 
 NS = (8, 10, 12, 14, 16)
 F_REF = 50e6
@@ -42,10 +43,10 @@ def mid_count(table, band, n, taps):
     return TARGET * table.frequency(band, taps.mid) / (n * F_REF)
 
 
-async def cold_start(dut, label, tab, n, vdd=1.8, limit_us=60.0, taps=None, **options):
+async def cold_start(dut, label, tab, n, vdd=1.8, limit_us=60.0, taps=None, params=None, **options):
     """Reset, start at divide ratio n and run until lock or no_band."""
     taps = taps or taps_at(vdd)
-    h = Harness(dut, tab, taps, LoopParams(vdd=vdd), **options)
+    h = Harness(dut, tab, taps, params or LoopParams(vdd=vdd), **options)
     await h.start()
     await h.apb_write(CTRL, (n // 2 - 4) | RELOCK)
     await h.run(limit_us * 1e-6, until=lambda v: v["lock"] or v["no_band"])
@@ -112,9 +113,39 @@ def synthetic(name):
     return [("", table(name), 1.8)]
 
 
+def loop_case(corner, supply):
+    """The loop that the model bench measured at the corner (loop_CORNER.txt, written by
+    make_cases.py), with the corner's static phase error, and its taps."""
+    return read_loop(os.path.join(CASES, f"loop_{corner}.txt"), supply, STATIC_LAG_S[corner])
+
+
 @cocotb.test()
 async def measured_table(dut):
     await lock_cases(dut, "measured_table", corners())
+
+
+# Nothing in the chip sets where fb lies against ref when the pumps are enabled, and the loop
+# settles with fb after ref at its static phase error; a start whose first lock window counts
+# 31 must still arm. tt at N = 10 and 12 and ff at N = 8 start in a band that was fast at
+# mid-window.
+@cocotb.test()
+async def start_phase(dut):
+    check = Checks("start_phase")
+    for corner, tab, supply in measured():
+        params, taps = loop_case(corner, supply)
+        for n in NS:
+            times = []
+            for k in range(START_PHASES):
+                h = await cold_start(dut, f"{corner} N = {n} start phase {k}/{START_PHASES}", tab, n, supply,
+                                     taps=taps, params=params, phase=k / START_PHASES)
+                check_lock(check, h, tab, "lock_arming_side")
+                if h.lock_us is not None:
+                    await check_held(check, h, tab, 5e-6)
+                times.append(h.lock_us)
+            locked = [time for time in times if time is not None]
+            dut._log.info("start_phase %s N = %d: %d of %d starts lock, in %s us", corner, n, len(locked),
+                          len(times), f"{min(locked):.2f} to {max(locked):.2f}" if locked else "none")
+    check.finish()
 
 
 @cocotb.test()

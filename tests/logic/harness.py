@@ -48,10 +48,12 @@ class Checks:
 
 class Harness:
     def __init__(self, dut, table, taps, params=None, drift=None, skew_ps=0, ref_jitter_ps=0.0,
-                 fb_jitter_ps=0.0, seed=1):
+                 fb_jitter_ps=0.0, seed=1, phase=0.0):
         self.dut = dut
         self.params = params or LoopParams()
         self.loop = Loop(table, taps, self.params, drop=0.0, drift=drift)
+        # the ring's phase and the divider's state when the ring starts, in fb cycles
+        self.loop.phase = phase
         self.skew_ps = skew_ps
         self.ref_jitter_ps = ref_jitter_ps
         self.fb_jitter_ps = fb_jitter_ps
