@@ -244,9 +244,14 @@ class ColdStart:
         while self.cycles - start < s["acquire"]:
             count = 0
             for _ in range(s["lock_window"]):
-                count += self.tick()
+                edges = self.tick()
+                count += edges
+                # a cycle that samples other than one fb edge is where a count error arises
                 near = self.first_half > 0 if slow_start else self.first_half == 0
-                armed = armed or near or not (slow_start or fast_start)
+                if edges != 1:
+                    armed = False
+                elif near or not (slow_start or fast_start):
+                    armed = True
             self.windows.append(count)
             if count == s["lock_window"] and armed:
                 good += 1
@@ -255,8 +260,6 @@ class ColdStart:
                     return self.cycles * self.period
             else:
                 good = 0
-                if count != s["lock_window"]:
-                    armed = False
         raise ValueError(f"no lock within {s['acquire'] * self.period * 1e6:.1f} us of acquisition in band {kept}")
 
 

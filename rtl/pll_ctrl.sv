@@ -122,6 +122,16 @@ module pll_ctrl #(
     logic first_half;
     assign first_half = fb_seen != fb_seen_rise;
 
+    // fb edges between successive falling edges of ref: a cycle that sees other than one is
+    // where fb crosses the sampling edge, the cycle in which a window's count error arises
+    logic [CW-1:0] fb_seen_last;
+    always_ff @(posedge ref_clk or negedge ref_rst_n)
+        if (!ref_rst_n) fb_seen_last <= '0;
+        else fb_seen_last <= fb_seen;
+
+    logic slip;
+    assign slip = fb_seen - fb_seen_last != CW'(1);
+
     // loss of reference, watched from the fb domain
     logic ref_toggle;
     always_ff @(negedge ref_clk or negedge ref_rst_n)
@@ -417,9 +427,14 @@ module pll_ctrl #(
                 // While the proportional path still holds a frequency error, fb can sit more
                 // than half a cycle from ref and will later cross the falling edge that samples
                 // the count. Lock windows count only once fb has been seen on the near side of
-                // ref for the direction the loop pulls from (first half when it speeds the ring up).
+                // ref for the direction the loop pulls from (first half when it speeds the ring up)
+                // since fb last crossed that edge. The crossing clears armed in its own cycle, not
+                // at the end of its window: fb can pass the near side later in the same window and
+                // then settle on the far side at the loop's static phase error.
                 S_ACQUIRE: begin
-                    if ((!slow_start && !fast_start) || (slow_start && first_half) || (fast_start && !first_half))
+                    if (slip)
+                        armed <= 1'b0;
+                    else if ((!slow_start && !fast_start) || (slow_start && first_half) || (fast_start && !first_half))
                         armed <= 1'b1;
                     if (done && fb_window == LOCK_TARGET && armed
                             && good_windows == $bits(good_windows)'(LOCK_WINDOWS - 1)) begin
@@ -430,12 +445,8 @@ module pll_ctrl #(
                         if (relock) start_search();
                         else acquire_timer <= TW'(ACQUIRE_CYCLES - 1);
                     end else if (done) begin
-                        if (fb_window == LOCK_TARGET && armed) begin
-                            good_windows <= good_windows + 1'b1;
-                        end else begin
-                            good_windows <= '0;
-                            if (fb_window != LOCK_TARGET) armed <= 1'b0;
-                        end
+                        if (fb_window == LOCK_TARGET && armed) good_windows <= good_windows + 1'b1;
+                        else good_windows <= '0;
                     end
                 end
 

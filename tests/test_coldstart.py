@@ -3,7 +3,7 @@ import os
 import pytest
 
 from radphase import coldstart
-from radphase.loopsim import BandTable, LoopParams, Taps
+from radphase.loopsim import BandTable, LoopParams, Taps, read_loop
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 TAPS = Taps(mid=0.9, fast=1.1, slow=0.7)
@@ -148,3 +148,38 @@ def test_lock_is_not_declared_while_the_proportional_step_holds_the_count():
     run.run()
     assert run.band == 1
     assert [run.tick(32) for _ in range(30)] == [32] * 30
+
+
+def measured(corner, supply, lag=None):
+    """The osc bench's table and the model bench's loop at a corner, with a static phase error."""
+    table = BandTable.read(os.path.join(CASES, f"bands_{corner}.txt"))
+    lag = coldstart.STATIC_LAG_S[corner] if lag is None else lag
+    params, taps = read_loop(os.path.join(CASES, f"loop_{corner}.txt"), supply, lag)
+    return table, params, taps
+
+
+@pytest.mark.parametrize("lag", [89.3e-12, 30e-12, 0.0, -89.3e-12])
+def test_a_fast_start_arms_from_every_start_phase(lag):
+    # tt, N = 10 keeps band 2, fast at mid-window; the loop settles with fb lag after ref, and
+    # a start whose first lock window counts 31 must arm once fb has been seen before ref
+    table, params, taps = measured("tt", 1.8, lag)
+    first = []
+    for k in range(coldstart.START_PHASES):
+        run = coldstart.ColdStart(table, 10, taps, params, phase=k / coldstart.START_PHASES)
+        assert run.run() <= 40e-6
+        assert run.band == 2 and run.fast_start
+        first.append(run.windows[0])
+    assert 31 in first
+
+
+@pytest.mark.parametrize("corner, supply", [("tt", 1.8), ("ss", 1.71), ("ff", 1.89)])
+def test_every_start_locks_at_every_corner_and_n(corner, supply):
+    table, params, taps = measured(corner, supply)
+    for n in (8, 10, 12, 14, 16):
+        times = coldstart.lock_times(table, n, taps, params)
+        assert None not in times and max(times) <= 40.0, (n, times)
+
+
+def test_start_phase_outside_one_fb_cycle_fails():
+    with pytest.raises(ValueError, match="start phase"):
+        coldstart.ColdStart(bands([800] * 8), 16, TAPS, phase=1.0)

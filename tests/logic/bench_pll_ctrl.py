@@ -138,7 +138,7 @@ async def start_phase(dut):
             for k in range(START_PHASES):
                 h = await cold_start(dut, f"{corner} N = {n} start phase {k}/{START_PHASES}", tab, n, supply,
                                      taps=taps, params=params, phase=k / START_PHASES)
-                check_lock(check, h, tab, "lock_arming_side")
+                check_lock(check, h, tab)
                 if h.lock_us is not None:
                     await check_held(check, h, tab, 5e-6)
                 times.append(h.lock_us)
