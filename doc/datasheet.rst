@@ -380,10 +380,14 @@ successive windows of 32 reference cycles with exactly 32 fb edges. While the
 main pump is still slewing, the proportional step can hold the count at 32
 with fb more than half a cycle from ref, and fb would later cross the falling
 edge that samples the count. A window therefore counts towards lock only once
-fb has risen on the near side of ref since the last count error. That is the
-first half of a cycle when the kept band was slow at mid-window and the second
-half when it was fast. The count is armed at once when the band's count was
-exactly 64, after a band override, or after a count error in lock. A count
+fb has risen on the near side of ref since it last crossed that edge. That is
+the first half of a cycle when the kept band was slow at mid-window and the
+second half when it was fast. A crossing is a reference cycle in which other
+than one fb edge passes between two falling edges of ref, and it disarms the
+count in that cycle, so a fast start whose first window counts 31 arms as fb
+passes before ref on its way to the static phase error after ref. The count
+is armed at once when the band's count was exactly 64, after a band override,
+or after a count error in lock. A count
 error in lock clears lock, sets the sticky loss of lock and returns to
 acquisition in the same band. An acquisition that reaches its limit sets loss
 of lock and, with automatic relock, starts the band search again. A write that
@@ -397,9 +401,14 @@ reference and, with automatic relock, starts the band search again.
 
 The time from cold start to lock is the model bench's run of this sequence
 with pll_ctrl's shipped parameters, on the band table, taps, tap resistance,
-C1 and pumps measured at the same corner (clean-clone CI run of f59d879):
+C1 and pumps measured at the same corner, with the loop's static phase error
+at the corner (Static phase error: 89.3, 93.6 and 69.0 ps at tt, ss and ff).
+Nothing in the chip sets the ring's phase or the divider's state when the
+ring starts, so each N is started from 20 phases of the ring spread over one
+fb cycle, and the table gives the longest (model bench at tt, ss and ff on
+commit 944e113):
 
-.. list-table:: Cold start to lock (model)
+.. list-table:: Cold start to lock, longest of 20 start phases (model)
    :header-rows: 1
 
    * - Corner
@@ -409,35 +418,32 @@ C1 and pumps measured at the same corner (clean-clone CI run of f59d879):
      - N = 14
      - N = 16
    * - tt
-     - 21.9 us
-     - 36.0 us
-     - 21.9 us
-     - 25.6 us
-     - 25.6 us
-   * - ss
-     - 21.9 us
-     - 21.9 us
+     - 22.5 us
+     - 22.5 us
+     - 22.5 us
      - 26.2 us
-     - 25.6 us
+     - 26.2 us
+   * - ss
+     - 22.5 us
+     - 22.5 us
+     - 26.2 us
+     - 26.2 us
      - 26.9 us
    * - ff
-     - 39.2 us
-     - 21.9 us
+     - 22.5 us
+     - 22.5 us
      - 22.5 us
      - 22.5 us
      - 26.2 us
 
 A start whose first four lock windows count 32 takes 1095 reference cycles,
 21.9 us; a search that ends in band 0 adds a count, 3.68 us, and each window
-that misses or counts before it is armed adds 0.64 us. The two longest
-figures, N = 10 at tt and N = 8 at ff, start in a band that was fast at
-mid-window, and their first window counts 31. From then on the windows count
-only once fb rises in the second half of a cycle, while the model's loop
-settles with fb rising just after ref; it crosses only when its phase dithers
-about ref, 13.5 and 16.7 us after that window. The transistor loop settles
-at its own static phase error instead (Static phase error), which no run has
-measured at these N; whether it crosses at all there was not run (the
-lock_arming_side entry of the pending list).
+that misses or counts before it is armed adds 0.64 us. Every start phase at
+every corner and N locks within one window of its shortest start. The logic
+bench's start_phase case runs pll_ctrl in Icarus from the same 20 phases at
+every corner and N, around the loop that the model bench measures at the
+corner with the same static phase error, and every start locks in 22.0 to
+27.0 us and holds lock (logic bench on commit 944e113).
 
 Performance by corner
 ---------------------
@@ -588,13 +594,14 @@ specification.
        +10.4 ps of drift
      - CI c1510ea, loop bench ten cycles
      - extracted
-   * - cold start to lock, largest over N = 8 to 16
+   * - cold start to lock, largest over N = 8 to 16 and 20 start phases
      - at most 40 us
-     - 36.0 us (N = 10)
+     - 26.2 us (N = 14, 16)
      - 26.9 us (N = 16)
-     - 39.2 us (N = 8)
-     - CI f59d879, model bench, pll_ctrl's sequence with its shipped
-       parameters on the measured band table, taps and loop
+     - 26.2 us (N = 16)
+     - model bench on commit 944e113, pll_ctrl's sequence with its shipped
+       parameters on the measured band table, taps and loop, with the
+       loop's static phase error
      - model
 
 .. list-table:: Noise, jitter and spur
@@ -1172,7 +1179,7 @@ The kit has no Liberty at the slow corner of this datasheet (ss, 1.71 V,
 corners below at once, and the routed block is then timed with one corner
 loaded at a time, with a 5 % derate early and late. The figures are static
 timing of the routed layout with OpenRCX parasitics (flow bench on the RTL
-of d56fa8e), not a simulation.
+of 944e113), not a simulation.
 
 .. list-table:: Timing of the routed pll_ctrl
    :header-rows: 1
@@ -1183,18 +1190,19 @@ of d56fa8e), not a simulation.
      - Worst hold slack
    * - slow
      - ss, 1.60 V, 100 C
-     - +0.340 ns
-     - +0.356 ns
+     - +0.206 ns
+     - +0.465 ns
    * - fast
      - ff, 1.95 V, -40 C
-     - +2.491 ns
+     - +2.436 ns
      - +0.102 ns
 
-The die is 174.3 um square (30 372 um2). It holds 1286 standard cells in
-13 061 um2, 45 % of the core, besides fill, decap and tap cells. Detailed
+The die is 176.6 um square (31 170 um2). It holds 1323 standard cells in
+13 395 um2, 45 % of the core, besides fill, decap and tap cells. Detailed
 routing ends with no DRC violation, and there is no antenna, slew,
 capacitance or fanout violation (fanout limit 10) at either corner. One run
-of the flow took 4.0 minutes of wall time and 5.5 CPU minutes on two threads.
+of the flow took 4.9 minutes of wall time and 6.7 CPU minutes, beside the
+model benches at three corners.
 
 Plots
 -----
@@ -1355,10 +1363,11 @@ the figure that shows it.
        check, acquisition)
      - The band must be chosen for N with the loop open before the pumps
        run, and the bias must start from the preset, not from vctrl at vdd.
-     - Cold start to lock takes at most 36.0, 26.9 and 39.2 us at tt, ss
-       and ff, against 40 us (model bench with pll_ctrl's shipped
-       parameters, CI run of f59d879). The logic bench passes 770
-       checks in 16 cases (Icarus, commit 6a8609c).
+     - Cold start to lock takes at most 26.2, 26.9 and 26.2 us at tt, ss
+       and ff over every N and 20 start phases, against 40 us (model bench
+       with pll_ctrl's shipped parameters and the loop's static phase
+       error, commit 944e113). The logic bench passes 2490 checks in 17
+       cases (Icarus, commit 944e113).
    * - differential-to-CMOS phase buffers, each two degenerated
        five-transistor amplifiers on swapped inputs joined by a
        cross-coupled pair, then a tapered three-inverter chain with a
@@ -1557,16 +1566,21 @@ second release, and on seeds 1 and 2 at tt the two probes agree within
 The logic bench (``make logic``) runs pll_ctrl in Icarus under cocotb, closed
 around the loop model in ``radphase/loopsim.py``. The model turns band, preset
 and pump_en into fb from a band table, with the taps' RC settling, the main
-pump on C1 and the proportional step of the first loop (1.77 uA, 40 pF, +181
-and -63 MHz). Its cases are band tables in ``tests/cases``: the tables that
-the osc bench measures at tt, ss and ff, bands at exactly 10 % overlap, band 0
-reaching 800 MHz only near the fast tap, band 7 reaching 400 MHz only near the
-slow tap, three tables where no band reaches N, the taps at 1.71 and 1.89 V,
-a part warming from -40 to 125 C and one cooling while locked at every N, ref
-stopped in lock, coincident and skewed edges with jitter at N = 8, 14 and 16,
-a change of N, a band override and the registers. Every case on a measured
-table runs on each of the three corner tables, with the taps and supply of
-that corner unless the case sets the supply.
+pump on C1 and the proportional step, in every case but start_phase those of
+the first loop (1.77 uA, 40 pF, +181 and -63 MHz). Its cases are band tables
+in ``tests/cases``: the tables that the osc bench measures at tt, ss and ff,
+bands at exactly 10 % overlap, band 0 reaching 800 MHz only near the fast
+tap, band 7 reaching 400 MHz only near the slow tap, three tables where no
+band reaches N, the taps at 1.71 and 1.89 V, a part warming from -40 to 125 C
+and one cooling while locked at every N, ref stopped in lock, coincident and
+skewed edges with jitter at N = 8, 14 and 16, a change of N, a band override
+and the registers. Every case on a measured table runs on each of the three
+corner tables, with the taps and supply of that corner unless the case sets
+the supply. The start_phase case starts every corner and N from 20 phases of
+the ring around the loop that the model bench measures at the corner, its
+pumps, C1, proportional steps, taps and tap resistance
+(``tests/cases/loop_tt.txt``, ``loop_ss.txt`` and ``loop_ff.txt``, written by
+``make loop-tables``), with the corner's static phase error.
 
 The warming and cooling cases start on the table that the osc bench measures
 at one temperature end and move to the other, at tt, ss and ff, each with its
@@ -1592,11 +1606,11 @@ after reset.
      - Result
      - Run
    * - failed checks of the logic bench
-     - 0 of 770 in 16 cases, and 7 misses of the open temperature item,
+     - 0 of 2490 in 17 cases, and 7 misses of the open temperature item,
        all at ss and ff (no_band at N = 16 while warming at ss and at N = 8
        while warming and cooling at ff, vctrl past the window edge at ss
        at N = 8)
-     - logic bench at commit 6a8609c (``make logic``), on the five-point
+     - logic bench at commit 944e113 (``make logic``), on the five-point
        tables of the extracted vco's osc bench curves
    * - outputs unknown after reset
      - 0

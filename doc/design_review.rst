@@ -488,7 +488,7 @@ redrawn sheet with its earlier netlist).
      - The read takes the flag after its synchroniser into ref. The lock and
        status ports keep the direct flag so that lock falls while ref is
        stopped.
-     - logic bench, flow bench (0 violations, +0.340 ns setup slack at slow).
+     - logic bench, flow bench (flow_violations and the slack rows).
    * - G3
      - The kit has no Liberty at the slow (ss, 1.71 V, 125 C) or fast (ff,
        1.89 V, -40 C) corner of the specification, so the flow times
@@ -496,7 +496,8 @@ redrawn sheet with its earlier netlist).
      - minor
      - None available. The slow Liberty is at a lower supply and the fast
        one at a higher supply than the specification's corners, and the
-       slacks are +0.340 ns (setup, slow) and +0.102 ns (hold, fast).
+       slacks are +0.206 ns (setup, slow) and +0.102 ns (hold, fast) (flow
+       bench on the RTL of 944e113).
      - flow bench.
    * - G4
      - The supply sensitivity of the N = 16 point is read from supply runs at
@@ -621,3 +622,9 @@ the fifth release.
      - minor
      - Waits from the shipped RTL parameters.
      - test_coldstart, lock_time.
+   * - F15
+     - A fast start whose first window counted 31 stayed disarmed, as fb
+       settles after ref; a third of tt starts at N = 10 relocked at 59 us.
+     - serious
+     - A crossing disarms in its own cycle.
+     - start_phase case, lock_time_n10_tt.

@@ -481,6 +481,21 @@ Lock never armed near the mid tap
    band counts within one of N at mid-window, and the cold-start model does
    the same.
 
+Fast start disarmed after it had armed
+   A window that counted other than 32 cleared armed at its end. From a
+   third of the ring's start phases at tt, N = 10 (band 2, fast at
+   mid-window) the first window counted 31: fb crossed the sampling edge
+   while pulling in, passed before ref and armed, and the end of the window
+   then disarmed it. The loop settles with fb after ref at its static phase
+   error, so a fast start never armed again, the acquisition timed out and a
+   second search locked at 59.15 us. The logic bench's start_phase case on
+   the RTL before the fix failed 29 starts: 7, 3 and 9 of 20 at tt, N = 10,
+   12 and 14, 1 at ss, N = 10 and 9 at ff, N = 8. The cold-start model had
+   passed because its ideal pfd let the settled phase dither about ref and
+   it ran one start phase. The cycle in which other than one fb edge is
+   sampled now clears armed, and every start locks in 22.0 to 27.0 us (logic
+   bench on commit 944e113).
+
 Guard taps too narrow for the band grid
    With the outer taps at the guard places (0.99 and 1.10 V below vdd) the
    reach check sees only about 1.2:1 of each band, and the logic bench failed

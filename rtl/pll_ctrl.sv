@@ -122,8 +122,7 @@ module pll_ctrl #(
     logic first_half;
     assign first_half = fb_seen != fb_seen_rise;
 
-    // fb edges between successive falling edges of ref: a cycle that sees other than one is
-    // where fb crosses the sampling edge, the cycle in which a window's count error arises
+    // a cycle that samples other than one fb edge is where fb crosses the sampling edge
     logic [CW-1:0] fb_seen_last;
     always_ff @(posedge ref_clk or negedge ref_rst_n)
         if (!ref_rst_n) fb_seen_last <= '0;
@@ -428,9 +427,9 @@ module pll_ctrl #(
                 // than half a cycle from ref and will later cross the falling edge that samples
                 // the count. Lock windows count only once fb has been seen on the near side of
                 // ref for the direction the loop pulls from (first half when it speeds the ring up)
-                // since fb last crossed that edge. The crossing clears armed in its own cycle, not
-                // at the end of its window: fb can pass the near side later in the same window and
-                // then settle on the far side at the loop's static phase error.
+                // since it last crossed that edge. The crossing disarms in its own cycle, because
+                // fb can pass the near side later in that window and then settle on the far side
+                // at the loop's static phase error.
                 S_ACQUIRE: begin
                     if (slip)
                         armed <= 1'b0;

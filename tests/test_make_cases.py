@@ -3,7 +3,7 @@ import os
 
 import pytest
 
-from radphase.loopsim import BandTable, guard_taps
+from radphase.loopsim import BandTable, guard_taps, read_loop
 
 HERE = os.path.dirname(__file__)
 CASES = os.path.join(HERE, "cases")
@@ -159,3 +159,54 @@ def test_taps_run_at_another_corner_fails(tmp_path):
         (folder / "run.log").write_text(handle.read())
     with pytest.raises(ValueError):
         make_cases.from_taps_log(str(folder / "run.log"))
+
+
+def test_model_run_is_written_as_the_loop_of_its_corner(tmp_path, monkeypatch):
+    monkeypatch.setattr(make_cases, "CASES", str(tmp_path))
+    make_cases.write_loops(os.path.join(CASES, "model_run"))
+    assert os.listdir(tmp_path) == ["loop_tt.txt"]
+    params, taps = read_loop(str(tmp_path / "loop_tt.txt"), 1.8, 89.3e-12)
+    assert (params.pump_a, params.c1_f, params.r_tap_ohm) == pytest.approx((9.654e-6, 40.01e-12, 6024.0))
+    assert (params.prop_up_hz, params.prop_down_hz) == pytest.approx((157.8e6, 110.3e6))
+    assert (taps.slow, taps.mid, taps.fast) == (0.802, 1.002, 1.305)
+    assert params.lag_s == 89.3e-12
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("c1_n16_pf = 40.01\n", ""),
+    lambda text: text.replace("icp_n16_ua = 9.654", "icp_n16_ua = garbled"),
+    lambda text: text.replace("df_dn_n16_mhz = -110.3", "df_dn_n16_mhz = 110.3"),
+])
+def test_broken_model_run_fails(tmp_path, monkeypatch, change):
+    monkeypatch.setattr(make_cases, "CASES", str(tmp_path))
+    source = os.path.join(CASES, "model_run", "tt")
+    copy_run(source, tmp_path / "tt", change)
+    with pytest.raises(ValueError):
+        make_cases.write_loops(str(tmp_path))
+
+
+def test_two_model_runs_of_one_corner_fail(tmp_path, monkeypatch):
+    monkeypatch.setattr(make_cases, "CASES", str(tmp_path))
+    source = os.path.join(CASES, "model_run", "tt")
+    copy_run(source, tmp_path / "a" / "tt")
+    copy_run(source, tmp_path / "b" / "tt")
+    with pytest.raises(ValueError, match="both model runs"):
+        make_cases.write_loops(str(tmp_path))
+
+
+def test_folder_without_a_model_run_fails():
+    with pytest.raises(ValueError, match="no model bench run"):
+        make_cases.write_loops(os.path.join(CASES, "osc_command_run"))
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("r_tap_ohm 6024\n", ""),
+    lambda text: text + "r_tap_ohm 6024\n",
+    lambda text: text.replace("c1_f 4.001e-11", "c1_f garbled"),
+    lambda text: text + "gain 3\n",
+])
+def test_broken_loop_table_fails(tmp_path, change):
+    with open(os.path.join(CASES, "loop_tt.txt")) as handle:
+        (tmp_path / "loop.txt").write_text(change(handle.read()))
+    with pytest.raises(ValueError):
+        read_loop(str(tmp_path / "loop.txt"), 1.8)

@@ -42,7 +42,7 @@ beside it.
 | supply power near 800 MHz, 50 fF lane loads | at most 20 mW at tt | 17.4 mW (tt); 16.0 (ss) and 21.4 mW (ff) for reference | loop bench, ten transistor cycles, extracted vco, CI run of c1510ea |
 | phase margin and bandwidth at N = 16 | 55 degrees, 1 to 5 MHz | 66.8 degrees, 1.93 MHz (tt); 68.8, 1.39 (ss); 64.7, 2.42 (ff) | model bench, model from measured blocks, CI run of c1510ea |
 | phase margin and bandwidth at N = 8 | 55 degrees, 1 to 5 MHz | 69.8 degrees, 2.06 MHz (tt); 71.1, 1.59 (ss); 67.6, 2.53 (ff) | model bench, model from measured blocks, CI run of c1510ea |
-| cold start to lock, worst N | at most 40 us | 36.0 (tt, N = 10), 26.9 (ss, N = 16), 39.2 us (ff, N = 8); 21.9 to 26.2 us at the other N | model bench, pll_ctrl's sequence with its shipped parameters on the measured band table, taps and loop, CI run of f59d879 |
+| cold start to lock, worst N and start phase | at most 40 us | 26.2 (tt, N = 14 and 16), 26.9 (ss, N = 16), 26.2 us (ff, N = 16); 22.5 us at N = 8 and 10, longest of 20 start phases of the ring | model bench, pll_ctrl's sequence with its shipped parameters on the measured band table, taps and loop, with the loop's static phase error, commit 944e113 |
 | random jitter, 10 kHz to 25 MHz at 800 MHz | at most 10 ps at tt | 18.2 ps at tt (not met; bias generator 17.5 ps, ring 5.2 ps) | model bench, model estimate from device noise, CI run of c1510ea |
 | jitter over 200 cycles, supply ripple jitter of the worst band | 15 ps, 30 ps (stretch) | 24.8 ps (tt, not met); 181.4 (tt, band 0), 125.2 (ss), 122.5 ps (ff) peak to peak, every supply run at 100 steps a period, not met | model bench, model estimate from each band's measured supply sensitivity, CI run of c1510ea |
 | pump mismatch | at most 10 % | 0.70 (tt) to 0.99 % (ss) | pump bench, CI run of c1510ea |
@@ -51,13 +51,13 @@ beside it.
 | preset taps: Thevenin resistance, spread from 1.71 to 1.89 V | at most 10 kOhm | 5.2 to 7.5 kOhm, 17 to 26 mV | taps bench, CI run of c1510ea |
 | pfd minimum pulse, loaded by the loop's two pumps | at least 150 ps | 210 (ff) to 368 (ss) ps | pfd bench, CI run of c1510ea |
 | divider at the ring's fastest, every N | no miscount | none at 1533 (tt), 1089 (ss) and 2179 MHz (ff) | overspeed bench, extracted vco, CI run of c1510ea |
-| logic bench and reset test | no failure, no unknown | 16 cases, 760 checks, no failure, 15 listed misses of the temperature case at ss and ff; no unknown after reset | logic bench (Icarus), five-point band tables of the extracted vco, CI run of c1510ea |
+| logic bench and reset test | no failure, no unknown | 17 cases, 2490 checks, no failure, 7 listed misses of the temperature case at ss and ff; every corner and N locks from 20 start phases in 22.0 to 27.0 us; no unknown after reset | logic bench (Icarus), five-point band tables of the extracted vco and the loop of the model bench, commit 944e113 |
 | divider at 2400 MHz through the feed inverter, every N | no miscount | none at tt, ss and ff (the divider-decode fault gives 14 miscounts at each corner) | divider bench, schematic, CI run of c1510ea |
 | reference spur at 800 MHz, settled loop | at most -35 dBc at ss | -63.7 dBc (ss) | loop bench, spur run on transistors, extracted vco, CI run of c1510ea (Hann window over the last 16 whole reference cycles, 322.9 ns) |
 | adjacent-phase spacing, 20 mismatch samples a corner | at most 6 ps | 5.30 to 15.07 ps (tt), 6.45 to 21.65 ps (ss), 5.07 to 14.20 ps (ff), 54 of 60 samples above, not met | phases bench, extracted vco, CI run of c1510ea |
 | duty cycle of the eight phases, 20 mismatch samples a corner | 47 to 53 % | 49.76 to 52.42 % (tt), 48.25 to 52.20 % (ss), 49.52 to 52.27 % (ff) | phases bench, extracted vco, CI run of c1510ea |
 | adjacent-phase spacing at the 32 lane ends, 20 mismatch samples a corner | 6 ps (stretch) | 14.44 (tt), 20.39 (ss), 14.88 ps (ff), not met; the buffers drive 252.5 fF each | lanes bench, extracted vco, four 250 um metal3 wires and sampler loads a phase, CI run of c1510ea |
-| pll_ctrl through the OpenROAD flow (sky130hd): violations, worst setup and hold slack with a 5 % derate | none, at least 0 | none; +0.340 and +0.356 ns at slow, +2.491 and +0.102 ns at fast; 30 372 um2 | flow bench, routed layout with OpenRCX parasitics, CI run of c1510ea |
+| pll_ctrl through the OpenROAD flow (sky130hd): violations, worst setup and hold slack with a 5 % derate | none, at least 0 | none; +0.206 and +0.465 ns at slow, +2.436 and +0.102 ns at fast; 31 170 um2 | flow bench, routed layout with OpenRCX parasitics, RTL of 944e113 |
 
 Every figure in the table is from the clean-clone CI run of commit c1510ea
 (`.ci/run` with an empty HOME on 8 cores): exit 0 after 44 minutes 29
@@ -133,7 +133,10 @@ test alone), `make flow` (pll_ctrl through the OpenROAD flow, results in
 `make reach` (the reach bench at N = 16 on ss models at 1.71, 1.8 and 1.89 V
 and -40, 0, 27 and 125 C, outside CI), `make taps-table` (the taps bench at tt
 and the logic bench's tap table written from it, rerun whenever the loop
-filter changes), `make band-tables` and `make loop-full CORNER=tt`, which runs
+filter changes), `make loop-tables` (the model bench at tt, ss and ff and the
+logic bench's loop by corner written from it, `tests/cases/loop_tt.txt`,
+`loop_ss.txt` and `loop_ff.txt`, rerun whenever a loop block changes),
+`make band-tables` and `make loop-full CORNER=tt`, which runs
 the whole loop on transistors at one corner (see below).
 
 A redrawn sheet is checked with `xschem/compare.sh CELL [REVISION]`, and every
