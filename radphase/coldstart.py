@@ -153,6 +153,10 @@ def choose_band(table, n, taps, f_ref_hz=50e6, path=RTL):
     return band, True
 
 
+class NoLock(ValueError):
+    """The acquisition reached its limit without lock."""
+
+
 class ColdStart:
     """The logic's start-up sequence stepped one reference cycle at a time on the loop model.
 
@@ -260,7 +264,7 @@ class ColdStart:
                     return self.cycles * self.period
             else:
                 good = 0
-        raise ValueError(f"no lock within {s['acquire'] * self.period * 1e6:.1f} us of acquisition in band {kept}")
+        raise NoLock(f"no lock within {s['acquire'] * self.period * 1e6:.1f} us of acquisition in band {kept}")
 
 
 def lock_time(table, n, taps, loop=None, rtl=RTL, phase=0.0):
@@ -285,9 +289,7 @@ def lock_times(table, n, taps, loop=None, rtl=RTL, phases=START_PHASES):
     for k in range(phases):
         try:
             times.append(lock_time(table, n, taps, loop, rtl, k / phases))
-        except ValueError as error:
-            if str(error).startswith("no_band"):
-                raise
+        except NoLock:
             times.append(None)
     return times
 

@@ -183,3 +183,13 @@ def test_every_start_locks_at_every_corner_and_n(corner, supply):
 def test_start_phase_outside_one_fb_cycle_fails():
     with pytest.raises(ValueError, match="start phase"):
         coldstart.ColdStart(bands([800] * 8), 16, TAPS, phase=1.0)
+
+
+def test_a_start_that_misses_is_counted_and_no_band_is_raised():
+    # a ring 2.5 % fast at mid-window with no pump current misses every start, since its
+    # windows count 32.8 on average; no band stops the sweep
+    table = BandTable.linear(820e6, 2e9, 0.9, [0.6, 1.2])
+    stuck = LoopParams(pump_a=0.0, prop_up_hz=0.0, prop_down_hz=0.0)
+    assert coldstart.lock_times(table, 16, TAPS, stuck, phases=2) == [None, None]
+    with pytest.raises(ValueError, match="no_band"):
+        coldstart.lock_times(bands([600, 500, 400, 300, 250, 200, 150, 100]), 16, TAPS, phases=2)
