@@ -482,11 +482,10 @@ Lock never armed near the mid tap
    the same.
 
 Fast start disarmed after it had armed
-   A window that counted other than 32 cleared armed at its end. From a
-   third of the ring's start phases at tt, N = 10 (band 2, fast at
-   mid-window) the first window counted 31: fb crossed the sampling edge
-   while pulling in, passed before ref and armed, and the end of the window
-   then disarmed it. The loop settles with fb after ref at its static phase
+   A window that counted other than 32 cleared armed at its end. At tt,
+   N = 10 (band 2, fast at mid-window) the first window can count 31: fb
+   crosses the sampling edge while pulling in, passes before ref and arms,
+   and the end of the window then disarmed it. The loop settles with fb after ref at its static phase
    error, so a fast start never armed again, the acquisition timed out and a
    second search locked at 59.15 us. The logic bench's start_phase case on
    the RTL before the fix failed 29 starts: 7, 3 and 9 of 20 at tt, N = 10,

@@ -124,10 +124,7 @@ async def measured_table(dut):
     await lock_cases(dut, "measured_table", corners())
 
 
-# Nothing in the chip sets where fb lies against ref when the pumps are enabled, and the loop
-# settles with fb after ref at its static phase error; a start whose first lock window counts
-# 31 must still arm. tt at N = 10 and 12 and ff at N = 8 start in a band that was fast at
-# mid-window.
+# nothing in the chip sets where fb lies against ref when the pumps are enabled
 @cocotb.test()
 async def start_phase(dut):
     check = Checks("start_phase")
@@ -139,6 +136,8 @@ async def start_phase(dut):
                 h = await cold_start(dut, f"{corner} N = {n} start phase {k}/{START_PHASES}", tab, n, supply,
                                      taps=taps, params=params, phase=k / START_PHASES)
                 check_lock(check, h, tab)
+                check(f"{h.label} no loss of lock flagged", (int(dut.status.value) >> 6) & 1 == 0,
+                      f"status {dut.status.value}")
                 if h.lock_us is not None:
                     await check_held(check, h, tab, 5e-6)
                 times.append(h.lock_us)
