@@ -443,7 +443,8 @@ every corner and N locks within one window of its shortest start. The logic
 bench's start_phase case runs pll_ctrl in Icarus from the same 20 phases at
 every corner and N, around the loop that the model bench measures at the
 corner with the same static phase error, and every start locks in 22.0 to
-27.0 us and holds lock (logic bench on commit 944e113).
+27.0 us, holds lock and flags no loss of lock (logic bench on commit
+671711e).
 
 Performance by corner
 ---------------------
@@ -1366,8 +1367,8 @@ the figure that shows it.
      - Cold start to lock takes at most 26.2, 26.9 and 26.2 us at tt, ss
        and ff over every N and 20 start phases, against 40 us (model bench
        with pll_ctrl's shipped parameters and the loop's static phase
-       error, commit 944e113). The logic bench passes 2490 checks in 17
-       cases (Icarus, commit 944e113).
+       error, commit 944e113). The logic bench passes 2790 checks in 17
+       cases (Icarus, commit 671711e).
    * - differential-to-CMOS phase buffers, each two degenerated
        five-transistor amplifiers on swapped inputs joined by a
        cross-coupled pair, then a tapered three-inverter chain with a
@@ -1606,11 +1607,11 @@ after reset.
      - Result
      - Run
    * - failed checks of the logic bench
-     - 0 of 2490 in 17 cases, and 7 misses of the open temperature item,
+     - 0 of 2790 in 17 cases, and 7 misses of the open temperature item,
        all at ss and ff (no_band at N = 16 while warming at ss and at N = 8
        while warming and cooling at ff, vctrl past the window edge at ss
        at N = 8)
-     - logic bench at commit 944e113 (``make logic``), on the five-point
+     - logic bench at commit 671711e (``make logic``), on the five-point
        tables of the extracted vco's osc bench curves
    * - outputs unknown after reset
      - 0

@@ -51,7 +51,7 @@ beside it.
 | preset taps: Thevenin resistance, spread from 1.71 to 1.89 V | at most 10 kOhm | 5.2 to 7.5 kOhm, 17 to 26 mV | taps bench, CI run of c1510ea |
 | pfd minimum pulse, loaded by the loop's two pumps | at least 150 ps | 210 (ff) to 368 (ss) ps | pfd bench, CI run of c1510ea |
 | divider at the ring's fastest, every N | no miscount | none at 1533 (tt), 1089 (ss) and 2179 MHz (ff) | overspeed bench, extracted vco, CI run of c1510ea |
-| logic bench and reset test | no failure, no unknown | 17 cases, 2490 checks, no failure, 7 listed misses of the temperature case at ss and ff; every corner and N locks from 20 start phases in 22.0 to 27.0 us; no unknown after reset | logic bench (Icarus), five-point band tables of the extracted vco and the loop of the model bench, commit 944e113 |
+| logic bench and reset test | no failure, no unknown | 17 cases, 2790 checks, no failure, 7 listed misses of the temperature case at ss and ff; every corner and N locks from 20 start phases in 22.0 to 27.0 us with no loss of lock flagged; no unknown after reset | logic bench (Icarus), five-point band tables of the extracted vco and the loop of the model bench, commit 671711e |
 | divider at 2400 MHz through the feed inverter, every N | no miscount | none at tt, ss and ff (the divider-decode fault gives 14 miscounts at each corner) | divider bench, schematic, CI run of c1510ea |
 | reference spur at 800 MHz, settled loop | at most -35 dBc at ss | -63.7 dBc (ss) | loop bench, spur run on transistors, extracted vco, CI run of c1510ea (Hann window over the last 16 whole reference cycles, 322.9 ns) |
 | adjacent-phase spacing, 20 mismatch samples a corner | at most 6 ps | 5.30 to 15.07 ps (tt), 6.45 to 21.65 ps (ss), 5.07 to 14.20 ps (ff), 54 of 60 samples above, not met | phases bench, extracted vco, CI run of c1510ea |
